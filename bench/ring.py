@@ -1,0 +1,263 @@
+"""Ring oscillator bench: band table over the vint window, end-band margins, gains and power."""
+
+import concurrent.futures
+import resource
+import sys
+import time
+
+import numpy as np
+
+import measure
+import spicerun
+from spicerun import figure, note
+
+UPPER_LEVELS = ["ring_stage.sp", "ring.sp"]
+BANDS = 32
+WINDOW = 0.12
+PROP_OFFSET = 0.06
+F_LOW = 5.6e9
+F_HIGH = 7.2e9
+F_CENTRE = 6.4e9
+LOAD = 10e-15
+WORKERS = 2
+
+# start-up and counting
+SKIP_EDGES = 1
+CYCLES = 4
+START = 0.3e-9
+
+# the slowest band at the slowest corner runs near 3.3 GHz
+F_FLOOR_TOP = 7.0e9
+F_FLOOR_BOTTOM = 3.0e9
+
+
+class CounterError(RuntimeError):
+    pass
+
+
+def floor_frequency(band):
+    """A frequency below that of the band at any corner, which sets the run length."""
+    top, bottom = 1 / F_FLOOR_TOP, 1 / F_FLOOR_BOTTOM
+    return 1 / (top + (bottom - top) * band / (BANDS - 1))
+
+
+def count_frequency(time_s, voltage, level):
+    """Mean frequency over whole cycles after start-up."""
+    try:
+        return measure.frequency(time_s, voltage, level, skip=SKIP_EDGES, minimum_cycles=CYCLES)
+    except measure.MeasurementError as error:
+        raise CounterError(str(error)) from None
+
+
+def staircase(times, values):
+    """PWL that holds each value from its start time, with 10 ps steps between."""
+    points = [f"0 {values[0]:.6f}"]
+    for start, before, value in zip(times[1:], values, values[1:]):
+        points.append(f"{start - 10e-12:.6e} {before:.6f} {start:.6e} {value:.6f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck_body(corner, band, points, starts, tstop):
+    """One loaded ring in one band, stepped through (vint, vprop) points at the given start times."""
+    levels = " ".join(f"band{index}" for index in range(5))
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        "Vring vdd_ring 0 {vdd}",
+        f"Vint vint 0 {staircase(starts, [point[0] for point in points])}",
+        f"Vprop vprop 0 {staircase(starts, [point[1] for point in points])}",
+    ]
+    lines += [f"Vband{index} band{index} 0 {'{vdd}' if (band >> index) & 1 else 0}" for index in range(5)]
+    lines += [
+        "",
+        f"Xring vint vprop {levels} ring_out vdd_ring 0 ring",
+        "Xdiv2 ring_out half halfb vdd 0 div2",
+        "Xbuffer ring_out clk_out vdd 0 buffer",
+        f"Cload clk_out 0 {LOAD:.3e}",
+        "",
+    ]
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale*cfactor}}" for net in ("ring_out", "half", "halfb", "clk_out")]
+    lines += [
+        "",
+        "* start from the dc point with a kick, since an operating point held by .ic can fail to converge",
+        "Ikick ring_out 0 pulse(0 200u 0 5p 5p 20p 1u)",
+        f".tran 1p {round(tstop * 1e12)}p",
+    ]
+    return "\n".join(lines)
+
+
+def segment_length(frequency):
+    return float(f"{(SKIP_EDGES + CYCLES + 1) / frequency:.3e}")
+
+
+def ring_runs(corner, band, points, estimate=None):
+    """Frequency in Hz and ring power in W of one band at each (vint, vprop) point.
+
+    The points are held in turn in one run. estimate, when given, is a frequency
+    a little below the slowest point's, which shortens the run; a run that holds
+    too few cycles is repeated twice as long.
+    """
+    vint, vprop = points[0]
+    name = f"ring_b{band:02d}_i{round(vint * 1e4):04d}_p{round(vprop * 1e4):04d}_{len(points)}"
+    length = segment_length(estimate or floor_frequency(band))
+    for attempt in range(3):
+        starts = [0.0] + [START + number * length for number in range(1, len(points))]
+        ends = starts[1:] + [START + len(points) * length]
+        data = None
+        for margin in (20, 33):
+            # ngspice can stall on a last step shorter than the 1 ps maximum, so the run ends on a whole
+            # picosecond and, should it stall all the same, is repeated a little longer
+            tstop = (round(ends[-1] * 1e12) + margin) * 1e-12
+            try:
+                data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop), UPPER_LEVELS,
+                                    ["v(ring_out)", "i(vring)"], tstop)
+                break
+            except spicerun.SimulationError:
+                if margin != 20:
+                    raise
+        try:
+            windows = [START] + starts[1:]
+            results = [segment(corner, data, start, end) for start, end in zip(windows, ends)]
+            break
+        except CounterError as error:
+            if attempt == 2:
+                raise spicerun.SimulationError(f"{name}: {error}") from None
+            length = float(f"{2 * length:.3e}")
+    return results
+
+
+def segment(corner, data, start, end):
+    """Frequency and ring power over the whole cycles of one held point."""
+    time_s = data["time"]
+    inside = (time_s >= start) & (time_s <= end)
+    frequency = count_frequency(time_s[inside], data["v(ring_out)"][inside], corner.vcm)
+    late = inside & (time_s >= end - CYCLES / frequency)
+    current = -np.trapezoid(data["i(vring)"][late], time_s[late]) / (time_s[late][-1] - time_s[late][0])
+    return frequency, current * corner.vdd
+
+
+def band_frequency(corner, band, vint, vprop, estimate=None):
+    """Frequency in Hz of one band at the given vint and vprop."""
+    return ring_runs(corner, band, [(vint, vprop)], estimate)[0][0]
+
+
+def band_frequencies(corner, band, vints, vprop, estimate=None):
+    """Frequencies in Hz of one band at several vint, in one run."""
+    return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vint in vints], estimate)]
+
+
+def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WORKERS):
+    """Frequency table {band: {offset: Hz}} with vint at vcm + offset and vprop at vcm.
+
+    The end bands run first, and the run lengths of the others follow from
+    them, since 1/f is close to linear in the band code.
+    """
+    bands = sorted(bands)
+    offsets = sorted(offsets)
+    first, last = bands[0], bands[-1]
+    vints = [corner.vcm + offset for offset in offsets]
+    table = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        ends = {band: pool.submit(band_frequencies, corner, band, vints, corner.vcm) for band in {first, last}}
+        for band, future in ends.items():
+            table[band] = dict(zip(offsets, future.result()))
+        fast, slow = 1 / table[first][offsets[0]], 1 / table[last][offsets[0]]
+
+        def estimate(band):
+            share = (band - first) / max(last - first, 1)
+            return 0.9 / (fast + (slow - fast) * share)
+
+        futures = {pool.submit(band_frequencies, corner, band, vints, corner.vcm, estimate(band)): band
+                   for band in bands if band not in table}
+        for future in concurrent.futures.as_completed(futures):
+            table[futures[future]] = dict(zip(offsets, future.result()))
+    return table
+
+
+def figures(table):
+    """Range, overlap, end-band margins and reach from a full band table."""
+    bands = sorted(table)
+    low = np.array([table[band][-WINDOW] for band in bands])
+    centre = np.array([table[band][0.0] for band in bands])
+    high = np.array([table[band][WINDOW] for band in bands])
+    if np.any(np.diff(centre) >= 0):
+        worst = bands[int(np.argmax(np.diff(centre)))]
+        raise spicerun.SimulationError(f"band {worst + 1} is not slower than band {worst} at vcm")
+    if np.any(low >= centre) or np.any(high <= centre):
+        raise spicerun.SimulationError("frequency does not rise with vint in every band")
+
+    # steps to the faster and the slower neighbour
+    gaps = centre[:-1] - centre[1:]
+    faster = np.concatenate(([gaps[0]], gaps))
+    slower = np.concatenate((gaps, [gaps[-1]]))
+    overlap = (high[1:] - low[:-1]) / np.maximum(slower[:-1], slower[1:])
+    reach = np.minimum((high - centre) / faster, (centre - low) / slower)
+
+    slowest = int(np.argmin(centre))
+    fastest = int(np.argmax(centre))
+    return {
+        "fmin_ghz": low.min() / 1e9,
+        "fmax_ghz": high.max() / 1e9,
+        "overlap_ratio": overlap.min(),
+        "overlap_band": bands[int(np.argmin(overlap))],
+        "margin_low_steps": (F_LOW - centre[slowest]) / slower[slowest],
+        "margin_high_steps": (centre[fastest] - F_HIGH) / faster[fastest],
+        "reach_steps": reach.min(),
+        "reach_band": bands[int(np.argmin(reach))],
+        "centre_band": bands[int(np.argmin(np.abs(centre - F_CENTRE)))],
+        "steps": slower,
+    }
+
+
+def gains(corner, band, table):
+    """Kvi over the vint window and Kvp about vcm, in Hz/V, and the ring power at vcm."""
+    kvi = (table[band][WINDOW] - table[band][-WINDOW]) / (2 * WINDOW)
+    vcm = corner.vcm
+    points = [(vcm, vcm - PROP_OFFSET), (vcm, vcm + PROP_OFFSET), (vcm, vcm)]
+    (prop_low, _), (prop_high, _), (_, power) = ring_runs(corner, band, points, 0.9 * table[band][-WINDOW])
+    kvp = (prop_high - prop_low) / (2 * PROP_OFFSET)
+    return kvi, kvp, power
+
+
+def write_table(corner, table):
+    """The band table as CSV in the run folder, for the datasheet plots."""
+    lines = ["band,vint_low,vint_mid,vint_high,f_low,f_mid,f_high"]
+    for number in sorted(table):
+        row = table[number]
+        vints = [corner.vcm + offset for offset in (-WINDOW, 0.0, WINDOW)]
+        frequencies = [row[offset] for offset in (-WINDOW, 0.0, WINDOW)]
+        lines.append(",".join([str(number)] + [f"{value:.6g}" for value in vints + frequencies]))
+    (corner.folder / "ring_table.csv").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    started = time.process_time()
+    corner = spicerun.Corner()
+    note(f"ring bench at {corner.name}, wire scale {corner.wire_scale:g}: {BANDS} bands, vint at vcm and vcm +/- {WINDOW} V, vprop at vcm")
+    try:
+        table = sweep(corner)
+        result = figures(table)
+        band = result["centre_band"]
+        kvi, kvp, power = gains(corner, band, table)
+    except spicerun.SimulationError as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        return 1
+
+    write_table(corner, table)
+    for number in sorted(table):
+        row = table[number]
+        note(f"band {number}: {row[-WINDOW] / 1e9:.3f} {row[0.0] / 1e9:.3f} {row[WINDOW] / 1e9:.3f} GHz "
+             f"at vlo vcm vhi, step {result['steps'][number] / 1e9:.3f} GHz")
+    note(f"smallest overlap after band {result['overlap_band']}, smallest reach in band {result['reach_band']}")
+    note(f"gains and power in band {band}, {table[band][0.0] / 1e9:.3f} GHz at vcm")
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_ratio", "margin_low_steps", "margin_high_steps", "reach_steps"):
+        figure(name, result[name])
+    figure("kvi_ghz_per_v", kvi / 1e9)
+    figure("kvp_ghz_per_v", kvp / 1e9)
+    figure("power_mw", power * 1e3)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

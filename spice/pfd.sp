@@ -1,0 +1,144 @@
+* pfd
+
+.subckt pfd ref fb en up upb dn dnb vdd vss
+
+* ref flop
+Nps1_up_a s1_up s4_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node, one gate load
+Nps1_up_b s1_up s2_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node, one gate load
+Nns1_up_a s1_up s4_up s1_up_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nns1_up_b s1_up_m1 s2_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nps2_up_a s2_up ref vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: restores s2 after reset
+Nps2_up_b s2_up rb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: restores s2 after reset
+Nps2_up_c s2_up s1_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: restores s2 after reset
+Nns2_up_a s2_up ref s2_up_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series, input edge at the top
+Nns2_up_b s2_up_m1 rb s2_up_m2 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series, input edge at the top
+Nns2_up_c s2_up_m2 s1_up vss vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series, input edge at the top
+Nps3_up_a s3_up ref vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nps3_up_b s3_up s2_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nps3_up_c s3_up s4_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nns3_up_a s3_up ref s3_up_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series
+Nns3_up_b s3_up_m1 s2_up s3_up_m2 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series
+Nns3_up_c s3_up_m2 s4_up vss vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series
+Nps4_up_a s4_up s3_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nps4_up_b s4_up rb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nns4_up_a s4_up s3_up s4_up_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nns4_up_b s4_up_m1 rb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Npq_up_a q_up s2_up vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives reset gate and output drivers
+Npq_up_b q_up qb_up vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives reset gate and output drivers
+Nnq_up_a q_up s2_up q_up_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series
+Nnq_up_b q_up_m1 qb_up vss vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series
+Npqb_up_a qb_up rb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: fast rise on reset
+Npqb_up_b qb_up q_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: fast rise on reset
+Nnqb_up_a qb_up rb qb_up_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series, rb at the top
+Nnqb_up_b qb_up_m1 q_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series, rb at the top
+
+* fb flop
+Nps1_dn_a s1_dn s4_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node, one gate load
+Nps1_dn_b s1_dn s2_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node, one gate load
+Nns1_dn_a s1_dn s4_dn s1_dn_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nns1_dn_b s1_dn_m1 s2_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nps2_dn_a s2_dn fb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: restores s2 after reset
+Nps2_dn_b s2_dn rb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: restores s2 after reset
+Nps2_dn_c s2_dn s1_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: restores s2 after reset
+Nns2_dn_a s2_dn fb s2_dn_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series, input edge at the top
+Nns2_dn_b s2_dn_m1 rb s2_dn_m2 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series, input edge at the top
+Nns2_dn_c s2_dn_m2 s1_dn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series, input edge at the top
+Nps3_dn_a s3_dn fb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nps3_dn_b s3_dn s2_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nps3_dn_c s3_dn s4_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nns3_dn_a s3_dn fb s3_dn_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series
+Nns3_dn_b s3_dn_m1 s2_dn s3_dn_m2 vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series
+Nns3_dn_c s3_dn_m2 s4_dn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: three in series
+Nps4_dn_a s4_dn s3_dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nps4_dn_b s4_dn rb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node
+Nns4_dn_a s4_dn s3_dn s4_dn_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Nns4_dn_b s4_dn_m1 rb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series
+Npq_dn_a q_dn s2_dn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives reset gate and output drivers
+Npq_dn_b q_dn qb_dn vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: drives reset gate and output drivers
+Nnq_dn_a q_dn s2_dn q_dn_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series
+Nnq_dn_b q_dn_m1 qb_dn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series
+Npqb_dn_a qb_dn rb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: fast rise on reset
+Npqb_dn_b qb_dn q_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: fast rise on reset
+Nnqb_dn_a qb_dn rb qb_dn_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series, rb at the top
+Nnqb_dn_b qb_dn_m1 q_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series, rb at the top
+
+* reset path
+Npreset_a reset_n q_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
+Npreset_b reset_n q_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
+Nnreset_a reset_n q_up reset_n_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
+Nnreset_b reset_n_m1 q_dn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
+Npenable_a reset_en reset_n vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
+Npenable_b reset_en en vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
+Nnenable_a reset_en reset_n reset_en_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
+Nnenable_b reset_en_m1 en vss vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
+Nprb rb reset_en vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
+Nnrb rb reset_en vss vss nmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
+
+* up drivers
+Npup_pre up_pre q_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
+Nnup_pre up_pre q_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
+Npup_out up up_pre vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Nnup_out up up_pre vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Nnup_pass up_pass vdd q_up vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
+Npup_pass up_pass vss q_up vdd pmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
+Npupb_out upb up_pass vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Nnupb_out upb up_pass vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Npup_keep upb up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+Nnup_keep upb up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+Npupb_keep up upb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+Nnupb_keep up upb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+
+* dn drivers
+Npdn_pre dn_pre q_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
+Nndn_pre dn_pre q_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
+Npdn_out dn dn_pre vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Nndn_out dn dn_pre vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Nndn_pass dn_pass vdd q_dn vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
+Npdn_pass dn_pass vss q_dn vdd pmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
+Npdnb_out dnb dn_pass vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Nndnb_out dnb dn_pass vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Npdn_keep dnb dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+Nndn_keep dnb dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+Npdnb_keep dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+Nndnb_keep dn dnb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+
+* wire loads
+Cs1_up_m1 s1_up_m1 vss {0.15f*wire_scale*cfactor}
+Cs2_up_m1 s2_up_m1 vss {0.15f*wire_scale*cfactor}
+Cs2_up_m2 s2_up_m2 vss {0.15f*wire_scale*cfactor}
+Cs3_up_m1 s3_up_m1 vss {0.15f*wire_scale*cfactor}
+Cs3_up_m2 s3_up_m2 vss {0.15f*wire_scale*cfactor}
+Cs4_up_m1 s4_up_m1 vss {0.15f*wire_scale*cfactor}
+Cq_up_m1 q_up_m1 vss {0.15f*wire_scale*cfactor}
+Cqb_up_m1 qb_up_m1 vss {0.15f*wire_scale*cfactor}
+Cs1_up s1_up vss {0.15f*wire_scale*cfactor}
+Cs2_up s2_up vss {0.15f*wire_scale*cfactor}
+Cs3_up s3_up vss {0.15f*wire_scale*cfactor}
+Cs4_up s4_up vss {0.15f*wire_scale*cfactor}
+Cq_up q_up vss {0.15f*wire_scale*cfactor}
+Cqb_up qb_up vss {0.15f*wire_scale*cfactor}
+Cs1_dn_m1 s1_dn_m1 vss {0.15f*wire_scale*cfactor}
+Cs2_dn_m1 s2_dn_m1 vss {0.15f*wire_scale*cfactor}
+Cs2_dn_m2 s2_dn_m2 vss {0.15f*wire_scale*cfactor}
+Cs3_dn_m1 s3_dn_m1 vss {0.15f*wire_scale*cfactor}
+Cs3_dn_m2 s3_dn_m2 vss {0.15f*wire_scale*cfactor}
+Cs4_dn_m1 s4_dn_m1 vss {0.15f*wire_scale*cfactor}
+Cq_dn_m1 q_dn_m1 vss {0.15f*wire_scale*cfactor}
+Cqb_dn_m1 qb_dn_m1 vss {0.15f*wire_scale*cfactor}
+Cs1_dn s1_dn vss {0.15f*wire_scale*cfactor}
+Cs2_dn s2_dn vss {0.15f*wire_scale*cfactor}
+Cs3_dn s3_dn vss {0.15f*wire_scale*cfactor}
+Cs4_dn s4_dn vss {0.15f*wire_scale*cfactor}
+Cq_dn q_dn vss {0.15f*wire_scale*cfactor}
+Cqb_dn qb_dn vss {0.15f*wire_scale*cfactor}
+Creset_n_m1 reset_n_m1 vss {0.15f*wire_scale*cfactor}
+Creset_en_m1 reset_en_m1 vss {0.15f*wire_scale*cfactor}
+Creset_n reset_n vss {0.15f*wire_scale*cfactor}
+Creset_en reset_en vss {0.15f*wire_scale*cfactor}
+Crb rb vss {0.15f*wire_scale*cfactor}
+Cup_pre up_pre vss {0.15f*wire_scale*cfactor}
+Cup_pass up_pass vss {0.15f*wire_scale*cfactor}
+Cdn_pre dn_pre vss {0.15f*wire_scale*cfactor}
+Cdn_pass dn_pass vss {0.15f*wire_scale*cfactor}
+
+.ends pfd

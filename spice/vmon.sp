@@ -1,0 +1,90 @@
+.subckt vmon clk vint vlo vhi low high vdd vss
+
+* low comparator
+Nmtail_low tail_low clk vss vss nmos_lvt l=20n nfin=4 $ 4 fins: decides within 100 ps at the slow corner
+Nmin_plus_low drain_plus_low vlo tail_low vss nmos_lvt l=20n nfin=2 $ 2 fins: small for low kickback
+Nmin_minus_low drain_minus_low vint tail_low vss nmos_lvt l=20n nfin=2 $ 2 fins: matches the other input
+Nmlatch_plus_low latch_plus_low latch_minus_low drain_plus_low vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nmlatch_minus_low latch_minus_low latch_plus_low drain_minus_low vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nplatch_plus_low latch_plus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nplatch_minus_low latch_minus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Npprecharge_latch_plus_low latch_plus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge in 1.25 ns
+Npprecharge_latch_minus_low latch_minus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge in 1.25 ns
+Npprecharge_drain_plus_low drain_plus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
+Npprecharge_drain_minus_low drain_minus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
+
+* low comparator output inverters
+* the inverters give both latch nodes the same load in every state; a set-reset
+* latch on them directly loads one side more and leaves an offset of several mV
+Npset_plus_low set_plus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_plus_low set_plus_low latch_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Npset_minus_low set_minus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_minus_low set_minus_low latch_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+
+* low comparator set-reset latch
+Npnor_q_a_low q_stack_low set_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_q_b_low q_low qb_low q_stack_low vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_q_a_low q_low set_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_q_b_low q_low qb_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_qb_a_low qb_stack_low set_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_qb_b_low qb_low q_low qb_stack_low vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_qb_a_low qb_low set_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_qb_b_low qb_low q_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npout_low low qb_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
+Nmout_low low qb_low vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
+
+* high comparator
+Nmtail_high tail_high clk vss vss nmos_lvt l=20n nfin=4 $ 4 fins: decides within 100 ps at the slow corner
+Nmin_plus_high drain_plus_high vint tail_high vss nmos_lvt l=20n nfin=2 $ 2 fins: small for low kickback
+Nmin_minus_high drain_minus_high vhi tail_high vss nmos_lvt l=20n nfin=2 $ 2 fins: matches the other input
+Nmlatch_plus_high latch_plus_high latch_minus_high drain_plus_high vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nmlatch_minus_high latch_minus_high latch_plus_high drain_minus_high vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nplatch_plus_high latch_plus_high latch_minus_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nplatch_minus_high latch_minus_high latch_plus_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Npprecharge_latch_plus_high latch_plus_high clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge in 1.25 ns
+Npprecharge_latch_minus_high latch_minus_high clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge in 1.25 ns
+Npprecharge_drain_plus_high drain_plus_high clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
+Npprecharge_drain_minus_high drain_minus_high clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
+
+* high comparator output inverters
+Npset_plus_high set_plus_high latch_plus_high vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_plus_high set_plus_high latch_plus_high vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Npset_minus_high set_minus_high latch_minus_high vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_minus_high set_minus_high latch_minus_high vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+
+* high comparator set-reset latch
+Npnor_q_a_high q_stack_high set_minus_high vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_q_b_high q_high qb_high q_stack_high vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_q_a_high q_high set_minus_high vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_q_b_high q_high qb_high vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_qb_a_high qb_stack_high set_plus_high vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_qb_b_high qb_high q_high qb_stack_high vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_qb_a_high qb_high set_plus_high vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_qb_b_high qb_high q_high vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npout_high high qb_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
+Nmout_high high qb_high vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
+
+* wire loads
+Cw_tail_low tail_low vss {0.15f*wire_scale*cfactor}
+Cw_drain_plus_low drain_plus_low vss {0.15f*wire_scale*cfactor}
+Cw_drain_minus_low drain_minus_low vss {0.15f*wire_scale*cfactor}
+Cw_latch_plus_low latch_plus_low vss {0.15f*wire_scale*cfactor}
+Cw_latch_minus_low latch_minus_low vss {0.15f*wire_scale*cfactor}
+Cw_set_plus_low set_plus_low vss {0.15f*wire_scale*cfactor}
+Cw_set_minus_low set_minus_low vss {0.15f*wire_scale*cfactor}
+Cw_q_low q_low vss {0.15f*wire_scale*cfactor}
+Cw_qb_low qb_low vss {0.15f*wire_scale*cfactor}
+Cw_q_stack_low q_stack_low vss {0.15f*wire_scale*cfactor}
+Cw_qb_stack_low qb_stack_low vss {0.15f*wire_scale*cfactor}
+Cw_tail_high tail_high vss {0.15f*wire_scale*cfactor}
+Cw_drain_plus_high drain_plus_high vss {0.15f*wire_scale*cfactor}
+Cw_drain_minus_high drain_minus_high vss {0.15f*wire_scale*cfactor}
+Cw_latch_plus_high latch_plus_high vss {0.15f*wire_scale*cfactor}
+Cw_latch_minus_high latch_minus_high vss {0.15f*wire_scale*cfactor}
+Cw_set_plus_high set_plus_high vss {0.15f*wire_scale*cfactor}
+Cw_set_minus_high set_minus_high vss {0.15f*wire_scale*cfactor}
+Cw_q_high q_high vss {0.15f*wire_scale*cfactor}
+Cw_qb_high qb_high vss {0.15f*wire_scale*cfactor}
+Cw_q_stack_high q_stack_high vss {0.15f*wire_scale*cfactor}
+Cw_qb_stack_high qb_stack_high vss {0.15f*wire_scale*cfactor}
+.ends vmon
