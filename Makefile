@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending plots loop-behavioural clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural clean
 
 setup: $(VENV)/.installed
 
@@ -24,6 +24,12 @@ signoff: build
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# block benches that no row reads, at tt_25c; figures in build/signoff/athryn.sim.BENCH
+blocks: build
+	for bench in pump lpf divider pfd; do \
+	  $(RUN) signoff sim signoff/athryn.toml $$bench --corner tt_25c || exit 1; \
+	done
 
 plots: setup
 	$(RUN) python3 tools/plots.py

@@ -2,7 +2,9 @@
 
 import math
 import re
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -363,7 +365,7 @@ def main():
     import ring
 
     # block measurements at this corner
-    band, vcm_table = choose_band(corner, ring.band_frequency)
+    band, _ = choose_band(corner, ring.band_frequency)
     fit = ring_fit(corner, band, ring.band_frequency)
     vint = vint_for(fit, F_TARGET, corner.vcm)
     unit_prop, unit_int = pump_units(corner, pump)
@@ -415,8 +417,8 @@ def main():
     figure("lock_error_ps", settled["lock_error"] * 1e12)
     figure("static_offset_ps", settled["offset"] * 1e12)
     figure("settle_ns", settled["settle"] * 1e9)
-    cpu = timing["cpu_s"] + ten["cpu_s"] + settled["cpu_s"]
-    figure("cpu_s", cpu)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", time.process_time() + children.ru_utime + children.ru_stime)
     return 0
 
 

@@ -45,7 +45,7 @@ class Corner:
     def label(self):
         text = self.name
         if self.wire_scale != 1.0:
-            text += f" wire_scale={self.wire_scale:g}"
+            text += f" with wire scale {self.wire_scale:g}"
         return text
 
 

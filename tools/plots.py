@@ -1,4 +1,8 @@
-"""Datasheet plots from the tt_25c runs of `signoff sim`: ring tuning curves and the lock transient."""
+"""Datasheet plots: ring tuning curves and the lock transient at tt_25c.
+
+Reads the run folders of `signoff sim signoff/athryn.toml ring --corner tt_25c` and of the loop bench
+at tt_25c, or the folders given as arguments.
+"""
 
 import csv
 import pathlib
@@ -28,8 +32,8 @@ def run_folder(bench, corner="tt_25c"):
     return folder
 
 
-def tuning_curves():
-    path = run_folder("ring") / "ring_table.csv"
+def tuning_curves(folder):
+    path = folder / "ring_table.csv"
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
@@ -47,8 +51,8 @@ def tuning_curves():
     figure.savefig(PLOTS / "tuning_tt.png")
 
 
-def lock_transient():
-    data = spicerun.read_wrdata(run_folder("loop") / "loop_settling.data")
+def lock_transient(folder):
+    data = spicerun.read_wrdata(folder / "loop_settling.data")
     time = data["time"]
     errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], 0.35, skip=1)
     edges = measure.crossings(time, data["v(ref)"], 0.35, "rise")[1:][:len(errors)]
@@ -68,12 +72,14 @@ def lock_transient():
     figure.savefig(PLOTS / "lock_tt.png")
 
 
-def main():
+def main(arguments):
+    ring = pathlib.Path(arguments[0]) if len(arguments) > 0 else run_folder("ring")
+    loop = pathlib.Path(arguments[1]) if len(arguments) > 1 else run_folder("loop")
     PLOTS.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
+    tuning_curves(ring)
+    lock_transient(loop)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

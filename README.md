@@ -42,9 +42,9 @@ names the command that made it. The corners are those of signoff/athryn.limits.t
 | band_overlap, ring.overlap_ratio | at least 0.333 | 2.865 | 3.093 | 2.777 | ring bench |
 | range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.360 | 8.370 | 15.113 | ring bench, wire_scale = 2 |
 | lock_typical, loop.lock_error_ps | at most 10 ps | 4.99 | | | loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | COUNT | | | loop bench, ten-cycle and divider runs |
-| lock_correction, loop.correction_sign | at least 1 | SIGN | | | loop bench, ten-cycle run |
-| power, loop.power_mw | at most 12 mW | POWER | | | loop bench, ten-cycle run |
+| lock_count, loop.count_error | at most 0 | 0 | | | loop bench, ten-cycle and divider runs |
+| lock_correction, loop.correction_sign | at least 1 | 1 | | | loop bench, ten-cycle run |
+| power, loop.power_mw | at most 12 mW | 2.18 | | | loop bench, ten-cycle run |
 
 The ring bench figures come from `signoff sim signoff/athryn.toml ring --corner C` at each corner. The
 loop figures at tt_25c come from the loop bench's runs at tt_25c (`bench/loop.py`, whose functions
@@ -63,7 +63,7 @@ Figures of the review's cases at tt_25c, schematic:
 | pump current within 5% (aim 0.18 V to vdd - 0.18 V) | pump.compliance_low_v, pump.compliance_high_v | 0.124 to 0.567 V (ss_125c 0.150 to 0.499 V) | pump bench |
 | smallest reach of a band from its vcm frequency (aim 1 step) | ring.reach_steps | 1.196 (ss_125c 1.334, ff_m40c 1.140) | ring bench |
 | end-band margins with doubled wires (aim 1 step) | ring.margin_low_steps, ring.margin_high_steps | 17.1 and 7.87 (ss_125c 38.5 and 2.22, ff_m40c 4.40 and 10.29) | ring bench, wire_scale = 2 |
-| CPU of 20 ns of the whole transistor deck | loop.cpu_20ns_s | CPU20 s | loop bench, timing run |
+| CPU of 20 ns of the whole transistor deck | loop.cpu_20ns_s | 271 s | loop bench, timing run |
 | dividers count right at the top band | divider.count_error, loop.count_error | 0 at 4 and 13 GHz, every mode and corner | divider bench |
 
 ## The two-run form
@@ -95,7 +95,8 @@ make test       # the measurement code's tests (pytest)
 ```
 
 Both commands create a virtual environment under build/ with numpy, scipy, matplotlib and pytest.
-The specification names the Python package control, which the model will use. It is not installed,
+`make blocks` runs the pump, lpf, divider and PFD benches at tt_25c, which signoff leaves out of its
+run because no row of the specification reads them. The specification names the Python package control, which the model will use. It is not installed,
 because the model is not built yet. `make plots` redraws the PNG files under doc/plots from the tt_25c
 runs of `signoff sim`. `make loop-behavioural` runs the first loop, on behavioural blocks, that was
 closed before the transistor blocks were swapped in. CI (.ci/run) runs `make setup`, `make build`,
