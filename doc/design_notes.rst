@@ -108,6 +108,32 @@ Figures not read
    signoff prefixes the bench name itself, so a bench that prints ring.fmax_ghz gives no figure. Every
    bench prints bare names.
 
+No operating point for the whole top
+   The analog top gives no operating point, with or without .ic on the ring and with rshunt, because of
+   the TSPC dividers' dynamic nodes. The transistor runs start from zero with the supply ramped over
+   1 ns and the PFD held off for about 16 ns.
+
+vprop dragged down at start-up
+   Started from zero, the filter's vcm tap (2 pF fed by a ladder of some 40 kOhm) took far longer than
+   the run to charge, so vcm and vprop sat near 0.2 V and the ring ran at 5.91 GHz against 6.40 GHz
+   expected. The loop bench now solves the operating point of the PFD, pumps, bias, filter and monitor
+   on their own, which converges at tt_25c and ss_125c, and starts the whole top from those node
+   voltages. The ring then ran at 6.386 GHz with the preset from the ring bench.
+
+Wrong sign of the integral correction with a small error
+   Started in lock with the reference 20 ps early, vint fell by 0.33 mV over ten cycles where the
+   error called for a rise of about 0.07 mV. Right after the PFD is enabled, each pump cycle moves vint
+   by up to -0.18 mV, falling off over the following cycles, which is larger than the correction of a
+   20 ps error. The ten-cycle run now has six cycles in lock first and then steps the reference 60 ps
+   early. The correction is vint's change over the ten cycles after the step less its drift over the
+   last warm cycles (1.87 mV against a drift of -0.17 mV a cycle at tt_25c). The size of this switching
+   disturbance is not explained yet and is listed in signoff/pending.
+
+No operating point at ff_m40c
+   At ff_m40c the pumps and bias give no operating point, with gmin and source stepping and with rshunt,
+   as in the pump bench. The loop bench stops there, so the loop rows at ff_m40c stand in
+   signoff/pending.
+
 Settling run too slow at a 2 ps step
    The settling run holds about 590 BSIM-CMG devices, most of them in the two pumps, and costs about
    12 ms a step. At a 2 ps step 100 ns took 555 s of CPU. With kit inverters removed from the reference

@@ -66,6 +66,17 @@ Figures of the review's cases at tt_25c, schematic:
 | CPU of 20 ns of the whole transistor deck | loop.cpu_20ns_s | 271 s | loop bench, timing run |
 | dividers count right at the top band | divider.count_error, loop.count_error | 0 at 4 and 13 GHz, every mode and corner | divider bench |
 
+![Ring bands at tt_25c](doc/plots/tuning_tt.png)
+
+The tuning curves are the ring bench at tt_25c on the schematic, each band at vint = vlo, vcm and vhi
+with vprop at vcm. The dashed lines mark 5.6, 6.4 and 7.2 GHz.
+
+![Lock transient at tt_25c](doc/plots/lock_tt.png)
+
+The lock transient is the loop bench's settling run at tt_25c: the PFD, pumps, bias, filter and
+monitor as transistors, the ring and dividers as the phase integrator fitted to the ring bench. It
+settles within 2 ps of its final offset of -4.5 ps after 542 ns. `tools/plots.py` draws both plots.
+
 ## The two-run form
 
 20 ns of the whole transistor deck (about 760 BSIM-CMG devices at a 2 ps step) takes about 270 s of
