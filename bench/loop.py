@@ -120,7 +120,9 @@ def settling_deck(corner, preset, tstop):
 
     The ring and dividers are one phase integrator in fb cycles, fitted to the
     ring bench at this corner. The reference and fb reach the PFD through 1 kOhm,
-    because kit inverters there stall ngspice at the 5 ps step that keeps the run short.
+    since inverter chains stalled ngspice at steps of 3 ps or more in the divider
+    bench, and this run needs a 5 ps step to stay short. The divider's delay is left
+    out: it is a constant phase offset that the step response does not see.
     """
     fit = preset["fit"]
     vcm = corner.vcm

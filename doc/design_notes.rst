@@ -134,6 +134,13 @@ No operating point at ff_m40c
    as in the pump bench. The loop bench stops there, so the loop rows at ff_m40c stand in
    signoff/pending.
 
+Static phase offset at ss_125c
+   In the CI run the settling run locked at every corner it reached, but at ss_125c it held a static
+   phase offset of -13.1 ps (fb early), against -5.1 ps at tt_25c, so the largest error over its last
+   32 cycles is 13.7 ps against the 10 ps row. Where the offset comes from (pump up and down mismatch,
+   switching charge, or the leakage of the off DAC bits at 125 C) is not separated yet. The row stands
+   in signoff/pending.
+
 Settling run too slow at a 2 ps step
    The settling run holds about 590 BSIM-CMG devices, most of them in the two pumps, and costs about
    12 ms a step. At a 2 ps step 100 ns took 555 s of CPU. With kit inverters removed from the reference
