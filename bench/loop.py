@@ -237,6 +237,11 @@ def timing_run(corner, preset):
     return {"cpu_s": data["cpu_s"], "frequency": frequency, "fb_edges": fb_edges, "ref_lag": ref_lag}
 
 
+def on_target(preset, timing, kvi_local):
+    """The preset with vint moved by the timing run's frequency error."""
+    return dict(preset, vint=preset["vint"] + (F_TARGET - timing["frequency"]) / kvi_local)
+
+
 def aligned_edge(timing):
     """Predicted time of the first fb edge after start-up, once vint puts the ring on target.
 
@@ -258,8 +263,7 @@ def lock_run(corner, preset, timing, kvi_local):
     passed. The count and vint's change are taken over the ten cycles after the
     step, less vint's drift over the last warm cycles.
     """
-    vint = preset["vint"] + (F_TARGET - timing["frequency"]) / kvi_local
-    preset = dict(preset, vint=vint)
+    preset = on_target(preset, timing, kvi_local)
     aligned = aligned_edge(timing)
     enable_at = aligned - T_REF / 2
     source_edges = [aligned + k * T_REF - timing["ref_lag"] - (LEAD if k >= WARM else 0) for k in range(WARM + 11)]
@@ -286,7 +290,7 @@ def lock_run(corner, preset, timing, kvi_local):
     power = measure.supply_power(data["time"], data["i(vsupply)"], corner.vdd, start, stop)
     return {"cycles": cycles, "count_error": round(cycles) - 10 * N, "errors": errors, "drift": drift,
             "vint_change": change, "sign": 1 if right else -1, "power": power, "cpu_s": data["cpu_s"],
-            "vint": vint}
+            "vint": preset["vint"]}
 
 
 def operating_point(corner, preset):
@@ -348,8 +352,7 @@ def settling_run(corner, preset):
 
 def transistor_settling_run(corner, preset, timing, kvi_local):
     """The whole loop on transistors from the phase step, where its CPU time allows."""
-    vint = preset["vint"] + (F_TARGET - timing["frequency"]) / kvi_local
-    preset = dict(preset, vint=vint)
+    preset = on_target(preset, timing, kvi_local)
     aligned = aligned_edge(timing)
     ref_delay = aligned + STEP - timing["ref_lag"] - 5e-12
     tstop = aligned + (SETTLE_CYCLES + 1) * T_REF
