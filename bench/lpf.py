@@ -1,4 +1,4 @@
-"""Loop filter bench: the vcm buffer, the tap ladder, the hold switch and the vint monitor."""
+"""Loop filter bench: the vcm buffer, the tap ladders, the hold switch and the vint monitor."""
 
 import sys
 
@@ -14,8 +14,11 @@ R_NOMINAL = 1.5e3
 PUMP_PULSE = 136e-6
 F_REF = 400e6
 T_REF = 1 / F_REF
-RAMP_SPAN = 3e-3
-RAMP_TIME = 120e-9
+RAMP_SPAN = 2e-3
+RAMP_TIME = 80e-9
+HOLD_WAIT = 3e-6
+COUNT_TIME = 2048 * T_REF
+SETTLED = 1e-3
 
 
 def wire(net):
@@ -30,6 +33,13 @@ def driver(name, source, node):
     ])
 
 
+def logic_load(net):
+    return "\n".join([
+        f"X{net}_load 0 vdd_bench {net} {net}_n INVx2_ASAP7_75t_L",
+        wire(f"{net}_n"),
+    ])
+
+
 def supplies(corner):
     return "\n".join([
         f"Vdd_lpf vdd_lpf 0 {corner.vdd}",
@@ -39,7 +49,7 @@ def supplies(corner):
 
 
 def control(name, wave):
-    """A static or slow control line: a source through 1 kOhm, the size of a logic gate's output."""
+    """A static or slow line: a source through 1 kOhm, the size of a logic gate's output."""
     return "\n".join([
         f"V{name}_src {name}_src 0 {wave}",
         f"R{name}_src {name}_src {name} 1k",
@@ -52,9 +62,16 @@ def static_hold(corner, hold1, hold0):
                      for name, level in (("hold1", hold1), ("hold0", hold0)))
 
 
-def filter_instance():
+def filter_instance(corner):
+    # the ring's varactors load vint and vprop, their gates held at the ring nodes' mean
+    varactors = []
+    for stage in range(1, 4):
+        varactors.append(f"Nload_varint{stage} vint ring_mean vint 0 nmos_lvt l=40n nfin=6 nf=250")
+        varactors.append(f"Nload_varprop{stage} vprop ring_mean vprop 0 nmos_lvt l=40n nfin=8 nf=150")
     return "\n".join([
         "Xlpf vint vprop hold0 hold1 vlo vhi vdd_lpf 0 lpf",
+        *varactors,
+        control("ring_mean", corner.vcm),
         wire("vint"),
         wire("vprop"),
         wire("vlo"),
@@ -66,40 +83,176 @@ def trim_resistance(corner):
     return R_NOMINAL * corner.rfactor
 
 
+# measurement
+
+def record(time, values, name="value"):
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"time or {name} is not numeric") from None
+    if time.ndim != 1 or values.shape != time.shape or len(time) < 2:
+        raise measure.MeasurementError(f"time and {name} must be one-dimensional, of equal length and "
+                                       "at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise measure.MeasurementError(f"time or {name} holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("time does not increase at every sample")
+    return time, values
+
+
+def window(time, values, start, stop):
+    """Samples from start to stop, with both ends interpolated; the record must cover the window."""
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise measure.MeasurementError(f"window {start:.6g} s to {stop:.6g} s is empty or outside the record "
+                                       f"{time[0]:.6g} s to {time[-1]:.6g} s")
+    inside = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inside], [stop]))
+    return span, np.interp(span, time, values)
+
+
+def mean_over(time, values, start, stop):
+    span, part = window(time, values, start, stop)
+    return float(np.trapezoid(part, span) / (stop - start))
+
+
+def trim_figures(current, vcm, trim, trim_most, resistance):
+    """vcm's worst shift at the trim current and at the largest current, and the output resistance."""
+    current, vcm = record(current, vcm, "vcm")
+    reach = trim_most * (1 - 1e-6)
+    if trim_most < trim or current[0] > -reach or current[-1] < reach:
+        raise measure.MeasurementError(f"the sweep from {current[0]:.4g} A to {current[-1]:.4g} A does not "
+                                       f"reach +-{trim_most:.4g} A")
+    zero = int(np.argmin(np.abs(current)))
+    if abs(current[zero]) > 1e-9:
+        raise measure.MeasurementError("the trim sweep holds no zero-current point")
+
+    def moved(amount):
+        return float(np.interp(amount, current, vcm) - vcm[zero])
+
+    return {
+        "zero": zero,
+        "shift_pct": 100 * max(abs(moved(trim)), abs(moved(-trim))) / (trim * resistance),
+        "shift_most_pct": 100 * max(abs(moved(trim_most)), abs(moved(-trim_most))) / (trim_most * resistance),
+        "rout_ohm": (moved(1e-6) - moved(-1e-6)) / 2e-6,
+    }
+
+
+def step_figures(time, vcm, step_on, step_off, pulses_on, stop):
+    """Peak, overshoot and 5% settling of vcm after a current step, and its peak under pump pulses."""
+    time, vcm = record(time, vcm, "vcm")
+    base = mean_over(time, vcm, step_on - 10e-9, step_on)
+    final = mean_over(time, vcm, step_off - 10e-9, step_off)
+    step_time, step_vcm = window(time, vcm, step_on, step_off)
+    excursion = step_vcm - base
+    worst = int(np.argmax(np.abs(excursion)))
+    peak = excursion[worst]
+    if peak == 0:
+        raise measure.MeasurementError("vcm does not move at the current step")
+    overshoot = max(0.0, float(np.max(-np.sign(peak) * (excursion[worst:] - (final - base)))))
+    outside = np.flatnonzero(np.abs(step_vcm - final) > 0.05 * abs(peak))
+    settle = step_time[outside[-1]] - step_on if len(outside) else 0.0
+    _, pulsed = window(time, vcm, pulses_on, stop)
+    return {
+        "step_mv": 1e3 * abs(peak),
+        "overshoot_pct": 100 * overshoot / abs(peak),
+        "settle_ns": 1e9 * settle,
+        "pulse_mv": 1e3 * float(np.max(np.abs(pulsed - base))),
+    }
+
+
+def hold_settling(time, vint, tap, start, stop, tail=0.2e-6, band=SETTLED):
+    """vint's error against its tap at the segment's end, and when it last left the tap's settled value."""
+    time, vint = record(time, vint, "vint")
+    _, tap = record(time, tap, "tap")
+    span, difference = window(time, vint - tap, stop - tail, stop)
+    settled = mean_over(time, tap, stop - tail, stop)
+    span, part = window(time, vint, start, stop)
+    outside = np.flatnonzero(np.abs(part - settled) > band)
+    if len(outside) and span[outside[-1]] > stop - tail:
+        raise measure.MeasurementError(f"vint is still {1e3 * abs(part[-1] - settled):.3g} mV from its tap "
+                                       "at the end of the segment")
+    return {
+        "error": float(np.max(np.abs(difference))),
+        "settle": float(span[outside[-1]] - start) if len(outside) else 0.0,
+    }
+
+
+def hold_shift(time, vcm, change, wait=HOLD_WAIT, count=COUNT_TIME, before=1e-6):
+    """vcm's largest move over a count that starts wait after a hold change, against its mean before it."""
+    time, vcm = record(time, vcm, "vcm")
+    reference = mean_over(time, vcm, change - before, change)
+    _, counted = window(time, vcm, change + wait, change + wait + count)
+    return float(np.max(np.abs(counted - reference)))
+
+
+def drift(time, vint, start, stop):
+    """Slope of a straight line fitted to vint over a window, in V/s."""
+    time, vint = record(time, vint, "vint")
+    span, part = window(time, vint, start, stop)
+    return float(np.polyfit(span - start, part, 1)[0])
+
+
+def hold_figures(time, vint, vcm, taps, change, free_start, free_stop):
+    """The worst hold error and settling over the taps, vcm's shift after the change to the cm tap and
+    vint's drift once released.
+
+    taps maps each tap to its waveform and segment; the segment that starts from the operating point
+    is named "start" and is left out of the settling.
+    """
+    held = {tap: hold_settling(time, vint, values, start, stop) for tap, (values, start, stop) in taps.items()}
+    if not set(held) - {"start"}:
+        raise measure.MeasurementError("no hold change to measure settling from")
+    return {
+        "error_mv": 1e3 * max(part["error"] for part in held.values()),
+        "settle_us": 1e6 * max(part["settle"] for tap, part in held.items() if tap != "start"),
+        "vcm_shift_mv": 1e3 * hold_shift(time, vcm, change),
+        "free_drift_mv_per_us": 1e3 * 1e-6 * drift(time, vint, free_start, free_stop),
+    }
+
+
+def trip_level(inputs, states):
+    """The input level where a clocked flag changes state, from its input and state at each clock edge."""
+    inputs = np.asarray(inputs, dtype=float)
+    states = np.asarray(states, dtype=bool)
+    if inputs.shape != states.shape or len(inputs) < 2 or not np.all(np.isfinite(inputs)):
+        raise measure.MeasurementError("the flag's samples are too few, uneven or not finite")
+    changes = np.flatnonzero(states[:-1] != states[1:])
+    if len(changes) != 1:
+        raise measure.MeasurementError(f"the flag changes {len(changes)} times on its ramp, not once")
+    k = changes[0]
+    return float(0.5 * (inputs[k] + inputs[k + 1])), bool(states[0])
+
+
+# runs
+
 def measure_vcm_buffer(corner):
     """vcm against a DC trim current into vprop, with vint held on the vcm tap as in the trim."""
     body = "\n".join([
         supplies(corner),
         static_hold(corner, 1, 0),
-        filter_instance(),
+        filter_instance(corner),
         "Itrim 0 vprop 0",
         f".dc Itrim {-TRIM_MOST} {TRIM_MOST} 1u",
     ])
     data = spicerun.run(corner, "lpf_vcm_dc", body,
-                        vectors=["v(xlpf.vcm)", "v(xlpf.vcm_tap)", "v(vlo)", "v(vhi)", "v(vint)", "i(Vdd_lpf)"])
-    current = data[[name for name in data if name not in ("cpu_s", "wall_s")][0]]
-    vcm = data["v(xlpf.vcm)"]
-    zero = int(np.argmin(np.abs(current)))
-    if abs(current[zero]) > 1e-9:
-        raise spicerun.SimulationError("the trim sweep holds no zero-current point")
-    vcm_zero = vcm[zero]
-
-    def moved(amount):
-        return float(np.interp(amount, current, vcm)) - vcm_zero
-
-    resistance = trim_resistance(corner)
-    shift = max(abs(moved(TRIM)), abs(moved(-TRIM))) / (TRIM * resistance)
-    shift_most = max(abs(moved(TRIM_MOST)), abs(moved(-TRIM_MOST))) / (TRIM_MOST * resistance)
-    rout = (moved(1e-6) - moved(-1e-6)) / 2e-6
+                        vectors=["v(xlpf.vcm)", "v(xlpf.vcm_tap)", "v(xlpf.vcm_ref)", "v(vlo)", "v(vhi)",
+                                 "i(Vdd_lpf)"])
+    if "i-sweep" not in data:
+        raise spicerun.SimulationError("lpf_vcm_dc.data holds no i-sweep column")
+    trim = trim_figures(data["i-sweep"], data["v(xlpf.vcm)"], TRIM, TRIM_MOST, trim_resistance(corner))
+    zero = trim["zero"]
+    vcm_zero = float(data["v(xlpf.vcm)"][zero])
     return {
-        "vcm_v": float(vcm_zero),
-        "vcm_error_mv": 1e3 * float(vcm_zero - corner.vcm),
+        "vcm_v": vcm_zero,
+        "vcm_error_mv": 1e3 * (vcm_zero - corner.vcm),
         "vcm_tap_v": float(data["v(xlpf.vcm_tap)"][zero]),
+        "vcm_ref_v": float(data["v(xlpf.vcm_ref)"][zero]),
         "vlo_v": float(data["v(vlo)"][zero]),
         "vhi_v": float(data["v(vhi)"][zero]),
-        "rout_ohm": float(rout),
-        "shift_pct": 100 * shift,
-        "shift_most_pct": 100 * shift_most,
+        "rout_ohm": trim["rout_ohm"],
+        "shift_pct": trim["shift_pct"],
+        "shift_most_pct": trim["shift_most_pct"],
         "power_uw": -1e6 * corner.vdd * float(data["i(Vdd_lpf)"][zero]),
         "cpu_s": data["cpu_s"],
     }
@@ -118,43 +271,26 @@ def measure_vcm_transient(corner):
     body = "\n".join([
         supplies(corner),
         static_hold(corner, 1, 0),
-        filter_instance(),
+        filter_instance(corner),
         f"Istep 0 vprop pwl(0 0 {step_on:.6e} 0 {step_on + 20e-12:.6e} {TRIM} "
         f"{step_off:.6e} {TRIM} {step_off + 20e-12:.6e} 0)",
         f"Ipulse 0 vprop pulse(0 {PUMP_PULSE} {pulses_on:.6e} 10p 10p 625p {T_REF:.6e} {pulse_count})",
         f".tran 10p {tstop:.6e} 0 10p",
     ])
     data = spicerun.run(corner, "lpf_vcm_tran", body, vectors=["v(xlpf.vcm)"], tstop=tstop)
-    time, vcm = data["time"], data["v(xlpf.vcm)"]
-
-    def window(start, stop):
-        inside = (time >= start) & (time <= stop)
-        return time[inside], vcm[inside]
-
-    _, before = window(step_on - 10e-9, step_on)
-    base = before.mean()
-    step_time, step_vcm = window(step_on, step_off)
-    final = window(step_off - 10e-9, step_off)[1].mean()
-    excursion = step_vcm - base
-    peak = excursion[np.argmax(np.abs(excursion))]
-    after_peak = excursion[np.argmax(np.abs(excursion)):] - (final - base)
-    overshoot = max(0.0, float(np.max(-np.sign(peak) * after_peak)))
-    outside = np.flatnonzero(np.abs(step_vcm - final) > 0.05 * abs(peak))
-    settle = step_time[outside[-1]] - step_on if len(outside) else 0.0
-    _, pulsed = window(pulses_on, tstop)
-    return {
-        "step_mv": 1e3 * abs(peak),
-        "overshoot_pct": 100 * overshoot / abs(peak),
-        "settle_ns": 1e9 * settle,
-        "pulse_mv": 1e3 * float(np.max(np.abs(pulsed - base))),
-        "cpu_s": data["cpu_s"],
-    }
+    figures = step_figures(data["time"], data["v(xlpf.vcm)"], step_on, step_off, pulses_on, tstop)
+    figures["cpu_s"] = data["cpu_s"]
+    return figures
 
 
 def measure_hold(corner):
-    """vint on each tap in turn from the operating point on vlo, then released."""
-    segment = 8e-6
-    start_cm, start_hi, start_free = 1e-6, 1e-6 + segment, 1e-6 + 2 * segment
+    """vint moved from vlo to vhi, then to the vcm tap as at the proportional trim, then released.
+
+    Each change flips one hold bit, as the codes 01, 11, 10 and 00 follow each other.
+    """
+    start_hi = 1e-6
+    start_cm = start_hi + 6e-6
+    start_free = start_cm + HOLD_WAIT + COUNT_TIME + 1e-6
     tstop = start_free + 2e-6
     edge = 20e-12
     vdd = corner.vdd
@@ -168,34 +304,25 @@ def measure_hold(corner):
 
     body = "\n".join([
         supplies(corner),
-        bit_source("hold1", [(0, 0), (start_cm, 1), (start_hi, 1), (start_free, 0)]),
-        bit_source("hold0", [(0, 1), (start_cm, 0), (start_hi, 1), (start_free, 0)]),
-        filter_instance(),
-        "Ipump 0 vprop 0",
+        bit_source("hold1", [(0, 0), (start_hi, 1), (start_free, 0)]),
+        bit_source("hold0", [(0, 1), (start_cm, 0)]),
+        filter_instance(corner),
+        # at ss_125c the first hold edge stops ngspice with a timestep too small unless the truncation
+        # error is held tighter; reltol=1e-4 also cures it but loses the operating point at ff_m40c
+        ".options trtol=1",
         f".tran 1n {tstop:.6e} 0 2n",
     ])
     data = spicerun.run(corner, "lpf_hold", body,
-                        vectors=["v(vint)", "v(vlo)", "v(vhi)", "v(xlpf.vcm_tap)"], tstop=tstop)
-    time, vint = data["time"], data["v(vint)"]
-    taps = {"lo": data["v(vlo)"], "cm": data["v(xlpf.vcm_tap)"], "hi": data["v(vhi)"]}
-    segments = {"lo": (0.0, start_cm), "cm": (start_cm, start_hi), "hi": (start_hi, start_free)}
-    errors, settles = {}, {}
-    for tap, (start, stop) in segments.items():
-        inside = (time >= start) & (time <= stop)
-        difference = vint[inside] - taps[tap][inside]
-        tail = time[inside] >= stop - 0.2e-6
-        errors[tap] = float(np.max(np.abs(difference[tail])))
-        outside = np.flatnonzero(np.abs(difference) > 1e-3)
-        settles[tap] = float(time[inside][outside[-1]] - start) if len(outside) else 0.0
-    free = time >= start_free + 0.2e-6
-    drift = (vint[free][-1] - vint[free][0]) / (time[free][-1] - time[free][0])
-    return {
-        "error_mv": 1e3 * max(errors.values()),
-        "errors_mv": {tap: 1e3 * value for tap, value in errors.items()},
-        "settle_us": 1e6 * max(settles["cm"], settles["hi"]),
-        "free_drift_mv_per_us": 1e3 * 1e-6 * float(drift),
-        "cpu_s": data["cpu_s"],
+                        vectors=["v(vint)", "v(vlo)", "v(vhi)", "v(xlpf.vcm_tap)", "v(xlpf.vcm)"], tstop=tstop)
+    taps = {
+        "start": (data["v(vlo)"], 0.0, start_hi),
+        "hi": (data["v(vhi)"], start_hi, start_cm),
+        "cm": (data["v(xlpf.vcm_tap)"], start_cm, start_free),
     }
+    figures = hold_figures(data["time"], data["v(vint)"], data["v(xlpf.vcm)"], taps, start_cm,
+                           start_free + 0.2e-6, tstop)
+    figures["cpu_s"] = data["cpu_s"]
+    return figures
 
 
 def measure_vmon(corner, max_step=2e-12):
@@ -205,26 +332,26 @@ def measure_vmon(corner, max_step=2e-12):
     one across vhi, so that one ramp's time serves both.
     """
     vdd = corner.vdd
-    start = 20e-9
+    start = 10e-9
     tstop = start + RAMP_TIME + 5e-9
     taps = {"low": vdd * 0.23 / 0.70, "high": vdd * 0.47 / 0.70}
 
-    def ramp(name, centre):
+    def ramp(name, centre, node):
         points = [(0, centre - RAMP_SPAN), (start, centre - RAMP_SPAN), (start + RAMP_TIME, centre + RAMP_SPAN)]
         text = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
-        return f"Vramp_{name} ramp_{name} 0 pwl({text})"
+        return "\n".join([
+            f"Vramp_{name} ramp_{name} 0 pwl({text})",
+            f"Rramp_{name} ramp_{name} {node} 1k",
+        ])
 
     width = T_REF / 2 - 20e-12
     body = "\n".join([
         supplies(corner),
         f"Vdd_vmon_high vdd_vmon_high 0 {vdd}",
         static_hold(corner, 0, 0),
-        filter_instance(),
-        "Ipump 0 vprop 0",
-        ramp("low", taps["low"]),
-        "Rramp_low ramp_low vint 100",
-        ramp("high", taps["high"]),
-        "Rramp_high ramp_high vint_high 100",
+        filter_instance(corner),
+        ramp("low", taps["low"], "vint"),
+        ramp("high", taps["high"], "vint_high"),
         "Cint_high vint_high 0 {10p*cfactor}",
         wire("vint_high"),
         # the clock starts at zero: a quarter-period delay put a source breakpoint a rounding
@@ -234,7 +361,7 @@ def measure_vmon(corner, max_step=2e-12):
         "Xvmon_low clk vint vlo vhi low unused_high vdd_vmon 0 vmon",
         "Xvmon_high clk vint_high vlo vhi unused_low high vdd_vmon_high 0 vmon",
         "\n".join(wire(net) for net in ("low", "high", "unused_low", "unused_high")),
-        "\n".join(f"C{net}_load {net} 0 {{0.5f*cfactor}}" for net in ("low", "high", "unused_low", "unused_high")),
+        "\n".join(logic_load(net) for net in ("low", "high", "unused_low", "unused_high")),
         # keep the 2 ps step: at ff_m40c the latches' edges do not converge at 5 ps
         f".tran 2p {tstop:.6e} 0 {max_step:.3e}",
     ])
@@ -245,19 +372,13 @@ def measure_vmon(corner, max_step=2e-12):
     time = data["time"]
     edges = measure.crossings(time, data["v(clk)"], vdd / 2, "rise")
     sample_times = edges + 0.5 * T_REF
+    chosen = (edges > start) & (edges < start + RAMP_TIME) & (sample_times < time[-1])
 
     def trip(flag, input_name, reference):
-        chosen = (edges > start) & (edges < start + RAMP_TIME) & (sample_times < time[-1])
-        vint = np.interp(edges[chosen], time, data[input_name])
-        state = np.interp(sample_times[chosen], time, data[flag]) > vdd / 2
-        changes = np.flatnonzero(state[:-1] != state[1:])
-        if len(changes) != 1:
-            raise measure.MeasurementError(f"{flag} changes {len(changes)} times on its ramp, not once")
-        k = changes[0]
-        level = 0.5 * (vint[k] + vint[k + 1])
-        inside = time > start
-        tap = data[reference][inside]
-        return 1e3 * (level - tap.mean()), 1e3 * float(tap.max() - tap.min()), bool(state[0])
+        level, first = trip_level(np.interp(edges[chosen], time, data[input_name]),
+                                  np.interp(sample_times[chosen], time, data[flag]) > vdd / 2)
+        _, tap = window(time, data[reference], start, time[-1])
+        return 1e3 * (level - tap.mean()), 1e3 * float(tap.max() - tap.min()), first
 
     low_error, low_ripple, low_first = trip("v(low)", "v(vint)", "v(vlo)")
     high_error, high_ripple, high_first = trip("v(high)", "v(vint_high)", "v(vhi)")
@@ -290,8 +411,10 @@ def main():
     figure("vcm_overshoot_pct", transient["overshoot_pct"])
     figure("vcm_settle_ns", transient["settle_ns"])
     figure("vcm_pulse_mv", transient["pulse_mv"])
+    figure("vcm_hold_shift_mv", hold["vcm_shift_mv"])
     figure("vlo_v", buffer["vlo_v"])
     figure("vcm_tap_v", buffer["vcm_tap_v"])
+    figure("vcm_ref_v", buffer["vcm_ref_v"])
     figure("vhi_v", buffer["vhi_v"])
     figure("hold_error_mv", hold["error_mv"])
     figure("hold_settle_us", hold["settle_us"])
@@ -303,7 +426,9 @@ def main():
     figure("vmon_power_uw", monitor["power_uw"])
     figure("power_uw", buffer["power_uw"] + monitor["power_uw"])
     parts = {"dc": buffer, "step": transient, "hold": hold, "vmon": monitor}
-    note("ngspice cpu " + ", ".join(f"{name} {part['cpu_s']:.1f} s" for name, part in parts.items()))
+    cpu = sum(part["cpu_s"] for part in parts.values())
+    note("ngspice cpu " + ", ".join(f"{name} {part['cpu_s']:.1f} s" for name, part in parts.items())
+         + f", total {cpu:.1f} s")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,18 @@ START = 0.3e-9
 F_FLOOR_TOP = 7.0e9
 F_FLOOR_BOTTOM = 3.0e9
 
+# supply, duty and varactor runs
+SUPPLY_STEP = 0.01
+DUTY_RUN = 30e-9
+DUTY_WINDOW = 5e-9
+DUTY_SETTLED = 0.1
+INT_SWING = 0.12
+PROP_SWING = 0.25
+INT_LEVELS = 7
+PROP_LEVELS = 9
+CHARGE_SKIP = 2
+FIT_ORDER = 2
+
 
 class CounterError(RuntimeError):
     pass
@@ -57,16 +69,26 @@ def staircase(times, values):
     return "pwl(" + " ".join(points) + ")"
 
 
+def supply_of(corner, point):
+    return point[2] if len(point) > 2 else corner.vdd
+
+
 def deck_body(corner, band, points, starts, tstop):
-    """One loaded ring in one band, stepped through (vint, vprop) points at the given start times."""
+    """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points."""
     levels = " ".join(f"band{index}" for index in range(5))
+    if all(len(point) == 2 for point in points):
+        supply = "{vdd}"
+    else:
+        supply = staircase(starts, [supply_of(corner, point) for point in points])
     lines = [
         "Vsupply vdd 0 {vdd}",
-        "Vring vdd_ring 0 {vdd}",
+        f"Vring vdd_ring 0 {supply}",
         f"Vint vint 0 {staircase(starts, [point[0] for point in points])}",
         f"Vprop vprop 0 {staircase(starts, [point[1] for point in points])}",
     ]
-    lines += [f"Vband{index} band{index} 0 {'{vdd}' if (band >> index) & 1 else 0}" for index in range(5)]
+    for index in range(5):
+        lines.append(f"Vband{index} band{index}_source 0 {'{vdd}' if (band >> index) & 1 else 0}")
+        lines.append(f"Rband{index} band{index}_source band{index} 1k")
     lines += [
         "",
         f"Xring vint vprop {levels} ring_out vdd_ring 0 ring",
@@ -85,54 +107,63 @@ def deck_body(corner, band, points, starts, tstop):
     return "\n".join(lines)
 
 
-def segment_length(frequency):
-    return float(f"{(SKIP_EDGES + CYCLES + 1) / frequency:.3e}")
+def segment_length(frequency, skip=SKIP_EDGES):
+    return float(f"{(skip + CYCLES + 1) / frequency:.3e}")
+
+
+def simulate(corner, name, band, points, length, vectors):
+    """Run the points in turn, each held for length after a first one that also covers start-up.
+
+    Returns the vectors and each point's start and end time.
+    """
+    starts = [0.0] + [START + number * length for number in range(1, len(points))]
+    ends = starts[1:] + [START + len(points) * length]
+    for margin in (20, 33):
+        # ngspice can stall on a last step shorter than the 1 ps maximum, so the run ends on a whole
+        # picosecond and, should it stall all the same, is repeated a little longer
+        tstop = (round(ends[-1] * 1e12) + margin) * 1e-12
+        try:
+            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop), UPPER_LEVELS,
+                                vectors, tstop)
+            return data, starts, ends
+        except spicerun.SimulationError:
+            if margin != 20:
+                raise
 
 
 def ring_runs(corner, band, points, estimate=None):
     """Frequency in Hz and ring power in W of one band at each (vint, vprop) point.
 
-    The points are held in turn in one run. estimate, when given, is a frequency
-    a little below the slowest point's, which shortens the run; a run that holds
-    too few cycles is repeated twice as long.
+    A point may name the ring's supply as a third value. The points are held in
+    turn in one run. estimate, when given, is a frequency a little below the
+    slowest point's, which shortens the run; a run that holds too few cycles is
+    repeated twice as long.
     """
-    vint, vprop = points[0]
+    vint, vprop = points[0][:2]
     name = f"ring_b{band:02d}_i{round(vint * 1e4):04d}_p{round(vprop * 1e4):04d}_{len(points)}"
+    if len(points[0]) > 2:
+        name += f"_s{round(points[0][2] * 1e4):04d}"
     length = segment_length(estimate or floor_frequency(band))
     for attempt in range(3):
-        starts = [0.0] + [START + number * length for number in range(1, len(points))]
-        ends = starts[1:] + [START + len(points) * length]
-        data = None
-        for margin in (20, 33):
-            # ngspice can stall on a last step shorter than the 1 ps maximum, so the run ends on a whole
-            # picosecond and, should it stall all the same, is repeated a little longer
-            tstop = (round(ends[-1] * 1e12) + margin) * 1e-12
-            try:
-                data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop), UPPER_LEVELS,
-                                    ["v(ring_out)", "i(vring)"], tstop)
-                break
-            except spicerun.SimulationError:
-                if margin != 20:
-                    raise
+        data, starts, ends = simulate(corner, name, band, points, length, ["v(ring_out)", "i(vring)"])
         try:
             windows = [START] + starts[1:]
-            results = [segment(corner, data, start, end) for start, end in zip(windows, ends)]
-            break
+            return [segment(corner, data, start, end, supply_of(corner, point))
+                    for start, end, point in zip(windows, ends, points)]
         except CounterError as error:
             if attempt == 2:
                 raise spicerun.SimulationError(f"{name}: {error}") from None
             length = float(f"{2 * length:.3e}")
-    return results
 
 
-def segment(corner, data, start, end):
+def segment(corner, data, start, end, supply=None):
     """Frequency and ring power over the whole cycles of one held point."""
     time_s = data["time"]
     inside = (time_s >= start) & (time_s <= end)
     frequency = count_frequency(time_s[inside], data["v(ring_out)"][inside], corner.vcm)
     late = inside & (time_s >= end - CYCLES / frequency)
     current = -np.trapezoid(data["i(vring)"][late], time_s[late]) / (time_s[late][-1] - time_s[late][0])
-    return frequency, current * corner.vdd
+    return frequency, current * (corner.vdd if supply is None else supply)
 
 
 def band_frequency(corner, band, vint, vprop, estimate=None):
@@ -143,6 +174,12 @@ def band_frequency(corner, band, vint, vprop, estimate=None):
 def band_frequencies(corner, band, vints, vprop, estimate=None):
     """Frequencies in Hz of one band at several vint, in one run."""
     return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vint in vints], estimate)]
+
+
+def prop_frequencies(corner, band, vprops, vint=None, estimate=None):
+    """Frequencies in Hz of one band at several vprop, with vint at vcm unless given, in one run."""
+    vint = corner.vcm if vint is None else vint
+    return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vprop in vprops], estimate)]
 
 
 def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WORKERS):

@@ -5,18 +5,23 @@ Ci vint vss {10p*cfactor}
 Rprop vprop vcm {1.5k*rfactor}
 Cp vprop vss {0.8p*cfactor}
 
-* tap ladder
-Rladder_low vss vlo {57.5k*rfactor}
-Rladder_mid_low vlo vcm_tap {30k*rfactor}
-Rladder_mid_high vcm_tap vhi {30k*rfactor}
-Rladder_high vhi vdd {57.5k*rfactor}
-
-* tap filters
-* the vcm tap capacitor keeps the ladder's noise off vcm above 2 MHz, and the
-* vlo and vhi capacitors take the comparators' kickback
-Ctap_cm vcm_tap vss {2p*cfactor}
+* hold ladder
+* about 22 kOhm at the cm tap, so that vint on Ci settles to 1 mV within the
+* sequencer's 3 us wait at the slow corner
+Rladder_low vss vlo {28.75k*rfactor}
+Rladder_mid_low vlo vcm_tap {15k*rfactor}
+Rladder_mid_high vcm_tap vhi {15k*rfactor}
+Rladder_high vhi vdd {28.75k*rfactor}
 Ctap_lo vlo vss {0.5p*cfactor}
+Ctap_cm vcm_tap vss {0.5p*cfactor}
 Ctap_hi vhi vss {0.5p*cfactor}
+
+* vcm reference ladder
+* the buffer takes vcm from a ladder of its own because the hold switch dumps
+* Ci's charge on vcm_tap, which would move vcm and vprop for microseconds
+Rref_low vss vcm_ref {200k*rfactor}
+Rref_high vcm_ref vdd {200k*rfactor}
+Cref vcm_ref vss {2p*cfactor}
 
 * vcm buffer bias
 * the cascode gate sits one resistor drop, about 0.2 V, above the bias diode
@@ -30,7 +35,7 @@ Nppbias pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: same density as the 
 * vcm buffer input stage
 Nmtail tail nbias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 11 uA tail for the loop's bandwidth
 Nmin_fb fb_drain vcm tail vss nmos_lvt l=40n nfin=8 $ 8 fins: weak inversion for gm
-Nmin_ref ref_drain vcm_tap tail vss nmos_lvt l=40n nfin=8 $ 8 fins: matches the feedback input
+Nmin_ref ref_drain vcm_ref tail vss nmos_lvt l=40n nfin=8 $ 8 fins: matches the feedback input
 Nmcas_fb mirror ncascode fb_drain vss nmos_lvt l=40n nfin=8 $ 8 fins: same density as the input
 Nmcas_ref stage1 ncascode ref_drain vss nmos_lvt l=40n nfin=8 $ 8 fins: same density as the input
 * each load is two stacked long devices, which gives the first stage its gain
@@ -75,16 +80,17 @@ Nphi_inv sel_hi_bar sel_hi vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static select
 Nmhi_inv sel_hi_bar sel_hi vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static select
 
 * hold switches
-Nmsw_lo vint sel_lo vlo vss nmos_lvt l=20n nfin=2 $ 2 fins: well below the tap's 40 kOhm
+Nmsw_lo vint sel_lo vlo vss nmos_lvt l=20n nfin=2 $ 2 fins: well below the tap's 20 kOhm
 Npsw_lo vint sel_lo_bar vlo vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the nmos
-Nmsw_cm vint sel_cm vcm_tap vss nmos_lvt l=20n nfin=2 $ 2 fins: well below the tap's 44 kOhm
+Nmsw_cm vint sel_cm vcm_tap vss nmos_lvt l=20n nfin=2 $ 2 fins: well below the tap's 22 kOhm
 Npsw_cm vint sel_cm_bar vcm_tap vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the nmos
-Nmsw_hi vint sel_hi vhi vss nmos_lvt l=20n nfin=2 $ 2 fins: well below the tap's 40 kOhm
+Nmsw_hi vint sel_hi vhi vss nmos_lvt l=20n nfin=2 $ 2 fins: well below the tap's 20 kOhm
 Npsw_hi vint sel_hi_bar vhi vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the nmos
 
 * wire loads
 Cw_vcm vcm vss {0.15f*wire_scale*cfactor}
 Cw_vcm_tap vcm_tap vss {0.15f*wire_scale*cfactor}
+Cw_vcm_ref vcm_ref vss {0.15f*wire_scale*cfactor}
 Cw_nbias nbias vss {0.15f*wire_scale*cfactor}
 Cw_pbias pbias vss {0.15f*wire_scale*cfactor}
 Cw_ncascode ncascode vss {0.15f*wire_scale*cfactor}

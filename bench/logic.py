@@ -1,0 +1,362 @@
+"""Logic bench: the Icarus reset test and the cocotb cases around the loop model's plant."""
+
+import ast
+import concurrent.futures
+import dataclasses
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ElementTree
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import trim  # noqa: E402
+from model.blocks import Blocks, BlocksError  # noqa: E402
+from model.plant import RATIOS  # noqa: E402
+
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TESTS = ROOT / "tests" / "logic"
+CASES = ROOT / "tests" / "cases"
+CASE_MODULE = "logic_cases"
+OUTPUTS = ("reg_rdata", "band", "icode", "pcode", "mode", "hold_sel", "pfd_en", "cal_up_i", "cal_dn_i",
+           "cal_up_p", "cal_dn_p", "locked", "lost", "cal_fail")
+
+# trim budgets of the loop parameters
+KPROP_TARGET = 3.8e7
+KPROP_TOLERANCE = 0.10
+OMEGA2_TARGET = 2.4e14
+OMEGA2_TOLERANCE = 0.25
+
+# cases are shared out over this many simulator processes
+WORKERS = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class ReplayError(ValueError):
+    pass
+
+
+# counts that the logic took
+
+@dataclasses.dataclass(frozen=True)
+class Record:
+    band: int
+    hold: int
+    pcode: int
+    icode: int
+    pfd_en: int
+    cal: tuple
+    count: int
+
+
+@dataclasses.dataclass
+class Expected:
+    band: int
+    pcode: int | None
+    icode: int | None
+    cal_fail: bool
+    reason: str = ""
+
+
+QUIET = (0, 0, 0, 0)
+
+
+def replay(records, band_min=0, kp=1556, ki=43, icode_default=8):
+    """The model's trim fed with the counts that the logic took, in the order it took them.
+
+    Every count that the model asks for must be the next record, taken with the band, hold,
+    codes and cal lines that the model sets; a missing, extra or differently taken count
+    raises ReplayError.
+    """
+    queue = list(records)
+
+    def take(what, **expect):
+        if not queue:
+            raise ReplayError(f"the logic took no count for {what}")
+        record = queue.pop(0)
+        for key, value in expect.items():
+            if getattr(record, key) != value:
+                raise ReplayError(f"{what}: the logic counted with {key} {getattr(record, key)}, "
+                                  f"where the model counts with {value}")
+        return record.count
+
+    def band_count(band):
+        return take(f"the search at band {band}", band=band, hold=trim.HOLD_CM, cal=QUIET, pfd_en=0)
+
+    def reach_count(band, hold):
+        side = "vlo" if hold == trim.HOLD_LOW else "vhi"
+        return take(f"the reach at band {band} on {side}", band=band, hold=hold, cal=QUIET, pfd_en=0)
+
+    band, _ = trim.search_band(band_count, band_min)
+    band, bracketed, _ = trim.reach(reach_count, band, band_min)
+    if not bracketed:
+        expected = Expected(band, None, None, True, "no band brackets the target")
+    else:
+        up = take("the proportional count up", band=band, hold=trim.HOLD_CM, pcode=trim.PROP_TEST_CODE,
+                  cal=(0, 0, 1, 0), pfd_en=0)
+        down = take("the proportional count down", band=band, hold=trim.HOLD_CM, pcode=trim.PROP_TEST_CODE,
+                    cal=(0, 0, 0, 1), pfd_en=0)
+        pcode = trim.proportional_code(up, down, kp)
+        if pcode is None:
+            expected = Expected(band, None, None, True, "the proportional counts do not rise")
+        else:
+            first = take("the first integral count", band=band, hold=trim.HOLD_FREE, pcode=pcode,
+                         icode=icode_default, cal=QUIET, pfd_en=0)
+            second = take("the second integral count", band=band, hold=trim.HOLD_FREE, pcode=pcode,
+                          icode=icode_default, cal=QUIET, pfd_en=0)
+            icode = trim.integral_code(first, second, icode_default, ki)
+            if icode is None:
+                expected = Expected(band, pcode, None, True, "the integral counts do not rise")
+            else:
+                expected = Expected(band, pcode, icode, False)
+    if queue:
+        raise ReplayError(f"the logic took {len(queue)} more counts than the model")
+    return expected
+
+
+def compare(expected, band, pcode, icode, cal_fail):
+    """Differences between the model's result and the logic's outputs, as sentences."""
+    problems = []
+    if bool(cal_fail) != expected.cal_fail:
+        problems.append(f"cal_fail is {int(cal_fail)}, the model gives {int(expected.cal_fail)}")
+    if band != expected.band:
+        problems.append(f"band is {band}, the model gives {expected.band}")
+    if not expected.cal_fail:
+        if pcode != expected.pcode:
+            problems.append(f"pcode is {pcode}, the model gives {expected.pcode}")
+        if icode != expected.icode:
+            problems.append(f"icode is {icode}, the model gives {expected.icode}")
+    return problems
+
+
+# loop gains after the trim
+
+def loop_gains(blocks, mode, band, pcode, icode, vint, vprop):
+    """Kprop and omega_n squared of the plant at its operating point, with the trimmed codes."""
+    ratio = RATIOS[mode]
+    ring_band = blocks.ring.band(band)
+    varactor = blocks.ring.varactor_of(band)
+    pump_int, pump_prop = blocks.pumps["int"], blocks.pumps["prop"]
+    current_int = (pump_int.current("source", icode, vint) + pump_int.current("sink", icode, vint)) / 2
+    current_prop = (pump_prop.current("source", pcode, vprop) + pump_prop.current("sink", pcode, vprop)) / 2
+    resistance = blocks.filter.r_ohm + blocks.filter.vcm_rout_ohm
+    capacitance = blocks.filter.ci_f + varactor.cint(vint)
+    kprop = current_prop * resistance * ring_band.kvp(vprop) / ratio
+    omega2 = current_int * ring_band.kvi(vint) / (ratio * capacitance)
+    return kprop, omega2
+
+
+def gain_errors(kprop, omega2):
+    """Sentences for each gain outside its trim budget; empty when both hold."""
+    problems = []
+    for name, value, target, tolerance in (("Kprop", kprop, KPROP_TARGET, KPROP_TOLERANCE),
+                                           ("omega_n^2", omega2, OMEGA2_TARGET, OMEGA2_TOLERANCE)):
+        error = value / target - 1
+        if not abs(error) <= tolerance:
+            problems.append(f"{name} is {value:.4g}, {error * 100:+.1f}% from {target:.3g} "
+                            f"against +-{tolerance * 100:.0f}%")
+    return problems
+
+
+# band maps
+
+def corner_blocks(name):
+    return Blocks.load(CASES / f"blocks_{name}.json")
+
+
+def map_blocks(name):
+    """A hand-written band map of fitted bands on the pumps, filter and varactors of its base file.
+
+    Gains are given at gain_reference_hz and scale with the square of each band's frequency,
+    as a varactor's share of the ring's load does.
+    """
+    path = CASES / f"map_{name}.json"
+    try:
+        data = json.loads(path.read_text())
+    except OSError as error:
+        raise BlocksError(f"{path.name}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise BlocksError(f"{path.name}: not valid JSON ({error.msg} at line {error.lineno})") from None
+    try:
+        base = Blocks.load(CASES / data["base"])
+        centres = data["band_f0_hz"]
+        reference = float(data["gain_reference_hz"])
+        gains = {key: float(data[key]) for key in ("kvi_hz_per_v", "kvi2_hz_per_v2", "kvp_hz_per_v")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BlocksError(f"{path.name}: missing or unreadable entry {error}") from None
+    if not isinstance(centres, list) or len(centres) != 32:
+        raise BlocksError(f"{path.name}: band_f0_hz must list 32 bands")
+    ring = dict(base.data["ring"])
+    bands = []
+    for number, centre in enumerate(centres):
+        scale = (float(centre) / reference) ** 2
+        bands.append({"band": number, "fit": {"f0_hz": float(centre),
+                                              "kvi_hz_per_v": gains["kvi_hz_per_v"] * scale,
+                                              "kvi2_hz_per_v2": gains["kvi2_hz_per_v2"] * scale,
+                                              "kvp_hz_per_v": gains["kvp_hz_per_v"] * scale,
+                                              "span_v": float(data.get("span_v", 0.12))}})
+    ring["bands"] = bands
+    ring["prop"] = []
+    divider = dict(base.data["divider"])
+    if "divider_fmax_hz" in data:
+        divider["fmax_hz"] = float(data["divider_fmax_hz"])
+    return base.replaced(ring=ring, divider=divider)
+
+
+def scaled_blocks(blocks, scale):
+    """The same tables with every band's frequency multiplied by scale."""
+    ring = json.loads(json.dumps(blocks.data["ring"]))
+    for entry in ring["bands"]:
+        if "fit" in entry:
+            for key in ("f0_hz", "kvi_hz_per_v", "kvi2_hz_per_v2", "kvp_hz_per_v"):
+                entry["fit"][key] *= scale
+        else:
+            entry["frequency_hz"] = [value * scale for value in entry["frequency_hz"]]
+    for entry in ring.get("prop", []):
+        entry["frequency_hz"] = [value * scale for value in entry["frequency_hz"]]
+    return blocks.replaced(ring=ring)
+
+
+# results
+
+def case_names(module_path):
+    """Names of the cocotb tests in the case module, in file order."""
+    tree = ast.parse(pathlib.Path(module_path).read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for decorator in node.decorator_list:
+                target = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if ast.unparse(target) == "cocotb.test":
+                    names.append(node.name)
+    if not names:
+        raise BenchError(f"{pathlib.Path(module_path).name} holds no cocotb test")
+    return names
+
+
+def read_results(path, names):
+    """Each named case with True when it passed; a case with no result has failed."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise BenchError(f"{path.name} is not readable XML: {error}") from None
+    passed = {}
+    for case in tree.iter("testcase"):
+        name = case.get("name")
+        if name is None:
+            raise BenchError(f"{path.name} holds a test case with no name")
+        bad = any(child.tag in ("failure", "error", "skipped") for child in case)
+        passed[name] = passed.get(name, True) and not bad
+    return {name: passed.get(name, False) for name in names}
+
+
+def read_reset_log(text):
+    """Number of output ports that were ever unknown, from the reset testbench's report."""
+    if "reset_tb done" not in text:
+        raise BenchError("the reset testbench did not finish")
+    found = {}
+    for name, value in re.findall(r"^reset_tb port (\w+) (\S+)$", text, re.MULTILINE):
+        if value not in ("0", "1"):
+            raise BenchError(f"the reset testbench reported '{value}' for {name}")
+        if name in found:
+            raise BenchError(f"the reset testbench reported {name} twice")
+        found[name] = int(value)
+    missing = [name for name in OUTPUTS if name not in found]
+    if missing:
+        raise BenchError(f"the reset testbench did not report {', '.join(missing)}")
+    return [name for name in OUTPUTS if found[name]]
+
+
+# runs
+
+def run_reset_test(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "reset.vvp"
+    sources = [str(TESTS / "reset_tb.sv")] + [str(path) for path in RTL]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb"] + sources,
+                           capture_output=True, text=True, timeout=300)
+    (folder / "build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed on the reset testbench; see {folder / 'build.log'}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600, cwd=folder)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp stopped with exit {run.returncode}; see {folder / 'run.log'}")
+    return read_reset_log(run.stdout)
+
+
+def _run_cases(build_dir, folder, names):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    folder.mkdir(parents=True, exist_ok=True)
+    pattern = "^(" + "|".join(re.escape(name) for name in names) + ")$"
+    environment = {"PYTHONPATH": os.pathsep.join([str(TESTS), str(ROOT), str(ROOT / "bench")])}
+    try:
+        results = runner.test(test_module=CASE_MODULE, hdl_toplevel="logic_tb", build_dir=build_dir,
+                              test_dir=folder, results_xml=str(folder / "results.xml"), test_filter=pattern,
+                              extra_env=environment, log_file=folder / "cases.log")
+    except SystemExit as stop:
+        raise BenchError(f"the simulator stopped with {stop.code}; see {folder / 'cases.log'}") from None
+    return read_results(results, names)
+
+
+def run_cases(folder):
+    from cocotb_tools.runner import get_runner
+
+    names = case_names(TESTS / f"{CASE_MODULE}.py")
+    build_dir = folder / "build"
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=RTL + [TESTS / "logic_tb.sv"], hdl_toplevel="logic_tb", build_dir=build_dir,
+                     always=True, log_file=folder / "build.log")
+    except (SystemExit, subprocess.CalledProcessError):
+        raise BenchError(f"iverilog failed on the cocotb testbench; see {folder / 'build.log'}") from None
+    shares = [names[index::WORKERS] for index in range(WORKERS)]
+    outcome = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(_run_cases, build_dir, folder / f"worker{index}", share)
+                for index, share in enumerate(shares) if share]
+        for job in jobs:
+            outcome.update(job.result())
+    return {name: outcome.get(name, False) for name in names}
+
+
+def main():
+    sys.path.insert(0, str(ROOT / "bench"))
+    from spicerun import figure, note
+
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise SystemExit("SIGNOFF_DIR is not set: run the bench through signoff") from None
+    try:
+        unknown = run_reset_test(folder / "reset")
+        outcome = run_cases(folder / "cases")
+    except (BenchError, BlocksError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for name in unknown:
+        note(f"reset test: {name} was unknown after reset")
+    failed = [name for name, passed in outcome.items() if not passed]
+    note(f"cocotb cases: {len(outcome) - len(failed)} of {len(outcome)} passed")
+    for name in failed:
+        note(f"failed case: {name}")
+    figure("failures", len(failed))
+    figure("unknown_outputs", len(unknown))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

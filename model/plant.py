@@ -1,0 +1,287 @@
+"""Time-stepped loop plant, called once a reference period."""
+
+import collections
+import dataclasses
+import math
+
+from .blocks import Blocks, BlocksError
+
+RATIOS = {0: 14, 1: 16, 2: 18}
+HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
+
+
+class PlantError(RuntimeError):
+    pass
+
+
+def ratio(mode):
+    try:
+        return RATIOS[mode]
+    except KeyError:
+        raise PlantError(f"mode must be 0, 1 or 2, not {mode!r}") from None
+
+
+@dataclasses.dataclass
+class Sample:
+    """What one reference period shows: fb edges, phase error, node voltages and vmon flags."""
+
+    fb_edges: int
+    fb_period_s: float
+    phase_error_s: float
+    vint: float
+    vprop: float
+    vint_low: int
+    vint_high: int
+    time_s: float
+    frequency_hz: float
+
+    def __getitem__(self, key):
+        return getattr(self, key)
+
+
+def _flag(value, name):
+    if isinstance(value, bool):
+        return int(value)
+    if value not in (0, 1):
+        raise PlantError(f"{name} must be 0 or 1, not {value!r}")
+    return int(value)
+
+
+def _code(value, name, top=31):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+        raise PlantError(f"{name} must be a whole number from 0 to {top}, not {value!r}")
+    return value
+
+
+class Plant:
+    """Ring, dividers, PFD, pumps and filter between two reference edges.
+
+    The reference edge sits in the middle of each period's window. Within a window
+    the pump currents change only at PFD events, so the nodes follow closed forms
+    between events (vint a ramp on Ci and the vint varactor, vprop an exponential on
+    Cp and the vprop varactor through R and the vcm buffer), and the fb phase is
+    integrated over pieces no longer than a quarter period or half the vprop time
+    constant. fb reaches the PFD and the counter one divider delay after the ring
+    completes N cycles. Above the dividers' proven range fb counts half the ring's
+    cycles, as a divider that drops edges does.
+    """
+
+    def __init__(self, blocks, mode, vint=None, vprop=None, phase=0.0):
+        if not isinstance(blocks, Blocks):
+            raise PlantError("the plant needs a Blocks object")
+        self.blocks = blocks
+        self.n = ratio(mode)
+        self.mode = mode
+        self.period = blocks.period
+        self.filter = blocks.filter
+        self.ring = blocks.ring
+        self.pump_int = blocks.pumps["int"]
+        self.pump_prop = blocks.pumps["prop"]
+        self.delay = blocks.divider.delay
+        self.fmax = blocks.divider.fmax
+        self.resistance = self.filter.r_ohm + self.filter.vcm_rout_ohm
+        self.vint = self.filter.vcm_tap_v if vint is None else float(vint)
+        self.vprop = self.filter.vcm_v if vprop is None else float(vprop)
+        self.initial_phase = float(phase)
+        self.time = 0.0
+        self.ref_time = self.period / 2
+        self.phi = None
+        self.pfd = 0
+        self.arrivals = collections.deque()
+        self.cycles = 0
+
+    # controls
+
+    def shift_reference(self, seconds):
+        """Move every later reference edge by seconds (positive: later)."""
+        if abs(seconds) >= self.period / 2:
+            raise PlantError("a reference step must stay under half a period")
+        self.ref_time += seconds
+
+    def _set(self, band, icode, pcode, hold, pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p):
+        self.band_number = _code(band, "band")
+        try:
+            self.band = self.ring.band(self.band_number)
+        except BlocksError as error:
+            raise PlantError(str(error)) from None
+        self.varactor = self.ring.varactor_of(self.band_number)
+        self.icode = _code(icode, "icode")
+        self.pcode = _code(pcode, "pcode")
+        self.hold = _code(hold, "hold", 3)
+        self.pfd_en = _flag(pfd_en, "pfd_en")
+        self.cal = tuple(_flag(value, name) for value, name in
+                         ((cal_up_i, "cal_up_i"), (cal_dn_i, "cal_dn_i"), (cal_up_p, "cal_up_p"),
+                          (cal_dn_p, "cal_dn_p")))
+
+    # node physics
+
+    def rate(self, vint, vprop):
+        """fb cycles a second as the counter sees them."""
+        frequency = self.band.frequency(vint, vprop)
+        if frequency > self.fmax:
+            frequency /= 2
+        return max(frequency, 0.0) / self.n
+
+    def _currents(self):
+        up_i, dn_i, up_p, dn_p = self.cal
+        up = self.pfd == 1
+        dn = self.pfd == -1
+        current_int = 0.0
+        if up or up_i:
+            current_int += self.pump_int.current("source", self.icode, self.vint)
+        if dn or dn_i:
+            current_int -= self.pump_int.current("sink", self.icode, self.vint)
+        current_prop = 0.0
+        if up or up_p:
+            current_prop += self.pump_prop.current("source", self.pcode, self.vprop)
+        if dn or dn_p:
+            current_prop -= self.pump_prop.current("sink", self.pcode, self.vprop)
+        return current_int, current_prop
+
+    def _piece(self):
+        """Closed forms of both nodes from the present state and currents."""
+        current_int, current_prop = self._currents()
+        vint0, vprop0 = self.vint, self.vprop
+        if self.hold:
+            slope = 0.0
+        else:
+            slope = current_int / (self.filter.ci_f + self.varactor.cint(vint0))
+        tau = self.resistance * (self.filter.cp_f + self.varactor.cprop(vprop0))
+        target = self.filter.vcm_v + current_prop * self.resistance
+        low_i, high_i = self.pump_int.low, self.pump_int.high
+        low_p, high_p = self.pump_prop.low, self.pump_prop.high
+
+        def nodes(span):
+            vint = min(max(vint0 + slope * span, low_i), high_i)
+            vprop = target + (vprop0 - target) * math.exp(-span / tau)
+            return vint, min(max(vprop, low_p), high_p)
+
+        pinned_int = slope == 0.0 or (slope > 0 and vint0 >= high_i) or (slope < 0 and vint0 <= low_i)
+        pinned_prop = (abs(vprop0 - target) < 1e-12 or (vprop0 >= high_p and target >= high_p)
+                       or (vprop0 <= low_p and target <= low_p))
+        return nodes, tau, pinned_int and pinned_prop
+
+    def _phase_over(self, nodes, span, start_rate):
+        middle = self.rate(*nodes(span / 2))
+        end = self.rate(*nodes(span))
+        return span / 6 * (start_rate + 4 * middle + end), end
+
+    def _crossing(self, nodes, span, phi0, rate0, whole):
+        """Time into the piece at which the fb phase reaches the whole number."""
+        phi1, rate1 = self._phase_over(nodes, span, rate0)
+        guess = span * (whole - phi0) / (phi1 - phi0)
+        for _ in range(3):
+            phase, rate = self._phase_over(nodes, guess, rate0)
+            guess = min(max(guess - (phase + phi0 - whole) / max(rate, 1e-30), 0.0), span)
+        return guess
+
+    def _advance(self, target):
+        """Integrate towards target; stop early at an fb arrival that the run itself creates."""
+        while self.time < target:
+            nodes, tau, still = self._piece()
+            rate0 = self.rate(self.vint, self.vprop)
+            span = target - self.time
+            if not still:
+                span = min(span, self.period / 4, tau / 2)
+            if still:
+                phi1 = self.phi + rate0 * span
+            else:
+                phi1, _ = self._phase_over(nodes, span, rate0)
+                phi1 += self.phi
+            first = math.floor(self.phi) + 1
+            last = math.floor(phi1)
+            stop = span
+            found = []
+            for whole in range(first, last + 1):
+                if still:
+                    at = (whole - self.phi) / rate0
+                else:
+                    at = self._crossing(nodes, span, self.phi, rate0, whole)
+                found.append(at)
+                if at + self.delay < stop:
+                    stop = at + self.delay
+            for at in found:
+                if at <= stop:
+                    self.arrivals.append(self.time + at + self.delay)
+            if stop < span:
+                phi1 = self.phi + (rate0 * stop if still else self._phase_over(nodes, stop, rate0)[0])
+            self.vint, self.vprop = nodes(stop)
+            self.phi = phi1
+            self.time += stop
+            if stop < span:
+                return False
+        return True
+
+    def _initial_phi(self):
+        rate = self.rate(self.vint, self.vprop)
+        if rate <= 0:
+            raise PlantError("the ring does not run in this band")
+        crossing = self.ref_time + self.initial_phase - self.delay
+        return -(crossing - self.time) * rate
+
+    # one reference period
+
+    def step(self, band, icode, pcode, hold=0, pfd_en=0, cal_up_i=0, cal_dn_i=0, cal_up_p=0, cal_dn_p=0):
+        self._set(band, icode, pcode, hold, pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p)
+        if self.hold:
+            self.vint = self.filter.tap(self.hold)
+        if not self.pfd_en:
+            self.pfd = 0
+        if self.phi is None:
+            self.phi = self._initial_phi()
+
+        start, phi_start = self.time, self.phi
+        end = self.ref_time + self.period / 2
+        probe = self.ref_time - self.delay
+        if probe < start:
+            raise PlantError("the divider delay reaches past the window's start")
+        ref_done = probe_done = False
+        arrived = []
+        estimate = flags = None
+        while True:
+            arrival = self.arrivals[0] if self.arrivals else math.inf
+            events = [end, arrival]
+            if not ref_done:
+                events.append(self.ref_time)
+            if not probe_done:
+                events.append(probe)
+            target = min(events)
+            if not self._advance(target):
+                continue
+            if arrival <= self.time and arrival < end:
+                arrived.append(self.arrivals.popleft())
+                if self.pfd_en:
+                    self.pfd = 0 if self.pfd == 1 else -1
+                continue
+            if not probe_done and probe <= self.time:
+                probe_done = True
+                rate = self.rate(self.vint, self.vprop)
+                estimate = (round(self.phi) - self.phi) / rate if rate > 0 else math.nan
+            if not ref_done and self.ref_time <= self.time:
+                ref_done = True
+                if self.pfd_en:
+                    self.pfd = 0 if self.pfd == -1 else 1
+                flags = (int(self.vint < self.filter.vlo_v), int(self.vint > self.filter.vhi_v))
+                continue
+            if self.time >= end:
+                break
+
+        ref_time = self.ref_time
+        self.ref_time += self.period
+        self.cycles += 1
+        advance = self.phi - phi_start
+        if arrived:
+            phase_error = min(arrived, key=lambda at: abs(at - ref_time)) - ref_time
+        else:
+            phase_error = estimate
+        return Sample(
+            fb_edges=len(arrived),
+            fb_period_s=(end - start) / advance if advance > 0 else math.inf,
+            phase_error_s=phase_error,
+            vint=self.vint,
+            vprop=self.vprop,
+            vint_low=flags[0],
+            vint_high=flags[1],
+            time_s=ref_time,
+            frequency_hz=self.band.frequency(self.vint, self.vprop),
+        )

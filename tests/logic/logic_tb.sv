@@ -1,0 +1,70 @@
+`timescale 1ps / 1fs
+
+module logic_tb;
+
+  logic       ref_clk = 1'b0;
+  logic       fb_clk;
+  logic       rst_n = 1'b1;
+  logic [1:0] vint_flags = 2'b00;
+  logic [3:0] reg_addr = 4'h0;
+  logic [7:0] reg_wdata = 8'h00;
+  logic       reg_we = 1'b0;
+
+  logic [7:0] reg_rdata;
+  logic [4:0] band, icode, pcode;
+  logic [1:0] mode, hold_sel;
+  logic       pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p;
+  logic       locked, lost, cal_fail;
+
+  // fb_half_fs sets the oscillator; a non-zero fb_follow_fs makes fb a delayed copy of ref_clk
+  int unsigned fb_half_fs = 1250000;
+  int unsigned fb_follow_fs = 0;
+  logic        oscillator = 1'b0;
+  logic        follower = 1'b0;
+
+  logic [52:0] probe;
+
+  athryn_ctrl u_ctrl (
+    .ref_clk,
+    .fb_clk,
+    .rst_n,
+    .vint_low  (vint_flags[0]),
+    .vint_high (vint_flags[1]),
+    .reg_addr,
+    .reg_wdata,
+    .reg_we,
+    .reg_rdata,
+    .band,
+    .icode,
+    .pcode,
+    .mode,
+    .hold_sel,
+    .pfd_en,
+    .cal_up_i,
+    .cal_dn_i,
+    .cal_up_p,
+    .cal_dn_p,
+    .locked,
+    .lost,
+    .cal_fail
+  );
+
+  always #1250 ref_clk = ~ref_clk;
+
+  always begin
+    #(fb_half_fs / 1000.0);
+    oscillator = ~oscillator;
+  end
+
+  always @(ref_clk) begin
+    follower <= #(fb_follow_fs / 1000.0) ref_clk;
+  end
+
+  assign fb_clk = (fb_follow_fs != 0) ? follower : oscillator;
+
+  // every output and the count monitor in one word, read once a cycle
+  assign probe = {u_ctrl.u_sequencer.u_meter.count_o, u_ctrl.u_sequencer.u_meter.done_o,
+                  u_ctrl.u_sequencer.step_o, reg_rdata, cal_fail, lost, locked, cal_dn_p, cal_up_p,
+                  cal_dn_i, cal_up_i, pfd_en, hold_sel, mode, pcode, icode, band};
+
+endmodule

@@ -1,0 +1,283 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import lpf
+from measure import MeasurementError
+
+VCM = 0.35
+R = 1.5e3
+
+
+def sweep(rout, curvature, most=40e-6, step=1e-6):
+    current = np.arange(-most, most + step / 2, step)
+    return current, VCM + rout * current + curvature * current ** 2
+
+
+def exponential(time, start, amount, tau):
+    return np.where(time > start, amount * np.exp(-(time - start) / tau), 0.0)
+
+
+# trim sweep
+
+def test_trim_figures_known_answer():
+    current, vcm = sweep(4.0, 5e4)
+    figures = lpf.trim_figures(current, vcm, 32e-6, 40e-6, R)
+
+    # the rise at +32 uA is 128 uV plus 51.2 uV of curvature, the fall at -32 uA only 76.8 uV
+    assert figures["shift_pct"] == pytest.approx(100 * 179.2e-6 / (32e-6 * R), rel=1e-9)
+    assert figures["shift_most_pct"] == pytest.approx(100 * 240e-6 / (40e-6 * R), rel=1e-9)
+    assert figures["rout_ohm"] == pytest.approx(4.0, rel=1e-9)
+    assert current[figures["zero"]] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_trim_figures_take_the_worse_side_in_both_orders():
+    rising = lpf.trim_figures(*sweep(4.0, 5e4), 32e-6, 40e-6, R)
+    falling = lpf.trim_figures(*sweep(4.0, -5e4), 32e-6, 40e-6, R)
+    assert rising["shift_pct"] == pytest.approx(falling["shift_pct"], rel=1e-9)
+    assert rising["shift_pct"] > 1.3 * lpf.trim_figures(*sweep(4.0, 0.0), 32e-6, 40e-6, R)["shift_pct"]
+
+
+def test_trim_figures_scale_with_resistance():
+    current, vcm = sweep(8.0, 0.0)
+    assert lpf.trim_figures(current, vcm, 32e-6, 40e-6, R)["rout_ohm"] == pytest.approx(8.0, rel=1e-9)
+    assert lpf.trim_figures(current, vcm, 32e-6, 40e-6, R)["shift_pct"] == pytest.approx(
+        2 * lpf.trim_figures(current, vcm, 32e-6, 40e-6, 2 * R)["shift_pct"], rel=1e-9)
+
+
+def test_trim_figures_keep_the_sign_of_the_output_resistance():
+    current, vcm = sweep(-4.0, 0.0)
+    assert lpf.trim_figures(current, vcm, 32e-6, 40e-6, R)["rout_ohm"] == pytest.approx(-4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["short at the top", "short at the bottom", "no zero", "nan", "reversed"])
+def test_trim_figures_reject_a_bad_sweep(case):
+    current, vcm = sweep(4.0, 0.0)
+    if case == "short at the top":
+        current, vcm = current[:-15], vcm[:-15]
+    elif case == "short at the bottom":
+        current, vcm = current[15:], vcm[15:]
+    elif case == "no zero":
+        current = current + 0.5e-6
+    elif case == "nan":
+        vcm = vcm.copy()
+        vcm[10] = np.nan
+    elif case == "reversed":
+        current, vcm = current[::-1], vcm[::-1]
+    with pytest.raises(MeasurementError):
+        lpf.trim_figures(current, vcm, 32e-6, 40e-6, R)
+
+
+# current step
+
+STEP_ON, STEP_OFF, PULSES_ON, STOP = 20e-9, 120e-9, 220e-9, 260e-9
+
+
+def step_record(amount=8e-3, tau=4e-9, pulse=12e-3):
+    time = np.linspace(0, STOP, 26001)
+    rise = np.where(time > STEP_ON, amount * (1 - np.exp(-(time - STEP_ON) / tau)), 0.0)
+    fall = np.where(time > STEP_OFF, amount * (1 - np.exp(-(time - STEP_OFF) / tau)), 0.0)
+    bump = np.where((time > PULSES_ON + 5e-9) & (time < PULSES_ON + 6e-9), pulse, 0.0)
+    return time, VCM + rise - fall + bump
+
+
+def test_step_figures_known_answer():
+    figures = lpf.step_figures(*step_record(), STEP_ON, STEP_OFF, PULSES_ON, STOP)
+    assert figures["step_mv"] == pytest.approx(8.0, rel=1e-6)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+    # 5% of a first-order step is left after ln(20) time constants
+    assert figures["settle_ns"] == pytest.approx(4 * np.log(20), abs=0.02)
+    assert figures["pulse_mv"] == pytest.approx(12.0, rel=1e-6)
+
+
+def test_step_figures_read_either_sign():
+    up = lpf.step_figures(*step_record(8e-3), STEP_ON, STEP_OFF, PULSES_ON, STOP)
+    time, vcm = step_record(8e-3)
+    down = lpf.step_figures(time, 2 * VCM - vcm, STEP_ON, STEP_OFF, PULSES_ON, STOP)
+    for name in up:
+        assert down[name] == pytest.approx(up[name], rel=1e-6, abs=1e-9)
+
+
+def test_step_figures_overshoot_on_the_recovery():
+
+    # a 6 mV spike that swings 1.8 mV past its final level on the way back
+    time = np.linspace(0, STOP, 26001)
+    excursion = np.select([(time > STEP_ON) & (time < STEP_ON + 5e-9),
+                           (time >= STEP_ON + 5e-9) & (time < STEP_ON + 10e-9)], [6e-3, -1.8e-3], 0.0)
+    for sign in (1, -1):
+        figures = lpf.step_figures(time, VCM + sign * excursion, STEP_ON, STEP_OFF, PULSES_ON, STOP)
+        assert figures["step_mv"] == pytest.approx(6.0, rel=1e-6)
+        assert figures["overshoot_pct"] == pytest.approx(30.0, rel=1e-6)
+        assert figures["settle_ns"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_step_figures_reject_a_truncated_record():
+    time, vcm = step_record()
+    keep = time < 240e-9
+    with pytest.raises(MeasurementError):
+        lpf.step_figures(time[keep], vcm[keep], STEP_ON, STEP_OFF, PULSES_ON, STOP)
+
+
+def test_step_figures_reject_a_flat_record():
+    time, _ = step_record()
+    with pytest.raises(MeasurementError):
+        lpf.step_figures(time, np.full_like(time, VCM), STEP_ON, STEP_OFF, PULSES_ON, STOP)
+
+
+# hold
+
+CHANGE = 7e-6
+EDGE = 20e-9
+TAU = 0.5e-6
+
+
+def hold_time(stop=17.2e-6, step=2e-9):
+    return np.arange(0, stop + step / 2, step)
+
+
+def test_hold_settling_against_the_settled_tap():
+    time = hold_time()
+
+    # the tap is pulled halfway towards vint, so vint against the moving tap settles sooner
+    tap = VCM + exponential(time, CHANGE, 0.06, TAU)
+    vint = VCM + exponential(time, CHANGE, 0.12, TAU)
+    result = lpf.hold_settling(time, vint, tap, CHANGE, 16e-6)
+    assert result["settle"] == pytest.approx(TAU * np.log(120), abs=4e-9)
+    assert result["error"] == pytest.approx(0.0, abs=1e-8)
+
+
+def test_hold_settling_scales_with_the_time_constant():
+    time = hold_time()
+    tap = np.full_like(time, VCM)
+    fast = lpf.hold_settling(time, VCM + exponential(time, CHANGE, 0.12, TAU), tap, CHANGE, 16e-6)
+    slow = lpf.hold_settling(time, VCM + exponential(time, CHANGE, 0.12, 2 * TAU), tap, CHANGE, 16e-6)
+    assert slow["settle"] == pytest.approx(2 * fast["settle"], abs=8e-9)
+
+
+def test_hold_settling_reads_the_error_at_the_end():
+    time = hold_time()
+    tap = np.full_like(time, VCM)
+    result = lpf.hold_settling(time, tap + 0.4e-3, tap, CHANGE, 16e-6)
+    assert result["error"] == pytest.approx(0.4e-3, rel=1e-9)
+    assert result["settle"] == 0.0
+
+
+def test_hold_settling_rejects_a_segment_that_never_settles():
+    time = hold_time()
+    tap = np.full_like(time, VCM)
+    with pytest.raises(MeasurementError):
+        lpf.hold_settling(time, VCM + exponential(time, CHANGE, 0.12, 5e-6), tap, CHANGE, 16e-6)
+
+
+def test_hold_shift_known_answer():
+    time = hold_time()
+    vcm = VCM + exponential(time, CHANGE + EDGE, 0.1, 0.53e-6)
+    expected = 0.1 * np.exp(-(3e-6 - EDGE) / 0.53e-6)
+    assert lpf.hold_shift(time, vcm, CHANGE) == pytest.approx(expected, rel=1e-3)
+    assert lpf.hold_shift(time, 2 * VCM - vcm, CHANGE) == pytest.approx(expected, rel=1e-3)
+
+
+def test_hold_shift_ignores_the_wait_and_catches_a_late_move():
+    time = hold_time()
+    early = VCM + np.where((time > CHANGE + EDGE) & (time < CHANGE + 2.9e-6), 0.05, 0.0)
+    assert lpf.hold_shift(time, early, CHANGE) == pytest.approx(0.0, abs=1e-12)
+    late = VCM + np.where((time > CHANGE + 8e-6) & (time < CHANGE + 8.1e-6), 2e-3, 0.0)
+    assert lpf.hold_shift(time, late, CHANGE) == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_hold_shift_reads_against_the_level_before_the_change():
+    time = hold_time()
+    vcm = VCM + np.where(time > CHANGE + EDGE, 0.5e-3, 0.0) + np.where(time < 5e-6, 2e-3, 0.0)
+    assert lpf.hold_shift(time, vcm, CHANGE) == pytest.approx(0.5e-3, rel=1e-9)
+
+
+def test_hold_shift_rejects_a_record_that_ends_inside_the_count():
+    time = hold_time(stop=14e-6)
+    with pytest.raises(MeasurementError):
+        lpf.hold_shift(time, np.full_like(time, VCM), CHANGE)
+
+
+def hold_case(tau_hi, tau_cm):
+    time = hold_time()
+    flat = np.full_like(time, VCM)
+    vint = VCM - 0.12 + np.where(time > 1e-6, 0.24, 0.0) - exponential(time, 1e-6, 0.24, tau_hi)
+    vint = np.where(time > CHANGE, VCM + exponential(time, CHANGE, 0.12, tau_cm), vint)
+    free = time > 15.2e-6
+    vint = np.where(free, VCM + 1e-3 * (time - 15.2e-6) / 1e-6, vint)
+    taps = {"start": (flat - 0.12, 0.0, 1e-6), "hi": (flat + 0.12, 1e-6, CHANGE), "cm": (flat, CHANGE, 15.2e-6)}
+    return lpf.hold_figures(time, vint, flat, taps, CHANGE, 15.4e-6, 17.2e-6)
+
+
+def test_hold_figures_take_the_slower_change_in_both_orders():
+    first = hold_case(0.6e-6, 0.3e-6)
+    second = hold_case(0.3e-6, 0.6e-6)
+    assert first["settle_us"] == pytest.approx(0.6 * np.log(240), abs=0.01)
+    assert second["settle_us"] == pytest.approx(0.6 * np.log(120), abs=0.01)
+    assert first["free_drift_mv_per_us"] == pytest.approx(1.0, rel=1e-6)
+    assert first["vcm_shift_mv"] == pytest.approx(0.0, abs=1e-12)
+
+
+# vint monitor
+
+def test_trip_level_known_answer_in_both_senses():
+    inputs = np.linspace(0.228, 0.232, 33)
+    low = inputs < 0.2303
+    level, first = lpf.trip_level(inputs, low)
+    assert level == pytest.approx(0.5 * (inputs[18] + inputs[19]), rel=1e-12)
+    assert first
+    level, first = lpf.trip_level(inputs, ~low)
+    assert level == pytest.approx(0.5 * (inputs[18] + inputs[19]), rel=1e-12)
+    assert not first
+
+
+@pytest.mark.parametrize("case", ["never", "twice", "uneven", "nan"])
+def test_trip_level_rejects_a_bad_flag(case):
+    inputs = np.linspace(0.228, 0.232, 33)
+    states = inputs > 0.23
+    if case == "never":
+        states = np.zeros_like(states)
+    elif case == "twice":
+        states = states.copy()
+        states[25] = False
+    elif case == "uneven":
+        states = states[:-3]
+    elif case == "nan":
+        inputs = inputs.copy()
+        inputs[3] = np.nan
+    with pytest.raises(MeasurementError):
+        lpf.trip_level(inputs, states)
+
+
+# records
+
+GARBLED = {
+    "nan": (np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, np.nan, 0.7, 0.0])),
+    "unequal lengths": (np.array([0.0, 1.0, 2.0, 3.0]), np.array([0.0, 0.7, 0.0])),
+    "time backwards": (np.array([0.0, 2.0, 1.0, 3.0]), np.array([0.0, 0.7, 0.0, 0.7])),
+    "one sample": (np.array([0.0]), np.array([0.7])),
+    "text": (np.array(["0", "1", "x"]), np.array([0.0, 0.7, 0.0])),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_record_raises(case):
+    time, values = GARBLED[case]
+    with pytest.raises(MeasurementError):
+        lpf.record(time, values)
+    with pytest.raises(MeasurementError):
+        lpf.drift(time, values, 0.5, 2.5)
+
+
+def test_window_must_lie_inside_the_record():
+    time = np.linspace(0, 1, 11)
+    span, values = lpf.window(time, 2 * time, 0.25, 0.75)
+    assert span[0] == 0.25 and span[-1] == 0.75
+    assert values[0] == pytest.approx(0.5) and values[-1] == pytest.approx(1.5)
+    for start, stop in ((-0.1, 0.5), (0.5, 1.1), (0.6, 0.4)):
+        with pytest.raises(MeasurementError):
+            lpf.window(time, time, start, stop)
