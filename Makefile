@@ -41,3 +41,23 @@ loop-behavioural: setup
 
 clean:
 	rm -rf build
+
+# logic: read every rtl/*.sv and synthesise for ASAP7 at the slow corner; log and netlist in build/rtl
+ASAP7_LIB_DIR = $(FLOW_HOME)/platforms/asap7/lib/NLDM
+RTL_SEQ_LIB = $(ASAP7_LIB_DIR)/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib
+RTL_COMB_LIBS = $(foreach group,SIMPLE_RVT_SS_nldm_211120 INVBUF_RVT_SS_nldm_220122 AO_RVT_SS_nldm_211120 \
+                  OA_RVT_SS_nldm_211120,$(ASAP7_LIB_DIR)/asap7sc7p5t_$(group).lib.gz)
+RTL_DONT_USE = -dont_use *x1p* -dont_use *xp* -dont_use SDF* -dont_use ICG*
+
+.PHONY: rtl
+rtl:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set, so the ASAP7 Liberty files cannot be found"; exit 1; }
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/yosys.log -p "read_slang rtl/*.sv --top athryn_ctrl; \
+	  hierarchy -check -top athryn_ctrl; synth -top athryn_ctrl -flatten; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_* t:\$$_SR_*; \
+	  dfflibmap -liberty $(RTL_SEQ_LIB) $(RTL_DONT_USE); \
+	  abc -liberty $(RTL_SEQ_LIB) $(foreach lib,$(RTL_COMB_LIBS),-liberty $(lib)) $(RTL_DONT_USE); \
+	  opt_clean -purge; select -assert-none t:\$$*; \
+	  tee -q -o build/rtl/stat.txt stat; write_verilog -noattr build/rtl/athryn_ctrl.v"
+	@awk '$$2 == "cells" {print "athryn_ctrl cells: " $$1; exit}' build/rtl/stat.txt
