@@ -194,8 +194,8 @@ def drift(time, vint, start, stop):
 
 
 def hold_figures(time, vint, vcm, taps, change, free_start, free_stop):
-    """The worst hold error and settling over the taps, vcm's shift after the change to the cm tap and
-    vint's drift once released.
+    """The worst hold error and settling over the taps, vcm's shift after the change to the cm tap (once the
+    wait is over, and its peak from the change on) and vint's drift once released.
 
     taps maps each tap to its waveform and segment; the segment that starts from the operating point
     is named "start" and is left out of the settling.
@@ -207,7 +207,32 @@ def hold_figures(time, vint, vcm, taps, change, free_start, free_stop):
         "error_mv": 1e3 * max(part["error"] for part in held.values()),
         "settle_us": 1e6 * max(part["settle"] for tap, part in held.items() if tap != "start"),
         "vcm_shift_mv": 1e3 * hold_shift(time, vcm, change),
+        "vcm_peak_mv": 1e3 * hold_shift(time, vcm, change, wait=0, count=HOLD_WAIT + COUNT_TIME),
         "free_drift_mv_per_us": 1e3 * 1e-6 * drift(time, vint, free_start, free_stop),
+    }
+
+
+def monitor_trip(time, clock, inputs, flag, tap, vdd, start, stop):
+    """A clocked flag's trip level less its tap's mean, the tap's ripple and the flag's first state.
+
+    The input is read at each rising clock edge from start to stop and the flag half a reference
+    period later, once the comparator has decided.
+    """
+    time, clock = record(time, clock, "clock")
+    _, inputs = record(time, inputs, "input")
+    _, flag = record(time, flag, "flag")
+    _, tap = record(time, tap, "tap")
+    if stop + 0.5 * T_REF > time[-1]:
+        raise measure.MeasurementError(f"the record ends at {time[-1]:.6g} s, before the last flag is read")
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
+    chosen = edges[(edges > start) & (edges < stop)]
+    level, first = trip_level(np.interp(chosen, time, inputs),
+                              np.interp(chosen + 0.5 * T_REF, time, flag) > vdd / 2)
+    _, part = window(time, tap, start, time[-1])
+    return {
+        "error": level - mean_over(time, tap, start, time[-1]),
+        "ripple": float(part.max() - part.min()),
+        "first": first,
     }
 
 
@@ -370,25 +395,20 @@ def measure_vmon(corner, max_step=2e-12):
                                  "i(Vdd_vmon)"],
                         tstop=tstop)
     time = data["time"]
-    edges = measure.crossings(time, data["v(clk)"], vdd / 2, "rise")
-    sample_times = edges + 0.5 * T_REF
-    chosen = (edges > start) & (edges < start + RAMP_TIME) & (sample_times < time[-1])
 
     def trip(flag, input_name, reference):
-        level, first = trip_level(np.interp(edges[chosen], time, data[input_name]),
-                                  np.interp(sample_times[chosen], time, data[flag]) > vdd / 2)
-        _, tap = window(time, data[reference], start, time[-1])
-        return 1e3 * (level - tap.mean()), 1e3 * float(tap.max() - tap.min()), first
+        return monitor_trip(time, data["v(clk)"], data[input_name], data[flag], data[reference], vdd,
+                            start, start + RAMP_TIME)
 
-    low_error, low_ripple, low_first = trip("v(low)", "v(vint)", "v(vlo)")
-    high_error, high_ripple, high_first = trip("v(high)", "v(vint_high)", "v(vhi)")
-    if not low_first or high_first:
+    low = trip("v(low)", "v(vint)", "v(vlo)")
+    high = trip("v(high)", "v(vint_high)", "v(vhi)")
+    if not low["first"] or high["first"]:
         raise measure.MeasurementError("a flag has the wrong sense: low must start high, high must start low")
     power = measure.supply_power(time, data["i(Vdd_vmon)"], vdd, start, time[-1])
     return {
-        "low_error_mv": low_error,
-        "high_error_mv": high_error,
-        "kickback_mv": max(low_ripple, high_ripple),
+        "low_error_mv": 1e3 * low["error"],
+        "high_error_mv": 1e3 * high["error"],
+        "kickback_mv": 1e3 * max(low["ripple"], high["ripple"]),
         "power_uw": 1e6 * power,
         "cpu_s": data["cpu_s"],
     }
@@ -412,6 +432,7 @@ def main():
     figure("vcm_settle_ns", transient["settle_ns"])
     figure("vcm_pulse_mv", transient["pulse_mv"])
     figure("vcm_hold_shift_mv", hold["vcm_shift_mv"])
+    figure("vcm_hold_peak_mv", hold["vcm_peak_mv"])
     figure("vlo_v", buffer["vlo_v"])
     figure("vcm_tap_v", buffer["vcm_tap_v"])
     figure("vcm_ref_v", buffer["vcm_ref_v"])

@@ -220,6 +220,68 @@ def test_hold_figures_take_the_slower_change_in_both_orders():
     assert second["settle_us"] == pytest.approx(0.6 * np.log(120), abs=0.01)
     assert first["free_drift_mv_per_us"] == pytest.approx(1.0, rel=1e-6)
     assert first["vcm_shift_mv"] == pytest.approx(0.0, abs=1e-12)
+    assert first["vcm_peak_mv"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_hold_figures_read_vcm_after_the_wait_and_from_the_change():
+    time = hold_time()
+    flat = np.full_like(time, VCM)
+    taps = {"start": (flat - 0.12, 0.0, 1e-6), "hi": (flat + 0.12, 1e-6, CHANGE), "cm": (flat, CHANGE, 15.2e-6)}
+    vint = np.select([time < 1.001e-6, time < CHANGE + 1e-9], [flat - 0.12, flat + 0.12], flat)
+    for sign in (1, -1):
+        vcm = VCM + sign * exponential(time, CHANGE + EDGE, 0.05, 0.4e-6)
+        figures = lpf.hold_figures(time, vint, vcm, taps, CHANGE, 15.4e-6, 17.2e-6)
+        assert figures["vcm_peak_mv"] == pytest.approx(50.0, rel=1e-3)
+        assert figures["vcm_shift_mv"] == pytest.approx(50.0 * np.exp(-(3e-6 - EDGE) / 0.4e-6), rel=1e-3)
+
+
+def test_hold_figures_take_the_larger_error_in_both_orders():
+    time = hold_time()
+    flat = np.full_like(time, VCM)
+    taps = {"start": (flat - 0.12, 0.0, 1e-6), "hi": (flat + 0.12, 1e-6, CHANGE), "cm": (flat, CHANGE, 15.2e-6)}
+    for offset_hi, offset_cm in ((0.3e-3, -0.1e-3), (0.1e-3, -0.3e-3)):
+        vint = np.select([time < 1.001e-6, time < CHANGE + 1e-9, time < 15.201e-6],
+                         [flat - 0.12, flat + 0.12 + offset_hi, flat + offset_cm], flat)
+        figures = lpf.hold_figures(time, vint, flat, taps, CHANGE, 15.4e-6, 17.2e-6)
+        assert figures["error_mv"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_hold_figures_need_a_hold_change():
+    time = hold_time()
+    flat = np.full_like(time, VCM)
+    with pytest.raises(MeasurementError):
+        lpf.hold_figures(time, flat, flat, {"start": (flat, 0.0, 1e-6)}, CHANGE, 15.4e-6, 17.2e-6)
+
+
+def test_hold_settling_rejects_a_truncated_record():
+    time = hold_time(stop=12e-6)
+    tap = np.full_like(time, VCM)
+    with pytest.raises(MeasurementError):
+        lpf.hold_settling(time, VCM + exponential(time, CHANGE, 0.12, TAU), tap, CHANGE, 16e-6)
+
+
+# drift and means
+
+def test_drift_known_answer_in_both_signs():
+    time = hold_time()
+    rising = VCM + 0.4 * time + np.where(time < 15e-6, 0.05, 0.0)
+    assert lpf.drift(time, rising, 15.4e-6, 17.2e-6) == pytest.approx(0.4, rel=1e-9)
+    assert lpf.drift(time, 2 * VCM - rising, 15.4e-6, 17.2e-6) == pytest.approx(-0.4, rel=1e-9)
+
+
+def test_drift_rejects_a_window_past_the_record():
+    time = hold_time(stop=17e-6)
+    with pytest.raises(MeasurementError):
+        lpf.drift(time, np.full_like(time, VCM), 15.4e-6, 17.2e-6)
+
+
+def test_mean_over_weights_by_time():
+
+    # uneven samples of a ramp: the mean over 2 s to 6 s is the ramp's value at 4 s
+    time = np.array([0.0, 1.0, 1.5, 5.0, 9.0, 10.0])
+    assert lpf.mean_over(time, 3 * time, 2.0, 6.0) == pytest.approx(12.0, rel=1e-12)
+    step = np.where(time >= 5.0, 1.0, 0.0)
+    assert lpf.mean_over(time, step, 5.0, 9.0) == pytest.approx(1.0, rel=1e-12)
 
 
 # vint monitor
@@ -281,3 +343,73 @@ def test_window_must_lie_inside_the_record():
     for start, stop in ((-0.1, 0.5), (0.5, 1.1), (0.6, 0.4)):
         with pytest.raises(MeasurementError):
             lpf.window(time, time, start, stop)
+
+
+# monitor trip
+
+T_REF = 2.5e-9
+RAMP_START, RAMP_STOP = 10e-9, 90e-9
+
+
+def monitor_record(trip, sense_low=True, ripple=0.2e-3, stop=95e-9):
+    """A 400 MHz clock, a slow ramp across trip and a flag that takes 100 ps to follow the input read at
+    each rising edge."""
+    time = np.arange(0, stop, 2e-12)
+    clock = np.where((time % T_REF) < T_REF / 2, 0.7, 0.0)
+    inputs = 0.228 + 4e-3 * np.clip((time - RAMP_START) / (RAMP_STOP - RAMP_START), 0, 1)
+    read = np.floor((time - 100e-12) / T_REF) * T_REF
+    below = np.interp(read, time, inputs) < trip
+    flag = np.where(below == sense_low, 0.7, 0.0)
+    tap = 0.23 + 0.5 * ripple * np.sin(2 * np.pi * time / T_REF)
+    return time, clock, inputs, flag, tap
+
+
+def read_monitor(*values):
+    return lpf.monitor_trip(*values, 0.7, RAMP_START, RAMP_STOP)
+
+
+def test_monitor_trip_known_answer():
+    time, clock, inputs, flag, tap = monitor_record(0.2312)
+    result = read_monitor(time, clock, inputs, flag, tap)
+
+    # the input rises 125 uV a clock, so the trip is read to within half of that
+    assert result["error"] == pytest.approx(1.2e-3, abs=70e-6)
+    assert result["ripple"] == pytest.approx(0.2e-3, rel=0.01)
+    assert result["first"]
+
+
+def test_monitor_trip_reads_offsets_of_either_sign():
+    above = read_monitor(*monitor_record(0.2312))["error"]
+    below = read_monitor(*monitor_record(0.2288))["error"]
+    assert above == pytest.approx(1.2e-3, abs=70e-6)
+    assert below == pytest.approx(-1.2e-3, abs=70e-6)
+
+
+def test_monitor_trip_reports_the_sense_and_scales_the_ripple():
+    result = read_monitor(*monitor_record(0.2312, sense_low=False, ripple=0.4e-3))
+    assert not result["first"]
+    assert result["ripple"] == pytest.approx(0.4e-3, rel=0.01)
+
+
+def test_monitor_trip_a_flag_one_clock_late_reads_one_step_high():
+    time, clock, inputs, flag, tap = monitor_record(0.2312)
+    late = np.interp(time - T_REF, time, flag)
+    assert read_monitor(time, clock, inputs, late, tap)["error"] == pytest.approx(
+        read_monitor(time, clock, inputs, flag, tap)["error"] + 125e-6, abs=5e-6)
+
+
+@pytest.mark.parametrize("case", ["truncated", "no clock", "flag never trips", "garbled"])
+def test_monitor_trip_rejects_a_bad_record(case):
+    time, clock, inputs, flag, tap = monitor_record(0.2312)
+    if case == "truncated":
+        keep = time < 88e-9
+        time, clock, inputs, flag, tap = time[keep], clock[keep], inputs[keep], flag[keep], tap[keep]
+    elif case == "no clock":
+        clock = np.zeros_like(clock)
+    elif case == "flag never trips":
+        flag = np.full_like(flag, 0.7)
+    elif case == "garbled":
+        tap = tap.copy()
+        tap[100] = np.nan
+    with pytest.raises(MeasurementError):
+        read_monitor(time, clock, inputs, flag, tap)
