@@ -194,7 +194,7 @@ class Plant:
             found = []
             for whole in range(first, last + 1):
                 if still:
-                    at = (whole - self.phi) / rate0
+                    at = min((whole - self.phi) / rate0, span)
                 else:
                     at = self._crossing(nodes, span, self.phi, rate0, whole)
                 found.append(at)

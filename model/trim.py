@@ -50,6 +50,16 @@ def clamp(value, low=CODE_MIN, high=CODE_MAX):
     return min(max(value, low), high)
 
 
+def kprop_target(kp=Registers.kp, period=1 / 400e6):
+    """Kprop in 1/s that pcode = KP / D_p gives, since D_p counts twice Ip(4) R Kvp / N over WINDOW periods."""
+    return kp / (2 * PROP_TEST_CODE * WINDOW * period)
+
+
+def omega_n2_target(ki=Registers.ki, period=1 / 400e6):
+    """omega_n^2 in 1/s^2 that icode = KI c / D_i gives, since D_i counts 2 TEST_CYCLES periods of Ii(c)."""
+    return ki / (2 * TEST_CYCLES * WINDOW * period ** 2)
+
+
 def search_band(count, band_min=0):
     """Five successive-approximation steps, then the compare with the slower neighbour.
 

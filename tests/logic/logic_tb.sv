@@ -16,9 +16,9 @@ module logic_tb;
   logic       pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p;
   logic       locked, lost, cal_fail;
 
-  // fb_half_fs sets the oscillator; a non-zero fb_follow_fs makes fb a delayed copy of ref_clk
   int unsigned fb_half_fs = 1250000;
-  int unsigned fb_follow_fs = 0;
+  logic        fb_follow = 1'b0;
+  int          fb_skew_fs = 0;
   logic        oscillator = 1'b0;
   logic        follower = 1'b0;
 
@@ -56,11 +56,16 @@ module logic_tb;
     oscillator = ~oscillator;
   end
 
-  always @(ref_clk) begin
-    follower <= #(fb_follow_fs / 1000.0) ref_clk;
+  // the follower rises fb_skew_fs from each rising edge of ref_clk, early or late
+  always @(negedge ref_clk) begin
+    follower <= #(1250 + fb_skew_fs / 1000.0) 1'b1;
   end
 
-  assign fb_clk = (fb_follow_fs != 0) ? follower : oscillator;
+  always @(posedge ref_clk) begin
+    follower <= #1250 1'b0;
+  end
+
+  assign fb_clk = fb_follow ? follower : oscillator;
 
   // every output and the count monitor in one word, read once a cycle
   assign probe = {u_ctrl.u_sequencer.u_meter.count_o, u_ctrl.u_sequencer.u_meter.done_o,

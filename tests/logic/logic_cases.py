@@ -1,0 +1,608 @@
+import math
+import random
+
+import cocotb
+from cocotb.triggers import FallingEdge
+
+import logic as bench
+from model import loop, trim
+from model.plant import Plant
+
+# probe fields, lowest bit first
+FIELDS = (("band", 5), ("icode", 5), ("pcode", 5), ("mode", 2), ("hold", 2), ("pfd_en", 1),
+          ("cal_up_i", 1), ("cal_dn_i", 1), ("cal_up_p", 1), ("cal_dn_p", 1), ("locked", 1), ("lost", 1),
+          ("cal_fail", 1), ("rdata", 8), ("step", 3), ("done", 1), ("count", 14))
+
+STEP_START, STEP_CLOSED, STEP_FAILED = 1, 6, 7
+
+# cases known to fail, with the reason; the bench prints them and leaves them out of its failures
+MISSES = {}
+
+CORNERS = ("tt_25c", "ss_125c", "ff_m40c")
+MODES = (0, 1, 2)
+
+# registers
+CONTROL, MODE, STATUS, BAND_MIN = 0x0, 0x1, 0x2, 0x3
+SEED = 20251
+
+# one calibration with its lock takes about 40000 cycles
+CALIBRATION_CYCLES = 60000
+LOCK_CYCLES = 12000
+HALF_MAX_FS = 4_000_000_000
+
+
+class CaseError(AssertionError):
+    pass
+
+
+def decode(word):
+    fields = {}
+    for name, width in FIELDS:
+        fields[name] = word & ((1 << width) - 1)
+        word >>= width
+    return fields
+
+
+class Harness:
+    """Closes the logic around the time-stepped plant, one plant step a reference cycle."""
+
+    def __init__(self, dut, blocks, mode=1):
+        self.dut = dut
+        self.blocks = blocks
+        self.plant = Plant(blocks, mode)
+        self.cycle = 0
+        self.outputs = None
+        self.sample = None
+        self.calibrations = []
+        self.since_hold = 0
+        self.since_change = 0
+        self.fb_source = "plant"
+        self.force_flags = None
+        self.random = random.Random(SEED)
+        self.watch = []
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_we.value = 0
+        dut.fb_follow.value = 0
+        dut.vint_flags.value = 0
+        for _ in range(4):
+            await FallingEdge(dut.ref_clk)
+        dut.rst_n.value = 1
+
+        # the reset synchroniser holds the logic for two more rising edges
+        for _ in range(3):
+            await FallingEdge(dut.ref_clk)
+        self.outputs = decode(self.read_probe())
+
+    def read_probe(self):
+        value = self.dut.probe.value
+        if not value.is_resolvable:
+            raise CaseError(f"an output or the count monitor is unknown at cycle {self.cycle}: {value}")
+        return value.to_unsigned()
+
+    def settings(self):
+        out = self.outputs
+        return {"band": out["band"], "icode": out["icode"], "pcode": out["pcode"], "hold": out["hold"],
+                "pfd_en": out["pfd_en"], "cal_up_i": out["cal_up_i"], "cal_dn_i": out["cal_dn_i"],
+                "cal_up_p": out["cal_up_p"], "cal_dn_p": out["cal_dn_p"]}
+
+    def drive_fb(self):
+        dut = self.dut
+        if self.fb_source == "plant":
+            period = self.sample.fb_period_s
+            half = HALF_MAX_FS if not math.isfinite(period) else min(round(period * 5e14), HALF_MAX_FS)
+            dut.fb_half_fs.value = max(half, 1)
+        elif self.fb_source == "coincident":
+            dut.fb_follow.value = 1
+            dut.fb_skew_fs.value = self.random.choice((-1, 1))
+
+    async def cycle_once(self):
+        """One reference cycle: step the plant with the outputs set at the last rising edge."""
+        out = self.outputs
+        if out["mode"] != self.plant.mode:
+            self.plant = Plant(self.blocks, out["mode"], vint=self.plant.vint, vprop=self.plant.vprop)
+        self.sample = self.plant.step(**self.settings())
+        flags = (self.sample.vint_high << 1) | self.sample.vint_low
+        self.dut.vint_flags.value = flags if self.force_flags is None else self.force_flags
+        self.drive_fb()
+
+        await FallingEdge(self.dut.ref_clk)
+        self.cycle += 1
+        previous = self.outputs
+        self.outputs = out = decode(self.read_probe())
+        self.track(previous, out)
+
+    def track(self, previous, out):
+        if out["hold"] != previous["hold"]:
+            self.since_hold = 0
+        else:
+            self.since_hold += 1
+        keys = ("band", "icode", "pcode", "pfd_en", "cal_up_i", "cal_dn_i", "cal_up_p", "cal_dn_p")
+        if any(out[key] != previous[key] for key in keys):
+            self.since_change = 0
+        else:
+            self.since_change += 1
+        if out["step"] == STEP_START and previous["step"] != STEP_START:
+            self.calibrations.append([])
+        if out["done"]:
+            early_hold = self.since_hold < trim.HOLD_WAIT + trim.WINDOW
+            if early_hold or self.since_change < trim.SETTLE_WAIT + trim.WINDOW:
+                raise CaseError(f"a count ended {self.since_hold} cycles after a hold change and "
+                                f"{self.since_change} after another change, inside its wait")
+            if not self.calibrations:
+                self.calibrations.append([])
+            self.calibrations[-1].append(bench.Record(
+                band=out["band"], hold=out["hold"], pcode=out["pcode"], icode=out["icode"],
+                pfd_en=out["pfd_en"], cal=(out["cal_up_i"], out["cal_dn_i"], out["cal_up_p"], out["cal_dn_p"]),
+                count=out["count"]))
+        for check in self.watch:
+            check(out)
+
+    async def run(self, cycles):
+        for _ in range(cycles):
+            await self.cycle_once()
+
+    async def run_until(self, condition, limit, what):
+        for _ in range(limit):
+            if condition(self.outputs):
+                return
+            await self.cycle_once()
+        if not condition(self.outputs):
+            raise CaseError(f"{what} did not happen within {limit} cycles")
+
+    async def calibrate(self, limit=CALIBRATION_CYCLES):
+        await self.run_until(lambda out: out["step"] in (STEP_CLOSED, STEP_FAILED), limit,
+                             "the end of calibration")
+        await self.cycle_once()
+        return self.outputs
+
+    async def write(self, address, value):
+        dut = self.dut
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_we.value = 1
+        await self.cycle_once()
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        await self.cycle_once()
+        await self.cycle_once()
+        return self.outputs["rdata"]
+
+    def check_replay(self, band_min=0, index=-1):
+        """The logic's result against the model's trim fed with the logic's own counts."""
+        if not self.calibrations:
+            raise CaseError("the logic took no count")
+        try:
+            expected = bench.replay(self.calibrations[index], band_min=band_min)
+        except bench.ReplayError as error:
+            raise CaseError(str(error)) from None
+        out = self.outputs
+        problems = bench.compare(expected, out["band"], out["pcode"], out["icode"], out["cal_fail"])
+        if problems:
+            raise CaseError("; ".join(problems))
+        return expected
+
+    def check_gains(self):
+        out = self.outputs
+        mode = out["mode"]
+        try:
+            gains = loop.gains(self.blocks, mode, out["band"], out["icode"], out["pcode"])
+        except loop.LoopError as error:
+            raise CaseError(str(error)) from None
+        problems = bench.gain_errors(gains.kprop, gains.omega_n2)
+        return gains, problems
+
+
+def log(dut, text):
+    dut._log.info(text)
+
+
+async def calibrate_and_lock(harness, band_min=0):
+    out = await harness.calibrate()
+    expected = harness.check_replay(band_min)
+    if out["cal_fail"]:
+        raise CaseError(f"cal_fail at band {out['band']}: {expected.reason}")
+    if out["pfd_en"] != 1 or out["hold"] != trim.HOLD_FREE:
+        raise CaseError("the loop was not closed after calibration")
+    await harness.run_until(lambda out: out["locked"], LOCK_CYCLES, "lock")
+    return out
+
+
+async def start(dut, blocks, mode=1):
+    harness = Harness(dut, blocks, mode)
+    await harness.reset()
+    if mode != 1:
+        await harness.write(MODE, mode)
+        await expect_restart(harness)
+    if harness.outputs["mode"] != mode:
+        raise CaseError(f"mode reads {harness.outputs['mode']} after a write of {mode}")
+    return harness
+
+
+async def expect_restart(harness, band_min=0):
+    """The sequence must restart within a few cycles and set every output to its reset state."""
+    starts = len(harness.calibrations)
+    await harness.run_until(lambda out: len(harness.calibrations) > starts, 4, "the restart")
+    await harness.cycle_once()
+    expected = {"band": max(trim.RESET_BAND, band_min), "hold": trim.HOLD_CM, "pfd_en": 0, "cal_up_i": 0,
+                "cal_dn_i": 0, "cal_up_p": 0, "cal_dn_p": 0, "locked": 0, "cal_fail": 0, "pcode": 16,
+                "icode": 8}
+    out = harness.outputs
+    wrong = [f"{key} {out[key]}" for key, value in expected.items() if out[key] != value]
+    if wrong:
+        raise CaseError(f"not at reset state after a restart: {', '.join(wrong)}")
+
+
+def never(key, what):
+    def check(out):
+        if out[key]:
+            raise CaseError(what)
+    return check
+
+
+# band search at each corner and mode
+
+async def search(dut, corner, mode):
+    harness = await start(dut, bench.corner_blocks(corner), mode)
+    await calibrate_and_lock(harness)
+    out = harness.outputs
+    log(dut, f"{corner} N {bench.RATIOS[mode]}: band {out['band']} pcode {out['pcode']} icode {out['icode']}, "
+             f"locked at cycle {harness.cycle}")
+
+
+@cocotb.test()
+async def search_tt_25c_n14(dut):
+    await search(dut, "tt_25c", 0)
+
+
+@cocotb.test()
+async def search_tt_25c_n16(dut):
+    await search(dut, "tt_25c", 1)
+
+
+@cocotb.test()
+async def search_tt_25c_n18(dut):
+    await search(dut, "tt_25c", 2)
+
+
+@cocotb.test()
+async def search_ss_125c_n14(dut):
+    await search(dut, "ss_125c", 0)
+
+
+@cocotb.test()
+async def search_ss_125c_n16(dut):
+    await search(dut, "ss_125c", 1)
+
+
+@cocotb.test()
+async def search_ss_125c_n18(dut):
+    await search(dut, "ss_125c", 2)
+
+
+@cocotb.test()
+async def search_ff_m40c_n14(dut):
+    await search(dut, "ff_m40c", 0)
+
+
+@cocotb.test()
+async def search_ff_m40c_n16(dut):
+    await search(dut, "ff_m40c", 1)
+
+
+@cocotb.test()
+async def search_ff_m40c_n18(dut):
+    await search(dut, "ff_m40c", 2)
+
+
+# trim accuracy, every mode in turn through mode writes
+
+async def trim_accuracy(dut, corner):
+    harness = await start(dut, bench.corner_blocks(corner), 0)
+    problems = []
+    for mode in MODES:
+        if mode:
+            await harness.write(MODE, mode)
+            await expect_restart(harness)
+        await calibrate_and_lock(harness)
+        gains, errors = harness.check_gains()
+        out = harness.outputs
+        log(dut, f"{corner} N {gains.n}: band {out['band']} pcode {out['pcode']} icode {out['icode']}, "
+                 f"Kprop {gains.kprop:.4g}, omega_n^2 {gains.omega_n2:.4g}, vint {gains.vint:.4f} V")
+        problems += [f"N {gains.n}: {error}" for error in errors]
+    if problems:
+        raise CaseError("; ".join(problems))
+
+
+@cocotb.test()
+async def trim_tt_25c(dut):
+    await trim_accuracy(dut, "tt_25c")
+
+
+@cocotb.test()
+async def trim_ss_125c(dut):
+    await trim_accuracy(dut, "ss_125c")
+
+
+@cocotb.test()
+async def trim_ff_m40c(dut):
+    await trim_accuracy(dut, "ff_m40c")
+
+
+# integral trim on the steep side of vcm
+
+STEEP_FRACTION = 0.4
+
+
+def steep_blocks(blocks, mode):
+    """The corner's map scaled so that the target sits 0.4 of a step below the vcm frequency of its band."""
+    target = bench.RATIOS[mode] * blocks.reference_hz
+    vcm = blocks.filter.vcm_v
+    centres = [blocks.ring.band(number).frequency(vcm, vcm) for number in range(trim.BANDS)]
+    band = min(range(trim.BANDS - 1), key=lambda number: abs(centres[number] - target))
+    step = centres[band] - centres[band + 1]
+    return bench.scaled_blocks(blocks, (target + STEEP_FRACTION * step) / centres[band])
+
+
+async def steep(dut, corner):
+    blocks = steep_blocks(bench.corner_blocks(corner), 1)
+    harness = await start(dut, blocks)
+    await calibrate_and_lock(harness)
+    gains, errors = harness.check_gains()
+    out = harness.outputs
+    log(dut, f"{corner} steep side: band {out['band']} icode {out['icode']}, vint {gains.vint:.4f} V, "
+             f"Kvi {gains.kvi:.4g} Hz/V, omega_n^2 {gains.omega_n2:.4g}")
+    if not gains.vint < blocks.filter.vcm_v:
+        raise CaseError(f"the loop locked at vint {gains.vint:.4f} V, not below vcm")
+    if errors:
+        raise CaseError("; ".join(errors))
+
+
+@cocotb.test()
+async def steep_tt_25c(dut):
+    await steep(dut, "tt_25c")
+
+
+@cocotb.test()
+async def steep_ss_125c(dut):
+    await steep(dut, "ss_125c")
+
+
+@cocotb.test()
+async def steep_ff_m40c(dut):
+    await steep(dut, "ff_m40c")
+
+
+# hand-written maps
+
+@cocotb.test()
+async def map_boundary(dut):
+    harness = await start(dut, bench.map_blocks("boundary"))
+    await calibrate_and_lock(harness)
+    if harness.outputs["band"] != 15:
+        raise CaseError(f"the compare kept band {harness.outputs['band']}, not band 15")
+
+
+@cocotb.test()
+async def map_end_band(dut):
+    harness = await start(dut, bench.map_blocks("end_band"))
+    await calibrate_and_lock(harness)
+    if harness.outputs["band"] != 0:
+        raise CaseError(f"calibration ended in band {harness.outputs['band']}, not band 0")
+
+
+async def failing_map(dut, name):
+    harness = await start(dut, bench.map_blocks(name))
+    harness.watch.append(never("locked", "locked was asserted"))
+    harness.watch.append(never("pfd_en", "pfd_en was asserted"))
+    out = await harness.calibrate()
+    harness.check_replay()
+    if not out["cal_fail"]:
+        raise CaseError("cal_fail was not asserted")
+    await harness.run(4 * trim.LOCK_SAMPLE * trim.LOCK_WINDOWS)
+    if not harness.outputs["cal_fail"]:
+        raise CaseError("cal_fail did not stay asserted")
+
+
+@cocotb.test()
+async def map_uncovered(dut):
+    await failing_map(dut, "uncovered")
+
+
+@cocotb.test()
+async def map_gap(dut):
+    await failing_map(dut, "gap")
+
+
+DIVIDER_BAND_MIN = 12
+
+
+@cocotb.test()
+async def map_divider(dut):
+    blocks = bench.map_blocks("divider")
+    harness = await start(dut, blocks)
+    await harness.write(BAND_MIN, DIVIDER_BAND_MIN)
+    await harness.write(CONTROL, 0b11)
+    await expect_restart(harness, DIVIDER_BAND_MIN)
+
+    def in_range(out):
+        if out["band"] < DIVIDER_BAND_MIN:
+            raise CaseError(f"band {out['band']} is above the dividers' range")
+    harness.watch.append(in_range)
+    await calibrate_and_lock(harness, DIVIDER_BAND_MIN)
+    if harness.outputs["band"] != 14:
+        raise CaseError(f"calibration ended in band {harness.outputs['band']}, not band 14")
+
+    # a loss restarts the search, which must stay within range
+    await harness.write(BAND_MIN, DIVIDER_BAND_MIN + 2)
+    harness.force_flags = 0b10
+    await expect_restart(harness, DIVIDER_BAND_MIN + 2)
+    harness.force_flags = None
+    if not harness.outputs["lost"]:
+        raise CaseError("lost was not set")
+    out = await harness.calibrate()
+    harness.check_replay(DIVIDER_BAND_MIN + 2)
+    log(dut, f"after the restart: band {out['band']}, cal_fail {out['cal_fail']}")
+
+
+# lock detector
+
+async def closed_loop(dut):
+    """Calibrate at tt_25c and N 16 and return as soon as the loop closes."""
+    harness = await start(dut, bench.corner_blocks("tt_25c"))
+    out = await harness.calibrate()
+    harness.check_replay()
+    if out["cal_fail"] or not out["pfd_en"]:
+        raise CaseError("the loop did not close")
+    return harness
+
+
+async def frequency_error(dut, error):
+    harness = await closed_loop(dut)
+    harness.watch.append(never("locked", f"locked was asserted with a {error / 1e6:+.0f} MHz frequency error"))
+    harness.fb_source = "fixed"
+    fb = harness.plant.blocks.reference_hz + error / harness.plant.n
+    dut.fb_half_fs.value = round(5e14 / fb)
+    await harness.run(3 * trim.LOCK_SAMPLE * trim.LOCK_WINDOWS)
+
+
+@cocotb.test()
+async def lock_fast_5mhz(dut):
+    await frequency_error(dut, 5e6)
+
+
+@cocotb.test()
+async def lock_slow_5mhz(dut):
+    await frequency_error(dut, -5e6)
+
+
+@cocotb.test()
+async def lock_coincident_edges(dut):
+    harness = await closed_loop(dut)
+    harness.fb_source = "coincident"
+    await harness.run_until(lambda out: out["locked"], LOCK_CYCLES, "lock")
+
+    def held(out):
+        if not out["locked"]:
+            raise CaseError(f"lock was lost at cycle {harness.cycle} with coincident edges")
+    harness.watch.append(held)
+    await harness.run(3 * trim.LOCK_SAMPLE * trim.LOCK_WINDOWS)
+    if harness.outputs["lost"]:
+        raise CaseError("lost was set")
+
+
+@cocotb.test()
+async def lock_drift(dut):
+    blocks = bench.corner_blocks("tt_25c")
+    harness = await start(dut, blocks)
+    await calibrate_and_lock(harness)
+    band = harness.outputs["band"]
+
+    # the ring slows by 0.5% every window until vint leaves its window
+    scale = 1.0
+    while harness.outputs["locked"]:
+        if scale < 0.8:
+            raise CaseError("lock was never lost while the ring drifted")
+        scale -= 0.005
+        harness.blocks = bench.scaled_blocks(blocks, scale)
+        harness.plant.ring = harness.blocks.ring
+        for _ in range(trim.LOCK_SAMPLE):
+            await harness.cycle_once()
+            if not harness.outputs["locked"]:
+                break
+    log(dut, f"lock lost at a scale of {scale:.3f}")
+    await expect_restart(harness)
+    if not harness.outputs["lost"]:
+        raise CaseError("lost was not set")
+    await calibrate_and_lock(harness)
+    if harness.outputs["band"] == band:
+        raise CaseError(f"the restart kept band {band}")
+    if not harness.outputs["lost"]:
+        raise CaseError("lost did not stay set")
+    await harness.write(STATUS, 0b10)
+    await harness.run(2)
+    if harness.outputs["lost"]:
+        raise CaseError("lost was not cleared by a write")
+
+
+@cocotb.test()
+async def lock_slip(dut):
+    blocks = bench.corner_blocks("tt_25c")
+    harness = await start(dut, blocks)
+    await harness.write(CONTROL, 0b00)
+    await calibrate_and_lock(harness)
+    closed = dict(harness.outputs)
+
+    # vmon flags are held low, so only the phase can show the loss
+    harness.force_flags = 0
+    harness.plant.ring = bench.scaled_blocks(blocks, 0.85).ring
+    await harness.run_until(lambda out: not out["locked"], 4 * trim.LOCK_SAMPLE, "loss of lock")
+    await harness.run(4 * trim.LOCK_SAMPLE)
+    out = harness.outputs
+    if not out["lost"]:
+        raise CaseError("lost was not set")
+    if out["step"] != STEP_CLOSED or out["band"] != closed["band"]:
+        raise CaseError("the sequence restarted with restart on loss disabled")
+
+
+# mode writes and registers
+
+@cocotb.test()
+async def mode_restart(dut):
+    harness = await start(dut, bench.corner_blocks("tt_25c"))
+    await harness.run_until(lambda out: out["step"] == 4, CALIBRATION_CYCLES, "the proportional trim")
+    await harness.write(MODE, 2)
+    await expect_restart(harness)
+    if harness.outputs["mode"] != 2:
+        raise CaseError(f"mode reads {harness.outputs['mode']} after a write of 2")
+    await calibrate_and_lock(harness)
+    step = harness.outputs["step"]
+    for value in (2, 3):
+        await harness.write(MODE, value)
+        await harness.run(2)
+        out = harness.outputs
+        if out["mode"] != 2 or out["step"] != step or not out["locked"]:
+            raise CaseError(f"a write of mode {value} disturbed a locked loop at mode 2")
+
+
+DEFAULTS = {0x0: 0x02, 0x1: 0x01, 0x3: 0x00, 0x4: 0x14, 0x5: 0x06, 0x6: 0x2B, 0x7: 0x10, 0x8: 0x08,
+            0x9: 0x10, 0xA: 0x10, 0xB: 0x08, 0xC: 0x00, 0xD: 0x00, 0xE: 0x00, 0xF: 0x00}
+WRITABLE = {0x0: 0x02, 0x1: 0x03, 0x3: 0x1F, 0x4: 0xFF, 0x5: 0x0F, 0x6: 0xFF, 0x7: 0x1F, 0x8: 0x1F}
+
+
+@cocotb.test()
+async def registers(dut):
+    harness = await start(dut, bench.corner_blocks("tt_25c"))
+    problems = []
+    for address, value in DEFAULTS.items():
+        read = await harness.read(address)
+        if read != value:
+            problems.append(f"register {address:#x} reads {read:#04x} after reset, not {value:#04x}")
+    status = await harness.read(STATUS)
+    if status & 0x0F or not 1 <= status >> 4 <= 5:
+        problems.append(f"status reads {status:#04x} during the search")
+
+    for address, mask in WRITABLE.items():
+        for pattern in (0x55, 0xAA):
+            if address == MODE:
+                pattern = pattern & 0x1
+            await harness.write(address, pattern)
+            read = await harness.read(address)
+            if read != pattern & mask:
+                problems.append(f"register {address:#x} reads {read:#04x} after a write of {pattern:#04x}")
+
+    # status bits and the codes are read-only
+    for address in (0x9, 0xA, 0xB, 0xC, 0xD, 0xE, 0xF):
+        before = await harness.read(address)
+        await harness.write(address, before ^ 0xFF)
+        after = await harness.read(address)
+        if after == before ^ 0xFF:
+            problems.append(f"register {address:#x} took a write")
+    if problems:
+        raise CaseError("; ".join(problems))
+
+
