@@ -42,12 +42,8 @@ Nout_p2 out_p_s3 nbias out_p_s2 vss nmos_lvt l=40n nfin=320 $ 4 times the refere
 Nout_p3 iref_p nbias out_p_s3 vss nmos_lvt l=40n nfin=320 $ 4 times the reference, 32 uA
 
 * start-up
-Nstart_pull1 start_s1 en_b vdd vdd pmos_lvt l=40n nfin=1 $ cuts the pull-up while disabled
-Nstart_pull2 start_s2 nbias start_s1 vdd pmos_lvt l=40n nfin=1 $ weak pull-up, fades as the reference rises
-Nstart_pull3 start_s3 nbias start_s2 vdd pmos_lvt l=40n nfin=1 $ weak pull-up, fades as the reference rises
-Nstart_pull4 start_s4 nbias start_s3 vdd pmos_lvt l=40n nfin=1 $ weak pull-up, fades as the reference rises
-Nstart_pull5 start_s5 nbias start_s4 vdd pmos_lvt l=40n nfin=1 $ weak pull-up, fades as the reference rises
-Nstart_pull6 start nbias start_s5 vdd pmos_lvt l=40n nfin=1 $ weak pull-up, fades as the reference rises
+Nstart_en start_top en_b vdd vdd pmos_lvt l=20n nfin=2 $ cuts the pull-up while disabled
+Rstart start_top start {400k*rfactor}
 Nstart_sense0 start_sense_s1 nbias vss vss nmos_lvt l=40n nfin=40 $ 4 uA, outruns the pull-up once the reference runs
 Nstart_sense1 start_sense_s2 nbias start_sense_s1 vss nmos_lvt l=40n nfin=40 $ 4 uA, outruns the pull-up once the reference runs
 Nstart_sense2 start_sense_s3 nbias start_sense_s2 vss nmos_lvt l=40n nfin=40 $ 4 uA, outruns the pull-up once the reference runs
@@ -86,12 +82,8 @@ Cw_out_i_s3 out_i_s3 vss {0.15f*wire_scale*cfactor}
 Cw_out_p_s1 out_p_s1 vss {0.15f*wire_scale*cfactor}
 Cw_out_p_s2 out_p_s2 vss {0.15f*wire_scale*cfactor}
 Cw_out_p_s3 out_p_s3 vss {0.15f*wire_scale*cfactor}
+Cw_start_top start_top vss {0.15f*wire_scale*cfactor}
 Cw_start start vss {0.15f*wire_scale*cfactor}
-Cw_start_s1 start_s1 vss {0.15f*wire_scale*cfactor}
-Cw_start_s2 start_s2 vss {0.15f*wire_scale*cfactor}
-Cw_start_s3 start_s3 vss {0.15f*wire_scale*cfactor}
-Cw_start_s4 start_s4 vss {0.15f*wire_scale*cfactor}
-Cw_start_s5 start_s5 vss {0.15f*wire_scale*cfactor}
 Cw_start_sense_s1 start_sense_s1 vss {0.15f*wire_scale*cfactor}
 Cw_start_sense_s2 start_sense_s2 vss {0.15f*wire_scale*cfactor}
 Cw_start_sense_s3 start_sense_s3 vss {0.15f*wire_scale*cfactor}

@@ -20,18 +20,31 @@ Nn_cal_dn cal_dn_b cal_dn vss vss nmos_lvt l=20n nfin=2 $ static control, minimu
 Nref0 ref_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref1 ref_s2 iref ref_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref2 ref_s3 iref ref_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
-Nref3 iref iref ref_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
+Nref3 ref_drain iref ref_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
+Nref_cas iref vcasp ref_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
 
 * sink bias copy
 Ncopy0 copy_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy1 copy_s2 iref copy_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy2 copy_s3 iref copy_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy3 copy_drain iref copy_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
-Nshift copy_drain copy_drain nbias vss nmos_lvt l=20n nfin=16 $ lifts the copy drain so it sees the source diode's vsd
+Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
 Ndiode0 diode_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode1 diode_s2 nbias diode_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode2 diode_s3 nbias diode_s2 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
-Ndiode3 nbias nbias diode_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
+Ndiode3 diode_drain nbias diode_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
+Ndiode_cas nbias vcasn diode_drain vss nmos_lvt l=20n nfin=48 $ replica of the dac cascode
+
+* cascode bias
+Ncasp_diode vcasp vcasp vdd vdd pmos_lvt l=20n nfin=1 $ one fin, sets vcasp
+Ncasn_source0 casn_source_s1 iref vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
+Ncasn_source1 casn_source_s2 iref casn_source_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
+Ncasn_source2 casn_source_s3 iref casn_source_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
+Ncasn_source3 vcasn iref casn_source_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
+Ncasn_diode0 casn_diode_s1 vcasn vss vss nmos_lvt l=20n nfin=1 $ three fins in series keep the int sink dac above 0.1 V at code 31
+Ncasn_diode1 casn_diode_s2 vcasn casn_diode_s1 vss nmos_lvt l=20n nfin=1 $ three fins in series keep the int sink dac above 0.1 V at code 31
+Ncasn_diode2 vcasn vcasn casn_diode_s2 vss nmos_lvt l=20n nfin=1 $ three fins in series keep the int sink dac above 0.1 V at code 31
+Ncasp_sink vcasp vcasn vss vss nmos_lvt l=20n nfin=1 $ mirrors the vcasn diode, so vcasp never depends on nbias
 
 * source dac
 Nup0_nor1 up0_nor code0_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -46,7 +59,7 @@ Nup0_off up0_gate up0_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup0_m0 up0_m_s1 up0_gate vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Nup0_m1 up0_m_s2 up0_gate up0_m_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Nup0_m2 up0_m_s3 up0_gate up0_m_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
-Nup0_m3 source up0_gate up0_m_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
+Nup0_m3 source_dac up0_gate up0_m_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Nup1_nor1 up1_nor code1_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup1_nor2 up1_en cal_dn up1_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup1_nor3 up1_en code1_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -59,7 +72,7 @@ Nup1_off up1_gate up1_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup1_m0 up1_m_s1 up1_gate vdd vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Nup1_m1 up1_m_s2 up1_gate up1_m_s1 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Nup1_m2 up1_m_s3 up1_gate up1_m_s2 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
-Nup1_m3 source up1_gate up1_m_s3 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
+Nup1_m3 source_dac up1_gate up1_m_s3 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Nup2_nor1 up2_nor code2_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup2_nor2 up2_en cal_dn up2_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup2_nor3 up2_en code2_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -72,7 +85,7 @@ Nup2_off up2_gate up2_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup2_m0 up2_m_s1 up2_gate vdd vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Nup2_m1 up2_m_s2 up2_gate up2_m_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Nup2_m2 up2_m_s3 up2_gate up2_m_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
-Nup2_m3 source up2_gate up2_m_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
+Nup2_m3 source_dac up2_gate up2_m_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Nup3_nor1 up3_nor code3_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup3_nor2 up3_en cal_dn up3_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup3_nor3 up3_en code3_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -85,7 +98,7 @@ Nup3_off up3_gate up3_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup3_m0 up3_m_s1 up3_gate vdd vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Nup3_m1 up3_m_s2 up3_gate up3_m_s1 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Nup3_m2 up3_m_s3 up3_gate up3_m_s2 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
-Nup3_m3 source up3_gate up3_m_s3 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
+Nup3_m3 source_dac up3_gate up3_m_s3 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Nup4_nor1 up4_nor code4_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup4_nor2 up4_en cal_dn up4_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup4_nor3 up4_en code4_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -98,7 +111,7 @@ Nup4_off up4_gate up4_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup4_m0 up4_m_s1 up4_gate vdd vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Nup4_m1 up4_m_s2 up4_gate up4_m_s1 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Nup4_m2 up4_m_s3 up4_gate up4_m_s2 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
-Nup4_m3 source up4_gate up4_m_s3 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+Nup4_m3 source_dac up4_gate up4_m_s3 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 
 * sink dac
 Ndn0_nor1 dn0_nor code0_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -113,7 +126,7 @@ Ndn0_off dn0_gate dn0_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn0_m0 dn0_m_s1 dn0_gate vss vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Ndn0_m1 dn0_m_s2 dn0_gate dn0_m_s1 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Ndn0_m2 dn0_m_s3 dn0_gate dn0_m_s2 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
-Ndn0_m3 sink dn0_gate dn0_m_s3 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
+Ndn0_m3 sink_dac dn0_gate dn0_m_s3 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Ndn1_nor1 dn1_nor code1_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn1_nor2 dn1_en cal_up dn1_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn1_nor3 dn1_en code1_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -126,7 +139,7 @@ Ndn1_off dn1_gate dn1_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn1_m0 dn1_m_s1 dn1_gate vss vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Ndn1_m1 dn1_m_s2 dn1_gate dn1_m_s1 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Ndn1_m2 dn1_m_s3 dn1_gate dn1_m_s2 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
-Ndn1_m3 sink dn1_gate dn1_m_s3 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
+Ndn1_m3 sink_dac dn1_gate dn1_m_s3 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Ndn2_nor1 dn2_nor code2_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn2_nor2 dn2_en cal_up dn2_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn2_nor3 dn2_en code2_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -139,7 +152,7 @@ Ndn2_off dn2_gate dn2_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn2_m0 dn2_m_s1 dn2_gate vss vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Ndn2_m1 dn2_m_s2 dn2_gate dn2_m_s1 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Ndn2_m2 dn2_m_s3 dn2_gate dn2_m_s2 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
-Ndn2_m3 sink dn2_gate dn2_m_s3 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
+Ndn2_m3 sink_dac dn2_gate dn2_m_s3 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Ndn3_nor1 dn3_nor code3_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn3_nor2 dn3_en cal_up dn3_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn3_nor3 dn3_en code3_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -152,7 +165,7 @@ Ndn3_off dn3_gate dn3_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn3_m0 dn3_m_s1 dn3_gate vss vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Ndn3_m1 dn3_m_s2 dn3_gate dn3_m_s1 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Ndn3_m2 dn3_m_s3 dn3_gate dn3_m_s2 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
-Ndn3_m3 sink dn3_gate dn3_m_s3 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
+Ndn3_m3 sink_dac dn3_gate dn3_m_s3 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Ndn4_nor1 dn4_nor code4_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn4_nor2 dn4_en cal_up dn4_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn4_nor3 dn4_en code4_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -165,38 +178,52 @@ Ndn4_off dn4_gate dn4_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn4_m0 dn4_m_s1 dn4_gate vss vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Ndn4_m1 dn4_m_s2 dn4_gate dn4_m_s1 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Ndn4_m2 dn4_m_s3 dn4_gate dn4_m_s2 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
-Ndn4_m3 sink dn4_gate dn4_m_s3 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+Ndn4_m3 sink_dac dn4_gate dn4_m_s3 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+
+* cascodes
+Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=256 $ keeps the dac's drain capacitance off the switched node
+Ncas_dn sink vcasn sink_dac vss nmos_lvt l=20n nfin=192 $ keeps the dac's drain capacitance off the switched node
 
 * steering
-Nsw_up out upb source vdd pmos_lvt l=20n nfin=64 $ 35 mV at 136 uA in ss, leaves the dac 0.145 V
+Nsw_up out upb source vdd pmos_lvt l=20n nfin=64 $ 28 mV at 110 uA in ss
 Nsw_cal_up out cal_up_b source vdd pmos_lvt l=20n nfin=64 $ same as the up switch
 Nsw_idle_up source_mid up source vdd pmos_lvt l=20n nfin=64 $ loads up as the up switch loads upb
 Nsw_hold_up dummy cal_up source_mid vdd pmos_lvt l=20n nfin=512 $ static gate, adds an eighth to the idle drop
-Nsw_dn out dn sink vss nmos_lvt l=20n nfin=48 $ 30 mV at 136 uA in ss, leaves the dac 0.15 V
+Nsw_dn out dn sink vss nmos_lvt l=20n nfin=48 $ 23 mV at 110 uA in ss
 Nsw_cal_dn out cal_dn sink vss nmos_lvt l=20n nfin=48 $ same as the dn switch
 Nsw_idle_dn sink_mid dnb sink vss nmos_lvt l=20n nfin=48 $ loads dnb as the dn switch loads dn
 Nsw_hold_dn dummy cal_dn_b sink_mid vss nmos_lvt l=20n nfin=384 $ static gate, adds an eighth to the idle drop
 
 * dummy amplifier, nmos input
-Namp_nt0 amp_nt_s1 nbias vss vss nmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_nt1 amp_nt_s2 nbias amp_nt_s1 vss nmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_nt2 amp_nt_s3 nbias amp_nt_s2 vss nmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_nt3 amp_ntail nbias amp_nt_s3 vss nmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_n1 amp_nload out amp_ntail vss nmos_lvt l=20n nfin=16 $ weak inversion, input down to vcm - 0.1 V
-Namp_n2 dummy dummy amp_ntail vss nmos_lvt l=20n nfin=16 $ matches the input device
-Namp_n3 amp_nload amp_nload vdd vdd pmos_lvt l=40n nfin=8 $ long load for gain
-Namp_n4 dummy amp_nload vdd vdd pmos_lvt l=40n nfin=8 $ long load for gain
+Namp_ntail0 amp_ntail dn0_gate vss vss nmos_lvt l=40n nfin=8 $ half the bit's current, so the drive follows the code
+Namp_ntail1 amp_ntail dn1_gate vss vss nmos_lvt l=40n nfin=16 $ half the bit's current, so the drive follows the code
+Namp_ntail2 amp_ntail dn2_gate vss vss nmos_lvt l=40n nfin=32 $ half the bit's current, so the drive follows the code
+Namp_ntail3 amp_ntail dn3_gate vss vss nmos_lvt l=40n nfin=64 $ half the bit's current, so the drive follows the code
+Namp_ntail4 amp_ntail dn4_gate vss vss nmos_lvt l=40n nfin=128 $ half the bit's current, so the drive follows the code
+Namp_n1 amp_nload out amp_ntail vss nmos_lvt l=40n nfin=128 $ long pair for less systematic offset
+Namp_n2 dummy dummy amp_ntail vss nmos_lvt l=40n nfin=128 $ long pair for less systematic offset
+Namp_nd0 amp_nd_s1 amp_nload vdd vdd pmos_lvt l=40n nfin=128 $ long load for gain
+Namp_nd1 amp_nd_s2 amp_nload amp_nd_s1 vdd pmos_lvt l=40n nfin=128 $ long load for gain
+Namp_nd2 amp_nload amp_nload amp_nd_s2 vdd pmos_lvt l=40n nfin=128 $ long load for gain
+Namp_no0 amp_no_s1 amp_nload vdd vdd pmos_lvt l=40n nfin=128 $ long load for gain
+Namp_no1 amp_no_s2 amp_nload amp_no_s1 vdd pmos_lvt l=40n nfin=128 $ long load for gain
+Namp_no2 dummy amp_nload amp_no_s2 vdd pmos_lvt l=40n nfin=128 $ long load for gain
 
 * dummy amplifier, pmos input
-Namp_pt0 amp_pt_s1 iref vdd vdd pmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_pt1 amp_pt_s2 iref amp_pt_s1 vdd pmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_pt2 amp_pt_s3 iref amp_pt_s2 vdd pmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_pt3 amp_ptail iref amp_pt_s3 vdd pmos_lvt l=40n nfin=128 $ 2 units of tail
-Namp_p1 amp_pload out amp_ptail vdd pmos_lvt l=20n nfin=16 $ weak inversion, input up to vcm + 0.1 V
-Namp_p2 dummy dummy amp_ptail vdd pmos_lvt l=20n nfin=16 $ matches the input device
-Namp_p3 amp_pload amp_pload vss vss nmos_lvt l=40n nfin=8 $ long load for gain
-Namp_p4 dummy amp_pload vss vss nmos_lvt l=40n nfin=8 $ long load for gain
-Cdummy dummy vss {0.5p*cfactor}
+Namp_ptail0 amp_ptail up0_gate vdd vdd pmos_lvt l=40n nfin=8 $ half the bit's current, so the drive follows the code
+Namp_ptail1 amp_ptail up1_gate vdd vdd pmos_lvt l=40n nfin=16 $ half the bit's current, so the drive follows the code
+Namp_ptail2 amp_ptail up2_gate vdd vdd pmos_lvt l=40n nfin=32 $ half the bit's current, so the drive follows the code
+Namp_ptail3 amp_ptail up3_gate vdd vdd pmos_lvt l=40n nfin=64 $ half the bit's current, so the drive follows the code
+Namp_ptail4 amp_ptail up4_gate vdd vdd pmos_lvt l=40n nfin=128 $ half the bit's current, so the drive follows the code
+Namp_p1 amp_pload out amp_ptail vdd pmos_lvt l=40n nfin=128 $ long pair for less systematic offset
+Namp_p2 dummy dummy amp_ptail vdd pmos_lvt l=40n nfin=128 $ long pair for less systematic offset
+Namp_pd0 amp_pd_s1 amp_pload vss vss nmos_lvt l=40n nfin=128 $ long load for gain
+Namp_pd1 amp_pd_s2 amp_pload amp_pd_s1 vss nmos_lvt l=40n nfin=128 $ long load for gain
+Namp_pd2 amp_pload amp_pload amp_pd_s2 vss nmos_lvt l=40n nfin=128 $ long load for gain
+Namp_po0 amp_po_s1 amp_pload vss vss nmos_lvt l=40n nfin=128 $ long load for gain
+Namp_po1 amp_po_s2 amp_pload amp_po_s1 vss nmos_lvt l=40n nfin=128 $ long load for gain
+Namp_po2 dummy amp_pload amp_po_s2 vss nmos_lvt l=40n nfin=128 $ long load for gain
+Cdummy dummy vss {0.2p*cfactor}
 
 * wire loads
 Cw_code0_b code0_b vss {0.15f*wire_scale*cfactor}
@@ -209,97 +236,110 @@ Cw_cal_dn_b cal_dn_b vss {0.15f*wire_scale*cfactor}
 Cw_ref_s1 ref_s1 vss {0.15f*wire_scale*cfactor}
 Cw_ref_s2 ref_s2 vss {0.15f*wire_scale*cfactor}
 Cw_ref_s3 ref_s3 vss {0.15f*wire_scale*cfactor}
-Cw_nbias nbias vss {0.15f*wire_scale*cfactor}
-Cw_copy_drain copy_drain vss {0.15f*wire_scale*cfactor}
+Cw_ref_drain ref_drain vss {0.15f*wire_scale*cfactor}
 Cw_copy_s1 copy_s1 vss {0.15f*wire_scale*cfactor}
 Cw_copy_s2 copy_s2 vss {0.15f*wire_scale*cfactor}
 Cw_copy_s3 copy_s3 vss {0.15f*wire_scale*cfactor}
 Cw_diode_s1 diode_s1 vss {0.15f*wire_scale*cfactor}
 Cw_diode_s2 diode_s2 vss {0.15f*wire_scale*cfactor}
 Cw_diode_s3 diode_s3 vss {0.15f*wire_scale*cfactor}
-Cw_source source vss {0.15f*wire_scale*cfactor}
-Cw_sink sink vss {0.15f*wire_scale*cfactor}
+Cw_nbias nbias vss {0.15f*wire_scale*cfactor}
+Cw_copy_drain copy_drain vss {0.15f*wire_scale*cfactor}
+Cw_diode_drain diode_drain vss {0.15f*wire_scale*cfactor}
+Cw_casn_source_s1 casn_source_s1 vss {0.15f*wire_scale*cfactor}
+Cw_casn_source_s2 casn_source_s2 vss {0.15f*wire_scale*cfactor}
+Cw_casn_source_s3 casn_source_s3 vss {0.15f*wire_scale*cfactor}
+Cw_casn_diode_s1 casn_diode_s1 vss {0.15f*wire_scale*cfactor}
+Cw_casn_diode_s2 casn_diode_s2 vss {0.15f*wire_scale*cfactor}
+Cw_vcasp vcasp vss {0.15f*wire_scale*cfactor}
+Cw_vcasn vcasn vss {0.15f*wire_scale*cfactor}
+Cw_up0_m_s1 up0_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_up0_m_s2 up0_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_up0_m_s3 up0_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_up0_en up0_en vss {0.15f*wire_scale*cfactor}
 Cw_up0_en_b up0_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up0_nor up0_nor vss {0.15f*wire_scale*cfactor}
 Cw_up0_gate up0_gate vss {0.15f*wire_scale*cfactor}
-Cw_up0_m_s1 up0_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_up0_m_s2 up0_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_up0_m_s3 up0_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_up1_m_s1 up1_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_up1_m_s2 up1_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_up1_m_s3 up1_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_up1_en up1_en vss {0.15f*wire_scale*cfactor}
 Cw_up1_en_b up1_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up1_nor up1_nor vss {0.15f*wire_scale*cfactor}
 Cw_up1_gate up1_gate vss {0.15f*wire_scale*cfactor}
-Cw_up1_m_s1 up1_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_up1_m_s2 up1_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_up1_m_s3 up1_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_up2_m_s1 up2_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_up2_m_s2 up2_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_up2_m_s3 up2_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_up2_en up2_en vss {0.15f*wire_scale*cfactor}
 Cw_up2_en_b up2_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up2_nor up2_nor vss {0.15f*wire_scale*cfactor}
 Cw_up2_gate up2_gate vss {0.15f*wire_scale*cfactor}
-Cw_up2_m_s1 up2_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_up2_m_s2 up2_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_up2_m_s3 up2_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_up3_m_s1 up3_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_up3_m_s2 up3_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_up3_m_s3 up3_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_up3_en up3_en vss {0.15f*wire_scale*cfactor}
 Cw_up3_en_b up3_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up3_nor up3_nor vss {0.15f*wire_scale*cfactor}
 Cw_up3_gate up3_gate vss {0.15f*wire_scale*cfactor}
-Cw_up3_m_s1 up3_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_up3_m_s2 up3_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_up3_m_s3 up3_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_up4_m_s1 up4_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_up4_m_s2 up4_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_up4_m_s3 up4_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_up4_en up4_en vss {0.15f*wire_scale*cfactor}
 Cw_up4_en_b up4_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up4_nor up4_nor vss {0.15f*wire_scale*cfactor}
 Cw_up4_gate up4_gate vss {0.15f*wire_scale*cfactor}
-Cw_up4_m_s1 up4_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_up4_m_s2 up4_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_up4_m_s3 up4_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_source_dac source_dac vss {0.15f*wire_scale*cfactor}
+Cw_dn0_m_s1 dn0_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_dn0_m_s2 dn0_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_dn0_m_s3 dn0_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_dn0_en dn0_en vss {0.15f*wire_scale*cfactor}
 Cw_dn0_en_b dn0_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn0_nor dn0_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn0_gate dn0_gate vss {0.15f*wire_scale*cfactor}
-Cw_dn0_m_s1 dn0_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_dn0_m_s2 dn0_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_dn0_m_s3 dn0_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_dn1_m_s1 dn1_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_dn1_m_s2 dn1_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_dn1_m_s3 dn1_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_dn1_en dn1_en vss {0.15f*wire_scale*cfactor}
 Cw_dn1_en_b dn1_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn1_nor dn1_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn1_gate dn1_gate vss {0.15f*wire_scale*cfactor}
-Cw_dn1_m_s1 dn1_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_dn1_m_s2 dn1_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_dn1_m_s3 dn1_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_dn2_m_s1 dn2_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_dn2_m_s2 dn2_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_dn2_m_s3 dn2_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_dn2_en dn2_en vss {0.15f*wire_scale*cfactor}
 Cw_dn2_en_b dn2_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn2_nor dn2_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn2_gate dn2_gate vss {0.15f*wire_scale*cfactor}
-Cw_dn2_m_s1 dn2_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_dn2_m_s2 dn2_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_dn2_m_s3 dn2_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_dn3_m_s1 dn3_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_dn3_m_s2 dn3_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_dn3_m_s3 dn3_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_dn3_en dn3_en vss {0.15f*wire_scale*cfactor}
 Cw_dn3_en_b dn3_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn3_nor dn3_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn3_gate dn3_gate vss {0.15f*wire_scale*cfactor}
-Cw_dn3_m_s1 dn3_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_dn3_m_s2 dn3_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_dn3_m_s3 dn3_m_s3 vss {0.15f*wire_scale*cfactor}
+Cw_dn4_m_s1 dn4_m_s1 vss {0.15f*wire_scale*cfactor}
+Cw_dn4_m_s2 dn4_m_s2 vss {0.15f*wire_scale*cfactor}
+Cw_dn4_m_s3 dn4_m_s3 vss {0.15f*wire_scale*cfactor}
 Cw_dn4_en dn4_en vss {0.15f*wire_scale*cfactor}
 Cw_dn4_en_b dn4_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn4_nor dn4_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn4_gate dn4_gate vss {0.15f*wire_scale*cfactor}
-Cw_dn4_m_s1 dn4_m_s1 vss {0.15f*wire_scale*cfactor}
-Cw_dn4_m_s2 dn4_m_s2 vss {0.15f*wire_scale*cfactor}
-Cw_dn4_m_s3 dn4_m_s3 vss {0.15f*wire_scale*cfactor}
-Cw_dummy dummy vss {0.15f*wire_scale*cfactor}
+Cw_sink_dac sink_dac vss {0.15f*wire_scale*cfactor}
+Cw_source source vss {0.15f*wire_scale*cfactor}
+Cw_sink sink vss {0.15f*wire_scale*cfactor}
 Cw_source_mid source_mid vss {0.15f*wire_scale*cfactor}
 Cw_sink_mid sink_mid vss {0.15f*wire_scale*cfactor}
+Cw_amp_nd_s1 amp_nd_s1 vss {0.15f*wire_scale*cfactor}
+Cw_amp_nd_s2 amp_nd_s2 vss {0.15f*wire_scale*cfactor}
+Cw_amp_no_s1 amp_no_s1 vss {0.15f*wire_scale*cfactor}
+Cw_amp_no_s2 amp_no_s2 vss {0.15f*wire_scale*cfactor}
 Cw_amp_ntail amp_ntail vss {0.15f*wire_scale*cfactor}
 Cw_amp_nload amp_nload vss {0.15f*wire_scale*cfactor}
-Cw_amp_nt_s1 amp_nt_s1 vss {0.15f*wire_scale*cfactor}
-Cw_amp_nt_s2 amp_nt_s2 vss {0.15f*wire_scale*cfactor}
-Cw_amp_nt_s3 amp_nt_s3 vss {0.15f*wire_scale*cfactor}
+Cw_amp_pd_s1 amp_pd_s1 vss {0.15f*wire_scale*cfactor}
+Cw_amp_pd_s2 amp_pd_s2 vss {0.15f*wire_scale*cfactor}
+Cw_amp_po_s1 amp_po_s1 vss {0.15f*wire_scale*cfactor}
+Cw_amp_po_s2 amp_po_s2 vss {0.15f*wire_scale*cfactor}
 Cw_amp_ptail amp_ptail vss {0.15f*wire_scale*cfactor}
 Cw_amp_pload amp_pload vss {0.15f*wire_scale*cfactor}
-Cw_amp_pt_s1 amp_pt_s1 vss {0.15f*wire_scale*cfactor}
-Cw_amp_pt_s2 amp_pt_s2 vss {0.15f*wire_scale*cfactor}
-Cw_amp_pt_s3 amp_pt_s3 vss {0.15f*wire_scale*cfactor}
+Cw_dummy dummy vss {0.15f*wire_scale*cfactor}
 .ends cpump

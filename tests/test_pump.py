@@ -1,0 +1,192 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import pump
+from measure import MeasurementError
+
+VDD = 0.7
+VCM = 0.35
+GRID = np.round(np.arange(0.10, 0.60 + 0.005, 0.01), 4)
+
+
+def falling_at(edge, width=0.05, level=100e-6):
+    """Flat current that falls linearly from edge, reaching 10% low at edge + width."""
+    return level * (1 - 0.10 * np.clip((GRID - edge) / width, 0, None))
+
+
+def rising_at(edge, width=0.05, level=100e-6):
+    """Flat current that falls linearly below edge, reaching 10% low at edge - width."""
+    return level * (1 - 0.10 * np.clip((edge - GRID) / width, 0, None))
+
+
+# compliance
+
+def test_compliance_known_answer():
+    # 5% low is reached halfway down each 0.05 V slope
+    low, high = pump.compliance(GRID, rising_at(0.20) * falling_at(0.50) / 100e-6, VCM)
+    assert low == pytest.approx(0.175, abs=1e-9)
+    assert high == pytest.approx(0.525, abs=1e-9)
+
+
+def test_compliance_catches_a_slope_twice_as_steep():
+    low, high = pump.compliance(GRID, falling_at(0.50, width=0.025), VCM)
+    assert high == pytest.approx(0.5125, abs=1e-9)
+    assert high != pytest.approx(0.525, abs=5e-3)
+
+
+def test_compliance_flat_curve_reports_its_ends():
+    low, high = pump.compliance(GRID, np.full(len(GRID), 20e-6), VCM)
+    assert (low, high) == (pytest.approx(0.10), pytest.approx(0.60))
+
+
+def test_compliance_negative_current_reads_the_same():
+    low, high = pump.compliance(GRID, -rising_at(0.20), VCM)
+    assert low == pytest.approx(0.175, abs=1e-9)
+
+
+def test_compliance_stops_at_the_first_excursion_from_the_center():
+    # a second band further out must not widen the range
+    current = falling_at(0.45) + np.where(GRID > 0.55, 10e-6, 0.0)
+    _, high = pump.compliance(GRID, current, VCM)
+    assert high == pytest.approx(0.475, abs=1e-9)
+
+
+def test_worst_compliance_takes_the_worse_half_in_both_orders():
+    source = falling_at(0.48)
+    sink = rising_at(0.22)
+    for curves in ({"source": source, "sink": sink}, {"sink": sink, "source": source}):
+        low, headroom, low_name, high_name = pump.worst_compliance(GRID, curves, VCM, VDD)
+        assert low == pytest.approx(0.195, abs=1e-9)
+        assert headroom == pytest.approx(VDD - 0.505, abs=1e-9)
+        assert (low_name, high_name) == ("sink", "source")
+
+
+def test_worst_compliance_picks_the_worse_of_two_equal_kinds():
+    early, late = falling_at(0.40), falling_at(0.50)
+    for curves in ({"a": early, "b": late}, {"b": late, "a": early}):
+        _, headroom, _, name = pump.worst_compliance(GRID, curves, VCM, VDD)
+        assert headroom == pytest.approx(VDD - 0.425, abs=1e-9)
+        assert name == "a"
+
+
+@pytest.mark.parametrize("voltages, current", [
+    (GRID[:2], np.full(2, 1e-6)),
+    (GRID, np.full(len(GRID) - 1, 1e-6)),
+    (GRID[::-1], np.full(len(GRID), 1e-6)),
+    (GRID, np.where(GRID > 0.3, np.nan, 1e-6)),
+    (GRID, ["1e-6"] * (len(GRID) - 1) + ["garbled"]),
+    (GRID[GRID < 0.3], np.full(np.count_nonzero(GRID < 0.3), 1e-6)),
+    (GRID, np.zeros(len(GRID))),
+])
+def test_compliance_rejects_bad_curves(voltages, current):
+    with pytest.raises(MeasurementError):
+        pump.compliance(voltages, current, VCM)
+
+
+def test_compliance_rejects_a_center_outside_its_band():
+    # a step between 0.35 and 0.36 V puts the interpolated center 40% above its nearest point
+    current = np.where(GRID > 0.355, 200e-6, 100e-6)
+    with pytest.raises(MeasurementError):
+        pump.compliance(GRID, current, 0.354)
+
+
+def test_worst_compliance_needs_a_curve():
+    with pytest.raises(MeasurementError):
+        pump.worst_compliance(GRID, {}, VCM, VDD)
+
+
+# dummy offset
+
+def test_dummy_offset_known_answer_and_window():
+    dummy = GRID + 0.004 * (GRID - VCM)
+    # 0.48 mV at either end of the window; the 1 mV beyond it is outside
+    assert pump.dummy_offset(GRID, dummy, VCM, 0.12) == pytest.approx(0.48e-3, rel=1e-6)
+
+
+def test_dummy_offset_takes_the_larger_side_in_both_orders():
+    for sign in (1, -1):
+        dummy = GRID + sign * np.where(GRID < VCM, 2e-3, -0.5e-3)
+        assert pump.dummy_offset(GRID, dummy, VCM, 0.12) == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_dummy_offset_needs_the_whole_window():
+    short = GRID[GRID <= 0.45]
+    with pytest.raises(MeasurementError):
+        pump.dummy_offset(short, short, VCM, 0.12)
+
+
+def test_dummy_offset_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        pump.dummy_offset(GRID, np.where(GRID > 0.4, np.inf, GRID), VCM, 0.12)
+
+
+# charge in each reference cycle
+
+def square_pulses(time, edges, width, amplitude):
+    current = np.zeros_like(time)
+    for edge, height in zip(edges, amplitude):
+        current[(time >= edge) & (time < edge + width)] = height
+    return current
+
+
+def test_cycle_charges_known_answer():
+    period = 2.5e-9
+    edges = [2.5e-9, 5e-9, 7.5e-9]
+    time = np.arange(0, 10.001e-9, 1e-12)
+    current = square_pulses(time, edges, 40e-12, [10e-6, -20e-6, 30e-6])
+    charges = pump.cycle_charges(time, current, edges, period)
+    assert charges == pytest.approx([0.4e-15, -0.8e-15, 1.2e-15], rel=0.01)
+
+
+def test_after_pulse_is_the_difference_in_both_orders():
+    charges = np.array([0.1e-15, 0.1e-15, 12e-15, 0.16e-15, 0.1e-15])
+    assert pump.after_pulse(charges, 1, 3) == pytest.approx(0.06e-15, rel=1e-9)
+    assert pump.after_pulse(charges[::-1], 3, 1) == pytest.approx(0.06e-15, rel=1e-9)
+    assert pump.after_pulse(-charges, 1, 3) == pytest.approx(0.06e-15, rel=1e-9)
+
+
+def test_cycle_charges_reject_a_cycle_past_the_record():
+    time = np.arange(0, 6e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        pump.cycle_charges(time, np.zeros_like(time), [2.5e-9, 5e-9], 2.5e-9)
+
+
+def test_cycle_charges_reject_a_record_that_goes_backwards():
+    time = np.arange(0, 10e-9, 1e-12)
+    time[5000] = time[4990]
+    with pytest.raises(MeasurementError):
+        pump.cycle_charges(time, np.zeros_like(time), [2.5e-9], 2.5e-9)
+
+
+def test_after_pulse_rejects_missing_cycles():
+    with pytest.raises(MeasurementError):
+        pump.after_pulse([1e-15, 2e-15], 1, 3)
+    with pytest.raises(MeasurementError):
+        pump.after_pulse([1e-15, np.nan, 2e-15], 0, 1)
+
+
+# steering waves
+
+class FakeCorner:
+    vdd = VDD
+
+
+def test_steering_waves_hold_one_long_up_pulse():
+    edges, long_cycle, up, dn = pump.steering_waves(FakeCorner())
+    time = np.arange(0, edges[-1] + 2e-9, 1e-12)
+    up_wave = np.interp(time, *zip(*up))
+    dn_wave = np.interp(time, *zip(*dn))
+    high = np.diff(np.concatenate(([0], (up_wave > VDD / 2).astype(int), [0])))
+    widths = (np.flatnonzero(high < 0) - np.flatnonzero(high > 0)) * 1e-12
+    assert len(widths) == len(edges)
+    assert widths[long_cycle] == pytest.approx(pump.STEP_PULSE + pump.RESET, abs=2e-12)
+    assert np.delete(widths, long_cycle) == pytest.approx(pump.RESET, abs=2e-12)
+    # dn only ever rises for the reset, at the end of the up pulse
+    both = np.count_nonzero((up_wave > VDD / 2) & (dn_wave > VDD / 2)) * 1e-12
+    assert both == pytest.approx(len(edges) * pump.RESET, abs=len(edges) * 2e-12)
+    assert np.count_nonzero((dn_wave > VDD / 2) & (up_wave < VDD / 2)) == 0
