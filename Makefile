@@ -31,6 +31,11 @@ blocks: build
 	  $(RUN) signoff sim signoff/athryn.toml $$bench --corner tt_25c || exit 1; \
 	done
 
+# block tables of tests/cases from one model bench run a corner, in build/cases
+.PHONY: cases
+cases: build
+	$(RUN) python3 tools/cases.py
+
 plots: setup
 	$(RUN) python3 tools/plots.py
 

@@ -172,12 +172,17 @@ def step_errors(blocks, mode, band, icode, pcode, step=STEP, cycles=SETTLE_CYCLE
 def settling_time(errors, period, tolerance=TOLERANCE, held=HELD_CYCLES):
     """Time from the step until the error stays within tolerance of its final value.
 
-    Returns None when the record ends before the error has held for `held` cycles.
+    Returns None when the record ends before the error has held for `held` cycles, or
+    when it still drifts over them.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) <= held or not np.all(np.isfinite(errors)):
         raise LoopError("the error record is too short or holds a value that is not finite")
     final = float(np.median(errors[-held:]))
+    # a record that still drifts has not settled, even when its tail fits within the tolerance
+    trend = np.polyfit(np.arange(held), errors[-held:], 1)[0] * held
+    if abs(trend) > tolerance / 4:
+        return None
     outside = np.flatnonzero(np.abs(errors - final) > tolerance)
     last = outside[-1] + 1 if len(outside) else 0
     if last > len(errors) - held:

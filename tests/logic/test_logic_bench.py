@@ -219,7 +219,7 @@ def test_case_module_lists_its_misses():
 
 def test_map_blocks_and_scaling():
     blocks = bench.map_blocks("boundary")
-    vcm = blocks.filter.vcm_v
+    vcm = blocks.ring.vcm
     assert blocks.ring.band(15).frequency(vcm, vcm) == pytest.approx(6.364e9)
     scaled = bench.scaled_blocks(blocks, 1.01)
     assert scaled.ring.band(15).frequency(vcm, vcm) == pytest.approx(6.364e9 * 1.01)

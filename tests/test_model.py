@@ -1,0 +1,442 @@
+import copy
+import json
+import math
+import pathlib
+import sys
+
+import control
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import loop, trim  # noqa: E402
+from model.blocks import Blocks, BlocksError, filter_from_netlist  # noqa: E402
+from model.plant import Plant, Sample  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+PERIOD = 2.5e-9
+
+
+def synthetic(kvi=2e9, kvp=3e9, unit_int=1.2e-6, unit_prop=8e-6, rout=0.0, cint=1e-30, cprop=1e-30):
+    """Linear bands 150 MHz apart, linear pumps with flat compliance, nominal filter."""
+    bands = [{"band": band, "fit": {"f0_hz": 9.6e9 - 150e6 * band, "kvi_hz_per_v": kvi, "kvi2_hz_per_v2": 0.0,
+                                    "kvp_hz_per_v": kvp, "span_v": 0.12}} for band in range(32)]
+    codes = [1, 31]
+
+    def pump(unit):
+        return {"codes": codes, "code_voltage_v": 0.35, "source_a": [unit * code for code in codes],
+                "sink_a": [unit * code for code in codes], "voltage_v": [0.0, 0.7], "source_shape_a": [1.0, 1.0],
+                "sink_shape_a": [1.0, 1.0], "compliance_v": [0.05, 0.65]}
+
+    return {
+        "format": 1,
+        "generated_by": "tests/test_model.py",
+        "corner": {"name": "test", "vdd_v": 0.7},
+        "reference_hz": 1 / PERIOD,
+        "ring": {"vcm_v": 0.35, "bands": bands,
+                 "varactor": [{"band": 0, "vint_v": [0.35], "cint_f": [cint], "vprop_v": [0.35],
+                               "cprop_f": [cprop]}]},
+        "pumps": {"int": pump(unit_int), "prop": pump(unit_prop)},
+        "filter": {"r_ohm": 1500.0, "cp_f": 0.8e-12, "ci_f": 10e-12, "vcm_rout_ohm": rout, "vcm_v": 0.35,
+                   "vlo_v": 0.23, "vcm_tap_v": 0.35, "vhi_v": 0.47},
+        "divider": {"delay_s": 40e-12, "fmax_hz": 20e9},
+    }
+
+
+def loop_of(zeta, fn, tau=1e-13, delay=1e-13):
+    omega = 2 * math.pi * fn
+    return loop.Gains(n=16, period=PERIOD, kprop=2 * zeta * omega, omega_n2=omega ** 2, tau=tau, delay=delay)
+
+
+def continuous_figures(zeta, fn):
+    """Bandwidth and peaking of the continuous type-2 loop, read off a dense grid."""
+    omega = 2 * math.pi * fn
+    frequencies = np.geomspace(fn / 100, fn * 100, 400001)
+    s = 2j * np.pi * frequencies
+    magnitude = np.abs((2 * zeta * omega * s + omega ** 2) / (s * s + 2 * zeta * omega * s + omega ** 2))
+    top = int(np.argmax(magnitude))
+    edge = frequencies[top + np.flatnonzero(magnitude[top:] < 1 / math.sqrt(2))[0]]
+    return edge, 20 * math.log10(magnitude[top])
+
+
+# closed-loop response
+
+@pytest.mark.parametrize("zeta", [0.7, 1.0, 1.3])
+def test_second_order_formulas_match_the_continuous_loop(zeta):
+    edge, peak = continuous_figures(zeta, 1e6)
+    assert loop.second_order_bandwidth(zeta, 2 * math.pi * 1e6) == pytest.approx(edge, rel=1e-4)
+    assert loop.second_order_peaking(zeta) == pytest.approx(peak, abs=1e-4)
+
+
+@pytest.mark.parametrize("zeta,fn", [(0.7, 200e3), (1.0, 300e3), (1.3, 250e3)])
+def test_sampled_loop_gives_the_known_bandwidth_and_peaking(zeta, fn):
+    bandwidth, peaking = loop.response_figures(loop_of(zeta, fn))
+    edge, peak = continuous_figures(zeta, fn)
+    assert bandwidth == pytest.approx(edge, rel=0.02)
+    assert peaking == pytest.approx(peak, rel=0.02)
+
+
+def test_factor_of_two_in_kprop_moves_bandwidth_and_peaking():
+    edge, peak = continuous_figures(1.0, 300e3)
+    doubled = loop_of(1.0, 300e3)
+    doubled.kprop *= 2
+    bandwidth, peaking = loop.response_figures(doubled)
+    assert abs(bandwidth / edge - 1) > 0.2
+    assert abs(peaking / peak - 1) > 0.2
+
+
+def test_unstable_sampled_loop_raises():
+    # a proportional gain of about 3 / T puts a pole outside the unit circle
+    with pytest.raises(loop.LoopError):
+        loop.response_figures(loop.Gains(n=16, period=PERIOD, kprop=3 / PERIOD, omega_n2=1e14, tau=1e-13,
+                                         delay=1e-13))
+
+
+def test_gains_by_hand():
+    blocks = Blocks(synthetic(rout=20.0, cint=1e-12, cprop=0.2e-12))
+    gains = loop.gains(blocks, 1, 21, 16, 17)
+    # band 21 runs at 6.45 GHz at vcm, so 6.4 GHz lies 25 mV below it at 2 GHz/V
+    assert gains.vint == pytest.approx(0.325, abs=1e-9)
+    assert gains.kprop == pytest.approx(17 * 8e-6 * 1520 * 3e9 / 16, rel=1e-9)
+    assert gains.omega_n2 == pytest.approx(16 * 1.2e-6 * 2e9 / (16 * 11e-12), rel=1e-9)
+    assert gains.tau == pytest.approx(1520 * 1e-12, rel=1e-9)
+
+
+def test_gains_follow_the_trim_targets_at_nominal_codes():
+    gains = loop.gains(Blocks(synthetic()), 1, 21, 16, 17)
+    assert gains.kprop / trim.kprop_target() == pytest.approx(1.007, abs=0.01)
+    assert gains.omega_n2 / trim.omega_n2_target() == pytest.approx(1.0, abs=0.01)
+
+
+def test_trim_targets_by_hand():
+    assert trim.kprop_target() == pytest.approx(1556 / (8 * 2048 * 2.5e-9))
+    assert trim.omega_n2_target() == pytest.approx(43 / (14 * 2048 * 2.5e-9 ** 2))
+
+
+# settling
+
+def test_settling_time_of_a_known_decay():
+    cycles = np.arange(400)
+    errors = 625e-12 * np.exp(-cycles / 20)
+    # 625 ps falls to 2 ps after 20 ln(312.5) = 114.9 cycles
+    assert loop.settling_time(errors, PERIOD) == pytest.approx(115 * PERIOD)
+    assert loop.settling_time(errors + 3e-12, PERIOD) == pytest.approx(115 * PERIOD)
+
+
+def test_settling_time_needs_the_held_cycles():
+    errors = 625e-12 * np.exp(-np.arange(140) / 20)
+    assert loop.settling_time(errors, PERIOD) is None
+    with pytest.raises(loop.LoopError):
+        loop.settling_time(errors[:20], PERIOD)
+    broken = errors.copy()
+    broken[50] = np.nan
+    with pytest.raises(loop.LoopError):
+        loop.settling_time(broken, PERIOD)
+
+
+def test_plant_follows_the_sampled_loop_after_a_small_step():
+    blocks = Blocks(synthetic())
+    step = 20e-12
+    errors, _ = loop.step_errors(blocks, 1, 21, 16, 17, step=step, cycles=300)
+    gains = loop.gains(blocks, 1, 21, 16, 17)
+    _, expected = control.step_response(control.feedback(1, loop.open_loop(gains)), T=np.arange(300) * PERIOD)
+    expected = np.squeeze(expected) * step
+    assert np.max(np.abs(errors - expected)) < 0.002 * step
+    # one period after the step the fb edge has moved by T h(T - D) of the continuous loop
+    lead = PERIOD - gains.delay
+    first = PERIOD * (gains.kprop * (1 - math.exp(-lead / gains.tau)) + gains.omega_n2 * lead)
+    assert errors[1] / step == pytest.approx(1 - first, abs=1e-3)
+
+
+def test_settling_of_the_nominal_loop_takes_both_signs():
+    worst, results = loop.settling(Blocks(synthetic()), 1, 21, 16, 17)
+    assert set(results) == {1, -1}
+    assert 400e-9 < worst < 1000e-9
+    assert worst == max(results[1][0], results[-1][0])
+
+
+# trim arithmetic
+
+@pytest.mark.parametrize("numerator,denominator,expected", [
+    (5, 2, 3), (-5, 2, -3), (7, 2, 4), (-7, 2, -4), (9, 4, 2), (11, 4, 3), (1556, 100, 16), (1556, 104, 15),
+])
+def test_round_half_away_from_zero(numerator, denominator, expected):
+    assert trim.round_half_away(numerator, denominator) == expected
+
+
+def test_round_by_zero_raises():
+    with pytest.raises(trim.TrimError):
+        trim.round_half_away(1, 0)
+
+
+@pytest.mark.parametrize("up,down,expected", [
+    (2100, 2000, 16),   # 15.56
+    (2100, 2004, 16),   # 16.21
+    (2150, 2050, 16),   # a half rounds up
+    (2010, 2000, 31),   # 155.6 clamps
+    (3000, 100, 1),     # 0.54 rounds to 1
+    (4000, 100, 1),     # 0.40 rounds to 0 and clamps
+])
+def test_proportional_code(up, down, expected):
+    kp = 1550 if (up, down) == (2150, 2050) else 1556
+    assert trim.proportional_code(up, down, kp) == expected
+
+
+@pytest.mark.parametrize("up,down", [(2000, 2000), (2000, 2040)])
+def test_proportional_code_fails_without_a_rising_count(up, down):
+    assert trim.proportional_code(up, down, 1556) is None
+
+
+@pytest.mark.parametrize("first,second,expected", [
+    (2028, 2068, 9),    # 344 / 40 = 8.6
+    (2040, 2056, 22),   # 21.5 rounds away
+    (2040, 2046, 31),   # 57.3 clamps
+    (1000, 2000, 1),    # 0.34 clamps
+])
+def test_integral_code(first, second, expected):
+    assert trim.integral_code(first, second, 8, 43) == expected
+
+
+@pytest.mark.parametrize("first,second", [(2050, 2050), (2060, 2040)])
+def test_integral_code_fails_without_a_rising_count(first, second):
+    assert trim.integral_code(first, second, 8, 43) is None
+
+
+def counts(table):
+    return lambda band: table[band]
+
+
+def test_band_search_takes_the_nearer_slower_neighbour():
+    table = {band: 3000 - 60 * band for band in range(32)}
+    band, taken = trim.search_band(counts(table))
+    assert band == 16
+    assert [entry[0] for entry in taken] == [16, 8, 12, 14, 15, 16]
+
+
+def test_band_search_keeps_its_band_on_a_tie_or_a_farther_neighbour():
+    table = {band: 3000 - 60 * band for band in range(32)}
+    table[16] = 2048 - 52
+    assert trim.search_band(counts(table))[0] == 15
+    table[16] = 2048 - 60
+    assert trim.search_band(counts(table))[0] == 15
+
+
+def test_band_search_counts_band_zero_when_every_trial_reads_slow():
+    table = {band: 2000 - band for band in range(32)}
+    band, taken = trim.search_band(counts(table))
+    assert band == 0
+    assert taken[-2:] == [(0, 2000), (1, 1999)]
+
+
+def test_band_search_respects_band_min():
+    table = {band: 3000 - 60 * band for band in range(32)}
+    band, taken = trim.search_band(counts(table), band_min=20)
+    assert band == 20
+    assert [entry[0] for entry in taken] == [24, 20, 21]
+    assert all(entry[0] >= 20 for entry in taken)
+
+
+def test_band_search_at_the_slowest_band_has_no_neighbour():
+    table = {band: 5000 for band in range(32)}
+    band, taken = trim.search_band(counts(table))
+    assert band == 31
+    assert taken[-1][0] == 31
+
+
+def reach_counts(windows):
+    return lambda band, hold: windows[band][0 if hold == trim.HOLD_LOW else 1]
+
+
+def test_reach_done_when_the_first_band_brackets():
+    windows = {10: (2000, 2100)}
+    assert trim.reach(reach_counts(windows), 10) == (10, True, [(10, 2000, 2100)])
+
+
+def test_reach_moves_faster_until_it_brackets():
+    windows = {12: (1900, 2000), 11: (1950, 2040), 10: (2000, 2100)}
+    band, bracketed, taken = trim.reach(reach_counts(windows), 12)
+    assert (band, bracketed) == (10, True)
+    assert [entry[0] for entry in taken] == [12, 11, 10]
+
+
+def test_reach_moves_slower_when_the_low_count_is_above_target():
+    windows = {12: (2100, 2200), 13: (2000, 2100)}
+    assert trim.reach(reach_counts(windows), 12)[:2] == (13, True)
+
+
+def test_reach_fails_on_a_reversal():
+    windows = {12: (1900, 2000), 11: (2060, 2160)}
+    band, bracketed, taken = trim.reach(reach_counts(windows), 12)
+    assert not bracketed
+    assert [entry[0] for entry in taken] == [12, 11]
+
+
+def test_reach_fails_past_an_end_band_or_band_min():
+    assert trim.reach(reach_counts({0: (1900, 2000)}), 0)[1] is False
+    assert trim.reach(reach_counts({31: (2100, 2200)}), 31)[1] is False
+    band, bracketed, taken = trim.reach(reach_counts({5: (1900, 2000)}), 5, band_min=5)
+    assert (band, bracketed, len(taken)) == (5, False, 1)
+
+
+def test_calibration_on_a_linear_plant_reaches_its_targets():
+    blocks = Blocks(synthetic())
+    result = trim.calibrate(Plant(blocks, 1))
+    assert not result.cal_fail and result.locked
+    assert result.band == 21
+    gains = loop.gains(blocks, 1, result.band, result.icode, result.pcode)
+    assert gains.kprop / trim.kprop_target() == pytest.approx(1, abs=0.1)
+    assert gains.omega_n2 / trim.omega_n2_target() == pytest.approx(1, abs=0.25)
+
+
+def test_calibration_fails_where_no_band_reaches():
+    data = synthetic()
+    for entry in data["ring"]["bands"]:
+        entry["fit"]["f0_hz"] += 20e9
+    result = trim.calibrate(Plant(Blocks(data), 1), close_cycles=256)
+    assert result.cal_fail and not result.locked
+
+
+# block tables
+
+def committed(corner="tt_25c"):
+    return json.loads((CASES / f"blocks_{corner}.json").read_text())
+
+
+@pytest.mark.parametrize("corner", ["tt_25c", "ss_125c", "ff_m40c"])
+def test_committed_tables_load(corner):
+    blocks = Blocks.load(CASES / f"blocks_{corner}.json")
+    assert blocks.corner["name"] == corner
+    assert 32 == len(blocks.ring.bands)
+
+
+def test_truncated_file_raises(tmp_path):
+    text = (CASES / "blocks_tt_25c.json").read_text()
+    path = tmp_path / "blocks.json"
+    path.write_text(text[:len(text) // 2])
+    with pytest.raises(BlocksError, match="not valid JSON"):
+        Blocks.load(path)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "none.json")
+
+
+def garble(change):
+    data = committed()
+    change(data)
+    return data
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data.pop("pumps"),
+    lambda data: data.update(format=2),
+    lambda data: data["ring"]["bands"][3].update(frequency_hz="fast"),
+    lambda data: data["ring"]["bands"][3]["frequency_hz"].pop(),
+    lambda data: data["ring"]["bands"][3]["frequency_hz"].reverse(),
+    lambda data: data["ring"]["bands"][3].update(band=40),
+    lambda data: data["ring"]["bands"].append(copy.deepcopy(data["ring"]["bands"][3])),
+    lambda data: data["ring"].update(varactor=[]),
+    lambda data: data["pumps"]["int"]["codes"].__setitem__(-1, 30),
+    lambda data: data["pumps"]["prop"]["source_a"].__setitem__(2, float("nan")),
+    lambda data: data["pumps"]["prop"]["sink_a"].__setitem__(2, -1e-6),
+    lambda data: data["pumps"]["int"].update(compliance_v=[0.4, 0.6]),
+    lambda data: data["filter"].update(vlo_v=0.5),
+    lambda data: data["filter"].pop("cp_f"),
+    lambda data: data["divider"].update(delay_s=2e-9),
+], ids=["no pumps", "format", "text", "short table", "falling table", "band code", "band twice",
+        "no varactor", "codes short of 31", "nan", "negative current", "compliance", "taps", "no cp",
+        "delay"])
+def test_garbled_tables_raise(change):
+    data = garble(change)
+    with pytest.raises(BlocksError):
+        Blocks(data)
+
+
+def test_band_order_is_checked():
+    data = committed()
+    bands = data["ring"]["bands"]
+    bands[4]["frequency_hz"], bands[5]["frequency_hz"] = bands[5]["frequency_hz"], bands[4]["frequency_hz"]
+    with pytest.raises(BlocksError, match="not slower"):
+        Blocks(data)
+
+
+def test_filter_from_netlist_scales_by_the_corner():
+    netlist = "\n".join([
+        ".subckt lpf vint vprop hold0 hold1 vlo vhi vdd vss",
+        "Ci vint vss {10p*cfactor}",
+        "Rprop vprop vcm {1.5k*rfactor}",
+        "Cp vprop vss {0.8p*cfactor} $ prop capacitor",
+        ".ends lpf",
+        ".subckt other a b",
+        "Cp a b 1n",
+        ".ends other",
+    ])
+    values = filter_from_netlist(netlist, 1.2, 0.8)
+    assert values == {"r_ohm": pytest.approx(1800.0), "cp_f": pytest.approx(0.64e-12), "ci_f": pytest.approx(8e-12)}
+    with pytest.raises(BlocksError):
+        filter_from_netlist(netlist.replace("Ci vint", "Cx vint"), 1, 1)
+    with pytest.raises(BlocksError):
+        filter_from_netlist(netlist.replace("{10p*cfactor}", "{10p*tfactor}"), 1, 1)
+
+
+def test_filter_from_the_project_netlist():
+    values = filter_from_netlist((ROOT / "spice" / "lpf.sp").read_text(), 1.0, 1.0)
+    assert values["r_ohm"] > 0 and values["cp_f"] > 0 and values["ci_f"] > values["cp_f"]
+
+
+def test_replaced_sections_are_validated_again():
+    blocks = Blocks(committed())
+    filt = copy.deepcopy(blocks.data["filter"])
+    filt["r_ohm"] = -1.0
+    with pytest.raises(BlocksError):
+        blocks.replaced(filter=filt)
+
+
+class CountingPlant:
+    """fb rate set by band, hold and the cal lines, with the proportional or integral lines reversed on request."""
+
+    def __init__(self, reversed_line=None):
+        self.reversed_line = reversed_line
+        self.phase = 0.0
+
+    def step(self, band, icode, pcode, hold=0, pfd_en=0, cal_up_i=0, cal_dn_i=0, cal_up_p=0, cal_dn_p=0):
+        rate = 1 + 0.01 * (16 - band) + {0: 0.0, 1: -0.02, 2: 0.0, 3: 0.02}[hold]
+        sign = -1 if self.reversed_line == "prop" else 1
+        rate += sign * 0.02 * (cal_up_p - cal_dn_p)
+        if self.reversed_line != "int":
+            rate += 0.0005 * (cal_up_i - cal_dn_i)
+        start = self.phase
+        self.phase += rate
+        return trim_sample(int(self.phase) - int(start))
+
+
+def trim_sample(edges):
+    return Sample(fb_edges=edges, fb_period_s=PERIOD, phase_error_s=0.0, vint=0.35, vprop=0.35, vint_low=0,
+                  vint_high=0, time_s=0.0, frequency_hz=6.4e9)
+
+
+def test_calibration_fails_on_a_reversed_proportional_count():
+    result = trim.calibrate(CountingPlant("prop"), close_cycles=256)
+    assert result.cal_fail and result.band == 16
+    assert result.count_up < result.count_down
+    assert "proportional" in result.failure
+
+
+def test_calibration_fails_on_a_flat_integral_count():
+    result = trim.calibrate(CountingPlant("int"), close_cycles=256)
+    assert result.cal_fail
+    assert result.pcode == trim.round_half_away(1556, result.count_up - result.count_down)
+    assert result.count_first == result.count_second
+    assert "integral" in result.failure
+
+
+def test_factor_of_two_in_omega_n2_moves_bandwidth_and_peaking():
+    edge, peak = continuous_figures(1.0, 300e3)
+    doubled = loop_of(1.0, 300e3)
+    doubled.omega_n2 *= 2
+    bandwidth, peaking = loop.response_figures(doubled)
+    assert abs(bandwidth / edge - 1) > 0.1
+    assert abs(peaking / peak - 1) > 0.2
