@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+import measure
 from spicerun import Corner, SimulationError, figure, note, run
 
 RATIOS = {0: 14, 1: 16, 2: 18}
@@ -14,6 +15,12 @@ TIMING_CYCLES = 3
 
 # every flop powers up with q high, which lies on each mode's cycle
 START_CYCLES = 4
+
+# ring-driven counts
+RING_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp"]
+RING_RAMP = 1e-9
+RING_START = 4e-9
+LOAD = 10e-15
 
 
 def ratio(mode):
@@ -30,7 +37,7 @@ def circuit(corner, f_in_hz, mode, cycles):
     period = 1 / f_in_hz
     edge = min(10e-12, period / 8)
     vdd = corner.vdd
-    levels = [vdd * (1 - ((mode >> bit) & 1)) for bit in (0, 1)]
+    levels = [vdd * ((mode >> bit) & 1) for bit in (0, 1)]
     tstop = cycles * period
     return "\n".join([
         f"Vdd vdd 0 {vdd}",
@@ -43,8 +50,8 @@ def circuit(corner, f_in_hz, mode, cycles):
         "* drivers",
         "Xclk_driver 0 vdd clk_source clk_mid INVx2_ASAP7_75t_L",
         "Xclk_buffer 0 vdd clk_mid clk INVx4_ASAP7_75t_L",
-        "Xmode0_driver 0 vdd mode0_source mode0 INVx2_ASAP7_75t_L",
-        "Xmode1_driver 0 vdd mode1_source mode1 INVx2_ASAP7_75t_L",
+        "Rmode0 mode0_source mode0 1k",
+        "Rmode1 mode1_source mode1 1k",
         "",
         "Xdiv2 clk q qb vdd_div 0 div2",
         "Xdiv789 q mode0 mode1 out vdd_div 0 div789",
@@ -62,19 +69,7 @@ def circuit(corner, f_in_hz, mode, cycles):
 
 def rising_edges(time, value, vdd):
     """Crossings of vdd/2 going up, each after the signal has been below 0.3 vdd."""
-    middle = vdd / 2
-    up = np.flatnonzero((value[:-1] < middle) & (value[1:] >= middle))
-    low = np.flatnonzero(value < 0.3 * vdd)
-    edges = []
-    last_low = -1
-    for index in up:
-        position = np.searchsorted(low, index, side="right") - 1
-        if position < 0 or low[position] <= last_low:
-            continue
-        last_low = low[position]
-        fraction = (middle - value[index]) / (value[index + 1] - value[index])
-        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
-    return np.array(edges)
+    return measure.clean_rises(time, value, vdd / 2, 0.3 * vdd)
 
 
 def simulate(corner, f_in_hz, mode, output_cycles=OUTPUT_CYCLES, name=None):
@@ -92,20 +87,91 @@ def simulate(corner, f_in_hz, mode, output_cycles=OUTPUT_CYCLES, name=None):
     return waves
 
 
-def counted_error(waves, mode, output_cycles=OUTPUT_CYCLES):
-    """Input cycles over the output cycles, less the nominal count; a stalled divider counts high."""
-    clk, out = waves["clk_edges"], waves["out_edges"]
-    nominal = output_cycles * ratio(mode)
-    if len(out) < output_cycles + 1:
-        # then every input cycle after start-up counts, which always lands above nominal
-        return int(np.count_nonzero(clk > waves["start"])) - nominal
-    inside = (clk > out[0]) & (clk <= out[output_cycles])
-    return int(np.count_nonzero(inside)) - nominal
+def counted_error(clock_edges, out_edges, mode, output_cycles=OUTPUT_CYCLES):
+    """Worst difference from N of the input edges in each output period; a stalled divider gives N."""
+    division = ratio(mode)
+    if len(out_edges) < output_cycles + 1:
+        return division
+    counts = measure.edges_per_period(clock_edges, out_edges[:output_cycles + 1])
+    return measure.count_error(counts, division)
 
 
 def count_error(corner, f_in_hz, mode):
-    """Signed count error over ten output cycles at one input frequency and mode code."""
-    return counted_error(simulate(corner, f_in_hz, mode), mode)
+    """Count error over ten output periods at one input frequency and mode code."""
+    waves = simulate(corner, f_in_hz, mode)
+    return counted_error(waves["clk_edges"], waves["out_edges"], mode)
+
+
+def ring_circuit(corner, band, vint, mode, tstop):
+    """The transistor ring driving div2 and div789, with the clock buffer and its load on ring_out."""
+    lines = [
+        f"Vsupply vdd 0 pwl(0 0 {RING_RAMP:.3e} {{vdd}})",
+        f"Vbench vdd_bench 0 {{vdd}}",
+        f"Vint vint_source 0 {vint:.6f}",
+        "Rint vint_source vint 1k",
+        "Vprop vprop_source 0 {vdd/2}",
+        "Rprop vprop_source vprop 1k",
+    ]
+    for bit, name in ((mode & 1, "mode0"), (mode >> 1, "mode1")):
+        lines += [f"V{name} {name}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{bit}}})", f"R{name} {name}_source {name} 1k"]
+    for index in range(5):
+        level = (band >> index) & 1
+        lines += [f"Vband{index} band{index}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{level}}})",
+                  f"Rband{index} band{index}_source band{index} 1k"]
+    levels = " ".join(f"band{index}" for index in range(5))
+    lines += [
+        "",
+        f"Xring vint vprop {levels} ring_out vdd 0 ring",
+        "Xdiv2 ring_out half halfb vdd 0 div2",
+        "Xdiv789 half mode0 mode1 fb vdd 0 div789",
+        "Xbuffer ring_out clk_out vdd 0 buffer",
+        f"Cload clk_out 0 {LOAD:.3e}",
+        "Xpfd_load 0 vdd_bench fb pfd_load INVx2_ASAP7_75t_L",
+        "Xcounter_load 0 vdd_bench fb counter_load INVx2_ASAP7_75t_L",
+        "",
+        *[f"Cwire_{net} {net} 0 {{0.15f*wire_scale*cfactor}}"
+          for net in ("ring_out", "half", "halfb", "fb", "clk_out", "vint", "vprop")],
+        "",
+        "* the ring can rest at its midpoint after a symmetric ramp, so a short pulse starts it",
+        f"Ikick ring_out 0 pulse(0 200u {RING_RAMP:.3e} 5p 5p 20p 1)",
+        f".tran 1p {tstop:.6e} uic",
+    ]
+    return "\n".join(lines)
+
+
+def ring_count(corner, band, vint, mode, f_floor, output_cycles=OUTPUT_CYCLES, name=None):
+    """Ring edges in each fb period with the transistor ring in one band at a fixed vint.
+
+    Returns the count error, the counts, the ring frequency and the delay from a ring edge
+    to the fb edge that it causes. f_floor is a frequency below the ring's, which sets the run.
+    """
+    division = ratio(mode)
+    tstop = RING_START + (output_cycles + 2.5) * division / f_floor
+    name = name or f"divider_ring_b{band:02d}_mode{mode}"
+    waves = run(corner, name, ring_circuit(corner, band, vint, mode, tstop), includes=RING_LEVELS,
+                vectors=["v(ring_out)", "v(half)", "v(fb)"], tstop=tstop)
+    time, vdd = waves["time"], corner.vdd
+    late = time > RING_START
+    ring = rising_edges(time[late], waves["v(ring_out)"][late], vdd)
+    half = rising_edges(time[late], waves["v(half)"][late], vdd)
+    fb = rising_edges(time[late], waves["v(fb)"][late], vdd)
+    if len(ring) < 2 * division:
+        raise measure.MeasurementError(f"{name}: the ring gave {len(ring)} edges after start-up")
+    fb = fb[fb > ring[0]]
+    frequency = (len(ring) - 1) / (ring[-1] - ring[0])
+    error = counted_error(ring, fb, mode, output_cycles)
+    counts = measure.edges_per_period(ring, fb[:output_cycles + 1]) if len(fb) > output_cycles else np.array([])
+    delays = []
+    for edge in fb:
+        before = half[half < edge]
+        if len(before):
+            source = ring[ring < before[-1]]
+            if len(source):
+                delays.append(edge - source[-1])
+    if not delays:
+        raise measure.MeasurementError(f"{name}: no fb edge could be traced to a ring edge")
+    return {"error": error, "counts": counts, "frequency": frequency, "delay": float(np.median(delays)),
+            "cpu_s": waves["cpu_s"]}
 
 
 def delay_and_power(waves, vdd):
@@ -137,8 +203,8 @@ def main():
             for mode in RATIOS:
                 waves = simulate(corner, f_in_hz, mode)
                 cpu += waves["cpu_s"]
-                errors[f_in_hz, mode] = counted_error(waves, mode)
-                note(f"{f_in_hz / 1e9:.1f} GHz N {ratio(mode)}: count error {errors[f_in_hz, mode]:+d}")
+                errors[f_in_hz, mode] = counted_error(waves["clk_edges"], waves["out_edges"], mode)
+                note(f"{f_in_hz / 1e9:.1f} GHz N {ratio(mode)}: count error {errors[f_in_hz, mode]}")
         waves = simulate(corner, TIMING_HZ, TIMING_MODE, TIMING_CYCLES, name="divider_timing")
         cpu += waves["cpu_s"]
         timing = delay_and_power(waves, corner.vdd)
@@ -151,7 +217,7 @@ def main():
         if any(errors[f_in_hz, mode] for mode in RATIOS):
             break
         fmax = f_in_hz
-    figure("count_error", max(abs(value) for value in errors.values()))
+    figure("count_error", max(errors.values()))
     figure("fmax_ghz", fmax / 1e9)
     figure("delay_ps", timing[0] * 1e12)
     figure("power_mw", timing[1] * 1e3)

@@ -227,3 +227,52 @@ def supply_power(time, branch_current, supply_voltage, start=None, stop=None):
     if power <= 0:
         raise MeasurementError(f"the supply absorbs {-power:.4g} W on average: the current has the wrong sign")
     return float(power)
+
+
+def clean_rises(time, voltage, level, low):
+    """Rising crossings of level, each counted only once the signal has fallen below low since the last.
+
+    A glitch that returns above level without reaching low adds no edge.
+    """
+    time, voltage = _samples(time, voltage)
+    level = _finite(level, "level")
+    low = _finite(low, "low")
+    if low >= level:
+        raise MeasurementError(f"low {low:.4g} V must lie below level {level:.4g} V")
+    rises = crossings(time, voltage, level, "rise")
+    dips = time[:-1][voltage[:-1] < low]
+    kept = []
+    armed_after = -math.inf
+    for edge in rises:
+        position = np.searchsorted(dips, edge) - 1
+        if position >= 0 and dips[position] > armed_after:
+            kept.append(edge)
+            armed_after = edge
+    return np.array(kept)
+
+
+def edges_per_period(clock_edges, divided_edges):
+    """Clock edges in each period of the divided clock, from one divided edge up to the next."""
+    clock = np.asarray(clock_edges, dtype=float)
+    divided = np.asarray(divided_edges, dtype=float)
+    if clock.ndim != 1 or divided.ndim != 1:
+        raise MeasurementError("edge lists must be one-dimensional")
+    if len(divided) < 2:
+        raise MeasurementError(f"{len(divided)} divided edges hold no whole period")
+    if not (np.all(np.isfinite(clock)) and np.all(np.isfinite(divided))):
+        raise MeasurementError("an edge time is not finite")
+    if np.any(np.diff(divided) <= 0) or np.any(np.diff(clock) <= 0):
+        raise MeasurementError("edge times do not increase")
+    if len(clock) == 0 or clock[0] > divided[0] or clock[-1] < divided[-1]:
+        raise MeasurementError("the clock edges do not span the divided periods")
+    counts = np.searchsorted(clock, divided[1:]) - np.searchsorted(clock, divided[:-1])
+    return counts.astype(int)
+
+
+def count_error(counts, ratio):
+    """Worst difference between a period's clock edge count and the ratio, as a whole number."""
+    ratio = _count(ratio, "ratio", 1)
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) == 0:
+        raise MeasurementError("no periods were counted")
+    return int(np.max(np.abs(counts.astype(int) - ratio)))

@@ -376,3 +376,44 @@ def test_wrdata_last_line_cut_raises(tmp_path):
     path.write_text(text[:text.rindex("e-01")])
     with pytest.raises(SimulationError):
         read_wrdata(path, tstop=1e-9)
+
+
+def test_clean_rises_skip_a_glitch_that_stays_above_low():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = square(time, 2e9, delay=0.1e-9) * VDD
+    plain = measure.crossings(time, wave, VDD / 2, "rise")
+    glitch = (time > 0.70e-9) & (time < 0.72e-9)
+    wave[glitch] = 0.3
+    assert len(measure.crossings(time, wave, VDD / 2, "rise")) == len(plain) + 1
+    clean = measure.clean_rises(time, wave, VDD / 2, 0.3 * VDD)
+    assert np.allclose(clean, plain)
+
+
+def test_clean_rises_low_above_level_raises():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasurementError):
+        measure.clean_rises(time, np.sin(1e10 * time), 0.35, 0.4)
+
+
+def test_edges_per_period_counts_each_period():
+    clock = 1e-10 * np.arange(60)
+    divided = np.array([0.05, 1.65, 3.25, 4.95]) * 1e-9
+    assert list(measure.edges_per_period(clock, divided)) == [16, 16, 17]
+
+
+def test_edges_per_period_outside_clock_raises():
+    clock = 1e-10 * np.arange(20)
+    with pytest.raises(MeasurementError):
+        measure.edges_per_period(clock, [0.05e-9, 1.65e-9, 3.25e-9])
+    with pytest.raises(MeasurementError):
+        measure.edges_per_period(clock, [0.05e-9])
+
+
+@pytest.mark.parametrize("counts, expected", [([16, 16, 14, 17], 2), ([17, 14, 16, 16], 2), ([16, 16], 0)])
+def test_count_error_takes_worst(counts, expected):
+    assert measure.count_error(counts, 16) == expected
+
+
+def test_count_error_without_periods_raises():
+    with pytest.raises(MeasurementError):
+        measure.count_error([], 16)

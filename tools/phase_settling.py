@@ -14,7 +14,7 @@ def main(path, level=0.35):
     data = spicerun.read_wrdata(path)
     time = data["time"]
     errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], level, skip=1)
-    settled = loop.settle_figures(errors, 0.0)
+    settled = loop.settle_figures(errors)
     print(f"cycles {len(errors)}")
     print(f"first error {errors[0] * 1e12:.1f} ps")
     print(f"settled within 2 ps of {settled['offset'] * 1e12:.2f} ps after {settled['settle'] * 1e9:.0f} ns")
