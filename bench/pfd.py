@@ -2,31 +2,45 @@ import sys
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, crossings
 from spicerun import Corner, SimulationError, figure, note, run
 
 PERIOD = 2.5e-9
 EDGE = 20e-12
 START = 1e-9
-SLOPE_OFFSETS = (10e-12, 20e-12, 40e-12)
-SMALL_OFFSETS = (1e-12, 2e-12, 4e-12)
-RESOLUTION = 0.02e-12
+OFFSETS = (2e-12, 5e-12, 10e-12, 20e-12, 40e-12)
 LONG = 1e-9
+RESOLUTION = 0.02e-12
 INT_CODE = 16
 PROP_CODE = 17
 PUMPS = ("int", "prop")
+HALVES = ("up", "dn")
+LINES = ("up", "upb", "dn", "dnb")
 WIRE = "{0.15f*wire_scale*cfactor}"
+
+# charge of a pulse is taken from just before the earlier edge to after the pump's tail has settled
+LEAD = 60e-12
+TAIL = 300e-12
+QUIET = (400e-12, 100e-12)
+
+# gmin stepping never converges with the pumps and bias, so go straight to source stepping; the
+# operating point of the bias and both pumps at ff_m40c also needs vntol raised to 10 uV
+OPTIONS = ".option gminsteps=0 vntol=1e-5"
+
+# the pump outputs are held through 100 Ohm, because an ideal source right on a capacitive node leaves
+# trapezoidal ringing of several uA in its current that never decays
+HOLD = 100.0
 
 
 def schedule():
-    """One (offset, enabled) pair for each reference cycle; positive offsets put ref first.
+    """One (offset, enabled) pair for each reference cycle; a positive offset puts ref first.
 
     The last two cycles hold dn and then up on for LONG, so that each half shows its DC current.
     """
     cycles = [(0.0, True)] * 3
-    for offset in SLOPE_OFFSETS + SMALL_OFFSETS:
+    for offset in OFFSETS:
         cycles += [(offset, True), (-offset, True)]
-    cycles += [(30e-12, False), (-30e-12, False), (0.0, True), (-LONG, True), (LONG, True)]
+    cycles += [(0.0, True), (30e-12, False), (-30e-12, False), (0.0, True), (-LONG, True), (LONG, True)]
     return cycles
 
 
@@ -61,6 +75,14 @@ def static_line(name, level):
                       f"Cw_{name} {name} 0 {WIRE}"])
 
 
+def control_lines(vdd):
+    lines = [static_line("bias_en", vdd)]
+    lines += [static_line(f"icode{k}", vdd * ((INT_CODE >> k) & 1)) for k in range(5)]
+    lines += [static_line(f"pcode{k}", vdd * ((PROP_CODE >> k) & 1)) for k in range(5)]
+    lines += [static_line(name, 0.0) for name in ("cal_up_i", "cal_dn_i", "cal_up_p", "cal_dn_p")]
+    return lines
+
+
 def pump_copy(tag, up, upb, dn, dnb):
     """Bias and both pumps as in the analog top, on one set of steering lines."""
     lines = [f"Xbias_{tag} bias_en iref_i_{tag} iref_p_{tag} vdd_pump 0 bias"]
@@ -68,7 +90,9 @@ def pump_copy(tag, up, upb, dn, dnb):
         codes = " ".join(f"{pump[0]}code{k}" for k in range(5))
         lines += [f"Xpump_{pump}_{tag} {up} {upb} {dn} {dnb} cal_up_{cal} cal_dn_{cal} {codes} "
                   f"iref_{cal}_{tag} out_{pump}_{tag} vdd_pump 0 cpump",
-                  f"Vout_{pump}_{tag} out_{pump}_{tag} 0 {{vdd/2}}",
+                  f"Vout_{pump}_{tag} hold_{pump}_{tag} 0 {{vdd/2}}",
+                  f"Rout_{pump}_{tag} hold_{pump}_{tag} out_{pump}_{tag} {HOLD:g}",
+                  f"Cw_out_{pump}_{tag} out_{pump}_{tag} 0 {WIRE}",
                   f"Cw_iref_{cal}_{tag} iref_{cal}_{tag} 0 {WIRE}"]
     return lines
 
@@ -93,10 +117,7 @@ def circuit(corner, cycles):
         *[f"Cw_{net} {net} 0 {WIRE}" for net in ("ref", "fb", "en", "up", "upb", "dn", "dnb")],
         "",
         "* static lines",
-        static_line("bias_en", corner.vdd),
-        *[static_line(f"icode{k}", corner.vdd * ((INT_CODE >> k) & 1)) for k in range(5)],
-        *[static_line(f"pcode{k}", corner.vdd * ((PROP_CODE >> k) & 1)) for k in range(5)],
-        *[static_line(name, 0.0) for name in ("cal_up_i", "cal_dn_i", "cal_up_p", "cal_dn_p")],
+        *control_lines(corner.vdd),
         static_line("up_off", 0.0),
         static_line("upb_off", corner.vdd),
         static_line("dn_off", 0.0),
@@ -110,10 +131,30 @@ def circuit(corner, cycles):
         "* pumps on dn and dnb",
         *pump_copy("d", "up_off", "upb_off", "dn", "dnb"),
         "",
-        # gmin stepping never converges with the pumps and bias, so go straight to source stepping
-        ".option gminsteps=0",
-        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 5p",
+        OPTIONS,
+        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 1p",
     ]
+    return "\n".join(lines)
+
+
+def load_circuit(corner, toggles):
+    """Both pumps and the bias, each steering line driven through 1 kOhm with real edges.
+
+    Lines switch in complementary pairs, as the PFD drives them, at the given times.
+    """
+    lines = [f"Vpump vdd_pump 0 {corner.vdd}"]
+    for line in LINES:
+        rest = 0.0 if line in ("up", "dn") else corner.vdd
+        points = [(0.0, rest)]
+        for time, half in toggles:
+            if line.startswith(half):
+                level = points[-1][1]
+                points += [(time - EDGE / 2, level), (time + EDGE / 2, corner.vdd - level)]
+        text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+        lines += [f"V{line}_src {line}_src 0 pwl({text})", f"R{line}_src {line}_src {line} 1k",
+                  f"Cw_{line} {line} 0 {WIRE}"]
+    lines += [*control_lines(corner.vdd), *pump_copy("l", *LINES), OPTIONS,
+              f".tran 1p {toggles[-1][0] + 2 * TAIL:.6e} 0 1p"]
     return "\n".join(lines)
 
 
@@ -178,16 +219,47 @@ def pulse_width(time, current, window, quiet, full):
     return charge / full
 
 
-def windows(k):
+def half_width(time, current, window, quiet, full):
+    """Full width at half of the DC current, from the first to the last crossing in window."""
+    time, current = _record(time, current)
+    _inside(time, *window)
+    baseline = mean_current(time, current, *quiet)
+    inside = (time >= window[0]) & (time <= window[1])
+    rises = crossings(time[inside], current[inside] - baseline, full / 2, "rise")
+    falls = crossings(time[inside], current[inside] - baseline, full / 2, "fall")
+    if len(rises) == 0 or len(falls) == 0 or falls[-1] <= rises[0]:
+        raise MeasurementError("the current pulse never reaches half of its DC current")
+    return falls[-1] - rises[0]
+
+
+def transition_time(time, value, low, high, start, stop):
+    """Slowest 20 to 80% transition of a waveform, rising or falling, within [start, stop]."""
+    time, value = _record(time, value)
+    _inside(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    time, value = time[inside], value[inside]
+    swing = high - low
+    slowest = 0.0
+    for first, second, edge in ((0.2, 0.8, "rise"), (0.8, 0.2, "fall")):
+        begin = crossings(time, value, low + first * swing, edge)
+        end = crossings(time, value, low + second * swing, edge)
+        if len(begin) == 0 or len(end) == 0 or end[-1] <= begin[0]:
+            raise MeasurementError(f"no full {edge} between {start:.6g} s and {stop:.6g} s")
+        slowest = max(slowest, end[np.searchsorted(end, begin[0])] - begin[0])
+    return slowest
+
+
+def windows(k, offset):
     """The pulse window and the quiet window of cycle k."""
-    edge = START + k * PERIOD
-    return (edge - PERIOD / 4, edge + PERIOD / 4), (edge - 0.4 * PERIOD, edge - PERIOD / 4)
+    ref = START + k * PERIOD
+    earlier, later = min(ref, ref + offset), max(ref, ref + offset)
+    return (earlier - LEAD, later + TAIL), (earlier - QUIET[0], earlier - QUIET[1])
 
 
 def full_currents(time, currents, cycles):
     """DC current of each pump's source and sink, from the cycles that hold one half on for LONG."""
     full = {}
-    for half, offset, sign in (("up", LONG, 1), ("dn", -LONG, -1)):
+    for half, offset in (("up", LONG), ("dn", -LONG)):
         marked = [k for k, cycle in enumerate(cycles) if cycle[0] == offset]
         if len(marked) != 1:
             raise MeasurementError(f"the schedule holds {len(marked)} cycles of offset {offset:.3g} s, not one")
@@ -196,36 +268,31 @@ def full_currents(time, currents, cycles):
             trace = currents[f"{half}_{pump}"]
             on = mean_current(time, trace, first + 0.45 * LONG, first + 0.95 * LONG)
             baseline = mean_current(time, trace, first - 0.4 * LONG, first - 0.1 * LONG)
-            full[f"{half}_{pump}"] = sign * (on - baseline)
+            full[f"{half}_{pump}"] = on - baseline
+            if not full[f"{half}_{pump}"] > 0:
+                raise MeasurementError(f"the DC current of {half}_{pump} reads {full[f'{half}_{pump}']:.4g} A, "
+                                       "not positive")
     return full
 
 
-def measure(corner):
-    """Voltage and current widths of up and dn in every cycle, the DC currents, PFD power (W) and CPU (s)."""
-    cycles = schedule()
-    tstop = START + len(cycles) * PERIOD
-    vectors = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
-    vectors += [f"i(vout_{pump}_{tag})" for tag in "ud" for pump in PUMPS]
-    waves = run(corner, "pfd", circuit(corner, cycles), vectors=vectors, tstop=tstop)
+def cycle_rows(waves, cycles, vdd):
+    """Voltage and current widths of up and dn in every cycle, and the DC currents.
+
+    waves holds time, v(up), v(upb), v(dn), v(dnb) and the currents up_int, up_prop,
+    dn_int, dn_prop, each positive when its half drives the output.
+    """
     time = waves["time"]
-    currents = {}
-    for pump in PUMPS:
-        currents[f"up_{pump}"] = waves[f"i(vout_{pump}_u)"]
-        currents[f"dn_{pump}"] = -waves[f"i(vout_{pump}_d)"]
+    currents = {f"{half}_{pump}": waves[f"{half}_{pump}"] for half in HALVES for pump in PUMPS}
     full = full_currents(time, currents, cycles)
-    for name, value in full.items():
-        if not value > 0:
-            raise MeasurementError(f"the DC current of {name} reads {value:.4g} A, not positive")
-    power = -mean_current(time, waves["i(vpfd)"], time[0], time[-1]) * corner.vdd
-    threshold = corner.vdd / 2
+    threshold = vdd / 2
     rows = []
     for k, (offset, enabled) in enumerate(cycles):
         if abs(offset) >= LONG:
             continue
-        window, quiet = windows(k)
+        window, quiet = windows(k, offset)
         row = {"offset": offset, "enabled": enabled}
         inside = (time >= window[0]) & (time < window[1])
-        for net in ("up", "dn"):
+        for net in HALVES:
             row[net] = high_time(time, waves[f"v({net})"], threshold, *window)
             row[net + "b"] = (window[1] - window[0]) - high_time(time, waves[f"v({net}b)"], threshold, *window)
             row[net + "_peak"] = np.max(waves[f"v({net})"][inside])
@@ -233,50 +300,48 @@ def measure(corner):
         for name, trace in currents.items():
             row[name] = pulse_width(time, trace, window, quiet, full[name])
         rows.append(row)
-    return rows, full, power, waves["cpu_s"]
+    return rows, full
+
+
+def net_gain(offsets, nets):
+    """Smallest and largest slope of net width against phase error between neighbouring offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    nets = np.asarray(nets, dtype=float)
+    if offsets.ndim != 1 or nets.shape != offsets.shape or len(offsets) < 3:
+        raise MeasurementError("at least three offsets with one net width each are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(nets))):
+        raise MeasurementError("an offset or a net width is not finite")
+    order = np.argsort(offsets)
+    offsets, nets = offsets[order], nets[order]
+    if np.any(np.diff(offsets) <= 0) or offsets[0] >= 0 or offsets[-1] <= 0:
+        raise MeasurementError("the offsets repeat or do not span both signs")
+    slopes = np.diff(nets) / np.diff(offsets)
+    return float(np.min(slopes)), float(np.max(slopes))
 
 
 def figures(rows, vdd):
     """Figures of the PFD from its cycles; the pulse figures hold one value for each pump."""
     enabled = [row for row in rows[1:] if row["enabled"]]
     aligned = [row for row in enabled if row["offset"] == 0.0]
+    offset = [row for row in enabled if row["offset"] != 0.0]
     disabled = [row for row in rows if not row["enabled"]]
-    if not aligned or not disabled or len(enabled) < 3:
+    if len(aligned) < 2 or not disabled or len(offset) < 2:
         raise MeasurementError("the cycles hold too few aligned, offset or disabled cycles to measure")
     result = {"reset_ps": np.mean([row["overlap"] for row in aligned]) * 1e12}
-    for name in ("up_pulse_ps", "dn_pulse_ps", "pulse_difference_ps", "up_ps_per_ps", "dn_ps_per_ps"):
+    for name in ("up_pulse_ps", "dn_pulse_ps", "pulse_difference_ps", "gain_min", "gain_max"):
         result[name] = {}
-    dead_zone = 0.0
-    magnitudes = sorted(SMALL_OFFSETS + SLOPE_OFFSETS)
     for pump in PUMPS:
         up = np.mean([row[f"up_{pump}"] for row in aligned])
         dn = np.mean([row[f"dn_{pump}"] for row in aligned])
         result["up_pulse_ps"][pump] = up * 1e12
         result["dn_pulse_ps"][pump] = dn * 1e12
         result["pulse_difference_ps"][pump] = abs(up - dn) * 1e12
-
-        # gain of the net width about zero error
-        def gain(row):
-            return (row[f"up_{pump}"] - row[f"dn_{pump}"] - (up - dn)) / row["offset"]
-
-        positive = [row for row in enabled if row["offset"] in SLOPE_OFFSETS]
-        negative = [row for row in enabled if -row["offset"] in SLOPE_OFFSETS]
-        if len(positive) < 2 or len(negative) < 2:
-            raise MeasurementError("too few offset cycles to fit the slopes")
-        result["up_ps_per_ps"][pump] = np.polyfit([row["offset"] for row in positive],
-                                                  [row[f"up_{pump}"] - row[f"dn_{pump}"] for row in positive], 1)[0]
-        result["dn_ps_per_ps"][pump] = np.polyfit([-row["offset"] for row in negative],
-                                                  [row[f"dn_{pump}"] - row[f"up_{pump}"] for row in negative], 1)[0]
-
-        # the dead zone ends above the largest offset whose gain falls below one half
-        for row in enabled:
-            magnitude = abs(row["offset"])
-            if magnitude in magnitudes and gain(row) < 0.5:
-                bigger = [m for m in magnitudes if m > magnitude]
-                dead_zone = max(dead_zone, bigger[0] if bigger else magnitude)
-    result["dead_zone_ps"] = dead_zone * 1e12
+        low, high = net_gain([0.0] + [row["offset"] for row in offset],
+                             [up - dn] + [row[f"up_{pump}"] - row[f"dn_{pump}"] for row in offset])
+        result["gain_min"][pump] = low
+        result["gain_max"][pump] = high
     quiet = all(max(row["up_peak"], row["dn_peak"]) < 0.1 * vdd
-                and max(abs(row[f"{half}_{pump}"]) for half in ("up", "dn") for pump in PUMPS) < 1e-12
+                and max(abs(row[f"{half}_{pump}"]) for half in HALVES for pump in PUMPS) < 1e-12
                 for row in disabled)
     result["en_off_ok"] = 1.0 if quiet else 0.0
     result["complement_width_error_ps"] = max(max(abs(row["up"] - row["upb"]), abs(row["dn"] - row["dnb"]))
@@ -284,22 +349,82 @@ def figures(rows, vdd):
     return result
 
 
+def line_load(time, current, toggles, vdd):
+    """Mean charge that a line draws over its swings at the given times, against vdd, in farads."""
+    if len(toggles) == 0:
+        raise MeasurementError("a line load needs at least one swing")
+    charges = []
+    for when in toggles:
+        quiet = (when - 2 * LEAD - QUIET[1], when - QUIET[1])
+        charges.append(abs(pulse_width(time, current, (when - LEAD, when + TAIL), quiet, 1.0)))
+    return float(np.mean(charges)) / vdd
+
+
+def loads(corner):
+    """Charge drawn by each steering line over a full swing, against vdd, in farads."""
+    toggles = [(0.3e-9, "up"), (0.3e-9 + 2 * TAIL, "up"), (0.3e-9 + 4 * TAIL, "dn"), (0.3e-9 + 6 * TAIL, "dn")]
+    vectors = [f"i(v{line}_src)" for line in LINES]
+    waves = run(corner, "pfd_load", load_circuit(corner, toggles), vectors=vectors, tstop=toggles[-1][0] + 2 * TAIL)
+    result = {}
+    for line in LINES:
+        times = [when for when, half in toggles if line.startswith(half)]
+        result[line] = line_load(waves["time"], waves[f"i(v{line}_src)"], times, corner.vdd)
+    return result, waves["cpu_s"]
+
+
+def measure(corner):
+    """Cycle rows, DC currents, edges, PFD power (W) and CPU (s) of the PFD under its pumps."""
+    cycles = schedule()
+    tstop = START + len(cycles) * PERIOD
+    vectors = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
+    vectors += [f"i(vout_{pump}_{tag})" for tag in "ud" for pump in PUMPS]
+    waves = run(corner, "pfd", circuit(corner, cycles), vectors=vectors, tstop=tstop)
+    for pump in PUMPS:
+        waves[f"up_{pump}"] = waves[f"i(vout_{pump}_u)"]
+        waves[f"dn_{pump}"] = -waves[f"i(vout_{pump}_d)"]
+    rows, full = cycle_rows(waves, cycles, corner.vdd)
+    time = waves["time"]
+
+    # edges and power over the aligned cycles after the first
+    aligned = [k for k, (offset, enabled) in enumerate(cycles) if k > 0 and enabled and offset == 0.0]
+    edges = {}
+    half_widths = {name: [] for name in full}
+    for k in aligned:
+        window, quiet = windows(k, 0.0)
+        for line in LINES:
+            edges[line] = max(edges.get(line, 0.0),
+                              transition_time(time, waves[f"v({line})"], 0.0, corner.vdd, *window))
+        for name in full:
+            half_widths[name].append(half_width(time, waves[name], window, quiet, full[name]))
+    power = -np.mean([mean_current(time, waves["i(vpfd)"], START + (k - 0.5) * PERIOD, START + (k + 0.5) * PERIOD)
+                      for k in aligned]) * corner.vdd
+    half_widths = {name: float(np.mean(values)) for name, values in half_widths.items()}
+    return rows, full, edges, half_widths, power, waves["cpu_s"]
+
+
 def main():
     corner = Corner()
     note(f"pfd at {corner.label()}, ref and fb at 400 MHz through kit inverters, "
          f"both pumps at codes {INT_CODE} and {PROP_CODE} on every output")
     try:
-        rows, full, power, cpu = measure(corner)
+        load, load_cpu = loads(corner)
+        rows, full, edges, half_widths, power, cpu = measure(corner)
         values = figures(rows, corner.vdd)
     except (SimulationError, MeasurementError) as error:
         print(str(error).replace("=", " "), file=sys.stderr)
         return 1
     for name, value in full.items():
-        note(f"{name} DC current {value * 1e6:.2f} uA")
+        note(f"{name} DC current {value * 1e6:.2f} uA, half-current width at zero error "
+             f"{half_widths[name] * 1e12:.1f} ps")
     for row in rows:
         note(f"offset {row['offset'] * 1e12:+.1f} ps en {int(row['enabled'])}: "
              f"up {row['up'] * 1e12:.1f} ps, dn {row['dn'] * 1e12:.1f} ps, overlap {row['overlap'] * 1e12:.1f} ps, "
              + ", ".join(f"{name} {row[name] * 1e12:.2f} ps" for name in full))
+    note("pulse widths are charge over the DC current of the half, with both pumps on every output")
+    for line in LINES:
+        figure(f"load_{line}_ff", load[line] * 1e15)
+    for line in LINES:
+        figure(f"edge_{line}_ps", edges[line] * 1e12)
     for name, value in values.items():
         if isinstance(value, dict):
             for pump in PUMPS:
@@ -308,7 +433,7 @@ def main():
         else:
             figure(name, value)
     figure("power_uw", power * 1e6)
-    figure("cpu_s", cpu)
+    figure("cpu_s", cpu + load_cpu)
     return 0
 
 

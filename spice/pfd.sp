@@ -75,28 +75,32 @@ Nprb rb reset_en vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
 Nnrb rb reset_en vss vss nmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
 
 * up drivers
-Npup_pre up_pre q_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
-Nnup_pre up_pre q_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
-Npup_out up up_pre vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
-Nnup_out up up_pre vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
-Nnup_pass up_pass vdd q_up vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
-Npup_pass up_pass vss q_up vdd pmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
-Npupb_out upb up_pass vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
-Nnupb_out upb up_pass vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Npup_pre up_n q_up vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
+Nnup_pre up_n q_up vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
+Nnup_pass up_pass vdd up_n vss nmos_lvt l=20n nfin=4 $ 4 fins: pass gate matches the middle inverter
+Npup_pass up_pass vss up_n vdd pmos_lvt l=20n nfin=4 $ 4 fins: pass gate matches the middle inverter
+Npup_mid up_mid up_n vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: brings upb level with dn
+Nnup_mid up_mid up_n vss vss nmos_lvt l=20n nfin=5 $ 5 fins: brings upb level with dn
+Npup_out up up_pass vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
+Nnup_out up up_pass vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
+Npupb_out upb up_mid vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
+Nnupb_out upb up_mid vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
 Npup_keep upb up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nnup_keep upb up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Npupb_keep up upb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nnupb_keep up upb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 
 * dn drivers
-Npdn_pre dn_pre q_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
-Nndn_pre dn_pre q_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the output inverter
-Npdn_out dn dn_pre vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
-Nndn_out dn dn_pre vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
-Nndn_pass dn_pass vdd q_dn vss nmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
-Npdn_pass dn_pass vss q_dn vdd pmos_lvt l=20n nfin=2 $ 2 fins: pass gate matches one inverter delay
-Npdnb_out dnb dn_pass vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
-Nndnb_out dnb dn_pass vss vss nmos_lvt l=20n nfin=4 $ 4 fins: pump switch gates and wire
+Npdn_pre dn_n q_dn vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
+Nndn_pre dn_n q_dn vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
+Nndn_pass dn_pass vdd dn_n vss nmos_lvt l=20n nfin=2 $ 2 fins: holds dn level with upb, which steers the up current
+Npdn_pass dn_pass vss dn_n vdd pmos_lvt l=20n nfin=2 $ 2 fins: holds dn level with upb, which steers the up current
+Npdn_mid dn_mid dn_n vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: a third of the output inverter
+Nndn_mid dn_mid dn_n vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a third of the output inverter
+Npdn_out dn dn_pass vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
+Nndn_out dn dn_pass vss vss nmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
+Npdnb_out dnb dn_mid vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
+Nndnb_out dnb dn_mid vss vss nmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
 Npdn_keep dnb dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nndn_keep dnb dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Npdnb_keep dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
@@ -136,9 +140,11 @@ Creset_en_m1 reset_en_m1 vss {0.15f*wire_scale*cfactor}
 Creset_n reset_n vss {0.15f*wire_scale*cfactor}
 Creset_en reset_en vss {0.15f*wire_scale*cfactor}
 Crb rb vss {0.15f*wire_scale*cfactor}
-Cup_pre up_pre vss {0.15f*wire_scale*cfactor}
+Cup_n up_n vss {0.15f*wire_scale*cfactor}
+Cup_mid up_mid vss {0.15f*wire_scale*cfactor}
 Cup_pass up_pass vss {0.15f*wire_scale*cfactor}
-Cdn_pre dn_pre vss {0.15f*wire_scale*cfactor}
+Cdn_n dn_n vss {0.15f*wire_scale*cfactor}
+Cdn_mid dn_mid vss {0.15f*wire_scale*cfactor}
 Cdn_pass dn_pass vss {0.15f*wire_scale*cfactor}
 
 .ends pfd

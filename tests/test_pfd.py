@@ -1,0 +1,254 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+
+import pfd
+from measure import MeasurementError
+
+VDD = 0.7
+FULL = 20e-6
+RAMP = 4e-12
+STEP = 0.5e-12
+
+
+def trapezoid(time, start, width, amount=1.0, ramp=RAMP):
+    """A pulse with linear edges whose half-amplitude points lie width apart, from start."""
+    rise = np.clip((time - start + ramp / 2) / ramp, 0.0, 1.0)
+    fall = np.clip((time - start - width + ramp / 2) / ramp, 0.0, 1.0)
+    return amount * (rise - fall)
+
+
+def grid(stop, start=0.0):
+    return np.arange(start, stop + STEP / 2, STEP)
+
+
+# pulse width and half width
+
+def test_pulse_width_known_answer():
+    time = grid(1e-9)
+    current = 3e-6 + trapezoid(time, 400e-12, 40e-12, FULL)
+    width = pfd.pulse_width(time, current, (350e-12, 700e-12), (50e-12, 300e-12), FULL)
+    assert width == pytest.approx(40e-12, abs=0.01e-12)
+
+
+def test_pulse_width_scales_with_charge():
+    time = grid(1e-9)
+    single = pfd.pulse_width(time, trapezoid(time, 400e-12, 40e-12, FULL), (350e-12, 700e-12), (50e-12, 300e-12), FULL)
+    double = pfd.pulse_width(time, trapezoid(time, 400e-12, 40e-12, 2 * FULL), (350e-12, 700e-12),
+                             (50e-12, 300e-12), FULL)
+    assert double == pytest.approx(2 * single, rel=1e-6)
+    assert pfd.pulse_width(time, trapezoid(time, 400e-12, 40e-12, FULL), (350e-12, 700e-12), (50e-12, 300e-12),
+                           2 * FULL) == pytest.approx(single / 2, rel=1e-6)
+
+
+def test_pulse_width_keeps_the_sign_of_a_reversed_pulse():
+    time = grid(1e-9)
+    current = -trapezoid(time, 400e-12, 40e-12, FULL)
+    width = pfd.pulse_width(time, current, (350e-12, 700e-12), (50e-12, 300e-12), FULL)
+    assert width == pytest.approx(-40e-12, abs=0.01e-12)
+
+
+def test_pulse_width_rejects_a_truncated_record():
+    time = grid(0.6e-9)
+    with pytest.raises(MeasurementError):
+        pfd.pulse_width(time, trapezoid(time, 400e-12, 40e-12, FULL), (350e-12, 700e-12), (50e-12, 300e-12), FULL)
+
+
+def test_half_width_known_answer():
+    time = grid(1e-9)
+    current = 1e-6 + trapezoid(time, 400e-12, 37e-12, FULL)
+    assert pfd.half_width(time, current, (350e-12, 700e-12), (50e-12, 300e-12), FULL) == pytest.approx(
+        37e-12, abs=0.01e-12)
+
+
+def test_half_width_rejects_a_pulse_below_half_current():
+    time = grid(1e-9)
+    current = trapezoid(time, 400e-12, 40e-12, 0.4 * FULL)
+    with pytest.raises(MeasurementError):
+        pfd.half_width(time, current, (350e-12, 700e-12), (50e-12, 300e-12), FULL)
+
+
+@pytest.mark.parametrize("full", [0.0, np.nan])
+def test_pulse_width_rejects_a_zero_or_missing_current(full):
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError):
+        pfd.pulse_width(time, trapezoid(time, 400e-12, 40e-12, FULL), (350e-12, 700e-12), (50e-12, 300e-12), full)
+
+
+# line load
+
+def swings(time, capacitance, resistance=1e3, times=(300e-12, 900e-12)):
+    """Current that a source draws through a resistor into a capacitor, rising then falling."""
+    current = np.zeros_like(time)
+    for number, when in enumerate(times):
+        sign = -1 if number % 2 == 0 else 1
+        after = np.clip(time - when, 0, None)
+        current += np.where(time > when, sign * VDD / resistance * np.exp(-after / (resistance * capacitance)), 0.0)
+    return current
+
+
+def test_line_load_known_answer():
+    time = grid(1.4e-9)
+    assert pfd.line_load(time, swings(time, 4e-15), (300e-12, 900e-12), VDD) == pytest.approx(4e-15, rel=2e-3)
+    assert pfd.line_load(time, swings(time, 8e-15), (300e-12, 900e-12), VDD) == pytest.approx(8e-15, rel=2e-3)
+
+
+def test_line_load_rejects_a_swing_outside_the_record():
+    time = grid(1.0e-9)
+    with pytest.raises(MeasurementError):
+        pfd.line_load(time, swings(time, 4e-15), (300e-12, 900e-12), VDD)
+
+
+# voltage widths, overlap and edges
+
+def test_overlap_time_in_both_orders():
+    time = grid(1e-9)
+    first = VDD * trapezoid(time, 400e-12, 60e-12)
+    second = VDD * trapezoid(time, 430e-12, 60e-12)
+    forward = pfd.overlap_time(time, first, second, VDD / 2, 300e-12, 700e-12)
+    backward = pfd.overlap_time(time, second, first, VDD / 2, 300e-12, 700e-12)
+    assert forward == pytest.approx(30e-12, abs=0.1e-12)
+    assert backward == pytest.approx(forward, abs=0.05e-12)
+    apart = VDD * trapezoid(time, 500e-12, 60e-12)
+    assert pfd.overlap_time(time, first, apart, VDD / 2, 300e-12, 700e-12) == 0.0
+
+
+def test_high_time_known_answer():
+    time = grid(1e-9)
+    assert pfd.high_time(time, VDD * trapezoid(time, 400e-12, 45e-12), VDD / 2, 300e-12, 700e-12) == pytest.approx(
+        45e-12, abs=0.1e-12)
+
+
+def test_transition_time_takes_the_slower_edge_in_both_orders():
+    time = grid(1e-9)
+    slow_rise = VDD * np.interp(time, [390e-12, 410e-12, 500e-12, 505e-12], [0, 1, 1, 0])
+    slow_fall = VDD * np.interp(time, [395e-12, 400e-12, 500e-12, 520e-12], [0, 1, 1, 0])
+    assert pfd.transition_time(time, slow_rise, 0.0, VDD, 300e-12, 700e-12) == pytest.approx(12e-12, rel=1e-6)
+    assert pfd.transition_time(time, slow_fall, 0.0, VDD, 300e-12, 700e-12) == pytest.approx(12e-12, rel=1e-6)
+
+
+def test_transition_time_rejects_a_missing_edge():
+    time = grid(1e-9)
+    step = VDD * np.clip((time - 400e-12) / 10e-12, 0, 1)
+    with pytest.raises(MeasurementError):
+        pfd.transition_time(time, step, 0.0, VDD, 300e-12, 700e-12)
+
+
+# net gain
+
+def test_net_gain_of_an_ideal_detector():
+    offsets = [-40e-12, -10e-12, -2e-12, 0.0, 2e-12, 10e-12, 40e-12]
+    assert pfd.net_gain(offsets, offsets) == pytest.approx((1.0, 1.0))
+
+
+def test_net_gain_finds_a_dead_zone_in_either_order():
+    offsets = np.array([-20e-12, -5e-12, -2e-12, 0.0, 2e-12, 5e-12, 20e-12])
+    nets = np.where(np.abs(offsets) > 3e-12, offsets - np.sign(offsets) * 3e-12, 0.0)
+    low, high = pfd.net_gain(offsets, nets)
+    assert low == pytest.approx(0.0, abs=1e-9)
+    assert high == pytest.approx(1.0)
+    assert pfd.net_gain(offsets[::-1], nets[::-1]) == pytest.approx((low, high))
+
+
+def test_net_gain_of_swapped_outputs_is_negative():
+    offsets = [-10e-12, 0.0, 10e-12, 20e-12]
+    assert pfd.net_gain(offsets, [-o for o in offsets]) == pytest.approx((-1.0, -1.0))
+
+
+@pytest.mark.parametrize("offsets", [[0.0, 2e-12, 5e-12], [-2e-12, 0.0, 0.0, 2e-12], [-2e-12, np.nan, 2e-12]])
+def test_net_gain_rejects_a_bad_sweep(offsets):
+    with pytest.raises(MeasurementError):
+        pfd.net_gain(offsets, [0.0] * len(offsets))
+
+
+# whole schedule
+
+RESET = 40e-12
+
+
+def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None):
+    """Waves that an ideal PFD and pumps would give for the bench's schedule.
+
+    Each current pulse lasts the reset plus the lead of its own input, and phase errors
+    of dead or less give no lead at all.
+    """
+    cycles = pfd.schedule()
+    stop = stop or pfd.START + len(cycles) * pfd.PERIOD
+    time = grid(stop)
+    waves = {"time": time}
+    for net in ("up", "dn"):
+        waves[f"v({net})"] = np.zeros_like(time)
+        for pump in pfd.PUMPS:
+            waves[f"{net}_{pump}"] = np.zeros_like(time)
+    for k, (offset, enabled) in enumerate(cycles):
+        if not enabled:
+            continue
+        ref = pfd.START + k * pfd.PERIOD
+        fb = ref + offset
+        end = max(ref, fb) + RESET
+        starts = {"up": ref, "dn": fb} if abs(offset) > dead else {"up": end - RESET, "dn": end - RESET}
+        widths = {"up": end - starts["up"] + up_extra, "dn": end - starts["dn"] + dn_extra}
+        for net in ("up", "dn"):
+            source = {"up": "dn", "dn": "up"}[net] if swap else net
+            waves[f"v({source})"] += VDD * trapezoid(time, starts[net], widths[net])
+            for number, pump in enumerate(pfd.PUMPS):
+                waves[f"{source}_{pump}"] += trapezoid(time, starts[net], widths[net], FULL * (1 + 6 * number))
+    waves["v(upb)"] = VDD - waves["v(up)"]
+    waves["v(dnb)"] = VDD - waves["v(dn)"]
+    return waves, cycles
+
+
+def test_schedule_known_answer():
+    waves, cycles = schedule_waves(up_extra=3e-12)
+    rows, full = pfd.cycle_rows(waves, cycles, VDD)
+    assert full["up_int"] == pytest.approx(FULL, rel=1e-3)
+    assert full["dn_prop"] == pytest.approx(7 * FULL, rel=1e-3)
+    result = pfd.figures(rows, VDD)
+    for pump in pfd.PUMPS:
+        assert result["up_pulse_ps"][pump] == pytest.approx(43.0, abs=0.1)
+        assert result["dn_pulse_ps"][pump] == pytest.approx(40.0, abs=0.1)
+        assert result["pulse_difference_ps"][pump] == pytest.approx(3.0, abs=0.1)
+        assert result["gain_min"][pump] == pytest.approx(1.0, abs=0.02)
+        assert result["gain_max"][pump] == pytest.approx(1.0, abs=0.02)
+    assert result["reset_ps"] == pytest.approx(40.0, abs=0.2)
+    assert result["en_off_ok"] == 1.0
+
+
+def test_schedule_difference_is_a_magnitude_in_both_orders():
+    longer_up = pfd.figures(pfd.cycle_rows(*schedule_waves(up_extra=3e-12), VDD)[0], VDD)
+    longer_dn = pfd.figures(pfd.cycle_rows(*schedule_waves(dn_extra=3e-12), VDD)[0], VDD)
+    for pump in pfd.PUMPS:
+        assert longer_dn["dn_pulse_ps"][pump] == pytest.approx(43.0, abs=0.1)
+        assert longer_dn["pulse_difference_ps"][pump] == pytest.approx(
+            longer_up["pulse_difference_ps"][pump], abs=0.01)
+
+
+def test_schedule_with_swapped_outputs_fails():
+    waves, cycles = schedule_waves(swap=True)
+    with pytest.raises(MeasurementError):
+        pfd.cycle_rows(waves, cycles, VDD)
+
+
+def test_schedule_with_a_dead_zone_shows_low_gain():
+    waves, cycles = schedule_waves(dead=3e-12)
+    result = pfd.figures(pfd.cycle_rows(waves, cycles, VDD)[0], VDD)
+    for pump in pfd.PUMPS:
+        assert result["gain_min"][pump] < 0.5
+
+
+def test_schedule_truncated_raises():
+    cycles = pfd.schedule()
+    waves, _ = schedule_waves(stop=pfd.START + (len(cycles) - 1.5) * pfd.PERIOD)
+    with pytest.raises(MeasurementError):
+        pfd.cycle_rows(waves, cycles, VDD)
+
+
+def test_schedule_with_a_garbled_sample_raises():
+    waves, cycles = schedule_waves()
+    waves["up_int"][5000] = np.nan
+    with pytest.raises(MeasurementError):
+        pfd.cycle_rows(waves, cycles, VDD)
