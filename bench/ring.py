@@ -1,6 +1,7 @@
-"""Ring oscillator bench: band table over the vint window, end-band margins, gains and power."""
+"""Ring oscillator bench: band table, gains, supply sensitivity, power and the buffer's duty."""
 
 import concurrent.futures
+import math
 import resource
 import sys
 import time
@@ -30,17 +31,12 @@ START = 0.3e-9
 F_FLOOR_TOP = 7.0e9
 F_FLOOR_BOTTOM = 3.0e9
 
-# supply, duty and varactor runs
+# supply step and duty run
 SUPPLY_STEP = 0.01
 DUTY_RUN = 30e-9
 DUTY_WINDOW = 5e-9
 DUTY_SETTLED = 0.1
-INT_SWING = 0.12
-PROP_SWING = 0.25
-INT_LEVELS = 7
-PROP_LEVELS = 9
-CHARGE_SKIP = 2
-FIT_ORDER = 2
+DUTY_CYCLES = 16
 
 
 class CounterError(RuntimeError):
@@ -102,6 +98,8 @@ def deck_body(corner, band, points, starts, tstop):
         "",
         "* start from the dc point with a kick, since an operating point held by .ic can fail to converge",
         "Ikick ring_out 0 pulse(0 200u 0 5p 5p 20p 1u)",
+        "* some operating points at ff_m40c converge only with vntol raised to 10 uV",
+        ".option gminsteps=0 vntol=1e-5",
         f".tran 1p {round(tstop * 1e12)}p",
     ]
     return "\n".join(lines)
@@ -211,16 +209,22 @@ def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WO
 
 
 def figures(table):
-    """Range, overlap, end-band margins and reach from a full band table."""
+    """Range, overlap, end-band margins and reach from a band table {band: {offset: Hz}} of consecutive bands."""
     bands = sorted(table)
-    low = np.array([table[band][-WINDOW] for band in bands])
-    centre = np.array([table[band][0.0] for band in bands])
-    high = np.array([table[band][WINDOW] for band in bands])
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise measure.MeasurementError(f"the band table needs two or more consecutive bands, not {bands}")
+    try:
+        low, centre, high = (np.array([table[band][offset] for band in bands], dtype=float)
+                             for offset in (-WINDOW, 0.0, WINDOW))
+    except (KeyError, TypeError, ValueError):
+        raise measure.MeasurementError("a band lacks a frequency at vlo, vcm or vhi") from None
+    if not (np.all(np.isfinite([low, centre, high])) and np.all(low > 0)):
+        raise measure.MeasurementError("the band table holds a frequency that is not finite and positive")
     if np.any(np.diff(centre) >= 0):
         worst = bands[int(np.argmax(np.diff(centre)))]
-        raise spicerun.SimulationError(f"band {worst + 1} is not slower than band {worst} at vcm")
+        raise measure.MeasurementError(f"band {worst + 1} is not slower than band {worst} at vcm")
     if np.any(low >= centre) or np.any(high <= centre):
-        raise spicerun.SimulationError("frequency does not rise with vint in every band")
+        raise measure.MeasurementError("frequency does not rise with vint in every band")
 
     # steps to the faster and the slower neighbour
     gaps = centre[:-1] - centre[1:]
@@ -243,6 +247,57 @@ def figures(table):
         "centre_band": bands[int(np.argmin(np.abs(centre - F_CENTRE)))],
         "steps": slower,
     }
+
+
+def supply_gain(corner, band, estimate=None, step=SUPPLY_STEP):
+    """Kvdd in Hz/V from the ring's own supply stepped to vdd - step and vdd + step, vint and vprop at vcm."""
+    vcm = corner.vcm
+    points = [(vcm, vcm, corner.vdd - step), (vcm, vcm, corner.vdd + step)]
+    (low, _), (high, _) = ring_runs(corner, band, points, estimate)
+    return slope(low, high, 2 * step)
+
+
+def slope(low, high, span):
+    """Change from low to high over a positive span."""
+    try:
+        values = [float(value) for value in (low, high, span)]
+    except (TypeError, ValueError):
+        values = [math.nan]
+    if not all(math.isfinite(value) for value in values) or values[2] <= 0:
+        raise measure.MeasurementError(f"cannot take a slope from {low!r} to {high!r} over {span!r}")
+    return (values[1] - values[0]) / values[2]
+
+
+def window_duty(time_s, voltage, level, start, stop, minimum_cycles=DUTY_CYCLES):
+    """Duty in percent over the whole cycles inside one window of the record."""
+    time_s, voltage = np.asarray(time_s, dtype=float), np.asarray(voltage, dtype=float)
+    if len(time_s) < 2 or start < time_s[0] or stop > time_s[-1]:
+        raise measure.MeasurementError(f"the record does not cover the window {start:.4g} s to {stop:.4g} s")
+    inside = (time_s >= start) & (time_s <= stop)
+    return measure.duty(time_s[inside], voltage[inside], level, minimum_cycles=minimum_cycles)
+
+
+def settled_duty(time_s, voltage, level, stop, window=DUTY_WINDOW, tolerance=DUTY_SETTLED):
+    """Duty in percent over the last window before stop, and over the window before it.
+
+    The two must agree within tolerance (percentage points), which shows that the
+    coupling and the correction loop have settled.
+    """
+    early = window_duty(time_s, voltage, level, stop - 2 * window, stop - window)
+    late = window_duty(time_s, voltage, level, stop - window, stop)
+    if abs(late - early) > tolerance:
+        raise measure.MeasurementError(f"duty moved from {early:.3f}% to {late:.3f}% over the last two windows "
+                                       f"of {window * 1e9:g} ns: not settled")
+    return late, early
+
+
+def duty_run(corner, band, length=DUTY_RUN):
+    """Settled duty of the buffer output and of ring_out, in percent, with vint and vprop at vcm."""
+    vcm = corner.vcm
+    data, _, ends = simulate(corner, f"duty_b{band:02d}", band, [(vcm, vcm)], length, ["v(clk_out)", "v(ring_out)"])
+    output, output_early = settled_duty(data["time"], data["v(clk_out)"], vcm, ends[-1])
+    ring_out = window_duty(data["time"], data["v(ring_out)"], vcm, ends[-1] - DUTY_WINDOW, ends[-1])
+    return output, output_early, ring_out
 
 
 def gains(corner, band, table):
@@ -274,8 +329,13 @@ def main():
         table = sweep(corner)
         result = figures(table)
         band = result["centre_band"]
-        kvi, kvp, power = gains(corner, band, table)
-    except spicerun.SimulationError as error:
+        estimate = 0.9 * table[band][-WINDOW]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            duty = pool.submit(duty_run, corner, band)
+            kvi, kvp, power = gains(corner, band, table)
+            kvdd = supply_gain(corner, band, estimate)
+            output, output_early, ring_out = duty.result()
+    except (spicerun.SimulationError, measure.MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -285,12 +345,16 @@ def main():
         note(f"band {number}: {row[-WINDOW] / 1e9:.3f} {row[0.0] / 1e9:.3f} {row[WINDOW] / 1e9:.3f} GHz "
              f"at vlo vcm vhi, step {result['steps'][number] / 1e9:.3f} GHz")
     note(f"smallest overlap after band {result['overlap_band']}, smallest reach in band {result['reach_band']}")
-    note(f"gains and power in band {band}, {table[band][0.0] / 1e9:.3f} GHz at vcm")
+    note(f"gains, supply step of {SUPPLY_STEP * 1e3:g} mV, power and duty in band {band}, "
+         f"{table[band][0.0] / 1e9:.3f} GHz at vcm")
+    note(f"duty over the window before the last {output_early:.3f}%, ring_out at vcm {ring_out:.3f}%")
     for name in ("fmin_ghz", "fmax_ghz", "overlap_ratio", "margin_low_steps", "margin_high_steps", "reach_steps"):
         figure(name, result[name])
     figure("kvi_ghz_per_v", kvi / 1e9)
     figure("kvp_ghz_per_v", kvp / 1e9)
+    figure("kvdd_ghz_per_v", kvdd / 1e9)
     figure("power_mw", power * 1e3)
+    figure("duty_pct", output)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime)
     return 0
