@@ -14,7 +14,7 @@ $(VENV)/.installed: requirements.txt
 build: setup
 	$(RUN) python3 tools/spicelint.py
 
-test: build
+test: build rtl
 	$(RUN) python3 -m pytest -q tests
 
 signoff: build
@@ -25,11 +25,9 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# block benches that no row reads, at tt_25c; figures in build/signoff/athryn.sim.BENCH
+# the divider bench, which no row reads, at tt_25c; figures in build/signoff/athryn.sim.divider
 blocks: build
-	for bench in pump lpf divider pfd; do \
-	  $(RUN) signoff sim signoff/athryn.toml $$bench --corner tt_25c || exit 1; \
-	done
+	$(RUN) signoff sim signoff/athryn.toml divider --corner tt_25c
 
 # block tables of tests/cases from one model bench run a corner, in build/cases
 .PHONY: cases

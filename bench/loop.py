@@ -64,6 +64,10 @@ WORKERS = 3
 RING_PERIODS = 6
 
 
+# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV
+OPTIONS = ".option gminsteps=0 vntol=1e-5"
+
+
 def bits(prefix, value, width=5):
     return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
 
@@ -304,6 +308,7 @@ Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
 {core_blocks("ref")}
 Vhold_int vint 0 {preset['vint']:.6f}
 Vhold_prop vprop 0 {preset['vcm']:.6f}
+{OPTIONS}
 .op
 """
     result = spicerun.run(corner, "loop_operating_point", body, commands=["print all"])
@@ -507,7 +512,7 @@ def lock_run(corner, preset, timing, tables):
 
 # settling run
 
-def settling_deck(corner, preset, tstop):
+def settling_deck(corner, preset, tstop, from_rest=False):
     """PFD, pumps, bias, filter and monitor on transistors; ring and dividers behavioural.
 
     The ring and dividers are one phase integrator in fb cycles, fitted to a ring run at
@@ -527,6 +532,10 @@ def settling_deck(corner, preset, tstop):
         return f"Cvaractor_{node} {node} 0 C='{terms}'"
 
     nets = ["up", "upb", "dn", "dnb", "iref_i", "iref_p", "vint", "vprop", "vlo", "vhi", "fb", "ref"]
+    rest, start = "", ""
+    if from_rest:
+        rest = "\n".join(".ic " + setting.replace("v(xdut.", "v(", 1) for setting in preset["rest"])
+        start = " uic"
     shift = preset["delay"] * F_REF
     edges = [T_REF / 4 + preset["delay"] + STEP + k * T_REF for k in range(int(tstop / T_REF) + 1)]
     return f"""
@@ -548,7 +557,9 @@ Rfb fb_source fb 1k
 {capacitance("vint", fit["cint_poly"], INT_SWING)}
 {capacitance("vprop", fit["cprop_poly"], PROP_SWING)}
 .ic v(phase)=-0.25 v(vint)={preset['vint']:.6f} v(vprop)={vcm:.6f}
-.tran {SETTLE_STEP:.3e} {tstop:.6e}
+{rest}
+{OPTIONS}
+.tran {SETTLE_STEP:.3e} {tstop:.6e}{start}
 """
 
 
@@ -681,9 +692,21 @@ SETTLING_DUMMY = [f"v(xpump_int.{DUMMY})", f"v(xpump_prop.{DUMMY})"]
 
 
 def settling_run(corner, preset):
+    """The settling run from its operating point, or from the held operating point's node voltages
+    with uic where ngspice finds no operating point (seen at ff_m40c)."""
+    try:
+        return settling_chunks(corner, preset, from_rest=False)
+    except spicerun.SimulationError as error:
+        if "op failed" not in str(error):
+            raise
+        print(f"# settling run: no operating point ({error}), started again from the held operating point with uic")
+        return settling_chunks(corner, preset, from_rest=True)
+
+
+def settling_chunks(corner, preset, from_rest):
     """The behavioural settling run, stopped once the error has settled and held."""
     tstop = (MAX_CYCLES + 2) * T_REF
-    run = PipeRun(corner, "loop_settling", settling_deck(corner, preset, tstop))
+    run = PipeRun(corner, "loop_settling", settling_deck(corner, preset, tstop, from_rest))
     vectors = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)"] + SETTLING_DUMMY
     cycles = FIRST_CHUNK
     failure = dummy = None

@@ -4,8 +4,9 @@ Athryn datasheet
 Athryn is an integer-N charge-pump PLL on ASAP7 (nmos_lvt, pmos_lvt) at 0.7 V. It locks a three-stage
 inverter ring to N times a 400 MHz reference, with N = 14, 16 or 18 for 5.6, 6.4 or 7.2 GHz, and drives
 the serializer's 10 fF clock load. Every figure here is from the schematic with estimated wire loads,
-at the corner and from the run named beside it. Nothing of the analog design is drawn, so no figure
-comes from an extracted layout.
+at the corner and from the run named beside it, or from the loop model where that is said. Nothing
+of the analog design is drawn, so no figure comes from an extracted layout. The runs are
+`signoff sim signoff/athryn.toml BENCH --corner C` of the committed benches.
 
 Analog top ports
 ----------------
@@ -62,20 +63,26 @@ Operating point at tt_25c, N = 16
    * - Band for 6.4 GHz, its vcm frequency
      - 14, 6.471 GHz
      - loop bench, ring runs
-   * - Kvi over vcm +- 0.12 V, Kvp over vcm +- 0.06 V
-     - 3.64 GHz/V, 3.14 GHz/V
-     - loop bench, ring runs
+   * - Kvi over vcm +- 0.12 V, Kvp over vcm +- 0.2 V
+     - 3.72 GHz/V, 2.81 GHz/V
+     - loop bench, ring run
+   * - Varactor capacitance on vint, on vprop (vlo to vhi)
+     - 243 to 106 fF, 229 to 66 fF
+     - loop bench, ring run
+   * - Supply sensitivity of the ring, Kvdd
+     - 3.96 GHz/V (ss_125c 5.02, ff_m40c 1.52)
+     - ring bench
    * - Pump units at vcm
-     - 1.256 uA (integral), 8.139 uA (proportional)
-     - loop bench, pump runs
-   * - Trim codes for Kprop = 3.8e7 s^-1 and omega_n^2 = 2.4e14 s^-2
-     - icode 8, pcode 16
-     - loop bench
+     - 1.230 uA (integral), 8.171 uA (proportional)
+     - pump bench
+   * - Trim codes chosen by the trim on the model (N = 16)
+     - band 14, icode 7, pcode 16
+     - model bench
    * - Ring power at 6.4 GHz
      - 1.81 mW
      - ring bench
    * - Pumps and bias power
-     - 0.186 mW
+     - 0.310 mW
      - pump bench
    * - Filter (vcm buffer, ladder) and vmon power
      - 0.116 mW
@@ -83,8 +90,11 @@ Operating point at tt_25c, N = 16
    * - Divider power at 6.4 GHz
      - 0.013 mW
      - divider bench
-   * - PFD reset pulse
-     - 39 ps (ss_125c 53.6 ps, ff_m40c 30.3 ps)
+   * - PFD reset pulse into both pumps' gates
+     - 30.3 ps overlap of up and dn (ss_125c 41.2 ps, ff_m40c 23.3 ps)
+     - pfd bench
+   * - Loaded current pulses at zero phase error, integral up and dn
+     - 35.7 and 38.0 ps (ss_125c 52.5 and 52.1, ff_m40c 25.7 and 29.1)
      - pfd bench
    * - Divider delay, ring edge to fb edge
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)
@@ -92,3 +102,133 @@ Operating point at tt_25c, N = 16
 
 The reference is taken as noiseless. No random jitter or phase noise is given yet, because the noise
 estimate from the ring's impulse sensitivity and .noise is not built.
+
+The supply is taken as clean. The ring follows its own supply with Kvdd of about 4 GHz/V, as large as
+Kvi, so 2 mV of supply ripple at 400 MHz gives a spur near -40 dBc. The ring needs a quiet or
+regulated supply.
+
+Control logic
+-------------
+
+The logic runs on the reference. The fb counter runs on fb_clk and is read as a Gray-coded
+free-running count, so no multi-bit value crosses while it moves. After reset the logic holds vint on
+the vcm tap in band 16 with the PFD disabled, then searches the band, checks its reach, trims the
+proportional and the integral pump and closes the loop. Every count runs over 2048 reference cycles
+and starts 3 us after a change of the hold switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - in
+     - 1
+     - reference, 400 MHz
+   * - fb_clk
+     - in
+     - 1
+     - divided clock, up to 900 MHz during the search
+   * - rst_n
+     - in
+     - 1
+     - asynchronous assert, synchronous release
+   * - vint_low, vint_high
+     - in
+     - 1 each
+     - from vmon
+   * - reg_addr, reg_wdata, reg_we, reg_rdata
+     - in, in, in, out
+     - 4, 8, 1, 8
+     - register port on ref_clk, reads registered with one cycle of latency
+   * - band, icode, pcode
+     - out
+     - 5 each
+     - to the ring and the pumps
+   * - mode
+     - out
+     - 2
+     - divider select
+   * - hold_sel
+     - out
+     - 2
+     - vint free (0) or held on vlo (1), vcm (2) or vhi (3)
+   * - pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p
+     - out
+     - 1 each
+     - sequencer controls
+   * - locked, lost, cal_fail
+     - out
+     - 1 each
+     - status
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Content
+   * - 0x0
+     - control
+     - R/W
+     - 0x02
+     - bit 0 restarts the sequence (reads 0), bit 1 enables restart on loss of lock
+   * - 0x1
+     - mode
+     - R/W
+     - 0x01
+     - 0 for N = 14, 1 for N = 16, 2 for N = 18; a write of 3 is ignored, and a new mode restarts
+       the sequence
+   * - 0x2
+     - status
+     - R, bit 1 write 1 to clear
+     - 0
+     - bit 0 locked, bit 1 lost (sticky), bit 2 cal_fail, bits 6 to 4 the step (1 start, 2 search,
+       3 reach, 4 proportional trim, 5 integral trim, 6 closed, 7 failed)
+   * - 0x3
+     - band_min
+     - R/W
+     - 0
+     - lowest band code (highest frequency) that the logic may use
+   * - 0x4, 0x5
+     - KP
+     - R/W
+     - 1556
+     - proportional trim constant, low and high byte
+   * - 0x6
+     - KI
+     - R/W
+     - 43
+     - integral trim constant
+   * - 0x7, 0x8
+     - pcode and icode defaults
+     - R/W
+     - 16, 8
+     - codes before the trim, and the integral trim's code
+   * - 0x9 to 0xB
+     - band, pcode, icode
+     - R
+     - 16, 16, 8
+     - codes in use
+   * - 0xC, 0xD
+     - last count
+     - R
+     - 0
+     - low and high byte of the last 2048-cycle count
+   * - 0xE, 0xF
+     - D_p, D_i
+     - R
+     - 0
+     - the trim's count differences, saturated at 255
+
+The proportional trim sets pcode = round(KP / D_p) from the counts with cal_up_p and cal_dn_p at
+code 4. The integral trim settles the loop with the default icode, removes half of a 14-cycle test
+charge, counts, adds the whole charge, counts and removes the half again, and sets
+icode = round(KI icode / D_i). Both are limited to 1 to 31, and a difference of zero or less sets
+cal_fail. Lock is declared when the difference of the free-running ref and fb counters stays within
+one count of its first sample for 16 windows of 256 cycles. A change of 2 or more, or vmon flagging
+vint, is loss of lock.

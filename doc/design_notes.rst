@@ -146,3 +146,153 @@ Settling run too slow at a 2 ps step
    12 ms a step. At a 2 ps step 100 ns took 555 s of CPU. With kit inverters removed from the reference
    and fb paths (each now 1 kOhm from its source), a 5 ps step runs, and 100 ns took 259 s. Steps of 10 and
    20 ps stalled at the first edges, with trap, gear or 100 iterations a step.
+
+Repairs after the first loop's review
+-------------------------------------
+
+These entries come from the work on the review's rows 9 to 24. Each names the run that gave its
+figures. Runs are `signoff sim` of one bench at one corner on the schematic, except where the model
+is named.
+
+Bias start-up at ff_m40c
+   With its enable driven through 1 kOhm, the old bias alone gave NaN on every node at ff_m40c.
+   Removing every start-up device made it converge, but removing any one of them did not. The start
+   node is now pulled up by 400 kOhm through an enable switch, and the 4 uA sense stack pulls it low
+   once nbias runs. The operating point converges at every corner with the start node at 15 to 22 mV
+   and iref_p at 42.7, 32.5 and 25.8 uA (ff_m40c, tt_25c, ss_125c). In the supply ramp the start node
+   peaks at 0.66 to 0.74 V and is released by 20 ns. Without the kick device a tt_25c ramp ends with
+   nbias at 3.8 mV and 3.9 nA, so the start path is what lifts the reference (pump bench).
+
+Operating point of the bias and both pumps at ff_m40c
+   It ends in NaN after source stepping, with the old pump and the new one alike. It converges at
+   every corner and static state with `.option vntol=1e-5` and gminsteps=0, which is the one numerical
+   aid that remains. The pump, PFD and loop benches set it. No gmin, rshunt or .nodeset is used. One
+   deck with three copies of the bias and both pumps hung at ff_m40c, so the pump bench runs each
+   static state in its own deck.
+
+Cascode bias that latched
+   In the first ff_m40c supply ramp the proportional pump latched with iref at 0 V and drew 1.2 mA,
+   because vcasp was made from a sink on the pump's own nbias while nbias passed through a vcasp
+   cascode. The vcasp sink now mirrors the vcasn diode, which is fed from iref, and the ramp settles to
+   the operating point.
+
+DAC headroom behind the cascode
+   Behind a fixed cascode gate the DAC's drain voltage falls as the code rises. With a one-fin vcasn
+   diode the integral sink DAC had 47 mV at code 31 and a DAC error of 9.4%. A vcasn diode of three
+   stacked fins gives 0.117 V (tt_25c), 0.142 V (ss_125c) and 0.102 V (ff_m40c), and the error falls to
+   3.4% at tt_25c. At ss_125c the proportional cascodes are then left about 30 mV from triode at code
+   17.
+
+Dummy offset above 1 mV
+   The dummy amplifier is now two complementary five-transistor stages whose tails follow the code,
+   so each carries about half the code current. The worst idle offset over vcm +- 0.12 V is 2.84 mV at
+   tt_25c, 5.28 mV at ss_125c and 1.78 mV at ff_m40c, against 1 mV. At ss_125c the proportional offset
+   follows the idle source minus sink current at about 1.4 mV per uA, and the source falls 3.6 uA short
+   at 0.46 V, so it is set by the source half's compliance. A stacked 256-fin input pair brings the
+   integral offset near 1.5 mV and leaves the proportional one unchanged, and tails at full scale did
+   no better. The charge that reaches vint is small: the integral pump's reset-only cycle leaves
+   -0.010, +0.0145 and -0.032 fC (tt_25c, ss_125c, ff_m40c), 0.5 to 1.2 ps of static offset. The row
+   stays in signoff/pending.
+
+Integral DAC at low codes at ss_125c
+   Off-bit leakage still makes code 1 read 97.6% high at ss_125c, because disabled bits are turned
+   off rather than steered into the dummy. The integral trim now runs at the default operating code,
+   about the locked vint, so the leakage stays out of the trim ratio. The DAC error stays in
+   signoff/pending.
+
+Proportional gain that curves at vcm
+   For band 14 at tt_25c the secants of Kvp over 0.1 V steps from vcm - 0.2 V to vcm + 0.2 V are 4.54,
+   3.92, 2.10 and 0.30 GHz/V. With five vprop points the model's slope at vcm was 2.74 GHz/V while the
+   trim's counts at +-49 mV saw 3.09 GHz/V, so the model read Kprop 12 to 13% low and the bandwidth
+   6.8 to 6.9 MHz. With points 25 mV apart near vcm the slope is 3.19 GHz/V against a secant of
+   3.16 GHz/V, the Kprop error falls to 2 to 3% and the bandwidth rises to 7.7 to 7.8 MHz (model bench).
+
+Integral trim on a curved Kvi
+   The integral trim's +-17 mV test swing sees a secant of Kvi, which with rounding gives omega_n
+   squared errors of up to +11.6% (tt_25c, N = 18, an earlier run) and +8.0% and -7.4% at ff_m40c, all
+   inside the +-25% budget (model bench).
+
+Lost fb edge in the model plant
+   When a crossing fell exactly on the end of a plant step with no control change, rounding put its
+   time one unit in the last place past the step, and the edge was dropped. A locked loop lands its
+   crossing on the step's end, so the logic bench's counted phase slipped one count every seven
+   windows and twelve cases never locked. The crossing time is now clipped to the step, and the plant
+   runs 20000 locked cycles without a slip.
+
+vcm moved by a hold change
+   With the buffer's reference on the hold ladder's cm tap, moving vint from vhi to that tap moves vcm
+   by 85.9, 78.3 and 93.9 mV at its peak (tt_25c, ss_125c, ff_m40c). With the buffer's own reference
+   ladder the peak is a few microvolts. With the lower hold ladder the 3 us wait alone keeps the
+   3 us reading under 1 mV even with the shared reference, so the peak (lpf.vcm_hold_peak_mv) is the
+   row that tells the two apart, and the planted fault lpf_shared_reference aims at it (lpf bench).
+
+Steering loads smaller than estimated
+   The loaded PFD bench measures 3.8 fF on up and upb and 2.8 fF on dn and dnb at tt_25c, about
+   0.029 fF a switch fin over the 128 and 96 fins of both pumps, against the 9.6 and 7.3 fF that the
+   review estimated. With 12-fin and 9-fin output inverters the slowest loaded edge is 7.6 ps at
+   tt_25c and 11.1 ps at ss_125c (pfd bench).
+
+Ringing of an ideal source on a capacitive node
+   With each pump output held directly by a source, trapezoidal ringing of +-7 uA alternated every
+   step and moved the integral pump's pulse widths by +-1.5 ps from cycle to cycle. The outputs are
+   now held through 100 Ohm, and aligned cycles repeat to 0.1 ps (pfd bench).
+
+Integral pulse mismatch from the pump's switching charge
+   Fitting width plus charge over current across the two pumps splits the loaded pulses into a
+   timing part (up 37.2 ps, dn 33.3 ps) and a charge part (-0.15 fC on up, +0.076 fC on dn) at
+   tt_25c. The charge is worth -7.7 and +3.9 ps at the integral pump's 19.5 uA but only -1.1 and
+   +0.5 ps at the proportional pump's 140 uA, so the two pumps' differences have opposite signs and no
+   skew of the PFD zeroes both. The integral difference (6.5 to 7.7 ps) stays in signoff/pending.
+
+Reset against corners
+   A one-fin pull-up in the reset enable lengthened the tt_25c reset from 35.6 to 40.9 ps, which
+   would put ss_125c near 57 ps, so it was not kept. The loaded reset spreads 1.8 to 1 between
+   ss_125c (49.3 ps) and ff_m40c (27.2 ps). At ff_m40c the integral sink reaches about 20 of its
+   25.9 uA before the reset ends, and the gain from phase error to charge still stays at 0.99, so
+   there is no dead zone (pfd bench).
+
+Duty offset of the correction amplifier
+   At ff and 125 C with 0.665 V the correction loop held 49.34%, because the sense side's drain sat
+   about 170 mV above the output node and left the sensed mean 5.3 mV below vdd/2. A 60 kOhm shift
+   resistor brings the two drains within about 5 mV. The rest came from the output's rise reaching vdd
+   more slowly than its fall, and a 17-fin output pull-up gives 50.01, 50.15 and 49.94% at tt_25c,
+   ss_125c and ff_m40c (ring bench). A scratch check with a 10 mV over root-fins threshold offset on
+   every device of the buffer, the ring stages and the ring bias gave 49.75 to 50.85% over 20 seeds a
+   corner with the buffer before its last resize. This is not the duty bench, which is not built.
+
+Supply sensitivity that a fixed header bias does not remove
+   Kvdd is 3.96, 5.02 and 1.52 GHz/V at tt_25c, ss_125c and ff_m40c (ring bench). A scratch run
+   with the header's bias current held fixed lowered it only to 3.80 and 4.82 GHz/V, because the
+   lightly starved ring follows its own supply. A regulated ring supply would remove it.
+
+Operating point ignored by the transient start
+   The loop's operating point now holds vint and vprop with sources, and dummy less out is -0.08 and
+   -0.35 mV there at tt_25c. The transistor runs start with uic, and ngspice refuses .ic on the
+   devices' internal nodes, so those start at 0 V. After the supply ramp dummy less out is -143 and
+   -257 mV, and -82 and -1.6 mV at PFD enable. A start without uic finds no operating point, with or
+   without the ramp and with rshunt. vint still moves -59, -21, -20, -25 and -30 uV over the warm
+   cycles, against -236 to -81 uV before, which likely explains integral ratios of 0.86 rather than
+   1 (loop bench, ten-cycle run).
+
+Larger step in the settling run
+   At tt_25c a 10 ps step stopped at 72.8 ps with trouble at node ref, with tmax 10 ps the same, and
+   a 7.5 ps step stalled at the first reference edge. The settling run keeps its 5 ps step, and
+   stops once the error has settled and held for 32 cycles, after 224 to 288 cycles instead of a
+   fixed 288 (loop bench).
+
+Settling run at ff_m40c
+   The settling deck finds no operating point at ff_m40c. Started from the held operating point's
+   node voltages with uic, it stops at 3.2 ns with a timestep too small at node ref. The ten-cycle
+   run and the divider counts run there (loop bench), but the bench then fails, so signoff reads none
+   of its figures at ff_m40c.
+
+Static phase offset from the integral pump's switching charge
+   With the redesigned pumps and the tapered PFD the settling run at tt_25c held a static offset of
+   +19.4 ps (lock error 19.6 ps), because the charge that the steering switches put on out is fixed
+   while the integral pump carries only about 10 uA at its code. A device on out driven opposite to
+   each switch takes that charge back. Half-size devices gave +14.8 ps, and an up device of 1.5 times
+   its switch with a half-size dn device gives +9.47 ps and a lock error of 9.76 ps (loop bench, tt_25c).
+   The same change brings the integral pump's loaded pulse difference to 2.39, 0.49 and 3.44 ps at
+   tt_25c, ss_125c and ff_m40c (pfd bench). The new device loads up with 9.0 fF against 3.8 fF on upb,
+   so up's slowest edge is 16.1 ps at ss_125c and up and upb differ in width by 6.48 ps there. The
+   up output inverter is not resized yet, and the 3 ps offset row stays in signoff/pending.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading it against the requirements, with concrete cases
 worked through by hand. The table keeps each fault that held, its failing case, the fix now in the
-design and what covers it. Rows 9 and 10 come from a second reading of the plan and the
-specification, in which nothing was simulated.
+design and what covers it. Rows 9 to 24 come from a review of the first transistor loop, in which
+its netlists, benches, logs and a CI run were read and short simulations were made. Rows 25 and 26
+come from a second reading of the plan and the specification, in which nothing was simulated. Rows
+and benches named here are those of signoff/athryn.toml.
 
 .. list-table::
    :header-rows: 1
@@ -22,36 +24,40 @@ specification, in which nothing was simulated.
      - serious
      - vcm is driven by a transistor buffer under 30 Ohm that sinks and sources the trim current.
        The hold switch ties vint to a separate unloaded ladder. The model takes the buffer's output
-       resistance (model not built yet).
-     - lpf bench: lpf.vcm_shift_pct under 1% of Ip(4) R at the trim current, every corner
+       resistance.
+     - rows lpf_vcm_shift and lpf_vcm_rout (lpf bench, every corner)
    * - 2
      - A sign-only five-step band search lands up to one band step from the target, and a band
        that reaches only 0.7 step from vcm lets vint leave its window.
      - serious
      - The search compares its last band with its neighbour and keeps the nearer count. Every band
        reaches one step each side of vcm within the vint window.
-     - ring bench prints ring.reach_steps; the cocotb case is not built yet
+     - row ring_reach (ring bench, every corner); logic bench case map_boundary and the search cases
+       at each corner's band map
    * - 3
      - At ss_125c and N = 18 band 0 sits near 7.35 GHz at vcm, so a search that ends there sets
        cal_fail although vint can reach 7.2 GHz.
      - serious
      - cal_fail only when counts with vint held at vlo and at vhi fail to bracket the target in an
        end band.
-     - not built yet (logic)
+     - logic bench cases map_end_band (an end band reached only through vint) and map_uncovered
+       (no band covers the target)
    * - 4
      - A lock detector on 256-cycle windows against an exact count declares a loop 5 MHz off as
        locked, and coincident ref and fb edges flip window boundaries in true lock.
      - serious
      - Free-running ref and fb counters whose difference is a phase in cycles; lock within +-1 for
        16 windows, loss at 2 or more or when vmon flags vint outside its window.
-     - not built yet (logic)
+     - logic bench cases lock_fast_5mhz and lock_slow_5mhz (never lock), lock_drift and lock_slip
+       (lost), lock_coincident_edges (stays locked)
    * - 5
      - With Kprop held by the trim, Ip R reaches 0.4 V at ff_m40c and N = 14, and a 625 ps step
        drives vprop beyond the window that the pumps hold.
      - moderate
      - Kvp near 3 GHz/V with an 8 uA proportional unit, pump compliance 0.18 V to vdd - 0.18 V within
        5%, and the model clips vint and vprop at the measured compliance.
-     - pump bench prints the compliance at each corner; clipping in the model is not built yet
+     - rows pump_compliance_low and pump_compliance_headroom (pump bench, every corner); the model
+       clips vint and vprop at the measured compliance in the settling row
    * - 6
      - Repeating every block bench before a 30-minute transistor run puts one corner near 50 minutes
        against CI's 30-minute aim.
@@ -65,25 +71,163 @@ specification, in which nothing was simulated.
        count is 19% of omega_n squared against a 25% budget.
      - moderate
      - Every trim count runs over 2048 reference cycles.
-     - not built yet (logic)
+     - logic bench cases trim_tt_25c, trim_ss_125c and trim_ff_m40c; rows trim_kprop and
+       trim_omega_n2 (model bench, every corner and N)
    * - 8
      - An array of repeated unit instances has 31 internal nets a stage, and doubled wire loads take
        the top band to 7.19 GHz.
      - moderate
      - The array is weighted by fin count, and the band plan keeps 5.6 and 7.2 GHz one step inside
        the end bands with doubled wires.
-     - ring bench at wire_scale = 2 (range_high_wire2) and its end-band margins
+     - rows range_high_wire2, ring_margin_low_wire2, ring_margin_high_wire2 and ring_reach_wire2
+       (ring bench at wire_scale = 2)
    * - 9
+     - The ten-cycle run could not fail on a reversed integral path. At tt the raw vint change was
+       +0.77 mV, and a drift term extrapolated from a fading disturbance added +2.68 mV, so with the
+       integral pump's up and dn swapped the printed change would still have read positive.
+     - serious
+     - The ten-cycle run steps the reference by about 300 ps, subtracts no drift, counts ring edges
+       in every fb period, and passes only when the vint change lies within a factor of 2 of
+       10 Ii e/Ci from the measured errors.
+     - ten-cycle run of the loop bench at every corner (lock_correction, loop_integral_ratio);
+       tests/test_loop.py feeds the sign code a reversed vint trace
+   * - 10
+     - The loop's operating point ignored .ic, so the whole deck started with the integral pump's
+       dummy 127 mV from vint, outside the dummy amplifier's input range. This fits the vint
+       disturbance seen after PFD enable.
+     - serious
+     - The operating-point deck holds vint and vprop with sources, and the transient starts from that
+       point without them. The log prints dummy minus out for both pumps at the start of each run.
+     - loop bench log line 'operating point with vint and vprop held'; the disturbance that is left
+       stands in signoff/pending (pump_switching)
+   * - 11
+     - ff_m40c gave no figures. A kit inverter on a static code line stalled the supply ramp at
+       -40 C, and the bias start-up's stacks of one-fin devices gave no DC operating point below about
+       -33 C, while the bias without its start-up and a pump alone both converge there.
+     - serious
+     - Static lines are driven through 1 kOhm from sources in every bench. The bias start-up was
+       reworked so that it converges at every corner, still releases and still lifts the reference
+       out of its zero-current state.
+     - rows pump_bias_start and pump_bias_ramp (pump bench, every corner); loop bench at ff_m40c;
+       vntol is recorded in doc/design_notes.rst
+   * - 12
+     - The dummy amplifier of each pump had a 2-unit tail against a switched current of up to 31
+       units and a time constant near 7 ns, and the switched nodes carried about 26 fF. Each reset
+       pulse then moved charge proportional to out minus dummy onto vint, which explains static phase
+       offsets of -5.1 ps at tt and -13.1 ps at ss_125c.
+     - serious
+     - A dummy amplifier that carries the full code current with a time constant well under a
+       reference period, and a cascode between each DAC and its steering pair.
+     - rows pump_dummy_offset (unmet, in signoff/pending), pump_after_pulse and loop_offset
+   * - 13
+     - The PFD bench loaded each output with about 1.9 fF and judged the reset unloaded, so the
+       pulses that reach the pumps were never measured. The review estimated 9.6 fF on up and upb
+       and 7.3 fF on dn and dnb. The loaded bench measures 3.8 fF and 2.8 fF at tt.
+     - serious
+     - The PFD bench is loaded with the real pumps, the drivers are tapered and balanced, and the
+       pulse-width window is set from the loaded current pulses at every corner.
+     - rows pfd_up_pulse, pfd_dn_pulse, pfd_pulse_difference (unmet, in signoff/pending),
+       pfd_gain_min, pfd_gain_max and pfd_edge_* (pfd bench with both pumps, every corner)
+   * - 14
+     - Measurement code outside bench/measure.py had no tests. A reversed overlap in ring.figures
+       passed every test, a table of bands that do not overlap read 1.667, and settle_figures passed a
+       loop that still drifted 0.07 ps a cycle after settling.
+     - serious
+     - Known-answer tests with unequal values in both orders, a reversed or swapped case and a
+       truncated input for each figure function. lock_error fails when the run ends before settling
+       plus 32 cycles or when the error still slopes over the last 32 cycles.
+     - pytest: tests/test_ring.py, test_loop.py, test_divider.py, test_pump.py, test_pfd.py and
+       test_lpf.py
+   * - 15
+     - The hold switch's cm tap was also the vcm buffer's reference. Moving vint from vhi to that tap
+       pulled it up by about 100 mV with a 0.53 us time constant, so a 5.12 us count read Kprop about
+       24% wrong.
+     - moderate
+     - The buffer takes its reference from a ladder of its own, and the sequencer waits 3 us
+       (1200 reference cycles) after every hold change before it counts.
+     - rows lpf_vcm_hold_shift, lpf_vcm_hold_peak and lpf_hold_settle; fault lpf_shared_reference;
+       the logic bench checks that every count starts after its wait
+   * - 16
+     - The ring header follows vdd one to one, so Kvdd is about 3.9 GHz/V at tt and no bench saw
+       supply noise or ripple.
+     - moderate
+     - The ring bench measures Kvdd at every corner and the datasheet states it. A header biased
+       from a fixed current was simulated and leaves Kvdd at 3.80 GHz/V, so a regulated ring
+       supply is left for later work.
+     - row ring_supply_sensitivity (ring.kvdd_ghz_per_v, every corner); the datasheet states it
+   * - 17
+     - The bands reach 15.2 GHz at ff_m40c, while the dividers were counted to 13 GHz only, and never
+       at the bottom band. A divider that drops edges reads slow, so the loop would push further up.
+     - moderate
+     - The loop bench counts the dividers driven by the transistor ring at band 0 with vint at vhi and
+       at band 31 with vint at vlo, in every mode. The logic never starts or restarts in a band below
+       band_min, the register that holds the dividers' proven range.
+     - loop bench divider counts at both band ends in every mode (lock_count); logic bench case
+       map_divider
+   * - 18
+     - Off-bit leakage at ss_125c made code 4 of the integral pump read about 22% high, so an integral
+       trim at code 4 set omega_n squared about 12% low.
+     - moderate
+     - The integral trim runs at the default operating code, about the locked vint.
+     - row trim_omega_n2 at ss_125c (model bench); logic bench case trim_ss_125c; the DAC error at
+       low codes stands in signoff/pending (pump_dac_ss)
+   * - 19
+     - The settling run's behavioural ring did not load vint and vprop with the varactors' charge, and
+       Kvp was fitted over +-60 mV while vprop swings about 0.2 V after the step.
+     - moderate
+     - The behavioural ring loads both nodes with the varactors' charge fitted from a transistor ring
+       run at the corner, and Kvp is fitted over the swing of the step.
+     - settling run of the loop bench (lock_every_corner, model_agreement)
+   * - 20
+     - The lpf and pump figures that rows 1 and 5 cite were never run by CI, and make blocks ran them
+       at tt only.
+     - moderate
+     - They are rows of the project's own configuration at every corner.
+     - rows lpf_* and pump_* of signoff/athryn.toml at every corner
+   * - 21
+     - CI took 53 to 56 minutes, almost all in the loop bench, whose runs were serial.
+     - moderate
+     - The loop bench runs its simulations side by side, one ngspice thread each, and the settling run
+       stops once the error has settled and held for 32 cycles. .ci/run prints its wall and CPU time.
+     - .ci/run prints wall and CPU time; loop bench prints loop.cpu_s; CI time in the README and
+       signoff/pending (ci_time)
+   * - 22
+     - Kvi is about 4.9 GHz/V below vcm and 2.4 GHz/V above it, so an integral trim measured from vcm
+       upward set omega_n squared about twice its target for a loop that locks below vcm, with peaking
+       near 1.7 dB.
+     - serious
+     - The integral trim runs about the locked vint: close with the default icode, settle, open,
+       remove half the test charge, count, add the whole charge, count, remove the half charge, close.
+     - logic bench cases steep_tt_25c, steep_ss_125c and steep_ff_m40c; rows peaking and
+       trim_omega_n2 (model bench, every corner and N)
+   * - 23
+     - With the proportional pump's up and dn swapped the error grows about 9.5% a cycle, yet the
+       integral check and the fb counts still passed.
+     - serious
+     - The error after ten cycles must also lie within a factor of 2 of the model's value at the
+       corner.
+     - row loop_proportional_ratio (ten-cycle run, every corner); tests/test_loop.py feeds a trace
+       whose error grows
+   * - 24
+     - With no mismatch, the buffer's output was high 46.3% of the period at tt, because the ring's
+       edges are unequal and the AC-coupled first stage centres the crossing on the waveform's mean.
+     - serious
+     - A continuous duty-cycle correction loop of transistors around the buffer integrates the
+       output's mean against vdd/2 onto the first stage's bias, with no trim code.
+     - row ring_duty (ring bench, every corner, no mismatch); the mismatch bench (duty_cycle)
+       stands in signoff/pending
+   * - 25
      - lock_count as output cycles less 10 N with only a maximum of 0 passes a div789 that divides
        by 7 when set to 8 (about -8), and N = 14 and 18 are never counted on transistors.
      - serious
      - loop.count_error is printed as a magnitude, and the loop bench runs the transistor dividers
        in all three modes at its corner's top band frequency, printing each magnitude.
      - loop bench, every corner (lock_count)
-   * - 10
+   * - 26
      - The model agreement row compares phase responses only, so an integral path at 40% of its
        current (settling near 1.2 us) differs by about 7% of the step and passes the 20% row.
      - serious
      - agreement_pct is the larger of the phase-response and the vint-response differences, each
        as a share of the model's peak change.
-     - not built yet (model); listed in signoff/pending
+     - loop bench prints loop.agreement_phase_pct, loop.agreement_vint_pct and their larger,
+       loop.agreement_pct (model_agreement)

@@ -194,6 +194,12 @@ Nsw_cal_dn out cal_dn sink vss nmos_lvt l=20n nfin=48 $ same as the dn switch
 Nsw_idle_dn sink_mid dnb sink vss nmos_lvt l=20n nfin=48 $ loads dnb as the dn switch loads dn
 Nsw_hold_dn dummy cal_dn_b sink_mid vss nmos_lvt l=20n nfin=384 $ static gate, adds an eighth to the idle drop
 
+* charge cancellation
+* each device is driven opposite to its switch and takes back the charge that the switch's edges put
+* on out; at the integral pump's 10 uA that charge set a static phase offset near 19 ps at tt
+Nsw_cancel_up out up out vdd pmos_lvt l=20n nfin=96 $ 1.5 times the up switch, from the loop's offset
+Nsw_cancel_dn out dnb out vss nmos_lvt l=20n nfin=24 $ half the dn switch
+
 * dummy amplifier, nmos input
 Namp_ntail0 amp_ntail dn0_gate vss vss nmos_lvt l=40n nfin=8 $ half the bit's current, so the drive follows the code
 Namp_ntail1 amp_ntail dn1_gate vss vss nmos_lvt l=40n nfin=16 $ half the bit's current, so the drive follows the code

@@ -1,7 +1,7 @@
-"""Datasheet plots: ring tuning curves and the lock transient at tt_25c.
+"""Datasheet plots: ring tuning curves at tt_25c and the lock transient at every corner.
 
-Reads the run folders of `signoff sim signoff/athryn.toml ring --corner tt_25c` and of the loop bench
-at tt_25c, or the folders given as arguments.
+Reads the run folders that `make signoff` leaves under build/signoff/athryn, or another run root
+given as the argument.
 """
 
 import csv
@@ -15,21 +15,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
 
-import measure  # noqa: E402
-import spicerun  # noqa: E402
-
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "signoff" / "athryn"
 PLOTS = ROOT / "doc" / "plots"
-
-
-def run_folder(bench, corner="tt_25c"):
-    folder = RUNS / f"athryn.sim.{bench}" / "spec" / bench / corner
-    if not folder.is_dir():
-        raise SystemExit(f"{folder.relative_to(ROOT)} is missing: run "
-                         f"`signoff sim signoff/athryn.toml {bench} --corner {corner}` first")
-    return folder
+CORNERS = ("tt_25c", "ss_125c", "ff_m40c")
 
 
 def tuning_curves(folder):
@@ -51,34 +40,48 @@ def tuning_curves(folder):
     figure.savefig(PLOTS / "tuning_tt.png")
 
 
-def lock_transient(folder):
-    data = spicerun.read_wrdata(folder / "loop_settling.data")
-    time = data["time"]
-    errors = measure.phase_errors(time, data["v(ref)"], data["v(fb)"], 0.35, skip=1)
-    edges = measure.crossings(time, data["v(ref)"], 0.35, "rise")[1:][:len(errors)]
+def lock_transient(path, corner):
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) < 40:
+        raise SystemExit(f"{path} holds {len(rows)} cycles, too few for a lock transient")
+    time = np.array([float(row["time_s"]) for row in rows]) * 1e9
+    error = np.array([float(row["phase_error_s"]) for row in rows]) * 1e12
+    vint = np.array([float(row["vint_v"]) for row in rows])
+    vprop = np.array([float(row["vprop_v"]) for row in rows])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(edges * 1e9, errors * 1e12, linewidth=0.8)
-    top.set_ylabel("fb - ref (ps)")
-    top.set_title("Phase step of 625 ps, tt_25c, N = 16 (loop bench settling run)")
+    top.plot(time, error, linewidth=0.8)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"Phase step of 625 ps, {corner}, N = 16 (loop bench settling run)")
     top.grid(True, linewidth=0.3)
-    step = max(1, len(time) // 20000)
-    bottom.plot(time[::step] * 1e9, data["v(vint)"][::step], label="vint", linewidth=0.8)
-    bottom.plot(time[::step] * 1e9, data["v(vprop)"][::step], label="vprop", linewidth=0.5)
+    bottom.plot(time, vint, label="vint", linewidth=0.8)
+    bottom.plot(time, vprop, label="vprop", linewidth=0.8)
     bottom.set_xlabel("time (ns)")
-    bottom.set_ylabel("V")
+    bottom.set_ylabel("V, sampled once a cycle")
     bottom.legend(loc="upper right")
     bottom.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(PLOTS / "lock_tt.png")
+    figure.savefig(PLOTS / f"lock_{corner}.png")
+    plt.close(figure)
 
 
 def main(arguments):
-    ring = pathlib.Path(arguments[0]) if len(arguments) > 0 else run_folder("ring")
-    loop = pathlib.Path(arguments[1]) if len(arguments) > 1 else run_folder("loop")
+    runs = pathlib.Path(arguments[0]) if arguments else RUNS
+    ring = runs / "spec" / "ring" / "tt_25c"
+    if not (ring / "ring_table.csv").is_file():
+        raise SystemExit(f"{ring / 'ring_table.csv'} is missing: run `make signoff` first")
     PLOTS.mkdir(parents=True, exist_ok=True)
     tuning_curves(ring)
-    lock_transient(loop)
-    return 0
+    missing = []
+    for corner in CORNERS:
+        path = runs / "spec" / "loop" / corner / "lock_transient.csv"
+        if path.is_file():
+            lock_transient(path, corner)
+        else:
+            missing.append(corner)
+    if missing:
+        print("no settling run to plot at " + ", ".join(missing), file=sys.stderr)
+    return 1 if len(missing) == len(CORNERS) else 0
 
 
 if __name__ == "__main__":

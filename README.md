@@ -26,106 +26,133 @@ fb  ---->+-----+------->+-------------+ vprop    | varactors on vint, vprop   |
 The loop runs at 8 MHz bandwidth. Both pumps are current-steering with a 5-bit current DAC, the
 proportional pump working into R = 1.5 kOhm bypassed by Cp = 0.8 pF and returned to a vcm buffer, the
 integral pump into Ci = 10 pF. A TSPC divide-by-2 and a synchronous divide-by-7, 8 or 9 of TSPC flops
-give N = 14, 16 or 18. The start-up sequencer, band search, gain trim and lock detector are logic that
-is not built yet, so the loop below starts from preset codes that the bench computes from its own block
-runs at the corner, as the trim would.
+give N = 14, 16 or 18. The control logic under rtl/ holds the start-up sequencer, the band search,
+the gain trim of both pumps, the lock and loss-of-lock detector and a register block. The loop model
+under model/ is a sampled loop whose ring, pump, filter and divider tables come from block runs at
+the corner. It holds the trim arithmetic that the logic is checked against.
 
 ## Results
 
-Every figure below is from the schematic (transistors, with estimated wire loads and no layout) and
-names the command that made it. The corners are those of signoff/athryn.limits.toml.
+Each figure below names its source and its run. Schematic figures come from the transistor benches
+with estimated wire loads, and no figure comes from an extracted layout, because nothing analog is
+drawn. Model figures come from the loop model fed by block runs at the same corner. The runs are
+`signoff sim signoff/athryn.toml BENCH --corner C` of the committed benches, one corner at a time.
 
-| Row | Limit | tt_25c | ss_125c | ff_m40c | Run |
+| Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
-| range_low, ring.fmin_ghz | at most 5.6 GHz | 4.097 | 3.285 | 4.842 | ring bench |
-| range_high, ring.fmax_ghz | at least 7.2 GHz | 11.436 | 8.443 | 15.188 | ring bench |
-| band_overlap, ring.overlap_ratio | at least 0.333 | 2.865 | 3.093 | 2.777 | ring bench |
-| range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.360 | 8.370 | 15.113 | ring bench, wire_scale = 2 |
-| lock_typical, loop.lock_error_ps | at most 10 ps | 5.44 | | | loop bench, settling run |
-| lock_every_corner, loop.lock_error_ps | at most 10 ps | 5.44 | 13.7 (not met) | not run | loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | 0 | 0 | not run | loop bench, ten-cycle and divider runs |
-| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | not run | loop bench, ten-cycle run |
-| power, loop.power_mw | at most 12 mW | 2.18 | | | loop bench, ten-cycle run |
+| range_low, ring.fmin_ghz | at most 5.6 GHz | 4.095 | 3.283 | 4.840 | schematic, ring bench |
+| range_high, ring.fmax_ghz | at least 7.2 GHz | 11.436 | 8.442 | 15.191 | schematic, ring bench |
+| band_overlap, ring.overlap_ratio | at least 0.333 | 2.866 | 3.094 | 2.774 | schematic, ring bench |
+| range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.359 | 8.369 | 15.116 | schematic, ring bench, wire_scale = 2 |
+| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.74, 7.81, 7.72 | 7.74, 7.59, 7.52 | 7.69, 7.54, 7.62 | model, model bench |
+| peaking, model.peaking_db | at most 1.5 dB | 0.87, 0.85, 0.85 | 0.94, 1.01, 0.97 | 0.96, 0.93, 0.83 | model, model bench |
+| settling, model.settle_ns | at most 1000 ns | 653, 650, 653 | 625, 593, 625 | 603, 625, 680 | model, model bench |
+| jitter, model.rj_ps | at most 5 ps | not built | not built | not built | |
+| reference_spur | at most -35 dBc | not built | not built | not built | |
+| duty_cycle | 47 to 53% | not built | not built | not built | |
+| lock_typical, loop.lock_error_ps | at most 10 ps | 9.76 | | | schematic, loop bench, settling run |
+| lock_every_corner, loop.lock_error_ps | at most 10 ps | 9.76 | see CI | no figure | schematic, loop bench, settling run |
+| lock_count, loop.count_error | at most 0 | 0 (8 counts) | see CI | no figure | schematic, loop bench, ten-cycle and divider runs |
+| lock_correction, loop.correction_sign | at least 1 | 1 | see CI | no figure | schematic, loop bench, ten-cycle run |
+| model_agreement, loop.agreement_pct | at most 20% | 14.0 | see CI | no figure | schematic and model, loop bench |
+| power, loop.power_mw | at most 12 mW | 2.31 | | | schematic, loop bench, ten-cycle run |
+| logic_bench, logic.failures | at most 0 | 0 of 27 cases | | | logic bench (cocotb around the model) |
+| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
 
-The ring bench figures come from `signoff sim signoff/athryn.toml ring --corner C` at each corner. The
-loop figures come from the CI run of `signoff run signoff/athryn.toml` at commit cd6392c, which ended
-SIGNOFF OPEN. At ff_m40c the pumps and bias give no operating point, so the loop bench stops there
-before any loop run. At ss_125c the loop locks with a static phase offset of -13.1 ps, which puts its
-largest error over the last 32 cycles above the 10 ps row. The settling run
-holds the PFD, both pumps, the bias, the filter with its vcm buffer and the vint monitor as
-transistors, with the ring and dividers replaced by a phase integrator fitted to the ring bench at the
-corner (see below). The rows of the loop model (bandwidth, peaking, settling, jitter), the spur and
-duty benches, model agreement and the logic are not built yet and stand in signoff/pending.
+The tt_25c loop figures are from `signoff sim signoff/athryn.toml loop --corner tt_25c` on the
+committed netlists. CI marks the figures that the CI run gives (see below). At ff_m40c the settling
+run finds no operating point, and started from the held one with uic it stops at 3.2 ns, so the loop
+bench fails there and signoff reads none of its figures. The ten-cycle run at ff_m40c, on an earlier
+pump, counted 16 ring edges in every fb period with integral and proportional ratios of 0.79 and
+0.93. The model figures are those of the model bench's runs at each corner through `make cases`
+(tools/cases.py), after the trim that the logic chooses. The logic bench figures are from
+`signoff sim signoff/athryn.toml logic` after the plant fix described in doc/design_notes.rst.
+The flow rows of the logic, the noise estimate, the spur bench and the duty bench are not built and
+stand in signoff/pending with every other figure that is not met.
 
-Figures of the review's cases at tt_25c, schematic:
+Rows of the project's own configuration, also judged at every corner:
 
-| Case | Figure | Value | Run |
-|---|---|---|---|
-| vcm moves at the proportional trim current (limit 1% of Ip(4) R) | lpf.vcm_shift_pct | 0.273 (ss_125c 0.792, ff_m40c 0.159) | lpf bench |
-| vcm buffer output resistance (limit 30 Ohm) | lpf.vcm_rout_ohm | 3.82 (ss_125c 12.6) | lpf bench |
-| pump current within 5% (aim 0.18 V to vdd - 0.18 V) | pump.compliance_low_v, pump.compliance_high_v | 0.124 to 0.567 V (ss_125c 0.150 to 0.499 V) | pump bench |
-| smallest reach of a band from its vcm frequency (aim 1 step) | ring.reach_steps | 1.196 (ss_125c 1.334, ff_m40c 1.140) | ring bench |
-| end-band margins with doubled wires (aim 1 step) | ring.margin_low_steps, ring.margin_high_steps | 17.1 and 7.87 (ss_125c 38.5 and 2.22, ff_m40c 4.40 and 10.29) | ring bench, wire_scale = 2 |
-| CPU of 20 ns of the whole transistor deck | loop.cpu_20ns_s | 230 s (ss_125c 226 s) | loop bench, timing run, CI |
-| dividers count right at the top band | divider.count_error, loop.count_error | 0 at 4 and 13 GHz, every mode and corner | divider bench |
+| Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
+|---|---|---|---|---|---|
+| pump_dummy_offset, pump.dummy_offset_mv | at most 1 mV | 2.84 (unmet) | 5.28 (unmet) | 1.78 (unmet) | schematic, pump bench |
+| pump_after_pulse, pump.after_pulse_fc | at most 0.05 fC | 0.016 | 0.048 | 0.023 | schematic, pump bench |
+| pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.122 | 0.150 | 0.105 | schematic, pump bench |
+| pump_compliance_headroom, pump.compliance_headroom_v | at most 0.18 V | 0.130 | 0.165 | 0.108 | schematic, pump bench |
+| pfd_pulse_difference, pfd.pulse_difference_ps (integral, proportional) | at most 5 ps | 2.39, 0.74 | 0.49, 1.14 | 3.44, 0.63 | schematic, pfd bench |
+| pfd_up_pulse, pfd_dn_pulse (integral) | 20 to 55 ps | 35.7, 38.0 | 52.5, 52.1 | 25.7, 29.1 | schematic, pfd bench |
+| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 10.9 | 16.1 (unmet) | 8.1 | schematic, pfd bench |
+| lpf_vcm_shift, lpf.vcm_shift_pct | at most 1% | 0.273 | 0.792 | 0.159 | schematic, lpf bench |
+| lpf_vcm_rout, lpf.vcm_rout_ohm | at most 30 Ohm | 3.82 | 12.58 | 1.83 | schematic, lpf bench |
+| lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0021 | 0.0010 | 0.0049 | schematic, lpf bench |
+| lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
+| ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.94 | schematic, ring bench |
+| ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
+| trim_kprop, model.kprop_error_pct | -10 to 10% | 2.6, 3.8, 2.6 | -0.4, -3.3, -3.4 | 1.8, 0.4, 3.2 | model, model bench |
+| trim_omega_n2, model.wn2_error_pct | -25 to 25% | -2.5, -3.2, -5.2 | -0.1, 3.3, -2.6 | 8.0, 1.6, -7.4 | model, model bench |
 
 ![Ring bands at tt_25c](doc/plots/tuning_tt.png)
 
 The tuning curves are the ring bench at tt_25c on the schematic, each band at vint = vlo, vcm and vhi
 with vprop at vcm. The dashed lines mark 5.6, 6.4 and 7.2 GHz.
 
-![Lock transient at tt_25c](doc/plots/lock_tt.png)
+![Lock transient at tt_25c](doc/plots/lock_tt_25c.png)
 
-The lock transient is the loop bench's settling run at tt_25c: the PFD, pumps, bias, filter and
-monitor as transistors, the ring and dividers as the phase integrator fitted to the ring bench. The
-plotted run was made by calling the bench's settling function alone, with band 14, Kvi 3.64 GHz/V and
-Kvp 3.13 GHz/V and the quadratic term of the fit left out. It settles within 2 ps of its final offset
-of -4.5 ps after 542 ns; the CI run, with the full fit, settles to -5.1 ps after 538 ns. `tools/plots.py` draws both plots.
+The lock transient is the loop bench's settling run at tt_25c, sampled once a reference cycle: the
+PFD, pumps, bias, filter and monitor as transistors, the ring and dividers as a phase integrator fitted
+to a transistor ring run at the corner. `make plots` draws it at every corner where a settling run
+exists, from the lock_transient.csv of each run folder, with tools/plots.py.
 
 ## The two-run form
 
-20 ns of the whole transistor deck (about 760 BSIM-CMG devices at a 2 ps step) takes about 230 s of
-CPU at tt_25c, so a transistor run from the 625 ps step through 288 reference cycles would take about
-138 minutes a corner. The loop bench therefore measures that time at each corner and takes the two-run form
-when the projection passes 15 minutes:
+20 ns of the whole transistor deck costs about 140 to 185 s of CPU, so a transistor run from the
+625 ps step through its settling would take about three hours a corner. The loop bench therefore runs
+two runs side by side, each with one ngspice thread, after its block runs:
 
-- Ten reference cycles on transistors alone, started in lock with the reference 20 ps early, give
-  loop.count_error (ring cycles over ten reference cycles less 10 N, as a magnitude),
-  loop.correction_sign (whether vint moved to speed the ring up while fb was late) and loop.power_mw
-  (the IP's supply, with the buffer and its 10 fF load).
-- The settling run starts the loop at N = 16 from its preset with the reference 625 ps late and runs
-  288 reference cycles. loop.lock_error_ps is the largest phase error over its last 32 cycles. The
-  divider's delay (45 ps at tt_25c) is left out of the fitted ring and dividers, because it only
-  offsets the phase.
-- The transistor dividers also run at the corner's top band frequency in all three modes, each
-  printing loop.count_error, so a divider that counts short fails lock_count.
+- Ten reference cycles on transistors alone, started in lock from an operating point with vint and
+  vprop held by sources, and then with the reference stepped by 300 ps. Ring edges are counted in
+  every fb period (loop.count_error is the worst difference from 16). loop.correction_sign is 1 only
+  when the vint change over the ten cycles lies within a factor of 2 of 10 Ii e / Ci from the measured
+  errors, and the error after ten cycles within a factor of 2 of the model's at that corner
+  (loop.integral_ratio, loop.proportional_ratio). No drift is extrapolated. loop.power_mw is the IP's
+  supply with the buffer and its 10 fF load.
+- The settling run holds the PFD, both pumps, the bias, the filter and the monitor on transistors,
+  with the ring and dividers as a phase integrator fitted to a transistor ring run at the corner (Kvi
+  quadratic over the vint window, Kvp over +-0.2 V) and the varactors' fitted capacitance on vint and
+  vprop. It starts 625 ps from lock and stops once the error has settled within 2 ps and held for
+  32 cycles. loop.lock_error_ps is the largest error over those 32 cycles and loop.offset_ps their mean.
+  The model's phase and vint responses to the same step are compared with it (loop.agreement_pct).
+- The transistor dividers are driven by the transistor ring at band 0 with vint at vhi and at band 31
+  with vint at vlo, in every mode, each printing loop.count_error.
 
 ## Setting up and running
 
-The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit in $PDK_ROOT, Python 3.11
-and `signoff`, the project's sign-off tool. signoff runs every bench at every corner and judges each
-figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on signoff/pending.
+The project needs ngspice 45 with the OSDI BSIM-CMG model, the ASAP7 kit in $PDK_ROOT, Icarus Verilog,
+Yosys with read_slang, Python 3.11 and `signoff`, the project's sign-off tool. signoff runs every bench
+at every corner and judges each figure against the specification's limits and the project's own rows.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on signoff/pending.
 
 ```
+make test       # the measurement code's, model's and logic bench's tests (pytest) and the logic's synthesis
 make signoff    # builds, then runs `signoff run signoff/athryn.toml` and prints signoff/pending
-make test       # the measurement code's tests (pytest)
 ```
 
-Both commands create a virtual environment under build/ with numpy, scipy, matplotlib and pytest.
-`make blocks` runs the pump, lpf, divider and PFD benches at tt_25c, which signoff leaves out of its
-run because no row of the specification reads them. The specification names the Python package control, which the model will use. It is not installed,
-because the model is not built yet. `make plots` redraws the PNG files under doc/plots from the tt_25c
-runs of `signoff sim`. `make loop-behavioural` runs the first loop, on behavioural blocks, that was
-closed before the transistor blocks were swapped in. CI (.ci/run) runs `make setup`, `make build`,
-`make test` and `make signoff`. On an 8-core machine it took 3191 s, nearly all in the loop bench,
-which runs its three corners side by side at about 50 minutes each.
+Both commands create a virtual environment under build/ with numpy, scipy, matplotlib, pytest,
+control and cocotb from requirements.txt. `make rtl` synthesises the logic for the ASAP7 cells at the
+slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
+rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
+bench at tt_25c, which no row reads. `make plots` redraws the PNG files under doc/plots from the runs
+of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
+CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
+and the CPU time of its children.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pfd, cpump, lpf, vmon, bias, ring_stage, cap_array, ring, div2, tspc_dff, div789, buffer and the analog top athryn |
-| bench/ | Python command benches (ring, pump, lpf, divider, pfd, loop), the measurement code and the behavioural loop deck |
+| rtl/ | the control logic, one SystemVerilog module a file, top athryn_ctrl |
+| model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
+| bench/ | Python command benches (ring, pump, lpf, divider, pfd, model, loop, logic) and the measurement code |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurement code |
-| tools/ | the netlist rule check, the plot script and the phase-error reader |
+| tests/ | known-answer tests, the cocotb bench and reset test under tests/logic, block tables and maps in tests/cases, planted faults in tests/faults |
+| tools/ | the netlist rule check, the case generator, the plot script and the phase-error reader |
 | doc/ | datasheet, design review, design notes and plots |
