@@ -69,7 +69,10 @@ def supply_of(corner, point):
     return point[2] if len(point) > 2 else corner.vdd
 
 
-def deck_body(corner, band, points, starts, tstop):
+RETRY_OPTIONS = ".option gminsteps=0 vntol=1e-5"
+
+
+def deck_body(corner, band, points, starts, tstop, options=""):
     """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points."""
     levels = " ".join(f"band{index}" for index in range(5))
     if all(len(point) == 2 for point in points):
@@ -98,8 +101,7 @@ def deck_body(corner, band, points, starts, tstop):
         "",
         "* start from the dc point with a kick, since an operating point held by .ic can fail to converge",
         "Ikick ring_out 0 pulse(0 200u 0 5p 5p 20p 1u)",
-        "* some operating points at ff_m40c converge only with vntol raised to 10 uV",
-        ".option gminsteps=0 vntol=1e-5",
+        options,
         f".tran 1p {round(tstop * 1e12)}p",
     ]
     return "\n".join(lines)
@@ -116,16 +118,18 @@ def simulate(corner, name, band, points, length, vectors):
     """
     starts = [0.0] + [START + number * length for number in range(1, len(points))]
     ends = starts[1:] + [START + len(points) * length]
-    for margin in (20, 33):
-        # ngspice can stall on a last step shorter than the 1 ps maximum, so the run ends on a whole
-        # picosecond and, should it stall all the same, is repeated a little longer
+    # ngspice can stall on a last step shorter than the 1 ps maximum, so the run ends on a whole
+    # picosecond and, should it stall all the same, is repeated a little longer; some operating
+    # points at ff_m40c converge only with vntol raised to 10 uV, and others only without it
+    attempts = ((20, ""), (33, ""), (33, RETRY_OPTIONS))
+    for number, (margin, options) in enumerate(attempts):
         tstop = (round(ends[-1] * 1e12) + margin) * 1e-12
         try:
-            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop), UPPER_LEVELS,
-                                vectors, tstop)
+            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop, options),
+                                UPPER_LEVELS, vectors, tstop)
             return data, starts, ends
         except spicerun.SimulationError:
-            if margin != 20:
+            if number == len(attempts) - 1:
                 raise
 
 

@@ -281,10 +281,18 @@ Larger step in the settling run
    fixed 288 (loop bench).
 
 Settling run at ff_m40c
-   The settling deck finds no operating point at ff_m40c. Started from the held operating point's
-   node voltages with uic, it stops at 3.2 ns with a timestep too small at node ref. The ten-cycle
-   run and the divider counts run there (loop bench), but the bench then fails, so signoff reads none
-   of its figures at ff_m40c.
+   In one run at ff_m40c the settling deck passed its operating point and stopped at 3.2 ns with a
+   timestep too small at node ref. In the CI run it found no operating point, and the restart from
+   the held operating point's node voltages with uic stopped on a KeyError, because the settling run
+   runs beside the transistor runs and is not given that operating point. The ten-cycle run and the
+   divider counts run there (loop bench), but the bench then fails, so signoff reads none of its
+   figures at ff_m40c.
+
+Ring operating point at ff_m40c
+   With vntol raised to 10 uV in every ring deck, band 17 at ff_m40c found no operating point (trouble
+   at the header's supply node), while band 19 with vint at vcm, which the loop bench runs, finds one
+   only with it. The ring decks now run without it and repeat with it only after two failures
+   (ring bench, CI run).
 
 Static phase offset from the integral pump's switching charge
    With the redesigned pumps and the tapered PFD the settling run at tt_25c held a static offset of
