@@ -44,28 +44,29 @@ drawn. Model figures come from the loop model fed by block runs at the same corn
 | range_high, ring.fmax_ghz | at least 7.2 GHz | 11.436 | 8.442 | 15.191 | schematic, ring bench |
 | band_overlap, ring.overlap_ratio | at least 0.333 | 2.866 | 3.094 | 2.774 | schematic, ring bench |
 | range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.359 | 8.369 | 15.116 | schematic, ring bench, wire_scale = 2 |
-| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.74, 7.81, 7.72 | 7.74, 7.59, 7.52 | 7.69, 7.54, 7.62 | model, model bench |
-| peaking, model.peaking_db | at most 1.5 dB | 0.87, 0.85, 0.85 | 0.94, 1.01, 0.97 | 0.96, 0.93, 0.83 | model, model bench |
-| settling, model.settle_ns | at most 1000 ns | 653, 650, 653 | 625, 593, 625 | 603, 625, 680 | model, model bench |
+| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.74, 7.81, 7.71 | 7.74, 7.59, 8.08 | 7.69, 7.54, 7.61 | model, model bench |
+| peaking, model.peaking_db | at most 1.5 dB | 0.87, 0.85, 0.85 | 0.94, 1.01, 0.84 | 0.96, 0.93, 0.83 | model, model bench |
+| settling, model.settle_ns | at most 1000 ns | 653, 650, 653 | 625, 593, 665 | 603, 625, 680 | model, model bench |
 | jitter, model.rj_ps | at most 5 ps | not built | not built | not built | |
 | reference_spur | at most -35 dBc | not built | not built | not built | |
 | duty_cycle | 47 to 53% | not built | not built | not built | |
 | lock_typical, loop.lock_error_ps | at most 10 ps | 9.76 | | | schematic, loop bench, settling run |
-| lock_every_corner, loop.lock_error_ps | at most 10 ps | 9.76 | see CI | no figure | schematic, loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | 0 (8 counts) | see CI | no figure | schematic, loop bench, ten-cycle and divider runs |
-| lock_correction, loop.correction_sign | at least 1 | 1 | see CI | no figure | schematic, loop bench, ten-cycle run |
-| model_agreement, loop.agreement_pct | at most 20% | 14.0 | see CI | no figure | schematic and model, loop bench |
+| lock_every_corner, loop.lock_error_ps | at most 10 ps | 9.76 | 2.74 | no figure | schematic, loop bench, settling run |
+| lock_count, loop.count_error | at most 0 | 0 (8 counts) | 0 (8 counts) | no figure | schematic, loop bench, ten-cycle and divider runs |
+| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | no figure | schematic, loop bench, ten-cycle run |
+| model_agreement, loop.agreement_pct | at most 20% | 14.0 | 18.1 | no figure | schematic and model, loop bench |
 | power, loop.power_mw | at most 12 mW | 2.31 | | | schematic, loop bench, ten-cycle run |
 | logic_bench, logic.failures | at most 0 | 0 of 27 cases | | | logic bench (cocotb around the model) |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
 
-The tt_25c loop figures are from `signoff sim signoff/athryn.toml loop --corner tt_25c` on the
-committed netlists. CI marks the figures that the CI run gives (see below). At ff_m40c the settling
+The loop figures are from the loop bench in the CI run of `make signoff`, which gave the same tt_25c
+figures as `signoff sim signoff/athryn.toml loop --corner tt_25c` on the committed netlists. At
+ss_125c the static offset is -2.51 ps and the ten-cycle ratios 0.84 and 0.96. At ff_m40c the settling
 run finds no operating point, and started from the held one with uic it stops at 3.2 ns, so the loop
 bench fails there and signoff reads none of its figures. The ten-cycle run at ff_m40c, on an earlier
 pump, counted 16 ring edges in every fb period with integral and proportional ratios of 0.79 and
-0.93. The model figures are those of the model bench's runs at each corner through `make cases`
-(tools/cases.py), after the trim that the logic chooses. The logic bench figures are from
+0.93. The model figures are those of the model bench in the CI run of `make signoff`, after the trim
+that the logic chooses. The logic bench figures are from
 `signoff sim signoff/athryn.toml logic` after the plant fix described in doc/design_notes.rst.
 The flow rows of the logic, the noise estimate, the spur bench and the duty bench are not built and
 stand in signoff/pending with every other figure that is not met.
@@ -87,8 +88,8 @@ Rows of the project's own configuration, also judged at every corner:
 | lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
 | ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.94 | schematic, ring bench |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
-| trim_kprop, model.kprop_error_pct | -10 to 10% | 2.6, 3.8, 2.6 | -0.4, -3.3, -3.4 | 1.8, 0.4, 3.2 | model, model bench |
-| trim_omega_n2, model.wn2_error_pct | -25 to 25% | -2.5, -3.2, -5.2 | -0.1, 3.3, -2.6 | 8.0, 1.6, -7.4 | model, model bench |
+| trim_kprop, model.kprop_error_pct | -10 to 10% | 2.6, 3.8, 2.6 | -0.4, -3.3, 5.3 | 1.7, 0.4, 3.2 | model, model bench |
+| trim_omega_n2, model.wn2_error_pct | -25 to 25% | -2.4, -3.2, -5.2 | -0.1, 3.3, -2.6 | 8.0, 1.6, -7.4 | model, model bench |
 
 ![Ring bands at tt_25c](doc/plots/tuning_tt.png)
 
@@ -97,9 +98,12 @@ with vprop at vcm. The dashed lines mark 5.6, 6.4 and 7.2 GHz.
 
 ![Lock transient at tt_25c](doc/plots/lock_tt_25c.png)
 
-The lock transient is the loop bench's settling run at tt_25c, sampled once a reference cycle: the
+![Lock transient at ss_125c](doc/plots/lock_ss_125c.png)
+
+The lock transients are the loop bench's settling runs at tt_25c and ss_125c in the CI run, sampled
+once a reference cycle: the
 PFD, pumps, bias, filter and monitor as transistors, the ring and dividers as a phase integrator fitted
-to a transistor ring run at the corner. `make plots` draws it at every corner where a settling run
+to a transistor ring run at the corner. ff_m40c has no settling run. `make plots` draws one at every corner where a settling run
 exists, from the lock_transient.csv of each run folder, with tools/plots.py.
 
 ## The two-run form
@@ -144,7 +148,9 @@ rewrites the block tables in tests/cases/ that the logic bench reads. `make bloc
 bench at tt_25c, which no row reads. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
-and the CPU time of its children.
+and the CPU time of its children. On this 8-core machine the last CI run, which ended SIGNOFF OPEN,
+took 2173 s of wall time and 205 CPU minutes (an earlier one 1901 s and 192), most of it in the loop bench (about 34 CPU minutes a corner) and the pfd bench
+(about 9).
 
 | Folder | Contents |
 |---|---|
