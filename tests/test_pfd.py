@@ -173,7 +173,7 @@ RESET = 40e-12
 def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None):
     """Waves that an ideal PFD and pumps would give for the bench's schedule.
 
-    Each current pulse lasts the reset plus the lead of its own input, and phase errors
+    Each current pulse lasts the reset plus the time by which its own input comes first, and phase errors
     of dead or less give no lead at all.
     """
     cycles = pfd.schedule()
