@@ -174,7 +174,7 @@ def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None):
     """Waves that an ideal PFD and pumps would give for the bench's schedule.
 
     Each current pulse lasts the reset plus the time by which its own input comes first, and phase errors
-    of dead or less give no lead at all.
+    of dead or less give no such time at all.
     """
     cycles = pfd.schedule()
     stop = stop or pfd.START + len(cycles) * pfd.PERIOD
