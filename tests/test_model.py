@@ -145,8 +145,8 @@ def test_plant_follows_the_sampled_loop_after_a_small_step():
     expected = np.squeeze(expected) * step
     assert np.max(np.abs(errors - expected)) < 0.002 * step
     # one period after the step the fb edge has moved by T h(T - D) of the continuous loop
-    lead = PERIOD - gains.delay
-    first = PERIOD * (gains.kprop * (1 - math.exp(-lead / gains.tau)) + gains.omega_n2 * lead)
+    remaining = PERIOD - gains.delay
+    first = PERIOD * (gains.kprop * (1 - math.exp(-remaining / gains.tau)) + gains.omega_n2 * remaining)
     assert errors[1] / step == pytest.approx(1 - first, abs=1e-3)
 
 
