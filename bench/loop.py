@@ -38,8 +38,9 @@ TEN = 10
 HELD_CYCLES = 32
 TOLERANCE = 2e-12
 
-# settling run
-SETTLE_STEP = 5e-12
+# settling run: maximum steps tried in turn, since at ff_m40c ngspice stalls at a reference
+# edge with 5 ps and runs with 3 ps
+SETTLE_STEPS = (5e-12, 3e-12, 2e-12)
 FIRST_CHUNK = 96
 CHUNK = 32
 MAX_CYCLES = 640
@@ -512,7 +513,7 @@ def lock_run(corner, preset, timing, tables):
 
 # settling run
 
-def settling_deck(corner, preset, tstop, from_rest=False):
+def settling_deck(corner, preset, tstop, from_rest=False, step=SETTLE_STEPS[0]):
     """PFD, pumps, bias, filter and monitor on transistors; ring and dividers behavioural.
 
     The ring and dividers are one phase integrator in fb cycles, fitted to a ring run at
@@ -559,7 +560,7 @@ Rfb fb_source fb 1k
 .ic v(phase)=-0.25 v(vint)={preset['vint']:.6f} v(vprop)={vcm:.6f}
 {rest}
 {OPTIONS}
-.tran {SETTLE_STEP:.3e} {tstop:.6e}{start}
+.tran {step:.3e} {tstop:.6e}{start}
 """
 
 
@@ -693,20 +694,35 @@ SETTLING_DUMMY = [f"v(xpump_int.{DUMMY})", f"v(xpump_prop.{DUMMY})"]
 
 def settling_run(corner, preset):
     """The settling run from its operating point, or from the held operating point's node voltages
-    with uic where ngspice finds no operating point (seen at ff_m40c)."""
-    try:
-        return settling_chunks(corner, preset, from_rest=False)
-    except spicerun.SimulationError as error:
-        if "op failed" not in str(error):
-            raise
-        print(f"# settling run: no operating point ({error}), started again from the held operating point with uic")
-        return settling_chunks(corner, preset, from_rest=True)
+    with uic where ngspice finds no operating point (seen at ff_m40c); with the next smaller
+    maximum step where ngspice stalls with a timestep too small."""
+    from_rest = False
+    failures = []
+    for step in SETTLE_STEPS:
+        while True:
+            try:
+                settled = settling_chunks(corner, preset, from_rest, step)
+            except spicerun.SimulationError as error:
+                failures.append(f"{step * 1e12:.0f} ps{' from rest' if from_rest else ''}: {error}")
+                if "op failed" in str(error) and not from_rest and "rest" in preset:
+                    note(f"settling run: no operating point ({error}), started again from the held "
+                         "operating point with uic")
+                    from_rest = True
+                    continue
+                if "Timestep too small" in str(error):
+                    note(f"settling run: timestep too small with a {step * 1e12:.0f} ps maximum step ({error})")
+                    break
+                raise
+            settled["step"] = step
+            settled["from_rest"] = from_rest
+            return settled
+    raise spicerun.SimulationError("the settling run failed at every maximum step: " + "; ".join(failures))
 
 
-def settling_chunks(corner, preset, from_rest):
+def settling_chunks(corner, preset, from_rest, step):
     """The behavioural settling run, stopped once the error has settled and held."""
     tstop = (MAX_CYCLES + 2) * T_REF
-    run = PipeRun(corner, "loop_settling", settling_deck(corner, preset, tstop, from_rest))
+    run = PipeRun(corner, "loop_settling", settling_deck(corner, preset, tstop, from_rest, step))
     vectors = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)"] + SETTLING_DUMMY
     cycles = FIRST_CHUNK
     failure = dummy = None
@@ -835,7 +851,8 @@ def report_settling(corner, preset, tables, settled):
     write_cycles(corner, settled)
     note(f"settling run: transistor PFD, pumps, bias, filter and monitor, behavioural ring and dividers, "
          f"dummy less out {settled['dummy'][0] * 1e3:.2f} and {settled['dummy'][1] * 1e3:.2f} mV at the start, "
-         f"{settled['cycles']} cycles, settled after {settled['settle'] * 1e9:.0f} ns, "
+         f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step"
+         f"{' from the held operating point' if settled['from_rest'] else ''}, settled after {settled['settle'] * 1e9:.0f} ns, "
          f"slope {settled['slope'] * 1e12:.4f} ps a cycle over the last {HELD_CYCLES}")
     figure("lock_error_ps", settled["lock_error"] * 1e12)
     figure("offset_ps", settled["offset"] * 1e12)
@@ -893,16 +910,15 @@ def main():
              f"delay {operating['delay'] * 1e12:.1f} ps")
         figure("count_error", operating["error"])
 
-        # two runs side by side
-        settling = main_pool.submit(settling_run, corner, preset)
+        # the held operating point, then two runs side by side
         try:
             preset["rest"], offsets = operating_point(corner, preset)
             note(f"operating point with vint and vprop held: dummy less out {offsets['int'] * 1e3:.2f} mV "
                  f"integral, {offsets['prop'] * 1e3:.2f} mV proportional")
-            timing = main_pool.submit(timing_run, corner, preset)
         except (spicerun.SimulationError, measure.MeasurementError) as error:
             failures.append(f"operating point: {error}")
-            timing = None
+        settling = main_pool.submit(settling_run, corner, dict(preset))
+        timing = main_pool.submit(timing_run, corner, preset) if "rest" in preset else None
 
         # the divider top frequency goes into the model's table
         top = tops.result()
