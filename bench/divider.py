@@ -102,7 +102,7 @@ def count_error(corner, f_in_hz, mode):
     return counted_error(waves["clk_edges"], waves["out_edges"], mode)
 
 
-def ring_circuit(corner, band, vint, mode, tstop):
+def ring_circuit(corner, band, vint, mode, tstop, max_step=1e-12):
     """The transistor ring driving div2 and div789, with the clock buffer and its load on ring_out."""
     lines = [
         f"Vsupply vdd 0 pwl(0 0 {RING_RAMP:.3e} {{vdd}})",
@@ -134,12 +134,12 @@ def ring_circuit(corner, band, vint, mode, tstop):
         "",
         "* the ring can rest at its midpoint after a symmetric ramp, so a short pulse starts it",
         f"Ikick ring_out 0 pulse(0 200u {RING_RAMP:.3e} 5p 5p 20p 1)",
-        f".tran 1p {tstop:.6e} uic",
+        f".tran {max_step:.0e} {tstop:.6e} uic",
     ]
     return "\n".join(lines)
 
 
-def ring_count(corner, band, vint, mode, f_floor, output_cycles=OUTPUT_CYCLES, name=None):
+def ring_count(corner, band, vint, mode, f_floor, output_cycles=OUTPUT_CYCLES, name=None, max_step=1e-12):
     """Ring edges in each fb period with the transistor ring in one band at a fixed vint.
 
     Returns the count error, the counts, the ring frequency and the delay from a ring edge
@@ -148,7 +148,7 @@ def ring_count(corner, band, vint, mode, f_floor, output_cycles=OUTPUT_CYCLES, n
     division = ratio(mode)
     tstop = RING_START + (output_cycles + 2.5) * division / f_floor
     name = name or f"divider_ring_b{band:02d}_mode{mode}"
-    waves = run(corner, name, ring_circuit(corner, band, vint, mode, tstop), includes=RING_LEVELS,
+    waves = run(corner, name, ring_circuit(corner, band, vint, mode, tstop, max_step), includes=RING_LEVELS,
                 vectors=["v(ring_out)", "v(half)", "v(fb)"], tstop=tstop)
     time, vdd = waves["time"], corner.vdd
     late = time > RING_START

@@ -42,7 +42,7 @@ TOLERANCE = 2e-12
 # edge with 5 ps and runs with 3 ps
 SETTLE_STEPS = (5e-12, 3e-12, 2e-12)
 FIRST_CHUNK = 96
-CHUNK = 32
+CHUNK = 16
 MAX_CYCLES = 640
 TWO_RUN_MINUTES = 15
 
@@ -63,6 +63,10 @@ AVERAGED_CYCLES = 6
 
 WORKERS = 3
 RING_PERIODS = 6
+
+# a 2 ps maximum step halves the divider runs' CPU time, and against 1 ps it moved the ring frequency
+# by 0.1% and the divider delay by 0.2 ps at band 0 and tt_25c, with the same counts
+COUNT_STEP = 2e-12
 
 
 # the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV
@@ -705,12 +709,13 @@ def settling_run(corner, preset):
             except spicerun.SimulationError as error:
                 failures.append(f"{step * 1e12:.0f} ps{' from rest' if from_rest else ''}: {error}")
                 if "op failed" in str(error) and not from_rest and "rest" in preset:
-                    note(f"settling run: no operating point ({error}), started again from the held "
-                         "operating point with uic")
+                    note("settling run: no operating point, started again from the held operating point "
+                         "with uic")
                     from_rest = True
                     continue
                 if "Timestep too small" in str(error):
-                    note(f"settling run: timestep too small with a {step * 1e12:.0f} ps maximum step ({error})")
+                    note(f"settling run: timestep too small with a {step * 1e12:.0f} ps maximum step, "
+                         "started again with the next smaller one")
                     break
                 raise
             settled["step"] = step
@@ -788,7 +793,7 @@ def divider_counts(corner, divider, jobs):
     for band, vint, f_floor in jobs:
         for division, mode in MODES.items():
             result = divider.ring_count(corner, band, vint, mode, f_floor, RING_PERIODS,
-                                        name=f"loop_divider_b{band:02d}_n{division}")
+                                        name=f"loop_divider_b{band:02d}_n{division}", max_step=COUNT_STEP)
             results.append((band, division, result))
     return results
 
@@ -904,7 +909,7 @@ def main():
 
         # dividers at the operating point give the delay
         operating = divider.ring_count(corner, fit["band"], preset["vint"], MODE, 0.9 * F_TARGET, RING_PERIODS,
-                                       name="loop_divider_operating")
+                                       name="loop_divider_operating", max_step=COUNT_STEP)
         preset["delay"] = operating["delay"]
         note(f"divider at the operating point: count error {operating['error']}, "
              f"delay {operating['delay'] * 1e12:.1f} ps")

@@ -43,6 +43,10 @@ SHAPE_MARGIN = 0.10
 
 PASSES = 2
 
+# against 1 ps, a 2 ps maximum step in the detail runs halves their CPU time; the change in the
+# figures at tt_25c is in doc/design_notes.rst
+DETAIL_STEP = 2e-12
+
 
 class ModelBenchError(RuntimeError):
     pass
@@ -121,7 +125,7 @@ def ring_detail(corner, band, slowest):
     length = ring.segment_length(0.85 * slowest)
     vectors = ["v(ring_out)", "i(vint)", "i(vprop)"]
     for attempt in range(3):
-        data, starts, ends = ring.simulate(corner, name, band, points, length, vectors)
+        data, starts, ends = ring.simulate(corner, name, band, points, length, vectors, DETAIL_STEP)
         windows = list(zip([ring.START] + starts[1:], ends))
         try:
             frequencies = []

@@ -72,7 +72,7 @@ def supply_of(corner, point):
 RETRY_OPTIONS = ".option gminsteps=0 vntol=1e-5"
 
 
-def deck_body(corner, band, points, starts, tstop, options=""):
+def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12):
     """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points."""
     levels = " ".join(f"band{index}" for index in range(5))
     if all(len(point) == 2 for point in points):
@@ -102,7 +102,7 @@ def deck_body(corner, band, points, starts, tstop, options=""):
         "* start from the dc point with a kick, since an operating point held by .ic can fail to converge",
         "Ikick ring_out 0 pulse(0 200u 0 5p 5p 20p 1u)",
         options,
-        f".tran 1p {round(tstop * 1e12)}p",
+        f".tran {round(max_step * 1e12)}p {round(tstop * 1e12)}p",
     ]
     return "\n".join(lines)
 
@@ -111,21 +111,22 @@ def segment_length(frequency, skip=SKIP_EDGES):
     return float(f"{(skip + CYCLES + 1) / frequency:.3e}")
 
 
-def simulate(corner, name, band, points, length, vectors):
+def simulate(corner, name, band, points, length, vectors, max_step=1e-12):
     """Run the points in turn, each held for length after a first one that also covers start-up.
 
     Returns the vectors and each point's start and end time.
     """
     starts = [0.0] + [START + number * length for number in range(1, len(points))]
     ends = starts[1:] + [START + len(points) * length]
-    # ngspice can stall on a last step shorter than the 1 ps maximum, so the run ends on a whole
-    # picosecond and, should it stall all the same, is repeated a little longer; some operating
+    # ngspice can stall on a last step shorter than the maximum, so the run ends on a whole number
+    # of maximum steps and, should it stall all the same, is repeated a little longer; some operating
     # points at ff_m40c converge only with vntol raised to 10 uV, and others only without it
+    steps = round(max_step * 1e12)
     attempts = ((20, ""), (33, ""), (33, RETRY_OPTIONS))
     for number, (margin, options) in enumerate(attempts):
-        tstop = (round(ends[-1] * 1e12) + margin) * 1e-12
+        tstop = steps * (round(ends[-1] * 1e12 / steps) + margin) * 1e-12
         try:
-            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop, options),
+            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop, options, max_step),
                                 UPPER_LEVELS, vectors, tstop)
             return data, starts, ends
         except spicerun.SimulationError:
