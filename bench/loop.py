@@ -267,11 +267,13 @@ def model_tables(corner, preset):
     return blocks.Blocks(data)
 
 
-def model_step(preset, tables, step, cycles):
-    """Phase errors and vint of the model after a phase step, from lock at the preset vint."""
+def model_step(preset, tables, step, cycles, vint=None, vprop=None):
+    """Phase errors and vint of the model after a phase step, from the preset vint and vcm unless
+    the run's own starting voltages are given."""
     from model import loop as model_loop
     errors, vints = model_loop.step_errors(tables, MODE, preset["fit"]["band"], preset["icode"], preset["pcode"],
-                                           step=step, cycles=cycles, vint=preset["vint"])
+                                           step=step, cycles=cycles,
+                                           vint=preset["vint"] if vint is None else vint, vprop=vprop)
     return errors, vints
 
 
@@ -690,7 +692,9 @@ def cycle_table(data, vdd, vint_name="v(vint)", vprop_name="v(vprop)"):
     vint = np.interp(inside + T_REF / 2, time_s, data[vint_name])
     vprop = np.interp(inside + T_REF / 2, time_s, data[vprop_name])
     vint_before = float(np.interp(inside[0] - T_REF / 4, time_s, data[vint_name]))
-    return {"time": inside, "errors": errors, "vint": vint, "vprop": vprop, "vint_before": vint_before}
+    vprop_before = float(np.interp(inside[0] - T_REF / 4, time_s, data[vprop_name]))
+    return {"time": inside, "errors": errors, "vint": vint, "vprop": vprop, "vint_before": vint_before,
+            "vprop_before": vprop_before}
 
 
 SETTLING_DUMMY = [f"v(xpump_int.{DUMMY})", f"v(xpump_prop.{DUMMY})"]
@@ -862,13 +866,16 @@ def report_settling(corner, preset, tables, settled):
     figure("lock_error_ps", settled["lock_error"] * 1e12)
     figure("offset_ps", settled["offset"] * 1e12)
     figure("settle_ns", settled["settle"] * 1e9)
+    # the model starts where the run stands before its first counted edge, since a start from rest
+    # with uic can leave vint and vprop some millivolts from their presets
     errors = settled["errors"]
-    model_errors, model_vints = model_step(preset, tables, float(errors[0]), len(errors))
-    phase, vint_share = agreement(errors, settled["vint"], settled["vint_before"], model_errors, model_vints,
-                                  preset["vint"])
-    note(f"model agreement: phase {phase:.1f} percent and vint {vint_share:.1f} percent of the model's peak, "
-         f"final vint {(settled['vint'][-1] - preset['vint']) * 1e3:.3f} mV from the preset against the model's "
-         f"{(model_vints[-1] - preset['vint']) * 1e3:.3f} mV")
+    start_vint, start_vprop = settled["vint_before"], settled["vprop_before"]
+    model_errors, model_vints = model_step(preset, tables, float(errors[0]), len(errors), start_vint, start_vprop)
+    phase, vint_share = agreement(errors, settled["vint"], start_vint, model_errors, model_vints, start_vint)
+    note(f"model agreement: both start at vint {(start_vint - preset['vint']) * 1e3:.3f} mV and vprop "
+         f"{(start_vprop - preset['vcm']) * 1e3:.3f} mV from their presets; phase {phase:.1f} percent and vint "
+         f"{vint_share:.1f} percent of the model's peak, final vint {(settled['vint'][-1] - start_vint) * 1e3:.3f} mV "
+         f"from the start against the model's {(model_vints[-1] - start_vint) * 1e3:.3f} mV")
     figure("agreement_phase_pct", phase)
     figure("agreement_vint_pct", vint_share)
     figure("agreement_pct", max(phase, vint_share))

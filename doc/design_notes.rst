@@ -281,12 +281,35 @@ Larger step in the settling run
    fixed 288 (loop bench).
 
 Settling run at ff_m40c
-   In one run at ff_m40c the settling deck passed its operating point and stopped at 3.2 ns with a
-   timestep too small at node ref. In the CI run it found no operating point, and the restart from
-   the held operating point's node voltages with uic stopped on a KeyError, because the settling run
-   runs beside the transistor runs and is not given that operating point. The ten-cycle run and the
-   divider counts run there (loop bench), but the bench then fails, so signoff reads none of its
-   figures at ff_m40c.
+   At ff_m40c the settling deck finds no operating point, so it starts from the held operating
+   point's node voltages with uic. Every run there with a 5 ps maximum step then stopped within 20 ns
+   with a timestep too small, always at an fb or reference edge. Neither trap nor gear, 100 iterations
+   a step, vntol at its default, KLU, 1 Ohm to 3 kOhm in the clock paths nor the monitor's removal
+   changed that. With fb from a PWL source instead of the behavioural divider the PFD alone ran. The
+   behavioural fb has no breakpoints, and the default chgtol of 10 fC leaves femtofarad nodes without
+   truncation-error control, so a 5 ps step can cross a whole fb edge. A 4 ps step also stopped, and a
+   3 ps step runs, as does 5 ps with chgtol at 1e-17 C at the same CPU time (132 and 135 s for the first
+   60 ns). The bench now falls back from 5 ps to 3 ps and then 2 ps where ngspice stalls. At ff_m40c the
+   run settled after 552 ns and held a lock error of 6.70 ps, with a static offset of +6.09 ps, and cost
+   2056 s of CPU on a loaded machine (loop bench).
+
+Model agreement at ff_m40c
+   At ff_m40c the phase response agreed with the model within 13.8% of its peak, but the vint response
+   differed by 132% of the model's peak change. The start from rest with uic had left vint 10 mV and
+   vprop 18 mV below their presets by the first counted edge, while the model started at the presets,
+   so the two loops did not begin with the same frequency error. The model now starts from the run's
+   own vint and vprop a quarter period before that edge. What remains is the static offset, which lets
+   the proportional pump deliver a small mean current and moves vprop, and vint with it, by under a
+   millivolt (loop bench).
+
+Shorter divider and ring detail runs
+   The loop bench counts the dividers on the transistor ring at both band ends in every mode. Against
+   a 1 ps step a 2 ps maximum step gave the same counts at band 0 and tt_25c, moved the ring frequency
+   by 0.1% and the divider delay by 0.2 ps, and halved the CPU time (94 to 50 s for one count). The
+   model bench's ring detail runs use the same step, and at tt_25c that moved the bandwidth by at most
+   0.01 MHz, the peaking by 0.003 dB, the settling time by 2.5 ns and the omega_n squared error by 0.5
+   points (model bench). The PFD bench keeps 1 ps, because at 2 ps its largest gain slope moved from
+   1.21 to 1.27 against a limit of 1.3 (pfd bench, tt_25c).
 
 Ring operating point at ff_m40c
    With vntol raised to 10 uV in every ring deck, band 17 at ff_m40c found no operating point (trouble

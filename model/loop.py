@@ -153,11 +153,13 @@ def second_order_peaking(zeta):
     return 10 * math.log10(value)
 
 
-def step_errors(blocks, mode, band, icode, pcode, step=STEP, cycles=SETTLE_CYCLES, vint=None):
+def step_errors(blocks, mode, band, icode, pcode, step=STEP, cycles=SETTLE_CYCLES, vint=None, vprop=None):
     """Phase error in every reference cycle after a phase step, from lock, on the plant."""
     if vint is None:
         vint = locked_vint(blocks, mode, band)
-    plant = Plant(blocks, mode, vint=vint, vprop=blocks.filter.vcm_v, phase=step)
+    if vprop is None:
+        vprop = blocks.filter.vcm_v
+    plant = Plant(blocks, mode, vint=vint, vprop=vprop, phase=step)
     errors, vints = [], []
     try:
         for _ in range(cycles):

@@ -150,6 +150,20 @@ def test_plant_follows_the_sampled_loop_after_a_small_step():
     assert errors[1] / step == pytest.approx(1 - first, abs=1e-3)
 
 
+def test_step_from_vprop_off_vcm_moves_the_first_error():
+    blocks = Blocks(synthetic())
+    vcm = blocks.filter.vcm_v
+    vint = loop.locked_vint(blocks, 1, 21)
+    level, _ = loop.step_errors(blocks, 1, 21, 16, 17, step=0.0, cycles=3, vint=vint)
+    low, _ = loop.step_errors(blocks, 1, 21, 16, 17, step=0.0, cycles=3, vint=vint, vprop=vcm - 0.02)
+    high, _ = loop.step_errors(blocks, 1, 21, 16, 17, step=0.0, cycles=3, vint=vint, vprop=vcm + 0.02)
+    # vprop away from vcm moves the ring for the first cycle, opposite ways for the two starts
+    assert abs(level[0]) < 1e-13
+    assert low[0] < -2e-12
+    assert high[0] > 2e-12
+    assert low[0] == pytest.approx(-high[0], rel=0.05)
+
+
 def test_settling_of_the_nominal_loop_takes_both_signs():
     worst, results = loop.settling(Blocks(synthetic()), 1, 21, 16, 17)
     assert set(results) == {1, -1}
