@@ -96,10 +96,10 @@ def counted_error(clock_edges, out_edges, mode, output_cycles=OUTPUT_CYCLES):
     return measure.count_error(counts, division)
 
 
-def count_error(corner, f_in_hz, mode):
-    """Count error over ten output periods at one input frequency and mode code."""
-    waves = simulate(corner, f_in_hz, mode)
-    return counted_error(waves["clk_edges"], waves["out_edges"], mode)
+def count_error(corner, f_in_hz, mode, output_cycles=OUTPUT_CYCLES):
+    """Count error over output_cycles output periods at one input frequency and mode code."""
+    waves = simulate(corner, f_in_hz, mode, output_cycles)
+    return counted_error(waves["clk_edges"], waves["out_edges"], mode, output_cycles)
 
 
 def ring_circuit(corner, band, vint, mode, tstop, max_step=1e-12):

@@ -64,8 +64,9 @@ AVERAGED_CYCLES = 6
 WORKERS = 3
 RING_PERIODS = 6
 
-# a 2 ps maximum step halves the divider runs' CPU time, and against 1 ps it moved the ring frequency
-# by 0.1% and the divider delay by 0.2 ps at band 0 and tt_25c, with the same counts
+# a 2 ps maximum step halves the CPU time of the ring fit and the divider runs, and against 1 ps it
+# moved the ring frequency by 0.1% and the divider delay by 0.2 ps at band 0 and tt_25c, with the
+# same counts
 COUNT_STEP = 2e-12
 
 
@@ -169,7 +170,7 @@ def ring_fit(corner, ring, band):
     vprops = vcm + np.linspace(-PROP_SWING, PROP_SWING, PROP_LEVELS)
     points = [(float(v), vcm) for v in vints] + [(vcm, float(v)) for v in vprops]
     data, starts, ends = ring.simulate(corner, f"loop_ring_fit_b{band:02d}", band, points, PLATEAU,
-                                       ["v(ring_out)", "i(vint)", "i(vprop)"])
+                                       ["v(ring_out)", "i(vint)", "i(vprop)"], COUNT_STEP)
     windows = list(zip([ring.START] + starts[1:], ends))
     rows = plateau_averages(data["time"], data["v(ring_out)"], {"int": data["i(vint)"], "prop": data["i(vprop)"]},
                             windows, vcm)

@@ -43,9 +43,12 @@ SHAPE_MARGIN = 0.10
 
 PASSES = 2
 
-# against 1 ps, a 2 ps maximum step in the detail runs halves their CPU time; the change in the
-# figures at tt_25c is in doc/design_notes.rst
+# against 1 ps, a 2 ps maximum step in the sweep and detail runs halves their CPU time; the change
+# in the figures at tt_25c is in doc/design_notes.rst
 DETAIL_STEP = 2e-12
+
+# fb periods counted at the top of the divider sweep, as many as the loop bench counts on the ring
+COUNTED_PERIODS = 6
 
 
 class ModelBenchError(RuntimeError):
@@ -221,7 +224,7 @@ def divider_values(corner):
     # a divider that drops edges does so at the top of the sweep, so the sweep runs down from there
     fmax = 0.0
     for frequency in sorted(divider.SWEEP_HZ, reverse=True):
-        if all(divider.count_error(corner, frequency, mode) == 0 for mode in divider.RATIOS):
+        if all(divider.count_error(corner, frequency, mode, COUNTED_PERIODS) == 0 for mode in divider.RATIOS):
             fmax = frequency
             break
     if fmax <= 0:
@@ -311,7 +314,7 @@ def main():
     targets = [ratio * F_REF for ratio in RATIOS.values()]
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            sweeping = pool.submit(ring.sweep, corner, workers=1)
+            sweeping = pool.submit(ring.sweep, corner, workers=1, max_step=DETAIL_STEP)
             side = pool.submit(side_blocks, corner)
             sweep = sweeping.result()
             pumps, filt, dividers = side.result()

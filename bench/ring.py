@@ -134,7 +134,7 @@ def simulate(corner, name, band, points, length, vectors, max_step=1e-12):
                 raise
 
 
-def ring_runs(corner, band, points, estimate=None):
+def ring_runs(corner, band, points, estimate=None, max_step=1e-12):
     """Frequency in Hz and ring power in W of one band at each (vint, vprop) point.
 
     A point may name the ring's supply as a third value. The points are held in
@@ -148,7 +148,7 @@ def ring_runs(corner, band, points, estimate=None):
         name += f"_s{round(points[0][2] * 1e4):04d}"
     length = segment_length(estimate or floor_frequency(band))
     for attempt in range(3):
-        data, starts, ends = simulate(corner, name, band, points, length, ["v(ring_out)", "i(vring)"])
+        data, starts, ends = simulate(corner, name, band, points, length, ["v(ring_out)", "i(vring)"], max_step)
         try:
             windows = [START] + starts[1:]
             return [segment(corner, data, start, end, supply_of(corner, point))
@@ -174,9 +174,9 @@ def band_frequency(corner, band, vint, vprop, estimate=None):
     return ring_runs(corner, band, [(vint, vprop)], estimate)[0][0]
 
 
-def band_frequencies(corner, band, vints, vprop, estimate=None):
+def band_frequencies(corner, band, vints, vprop, estimate=None, max_step=1e-12):
     """Frequencies in Hz of one band at several vint, in one run."""
-    return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vint in vints], estimate)]
+    return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vint in vints], estimate, max_step)]
 
 
 def prop_frequencies(corner, band, vprops, vint=None, estimate=None):
@@ -185,7 +185,7 @@ def prop_frequencies(corner, band, vprops, vint=None, estimate=None):
     return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vprop in vprops], estimate)]
 
 
-def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WORKERS):
+def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WORKERS, max_step=1e-12):
     """Frequency table {band: {offset: Hz}} with vint at vcm + offset and vprop at vcm.
 
     The end bands run first, and the run lengths of the others follow from
@@ -197,7 +197,8 @@ def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WO
     vints = [corner.vcm + offset for offset in offsets]
     table = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        ends = {band: pool.submit(band_frequencies, corner, band, vints, corner.vcm) for band in {first, last}}
+        ends = {band: pool.submit(band_frequencies, corner, band, vints, corner.vcm, None, max_step)
+                for band in {first, last}}
         for band, future in ends.items():
             table[band] = dict(zip(offsets, future.result()))
         fast, slow = 1 / table[first][offsets[0]], 1 / table[last][offsets[0]]
@@ -206,7 +207,7 @@ def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WO
             share = (band - first) / max(last - first, 1)
             return 0.9 / (fast + (slow - fast) * share)
 
-        futures = {pool.submit(band_frequencies, corner, band, vints, corner.vcm, estimate(band)): band
+        futures = {pool.submit(band_frequencies, corner, band, vints, corner.vcm, estimate(band), max_step): band
                    for band in bands if band not in table}
         for future in concurrent.futures.as_completed(futures):
             table[futures[future]] = dict(zip(offsets, future.result()))

@@ -194,6 +194,21 @@ Dummy offset above 1 mV
    -0.010, +0.0145 and -0.032 fC (tt_25c, ss_125c, ff_m40c), 0.5 to 1.2 ps of static offset. The row
    stays in signoff/pending.
 
+Two-stage dummy amplifier
+   A five-transistor follower holds its output to about 1/gm of its pair whatever its load, so at
+   ss_125c the proportional offset followed the idle source minus sink current at 1.4 mV per uA, and the
+   integral one swung from +2.06 to -1.92 mV over the window with 0.1 uA of mismatch. The dummy is now
+   held by a two-stage amplifier: a 192-fin nmos pair on a quarter of the code current into a pmos
+   mirror, which drives a 256-fin pmos source against an nmos sink of twice the code current, with
+   15 fF of Miller compensation and no capacitor on the dummy node. The offset is 0.315, 0.457 and
+   0.246 mV (tt_25c, ss_125c, ff_m40c), and the dummy is back within 1 mV 0.95 ns (integral) and
+   0.15 ns (proportional) after a 625 ps pulse at ss_125c. pump.after_pulse_fc falls to 0.0147 fC at
+   most, and the pumps draw 0.48 mW against 0.31 mW at tt_25c (pump bench). A 512-fin pair with 0.2 pF
+   on the dummy rang in the integral pump (0.115 fC after the pulse at ss_125c), and a slow nulling
+   amplifier beside the old followers reached only 0.98 and 1.94 mV there. The amplifier's tails hang
+   on the sink bits' gates, so it is off while cal_up holds those bits off. Its recovery after a
+   calibration pulse was not simulated.
+
 Integral DAC at low codes at ss_125c
    Off-bit leakage still makes code 1 read 97.6% high at ss_125c, because disabled bits are turned
    off rather than steered into the dummy. The integral trim now runs at the default operating code,
@@ -280,6 +295,24 @@ Larger step in the settling run
    stops once the error has settled and held for 32 cycles, after 224 to 288 cycles instead of a
    fixed 288 (loop bench).
 
+PFD drivers for the cancellation load, and the offset's second attempt
+   The PFD's up output carries 9.0 fF (the idle and cancellation gates of both pumps) against 3.8 fF
+   on upb, so its output inverter is now 16 pmos and 18 nmos fins. The steering devices' sources sit
+   near vint, so each pair hands its current over near a rail rather than at vdd/2, and the integral
+   pump's net charge a cycle follows the edge shapes of upb and dnb. With ideal 20 ps ramps the pumps
+   balance within 0.02 fC at tt_25c, and with the PFD's 5 ps upb edges they took about 0.06 fC a cycle
+   the dn way. The upb inverter is now 8 pmos and 6 nmos fins and the dnb inverter 7 and 7, which slows
+   those edges to 7 to 9 ps at tt_25c. With the two-stage dummy amplifier the loop bench at tt_25c gives
+   a static offset of +5.03 ps and a lock error of 5.58 ps, from +9.47 and 9.76 ps. At ss_125c up's
+   slowest edge falls from 16.1 to 14.1 ps and the up and upb width error from 6.48 to 5.6 ps, still
+   above its 5 ps row, and at ff_m40c the integral pump's largest gain slope rises to 1.310 against 1.3
+   (pfd bench). Stronger up drive (22 to 28 pmos fins) took the offset to +3.85 ps but the largest gain
+   slope to 1.33 and 1.35 at tt_25c and ff_m40c. Fourteen and sixteen fins gave 1.296 at ff_m40c but left
+   up's edge at 14.97 ps and the width error at 6.38 ps at ss_125c. A 9-fin upb pmos met every row at
+   tt_25c and ss_125c, but its pfd deck found no operating point at ff_m40c. The offset spreads by about
+   6 ps between tt_25c and ss_125c, of which about 3.4 ps comes from the pumps alone (off-bit leakage of
+   the source DAC and the dummy at 125 C), so one PFD sizing cannot hold both corners within 3 ps.
+
 Settling run at ff_m40c
    At ff_m40c the settling deck finds no operating point, so it starts from the held operating
    point's node voltages with uic. Every run there with a 5 ps maximum step then stopped within 20 ns
@@ -302,14 +335,16 @@ Model agreement at ff_m40c
    the proportional pump deliver a small mean current and moves vprop, and vint with it, by under a
    millivolt (loop bench).
 
-Shorter divider and ring detail runs
+Shorter divider and ring runs
    The loop bench counts the dividers on the transistor ring at both band ends in every mode. Against
    a 1 ps step a 2 ps maximum step gave the same counts at band 0 and tt_25c, moved the ring frequency
    by 0.1% and the divider delay by 0.2 ps, and halved the CPU time (94 to 50 s for one count). The
-   model bench's ring detail runs use the same step, and at tt_25c that moved the bandwidth by at most
-   0.01 MHz, the peaking by 0.003 dB, the settling time by 2.5 ns and the omega_n squared error by 0.5
-   points (model bench). The PFD bench keeps 1 ps, because at 2 ps its largest gain slope moved from
-   1.21 to 1.27 against a limit of 1.3 (pfd bench, tt_25c).
+   loop bench's ring fit and the model bench's ring sweep and detail runs use the same step. On the
+   detail runs alone that moved the bandwidth at tt_25c by at most 0.01 MHz, the peaking by 0.003 dB,
+   the settling time by 2.5 ns and the omega_n squared error by 0.5 points (model bench). The model
+   bench counts six fb periods, as the loop bench does, at the top of its divider sweep. The PFD bench
+   keeps 1 ps, because at 2 ps its largest gain slope moved from 1.21 to 1.27 against a limit of 1.3
+   (pfd bench, tt_25c). The ring bench keeps 1 ps for the specification's range rows.
 
 Ring operating point at ff_m40c
    With vntol raised to 10 uV in every ring deck, band 17 at ff_m40c found no operating point (trouble

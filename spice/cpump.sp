@@ -200,36 +200,26 @@ Nsw_hold_dn dummy cal_dn_b sink_mid vss nmos_lvt l=20n nfin=384 $ static gate, a
 Nsw_cancel_up out up out vdd pmos_lvt l=20n nfin=96 $ 1.5 times the up switch, from the loop's offset
 Nsw_cancel_dn out dnb out vss nmos_lvt l=20n nfin=24 $ half the dn switch
 
-* dummy amplifier, nmos input
-Namp_ntail0 amp_ntail dn0_gate vss vss nmos_lvt l=40n nfin=8 $ half the bit's current, so the drive follows the code
-Namp_ntail1 amp_ntail dn1_gate vss vss nmos_lvt l=40n nfin=16 $ half the bit's current, so the drive follows the code
-Namp_ntail2 amp_ntail dn2_gate vss vss nmos_lvt l=40n nfin=32 $ half the bit's current, so the drive follows the code
-Namp_ntail3 amp_ntail dn3_gate vss vss nmos_lvt l=40n nfin=64 $ half the bit's current, so the drive follows the code
-Namp_ntail4 amp_ntail dn4_gate vss vss nmos_lvt l=40n nfin=128 $ half the bit's current, so the drive follows the code
-Namp_n1 amp_nload out amp_ntail vss nmos_lvt l=40n nfin=128 $ long pair for less systematic offset
-Namp_n2 dummy dummy amp_ntail vss nmos_lvt l=40n nfin=128 $ long pair for less systematic offset
-Namp_nd0 amp_nd_s1 amp_nload vdd vdd pmos_lvt l=40n nfin=128 $ long load for gain
-Namp_nd1 amp_nd_s2 amp_nload amp_nd_s1 vdd pmos_lvt l=40n nfin=128 $ long load for gain
-Namp_nd2 amp_nload amp_nload amp_nd_s2 vdd pmos_lvt l=40n nfin=128 $ long load for gain
-Namp_no0 amp_no_s1 amp_nload vdd vdd pmos_lvt l=40n nfin=128 $ long load for gain
-Namp_no1 amp_no_s2 amp_nload amp_no_s1 vdd pmos_lvt l=40n nfin=128 $ long load for gain
-Namp_no2 dummy amp_nload amp_no_s2 vdd pmos_lvt l=40n nfin=128 $ long load for gain
+* dummy amplifier, input stage
+* the tails and the sink sit on the sink bits' gates, so the amplifier is off while cal_up holds those bits off
+Namp_tail0 amp_tail dn0_gate vss vss nmos_lvt l=40n nfin=4 $ a quarter of the bit's current, so the speed follows the code
+Namp_tail1 amp_tail dn1_gate vss vss nmos_lvt l=40n nfin=8 $ a quarter of the bit's current, so the speed follows the code
+Namp_tail2 amp_tail dn2_gate vss vss nmos_lvt l=40n nfin=16 $ a quarter of the bit's current, so the speed follows the code
+Namp_tail3 amp_tail dn3_gate vss vss nmos_lvt l=40n nfin=32 $ a quarter of the bit's current, so the speed follows the code
+Namp_tail4 amp_tail dn4_gate vss vss nmos_lvt l=40n nfin=64 $ a quarter of the bit's current, so the speed follows the code
+Namp_in_out amp_drive out amp_tail vss nmos_lvt l=40n nfin=192 $ low density for input range, the tail keeps 28 mV at vcm - 0.12 V (ff_m40c, code 17)
+Namp_in_dummy amp_mirror dummy amp_tail vss nmos_lvt l=40n nfin=192 $ low density for input range, the tail keeps 28 mV at vcm - 0.12 V (ff_m40c, code 17)
+Namp_load_mirror amp_mirror amp_mirror vdd vdd pmos_lvt l=40n nfin=16 $ the source's density, so amp_drive rests at the mirror's voltage
+Namp_load_drive amp_drive amp_mirror vdd vdd pmos_lvt l=40n nfin=16 $ the source's density, so amp_drive rests at the mirror's voltage
 
-* dummy amplifier, pmos input
-Namp_ptail0 amp_ptail up0_gate vdd vdd pmos_lvt l=40n nfin=8 $ half the bit's current, so the drive follows the code
-Namp_ptail1 amp_ptail up1_gate vdd vdd pmos_lvt l=40n nfin=16 $ half the bit's current, so the drive follows the code
-Namp_ptail2 amp_ptail up2_gate vdd vdd pmos_lvt l=40n nfin=32 $ half the bit's current, so the drive follows the code
-Namp_ptail3 amp_ptail up3_gate vdd vdd pmos_lvt l=40n nfin=64 $ half the bit's current, so the drive follows the code
-Namp_ptail4 amp_ptail up4_gate vdd vdd pmos_lvt l=40n nfin=128 $ half the bit's current, so the drive follows the code
-Namp_p1 amp_pload out amp_ptail vdd pmos_lvt l=40n nfin=128 $ long pair for less systematic offset
-Namp_p2 dummy dummy amp_ptail vdd pmos_lvt l=40n nfin=128 $ long pair for less systematic offset
-Namp_pd0 amp_pd_s1 amp_pload vss vss nmos_lvt l=40n nfin=128 $ long load for gain
-Namp_pd1 amp_pd_s2 amp_pload amp_pd_s1 vss nmos_lvt l=40n nfin=128 $ long load for gain
-Namp_pd2 amp_pload amp_pload amp_pd_s2 vss nmos_lvt l=40n nfin=128 $ long load for gain
-Namp_po0 amp_po_s1 amp_pload vss vss nmos_lvt l=40n nfin=128 $ long load for gain
-Namp_po1 amp_po_s2 amp_pload amp_po_s1 vss nmos_lvt l=40n nfin=128 $ long load for gain
-Namp_po2 dummy amp_pload amp_po_s2 vss nmos_lvt l=40n nfin=128 $ long load for gain
-Cdummy dummy vss {0.2p*cfactor}
+* dummy amplifier, output stage
+Namp_source dummy amp_drive vdd vdd pmos_lvt l=40n nfin=256 $ 16 times a load, for twice the code current at rest
+Namp_sink0 dummy dn0_gate vss vss nmos_lvt l=40n nfin=32 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
+Namp_sink1 dummy dn1_gate vss vss nmos_lvt l=40n nfin=64 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
+Namp_sink2 dummy dn2_gate vss vss nmos_lvt l=40n nfin=128 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
+Namp_sink3 dummy dn3_gate vss vss nmos_lvt l=40n nfin=256 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
+Namp_sink4 dummy dn4_gate vss vss nmos_lvt l=40n nfin=512 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
+Camp_comp amp_drive dummy {15f*cfactor} $ keeps the loop below the pole on dummy at the integral pump's code
 
 * wire loads
 Cw_code0_b code0_b vss {0.15f*wire_scale*cfactor}
@@ -335,17 +325,8 @@ Cw_source source vss {0.15f*wire_scale*cfactor}
 Cw_sink sink vss {0.15f*wire_scale*cfactor}
 Cw_source_mid source_mid vss {0.15f*wire_scale*cfactor}
 Cw_sink_mid sink_mid vss {0.15f*wire_scale*cfactor}
-Cw_amp_nd_s1 amp_nd_s1 vss {0.15f*wire_scale*cfactor}
-Cw_amp_nd_s2 amp_nd_s2 vss {0.15f*wire_scale*cfactor}
-Cw_amp_no_s1 amp_no_s1 vss {0.15f*wire_scale*cfactor}
-Cw_amp_no_s2 amp_no_s2 vss {0.15f*wire_scale*cfactor}
-Cw_amp_ntail amp_ntail vss {0.15f*wire_scale*cfactor}
-Cw_amp_nload amp_nload vss {0.15f*wire_scale*cfactor}
-Cw_amp_pd_s1 amp_pd_s1 vss {0.15f*wire_scale*cfactor}
-Cw_amp_pd_s2 amp_pd_s2 vss {0.15f*wire_scale*cfactor}
-Cw_amp_po_s1 amp_po_s1 vss {0.15f*wire_scale*cfactor}
-Cw_amp_po_s2 amp_po_s2 vss {0.15f*wire_scale*cfactor}
-Cw_amp_ptail amp_ptail vss {0.15f*wire_scale*cfactor}
-Cw_amp_pload amp_pload vss {0.15f*wire_scale*cfactor}
+Cw_amp_tail amp_tail vss {0.15f*wire_scale*cfactor}
+Cw_amp_mirror amp_mirror vss {0.15f*wire_scale*cfactor}
+Cw_amp_drive amp_drive vss {0.15f*wire_scale*cfactor}
 Cw_dummy dummy vss {0.15f*wire_scale*cfactor}
 .ends cpump

@@ -81,10 +81,10 @@ Nnup_pass up_pass vdd up_n vss nmos_lvt l=20n nfin=4 $ 4 fins: pass gate matches
 Npup_pass up_pass vss up_n vdd pmos_lvt l=20n nfin=4 $ 4 fins: pass gate matches the middle inverter
 Npup_mid up_mid up_n vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: brings upb level with dn
 Nnup_mid up_mid up_n vss vss nmos_lvt l=20n nfin=5 $ 5 fins: brings upb level with dn
-Npup_out up up_pass vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
-Nnup_out up up_pass vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
-Npupb_out upb up_mid vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
-Nnupb_out upb up_mid vss vss nmos_lvt l=20n nfin=12 $ 12 fins: 3.8 fF of pump switch gates, edges under 12 ps at ss_125c
+Npup_out up up_pass vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: 9.0 fF of idle and cancellation gates, edges under 15 ps at ss_125c
+Nnup_out up up_pass vss vss nmos_lvt l=20n nfin=18 $ 18 fins: 9.0 fF of idle and cancellation gates, the fall is the slower edge
+Npupb_out upb up_mid vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3.8 fF of switch gates, 7 ps edges at tt hold the pumps' switching charge down
+Nnupb_out upb up_mid vss vss nmos_lvt l=20n nfin=6 $ 6 fins: a later fall keeps upb's low time within 5 ps of up's high time
 Npup_keep upb up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nnup_keep upb up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Npupb_keep up upb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
@@ -99,8 +99,8 @@ Npdn_mid dn_mid dn_n vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: a third of the outp
 Nndn_mid dn_mid dn_n vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a third of the output inverter
 Npdn_out dn dn_pass vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
 Nndn_out dn dn_pass vss vss nmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
-Npdnb_out dnb dn_mid vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
-Nndnb_out dnb dn_mid vss vss nmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
+Npdnb_out dnb dn_mid vdd vdd pmos_lvt l=20n nfin=7 $ 7 fins: 4.0 fF of idle and cancellation gates, 9 ps edges at tt for the same reason
+Nndnb_out dnb dn_mid vss vss nmos_lvt l=20n nfin=7 $ 7 fins: 4.0 fF of idle and cancellation gates, 9 ps edges at tt for the same reason
 Npdn_keep dnb dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nndn_keep dnb dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Npdnb_keep dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
