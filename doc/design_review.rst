@@ -108,17 +108,20 @@ and benches named here are those of signoff/athryn.toml.
      - Static lines are driven through 1 kOhm from sources in every bench. The bias start-up was
        reworked so that it converges at every corner, still releases and still lifts the reference
        out of its zero-current state.
-     - rows pump_bias_start and pump_bias_ramp (pump bench, every corner); loop bench at ff_m40c;
-       vntol is recorded in doc/design_notes.rst
+     - rows pump_bias_start and pump_bias_ramp (pump bench, every corner); loop bench at ff_m40c,
+       whose settling run starts from the held operating point and runs at a 3 ps step; vntol and
+       the step are recorded in doc/design_notes.rst
    * - 12
      - The dummy amplifier of each pump had a 2-unit tail against a switched current of up to 31
        units and a time constant near 7 ns, and the switched nodes carried about 26 fF. Each reset
        pulse then moved charge proportional to out minus dummy onto vint, which explains static phase
        offsets of -5.1 ps at tt and -13.1 ps at ss_125c.
      - serious
-     - A dummy amplifier that carries the full code current with a time constant well under a
-       reference period, and a cascode between each DAC and its steering pair.
-     - rows pump_dummy_offset (unmet, in signoff/pending), pump_after_pulse and loop_offset
+     - A two-stage dummy amplifier whose output stage carries twice the code current and settles
+       within 1 mV in under 1 ns after a 625 ps pulse, and a cascode between each DAC and its
+       steering pair.
+     - rows pump_dummy_offset, pump_after_pulse (pump bench) and loop_offset (loop bench, unmet, in
+       signoff/pending)
    * - 13
      - The PFD bench loaded each output with about 1.9 fF and judged the reset unloaded, so the
        pulses that reach the pumps were never measured. The review estimated 9.6 fF on up and upb
@@ -126,8 +129,9 @@ and benches named here are those of signoff/athryn.toml.
      - serious
      - The PFD bench is loaded with the real pumps, the drivers are tapered and balanced, and the
        pulse-width window is set from the loaded current pulses at every corner.
-     - rows pfd_up_pulse, pfd_dn_pulse, pfd_pulse_difference (unmet, in signoff/pending),
-       pfd_gain_min, pfd_gain_max and pfd_edge_* (pfd bench with both pumps, every corner)
+     - rows pfd_up_pulse, pfd_dn_pulse, pfd_pulse_difference, pfd_gain_min, pfd_gain_max (unmet at
+       ff_m40c, in signoff/pending), pfd_edge_* and pfd_complement (unmet at ss_125c, in
+       signoff/pending), pfd bench with both pumps, every corner
    * - 14
      - Measurement code outside bench/measure.py had no tests. A reversed overlap in ring.figures
        passed every test, a table of bands that do not overlap read 1.667, and settle_figures passed a
