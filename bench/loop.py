@@ -70,8 +70,10 @@ RING_PERIODS = 6
 COUNT_STEP = 2e-12
 
 
-# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV
+# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV, and the
+# held operating point of the whole core there converges only at 100 uV
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
+HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=1e-4")
 
 
 def bits(prefix, value, width=5):
@@ -316,10 +318,15 @@ Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
 {core_blocks("ref")}
 Vhold_int vint 0 {preset['vint']:.6f}
 Vhold_prop vprop 0 {preset['vcm']:.6f}
-{OPTIONS}
-.op
 """
-    result = spicerun.run(corner, "loop_operating_point", body, commands=["print all"])
+    for number, options in enumerate(HELD_OPTIONS):
+        try:
+            result = spicerun.run(corner, "loop_operating_point", f"{body}{options}\n.op\n", commands=["print all"])
+            break
+        except spicerun.SimulationError:
+            if number == len(HELD_OPTIONS) - 1:
+                raise
+            note("held operating point: none with vntol at 10 uV, tried again at 100 uV")
     blocks = ("xpfd.", "xpump_int.", "xpump_prop.", "xbias.", "xlpf.", "xvmon.")
     nets = ("up", "upb", "dn", "dnb", "iref_i", "iref_p", "vlo", "vhi")
     settings, voltages = [], {}

@@ -326,6 +326,14 @@ Settling run at ff_m40c
    run settled after 552 ns and held a lock error of 6.70 ps, with a static offset of +6.09 ps, and cost
    2056 s of CPU on a loaded machine (loop bench).
 
+Held operating point at ff_m40c with the two-stage dummy
+   With the two-stage dummy amplifier the loop bench's held operating point at ff_m40c ended in NaN
+   after source stepping, with singular-matrix warnings at the internal nodes of the charge
+   cancellation devices, whose drain and source are both on out. gmin stepping and rshunt did not
+   help, and vntol at 100 uV converges. The loop bench repeats that operating point at 100 uV when the
+   first try fails. It only sets the transistor runs' initial node voltages, which the runs then
+   settle (loop bench, CI run).
+
 Model agreement at ff_m40c
    At ff_m40c the phase response agreed with the model within 13.8% of its peak, but the vint response
    differed by 132% of the model's peak change. The start from rest with uic had left vint 10 mV and
