@@ -302,8 +302,9 @@ PFD drivers for the cancellation load, and the offset's second attempt
    pump's net charge a cycle follows the edge shapes of upb and dnb. With ideal 20 ps ramps the pumps
    balance within 0.02 fC at tt_25c, and with the PFD's 5 ps upb edges they took about 0.06 fC a cycle
    the dn way. The upb inverter is now 8 pmos and 6 nmos fins and the dnb inverter 7 and 7, which slows
-   those edges to 7 to 9 ps at tt_25c. With the two-stage dummy amplifier the loop bench at tt_25c gives
-   a static offset of +5.03 ps and a lock error of 5.58 ps, from +9.47 and 9.76 ps. At ss_125c up's
+   those edges to 7 to 9 ps at tt_25c. With the two-stage dummy amplifier the CI run gives static
+   offsets of +5.01, -1.13 and +1.73 ps and lock errors of 5.55, 1.38 and 2.52 ps at tt_25c, ss_125c and
+   ff_m40c, against +9.47 ps and 9.76 ps at tt_25c before (loop bench). At ss_125c up's
    slowest edge falls from 16.1 to 14.1 ps and the up and upb width error from 6.48 to 5.6 ps, still
    above its 5 ps row, and at ff_m40c the integral pump's largest gain slope rises to 1.310 against 1.3
    (pfd bench). Stronger up drive (22 to 28 pmos fins) took the offset to +3.85 ps but the largest gain
@@ -324,7 +325,9 @@ Settling run at ff_m40c
    3 ps step runs, as does 5 ps with chgtol at 1e-17 C at the same CPU time (132 and 135 s for the first
    60 ns). The bench now falls back from 5 ps to 3 ps and then 2 ps where ngspice stalls. At ff_m40c the
    run settled after 552 ns and held a lock error of 6.70 ps, with a static offset of +6.09 ps, and cost
-   2056 s of CPU on a loaded machine (loop bench).
+   2056 s of CPU on a loaded machine (loop bench). With the two-stage dummy and the resized PFD drivers
+   it settles after 493 ns to a lock error of 2.52 ps and an offset of +1.73 ps, and the loop bench costs
+   2580 CPU s there (CI run), which puts CI over its time budget.
 
 Held operating point at ff_m40c with the two-stage dummy
    With the two-stage dummy amplifier the loop bench's held operating point at ff_m40c ended in NaN
@@ -339,9 +342,11 @@ Model agreement at ff_m40c
    differed by 132% of the model's peak change. The start from rest with uic had left vint 10 mV and
    vprop 18 mV below their presets by the first counted edge, while the model started at the presets,
    so the two loops did not begin with the same frequency error. The model now starts from the run's
-   own vint and vprop a quarter period before that edge. What remains is the static offset, which lets
-   the proportional pump deliver a small mean current and moves vprop, and vint with it, by under a
-   millivolt (loop bench).
+   own vint and vprop a quarter period before that edge, which gave 17.2% there with the old dummy
+   amplifier (loop bench, CI run on a loaded machine). With the two-stage dummy the uic start leaves the
+   dummies 107 and 64 mV from their outputs, vint 9.5 mV and vprop 43 mV low, and the vint response
+   differs by 30.7% of the model's peak while the phase response agrees within 10.4% (CI run). The row
+   stays in signoff/pending. Where the rest of the difference comes from is not separated yet.
 
 Shorter divider and ring runs
    The loop bench counts the dividers on the transistor ring at both band ends in every mode. Against

@@ -44,28 +44,27 @@ drawn. Model figures come from the loop model fed by block runs at the same corn
 | range_high, ring.fmax_ghz | at least 7.2 GHz | 11.436 | 8.442 | 15.191 | schematic, ring bench |
 | band_overlap, ring.overlap_ratio | at least 0.333 | 2.866 | 3.094 | 2.774 | schematic, ring bench |
 | range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.359 | 8.369 | 15.116 | schematic, ring bench, wire_scale = 2 |
-| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.74, 7.81, 7.71 | 7.74, 7.59, 8.08 | 7.69, 7.54, 7.61 | model, model bench |
-| peaking, model.peaking_db | at most 1.5 dB | 0.87, 0.85, 0.85 | 0.94, 1.01, 0.84 | 0.96, 0.93, 0.83 | model, model bench |
-| settling, model.settle_ns | at most 1000 ns | 653, 650, 653 | 625, 593, 665 | 603, 625, 680 | model, model bench |
+| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.73, 7.80, 7.70 | 7.73, 7.58, 7.48 | 7.68, 7.53, 7.62 | model, model bench |
+| peaking, model.peaking_db | at most 1.5 dB | 0.87, 0.85, 0.85 | 0.94, 1.01, 0.98 | 0.96, 0.93, 0.82 | model, model bench |
+| settling, model.settle_ns | at most 1000 ns | 658, 653, 655 | 625, 595, 625 | 603, 628, 683 | model, model bench |
 | jitter, model.rj_ps | at most 5 ps | not built | not built | not built | |
 | reference_spur | at most -35 dBc | not built | not built | not built | |
 | duty_cycle | 47 to 53% | not built | not built | not built | |
-| lock_typical, loop.lock_error_ps | at most 10 ps | 9.76 | | | schematic, loop bench, settling run |
-| lock_every_corner, loop.lock_error_ps | at most 10 ps | 9.76 | 2.74 | no figure | schematic, loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | 0 (8 counts) | 0 (8 counts) | no figure | schematic, loop bench, ten-cycle and divider runs |
-| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | no figure | schematic, loop bench, ten-cycle run |
-| model_agreement, loop.agreement_pct | at most 20% | 14.0 | 18.1 | no figure | schematic and model, loop bench |
-| power, loop.power_mw | at most 12 mW | 2.31 | | | schematic, loop bench, ten-cycle run |
+| lock_typical, loop.lock_error_ps | at most 10 ps | 5.55 | | | schematic, loop bench, settling run |
+| lock_every_corner, loop.lock_error_ps | at most 10 ps | 5.55 | 1.38 | 2.52 | schematic, loop bench, settling run |
+| lock_count, loop.count_error | at most 0 | 0 (8 counts) | 0 (8 counts) | 0 (8 counts) | schematic, loop bench, ten-cycle and divider runs |
+| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench, ten-cycle run |
+| model_agreement, loop.agreement_pct | at most 20% | 10.8 | 19.0 | 30.7 (unmet) | schematic and model, loop bench |
+| power, loop.power_mw | at most 12 mW | 2.48 | | | schematic, loop bench, ten-cycle run |
 | logic_bench, logic.failures | at most 0 | 0 of 27 cases | | | logic bench (cocotb around the model) |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
 
-The loop figures are from the loop bench in the CI run of `make signoff`, which gave the same tt_25c
-figures as `signoff sim signoff/athryn.toml loop --corner tt_25c` on the committed netlists. At
-ss_125c the static offset is -2.51 ps and the ten-cycle ratios 0.84 and 0.96. At ff_m40c the settling
-run finds no operating point, and started from the held one with uic it stops at 3.2 ns, so the loop
-bench fails there and signoff reads none of its figures. The ten-cycle run at ff_m40c, on an earlier
-pump, counted 16 ring edges in every fb period with integral and proportional ratios of 0.79 and
-0.93. The model figures are those of the model bench in the CI run of `make signoff`, after the trim
+The loop figures are from the loop bench in the CI run of `make signoff`. The static offset
+(loop.offset_ps) is +5.01 ps at tt_25c, -1.13 ps at ss_125c and +1.73 ps at ff_m40c, and the ten-cycle
+integral and proportional ratios are 0.88 and 1.04, 0.86 and 0.89, and 0.98 and 0.84. At ff_m40c the
+settling run finds no operating point of its own, so it starts with uic from the operating point found
+with vint and vprop held, and it runs at a 3 ps maximum step because ngspice stalls at 5 ps there.
+The model figures are those of the model bench in the CI run of `make signoff`, after the trim
 that the logic chooses. The logic bench figures are from
 `signoff sim signoff/athryn.toml logic` after the plant fix described in doc/design_notes.rst.
 The flow rows of the logic, the noise estimate, the spur bench and the duty bench are not built and
@@ -75,21 +74,23 @@ Rows of the project's own configuration, also judged at every corner:
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
-| pump_dummy_offset, pump.dummy_offset_mv | at most 1 mV | 2.84 (unmet) | 5.28 (unmet) | 1.78 (unmet) | schematic, pump bench |
-| pump_after_pulse, pump.after_pulse_fc | at most 0.05 fC | 0.016 | 0.048 | 0.023 | schematic, pump bench |
+| pump_dummy_offset, pump.dummy_offset_mv | at most 1 mV | 0.315 | 0.457 | 0.246 | schematic, pump bench |
+| pump_after_pulse, pump.after_pulse_fc | at most 0.05 fC | 0.003 | 0.015 | 0.001 | schematic, pump bench |
 | pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.122 | 0.150 | 0.105 | schematic, pump bench |
 | pump_compliance_headroom, pump.compliance_headroom_v | at most 0.18 V | 0.130 | 0.165 | 0.108 | schematic, pump bench |
-| pfd_pulse_difference, pfd.pulse_difference_ps (integral, proportional) | at most 5 ps | 2.39, 0.74 | 0.49, 1.14 | 3.44, 0.63 | schematic, pfd bench |
-| pfd_up_pulse, pfd_dn_pulse (integral) | 20 to 55 ps | 35.7, 38.0 | 52.5, 52.1 | 25.7, 29.1 | schematic, pfd bench |
-| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 10.9 | 16.1 (unmet) | 8.1 | schematic, pfd bench |
+| pfd_pulse_difference, pfd.pulse_difference_ps (integral, proportional) | at most 5 ps | 2.96, 1.53 | 1.04, 0.69 | 3.14, 1.49 | schematic, pfd bench |
+| pfd_up_pulse, pfd_dn_pulse (integral) | 20 to 55 ps | 34.4, 37.3 | 49.4, 50.5 | 25.6, 28.8 | schematic, pfd bench |
+| pfd_gain_max, pfd.gain_max (integral, proportional) | at most 1.3 | 1.277, 1.223 | 1.233, 1.203 | 1.310 (unmet), 1.261 | schematic, pfd bench |
+| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 9.35 | 14.13 | 6.84 | schematic, pfd bench |
+| pfd_complement, pfd.complement_width_error_ps | at most 5 ps | 2.76 | 5.60 (unmet) | 1.62 | schematic, pfd bench |
 | lpf_vcm_shift, lpf.vcm_shift_pct | at most 1% | 0.273 | 0.792 | 0.159 | schematic, lpf bench |
 | lpf_vcm_rout, lpf.vcm_rout_ohm | at most 30 Ohm | 3.82 | 12.58 | 1.83 | schematic, lpf bench |
 | lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0021 | 0.0010 | 0.0049 | schematic, lpf bench |
 | lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
 | ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.94 | schematic, ring bench |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
-| trim_kprop, model.kprop_error_pct | -10 to 10% | 2.6, 3.8, 2.6 | -0.4, -3.3, 5.3 | 1.7, 0.4, 3.2 | model, model bench |
-| trim_omega_n2, model.wn2_error_pct | -25 to 25% | -2.4, -3.2, -5.2 | -0.1, 3.3, -2.6 | 8.0, 1.6, -7.4 | model, model bench |
+| trim_kprop, model.kprop_error_pct | -10 to 10% | 2.6, 3.7, 2.5 | -0.5, -3.4, -4.0 | 1.7, 0.2, 3.2 | model, model bench |
+| trim_omega_n2, model.wn2_error_pct | -25 to 25% | -3.3, -3.6, -5.5 | -0.4, 2.7, -2.9 | 7.8, 1.1, -7.6 | model, model bench |
 
 ![Ring bands at tt_25c](doc/plots/tuning_tt.png)
 
@@ -100,16 +101,17 @@ with vprop at vcm. The dashed lines mark 5.6, 6.4 and 7.2 GHz.
 
 ![Lock transient at ss_125c](doc/plots/lock_ss_125c.png)
 
-The lock transients are the loop bench's settling runs at tt_25c and ss_125c in the CI run, sampled
-once a reference cycle: the
-PFD, pumps, bias, filter and monitor as transistors, the ring and dividers as a phase integrator fitted
-to a transistor ring run at the corner. ff_m40c has no settling run. `make plots` draws one at every corner where a settling run
-exists, from the lock_transient.csv of each run folder, with tools/plots.py.
+![Lock transient at ff_m40c](doc/plots/lock_ff_m40c.png)
+
+The lock transients are the loop bench's settling runs at each corner in the CI run, sampled once a
+reference cycle: the PFD, pumps, bias, filter and monitor as transistors, the ring and dividers as a
+phase integrator fitted to a transistor ring run at the corner. `make plots` draws them from the
+lock_transient.csv of each run folder, with tools/plots.py.
 
 ## The two-run form
 
-20 ns of the whole transistor deck costs about 140 to 185 s of CPU, so a transistor run from the
-625 ps step through its settling would take about three hours a corner. The loop bench therefore runs
+20 ns of the whole transistor deck costs about 280 to 320 s of CPU in the CI run, so a transistor run
+from the 625 ps step through its settling would take six to seven hours a corner. The loop bench therefore runs
 two runs side by side, each with one ngspice thread, after its block runs:
 
 - Ten reference cycles on transistors alone, started in lock from an operating point with vint and
@@ -152,9 +154,11 @@ rewrites the block tables in tests/cases/ that the logic bench reads. `make bloc
 bench at tt_25c, which no row reads. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
-and the CPU time of its children. On this 8-core machine the last CI run, which ended SIGNOFF OPEN,
-took 2173 s of wall time and 205 CPU minutes (an earlier one 1901 s and 192), most of it in the loop bench (about 34 CPU minutes a corner) and the pfd bench
-(about 9).
+and the CPU time of its children. On this 8-core machine the last CI run on a clean clone took 2508 s
+of wall time and 220 CPU minutes, against a budget of 40 minutes and 200. The loop bench takes 1949,
+1907 and 2580 CPU s at tt_25c, ss_125c and ff_m40c, most of it in the settling runs, and the pfd bench
+about 630 a corner. That run ended SIGNOFF FAIL on model_agreement at ff_m40c (30.7%), which
+signoff/pending now lists.
 
 | Folder | Contents |
 |---|---|
