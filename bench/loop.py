@@ -64,11 +64,6 @@ AVERAGED_CYCLES = 6
 WORKERS = 3
 RING_PERIODS = 6
 
-# a 2 ps maximum step halves the CPU time of the ring fit and the divider runs, and against 1 ps it
-# moved the ring frequency by 0.1% and the divider delay by 0.2 ps at band 0 and tt_25c, with the
-# same counts
-COUNT_STEP = 2e-12
-
 
 # the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV, and the
 # held operating point of the whole core there converges only at 100 uV
@@ -172,7 +167,7 @@ def ring_fit(corner, ring, band):
     vprops = vcm + np.linspace(-PROP_SWING, PROP_SWING, PROP_LEVELS)
     points = [(float(v), vcm) for v in vints] + [(vcm, float(v)) for v in vprops]
     data, starts, ends = ring.simulate(corner, f"loop_ring_fit_b{band:02d}", band, points, PLATEAU,
-                                       ["v(ring_out)", "i(vint)", "i(vprop)"], COUNT_STEP)
+                                       ["v(ring_out)", "i(vint)", "i(vprop)"], ring.COARSE_STEP)
     windows = list(zip([ring.START] + starts[1:], ends))
     rows = plateau_averages(data["time"], data["v(ring_out)"], {"int": data["i(vint)"], "prop": data["i(vprop)"]},
                             windows, vcm)
@@ -798,14 +793,14 @@ def block_fits(corner, ring):
     return ring_fit(corner, ring, band)
 
 
-def divider_counts(corner, divider, jobs):
+def divider_counts(corner, divider, jobs, max_step):
     """Dividers driven by the transistor ring at the top band with vint at vhi and the bottom band
     with vint at vlo, in every mode."""
     results = []
     for band, vint, f_floor in jobs:
         for division, mode in MODES.items():
             result = divider.ring_count(corner, band, vint, mode, f_floor, RING_PERIODS,
-                                        name=f"loop_divider_b{band:02d}_n{division}", max_step=COUNT_STEP)
+                                        name=f"loop_divider_b{band:02d}_n{division}", max_step=max_step)
             results.append((band, division, result))
     return results
 
@@ -912,9 +907,10 @@ def main():
         # block fits and divider counts
         fits = main_pool.submit(block_fits, corner, ring)
         units = main_pool.submit(pump_units, corner, pump)
-        tops = side_pool.submit(divider_counts, corner, divider, [(0, vcm + INT_SWING, ring.floor_frequency(0))])
+        tops = side_pool.submit(divider_counts, corner, divider, [(0, vcm + INT_SWING, ring.floor_frequency(0))],
+                                ring.COARSE_STEP)
         bottoms = side_pool.submit(divider_counts, corner, divider,
-                                   [(BANDS - 1, vcm - INT_SWING, ring.floor_frequency(BANDS - 1))])
+                                   [(BANDS - 1, vcm - INT_SWING, ring.floor_frequency(BANDS - 1))], ring.COARSE_STEP)
         fit = fits.result()
         unit_prop, unit_int = units.result()
         preset = {"fit": fit, "vcm": vcm, "vint": vint_for(fit, F_TARGET, vcm), "filter": filter_values(corner),
@@ -924,7 +920,7 @@ def main():
 
         # dividers at the operating point give the delay
         operating = divider.ring_count(corner, fit["band"], preset["vint"], MODE, 0.9 * F_TARGET, RING_PERIODS,
-                                       name="loop_divider_operating", max_step=COUNT_STEP)
+                                       name="loop_divider_operating", max_step=ring.COARSE_STEP)
         preset["delay"] = operating["delay"]
         note(f"divider at the operating point: count error {operating['error']}, "
              f"delay {operating['delay'] * 1e12:.1f} ps")

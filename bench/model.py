@@ -43,10 +43,6 @@ SHAPE_MARGIN = 0.10
 
 PASSES = 2
 
-# against 1 ps, a 2 ps maximum step in the sweep and detail runs halves their CPU time; the change
-# in the figures at tt_25c is in doc/design_notes.rst
-DETAIL_STEP = 2e-12
-
 # fb periods counted at the top of the divider sweep, as many as the loop bench counts on the ring
 COUNTED_PERIODS = 6
 
@@ -128,7 +124,7 @@ def ring_detail(corner, band, slowest):
     length = ring.segment_length(0.85 * slowest)
     vectors = ["v(ring_out)", "i(vint)", "i(vprop)"]
     for attempt in range(3):
-        data, starts, ends = ring.simulate(corner, name, band, points, length, vectors, DETAIL_STEP)
+        data, starts, ends = ring.simulate(corner, name, band, points, length, vectors, ring.COARSE_STEP)
         windows = list(zip([ring.START] + starts[1:], ends))
         try:
             frequencies = []
@@ -314,7 +310,7 @@ def main():
     targets = [ratio * F_REF for ratio in RATIOS.values()]
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            sweeping = pool.submit(ring.sweep, corner, workers=1, max_step=DETAIL_STEP)
+            sweeping = pool.submit(ring.sweep, corner, workers=1, max_step=ring.COARSE_STEP)
             side = pool.submit(side_blocks, corner)
             sweep = sweeping.result()
             pumps, filt, dividers = side.result()

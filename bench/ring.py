@@ -71,6 +71,10 @@ def supply_of(corner, point):
 
 RETRY_OPTIONS = ".option gminsteps=0 vntol=1e-5"
 
+# a 2 ps maximum step halves the CPU time of the runs that only fit or count; against 1 ps it moved
+# the ring frequency by 0.1% and the divider delay by 0.2 ps at band 0 and tt_25c, with the same counts
+COARSE_STEP = 2e-12
+
 
 def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12):
     """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points."""
