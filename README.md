@@ -154,11 +154,10 @@ rewrites the block tables in tests/cases/ that the logic bench reads. `make bloc
 bench at tt_25c, which no row reads. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
-and the CPU time of its children. On this 8-core machine the last CI run on a clean clone took 2508 s
-of wall time and 220 CPU minutes, against a budget of 40 minutes and 200. The loop bench takes 1949,
-1907 and 2580 CPU s at tt_25c, ss_125c and ff_m40c, most of it in the settling runs, and the pfd bench
-about 630 a corner. That run ended SIGNOFF FAIL on model_agreement at ff_m40c (30.7%), which
-signoff/pending now lists.
+and the CPU time of its children. On this 8-core machine the last CI run on a clean clone ended SIGNOFF
+OPEN and took 2313 s of wall time and 204 CPU minutes, against a budget of 40 minutes and 200. The loop
+bench takes about 1900 to 2600 CPU s a corner, most of it in the settling runs (ff_m40c needs a 3 ps
+step), and the pfd bench about 630 a corner.
 
 | Folder | Contents |
 |---|---|
