@@ -6,9 +6,12 @@ RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 setup: $(VENV)/.installed
 
-$(VENV)/.installed: requirements.txt
+# the benches and the model as one editable package, so that benches, tools and tests import
+# bench and model by name; signoff starts each bench with python3 -m from the tree it runs in
+$(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --editable .
 	touch $@
 
 build: setup

@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-import measure
-from spicerun import Corner, SimulationError, figure, note, run
+from bench import measure
+from bench.spicerun import Corner, SimulationError, figure, note, run
 
 RATIOS = {0: 14, 1: 16, 2: 18}
 SWEEP_HZ = (4.0e9, 13.0e9)

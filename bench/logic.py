@@ -9,12 +9,11 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from model import trim
+from model.blocks import Blocks, BlocksError
+from model.plant import RATIOS  # noqa: F401
 
-from model import trim  # noqa: E402
-from model.blocks import Blocks, BlocksError  # noqa: E402
-from model.plant import RATIOS  # noqa: E402, F401
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTS = ROOT / "tests" / "logic"
@@ -295,8 +294,9 @@ def run_reset_test(folder):
 def _run_cases(build_dir, folder, names):
     from cocotb_tools.runner import get_runner
 
-    # the runner hands its own sys.path to the simulator as PYTHONPATH
-    for path in (ROOT / "bench", ROOT, TESTS):
+    # the runner hands its own sys.path to the simulator as PYTHONPATH, and the cases must import
+    # this tree's bench and model packages, not the installed ones, when a patched copy runs
+    for path in (ROOT, TESTS):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     runner = get_runner("icarus")
@@ -334,8 +334,7 @@ def run_cases(folder):
 
 
 def main():
-    sys.path.insert(0, str(ROOT / "bench"))
-    from spicerun import figure, note
+    from bench.spicerun import figure, note
 
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])

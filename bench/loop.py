@@ -11,13 +11,8 @@ import time
 
 import numpy as np
 
-import measure
-import spicerun
-from spicerun import figure, note
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+from bench import measure, spicerun
+from bench.spicerun import figure, note
 
 N = 16
 MODE = 1
@@ -895,9 +890,7 @@ def outcome(future, label, failures):
 
 def main():
     corner = spicerun.Corner()
-    import divider
-    import pump
-    import ring
+    from bench import divider, pump, ring
 
     vcm = corner.vcm
     failures = []

@@ -4,9 +4,8 @@ import sys
 
 import numpy as np
 
-import measure
-import spicerun
-from spicerun import figure, note
+from bench import measure, spicerun
+from bench.spicerun import figure, note
 
 TRIM = 32e-6
 TRIM_MOST = 40e-6

@@ -2,8 +2,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasurementError, crossings
-from spicerun import Corner, SimulationError, figure, note, run
+from bench.measure import MeasurementError, crossings
+from bench.spicerun import Corner, SimulationError, figure, note, run
 
 PERIOD = 2.5e-9
 EDGE = 20e-12

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasurementError
-from spicerun import Corner, SimulationError, figure, note, run
+from bench.measure import MeasurementError
+from bench.spicerun import Corner, SimulationError, figure, note, run
 
 INT_CODE = 16
 PROP_CODE = 17

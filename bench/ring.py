@@ -8,9 +8,8 @@ import time
 
 import numpy as np
 
-import measure
-import spicerun
-from spicerun import figure, note
+from bench import measure, spicerun
+from bench.spicerun import figure, note
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp"]
 BANDS = 32

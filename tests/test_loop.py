@@ -1,13 +1,10 @@
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
-import loop
-from measure import MeasurementError
+from bench import loop
+from bench.measure import MeasurementError
 
 PS = 1e-12
 

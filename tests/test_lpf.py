@@ -1,13 +1,10 @@
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
-import lpf
-from measure import MeasurementError
+from bench import lpf
+from bench.measure import MeasurementError
 
 VCM = 0.35
 R = 1.5e3

@@ -1,15 +1,12 @@
 import math
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
-import measure
-from measure import MeasurementError
-from spicerun import SimulationError, read_wrdata
+from bench import measure
+from bench.measure import MeasurementError
+from bench.spicerun import SimulationError, read_wrdata
 
 VDD = 0.7
 F_OUT = 6.4e9

@@ -2,18 +2,16 @@ import copy
 import json
 import math
 import pathlib
-import sys
 
 import control
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
 
-from model import loop, trim  # noqa: E402
-from model.blocks import Blocks, BlocksError, filter_from_netlist  # noqa: E402
-from model.plant import Plant, Sample  # noqa: E402
+from model import loop, trim
+from model.blocks import Blocks, BlocksError, filter_from_netlist
+from model.plant import Plant, Sample
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 2.5e-9

@@ -1,20 +1,10 @@
-import importlib.util
 import math
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "bench"))
-
-# bench/model.py shares its name with the model package, so it is loaded under another name
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
-model_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model_bench)
-
-from measure import MeasurementError  # noqa: E402
+from bench import model_bench
+from bench.measure import MeasurementError
 
 FREQUENCY = 6.4e9
 PERIOD = 1 / FREQUENCY

@@ -1,13 +1,10 @@
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
-import pfd
-from measure import MeasurementError
+from bench import pfd
+from bench.measure import MeasurementError
 
 VDD = 0.7
 FULL = 20e-6

@@ -1,13 +1,10 @@
-import pathlib
-import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
-import pump
-from measure import MeasurementError
+from bench import pump
+from bench.measure import MeasurementError
 
 VDD = 0.7
 VCM = 0.35

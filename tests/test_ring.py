@@ -1,14 +1,11 @@
-import pathlib
-import sys
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
 
-import ring
-from measure import MeasurementError
+from bench import ring
+from bench.measure import MeasurementError
 
 GHZ = 1e9
 VDD = 0.7

@@ -7,10 +7,9 @@ import shutil
 import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from model.blocks import Blocks, BlocksError
 
-from model.blocks import Blocks, BlocksError  # noqa: E402
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CORNERS = ("tt_25c", "ss_125c", "ff_m40c")
 CONFIGURATION = "signoff/athryn.toml"

@@ -1,13 +1,8 @@
 """Phase error of a loop deck's wrdata file (time, ref, fb first), cycle by cycle."""
 
-import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
-
-import loop  # noqa: E402
-import measure  # noqa: E402
-import spicerun  # noqa: E402
+from bench import loop, measure, spicerun
 
 
 def main(path, level=0.35):

@@ -4,7 +4,7 @@ import random
 import cocotb
 from cocotb.triggers import FallingEdge
 
-import logic as bench
+from bench import logic as bench
 from model import loop, trim
 from model.plant import Plant
 

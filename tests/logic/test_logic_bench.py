@@ -4,10 +4,9 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT / "bench"))
 
-import logic as bench  # noqa: E402
-from model import trim  # noqa: E402
+from bench import logic as bench
+from model import trim
 
 QUIET = (0, 0, 0, 0)
 HOLD_OFFSET = {trim.HOLD_LOW: -100, trim.HOLD_CM: 0, trim.HOLD_HIGH: 100}

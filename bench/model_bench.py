@@ -9,25 +9,11 @@ import time
 
 import numpy as np
 
-import divider
-import lpf
-import measure
-import pump
-import ring
-import spicerun
-from spicerun import figure, note
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-# where bench/ leads sys.path, "import model" finds this file ahead of the package, so the file
-# then lends the package's path and model.loop, model.trim and the rest still resolve
-if __name__ == "model":
-    __path__ = [str(ROOT / "model")]
-
-from model import loop, trim  # noqa: E402
-from model.blocks import Blocks, BlocksError, filter_from_netlist  # noqa: E402
-from model.plant import RATIOS, Plant, PlantError  # noqa: E402
+from bench import divider, lpf, measure, pump, ring, spicerun
+from bench.spicerun import figure, note
+from model import loop, trim
+from model.blocks import Blocks, BlocksError, filter_from_netlist
+from model.plant import RATIOS, Plant, PlantError
 
 F_REF = 400e6
 WORKERS = 2
@@ -249,7 +235,7 @@ def assemble(corner, sweep, details, pumps, filt, dividers):
                           "frequency_hz": [sweep[number][offset] for offset in offsets]})
     return {
         "format": 1,
-        "generated_by": f"bench/model.py at {corner.label()}, from its own ngspice runs of the ring, pumps, "
+        "generated_by": f"bench/model_bench.py at {corner.label()}, from its own ngspice runs of the ring, pumps, "
                         "vcm buffer and dividers and the lpf netlist's R, Cp and Ci",
         "corner": {"name": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp, "rfactor": corner.rfactor,
                    "cfactor": corner.cfactor, "wire_scale": corner.wire_scale},
