@@ -49,12 +49,13 @@ Bias start-up never released
 
 Off-bit leakage at 125 C
    About 1 uA leaks from the 30 off units at ss_125c, which swamps the 1.2 uA integral unit at code 1
-   (DAC error 97% at low codes). This is not fixed. The operating codes are 8 to 17, where the error is
-   small, but the integral trim at code 4 will see it.
+   (DAC error 97% at low codes). The integral trim later moved to the default icode (8), about the
+   locked vint, and the off bits were later steered away from the output, as the notes below say.
 
 Supply ramp at ff_m40c
    The pump bench starts from zero with a supply ramp, because no operating point converges at
-   ff_m40c, and the ramp stalls near 0.48 V. This is not fixed, so the pump bench has no ff_m40c figures.
+   ff_m40c, and the ramp stalls near 0.48 V. The bias start-up was reworked later (see "Operating point
+   of the bias and both pumps at ff_m40c"), and the pump bench has given figures at ff_m40c since.
 
 Filter, vcm buffer and monitor
 ------------------------------
@@ -131,8 +132,8 @@ Wrong sign of the integral correction with a small error
 
 No operating point at ff_m40c
    At ff_m40c the pumps and bias give no operating point, with gmin and source stepping and with rshunt,
-   as in the pump bench. The loop bench stops there, so the loop rows at ff_m40c stand in
-   signoff/pending.
+   as in the pump bench. The loop bench stopped there at the time. The bias start-up was reworked
+   later, and the loop bench has given figures at ff_m40c since.
 
 Static phase offset at ss_125c
    In the CI run the settling run locked at every corner it reached, but at ss_125c it held a static
@@ -211,7 +212,7 @@ Two-stage dummy amplifier
 
 Integral DAC at low codes at ss_125c
    Off-bit leakage still makes code 1 read 97.6% high at ss_125c, because disabled bits are turned
-   off rather than steered into the dummy. The integral trim now runs at the default operating code,
+   off rather than steered into the dummy. The integral trim now runs at the default icode (8),
    about the locked vint, so the leakage stays out of the trim ratio. The DAC error stays in
    signoff/pending.
 

@@ -172,7 +172,7 @@ and benches named here are those of signoff/athryn.toml.
      - Off-bit leakage at ss_125c made code 4 of the integral pump read about 22% high, so an integral
        trim at code 4 set omega_n squared about 12% low.
      - moderate
-     - The integral trim runs at the default operating code, about the locked vint.
+     - The integral trim runs at the default icode (8), about the locked vint.
      - row trim_omega_n2 at ss_125c (model bench); logic bench case trim_ss_125c; the DAC error at
        low codes stands in signoff/pending (pump_dac_ss)
    * - 19

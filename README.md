@@ -125,7 +125,7 @@ two runs side by side, each with one ngspice thread, after its block runs:
   with the ring and dividers as a phase integrator fitted to a transistor ring run at the corner (Kvi
   quadratic over the vint window, Kvp over +-0.2 V) and the varactors' fitted capacitance on vint and
   vprop. It starts 625 ps from lock and stops once the error has settled within 2 ps and held for
-  32 cycles. loop.lock_error_ps is the largest error over those 32 cycles and loop.offset_ps their mean.
+  32 cycles. loop.lock_error_ps is the largest error over those 32 cycles and loop.offset_ps their median.
   It runs with a 5 ps maximum step, and with 3 ps where ngspice stalls at 5 ps (ff_m40c). Where no
   operating point converges (ff_m40c) it starts with uic from the operating point found with vint and
   vprop held. The model starts from the run's own vint and vprop a quarter period before the first
