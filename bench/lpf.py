@@ -18,6 +18,13 @@ RAMP_TIME = 80e-9
 HOLD_WAIT = 3e-6
 COUNT_TIME = 2048 * T_REF
 SETTLED = 1e-3
+SUPPLY_RAMP = 1e-6
+POWER_UP_RUN = 50e-6
+POWER_UP_HOLD = 10e-6
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+NOISE_FREQUENCY = 1e6
+NOISE_MARKER = "athryn_noise"
 
 
 def wire(net):
@@ -61,7 +68,7 @@ def static_hold(corner, hold1, hold0):
                      for name, level in (("hold1", hold1), ("hold0", hold0)))
 
 
-def filter_instance(corner):
+def filter_instance(corner, ring_mean=None):
     # the ring's varactors load vint and vprop, their gates held at the ring nodes' mean
     varactors = []
     for stage in range(1, 4):
@@ -70,7 +77,7 @@ def filter_instance(corner):
     return "\n".join([
         "Xlpf vint vprop hold0 hold1 vlo vhi vdd_lpf 0 lpf",
         *varactors,
-        control("ring_mean", corner.vcm),
+        control("ring_mean", corner.vcm if ring_mean is None else ring_mean),
         wire("vint"),
         wire("vprop"),
         wire("vlo"),
@@ -160,6 +167,50 @@ def step_figures(time, vcm, step_on, step_off, pulses_on, stop):
     }
 
 
+def noise_densities(log, names, frequency=NOISE_FREQUENCY):
+    """Noise density in V^2/Hz at each named output, from the marker lines of a .noise run's log.
+
+    Each marker line holds the output's name, the analysis frequency and ngspice's onoise_spectrum,
+    which is in V/sqrt(Hz).
+    """
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != NOISE_MARKER:
+            continue
+        if len(fields) != 4:
+            raise measure.MeasurementError(f"noise line '{line.strip()}' does not hold a name, frequency and density")
+        name = fields[1]
+        try:
+            at, spectrum = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise measure.MeasurementError(f"noise line '{line.strip()}' is not numeric") from None
+        if name not in names:
+            raise measure.MeasurementError(f"noise line names {name}, which was not asked for")
+        if name in found:
+            raise measure.MeasurementError(f"the log holds two noise lines for {name}")
+        if not (np.isfinite(at) and np.isfinite(spectrum)) or abs(at - frequency) > 1e-6 * frequency:
+            raise measure.MeasurementError(f"noise line for {name} is at {at:.6g} Hz, not {frequency:.6g} Hz")
+        if not spectrum > 0:
+            raise measure.MeasurementError(f"noise of {name} is {spectrum:.6g} V/sqrt(Hz), not positive")
+        found[name] = spectrum ** 2
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasurementError("the log holds no noise line for " + ", ".join(missing))
+    return found
+
+
+def resistor_noise(resistance, temp_c):
+    """4kTR of a resistor at a temperature in degrees Celsius, in V^2/Hz."""
+    if not resistance > 0 or not temp_c > -KELVIN:
+        raise measure.MeasurementError(f"no resistor noise for {resistance:.6g} Ohm at {temp_c:.6g} C")
+    return 4 * BOLTZMANN * (temp_c + KELVIN) * resistance
+
+
+def noise_ratio(density, resistance, temp_c):
+    return density / resistor_noise(resistance, temp_c)
+
+
 def hold_settling(time, vint, tap, start, stop, tail=0.2e-6, band=SETTLED):
     """vint's error against its tap at the segment's end, and when it last left the tap's settled value."""
     time, vint = record(time, vint, "vint")
@@ -175,6 +226,18 @@ def hold_settling(time, vint, tap, start, stop, tail=0.2e-6, band=SETTLED):
         "error": float(np.max(np.abs(difference))),
         "settle": float(span[outside[-1]] - start) if len(outside) else 0.0,
     }
+
+
+def settle_time(time, values, final, start, band=SETTLED, hold=POWER_UP_HOLD):
+    """Time from start until values stay within band of final; the record must show them held for hold."""
+    time, values = record(time, values)
+    span, part = window(time, values, start, time[-1])
+    outside = np.flatnonzero(np.abs(part - final) > band)
+    settled = span[outside[-1]] if len(outside) else start
+    if time[-1] - settled < hold:
+        raise measure.MeasurementError(f"the record ends at {time[-1]:.6g} s, before the value has held within "
+                                       f"{band:.3g} of {final:.6g} for {hold:.3g} s")
+    return float(settled - start)
 
 
 def hold_shift(time, vcm, change, wait=HOLD_WAIT, count=COUNT_TIME, before=1e-6):
@@ -285,6 +348,58 @@ def measure_vcm_buffer(corner):
 def vcm_output_resistance(corner):
     """The vcm buffer's DC output resistance at this corner, in ohms, for the loop model."""
     return measure_vcm_buffer(corner)["rout_ohm"]
+
+
+def measure_noise(corner):
+    """Noise on vcm and on vprop at 1 MHz with the pumps open and vint held on the vcm tap."""
+    outputs = {"vcm": "v(xlpf.vcm)", "vprop": "v(vprop)"}
+    sweep = f"dec 1 {NOISE_FREQUENCY:.6e} {NOISE_FREQUENCY:.6e}"
+    commands = [f"echo {NOISE_MARKER} vcm $&frequency $&onoise_spectrum",
+                f"noise {outputs['vprop']} Vnoise_input {sweep}",
+                f"echo {NOISE_MARKER} vprop $&frequency $&onoise_spectrum"]
+    body = "\n".join([
+        supplies(corner),
+        static_hold(corner, 1, 0),
+        filter_instance(corner),
+        # .noise needs an input source; this one drives nothing and its input noise is not read
+        "Vnoise_input noise_input 0 0 ac 1",
+        "Rnoise_input noise_input 0 1k",
+        # klu breaks .noise, so the deck names the sparse solver
+        ".options sparse",
+        f".noise {outputs['vcm']} Vnoise_input {sweep}",
+    ])
+    data = spicerun.run(corner, "lpf_noise", body, commands=commands)
+    densities = noise_densities(data["log"], list(outputs))
+    return {
+        "vcm_v2_per_hz": densities["vcm"],
+        "vprop_v2_per_hz": densities["vprop"],
+        "vcm_ratio": noise_ratio(densities["vcm"], trim_resistance(corner), corner.temp),
+        "cpu_s": data["cpu_s"],
+    }
+
+
+def measure_power_up(corner, final):
+    """Time after a supply ramp until vcm stays within 1 mV of final, its DC operating point.
+
+    Every node starts from zero, and vint is held on the vcm tap as in reset.
+    """
+    tstop = SUPPLY_RAMP + POWER_UP_RUN
+
+    def ramp(level):
+        return f"pwl(0 0 {SUPPLY_RAMP:.6e} {level:.6f})"
+
+    body = "\n".join([
+        f"Vdd_lpf vdd_lpf 0 {ramp(corner.vdd)}",
+        control("hold1", ramp(corner.vdd)),
+        control("hold0", 0),
+        filter_instance(corner, ramp(corner.vcm)),
+        f".tran 1n {tstop:.6e} 0 20n uic",
+    ])
+    data = spicerun.run(corner, "lpf_power_up", body, vectors=["v(xlpf.vcm)"], tstop=tstop)
+    return {
+        "settle_us": 1e6 * settle_time(data["time"], data["v(xlpf.vcm)"], final, SUPPLY_RAMP),
+        "cpu_s": data["cpu_s"],
+    }
 
 
 def measure_vcm_transient(corner):
@@ -417,6 +532,8 @@ def main():
     corner = spicerun.Corner()
     note(f"loop filter bench at {corner.label()}")
     buffer = measure_vcm_buffer(corner)
+    noise = measure_noise(corner)
+    power_up = measure_power_up(corner, buffer["vcm_v"])
     transient = measure_vcm_transient(corner)
     hold = measure_hold(corner)
     monitor = measure_vmon(corner)
@@ -432,6 +549,10 @@ def main():
     figure("vcm_pulse_mv", transient["pulse_mv"])
     figure("vcm_hold_shift_mv", hold["vcm_shift_mv"])
     figure("vcm_hold_peak_mv", hold["vcm_peak_mv"])
+    figure("vcm_noise_v2_per_hz", noise["vcm_v2_per_hz"])
+    figure("vcm_noise_ratio", noise["vcm_ratio"])
+    figure("vprop_noise_v2_per_hz", noise["vprop_v2_per_hz"])
+    figure("ref_settle_us", power_up["settle_us"])
     figure("vlo_v", buffer["vlo_v"])
     figure("vcm_tap_v", buffer["vcm_tap_v"])
     figure("vcm_ref_v", buffer["vcm_ref_v"])
@@ -445,8 +566,9 @@ def main():
     figure("filter_power_uw", buffer["power_uw"])
     figure("vmon_power_uw", monitor["power_uw"])
     figure("power_uw", buffer["power_uw"] + monitor["power_uw"])
-    parts = {"dc": buffer, "step": transient, "hold": hold, "vmon": monitor}
+    parts = {"dc": buffer, "noise": noise, "power_up": power_up, "step": transient, "hold": hold, "vmon": monitor}
     cpu = sum(part["cpu_s"] for part in parts.values())
+    figure("cpu_s", cpu)
     note("ngspice cpu " + ", ".join(f"{name} {part['cpu_s']:.1f} s" for name, part in parts.items())
          + f", total {cpu:.1f} s")
 

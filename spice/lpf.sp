@@ -21,7 +21,16 @@ Ctap_hi vhi vss {0.5p*cfactor}
 * Ci's charge on vcm_tap, which would move vcm and vprop for microseconds
 Rref_low vss vcm_ref {200k*rfactor}
 Rref_high vcm_ref vdd {200k*rfactor}
-Cref vcm_ref vss {2p*cfactor}
+
+* reference filter
+* a 12 us pole, far below the loop's bandwidth, keeps the ladder's noise off vcm.
+* each capacitor is split between vss and vdd in the ladder's ratio, so both
+* nodes start at vdd/2 with the supply ramp instead of charging for 70 us
+Cref_low vcm_ref vss {1p*cfactor}
+Cref_high vcm_ref vdd {1p*cfactor}
+Rref_filter vcm_ref vcm_filtered {500k*rfactor}
+Cref_filter_low vcm_filtered vss {10p*cfactor}
+Cref_filter_high vcm_filtered vdd {10p*cfactor}
 
 * vcm buffer bias
 * the cascode gate sits one resistor drop, about 0.2 V, above the bias diode
@@ -33,22 +42,27 @@ Nmpbias pbias nbias vss vss nmos_lvt l=40n nfin=2 $ 2 fins: copies the bias curr
 Nppbias pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: same density as the source
 
 * vcm buffer input stage
-Nmtail tail nbias vss vss nmos_lvt l=40n nfin=8 $ 8 fins: 11 uA tail for the loop's bandwidth
-Nmin_fb fb_drain vcm tail vss nmos_lvt l=40n nfin=8 $ 8 fins: weak inversion for gm
-Nmin_ref ref_drain vcm_ref tail vss nmos_lvt l=40n nfin=8 $ 8 fins: matches the feedback input
-Nmcas_fb mirror ncascode fb_drain vss nmos_lvt l=40n nfin=8 $ 8 fins: same density as the input
-Nmcas_ref stage1 ncascode ref_drain vss nmos_lvt l=40n nfin=8 $ 8 fins: same density as the input
+* the pair's thermal noise reaches vcm unfiltered, so the stage runs on about
+* 173 uA; that holds vcm's noise at 1 MHz below R's 4kTR at every corner
+Nmtail tail nbias vss vss nmos_lvt l=40n nfin=8 nf=18 $ 144 fins: 173 uA, the pair's current for noise
+Nmin_fb fb_drain vcm tail vss nmos_lvt l=40n nfin=8 nf=24 $ 192 fins: deep weak inversion, gm near I/(n Vt)
+Nmin_ref ref_drain vcm_filtered tail vss nmos_lvt l=40n nfin=8 nf=24 $ 192 fins: matches the feedback input
+Nmcas_fb mirror ncascode fb_drain vss nmos_lvt l=40n nfin=8 nf=24 $ 192 fins: same density as the input
+Nmcas_ref stage1 ncascode ref_drain vss nmos_lvt l=40n nfin=8 nf=24 $ 192 fins: same density as the input
 * each load is two stacked long devices, which gives the first stage its gain
 * where the load has little headroom (slow, hot corner)
-Npload_diode_top mirror_stack mirror vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: 1.4 uA a fin
-Npload_diode mirror mirror mirror_stack vdd pmos_lvt l=40n nfin=4 $ 4 fins: stacked with the top
-Npload_top stage1_stack mirror vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: matches the diode
-Npload stage1 mirror stage1_stack vdd pmos_lvt l=40n nfin=4 $ 4 fins: matches the diode
+Npload_diode_top mirror_stack mirror vdd vdd pmos_lvt l=40n nfin=4 nf=18 $ 72 fins: 1.2 uA a fin
+Npload_diode mirror mirror mirror_stack vdd pmos_lvt l=40n nfin=4 nf=18 $ 72 fins: stacked with the top
+Npload_top stage1_stack mirror vdd vdd pmos_lvt l=40n nfin=4 nf=18 $ 72 fins: matches the diode
+Npload stage1 mirror stage1_stack vdd pmos_lvt l=40n nfin=4 nf=18 $ 72 fins: matches the diode
 
 * vcm buffer output stage
 Nmout vcm stage1 vss vss nmos_lvt l=20n nfin=8 nf=3 $ 24 fins: 6 uA a fin leaves the load 0.3 V
 Npsource vcm pbias vdd vdd pmos_lvt l=40n nfin=10 nf=10 $ 100 fins: 145 uA, over three times the trim current
-Ccomp stage1 vcm {0.25p*cfactor}
+* the pair's gm calls for a large miller capacitor, whose right half-plane zero
+* would then fall near the bandwidth; the series resistor moves it to the left
+Ccomp stage1 comp_zero {4.5p*cfactor}
+Rcomp comp_zero vcm {1k*rfactor}
 Cdecouple vcm vss {2p*cfactor}
 
 * hold decoder
@@ -91,6 +105,8 @@ Npsw_hi vint sel_hi_bar vhi vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the nmos
 Cw_vcm vcm vss {0.15f*wire_scale*cfactor}
 Cw_vcm_tap vcm_tap vss {0.15f*wire_scale*cfactor}
 Cw_vcm_ref vcm_ref vss {0.15f*wire_scale*cfactor}
+Cw_vcm_filtered vcm_filtered vss {0.15f*wire_scale*cfactor}
+Cw_comp_zero comp_zero vss {0.15f*wire_scale*cfactor}
 Cw_nbias nbias vss {0.15f*wire_scale*cfactor}
 Cw_pbias pbias vss {0.15f*wire_scale*cfactor}
 Cw_ncascode ncascode vss {0.15f*wire_scale*cfactor}

@@ -410,3 +410,117 @@ def test_monitor_trip_rejects_a_bad_record(case):
         tap[100] = np.nan
     with pytest.raises(MeasurementError):
         read_monitor(time, clock, inputs, flag, tap)
+
+
+# noise
+
+NOISE_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Warning: Noise measurement at a single frequency 1e+06 only!
+athryn_noise vcm 1E+06 4.96946E-09
+No. of Data Rows : 1
+athryn_noise vprop 1E+06 6.2E-09
+athryn_run_complete
+"""
+
+
+def test_resistor_noise_known_answer():
+
+    # 4kTR of 1.5 kOhm at 25 C and of 1.8 kOhm at 125 C
+    assert lpf.resistor_noise(1.5e3, 25) == pytest.approx(2.46984e-17, rel=1e-5, abs=0)
+    assert lpf.resistor_noise(1.8e3, 125) == pytest.approx(3.95788e-17, rel=1e-5, abs=0)
+
+
+def test_noise_ratio_scales_with_density_resistance_and_temperature():
+    assert lpf.noise_ratio(2.46984e-17, 1.5e3, 25) == pytest.approx(1.0, rel=1e-5)
+    assert lpf.noise_ratio(4.93968e-17, 1.5e3, 25) == pytest.approx(2.0, rel=1e-5)
+    assert lpf.noise_ratio(2.46984e-17, 3e3, 25) == pytest.approx(0.5, rel=1e-5)
+    assert lpf.noise_ratio(2.46984e-17, 1.5e3, -40) == pytest.approx(298.15 / 233.15, rel=1e-5)
+
+
+@pytest.mark.parametrize("resistance, temp_c", [(0.0, 25), (-1.5e3, 25), (1.5e3, -300)])
+def test_resistor_noise_rejects_a_bad_resistor(resistance, temp_c):
+    with pytest.raises(MeasurementError):
+        lpf.resistor_noise(resistance, temp_c)
+
+
+def test_noise_densities_known_answer_in_both_orders():
+    densities = lpf.noise_densities(NOISE_LOG, ["vcm", "vprop"])
+    assert densities["vcm"] == pytest.approx(2.46955e-17, rel=1e-5, abs=0)
+    assert densities["vprop"] == pytest.approx(3.844e-17, rel=1e-9, abs=0)
+    lines = NOISE_LOG.splitlines()
+    swapped = "\n".join([lines[0], lines[1], lines[4], lines[3], lines[2], lines[5]])
+    assert lpf.noise_densities(swapped, ["vcm", "vprop"]) == densities
+
+
+@pytest.mark.parametrize("case", ["missing", "empty", "not numeric", "short", "long", "other frequency", "zero",
+                                  "negative", "nan", "twice", "unknown name"])
+def test_noise_densities_reject_a_bad_log(case):
+    text = {
+        "missing": NOISE_LOG.replace("athryn_noise vprop 1E+06 6.2E-09\n", ""),
+        "empty": "",
+        "not numeric": NOISE_LOG.replace("6.2E-09", "6.2E-O9"),
+        "short": NOISE_LOG.replace("vprop 1E+06 6.2E-09", "vprop 6.2E-09"),
+        "long": NOISE_LOG.replace("6.2E-09", "6.2E-09 7.1E-09"),
+        "other frequency": NOISE_LOG.replace("vprop 1E+06", "vprop 1E+07"),
+        "zero": NOISE_LOG.replace("6.2E-09", "0"),
+        "negative": NOISE_LOG.replace("6.2E-09", "-6.2E-09"),
+        "nan": NOISE_LOG.replace("6.2E-09", "nan"),
+        "twice": NOISE_LOG + "athryn_noise vcm 1E+06 4.9E-09\n",
+        "unknown name": NOISE_LOG.replace("vprop 1E+06", "vint 1E+06"),
+    }[case]
+    with pytest.raises(MeasurementError):
+        lpf.noise_densities(text, ["vcm", "vprop"])
+
+
+# power-up settling
+
+RAMP = 1e-6
+
+
+def power_up_record(amount, tau, stop=50e-6):
+    time = np.arange(0, stop + 1e-9, 10e-9)
+    return time, VCM + np.where(time < RAMP, -VCM, amount * np.exp(-(time - RAMP) / tau))
+
+
+def test_settle_time_known_answer_in_both_signs():
+    for sign in (1, -1):
+        time, vcm = power_up_record(sign * 20e-3, 4e-6)
+        assert lpf.settle_time(time, vcm, VCM, RAMP) == pytest.approx(4e-6 * np.log(20), abs=20e-9)
+
+
+def test_settle_time_scales_with_the_time_constant():
+    fast = lpf.settle_time(*power_up_record(20e-3, 2e-6), VCM, RAMP)
+    slow = lpf.settle_time(*power_up_record(20e-3, 4e-6), VCM, RAMP)
+    assert slow == pytest.approx(2 * fast, abs=40e-9)
+
+
+def test_settle_time_takes_the_last_exit():
+    time, vcm = power_up_record(0.5e-3, 4e-6)
+    vcm = vcm + np.where((time > 12e-6) & (time < 12.5e-6), 2e-3, 0.0)
+    assert lpf.settle_time(time, vcm, VCM, RAMP) == pytest.approx(11.5e-6, abs=20e-9)
+
+
+def test_settle_time_is_zero_when_settled_at_the_ramp_end():
+    time, vcm = power_up_record(0.5e-3, 4e-6)
+    assert lpf.settle_time(time, vcm, VCM, RAMP) == 0.0
+
+
+def test_settle_time_reads_against_the_given_final_value():
+    time, vcm = power_up_record(0.0, 4e-6)
+    with pytest.raises(MeasurementError):
+        lpf.settle_time(time, vcm, VCM + 2e-3, RAMP)
+
+
+@pytest.mark.parametrize("case", ["slow", "short", "nan"])
+def test_settle_time_rejects_a_record_that_ends_before_it_holds(case):
+    time, vcm = power_up_record(20e-3, 4e-6)
+    if case == "slow":
+        time, vcm = power_up_record(20e-3, 14e-6)
+    elif case == "short":
+        keep = time < 18e-6
+        time, vcm = time[keep], vcm[keep]
+    elif case == "nan":
+        vcm = vcm.copy()
+        vcm[-5] = np.nan
+    with pytest.raises(MeasurementError):
+        lpf.settle_time(time, vcm, VCM, RAMP)
