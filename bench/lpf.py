@@ -351,7 +351,10 @@ def vcm_output_resistance(corner):
 
 
 def measure_noise(corner):
-    """Noise on vcm and on vprop at 1 MHz with the pumps open and vint held on the vcm tap."""
+    """Noise on vcm and on vprop at 1 MHz with the pumps open.
+
+    vint is held on vhi, which leaves the reference filter's bypass open as it is in lock.
+    """
     outputs = {"vcm": "v(xlpf.vcm)", "vprop": "v(vprop)"}
     sweep = f"dec 1 {NOISE_FREQUENCY:.6e} {NOISE_FREQUENCY:.6e}"
     commands = [f"echo {NOISE_MARKER} vcm $&frequency $&onoise_spectrum",
@@ -359,7 +362,7 @@ def measure_noise(corner):
                 f"echo {NOISE_MARKER} vprop $&frequency $&onoise_spectrum"]
     body = "\n".join([
         supplies(corner),
-        static_hold(corner, 1, 0),
+        static_hold(corner, 1, 1),
         filter_instance(corner),
         # .noise needs an input source; this one drives nothing and its input noise is not read
         "Vnoise_input noise_input 0 0 ac 1",
@@ -381,7 +384,8 @@ def measure_noise(corner):
 def measure_power_up(corner, final):
     """Time after a supply ramp until vcm stays within 1 mV of final, its DC operating point.
 
-    Every node starts from zero, and vint is held on the vcm tap as in reset.
+    Every node starts from zero, and vint is held on the vcm tap as in reset, which closes the
+    reference filter's bypass.
     """
     tstop = SUPPLY_RAMP + POWER_UP_RUN
 

@@ -23,14 +23,14 @@ Rref_low vss vcm_ref {200k*rfactor}
 Rref_high vcm_ref vdd {200k*rfactor}
 
 * reference filter
-* a 12 us pole, far below the loop's bandwidth, keeps the ladder's noise off vcm.
-* each capacitor is split between vss and vdd in the ladder's ratio, so both
-* nodes start at vdd/2 with the supply ramp instead of charging for 70 us
-Cref_low vcm_ref vss {1p*cfactor}
-Cref_high vcm_ref vdd {1p*cfactor}
-Rref_filter vcm_ref vcm_filtered {500k*rfactor}
-Cref_filter_low vcm_filtered vss {10p*cfactor}
-Cref_filter_high vcm_filtered vdd {10p*cfactor}
+* a 21 us pole keeps the ladder's noise off vcm. the bypass shorts the filter
+* resistor while hold selects the cm tap, as in reset, so that vcm settles within
+* microseconds of power-up; it is open in lock
+Cref vcm_ref vss {2p*cfactor}
+Rref_filter vcm_ref vcm_filtered {2meg*rfactor}
+Cref_filter vcm_filtered vss {10p*cfactor}
+Nmref_bypass vcm_ref sel_cm vcm_filtered vss nmos_lvt l=40n nfin=2 $ 2 fins: well below the ladder's 100 kOhm, long to leak less when open
+Npref_bypass vcm_ref sel_cm_bar vcm_filtered vdd pmos_lvt l=40n nfin=2 $ 2 fins: matches the nmos
 
 * vcm buffer bias
 * the cascode gate sits one resistor drop, about 0.2 V, above the bias diode
