@@ -364,7 +364,7 @@ def measure_noise(corner):
         supplies(corner),
         static_hold(corner, 1, 1),
         filter_instance(corner),
-        # .noise needs an input source; this one drives nothing and its input noise is not read
+        # .noise needs an input source, and this one drives nothing
         "Vnoise_input noise_input 0 0 ac 1",
         "Rnoise_input noise_input 0 1k",
         # klu breaks .noise, so the deck names the sparse solver

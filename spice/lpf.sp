@@ -24,8 +24,8 @@ Rref_high vcm_ref vdd {200k*rfactor}
 
 * reference filter
 * a 21 us pole keeps the ladder's noise off vcm. the bypass shorts the filter
-* resistor while hold selects the cm tap, as in reset, so that vcm settles within
-* microseconds of power-up; it is open in lock
+* resistor while hold selects the cm tap, as it does from reset, so that vcm
+* settles within microseconds of power-up. it is open in lock
 Cref vcm_ref vss {2p*cfactor}
 Rref_filter vcm_ref vcm_filtered {2meg*rfactor}
 Cref_filter vcm_filtered vss {10p*cfactor}
@@ -43,7 +43,7 @@ Nppbias pbias pbias vdd vdd pmos_lvt l=40n nfin=2 $ 2 fins: same density as the 
 
 * vcm buffer input stage
 * the pair's thermal noise reaches vcm unfiltered, so the stage runs on about
-* 173 uA; that holds vcm's noise at 1 MHz below R's 4kTR at every corner
+* 173 uA, which holds vcm's noise at 1 MHz below R's 4kTR at every corner
 Nmtail tail nbias vss vss nmos_lvt l=40n nfin=8 nf=18 $ 144 fins: 173 uA, the pair's current for noise
 Nmin_fb fb_drain vcm tail vss nmos_lvt l=40n nfin=8 nf=24 $ 192 fins: deep weak inversion, gm near I/(n Vt)
 Nmin_ref ref_drain vcm_filtered tail vss nmos_lvt l=40n nfin=8 nf=24 $ 192 fins: matches the feedback input
@@ -60,7 +60,7 @@ Npload stage1 mirror stage1_stack vdd pmos_lvt l=40n nfin=4 nf=18 $ 72 fins: mat
 Nmout vcm stage1 vss vss nmos_lvt l=20n nfin=8 nf=3 $ 24 fins: 6 uA a fin leaves the load 0.3 V
 Npsource vcm pbias vdd vdd pmos_lvt l=40n nfin=10 nf=10 $ 100 fins: 145 uA, over three times the trim current
 * the pair's gm calls for a large miller capacitor, whose right half-plane zero
-* would then fall near the bandwidth; the series resistor moves it to the left
+* would fall near the bandwidth. the series resistor moves it to the left
 Ccomp stage1 comp_zero {4.5p*cfactor}
 Rcomp comp_zero vcm {1k*rfactor}
 Cdecouple vcm vss {2p*cfactor}
