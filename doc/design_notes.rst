@@ -384,33 +384,39 @@ Reference ladder noise on vprop
    ff_m40c), 35.9, 29.2 and 48.6 times 4kTR of R, and vprop 9.11e-16, 1.20e-15 and 7.66e-16 V^2/Hz (the
    lpf bench's noise deck on the earlier netlist, schematic). At tt_25c the reference ladder gave
    6.4e-16 V^2/Hz of it through its 2 pF tap, the buffer's input pair 1.6e-16 and its load devices
-   9.2e-17. The buffer now takes vcm from a 2 MOhm and 10 pF filter behind the ladder's tap, a pole
-   near 7.6 kHz, which leaves about 2e-18 V^2/Hz of ladder and filter noise at 1 MHz.
+   9.2e-17. The buffer now takes vcm from a 2 MOhm and 10 pF filter behind the ladder's tap, a pole near
+   7.6 kHz, and each input device has twenty times its former gm (2.53 against 0.129 mS at tt_25c,
+   operating point). vcm now carries 1.43e-17, 3.00e-17 and 9.11e-18 V^2/Hz, 0.578, 0.758 and 0.590
+   times 4kTR, and vprop 3.90e-17, 6.96e-17 and 2.46e-17 V^2/Hz, the sum of R's 4kTR and vcm's noise
+   (lpf bench, schematic).
 
 Filter settling at power-up
-   A filter grounded at vss starts from zero and needs about 5.8 time constants to come within 1 mV
-   of vcm, so 30 us at ss_125c allows about 3 us at tt_25c, and at ff_m40c the filter would then need
-   about 66 pF to stay under a fifth of 4kTR. A first version split each filter capacitor between vss
-   and vdd, so that the filter started at vdd/2 with the supply, but it passed half of any supply
-   ripple to vcm up to beyond 10 MHz (0.496 at 1 and 10 MHz against 0.307 and 0.014 before, AC run at
-   tt_25c). The filter is now grounded, and a transmission gate driven by the hold decoder's cm select
-   shorts its resistor while vint sits on the cm tap, as it does in reset. After a 1 us supply ramp
-   vcm is within 1 mV after 6.87, 10.07 and 4.25 us (tt_25c, ss_125c, ff_m40c), well inside the
-   sequencer's 41 us wait. The fast start needs the reset's hold code. With hold on another tap the
-   filter would take about 150 us. During the proportional trim the bypass is closed, and vcm then
-   carries 1.7 times 4kTR at tt_25c, which the count's 2048 cycles average out. Opening the bypass at
-   hold release moves vcm by under 1 uV (lpf bench hold deck, schematic).
+   A filter grounded at vss starts from zero and needs about 5.8 time constants to come within 1 mV of
+   vcm, so 30 us at ss_125c allows about 3 us at tt_25c, and at ff_m40c the filter would then need about
+   66 pF to stay under a fifth of 4kTR. A first version split each filter capacitor between vss and
+   vdd, so that the filter started at vdd/2 with the supply. It passed half of any supply ripple to
+   vcm up to beyond 10 MHz (0.496 at 1 and 10 MHz against 0.307 and 0.014 before, AC run at tt_25c).
+   The filter is now grounded, and a transmission gate driven by the hold decoder's cm select shorts
+   its resistor while vint sits on the cm tap, as it does from reset. After a 1 us supply ramp vcm is
+   within 1 mV after 6.87, 10.07 and 4.25 us (tt_25c, ss_125c, ff_m40c), well inside the sequencer's
+   41 us wait (lpf bench). The fast start relies on the reset's hold code. On another tap the filter
+   charges with its own 21 us time constant, which at tt_25c would take some 120 us. During the
+   proportional trim the bypass is closed and vcm carries 1.7 times 4kTR at tt_25c, which a count over
+   2048 cycles averages out. Opening the bypass at hold release moves vcm by under 1 uV (the lpf bench's
+   hold deck at every corner, schematic).
 
 Input pair sized for noise
-   The pair's thermal noise reaches vcm unfiltered, and in weak inversion its gm per microamp is near
-   its limit, so only current lowers it. A tail of 96 fins with 128-fin inputs gave 0.81, 1.08 and 0.76
-   times 4kTR. The tail is now 144 fins (173 uA at tt_25c), each input 192 fins and each load device 72
-   fins, which costs the filter cell 233 uW at tt_25c against 119 uW before (lpf bench).
+   The pair's thermal noise reaches vcm unfiltered, and in weak inversion its gm per microamp is close
+   to its limit, so only current lowers it. A tail of 96 fins with 128-fin inputs gave 0.81, 1.08 and
+   0.76 times 4kTR (tt_25c, ss_125c, ff_m40c, the lpf bench's noise deck on that netlist). The tail is
+   now 144 fins (173 uA at tt_25c), each input 192 fins and each load device 72 fins. The filter cell
+   draws 233, 180 and 325 uW (tt_25c, ss_125c, ff_m40c) against 119 uW at tt_25c before (lpf bench).
 
 Miller zero of the larger pair
-   With eighteen times the pair's gm the Miller capacitor went from 0.25 to 4.5 pF to keep the
-   bandwidth, which brought its right half-plane zero down to the bandwidth. A 32 uA step into vprop
-   then moved vcm by 36.6 mV with 89% overshoot, and pump pulses by 98 mV (tt_25c). A series resistor
-   moves the zero into the left half-plane. At 500 Ohm the step was 7.34 mV with 4.9% overshoot (7.4% at
-   ss_125c). At 1 kOhm it is 4.56 mV with no overshoot, settling to 5% in 15.1 ns, and pump pulses move
-   vcm by 7.52 mV, against 7.71 mV, 5.8%, 12.4 ns and 11.07 mV before (lpf bench, tt_25c).
+   With twenty times the pair's gm the Miller capacitor went from 0.25 to 4.5 pF to keep the bandwidth,
+   which brought its right half-plane zero down to the bandwidth. A 32 uA step into vprop then moved vcm
+   by 36.6 mV with 89% overshoot, and pump pulses by 98 mV (the lpf bench's step deck, tt_25c). A series
+   resistor moves the zero into the left half-plane. At 500 Ohm the step was 7.34 mV with 4.9%
+   overshoot (7.4% at ss_125c). At 1 kOhm it is 4.56 mV with no overshoot, settling to 5% in 15.1 ns,
+   and pump pulses move vcm by 7.52 mV, against 7.71 mV, 5.8%, 12.4 ns and 11.07 mV before (lpf bench,
+   tt_25c).
