@@ -23,11 +23,11 @@ The tables are kept as JSON. Every value is in SI units (V, A, F, Ohm, Hz, s).
       "pumps": {
         "int": {"codes": [...], "code_voltage_v": 0.35, "source_a": [...], "sink_a": [...],
                 "voltage_v": [...], "source_shape_a": [...], "sink_shape_a": [...],
-                "compliance_v": [0.18, 0.52]},
+                "compliance_v": [0.18, 0.52], "idle_voltage_v": [...], "idle_a": [...]},
         "prop": {...}
       },
       "filter": {"r_ohm": ..., "cp_f": ..., "ci_f": ..., "vcm_rout_ohm": ..., "vcm_v": ...,
-                 "vlo_v": ..., "vcm_tap_v": ..., "vhi_v": ...},
+                 "vlo_v": ..., "vcm_tap_v": ..., "vhi_v": ..., "hold_tau_s": ...},
       "divider": {"delay_s": ..., "fmax_hz": ...}
     }
 
@@ -41,9 +41,11 @@ on vprop, added to Ci and Cp) comes from the nearest band that has an entry.
 
 Pump currents are magnitudes: code tables at code_voltage_v, and the voltage shape at one
 code, which scales the code table by shape(v) / shape(code_voltage_v). The pumps cannot
-drive their node beyond compliance_v. The filter's R, Cp and Ci are the netlist's values
+drive their node beyond compliance_v. idle_a is the current into the output node with every
+steering and cal line low, against idle_voltage_v; without it the idle pump carries nothing. The filter's R, Cp and Ci are the netlist's values
 with the corner's factors; vcm_rout_ohm is the vcm buffer's output resistance in series
-with R. The divider's delay runs from a ring edge to the fb edge, and fmax_hz is the
+with R. hold_tau_s is the time constant with which vint settles onto a tap through the hold
+switch; without it vint takes the tap at once. The divider's delay runs from a ring edge to the fb edge, and fmax_hz is the
 highest ring frequency at which the dividers were shown to count.
 """
 
@@ -366,6 +368,15 @@ class Pump:
         if not limits[0] < self.code_voltage < limits[1]:
             raise BlocksError(f"{where}.compliance_v does not hold code_voltage_v")
         self.low, self.high = limits
+        self.idle_table = None
+        if "idle_voltage_v" in data or "idle_a" in data:
+            idle_voltage = _numbers(_section(data, "idle_voltage_v", where), f"{where}.idle_voltage_v")
+            idle = _numbers(_section(data, "idle_a", where), f"{where}.idle_a", len(idle_voltage))
+            self.idle_table = Linear(idle_voltage, idle, f"{where}.idle_a")
+
+    def idle(self, voltage):
+        """Current into the output node with every line low; held at its ends beyond the table."""
+        return 0.0 if self.idle_table is None else self.idle_table(voltage)
 
     def current(self, half, code, voltage):
         by_code, by_voltage, reference = self.tables[half]
@@ -382,6 +393,9 @@ class Filter:
             raise BlocksError("filter taps are not in the order vlo, vcm, vhi")
         if min(self.r_ohm, self.cp_f, self.ci_f) <= 0:
             raise BlocksError("filter R, Cp and Ci must be above zero")
+        self.hold_tau_s = None
+        if "hold_tau_s" in data:
+            self.hold_tau_s = _number(data["hold_tau_s"], "filter.hold_tau_s", positive=True, allow_zero=False)
 
     def tap(self, hold):
         return {1: self.vlo_v, 2: self.vcm_tap_v, 3: self.vhi_v}[hold]

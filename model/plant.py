@@ -9,6 +9,9 @@ from .blocks import Blocks, BlocksError
 RATIOS = {0: 14, 1: 16, 2: 18}
 HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
 
+# a held vint this close to its tap is taken as on it
+HOLD_SETTLED_V = 1e-6
+
 
 class PlantError(RuntimeError):
     pass
@@ -61,7 +64,9 @@ class Plant:
     between events (vint a ramp on Ci and the vint varactor, vprop an exponential on
     Cp and the vprop varactor through R and the vcm buffer), and the fb phase is
     integrated over pieces no longer than a quarter period or half the vprop time
-    constant. fb reaches the PFD and the counter one divider delay after the ring
+    constant. A held vint settles onto its tap with the hold's time constant, and a floating
+    vint with the PFD disabled and no cal line on the integral pump moves with that pump's
+    idle current. fb reaches the PFD and the counter one divider delay after the ring
     completes N cycles. Above the dividers' proven range fb counts half the ring's
     cycles, as a divider that drops edges does.
     """
@@ -131,6 +136,8 @@ class Plant:
             current_int += self.pump_int.current("source", self.icode, self.vint)
         if dn or dn_i:
             current_int -= self.pump_int.current("sink", self.icode, self.vint)
+        if not (self.pfd_en or up_i or dn_i):
+            current_int += self.pump_int.idle(self.vint)
         current_prop = 0.0
         if up or up_p:
             current_prop += self.pump_prop.current("source", self.pcode, self.vprop)
@@ -142,8 +149,14 @@ class Plant:
         """Closed forms of both nodes from the present state and currents."""
         current_int, current_prop = self._currents()
         vint0, vprop0 = self.vint, self.vprop
+        slope = 0.0
+        settling = None
         if self.hold:
-            slope = 0.0
+            tap = self.filter.tap(self.hold)
+            if self.filter.hold_tau_s is not None and abs(vint0 - tap) > HOLD_SETTLED_V:
+                settling = self.filter.hold_tau_s
+            else:
+                vint0 = self.vint = tap
         else:
             slope = current_int / (self.filter.ci_f + self.varactor.cint(vint0))
         tau = self.resistance * (self.filter.cp_f + self.varactor.cprop(vprop0))
@@ -152,11 +165,15 @@ class Plant:
         low_p, high_p = self.pump_prop.low, self.pump_prop.high
 
         def nodes(span):
-            vint = min(max(vint0 + slope * span, low_i), high_i)
+            if settling is not None:
+                vint = tap + (vint0 - tap) * math.exp(-span / settling)
+            else:
+                vint = min(max(vint0 + slope * span, low_i), high_i)
             vprop = target + (vprop0 - target) * math.exp(-span / tau)
             return vint, min(max(vprop, low_p), high_p)
 
-        pinned_int = slope == 0.0 or (slope > 0 and vint0 >= high_i) or (slope < 0 and vint0 <= low_i)
+        pinned_int = ((slope == 0.0 and settling is None) or (slope > 0 and vint0 >= high_i)
+                      or (slope < 0 and vint0 <= low_i))
         pinned_prop = (abs(vprop0 - target) < 1e-12 or (vprop0 >= high_p and target >= high_p)
                        or (vprop0 <= low_p and target <= low_p))
         return nodes, tau, pinned_int and pinned_prop
@@ -223,7 +240,7 @@ class Plant:
 
     def step(self, band, icode, pcode, hold=0, pfd_en=0, cal_up_i=0, cal_dn_i=0, cal_up_p=0, cal_dn_p=0):
         self._set(band, icode, pcode, hold, pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p)
-        if self.hold:
+        if self.hold and self.filter.hold_tau_s is None:
             self.vint = self.filter.tap(self.hold)
         if not self.pfd_en:
             self.pfd = 0
