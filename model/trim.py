@@ -1,18 +1,21 @@
 """Calibration arithmetic: band search, reach check, gain trims and lock detection.
 
 The RTL implements the same arithmetic and is checked against these functions. Every
-count is the number of fb rising edges in WINDOW reference cycles.
+count is the number of fb rising edges in WINDOW reference cycles, except the two integral
+counts, which run over INT_WINDOW.
 """
 
 import dataclasses
 from fractions import Fraction
 
 WINDOW = 2048
+INT_WINDOW = 16384
 TARGET = 2048
+POWER_UP_WAIT = 16384
 HOLD_WAIT = 1200
 SETTLE_WAIT = 32
 LOCK_WAIT = 1024
-TEST_CYCLES = 7
+TEST_CYCLES = 6
 BANDS = 32
 CODE_MIN, CODE_MAX = 1, 31
 PROP_TEST_CODE = 4
@@ -22,6 +25,16 @@ LOCK_WINDOWS = 16
 
 HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
 
+REFERENCE_PERIOD = 1 / 400e6
+
+# the trim's currents bypass the PFD, so its targets carry the PFD's nominal gain
+PFD_GAIN_NOMINAL = 1.15
+LOOP_KPROP = 3.8e7
+LOOP_OMEGA_N2 = 2.4e14
+
+KP_DEFAULT = round(LOOP_KPROP / PFD_GAIN_NOMINAL * 2 * PROP_TEST_CODE * WINDOW * REFERENCE_PERIOD)
+KI_DEFAULT = round(LOOP_OMEGA_N2 / PFD_GAIN_NOMINAL * TEST_CYCLES * INT_WINDOW * REFERENCE_PERIOD ** 2)
+
 
 class TrimError(ValueError):
     pass
@@ -29,8 +42,8 @@ class TrimError(ValueError):
 
 @dataclasses.dataclass
 class Registers:
-    kp: int = 1556
-    ki: int = 43
+    kp: int = KP_DEFAULT
+    ki: int = KI_DEFAULT
     pcode: int = 16
     icode: int = 8
     band_min: int = 0
@@ -50,14 +63,20 @@ def clamp(value, low=CODE_MIN, high=CODE_MAX):
     return min(max(value, low), high)
 
 
-def kprop_target(kp=Registers.kp, period=1 / 400e6):
-    """Kprop in 1/s that pcode = KP / D_p gives, since D_p counts twice Ip(4) R Kvp / N over WINDOW periods."""
+def kprop_target(kp=Registers.kp, period=REFERENCE_PERIOD):
+    """Kprop in 1/s that pcode = KP / D_p gives, since D_p counts twice Ip(4) R Kvp / N over WINDOW periods.
+
+    The PFD's gain is not in it: the loop's Kprop is this times that gain.
+    """
     return kp / (2 * PROP_TEST_CODE * WINDOW * period)
 
 
-def omega_n2_target(ki=Registers.ki, period=1 / 400e6):
-    """omega_n^2 in 1/s^2 that icode = KI c / D_i gives, since D_i counts 2 TEST_CYCLES periods of Ii(c)."""
-    return ki / (2 * TEST_CYCLES * WINDOW * period ** 2)
+def omega_n2_target(ki=Registers.ki, period=REFERENCE_PERIOD):
+    """omega_n^2 in 1/s^2 that icode = KI c / D_i gives, since D_i counts TEST_CYCLES periods of Ii(c) over INT_WINDOW.
+
+    The PFD's gain is not in it: the loop's omega_n^2 is this times that gain.
+    """
+    return ki / (TEST_CYCLES * INT_WINDOW * period ** 2)
 
 
 def search_band(count, band_min=0):
@@ -117,6 +136,21 @@ def reach(count, band, band_min=0):
         band += move
 
 
+def lock_below(search_taken, search_band, band):
+    """Whether the lock sits below vcm in the band that the reach kept.
+
+    A band that the search kept is fast at vcm when its count there lies above the target,
+    so its lock sits below vcm. A band that the reach moved to lies on the side it moved from:
+    one band slower when even vlo read fast.
+    """
+    if band != search_band:
+        return band > search_band
+    counts = [count for number, count in search_taken if number == band]
+    if not counts:
+        raise TrimError(f"the search took no count at band {band}")
+    return counts[-1] > TARGET
+
+
 def proportional_code(count_up, count_down, kp):
     """pcode from the counts at code 4 with the whole current up and then down; None on failure."""
     difference = count_up - count_down
@@ -125,9 +159,14 @@ def proportional_code(count_up, count_down, kp):
     return clamp(round_half_away(kp, difference))
 
 
-def integral_code(count_first, count_second, code, ki):
-    """icode from the counts after half the test charge down and then the whole charge up."""
+def integral_code(count_first, count_second, code, ki, below=False):
+    """icode from the counts at the locked vint and after the test charge moved it away from vcm.
+
+    Below vcm the charge is removed, so the second count is the lower one.
+    """
     difference = count_second - count_first
+    if below:
+        difference = -difference
     if difference <= 0:
         return None
     return clamp(round_half_away(ki * code, difference))
@@ -136,10 +175,11 @@ def integral_code(count_first, count_second, code, ki):
 class LockDetector:
     """Free-running reference and fb counters compared every LOCK_SAMPLE reference cycles.
 
-    The first sample after closing is the reference difference. Lock is declared after
-    LOCK_WINDOWS successive samples within one count of it; before lock, a sample
-    further off becomes the new reference. Once locked, a change of two or more, or a
-    vmon flag, is loss of lock.
+    The first sample after closing is the reference difference. Lock is declared at the
+    first sample, LOCK_WINDOWS or more successive samples within one count of it, that
+    equals it again, so a drift of a whole count over the windows is never lock; before
+    lock, a sample further off becomes the new reference. Once locked, a change of two or
+    more, or a vmon flag, is loss of lock.
     """
 
     def __init__(self):
@@ -167,8 +207,8 @@ class LockDetector:
                 self.locked, self.lost = False, True
             return
         if abs(difference - self.reference) <= 1:
-            self.good += 1
-            self.locked = self.good >= LOCK_WINDOWS
+            self.good = min(self.good + 1, LOCK_WINDOWS)
+            self.locked = self.good >= LOCK_WINDOWS and difference == self.reference
         else:
             self.reference = difference
             self.good = 0
@@ -188,6 +228,7 @@ class Calibration:
     count_first: int = 0
     count_second: int = 0
     test_code: int = 0
+    below: bool = False
     locked: bool = False
     lock_cycles: int = 0
     cycles: int = 0
@@ -227,11 +268,11 @@ class Sequencer:
                 self.detector.update(sample)
         return edges
 
-    def count(self):
-        start = max(self.last_hold + HOLD_WAIT, self.last_change + SETTLE_WAIT)
+    def count(self, window=WINDOW):
+        start = max(self.last_hold + HOLD_WAIT, self.last_change + SETTLE_WAIT, POWER_UP_WAIT)
         if start > self.cycle:
             self.run(start - self.cycle)
-        return self.run(WINDOW)
+        return self.run(window)
 
     def count_band(self, band):
         self.set(band=band, hold=HOLD_CM)
@@ -260,11 +301,12 @@ def calibrate(plant, registers=None, close_cycles=16384):
         return result
 
     # band search and reach
-    band, result.search = search_band(sequencer.count_band, registers.band_min)
-    band, bracketed, result.reach = reach(sequencer.count_reach, band, registers.band_min)
+    searched, result.search = search_band(sequencer.count_band, registers.band_min)
+    band, bracketed, result.reach = reach(sequencer.count_reach, searched, registers.band_min)
     result.band = band
     if not bracketed:
         return fail("no band brackets the target")
+    result.below = lock_below(result.search, searched, band)
 
     # proportional trim
     sequencer.set(hold=HOLD_CM, pcode=PROP_TEST_CODE, cal_up_p=1)
@@ -283,18 +325,16 @@ def calibrate(plant, registers=None, close_cycles=16384):
     sequencer.set(pfd_en=0)
     code = registers.icode
     result.test_code = code
-    sequencer.set(cal_dn_i=1)
+    away, back = ("cal_dn_i", "cal_up_i") if result.below else ("cal_up_i", "cal_dn_i")
+    result.count_first = sequencer.count(INT_WINDOW)
+    sequencer.set(**{away: 1})
     sequencer.run(TEST_CYCLES)
-    sequencer.set(cal_dn_i=0)
-    result.count_first = sequencer.count()
-    sequencer.set(cal_up_i=1)
-    sequencer.run(2 * TEST_CYCLES)
-    sequencer.set(cal_up_i=0)
-    result.count_second = sequencer.count()
-    sequencer.set(cal_dn_i=1)
+    sequencer.set(**{away: 0})
+    result.count_second = sequencer.count(INT_WINDOW)
+    sequencer.set(**{back: 1})
     sequencer.run(TEST_CYCLES)
-    sequencer.set(cal_dn_i=0)
-    icode = integral_code(result.count_first, result.count_second, code, registers.ki)
+    sequencer.set(**{back: 0})
+    icode = integral_code(result.count_first, result.count_second, code, registers.ki, result.below)
     if icode is None:
         return fail("the integral counts do not rise with the pump")
     result.icode = icode

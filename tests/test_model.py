@@ -102,15 +102,15 @@ def test_gains_by_hand():
     assert gains.tau == pytest.approx(1520 * 1e-12, rel=1e-9)
 
 
-def test_gains_follow_the_trim_targets_at_nominal_codes():
+def test_gains_at_nominal_codes_meet_the_loop_targets_before_the_pfd_gain():
     gains = loop.gains(Blocks(synthetic()), 1, 21, 16, 17)
-    assert gains.kprop / trim.kprop_target() == pytest.approx(1.007, abs=0.01)
-    assert gains.omega_n2 / trim.omega_n2_target() == pytest.approx(1.0, abs=0.01)
+    assert gains.kprop / trim.LOOP_KPROP == pytest.approx(1.007, abs=0.01)
+    assert gains.omega_n2 / trim.LOOP_OMEGA_N2 == pytest.approx(1.0, abs=0.01)
 
 
 def test_trim_targets_by_hand():
-    assert trim.kprop_target() == pytest.approx(1556 / (8 * 2048 * 2.5e-9))
-    assert trim.omega_n2_target() == pytest.approx(43 / (14 * 2048 * 2.5e-9 ** 2))
+    assert trim.kprop_target() == pytest.approx(1353 / (8 * 2048 * 2.5e-9))
+    assert trim.omega_n2_target() == pytest.approx(128 / (6 * 16384 * 2.5e-9 ** 2))
 
 
 # settling
@@ -440,7 +440,7 @@ def test_calibration_fails_on_a_reversed_proportional_count():
 def test_calibration_fails_on_a_flat_integral_count():
     result = trim.calibrate(CountingPlant("int"), close_cycles=256)
     assert result.cal_fail
-    assert result.pcode == trim.round_half_away(1556, result.count_up - result.count_down)
+    assert result.pcode == trim.round_half_away(trim.Registers.kp, result.count_up - result.count_down)
     assert result.count_first == result.count_second
     assert "integral" in result.failure
 
