@@ -26,7 +26,7 @@ module athryn_ctrl (
   output logic       cal_fail
 );
 
-  localparam int unsigned CountWidth = 14;
+  localparam int unsigned CountWidth = 15;
 
   logic                  ref_rst_n;
   logic                  fb_rst_n;

@@ -1,5 +1,7 @@
-module cal_sequencer #(
-  parameter int unsigned CountWidth = 14
+module cal_sequencer
+  import athryn_pkg::*;
+#(
+  parameter int unsigned CountWidth = 15
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,
@@ -36,7 +38,10 @@ module cal_sequencer #(
   localparam int unsigned HoldWait   = 1200;
   localparam int unsigned SettleWait = 32;
   localparam int unsigned LockWait   = 1024;
-  localparam int unsigned TestPulse  = 7;
+
+  // the vcm buffer's filtered reference settles after power-up before the first count
+  localparam int unsigned PowerUpWait = 16384;
+  localparam int unsigned PowerUpWidth = $clog2(PowerUpWait) + 1;
 
   // fb_count_i trails fb_clk by the synchroniser and the Gray decode, so every wait is
   // lengthened by that much to keep the whole counted window clear of the change
@@ -66,7 +71,6 @@ module cal_sequencer #(
     StPropDown,
     StPropDivide,
     StIntSettle,
-    StIntRemove,
     StIntFirst,
     StIntAdd,
     StIntSecond,
@@ -101,6 +105,7 @@ module cal_sequencer #(
   logic [CountWidth-1:0] low_count_q, low_count_d;
   logic                  moved_q, moved_d;
   logic                  moved_slower_q, moved_slower_d;
+  logic                  below_q, below_d;
 
   logic [CountWidth-1:0] prop_difference_q, prop_difference_d;
   logic [CountWidth-1:0] int_difference_q, int_difference_d;
@@ -109,8 +114,10 @@ module cal_sequencer #(
   logic [10:0] since_hold_q, since_hold_d;
   logic [5:0]  since_change_q, since_change_d;
   logic        quiet;
+  logic [PowerUpWidth-1:0] since_reset_q;
+  logic                    powered;
 
-  logic                  meter_start, meter_done;
+  logic                  meter_start, meter_done, meter_long;
   logic [CountWidth-1:0] meter_count;
   logic                  divider_start, divider_done;
   logic [12:0]           divider_numerator;
@@ -162,6 +169,7 @@ module cal_sequencer #(
     low_count_d        = low_count_q;
     moved_d            = moved_q;
     moved_slower_d     = moved_slower_q;
+    below_d            = below_q;
     prop_difference_d  = prop_difference_q;
     int_difference_d   = int_difference_q;
     timer_d            = timer_q;
@@ -188,6 +196,7 @@ module cal_sequencer #(
         floor_counted_d = 1'b0;
         moved_d         = 1'b0;
         moved_slower_d  = 1'b0;
+        below_d         = 1'b0;
         state_d         = StSearchTrial;
       end
 
@@ -230,6 +239,7 @@ module cal_sequencer #(
           band_counted_d = floor_counted_q;
         end else if (code_q == 5'd31) begin
           band_d      = code_q;
+          below_d     = band_count_q > TargetCount;
           hold_d      = HoldLow;
           meter_start = 1'b1;
           state_d     = StReachLow;
@@ -259,6 +269,7 @@ module cal_sequencer #(
           end else begin
             band_d = code_q;
           end
+          below_d     = (band_d == band_q) ? meter_count > TargetCount : band_count_q > TargetCount;
           hold_d      = HoldLow;
           meter_start = 1'b1;
           state_d     = StReachLow;
@@ -296,6 +307,7 @@ module cal_sequencer #(
             band_d         = band_q - 5'd1;
             moved_d        = 1'b1;
             moved_slower_d = 1'b0;
+            below_d        = 1'b0;
             hold_d         = HoldLow;
             meter_start    = 1'b1;
             state_d        = StReachLow;
@@ -307,6 +319,7 @@ module cal_sequencer #(
             band_d         = band_q + 5'd1;
             moved_d        = 1'b1;
             moved_slower_d = 1'b1;
+            below_d        = 1'b1;
             hold_d         = HoldLow;
             meter_start    = 1'b1;
             state_d        = StReachLow;
@@ -355,28 +368,19 @@ module cal_sequencer #(
         end else if (timer_q != '0) begin
           timer_d = timer_q - 11'd1;
         end else begin
-          pfd_en_d     = 1'b0;
-          cal_dn_int_d = 1'b1;
-          timer_d      = 11'(TestPulse - 1);
-          state_d      = StIntRemove;
+          pfd_en_d    = 1'b0;
+          meter_start = 1'b1;
+          state_d     = StIntFirst;
         end
       end
 
-      StIntRemove: begin
-        if (timer_q != '0) begin
-          timer_d = timer_q - 11'd1;
-        end else begin
-          cal_dn_int_d = 1'b0;
-          meter_start  = 1'b1;
-          state_d      = StIntFirst;
-        end
-      end
-
+      // the test charge moves vint further from vcm, on the side where the band's vcm count put the lock
       StIntFirst: begin
         if (meter_done) begin
           first_count_d = meter_count;
-          cal_up_int_d  = 1'b1;
-          timer_d       = 11'(2 * TestPulse - 1);
+          cal_up_int_d  = !below_q;
+          cal_dn_int_d  = below_q;
+          timer_d       = 11'(TestCycles - 1);
           state_d       = StIntAdd;
         end
       end
@@ -386,6 +390,7 @@ module cal_sequencer #(
           timer_d = timer_q - 11'd1;
         end else begin
           cal_up_int_d = 1'b0;
+          cal_dn_int_d = 1'b0;
           meter_start  = 1'b1;
           state_d      = StIntSecond;
         end
@@ -393,9 +398,10 @@ module cal_sequencer #(
 
       StIntSecond: begin
         if (meter_done) begin
-          int_difference_d = meter_count - first_count_q;
-          cal_dn_int_d     = 1'b1;
-          timer_d          = 11'(TestPulse - 1);
+          int_difference_d = below_q ? first_count_q - meter_count : meter_count - first_count_q;
+          cal_up_int_d     = below_q;
+          cal_dn_int_d     = !below_q;
+          timer_d          = 11'(TestCycles - 1);
           state_d          = StIntRestore;
         end
       end
@@ -404,6 +410,7 @@ module cal_sequencer #(
         if (timer_q != '0) begin
           timer_d = timer_q - 11'd1;
         end else begin
+          cal_up_int_d = 1'b0;
           cal_dn_int_d = 1'b0;
           if (positive(int_difference_q)) begin
             divider_start = 1'b1;
@@ -465,17 +472,31 @@ module cal_sequencer #(
     end
   end
 
-  assign quiet = since_hold_q >= 11'(HoldWait + SyncLatency) &&
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      since_reset_q <= '0;
+    end else if (!powered) begin
+      since_reset_q <= since_reset_q + PowerUpWidth'(1);
+    end
+  end
+
+  assign powered = since_reset_q == PowerUpWidth'(PowerUpWait);
+
+  assign quiet = powered && since_hold_q >= 11'(HoldWait + SyncLatency) &&
                  since_change_q >= 6'(SettleWait + SyncLatency);
+
+  assign meter_long = state_q == StIntFirst || state_q == StIntSecond;
 
   count_meter #(
     .CountWidth (CountWidth),
-    .Window     (Window)
+    .Window     (Window),
+    .LongWindow (IntWindow)
   ) u_meter (
     .clk_i,
     .rst_ni,
     .clear_i    (restart),
     .start_i    (meter_start),
+    .long_i     (meter_long),
     .quiet_i    (quiet),
     .fb_count_i,
     .done_o     (meter_done),
@@ -500,8 +521,8 @@ module cal_sequencer #(
     if (!rst_ni) begin
       state_q           <= StStart;
       band_q            <= StartBand;
-      pcode_q           <= 5'd16;
-      icode_q           <= 5'd8;
+      pcode_q           <= PcodeDefault;
+      icode_q           <= IcodeDefault;
       hold_q            <= HoldMid;
       pfd_en_q          <= 1'b0;
       cal_up_int_q      <= 1'b0;
@@ -519,6 +540,7 @@ module cal_sequencer #(
       low_count_q       <= '0;
       moved_q           <= 1'b0;
       moved_slower_q    <= 1'b0;
+      below_q           <= 1'b0;
       prop_difference_q <= '0;
       int_difference_q  <= '0;
       timer_q           <= '0;
@@ -546,6 +568,7 @@ module cal_sequencer #(
       low_count_q       <= low_count_d;
       moved_q           <= moved_d;
       moved_slower_q    <= moved_slower_d;
+      below_q           <= below_d;
       prop_difference_q <= prop_difference_d;
       int_difference_q  <= int_difference_d;
       timer_q           <= timer_d;

@@ -1,18 +1,20 @@
 module count_meter #(
-  parameter int unsigned CountWidth = 14,
-  parameter int unsigned Window     = 2048
+  parameter int unsigned CountWidth = 15,
+  parameter int unsigned Window     = 2048,
+  parameter int unsigned LongWindow = 16384
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,
   input  logic                  clear_i,
   input  logic                  start_i,
+  input  logic                  long_i,
   input  logic                  quiet_i,
   input  logic [CountWidth-1:0] fb_count_i,
   output logic                  done_o,
   output logic [CountWidth-1:0] count_o
 );
 
-  localparam int unsigned TimerWidth = $clog2(Window);
+  localparam int unsigned TimerWidth = $clog2(LongWindow > Window ? LongWindow : Window);
 
   typedef enum logic [1:0] {
     MeterIdle,
@@ -43,7 +45,7 @@ module count_meter #(
       MeterWait: begin
         if (quiet_i) begin
           first_d = fb_count_i;
-          timer_d = TimerWidth'(Window - 1);
+          timer_d = long_i ? TimerWidth'(LongWindow - 1) : TimerWidth'(Window - 1);
           state_d = MeterCount;
         end
       end

@@ -1,5 +1,7 @@
-module ctrl_regs #(
-  parameter int unsigned CountWidth = 14
+module ctrl_regs
+  import athryn_pkg::*;
+#(
+  parameter int unsigned CountWidth = 15
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,
@@ -66,10 +68,10 @@ module ctrl_regs #(
       restart_on_loss_q <= 1'b1;
       mode_q            <= 2'd1;
       band_min_q        <= 5'd0;
-      kp_q              <= 12'd1556;
-      ki_q              <= 8'd43;
-      pcode_default_q   <= 5'd16;
-      icode_default_q   <= 5'd8;
+      kp_q              <= KpDefault;
+      ki_q              <= KiDefault;
+      pcode_default_q   <= PcodeDefault;
+      icode_default_q   <= IcodeDefault;
       restart_q         <= 1'b0;
     end else begin
       restart_q <= 1'b0;

@@ -1,5 +1,5 @@
 module gray_sync #(
-  parameter int unsigned Width = 14
+  parameter int unsigned Width = 15
 ) (
   input  logic             clk_i,
   input  logic             rst_ni,

@@ -1,5 +1,5 @@
 module lock_detector #(
-  parameter int unsigned CountWidth = 14
+  parameter int unsigned CountWidth = 15
 ) (
   input  logic                  clk_i,
   input  logic                  rst_ni,
@@ -61,8 +61,12 @@ module lock_detector #(
           good_d       = '0;
         end
       end else if (near) begin
-        good_d = good_q + 5'd1;
-        if (good_q == 5'(LockWindows - 1)) begin
+        // lock also needs the phase back at the first window's, since a steady frequency error
+        // can stay within one count for all 16 windows
+        if (good_q != 5'(LockWindows)) begin
+          good_d = good_q + 5'd1;
+        end
+        if (good_q >= 5'(LockWindows - 1) && deviation == '0) begin
           locked_d = 1'b1;
         end
       end else begin
