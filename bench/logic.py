@@ -11,7 +11,7 @@ import xml.etree.ElementTree as ElementTree
 
 from model import trim
 from model.blocks import Blocks, BlocksError
-from model.plant import RATIOS  # noqa: F401
+from model.plant import RATIOS, Plant
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -58,12 +58,14 @@ class Expected:
     icode: int | None
     cal_fail: bool
     reason: str = ""
+    pcodes: frozenset = frozenset()
+    icodes: frozenset = frozenset()
 
 
 QUIET = (0, 0, 0, 0)
 
 
-def replay(records, band_min=0, kp=1556, ki=43, icode_default=8):
+def replay(records, band_min=0, kp=trim.Registers.kp, ki=trim.Registers.ki, icode_default=trim.Registers.icode):
     """The model's trim fed with the counts that the logic took, in the order it took them.
 
     Every count that the model asks for must be the next record, taken with the band, hold,
@@ -89,8 +91,8 @@ def replay(records, band_min=0, kp=1556, ki=43, icode_default=8):
         side = "vlo" if hold == trim.HOLD_LOW else "vhi"
         return take(f"the reach at band {band} on {side}", band=band, hold=hold, cal=QUIET, pfd_en=0)
 
-    band, _ = trim.search_band(band_count, band_min)
-    band, bracketed, _ = trim.reach(reach_count, band, band_min)
+    searched, search_taken = trim.search_band(band_count, band_min)
+    band, bracketed, _ = trim.reach(reach_count, searched, band_min)
     if not bracketed:
         expected = Expected(band, None, None, True, "no band brackets the target")
     else:
@@ -106,7 +108,8 @@ def replay(records, band_min=0, kp=1556, ki=43, icode_default=8):
                          icode=icode_default, cal=QUIET, pfd_en=0)
             second = take("the second integral count", band=band, hold=trim.HOLD_FREE, pcode=pcode,
                           icode=icode_default, cal=QUIET, pfd_en=0)
-            icode = trim.integral_code(first, second, icode_default, ki)
+            below = trim.lock_below(search_taken, searched, band)
+            icode = trim.integral_code(first, second, icode_default, ki, below)
             if icode is None:
                 expected = Expected(band, pcode, None, True, "the integral counts do not rise")
             else:
@@ -114,6 +117,31 @@ def replay(records, band_min=0, kp=1556, ki=43, icode_default=8):
     if queue:
         raise ReplayError(f"the logic took {len(queue)} more counts than the model")
     return expected
+
+
+def codes_within_a_count(code_of, first, second):
+    """Codes that two counts give when each of them may read one edge off."""
+    codes = {code_of(first + a, second + b) for a in (-1, 0, 1) for b in (-1, 0, 1)}
+    return frozenset(code for code in codes if code is not None)
+
+
+def model_expected(blocks, mode, band_min=0):
+    """Band and codes that the model's trim chooses on a plant of the same tables.
+
+    The logic counts the edges of an oscillator that follows the plant's fb period a cycle
+    at a time, so each of its counts may differ from the model's by one edge. Besides the
+    model's codes, the codes that such counts give are accepted.
+    """
+    registers = trim.Registers(band_min=band_min)
+    result = trim.calibrate(Plant(blocks, mode), registers, close_cycles=0)
+    if result.cal_fail:
+        return Expected(result.band, None, None, True, result.failure)
+    pcodes = codes_within_a_count(lambda up, down: trim.proportional_code(up, down, registers.kp),
+                                  result.count_up, result.count_down)
+    icodes = codes_within_a_count(
+        lambda first, second: trim.integral_code(first, second, result.test_code, registers.ki, result.below),
+        result.count_first, result.count_second)
+    return Expected(result.band, result.pcode, result.icode, False, pcodes=pcodes, icodes=icodes)
 
 
 def compare(expected, band, pcode, icode, cal_fail):
@@ -124,10 +152,11 @@ def compare(expected, band, pcode, icode, cal_fail):
     if band != expected.band:
         problems.append(f"band is {band}, the model gives {expected.band}")
     if not expected.cal_fail:
-        if pcode != expected.pcode:
-            problems.append(f"pcode is {pcode}, the model gives {expected.pcode}")
-        if icode != expected.icode:
-            problems.append(f"icode is {icode}, the model gives {expected.icode}")
+        for name, value, code, near in (("pcode", pcode, expected.pcode, expected.pcodes),
+                                        ("icode", icode, expected.icode, expected.icodes)):
+            if value != code and value not in near:
+                problems.append(f"{name} is {value}, the model gives {code}" +
+                                (f" ({', '.join(map(str, sorted(near)))} with a count one edge off)" if near else ""))
     return problems
 
 
@@ -147,15 +176,31 @@ def gain_errors(kprop, omega2):
 
 # band maps
 
+# vint points of a kinked band about vcm; the monotone cubic bends only within 2 mV of vcm
+KINK_OFFSETS = (-0.2, -0.12, -0.06, -0.03, -0.015, -0.006, -0.002, 0.0, 0.002, 0.006, 0.015, 0.03, 0.06,
+                0.12, 0.2)
+
 def corner_blocks(name):
     return Blocks.load(CASES / f"blocks_{name}.json")
 
 
-def map_blocks(name):
-    """A hand-written band map of fitted bands on the pumps, filter and varactors of its base file.
+def kinked_band(number, centre, vcm, below, above, kvp, scale):
+    """Table band whose Kvi steps from below to above at vcm, and its prop table."""
+    vint = [vcm + offset for offset in KINK_OFFSETS]
+    frequency = [centre + scale * (below if offset < 0 else above) * offset for offset in KINK_OFFSETS]
+    vprop = [vcm + offset for offset in (-0.2, -0.1, 0.0, 0.1, 0.2)]
+    prop = [centre + scale * kvp * (value - vcm) for value in vprop]
+    return ({"band": number, "vint_v": vint, "frequency_hz": frequency},
+            {"band": number, "vprop_v": vprop, "frequency_hz": prop})
 
-    Gains are given at gain_reference_hz and scale with the square of each band's frequency,
-    as a varactor's share of the ring's load does.
+
+def map_blocks(name):
+    """A hand-written band map on the pumps, filter and varactors of its base file.
+
+    Bands are quadratic fits, or tables whose Kvi steps at vcm where the map gives
+    kvi_below_hz_per_v and kvi_above_hz_per_v. Gains are given at gain_reference_hz and scale
+    with the square of each band's frequency, as a varactor's share of the ring's load does.
+    The map may add the hold's time constant and the integral pump's idle current.
     """
     path = CASES / f"map_{name}.json"
     try:
@@ -164,30 +209,48 @@ def map_blocks(name):
         raise BlocksError(f"{path.name}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise BlocksError(f"{path.name}: not valid JSON ({error.msg} at line {error.lineno})") from None
+    kinked = "kvi_below_hz_per_v" in data
+    keys = ("kvi_below_hz_per_v", "kvi_above_hz_per_v") if kinked else ("kvi_hz_per_v", "kvi2_hz_per_v2")
     try:
         base = Blocks.load(CASES / data["base"])
+        generated_by = str(data["generated_by"])
         centres = data["band_f0_hz"]
         reference = float(data["gain_reference_hz"])
-        gains = {key: float(data[key]) for key in ("kvi_hz_per_v", "kvi2_hz_per_v2", "kvp_hz_per_v")}
+        gains = {key: float(data[key]) for key in keys + ("kvp_hz_per_v",)}
     except (KeyError, TypeError, ValueError) as error:
         raise BlocksError(f"{path.name}: missing or unreadable entry {error}") from None
     if not isinstance(centres, list) or len(centres) != 32:
         raise BlocksError(f"{path.name}: band_f0_hz must list 32 bands")
     ring = dict(base.data["ring"])
+    vcm = base.ring.vcm
     bands = []
+    props = []
     for number, centre in enumerate(centres):
         scale = (float(centre) / reference) ** 2
-        bands.append({"band": number, "fit": {"f0_hz": float(centre),
-                                              "kvi_hz_per_v": gains["kvi_hz_per_v"] * scale,
-                                              "kvi2_hz_per_v2": gains["kvi2_hz_per_v2"] * scale,
-                                              "kvp_hz_per_v": gains["kvp_hz_per_v"] * scale,
-                                              "span_v": float(data.get("span_v", 0.12))}})
+        if kinked:
+            band, prop = kinked_band(number, float(centre), vcm, gains["kvi_below_hz_per_v"],
+                                     gains["kvi_above_hz_per_v"], gains["kvp_hz_per_v"], scale)
+            bands.append(band)
+            props.append(prop)
+        else:
+            bands.append({"band": number, "fit": {"f0_hz": float(centre),
+                                                  "kvi_hz_per_v": gains["kvi_hz_per_v"] * scale,
+                                                  "kvi2_hz_per_v2": gains["kvi2_hz_per_v2"] * scale,
+                                                  "kvp_hz_per_v": gains["kvp_hz_per_v"] * scale,
+                                                  "span_v": float(data.get("span_v", 0.12))}})
     ring["bands"] = bands
-    ring["prop"] = []
+    ring["prop"] = props
     divider = dict(base.data["divider"])
     if "divider_fmax_hz" in data:
         divider["fmax_hz"] = float(data["divider_fmax_hz"])
-    return base.replaced(ring=ring, divider=divider)
+    filt = dict(base.data["filter"])
+    pumps = json.loads(json.dumps(base.data["pumps"]))
+    if "hold_tau_s" in data:
+        filt["hold_tau_s"] = data["hold_tau_s"]
+    if "idle_voltage_v" in data or "idle_a" in data:
+        pumps["int"]["idle_voltage_v"] = data.get("idle_voltage_v")
+        pumps["int"]["idle_a"] = data.get("idle_a")
+    return base.replaced(ring=ring, divider=divider, filter=filt, pumps=pumps, generated_by=generated_by)
 
 
 def scaled_blocks(blocks, scale):

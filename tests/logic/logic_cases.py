@@ -2,7 +2,7 @@ import math
 import random
 
 import cocotb
-from cocotb.triggers import FallingEdge
+from cocotb.triggers import FallingEdge, Timer
 
 from bench import logic as bench
 from model import loop, trim
@@ -11,7 +11,7 @@ from model.plant import Plant
 # probe fields, lowest bit first
 FIELDS = (("band", 5), ("icode", 5), ("pcode", 5), ("mode", 2), ("hold", 2), ("pfd_en", 1),
           ("cal_up_i", 1), ("cal_dn_i", 1), ("cal_up_p", 1), ("cal_dn_p", 1), ("locked", 1), ("lost", 1),
-          ("cal_fail", 1), ("rdata", 8), ("step", 3), ("done", 1), ("count", 14))
+          ("cal_fail", 1), ("rdata", 8), ("step", 3), ("done", 1), ("count", 15))
 
 STEP_START, STEP_CLOSED, STEP_FAILED = 1, 6, 7
 
@@ -25,10 +25,17 @@ MODES = (0, 1, 2)
 CONTROL, MODE, STATUS, BAND_MIN = 0x0, 0x1, 0x2, 0x3
 SEED = 20251
 
-# one calibration with its lock takes about 40000 cycles
-CALIBRATION_CYCLES = 60000
+# one calibration from reset with its lock takes about 84000 cycles
+CALIBRATION_CYCLES = 120000
 LOCK_CYCLES = 12000
 HALF_MAX_FS = 4_000_000_000
+
+# while a count runs with the PFD off the plant steps a chunk at a time and the fb oscillator
+# runs at the chunk's mean rate, so that cocotb wakes once a chunk rather than every cycle
+CHUNK = 256
+REF_PERIOD_PS = 2500
+METER_WAIT, METER_COUNT = 1, 2
+POWER_UP_WAIT = 16384
 
 
 class CaseError(AssertionError):
@@ -60,6 +67,7 @@ class Harness:
         self.force_flags = None
         self.random = random.Random(SEED)
         self.watch = []
+        self.register_cycles = 0
 
     async def reset(self):
         dut = self.dut
@@ -140,17 +148,66 @@ class Harness:
         for check in self.watch:
             check(out)
 
+    def chunk_allowed(self):
+        """Whether the next CHUNK cycles leave every output as it is."""
+        if self.fb_source != "plant" or self.outputs["pfd_en"] or self.force_flags is not None:
+            return False
+        sequencer = self.dut.u_ctrl.u_sequencer
+        state = sequencer.u_meter.state_q.value.to_unsigned()
+        if state == METER_COUNT:
+            return sequencer.u_meter.timer_q.value.to_unsigned() > CHUNK + 2
+        if state == METER_WAIT:
+            return sequencer.since_reset_q.value.to_unsigned() < POWER_UP_WAIT - CHUNK - 2
+        return False
+
+    async def chunk(self):
+        settings = self.settings()
+        rate = 0.0
+        for _ in range(CHUNK):
+            self.sample = self.plant.step(**settings)
+            period = self.sample.fb_period_s
+            rate += 1 / period if math.isfinite(period) and period > 0 else 0.0
+        rate /= CHUNK
+        half = HALF_MAX_FS if rate <= 0 else min(round(5e14 / rate), HALF_MAX_FS)
+        self.dut.fb_half_fs.value = max(half, 1)
+        self.dut.vint_flags.value = (self.sample.vint_high << 1) | self.sample.vint_low
+
+        # one wake-up for the chunk, ending on its last falling edge of ref_clk
+        await Timer((CHUNK - 1) * REF_PERIOD_PS + REF_PERIOD_PS // 2, unit="ps")
+        await FallingEdge(self.dut.ref_clk)
+        self.cycle += CHUNK
+        previous = self.outputs
+        self.outputs = out = decode(self.read_probe())
+        if out != previous:
+            changed = [key for key in out if out[key] != previous[key]]
+            raise CaseError(f"{', '.join(changed)} changed within a chunk ending at cycle {self.cycle}")
+        self.since_hold += CHUNK
+        self.since_change += CHUNK
+        for check in self.watch:
+            check(out)
+
+    async def advance(self, limit):
+        """One cycle, or a chunk where nothing changes; returns the cycles taken."""
+        # rdata follows a register write or a new address one cycle later
+        if self.register_cycles:
+            self.register_cycles -= 1
+        elif limit >= CHUNK and self.chunk_allowed():
+            await self.chunk()
+            return CHUNK
+        await self.cycle_once()
+        return 1
+
     async def run(self, cycles):
-        for _ in range(cycles):
-            await self.cycle_once()
+        while cycles > 0:
+            cycles -= await self.advance(cycles)
 
     async def run_until(self, condition, limit, what):
-        for _ in range(limit):
+        while limit > 0:
             if condition(self.outputs):
                 return
-            await self.cycle_once()
+            limit -= await self.advance(limit)
         if not condition(self.outputs):
-            raise CaseError(f"{what} did not happen within {limit} cycles")
+            raise CaseError(f"{what} did not happen within its limit of cycles")
 
     async def calibrate(self, limit=CALIBRATION_CYCLES):
         await self.run_until(lambda out: out["step"] in (STEP_CLOSED, STEP_FAILED), limit,
@@ -165,11 +222,13 @@ class Harness:
         dut.reg_we.value = 1
         await self.cycle_once()
         dut.reg_we.value = 0
+        self.register_cycles = 2
 
     async def read(self, address):
         self.dut.reg_addr.value = address
         await self.cycle_once()
         await self.cycle_once()
+        self.register_cycles = 2
         return self.outputs["rdata"]
 
     def check_replay(self, band_min=0, index=-1):
@@ -184,6 +243,15 @@ class Harness:
         problems = bench.compare(expected, out["band"], out["pcode"], out["icode"], out["cal_fail"])
         if problems:
             raise CaseError("; ".join(problems))
+        return expected
+
+    def check_model(self, band_min=0):
+        """The logic's result against the model's trim on a plant of the same tables."""
+        out = self.outputs
+        expected = bench.model_expected(self.blocks, out["mode"], band_min)
+        problems = bench.compare(expected, out["band"], out["pcode"], out["icode"], out["cal_fail"])
+        if problems:
+            raise CaseError("against the model's trim: " + "; ".join(problems))
         return expected
 
     def check_gains(self):
@@ -249,6 +317,7 @@ def never(key, what):
 async def search(dut, corner, mode):
     harness = await start(dut, bench.corner_blocks(corner), mode)
     await calibrate_and_lock(harness)
+    harness.check_model()
     out = harness.outputs
     log(dut, f"{corner} N {bench.RATIOS[mode]}: band {out['band']} pcode {out['pcode']} icode {out['icode']}, "
              f"locked at cycle {harness.cycle}")
@@ -309,6 +378,7 @@ async def trim_accuracy(dut, corner):
             await harness.write(MODE, mode)
             await expect_restart(harness)
         await calibrate_and_lock(harness)
+        harness.check_model()
         gains, errors = harness.check_gains()
         out = harness.outputs
         log(dut, f"{corner} N {gains.n}: band {out['band']} pcode {out['pcode']} icode {out['icode']}, "
@@ -352,6 +422,7 @@ async def steep(dut, corner):
     blocks = steep_blocks(bench.corner_blocks(corner), 1)
     harness = await start(dut, blocks)
     await calibrate_and_lock(harness)
+    harness.check_model()
     gains, errors = harness.check_gains()
     out = harness.outputs
     log(dut, f"{corner} steep side: band {out['band']} icode {out['icode']}, vint {gains.vint:.4f} V, "
@@ -418,6 +489,36 @@ async def map_gap(dut):
     await failing_map(dut, "gap")
 
 
+# integral trim on a map whose Kvi steps 2.8 to 1 at vcm
+
+async def kinked(dut, name, below):
+    blocks = bench.map_blocks(name)
+    harness = await start(dut, blocks)
+    await calibrate_and_lock(harness)
+    harness.check_model()
+    gains, _ = harness.check_gains()
+    out = harness.outputs
+    offset = gains.vint - blocks.filter.vcm_v
+    error = gains.omega_n2 / trim.omega_n2_target() - 1
+    log(dut, f"{name}: band {out['band']} icode {out['icode']}, lock at vcm {offset * 1e3:+.2f} mV, "
+             f"local Kvi {gains.kvi:.4g} Hz/V, omega_n^2 {gains.omega_n2:.4g}, trim error {error * 100:+.1f}%")
+    if (offset < 0) != below:
+        raise CaseError(f"the loop locked at vcm {offset * 1e3:+.2f} mV, not on the map's side")
+    if not abs(error) <= bench.OMEGA2_TOLERANCE:
+        raise CaseError(f"omega_n^2 is {error * 100:+.1f}% from its target against "
+                        f"+-{bench.OMEGA2_TOLERANCE * 100:.0f}%")
+
+
+@cocotb.test()
+async def map_kink_below(dut):
+    await kinked(dut, "kink_below", True)
+
+
+@cocotb.test()
+async def map_kink_above(dut):
+    await kinked(dut, "kink_above", False)
+
+
 DIVIDER_BAND_MIN = 12
 
 
@@ -461,23 +562,34 @@ async def closed_loop(dut):
     return harness
 
 
-async def frequency_error(dut, error):
+async def frequency_error(dut, error, windows):
     harness = await closed_loop(dut)
     harness.watch.append(never("locked", f"locked was asserted with a {error / 1e6:+.0f} MHz frequency error"))
     harness.fb_source = "fixed"
     fb = harness.plant.blocks.reference_hz + error / harness.plant.n
     dut.fb_half_fs.value = round(5e14 / fb)
-    await harness.run(3 * trim.LOCK_SAMPLE * trim.LOCK_WINDOWS)
+    await harness.run(windows * trim.LOCK_SAMPLE)
 
 
 @cocotb.test()
 async def lock_fast_5mhz(dut):
-    await frequency_error(dut, 5e6)
+    await frequency_error(dut, 5e6, 3 * trim.LOCK_WINDOWS)
 
 
 @cocotb.test()
 async def lock_slow_5mhz(dut):
-    await frequency_error(dut, -5e6)
+    await frequency_error(dut, -5e6, 3 * trim.LOCK_WINDOWS)
+
+
+# 2 MHz at the output drifts 1.28 counts over 16 windows, so only the drift rule keeps it from lock
+@cocotb.test()
+async def lock_fast_2mhz(dut):
+    await frequency_error(dut, 2e6, 5 * trim.LOCK_WINDOWS)
+
+
+@cocotb.test()
+async def lock_slow_2mhz(dut):
+    await frequency_error(dut, -2e6, 5 * trim.LOCK_WINDOWS)
 
 
 @cocotb.test()
@@ -569,8 +681,10 @@ async def mode_restart(dut):
             raise CaseError(f"a write of mode {value} disturbed a locked loop at mode 2")
 
 
-DEFAULTS = {0x0: 0x02, 0x1: 0x01, 0x3: 0x00, 0x4: 0x14, 0x5: 0x06, 0x6: 0x2B, 0x7: 0x10, 0x8: 0x08,
-            0x9: 0x10, 0xA: 0x10, 0xB: 0x08, 0xC: 0x00, 0xD: 0x00, 0xE: 0x00, 0xF: 0x00}
+RESET = trim.Registers()
+DEFAULTS = {0x0: 0x02, 0x1: 0x01, 0x3: 0x00, 0x4: RESET.kp & 0xFF, 0x5: RESET.kp >> 8, 0x6: RESET.ki,
+            0x7: RESET.pcode, 0x8: RESET.icode, 0x9: 0x10, 0xA: RESET.pcode, 0xB: RESET.icode, 0xC: 0x00,
+            0xD: 0x00, 0xE: 0x00, 0xF: 0x00}
 WRITABLE = {0x0: 0x02, 0x1: 0x03, 0x3: 0x1F, 0x4: 0xFF, 0x5: 0x0F, 0x6: 0xFF, 0x7: 0x1F, 0x8: 0x1F}
 
 

@@ -22,7 +22,7 @@ module logic_tb;
   logic        oscillator = 1'b0;
   logic        follower = 1'b0;
 
-  logic [52:0] probe;
+  logic [53:0] probe;
 
   athryn_ctrl u_ctrl (
     .ref_clk,

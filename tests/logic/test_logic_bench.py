@@ -1,3 +1,4 @@
+import json
 import pathlib
 import sys
 
@@ -20,7 +21,7 @@ def record(band, hold, count, pcode=16, icode=8, cal=QUIET, pfd_en=0):
     return bench.Record(band=band, hold=hold, pcode=pcode, icode=icode, pfd_en=pfd_en, cal=cal, count=count)
 
 
-def sequence(search, compare, band, prop=(2100, 2010), integral=(2030, 2070), pcode=17):
+def sequence(search, compare, band, prop=(2100, 2010), integral=(16484, 16384), pcode=15):
     """Records in the order the logic takes them, for a band that brackets at once."""
     records = [record(trial, trim.HOLD_CM, band_count(trial)) for trial in search]
     records += [record(trial, trim.HOLD_CM, count) for trial, count in compare]
@@ -41,8 +42,15 @@ def nominal():
 # replay of the logic's counts
 
 def test_replay_known_answer():
+    # band 6 reads 2060 at vcm, so the lock sits below vcm and the test charge lowers the count
     expected = bench.replay(nominal())
-    assert (expected.band, expected.pcode, expected.icode, expected.cal_fail) == (6, 17, 9, False)
+    assert (expected.band, expected.pcode, expected.icode, expected.cal_fail) == (6, 15, 10, False)
+
+
+def test_replay_lock_above_vcm():
+    records = sequence([16, 8, 4, 6, 7], [(7, 2040)], 7, integral=(16384, 16432))
+    expected = bench.replay(records)
+    assert (expected.band, expected.pcode, expected.icode, expected.cal_fail) == (7, 15, 21, False)
 
 
 def test_replay_keeps_nearer_slower_neighbour():
@@ -67,7 +75,7 @@ def test_replay_swapped_proportional_counts_fail():
 
 
 def test_replay_swapped_integral_counts_fail():
-    records = sequence([16, 8, 4, 6, 7], [(7, 2020)], 6, integral=(2070, 2030))
+    records = sequence([16, 8, 4, 6, 7], [(7, 2020)], 6, integral=(16384, 16484))
     expected = bench.replay(records)
     assert expected.cal_fail and expected.icode is None
 
@@ -260,3 +268,50 @@ def test_probe_layout_matches_testbench():
     assert [renamed.get(signal, signal) for signal in reversed(signals)] == [name for name, _ in cases.FIELDS]
     width = sum(width for _, width in cases.FIELDS)
     assert f"logic [{width - 1}:0] probe;" in text
+
+
+def test_kinked_map_steps_its_slope_at_vcm():
+    blocks = bench.map_blocks("kink_below")
+    vcm = blocks.ring.vcm
+    band = blocks.ring.band(15)
+    scale = (6.428e9 / 6.4e9) ** 2
+    assert band.frequency(vcm, vcm) == pytest.approx(6.428e9)
+    assert band.kvi(vcm - 0.005) == pytest.approx(5.6e9 * scale, rel=1e-6)
+    assert band.kvi(vcm + 0.005) == pytest.approx(2.0e9 * scale, rel=1e-6)
+    assert band.kvp(vcm) == pytest.approx(3.1e9 * scale, rel=1e-6)
+    assert band.frequency(vcm - 0.005, vcm) == pytest.approx(6.428e9 - 0.005 * 5.6e9 * scale)
+
+
+def test_maps_carry_the_hold_and_idle_current():
+    blocks = bench.map_blocks("boundary")
+    assert blocks.filter.hold_tau_s == pytest.approx(4.28e-7)
+    assert blocks.pumps["int"].idle(0.3325) == pytest.approx(-1.087e-10)
+    assert "ss_125c" in blocks.generated_by
+
+
+@pytest.mark.parametrize("drop", ["kvi_above_hz_per_v", "generated_by", "idle_a"])
+def test_map_blocks_rejects_an_incomplete_map(tmp_path, monkeypatch, drop):
+    data = json.loads((bench.CASES / "map_kink_below.json").read_text())
+    del data[drop]
+    (tmp_path / "map_broken.json").write_text(json.dumps(data))
+    (tmp_path / data["base"]).write_text((bench.CASES / data["base"]).read_text())
+    monkeypatch.setattr(bench, "CASES", tmp_path)
+    with pytest.raises(bench.BlocksError):
+        bench.map_blocks("broken")
+
+
+def test_codes_within_a_count():
+    codes = bench.codes_within_a_count(lambda up, down: trim.proportional_code(up, down, 1353), 2100, 2018)
+    # 1353 / 80 to 1353 / 84 is 16.9 to 16.1
+    assert codes == {16, 17}
+    assert bench.codes_within_a_count(lambda up, down: trim.proportional_code(up, down, 1353), 2000, 2000) == {
+        trim.CODE_MAX}
+    assert bench.codes_within_a_count(lambda up, down: trim.proportional_code(up, down, 1353), 2000, 2010) == set()
+
+
+def test_compare_accepts_a_code_within_a_count():
+    expected = bench.Expected(band=6, pcode=17, icode=9, cal_fail=False, pcodes=frozenset({16, 17}),
+                              icodes=frozenset({9}))
+    assert bench.compare(expected, 6, 16, 9, 0) == []
+    assert len(bench.compare(expected, 6, 18, 9, 0)) == 1
+    assert len(bench.compare(expected, 6, 17, 10, 0)) == 1
