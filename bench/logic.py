@@ -155,8 +155,8 @@ def compare(expected, band, pcode, icode, cal_fail):
         for name, value, code, near in (("pcode", pcode, expected.pcode, expected.pcodes),
                                         ("icode", icode, expected.icode, expected.icodes)):
             if value != code and value not in near:
-                problems.append(f"{name} is {value}, the model gives {code}" +
-                                (f" ({', '.join(map(str, sorted(near)))} with a count one edge off)" if near else ""))
+                alternatives = f" ({', '.join(map(str, sorted(near)))} with a count one edge off)" if near else ""
+                problems.append(f"{name} is {value}, the model gives {code}{alternatives}")
     return problems
 
 

@@ -41,12 +41,16 @@ on vprop, added to Ci and Cp) comes from the nearest band that has an entry.
 
 Pump currents are magnitudes: code tables at code_voltage_v, and the voltage shape at one
 code, which scales the code table by shape(v) / shape(code_voltage_v). The pumps cannot
-drive their node beyond compliance_v. idle_a is the current into the output node with every
-steering and cal line low, against idle_voltage_v; without it the idle pump carries nothing. The filter's R, Cp and Ci are the netlist's values
+drive their node beyond compliance_v. The filter's R, Cp and Ci are the netlist's values
 with the corner's factors; vcm_rout_ohm is the vcm buffer's output resistance in series
-with R. hold_tau_s is the time constant with which vint settles onto a tap through the hold
-switch; without it vint takes the tap at once. The divider's delay runs from a ring edge to the fb edge, and fmax_hz is the
+with R. The divider's delay runs from a ring edge to the fb edge, and fmax_hz is the
 highest ring frequency at which the dividers were shown to count.
+
+Two entries are optional, and only hand-written tables leave them out. A pump's idle_a is
+its current into the output node with every steering and cal line low, against
+idle_voltage_v, and without it an idle pump carries nothing. filter.hold_tau_s is the time
+constant with which vint settles onto a tap through the hold switch, and without it vint
+takes the tap at once.
 """
 
 import ast

@@ -72,7 +72,9 @@ def kprop_target(kp=Registers.kp, period=REFERENCE_PERIOD):
 
 
 def omega_n2_target(ki=Registers.ki, period=REFERENCE_PERIOD):
-    """omega_n^2 in 1/s^2 that icode = KI c / D_i gives, since D_i counts TEST_CYCLES periods of Ii(c) over INT_WINDOW.
+    """omega_n^2 in 1/s^2 that icode = KI c / D_i gives.
+
+    D_i counts, over INT_WINDOW periods, the change that TEST_CYCLES periods of Ii(c) make.
 
     The PFD's gain is not in it: the loop's omega_n^2 is this times that gain.
     """

@@ -39,8 +39,8 @@ module cal_sequencer
   localparam int unsigned SettleWait = 32;
   localparam int unsigned LockWait   = 1024;
 
-  // the vcm buffer's filtered reference settles after power-up before the first count
-  localparam int unsigned PowerUpWait = 16384;
+  // the first count waits for the vcm buffer's filtered reference to settle after power-up
+  localparam int unsigned PowerUpWait  = 16384;
   localparam int unsigned PowerUpWidth = $clog2(PowerUpWait) + 1;
 
   // fb_count_i trails fb_clk by the synchroniser and the Gray decode, so every wait is
