@@ -375,3 +375,66 @@ Static phase offset from the integral pump's switching charge
    tt_25c, ss_125c and ff_m40c (pfd bench). The new device loads up with 9.0 fF against 3.8 fF on upb,
    so up's slowest edge is 16.1 ps at ss_125c and up and upb differ in width by 6.48 ps there. The
    up output inverter is not resized yet, and the 3 ps offset row stays in signoff/pending.
+
+Integral trim about the lock, lock drift and the plant's hold
+-------------------------------------------------------------
+
+Figures in these entries come from the model on the committed block tables and on the hand-written
+maps, and from the logic bench, which runs the RTL in Icarus around the model's plant. Only the
+idle current and the hold's time constant come from transistor runs.
+
+Integral test swing across the change of Kvi at vcm
+   A swing centred on the locked vint crosses vcm whenever the lock sits within a swing of it, and
+   the ring's Kvi changes by about two to one there, so the counts read a slope that is neither
+   side's. The integral trim now counts at the locked vint, moves vint further from vcm with the
+   integral pump at its default code and counts again. The side comes from the kept band's count
+   at the vcm tap (above the target, the ring is fast at vcm and the lock sits below it) or, when
+   the reach moved the band, from the direction of the move. Six cycles of code 8 move vint
+   14.6 mV at tt_25c, 10.7 mV at ss_125c and 23.7 mV at ff_m40c (committed tables), and both counts
+   run over 16384 cycles. On a map whose Kvi steps from 5.6 to 2.0 GHz/V at vcm, the loop locked at
+   vcm - 4.97 mV with omega_n^2 3.7% above its target against the local Kvi, and at vcm + 5.00 mV
+   with 1.7% (logic bench). A lock within about one count of vcm, 0.6 to 1.6 mV, may still take the
+   wrong side, and then the swing crosses vcm by at most that much.
+
+Counts that overflowed 14 bits
+   A 16384-cycle count reads 16384 plus the test charge's difference, past a 14-bit counter. The fb
+   counter, its Gray synchroniser, the meter and the lock detector are 15 bits wide.
+
+Trim targets without the PFD's gain
+   The trim's currents bypass the PFD, whose gain is near 1.15, so codes that meet the loop's
+   targets through the counts would leave the loop 15% fast. The kp and ki defaults now aim at the
+   loop's Kprop and omega_n^2 divided by the PFD's nominal gain: kp 1353 and ki 128. They are written
+   once in rtl/athryn_pkg.sv and once in model/trim.py, and a test compares the two.
+
+Lock on a steady frequency error
+   The lock detector took 16 windows within one count of the first as lock, which a steady error of
+   up to about 470 ppm passes before it slips. Lock now also needs a window, the 16th or a later one,
+   whose difference equals the first again, so a drift of a whole count over 16 windows (244 ppm)
+   never locks. With coincident edges the count still jitters by one, which delays lock by a window
+   or two. Errors of +2 and -2 MHz at the output never locked over 80 windows (logic bench).
+
+Counts too soon after power-up
+   The vcm buffer's filtered reference settles for some tens of microseconds after power-up. The
+   sequencer's first count now waits 16384 reference cycles after reset release, in the RTL and in
+   the model.
+
+Hold and leakage in the plant
+   The plant set vint on its tap at once and let a floating vint stand still with the PFD off,
+   although vint floats through both 16384-cycle counts. vint now settles onto a tap with the hold's
+   time constant and, with the PFD off and no cal line on, moves with the integral pump's idle
+   current. The hand-written maps carry 0.428 us, from the lpf bench's 2.05 us to within 1 mV after a
+   120 mV step at ss_125c, and the idle current of one ngspice DC run of spice/cpump.sp and
+   spice/bias.sp at ss_125c, code 8, up, dn and cal low: -44, -109 and -102 pA into the node at
+   vcm - 0.12, vcm and vcm + 0.12 V. That moves vint about 0.37 mV over one count on 12.2 pF, about
+   3.5% of the ss_125c swing. The corner tables gain both fields when the model bench writes them.
+
+Logic and model counts one edge apart
+   The expected band and codes of the corner cases now come from the model's trim on its own plant.
+   The logic counts the edges of an oscillator that follows the plant's fb period, so a count can
+   differ from the model's by one edge. At ff_m40c and N = 14 that gave pcode 16 against the model's
+   17. The cases accept the codes that counts one edge off would give.
+
+Bench time
+   Each calibration now takes about 79000 reference cycles, against about 40000. Counts with the
+   PFD off run in chunks of 256 cycles with one simulator wake-up each. With two workers the bench
+   took 507 s against about 180 s before, on a loaded machine.
