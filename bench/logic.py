@@ -5,8 +5,10 @@ import json
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 
 from model import trim
@@ -423,6 +425,8 @@ def main():
     figure("failures", len(failed))
     figure("unknown_outputs", len(unknown))
     figure("cases", len(outcome))
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", time.process_time() + children.ru_utime + children.ru_stime)
     return 0
 
 
