@@ -13,7 +13,10 @@ FIELDS = (("band", 5), ("icode", 5), ("pcode", 5), ("mode", 2), ("hold", 2), ("p
           ("cal_up_i", 1), ("cal_dn_i", 1), ("cal_up_p", 1), ("cal_dn_p", 1), ("locked", 1), ("lost", 1),
           ("cal_fail", 1), ("rdata", 8), ("step", 3), ("done", 1), ("count", 15))
 
-STEP_START, STEP_CLOSED, STEP_FAILED = 1, 6, 7
+STEP_START, STEP_INTEGRAL, STEP_CLOSED, STEP_FAILED = 1, 5, 6, 7
+
+# the logic leaves reset about two cycles before the harness's first cycle
+RELEASE_LEAD = 2
 
 # cases known to fail, with the reason; the bench prints them and leaves them out of its failures
 MISSES = {}
@@ -35,7 +38,7 @@ HALF_MAX_FS = 4_000_000_000
 CHUNK = 256
 REF_PERIOD_PS = 2500
 METER_WAIT, METER_COUNT = 1, 2
-POWER_UP_WAIT = 16384
+SYNC_LATENCY = 3
 
 
 class CaseError(AssertionError):
@@ -68,6 +71,7 @@ class Harness:
         self.random = random.Random(SEED)
         self.watch = []
         self.register_cycles = 0
+        self.counted = False
 
     async def reset(self):
         dut = self.dut
@@ -135,10 +139,14 @@ class Harness:
         if out["step"] == STEP_START and previous["step"] != STEP_START:
             self.calibrations.append([])
         if out["done"]:
-            early_hold = self.since_hold < trim.HOLD_WAIT + trim.WINDOW
-            if early_hold or self.since_change < trim.SETTLE_WAIT + trim.WINDOW:
+            window = trim.INT_WINDOW if out["step"] == STEP_INTEGRAL else trim.WINDOW
+            early_hold = self.since_hold < trim.HOLD_WAIT + window
+            if early_hold or self.since_change < trim.SETTLE_WAIT + window:
                 raise CaseError(f"a count ended {self.since_hold} cycles after a hold change and "
                                 f"{self.since_change} after another change, inside its wait")
+            if not self.counted and self.cycle < trim.POWER_UP_WAIT + trim.WINDOW - RELEASE_LEAD:
+                raise CaseError(f"the first count ended at cycle {self.cycle}, inside the power-up wait")
+            self.counted = True
             if not self.calibrations:
                 self.calibrations.append([])
             self.calibrations[-1].append(bench.Record(
@@ -149,28 +157,39 @@ class Harness:
             check(out)
 
     def chunk_allowed(self):
-        """Whether the next CHUNK cycles leave every output as it is."""
-        if self.fb_source != "plant" or self.outputs["pfd_en"] or self.force_flags is not None:
+        """Whether the next CHUNK cycles leave every output as it is.
+
+        With a fixed fb the plant is not stepped at all, and any change of an output ends the case.
+        """
+        if self.force_flags is not None:
+            return False
+        if self.fb_source == "fixed":
+            return True
+        if self.fb_source != "plant" or self.outputs["pfd_en"]:
             return False
         sequencer = self.dut.u_ctrl.u_sequencer
         state = sequencer.u_meter.state_q.value.to_unsigned()
         if state == METER_COUNT:
             return sequencer.u_meter.timer_q.value.to_unsigned() > CHUNK + 2
         if state == METER_WAIT:
-            return sequencer.since_reset_q.value.to_unsigned() < POWER_UP_WAIT - CHUNK - 2
+            waits = (trim.POWER_UP_WAIT - sequencer.since_reset_q.value.to_unsigned(),
+                     trim.HOLD_WAIT + SYNC_LATENCY - sequencer.since_hold_q.value.to_unsigned(),
+                     trim.SETTLE_WAIT + SYNC_LATENCY - sequencer.since_change_q.value.to_unsigned())
+            return max(waits) > CHUNK + 2
         return False
 
     async def chunk(self):
-        settings = self.settings()
-        rate = 0.0
-        for _ in range(CHUNK):
-            self.sample = self.plant.step(**settings)
-            period = self.sample.fb_period_s
-            rate += 1 / period if math.isfinite(period) and period > 0 else 0.0
-        rate /= CHUNK
-        half = HALF_MAX_FS if rate <= 0 else min(round(5e14 / rate), HALF_MAX_FS)
-        self.dut.fb_half_fs.value = max(half, 1)
-        self.dut.vint_flags.value = (self.sample.vint_high << 1) | self.sample.vint_low
+        if self.fb_source == "plant":
+            settings = self.settings()
+            rate = 0.0
+            for _ in range(CHUNK):
+                self.sample = self.plant.step(**settings)
+                period = self.sample.fb_period_s
+                rate += 1 / period if math.isfinite(period) and period > 0 else 0.0
+            rate /= CHUNK
+            half = HALF_MAX_FS if rate <= 0 else min(round(5e14 / rate), HALF_MAX_FS)
+            self.dut.fb_half_fs.value = max(half, 1)
+            self.dut.vint_flags.value = (self.sample.vint_high << 1) | self.sample.vint_low
 
         # one wake-up for the chunk, ending on its last falling edge of ref_clk
         await Timer((CHUNK - 1) * REF_PERIOD_PS + REF_PERIOD_PS // 2, unit="ps")
@@ -178,13 +197,13 @@ class Harness:
         self.cycle += CHUNK
         previous = self.outputs
         self.outputs = out = decode(self.read_probe())
+        for check in self.watch:
+            check(out)
         if out != previous:
             changed = [key for key in out if out[key] != previous[key]]
             raise CaseError(f"{', '.join(changed)} changed within a chunk ending at cycle {self.cycle}")
         self.since_hold += CHUNK
         self.since_change += CHUNK
-        for check in self.watch:
-            check(out)
 
     async def advance(self, limit):
         """One cycle, or a chunk where nothing changes; returns the cycles taken."""
