@@ -58,8 +58,11 @@ def test_rtl_defaults_fit_their_registers():
     widths = {name: int(top) + 1 for top, name in re.findall(r"localparam logic \[(\d+):0\]\s+(\w+)", text)}
     assert trim.Registers().kp < 2 ** widths["KpDefault"]
     assert trim.Registers().ki < 2 ** widths["KiDefault"]
-    # the divider's numerator is ki times icode in 13 bits
-    assert 255 * 31 < 2 ** 13
+
+    # any ki times any icode must fit the divider's numerator
+    sequencer = (ROOT / "rtl" / "cal_sequencer.sv").read_text()
+    top = int(re.search(r"logic \[(\d+):0\]\s+divider_numerator;", sequencer).group(1))
+    assert (2 ** widths["KiDefault"] - 1) * trim.CODE_MAX < 2 ** (top + 1)
 
 
 def test_rtl_localparam_reader_needs_the_names():
@@ -313,3 +316,4 @@ def test_integral_counts_run_over_the_long_window():
     difference = result.count_second - result.count_first
     assert abs(difference) == pytest.approx(0.0005 * trim.TEST_CYCLES * trim.INT_WINDOW, abs=1)
     assert (difference < 0) == result.below
+
