@@ -72,11 +72,13 @@ class Harness:
         self.watch = []
         self.register_cycles = 0
         self.counted = False
+        self.steady = False
 
     async def reset(self):
         dut = self.dut
         dut.rst_n.value = 0
         dut.reg_we.value = 0
+        dut.reg_addr.value = 0
         dut.fb_follow.value = 0
         dut.vint_flags.value = 0
         for _ in range(4):
@@ -124,6 +126,7 @@ class Harness:
         self.cycle += 1
         previous = self.outputs
         self.outputs = out = decode(self.read_probe())
+        self.steady = out == previous
         self.track(previous, out)
 
     def track(self, previous, out):
@@ -161,7 +164,8 @@ class Harness:
 
         With a fixed fb the plant is not stepped at all, and any change of an output ends the case.
         """
-        if self.force_flags is not None:
+        # rdata follows the other outputs a cycle later
+        if self.force_flags is not None or not self.steady:
             return False
         if self.fb_source == "fixed":
             return True
