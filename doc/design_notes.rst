@@ -434,7 +434,7 @@ Logic and model counts one edge apart
    differ from the model's by one edge. At ff_m40c and N = 14 that gave pcode 16 against the model's
    17. The cases accept the codes that counts one edge off would give.
 
-Bench time
+Logic bench slowed by the longer counts
    Each calibration now takes about 79000 reference cycles, against about 40000. While a count or a
    wait runs with the PFD off, the plant steps 256 cycles at a time and the fb oscillator runs at
    their mean rate, with one simulator wake-up for the chunk. A chunk starts only after a cycle in
@@ -442,9 +442,3 @@ Bench time
    changes an output fails its case. With two workers on a loaded machine the bench took 425 s and
    823 CPU s for 31 cases, where the bench before these changes took 275 s for 27 cases on the same
    machine.
-
-Trim accuracy on the corner tables
-   After the trim on the committed corner tables, Kprop lies from -3.0% (tt_25c, N = 16) to +4.7%
-   (ff_m40c, N = 14) and omega_n^2 from -9.2% (tt_25c, N = 18) to +16.4% (ff_m40c, N = 16) of the
-   trim's targets, and the cases with the target on the steep side of vcm give -3.4% to -8.6%
-   (logic bench).
