@@ -28,7 +28,8 @@ The tables are kept as JSON. Every value is in SI units (V, A, F, Ohm, Hz, s).
       },
       "filter": {"r_ohm": ..., "cp_f": ..., "ci_f": ..., "vcm_rout_ohm": ..., "vcm_v": ...,
                  "vlo_v": ..., "vcm_tap_v": ..., "vhi_v": ...},
-      "divider": {"delay_s": ..., "fmax_hz": ...}
+      "divider": {"delay_s": ..., "fmax_hz": ...},
+      "pfd": {"gains": [{"n": 16, "icode": 7, "pcode": 16, "int": 1.15, "prop": 1.14}, ...]}
     }
 
 A band is either a table of frequency against vint with vprop at ring.vcm_v, or a fit about
@@ -45,6 +46,10 @@ drive their node beyond compliance_v. The filter's R, Cp and Ci are the netlist'
 with the corner's factors; vcm_rout_ohm is the vcm buffer's output resistance in series
 with R. The divider's delay runs from a ring edge to the fb edge, and fmax_hz is the
 highest ring frequency at which the dividers were shown to count.
+
+The PFD's gain of each pump is the slope of its net charge against phase error about zero
+error, as a width over the pump's current, measured at the trimmed codes of each N. The
+section is optional, and tables without it take an ideal PFD (1) for both pumps.
 """
 
 import ast
@@ -396,6 +401,33 @@ class Divider:
             raise BlocksError("divider.delay_s must be under half a reference period")
 
 
+class Pfd:
+    def __init__(self, data):
+        entries = _section(data, "gains", "pfd")
+        if not isinstance(entries, list) or not entries:
+            raise BlocksError("pfd.gains holds no entry")
+        self.gains = {}
+        for index, entry in enumerate(entries):
+            where = f"pfd.gains[{index}]"
+            n = _section(entry, "n", where)
+            if isinstance(n, bool) or not isinstance(n, int) or n <= 0:
+                raise BlocksError(f"{where}.n must be a division ratio, not {n!r}")
+            if n in self.gains:
+                raise BlocksError(f"pfd.gains names N {n} twice")
+            for key in ("icode", "pcode"):
+                code = _section(entry, key, where)
+                if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+                    raise BlocksError(f"{where}.{key} must be a code from 0 to 31, not {code!r}")
+            self.gains[n] = tuple(_number(_section(entry, name, where), f"{where}.{name}", positive=True,
+                                          allow_zero=False) for name in PUMPS)
+
+    def gain(self, n):
+        try:
+            return self.gains[n]
+        except KeyError:
+            raise BlocksError(f"pfd.gains has no entry for N {n}") from None
+
+
 class Blocks:
     """Validated block tables; the plant and the loop model read them."""
 
@@ -417,6 +449,13 @@ class Blocks:
         self.pumps = {name: Pump(name, _section(pumps, name, "pumps")) for name in PUMPS}
         self.filter = Filter(_section(data, "filter", "tables"))
         self.divider = Divider(_section(data, "divider", "tables"), self.period)
+        self.pfd = Pfd(data["pfd"]) if "pfd" in data else None
+
+    def pfd_gain(self, n):
+        """The PFD's gain of the integral and the proportional pump at N, 1 and 1 without a pfd section."""
+        if self.pfd is None:
+            return 1.0, 1.0
+        return self.pfd.gain(n)
 
     @classmethod
     def load(cls, path):

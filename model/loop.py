@@ -7,6 +7,7 @@ import control
 import numpy as np
 from scipy import optimize
 
+from .blocks import BlocksError
 from .plant import Plant, PlantError, ratio
 
 STEP = 625e-12
@@ -36,6 +37,8 @@ class Gains:
     resistance: float = math.nan
     ci_total: float = math.nan
     cp_total: float = math.nan
+    pfd_int: float = 1.0
+    pfd_prop: float = 1.0
 
     @property
     def zeta(self):
@@ -60,7 +63,11 @@ def locked_vint(blocks, mode, band):
 
 
 def gains(blocks, mode, band, icode, pcode, vint=None):
-    """Loop gains about the locked vint of the band, with both varactors' load."""
+    """Loop gains about the locked vint of the band, with both varactors' load.
+
+    Kprop carries the PFD's gain of the proportional pump and omega_n^2 that of the integral
+    pump, from the tables' entry for this N.
+    """
     n = ratio(mode)
     if vint is None:
         vint = locked_vint(blocks, mode, band)
@@ -78,10 +85,15 @@ def gains(blocks, mode, band, icode, pcode, vint=None):
     cp_total = filt.cp_f + varactor.cprop(vprop)
     if kvi <= 0 or kvp <= 0:
         raise LoopError(f"band {band} has a gain that does not rise with its control voltage")
-    return Gains(n=n, period=blocks.period, kprop=current_prop * resistance * kvp / n,
-                 omega_n2=current_int * kvi / (n * ci_total), tau=resistance * cp_total,
+    try:
+        pfd_int, pfd_prop = blocks.pfd_gain(n)
+    except BlocksError as error:
+        raise LoopError(str(error)) from None
+    return Gains(n=n, period=blocks.period, kprop=pfd_prop * current_prop * resistance * kvp / n,
+                 omega_n2=pfd_int * current_int * kvi / (n * ci_total), tau=resistance * cp_total,
                  delay=blocks.divider.delay, vint=vint, kvi=kvi, kvp=kvp, current_int=current_int,
-                 current_prop=current_prop, resistance=resistance, ci_total=ci_total, cp_total=cp_total)
+                 current_prop=current_prop, resistance=resistance, ci_total=ci_total, cp_total=cp_total,
+                 pfd_int=pfd_int, pfd_prop=pfd_prop)
 
 
 def open_loop(loop):

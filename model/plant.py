@@ -7,6 +7,7 @@ import math
 from .blocks import Blocks, BlocksError
 
 RATIOS = {0: 14, 1: 16, 2: 18}
+GAIN_SPAN = 10e-12
 HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
 
 
@@ -64,6 +65,12 @@ class Plant:
     constant. fb reaches the PFD and the counter one divider delay after the ring
     completes N cycles. Above the dividers' proven range fb counts half the ring's
     cycles, as a divider that drops edges does.
+
+    The PFD's gain g of each pump acts about zero error only: a PFD pulse of width e
+    (positive for up) that resets is followed by a pulse of that pump of width
+    (g - 1) clip(e, -10 ps, +10 ps), in the direction of its sign, so that the pump's
+    net width is e + (g - 1) clip(e, -10 ps, +10 ps). Beyond 10 ps the measured slope
+    falls back near 1.
     """
 
     def __init__(self, blocks, mode, vint=None, vprop=None, phase=0.0):
@@ -80,6 +87,12 @@ class Plant:
         self.delay = blocks.divider.delay
         self.fmax = blocks.divider.fmax
         self.resistance = self.filter.r_ohm + self.filter.vcm_rout_ohm
+        try:
+            self.gains = dict(zip(("int", "prop"), blocks.pfd_gain(self.n)))
+        except BlocksError as error:
+            raise PlantError(str(error)) from None
+        self.extra = {"int": None, "prop": None}
+        self.pulse_start = 0.0
         self.vint = self.filter.vcm_tap_v if vint is None else float(vint)
         self.vprop = self.filter.vcm_v if vprop is None else float(vprop)
         self.initial_phase = float(phase)
@@ -122,21 +135,40 @@ class Plant:
             frequency /= 2
         return max(frequency, 0.0) / self.n
 
+    def _drive(self, name):
+        if self.pfd:
+            return self.pfd
+        extra = self.extra[name]
+        return extra[0] if extra else 0
+
     def _currents(self):
         up_i, dn_i, up_p, dn_p = self.cal
-        up = self.pfd == 1
-        dn = self.pfd == -1
+        drive_int, drive_prop = self._drive("int"), self._drive("prop")
         current_int = 0.0
-        if up or up_i:
+        if drive_int == 1 or up_i:
             current_int += self.pump_int.current("source", self.icode, self.vint)
-        if dn or dn_i:
+        if drive_int == -1 or dn_i:
             current_int -= self.pump_int.current("sink", self.icode, self.vint)
         current_prop = 0.0
-        if up or up_p:
+        if drive_prop == 1 or up_p:
             current_prop += self.pump_prop.current("source", self.pcode, self.vprop)
-        if dn or dn_p:
+        if drive_prop == -1 or dn_p:
             current_prop -= self.pump_prop.current("sink", self.pcode, self.vprop)
         return current_int, current_prop
+
+    def _pfd_to(self, state):
+        """New PFD state; a pulse that resets leaves each pump its share of the PFD's gain."""
+        if state == self.pfd:
+            return
+        if self.pfd == 0:
+            self.pulse_start = self.time
+        elif state == 0:
+            width = self.pfd * (self.time - self.pulse_start)
+            clipped = min(max(width, -GAIN_SPAN), GAIN_SPAN)
+            for name, gain in self.gains.items():
+                extra = (gain - 1) * clipped
+                self.extra[name] = (1 if extra > 0 else -1, self.time + abs(extra)) if extra else None
+        self.pfd = state
 
     def _piece(self):
         """Closed forms of both nodes from the present state and currents."""
@@ -227,6 +259,7 @@ class Plant:
             self.vint = self.filter.tap(self.hold)
         if not self.pfd_en:
             self.pfd = 0
+            self.extra = {"int": None, "prop": None}
         if self.phi is None:
             self.phi = self._initial_phi()
 
@@ -245,13 +278,19 @@ class Plant:
                 events.append(self.ref_time)
             if not probe_done:
                 events.append(probe)
+            events += [extra[1] for extra in self.extra.values() if extra]
             target = min(events)
             if not self._advance(target):
+                continue
+            ended = [name for name, extra in self.extra.items() if extra and extra[1] <= self.time]
+            if ended:
+                for name in ended:
+                    self.extra[name] = None
                 continue
             if arrival <= self.time and arrival < end:
                 arrived.append(self.arrivals.popleft())
                 if self.pfd_en:
-                    self.pfd = 0 if self.pfd == 1 else -1
+                    self._pfd_to(0 if self.pfd == 1 else -1)
                 continue
             if not probe_done and probe <= self.time:
                 probe_done = True
@@ -260,7 +299,7 @@ class Plant:
             if not ref_done and self.ref_time <= self.time:
                 ref_done = True
                 if self.pfd_en:
-                    self.pfd = 0 if self.pfd == -1 else 1
+                    self._pfd_to(0 if self.pfd == -1 else 1)
                 flags = (int(self.vint < self.filter.vlo_v), int(self.vint > self.filter.vhi_v))
                 continue
             if self.time >= end:

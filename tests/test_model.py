@@ -10,7 +10,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 from model import loop, trim
-from model.blocks import Blocks, BlocksError, filter_from_netlist
+from model.blocks import Blocks, BlocksError, Curve, filter_from_netlist
 from model.plant import Plant, Sample
 
 CASES = ROOT / "tests" / "cases"
@@ -452,3 +452,100 @@ def test_factor_of_two_in_omega_n2_moves_bandwidth_and_peaking():
     bandwidth, peaking = loop.response_figures(doubled)
     assert abs(bandwidth / edge - 1) > 0.1
     assert abs(peaking / peak - 1) > 0.2
+
+
+# PFD gain
+
+def with_pfd(data, entries):
+    data = copy.deepcopy(data)
+    data["pfd"] = {"gains": entries}
+    return data
+
+
+def gain_entry(n=16, integral=1.15, proportional=1.30):
+    return {"n": n, "icode": 16, "pcode": 17, "int": integral, "prop": proportional}
+
+
+def test_gains_carry_each_pumps_pfd_gain():
+    plain = loop.gains(Blocks(synthetic()), 1, 21, 16, 17)
+    scaled = loop.gains(Blocks(with_pfd(synthetic(), [gain_entry()])), 1, 21, 16, 17)
+    assert scaled.kprop == pytest.approx(1.30 * plain.kprop, rel=1e-12)
+    assert scaled.omega_n2 == pytest.approx(1.15 * plain.omega_n2, rel=1e-12)
+    assert (scaled.pfd_int, scaled.pfd_prop) == (1.15, 1.30)
+    assert (plain.pfd_int, plain.pfd_prop) == (1.0, 1.0)
+
+
+def test_gains_look_the_pfd_gain_up_by_n():
+    blocks = Blocks(with_pfd(synthetic(), [gain_entry(14, 1.05, 1.06), gain_entry(16, 1.15, 1.30),
+                                           gain_entry(18, 1.25, 1.26)]))
+    assert blocks.pfd_gain(16) == (1.15, 1.30)
+    assert blocks.pfd_gain(18) == (1.25, 1.26)
+    with pytest.raises(loop.LoopError):
+        loop.gains(Blocks(with_pfd(synthetic(), [gain_entry(14)])), 1, 21, 16, 17)
+
+
+@pytest.mark.parametrize("entries", [
+    [],
+    [gain_entry(), gain_entry()],
+    [dict(gain_entry(), prop=-1.1)],
+    [dict(gain_entry(), int=0.0)],
+    [{key: value for key, value in gain_entry().items() if key != "prop"}],
+    [dict(gain_entry(), n="sixteen")],
+    [dict(gain_entry(), icode=32)],
+], ids=["empty", "n twice", "negative", "zero", "no prop", "n text", "code"])
+def test_garbled_pfd_section_raises(entries):
+    with pytest.raises(BlocksError):
+        Blocks(with_pfd(synthetic(), entries))
+
+
+@pytest.mark.parametrize("step", [5e-12, -5e-12, 8e-12, 40e-12, -40e-12, 200e-12])
+def test_plant_net_charge_carries_the_pfd_gain_about_zero_error(step):
+    # the integral pump's charge over one PFD event moves vint by I w / Ci, with w its net width
+    blocks = Blocks(with_pfd(synthetic(), [gain_entry(16, 1.15, 1.30)]))
+    vint = loop.locked_vint(blocks, 1, 21)
+    plant = Plant(blocks, 1, vint=vint, phase=step)
+    sample = plant.step(band=21, icode=16, pcode=17, pfd_en=1)
+    error = sample.phase_error_s
+    assert error == pytest.approx(step, rel=0.2)
+    width = (sample.vint - vint) * 10e-12 / (16 * 1.2e-6)
+    expected = error + 0.15 * min(max(error, -10e-12), 10e-12)
+    assert width == pytest.approx(expected, rel=1e-6, abs=1e-18)
+
+
+def test_plant_with_the_pfd_gain_follows_the_scaled_sampled_loop():
+    blocks = Blocks(with_pfd(synthetic(), [gain_entry(16, 1.15, 1.30)]))
+    step = 5e-12
+    errors, _ = loop.step_errors(blocks, 1, 21, 16, 17, step=step, cycles=300)
+    gains = loop.gains(blocks, 1, 21, 16, 17)
+    _, expected = control.step_response(control.feedback(1, loop.open_loop(gains)), T=np.arange(300) * PERIOD)
+    expected = np.squeeze(expected) * step
+    assert np.max(np.abs(errors - expected)) < 0.005 * step
+    # the unscaled loop lies clearly further off
+    plain = loop.gains(Blocks(synthetic()), 1, 21, 16, 17)
+    _, unscaled = control.step_response(control.feedback(1, loop.open_loop(plain)), T=np.arange(300) * PERIOD)
+    assert np.max(np.abs(errors - np.squeeze(unscaled) * step)) > 0.02 * step
+
+
+def test_plant_pfd_gain_below_one_shortens_the_net_width():
+    blocks = Blocks(with_pfd(synthetic(), [gain_entry(16, 0.8, 0.8)]))
+    vint = loop.locked_vint(blocks, 1, 21)
+    plant = Plant(blocks, 1, vint=vint, phase=6e-12)
+    sample = plant.step(band=21, icode=16, pcode=17, pfd_en=1)
+    width = (sample.vint - vint) * 10e-12 / (16 * 1.2e-6)
+    assert width == pytest.approx(0.8 * sample.phase_error_s, rel=1e-6)
+
+
+# ring curve near vcm
+
+def test_curve_through_the_detail_points_keeps_a_change_of_slope_at_vcm():
+    # 5.6 GHz/V below vcm and 2.0 above, as a band whose varactor stops tuning above vcm
+    from bench.model_bench import INT_OFFSETS
+    vint = [0.35 + offset for offset in INT_OFFSETS]
+    frequency = [6.4e9 + (5.6e9 if offset < 0 else 2.0e9) * offset for offset in INT_OFFSETS]
+    curve = Curve(vint, frequency, "test")
+    assert [curve(v) for v in vint] == pytest.approx(frequency, rel=1e-12)
+    assert curve.slope(0.33) == pytest.approx(5.6e9, rel=0.01)
+    assert curve.slope(0.37) == pytest.approx(2.0e9, rel=0.01)
+    # three points straddle the change, so the slopes either side come out nearly equal
+    three = Curve([0.23, 0.35, 0.47], [6.4e9 - 5.6e9 * 0.12, 6.4e9, 6.4e9 + 2.0e9 * 0.12], "three points")
+    assert three.slope(0.37) / three.slope(0.33) > 0.6
