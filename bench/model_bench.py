@@ -1,5 +1,7 @@
-"""Model bench: ring, pumps, filter and dividers simulated at the corner, then the loop model for each N."""
+"""Model bench, and with --loop the loop bench: the blocks simulated at the corner, the trim on their
+tables, then the loop model for each N or the transistor loop at N = 16."""
 
+import argparse
 import concurrent.futures
 import math
 import pathlib
@@ -9,7 +11,7 @@ import time
 
 import numpy as np
 
-from bench import divider, lpf, measure, pump, ring, spicerun
+from bench import divider, lpf, measure, pfd, pump, ring, spicerun
 from bench.spicerun import figure, note
 from model import loop, trim
 from model.blocks import Blocks, BlocksError, filter_from_netlist
@@ -17,20 +19,28 @@ from model.plant import RATIOS, Plant, PlantError
 
 F_REF = 400e6
 WORKERS = 2
+LOOP_N = 16
 
-# Kvi and Kvp fall by about three to one across vcm, so the points are closest there; vprop swings
-# about 0.2 V from vcm in the first cycles after a 625 ps step
-INT_OFFSETS = (-0.12, -0.09, -0.06, -0.04, -0.02, 0.0, 0.02, 0.04, 0.06, 0.09, 0.12)
+# Kvi and Kvp fall by about three to one across vcm and change slope close to it, so the points are
+# closest there; vprop swings about 0.2 V from vcm in the first cycles after a 625 ps step
+INT_OFFSETS = (-0.12, -0.09, -0.06, -0.04, -0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03, 0.04, 0.06, 0.09, 0.12)
 PROP_OFFSETS = (-0.2, -0.1, -0.05, -0.025, 0.0, 0.025, 0.05, 0.1, 0.2)
+SWEEP_OFFSETS = (-ring.WINDOW, 0.0, ring.WINDOW)
 
 PUMP_CODES = (1, 2, 4, 6, 8, 12, 16, 24, 31)
 SHAPE_STEP = 0.02
 SHAPE_MARGIN = 0.10
+IDLE_STEP = 0.02
 
 PASSES = 2
 
-# fb periods counted at the top of the divider sweep, as many as the loop bench counts on the ring
+# fb periods counted on the ring at the top band, as many as the loop bench counts
 COUNTED_PERIODS = 6
+TOP_BAND = 0
+
+# today's loop targets until the trim holds LOOP_KPROP and LOOP_OMEGA_N2
+LOOP_KPROP = getattr(trim, "LOOP_KPROP", 3.8e7)
+LOOP_OMEGA_N2 = getattr(trim, "LOOP_OMEGA_N2", 2.4e14)
 
 
 class ModelBenchError(RuntimeError):
@@ -103,6 +113,26 @@ def capacitance(voltages, charges):
     return list((voltages[1:] + voltages[:-1]) / 2), list(values)
 
 
+def run_estimate(slowest, band):
+    """A frequency a little below the slowest point of a band, from the two nearest measured bands.
+
+    The period is close to linear in the band code. None with fewer than two bands, which
+    leaves the run its floor length.
+    """
+    if len(slowest) < 2:
+        return None
+    (near, f_near), (far, f_far) = sorted(slowest.items(), key=lambda item: (abs(item[0] - band), item[0]))[:2]
+    period = 1 / f_near + (1 / f_far - 1 / f_near) * (band - near) / (far - near)
+    return 0.9 / period if period > 0 else None
+
+
+def band_points(corner, band, estimate=None):
+    """Frequency of one band with vint at vlo, vcm and vhi and vprop at vcm, as {offset: Hz}."""
+    vints = [corner.vcm + offset for offset in SWEEP_OFFSETS]
+    values = ring.band_frequencies(corner, band, vints, corner.vcm, estimate, ring.COARSE_STEP)
+    return dict(zip(SWEEP_OFFSETS, values))
+
+
 def ring_detail(corner, band, slowest):
     """Frequency, and the load of the varactors, of one band against vint and against vprop."""
     points = held_points(corner.vcm)
@@ -140,12 +170,34 @@ def ring_detail(corner, band, slowest):
     }
 
 
-# pumps, filter and dividers
+# pumps
+
+def window_voltages(corner, step):
+    offsets = np.arange(-ring.WINDOW, ring.WINDOW + step / 2, step)
+    return [float(value) for value in np.round(corner.vcm + offsets, 4)]
+
+
+def idle_tables(corner):
+    """Idle current of each pump at its register default code over the vint window."""
+    voltages = window_voltages(corner, IDLE_STEP)
+    codes = {"int": trim.Registers.icode, "prop": trim.Registers.pcode}
+    runs = {code: pump.idle_current(corner, code, voltages, f"model_pump_idle_{code}")
+            for code in sorted(set(codes.values()))}
+    tables = {}
+    for name, code in codes.items():
+        current = np.asarray(runs[code][name], dtype=float)
+        if current.shape != (len(voltages),) or not np.all(np.isfinite(current)):
+            raise measure.MeasurementError(f"the idle current of the {name} pump is not one finite value "
+                                           "a voltage")
+        tables[name] = {"idle_voltage_v": voltages, "idle_a": [float(value) for value in current]}
+    return tables
+
 
 def pump_tables(corner):
     codes = pump.current_table(corner, PUMP_CODES, [corner.vcm], "model_pump_code")
     voltages = list(np.round(np.arange(SHAPE_MARGIN, corner.vdd - SHAPE_MARGIN + SHAPE_STEP / 2, SHAPE_STEP), 4))
     shape = pump.static_currents(corner, "model_pump_shape", pump.INT_CODE, pump.PROP_CODE, voltages)
+    idle = idle_tables(corner)
     grid = np.array(voltages)
     tables = {}
     for name in ("int", "prop"):
@@ -163,9 +215,12 @@ def pump_tables(corner):
             "source_shape_a": [float(value) for value in shape[name]["source"]],
             "sink_shape_a": [float(value) for value in shape[name]["sink"]],
             "compliance_v": [max(lows), min(highs)],
+            **idle[name],
         }
     return tables
 
+
+# filter
 
 def netlist_text(text):
     """The netlist with each .include line replaced by the file it names, one level deep."""
@@ -183,8 +238,29 @@ def netlist_text(text):
     return "\n".join(lines)
 
 
+def hold_time_constant(settle, steps, band):
+    """Time constant of an exponential that takes the smallest of the steps to within band in settle seconds.
+
+    measure_hold gives the slowest segment's settling time but not the step it followed, so the
+    smallest step, which gives the longest time constant, is taken.
+    """
+    try:
+        settle, band = float(settle), float(band)
+        steps = [float(step) for step in steps]
+    except (TypeError, ValueError):
+        raise measure.MeasurementError("the hold settling time, its band or a step is not a number") from None
+    if not steps or not all(math.isfinite(value) for value in [settle, band, *steps]):
+        raise measure.MeasurementError("the hold settling time, its band or a step is missing or not finite")
+    smallest = min(abs(step) for step in steps)
+    if settle <= 0 or band <= 0 or smallest <= band:
+        raise measure.MeasurementError(f"no time constant from {settle:.4g} s to {band:.4g} V after a "
+                                       f"{smallest:.4g} V step")
+    return settle / math.log(smallest / band)
+
+
 def filter_values(corner):
     buffer = lpf.measure_vcm_buffer(corner)
+    hold = lpf.measure_hold(corner)
     values = filter_from_netlist(netlist_text(corner.cells), corner.rfactor, corner.cfactor, corner.wire_scale)
     values.update({
         "vcm_rout_ohm": float(buffer["rout_ohm"]),
@@ -193,38 +269,115 @@ def filter_values(corner):
         "vcm_tap_v": float(buffer["vcm_tap_v"]),
         "vhi_v": float(buffer["vhi_v"]),
     })
+    # vint steps from vlo to vhi and then from vhi to the vcm tap in the hold run
+    steps = [values["vhi_v"] - values["vlo_v"], values["vhi_v"] - values["vcm_tap_v"]]
+    values["hold_tau_s"] = hold_time_constant(hold["settle_us"] * 1e-6, steps, lpf.SETTLED)
     return values
 
 
-def divider_values(corner):
-    """Ring edge to fb edge at 6.4 GHz, and the highest swept clock at which every mode counts right."""
+# dividers
+
+def divider_delay(corner):
+    """Ring edge to fb edge at 6.4 GHz."""
     waves = divider.simulate(corner, divider.TIMING_HZ, divider.TIMING_MODE, divider.TIMING_CYCLES,
                              name="model_divider_timing")
     delay, _ = divider.delay_and_power(waves, corner.vdd)
     if not math.isfinite(delay):
         raise ModelBenchError("the divider timing run shows no output edge to time")
+    return delay
+
+
+def swept_limit(corner):
+    """The highest swept clock at which every mode counts right."""
     # a divider that drops edges does so at the top of the sweep, so the sweep runs down from there
-    fmax = 0.0
     for frequency in sorted(divider.SWEEP_HZ, reverse=True):
         if all(divider.count_error(corner, frequency, mode, COUNTED_PERIODS) == 0 for mode in divider.RATIOS):
-            fmax = frequency
-            break
-    if fmax <= 0:
-        lowest = min(divider.SWEEP_HZ)
-        raise ModelBenchError(f"the dividers miscount at every swept clock down to {lowest / 1e9:.1f} GHz")
-    return {"delay_s": float(delay), "fmax_hz": float(fmax)}
+            return frequency
+    lowest = min(divider.SWEEP_HZ)
+    raise ModelBenchError(f"the dividers miscount at every swept clock down to {lowest / 1e9:.1f} GHz")
 
 
-def side_blocks(corner):
+def proven_limit(counts):
+    """The slowest ring of the counts when every mode counted right, else None."""
+    if not counts:
+        raise measure.MeasurementError("no divider count to judge")
+    for result in counts:
+        if not (result["frequency"] > 0 and math.isfinite(result["frequency"])):
+            raise measure.MeasurementError(f"a ring frequency of {result['frequency']!r} Hz is not a count")
+    if any(result["error"] != 0 for result in counts):
+        return None
+    return float(min(result["frequency"] for result in counts))
+
+
+def divider_values(corner, vhi=None):
+    """Divider delay and proven limit, and a note on where the limit comes from.
+
+    With vhi the dividers are counted on the transistor ring at the top band with vint at vhi in
+    every mode; the limit falls back to the sweep when they miscount there.
+    """
+    delay = divider_delay(corner)
+    if vhi is None:
+        fmax = swept_limit(corner)
+        return {"delay_s": float(delay), "fmax_hz": float(fmax)}, \
+            f"divider limit {fmax / 1e9:.2f} GHz from the sweep"
+    counts = [divider.ring_count(corner, TOP_BAND, vhi, mode, ring.floor_frequency(TOP_BAND), COUNTED_PERIODS,
+                                 name=f"model_divider_b{TOP_BAND:02d}_n{n}", max_step=ring.COARSE_STEP)
+              for mode, n in divider.RATIOS.items()]
+    ring_text = ", ".join(f"N {n} count error {result['error']} at {result['frequency'] / 1e9:.3f} GHz"
+                          for n, result in zip(divider.RATIOS.values(), counts))
+    fmax = proven_limit(counts)
+    if fmax is not None:
+        return {"delay_s": float(delay), "fmax_hz": fmax}, \
+            f"divider limit {fmax / 1e9:.3f} GHz, the ring at band {TOP_BAND} with vint at vhi ({ring_text})"
+    fmax = swept_limit(corner)
+    return {"delay_s": float(delay), "fmax_hz": float(fmax)}, \
+        (f"the dividers miscount on the ring at band {TOP_BAND} with vint at vhi ({ring_text}), so the limit "
+         f"falls back to the sweep: {fmax / 1e9:.2f} GHz")
+
+
+def side_blocks(corner, ring_limit):
     pumps = pump_tables(corner)
     filt = filter_values(corner)
-    dividers = divider_values(corner)
-    return pumps, filt, dividers
+    dividers, text = divider_values(corner, filt["vhi_v"] if ring_limit else None)
+    return pumps, filt, dividers, text
+
+
+# PFD gain
+
+def pfd_entry(n, icode, pcode, slopes):
+    entry = {"n": n, "icode": icode, "pcode": pcode}
+    for name in ("int", "prop"):
+        try:
+            value = float(slopes[name])
+        except (KeyError, TypeError, ValueError):
+            raise measure.MeasurementError(f"the PFD run at N {n} gives no {name} slope") from None
+        if not (value > 0 and math.isfinite(value)):
+            raise measure.MeasurementError(f"the PFD's {name} slope at N {n} is {value!r}, not a positive gain")
+        entry[name] = value
+    return entry
+
+
+def pfd_gains(corner, blocks, results):
+    """The PFD's gain of each pump at each N's trimmed codes, locked vint and vprop at vcm, side by side."""
+    vprop = blocks.filter.vcm_v
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {}
+        for mode, result in sorted(results.items()):
+            if result.cal_fail:
+                continue
+            n = RATIOS[mode]
+            vint = loop.locked_vint(blocks, mode, result.band)
+            runs[n] = (result, pool.submit(pfd.charge_slopes, corner, result.icode, result.pcode, vint, vprop,
+                                           f"model_pfd_n{n}"))
+        entries = [pfd_entry(n, result.icode, result.pcode, future.result()) for n, (result, future) in runs.items()]
+    if not entries:
+        raise ModelBenchError("no N was trimmed, so the PFD has no codes to be measured at")
+    return {"gains": entries}
 
 
 # tables and model
 
-def assemble(corner, sweep, details, pumps, filt, dividers):
+def assemble(corner, sweep, details, pumps, filt, dividers, pfd_section=None):
     bands = []
     for number in sorted(sweep):
         if number in details:
@@ -233,10 +386,10 @@ def assemble(corner, sweep, details, pumps, filt, dividers):
             offsets = sorted(sweep[number])
             bands.append({"band": number, "vint_v": [corner.vcm + offset for offset in offsets],
                           "frequency_hz": [sweep[number][offset] for offset in offsets]})
-    return {
+    data = {
         "format": 1,
         "generated_by": f"bench/model_bench.py at {corner.label()}, from its own ngspice runs of the ring, pumps, "
-                        "vcm buffer and dividers and the lpf netlist's R, Cp and Ci",
+                        "vcm buffer, hold switch, dividers and PFD and the lpf netlist's R, Cp and Ci",
         "corner": {"name": corner.name, "vdd_v": corner.vdd, "temp_c": corner.temp, "rfactor": corner.rfactor,
                    "cfactor": corner.cfactor, "wire_scale": corner.wire_scale},
         "reference_hz": F_REF,
@@ -250,12 +403,15 @@ def assemble(corner, sweep, details, pumps, filt, dividers):
         "filter": filt,
         "divider": dividers,
     }
+    if pfd_section is not None:
+        data["pfd"] = pfd_section
+    return data
 
 
-def trimmed(blocks):
+def trimmed(blocks, modes=RATIOS):
     """The trim's result for each mode, on the plant."""
     results = {}
-    for mode in RATIOS:
+    for mode in modes:
         try:
             results[mode] = trim.calibrate(Plant(blocks, mode))
         except PlantError as error:
@@ -263,13 +419,60 @@ def trimmed(blocks):
     return results
 
 
+class MissingBand(Exception):
+    def __init__(self, band):
+        super().__init__(f"band {band} has no table yet")
+        self.band = band
+
+
+class VisitingPlant(Plant):
+    """The plant, stopped at the first band that the trim asks for and the tables lack."""
+
+    def step(self, band, *arguments, **settings):
+        if band not in self.blocks.ring.bands:
+            raise MissingBand(band)
+        return super().step(band, *arguments, **settings)
+
+
+def trim_on_demand(mode, tables, measure_band, measure_detail, sweep, details):
+    """The trim on tables that hold only the bands it visits.
+
+    Each band that the trim asks for is measured with measure_band(band, sweep) and the trim
+    starts again; the band it ends in is measured in full with measure_detail(band, sweep),
+    and the trim runs again on the tables with that detail. tables(sweep, details) gives the
+    tables' data. Returns the blocks and the trim's result.
+    """
+    while True:
+        blocks = Blocks(tables(sweep, details))
+        try:
+            result = trim.calibrate(VisitingPlant(blocks, mode))
+        except MissingBand as missing:
+            sweep[missing.band] = measure_band(missing.band, sweep)
+            continue
+        except PlantError as error:
+            raise ModelBenchError(f"N {RATIOS[mode]}: {error}") from None
+        if result.cal_fail or result.band in details:
+            return blocks, result
+        details[result.band] = measure_detail(result.band, sweep)
+
+
+def loop_preset(blocks, mode, result):
+    """The band, codes and locked vint that the trim chose, with vprop at the filter's vcm."""
+    if result.cal_fail:
+        raise ModelBenchError(f"N {RATIOS[mode]}: the trim failed ({result.failure}), so the loop has no preset")
+    return {"mode": mode, "n": RATIOS[mode], "band": result.band, "icode": result.icode, "pcode": result.pcode,
+            "vint": loop.locked_vint(blocks, mode, result.band), "vprop": blocks.filter.vcm_v}
+
+
 def loop_figures(blocks, mode, result):
     """Bandwidth, peaking, settling and trim errors of one mode, and what kept any figure from being made."""
     figures = {"band": result.band, "pcode": result.pcode, "icode": result.icode}
     problems = []
     gains = loop.gains(blocks, mode, result.band, result.icode, result.pcode)
-    figures["kprop_error_pct"] = 100 * (gains.kprop / trim.kprop_target(period=blocks.period) - 1)
-    figures["wn2_error_pct"] = 100 * (gains.omega_n2 / trim.omega_n2_target(period=blocks.period) - 1)
+    figures["kprop_error_pct"] = 100 * (gains.kprop / LOOP_KPROP - 1)
+    figures["wn2_error_pct"] = 100 * (gains.omega_n2 / LOOP_OMEGA_N2 - 1)
+    figures["pfd_gain_int"] = gains.pfd_int
+    figures["pfd_gain_prop"] = gains.pfd_prop
     figures["zeta"] = gains.zeta
     try:
         bandwidth, peaking = loop.response_figures(gains)
@@ -289,44 +492,68 @@ def loop_figures(blocks, mode, result):
     return figures, problems
 
 
-def main():
-    started = time.process_time()
-    corner = spicerun.Corner()
-    note(f"model bench at {corner.label()}: ring in every band, pumps, vcm buffer and dividers, then the model")
-    targets = [ratio * F_REF for ratio in RATIOS.values()]
-    try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            sweeping = pool.submit(ring.sweep, corner, workers=1, max_step=ring.COARSE_STEP)
-            side = pool.submit(side_blocks, corner)
-            sweep = sweeping.result()
-            pumps, filt, dividers = side.result()
+BENCH_ERRORS = (spicerun.SimulationError, measure.MeasurementError, ModelBenchError, BlocksError, loop.LoopError)
 
-        centre = {band: row[0.0] for band, row in sweep.items()}
-        slowest = {band: min(row.values()) for band, row in sweep.items()}
-        details = {}
-        wanted = candidate_bands(centre, targets)
-        for _ in range(PASSES):
-            missing = [band for band in wanted if band not in details]
-            with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-                runs = {band: pool.submit(ring_detail, corner, band, slowest[band]) for band in missing}
-                for band, future in runs.items():
-                    details[band] = future.result()
-            data = assemble(corner, sweep, details, pumps, filt, dividers)
-            blocks = Blocks(data)
-            results = trimmed(blocks)
-            wanted = sorted({result.band for result in results.values() if not result.cal_fail} - set(details))
-            if not wanted:
-                break
-    except (spicerun.SimulationError, measure.MeasurementError, ModelBenchError, BlocksError) as error:
+
+def cpu_seconds(started):
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() - started + children.ru_utime + children.ru_stime
+
+
+def measure_model(corner):
+    """Every band and every N: the tables with the PFD's gain, and the trim's result for each mode."""
+    targets = [ratio * F_REF for ratio in RATIOS.values()]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweeping = pool.submit(ring.sweep, corner, workers=1, max_step=ring.COARSE_STEP)
+        side = pool.submit(side_blocks, corner, True)
+        sweep = sweeping.result()
+        pumps, filt, dividers, divider_text = side.result()
+    note(divider_text)
+    note(f"hold time constant {filt['hold_tau_s'] * 1e9:.1f} ns from the hold run's settling time")
+
+    centre = {band: row[0.0] for band, row in sweep.items()}
+    slowest = {band: min(row.values()) for band, row in sweep.items()}
+    details = {}
+    wanted = candidate_bands(centre, targets)
+    for _ in range(PASSES):
+        missing = [band for band in wanted if band not in details]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = {band: pool.submit(ring_detail, corner, band, slowest[band]) for band in missing}
+            for band, future in runs.items():
+                details[band] = future.result()
+        blocks = Blocks(assemble(corner, sweep, details, pumps, filt, dividers))
+        results = trimmed(blocks)
+        wanted = sorted({result.band for result in results.values() if not result.cal_fail} - set(details))
+        if not wanted:
+            break
+    if wanted:
+        note("the trim ended in band " + " ".join(str(band) for band in wanted)
+             + ", which has only the three-point table of the sweep")
+    note("ring detail in bands " + " ".join(str(band) for band in sorted(details)))
+
+    gains = pfd_gains(corner, blocks, results)
+    blocks = Blocks(assemble(corner, sweep, details, pumps, filt, dividers, gains))
+    results = trimmed(blocks)
+    measured = {entry["n"]: (entry["icode"], entry["pcode"]) for entry in gains["gains"]}
+    for mode, result in results.items():
+        n = RATIOS[mode]
+        if not result.cal_fail and measured.get(n) != (result.icode, result.pcode):
+            note(f"N {n}: the trim with the PFD's gain chose icode {result.icode} and pcode {result.pcode}, "
+                 f"and the PFD was measured at {measured.get(n)}")
+    return blocks, results
+
+
+def model_main(corner, started):
+    note(f"model bench at {corner.label()}: ring in every band, pumps, vcm buffer, hold switch, dividers and PFD, "
+         "then the model")
+    try:
+        blocks, results = measure_model(corner)
+    except BENCH_ERRORS as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     blocks.save(corner.folder / "blocks.json")
-    if wanted:
-        note("the trim ended in band " + " ".join(str(band) for band in wanted)
-             + ", which has only the three-point table of the sweep")
-    note(f"block tables in {corner.folder / 'blocks.json'}, ring detail in bands "
-         + " ".join(str(band) for band in sorted(details)))
+    note(f"block tables in {corner.folder / 'blocks.json'}")
     failed = []
     for mode, result in results.items():
         n = RATIOS[mode]
@@ -341,18 +568,92 @@ def main():
             failed.append(f"N {n}: {error}")
             continue
         failed += [f"N {n}: {problem}" for problem in problems]
-        note(f"N {n}: band {result.band}, pcode {result.pcode}, icode {result.icode}, zeta {values['zeta']:.2f}, "
-             f"lock declared {result.lock_cycles} cycles after closing")
+        note(f"N {n}: band {result.band}, pcode {result.pcode}, icode {result.icode}, PFD gain "
+             f"{values['pfd_gain_int']:.3f} integral and {values['pfd_gain_prop']:.3f} proportional, "
+             f"zeta {values['zeta']:.2f}, lock declared {result.lock_cycles} cycles after closing")
         for name in ("bw_mhz", "peaking_db", "settle_ns", "kprop_error_pct", "wn2_error_pct", "band", "pcode",
-                     "icode"):
+                     "icode", "pfd_gain_int", "pfd_gain_prop"):
             if name in values:
                 figure(name, values[name])
 
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime)
+    figure("cpu_s", cpu_seconds(started))
     for text in failed:
         print(f"model bench: {text}", file=sys.stderr)
     return 1 if failed else 0
+
+
+def measure_loop(corner):
+    """The tables for N = 16 in the bands that the trim visits, the chosen band in full, and the trim."""
+    mode = next(mode for mode, n in RATIOS.items() if n == LOOP_N)
+    first = trim.RESET_BAND
+
+    def measure_band(band, sweep):
+        slowest = {number: min(row.values()) for number, row in sweep.items()}
+        return band_points(corner, band, run_estimate(slowest, band))
+
+    def measure_detail(band, sweep):
+        return ring_detail(corner, band, min(sweep[band].values()))
+
+    # the trim counts the reset band first, and its detail gives the table bands their vprop gain and
+    # varactor load until the chosen band has its own
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS - 1) as pool:
+        side = pool.submit(side_blocks, corner, False)
+        sweep = {first: band_points(corner, first)}
+        details = {first: measure_detail(first, sweep)}
+        pumps, filt, dividers, divider_text = side.result()
+    note(divider_text)
+
+    def tables(sweep, details, section=None):
+        return assemble(corner, sweep, details, pumps, filt, dividers, section)
+
+    blocks, result = trim_on_demand(mode, tables, measure_band, measure_detail, sweep, details)
+    if result.cal_fail:
+        raise ModelBenchError(f"N {LOOP_N}: calibration failed ({result.failure})")
+    gains = pfd_gains(corner, blocks, {mode: result})
+    blocks, result = trim_on_demand(mode, lambda sweep, details: tables(sweep, details, gains), measure_band,
+                                    measure_detail, sweep, details)
+    if result.cal_fail:
+        raise ModelBenchError(f"N {LOOP_N}: calibration failed with the PFD's gain ({result.failure})")
+    entry = gains["gains"][0]
+    if (entry["icode"], entry["pcode"]) != (result.icode, result.pcode):
+        note(f"N {LOOP_N}: the trim with the PFD's gain chose icode {result.icode} and pcode {result.pcode}, "
+             f"and the PFD was measured at icode {entry['icode']} and pcode {entry['pcode']}")
+    note(f"N {LOOP_N}: the trim visits bands " + " ".join(str(band) for band in sorted(sweep))
+         + f" and chose band {result.band}, ring detail in bands " + " ".join(str(band) for band in sorted(details)))
+    return blocks, mode, result
+
+
+def loop_main(corner, started):
+    note(f"loop bench at {corner.label()}: blocks for N {LOOP_N} in the bands that the trim visits, the trim, "
+         "then the transistor loop from its band, codes and locked vint")
+    try:
+        blocks, mode, result = measure_loop(corner)
+        preset = loop_preset(blocks, mode, result)
+    except BENCH_ERRORS as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    blocks.save(corner.folder / "blocks.json")
+    entry = blocks.pfd_gain(LOOP_N)
+    note(f"preset: band {preset['band']}, icode {preset['icode']}, pcode {preset['pcode']}, vint "
+         f"{preset['vint']:.4f} V, vprop {preset['vprop']:.4f} V, PFD gain {entry[0]:.3f} integral and "
+         f"{entry[1]:.3f} proportional")
+    figure("tables_cpu_s", cpu_seconds(started))
+
+    from bench import transistor_loop
+    failures = transistor_loop.run(corner, blocks, result, preset)
+    figure("cpu_s", cpu_seconds(started))
+    for failure in failures:
+        print(f"loop bench: {failure}".replace("=", " "), file=sys.stderr)
+    return 1 if failures else 0
+
+
+def main(arguments=None):
+    started = time.process_time()
+    parser = argparse.ArgumentParser(description="model bench, or with --loop the loop bench")
+    parser.add_argument("--loop", action="store_true", help="the loop bench at N 16")
+    options = parser.parse_args(arguments)
+    corner = spicerun.Corner()
+    return loop_main(corner, started) if options.loop else model_main(corner, started)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,14 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from bench import model_bench
+from bench import model_bench, pfd, pump
 from bench.measure import MeasurementError
+from model import loop, trim
+from model.blocks import Blocks
+from model.plant import RATIOS, Plant
 
 FREQUENCY = 6.4e9
 PERIOD = 1 / FREQUENCY
@@ -103,3 +107,189 @@ def test_netlist_text_follows_includes(tmp_path):
     assert "Cp a b {0.8p*cfactor}" in text
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.netlist_text(f".include {tmp_path / 'none.sp'}\n")
+
+
+# trim and preset
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def committed_blocks():
+    return Blocks.load(CASES / "blocks_tt_25c.json")
+
+
+def test_loop_preset_is_the_trims_choice():
+    blocks = committed_blocks()
+    result = trim.calibrate(Plant(blocks, 1))
+    preset = model_bench.loop_preset(blocks, 1, result)
+    assert not result.cal_fail
+    assert (preset["mode"], preset["n"]) == (1, 16)
+    assert (preset["band"], preset["icode"], preset["pcode"]) == (result.band, result.icode, result.pcode)
+    assert preset["vint"] == pytest.approx(loop.locked_vint(blocks, 1, result.band), abs=1e-9)
+    assert preset["vprop"] == blocks.filter.vcm_v
+
+
+def test_loop_preset_refuses_a_failed_trim():
+    failed = trim.Calibration(cal_fail=True, failure="no band brackets the target")
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.loop_preset(committed_blocks(), 1, failed)
+
+
+def linear_tables(bands):
+    """Linear bands 150 MHz apart, linear pumps and the nominal filter, holding only the given bands."""
+    codes = [1, 31]
+
+    def pump_table(unit):
+        return {"codes": codes, "code_voltage_v": 0.35, "source_a": [unit * code for code in codes],
+                "sink_a": [unit * code for code in codes], "voltage_v": [0.0, 0.7], "source_shape_a": [1.0, 1.0],
+                "sink_shape_a": [1.0, 1.0], "compliance_v": [0.05, 0.65]}
+
+    return {
+        "format": 1,
+        "generated_by": "tests/test_model_bench.py",
+        "corner": {"name": "test", "vdd_v": 0.7},
+        "reference_hz": 400e6,
+        "ring": {"vcm_v": 0.35,
+                 "bands": [{"band": band, "fit": {"f0_hz": 9.6e9 - 150e6 * band, "kvi_hz_per_v": 2e9,
+                                                  "kvi2_hz_per_v2": 0.0, "kvp_hz_per_v": 3e9, "span_v": 0.12}}
+                           for band in sorted(bands)],
+                 "varactor": [{"band": min(bands), "vint_v": [0.35], "cint_f": [1e-30], "vprop_v": [0.35],
+                               "cprop_f": [1e-30]}]},
+        "pumps": {"int": pump_table(1.2e-6), "prop": pump_table(8e-6)},
+        "filter": {"r_ohm": 1500.0, "cp_f": 0.8e-12, "ci_f": 10e-12, "vcm_rout_ohm": 0.0, "vcm_v": 0.35,
+                   "vlo_v": 0.23, "vcm_tap_v": 0.35, "vhi_v": 0.47},
+        "divider": {"delay_s": 40e-12, "fmax_hz": 20e9},
+    }
+
+
+def test_trim_on_demand_measures_only_the_bands_that_the_trim_visits():
+    full = trim.calibrate(Plant(Blocks(linear_tables(range(32))), 1))
+    visited = {trim.RESET_BAND} | {band for band, _ in full.search} | {entry[0] for entry in full.reach}
+    measured, detailed = [], []
+
+    def measure_band(band, sweep):
+        measured.append(band)
+        return {0.0: 1.0}
+
+    def measure_detail(band, sweep):
+        detailed.append(band)
+        return {}
+
+    sweep = {trim.RESET_BAND: {0.0: 1.0}}
+    details = {trim.RESET_BAND: {}}
+    blocks, result = model_bench.trim_on_demand(1, lambda sweep, details: linear_tables(sweep), measure_band,
+                                                measure_detail, sweep, details)
+    assert result.band == full.band == 21
+    assert (result.icode, result.pcode) == (full.icode, full.pcode)
+    assert set(sweep) == visited
+    assert len(measured) == len(set(measured)) == len(visited) - 1
+    assert detailed == [21]
+    assert set(blocks.ring.bands) == visited
+
+
+def test_run_estimate_follows_the_period_between_bands():
+    slowest = {10: 1 / 150e-12, 20: 1 / 200e-12}
+    assert model_bench.run_estimate(slowest, 15) == pytest.approx(0.9 / 175e-12)
+    assert model_bench.run_estimate(slowest, 30) == pytest.approx(0.9 / 250e-12)
+    assert model_bench.run_estimate({20: 1 / 200e-12, 10: 1 / 150e-12}, 15) == pytest.approx(0.9 / 175e-12)
+    assert model_bench.run_estimate({10: 1 / 150e-12}, 15) is None
+
+
+# dividers and filter
+
+def test_proven_limit_is_the_slowest_ring_when_every_mode_counts():
+    counts = [{"error": 0, "frequency": 7.1e9}, {"error": 0, "frequency": 6.9e9}, {"error": 0, "frequency": 7.0e9}]
+    assert model_bench.proven_limit(counts) == 6.9e9
+    assert model_bench.proven_limit(counts[::-1]) == 6.9e9
+
+
+@pytest.mark.parametrize("error", [1, -1])
+def test_proven_limit_refuses_a_miscount(error):
+    counts = [{"error": 0, "frequency": 7.1e9}, {"error": error, "frequency": 6.9e9}]
+    assert model_bench.proven_limit(counts) is None
+    assert model_bench.proven_limit(counts[::-1]) is None
+
+
+@pytest.mark.parametrize("counts", [[], [{"error": 0, "frequency": math.nan}], [{"error": 0, "frequency": 0.0}]])
+def test_proven_limit_needs_counts(counts):
+    with pytest.raises(MeasurementError):
+        model_bench.proven_limit(counts)
+
+
+def test_hold_time_constant_of_a_known_exponential():
+    tau = 0.4e-6
+    settle = tau * math.log(0.12 / 1e-3)
+    assert model_bench.hold_time_constant(settle, [0.24, 0.12], 1e-3) == pytest.approx(tau)
+    assert model_bench.hold_time_constant(settle, [0.12, 0.24], 1e-3) == pytest.approx(tau)
+    assert model_bench.hold_time_constant(settle, [-0.12], 1e-3) == pytest.approx(tau)
+
+
+@pytest.mark.parametrize("settle,steps,band", [
+    (0.0, [0.12], 1e-3), (2e-6, [0.12], 0.2), (2e-6, [], 1e-3), (math.nan, [0.12], 1e-3), ("slow", [0.12], 1e-3),
+])
+def test_hold_time_constant_needs_a_settling(settle, steps, band):
+    with pytest.raises(MeasurementError):
+        model_bench.hold_time_constant(settle, steps, band)
+
+
+# stand-ins for the pump and PFD runs, which need ngspice
+
+class StandInCorner:
+    vdd = 0.7
+    vcm = 0.35
+
+
+def test_idle_tables_take_each_pump_at_its_register_code(monkeypatch):
+    calls = []
+
+    def idle_current(corner, code, voltages, name):
+        calls.append((code, list(voltages)))
+        return {"int": [1e-9 * code] * len(voltages), "prop": [-2e-9 * code] * len(voltages)}
+
+    monkeypatch.setattr(pump, "idle_current", idle_current, raising=False)
+    tables = model_bench.idle_tables(StandInCorner())
+    assert sorted(code for code, _ in calls) == sorted({trim.Registers.icode, trim.Registers.pcode})
+    voltages = tables["int"]["idle_voltage_v"]
+    assert voltages[0] == pytest.approx(0.23) and voltages[-1] == pytest.approx(0.47) and len(voltages) == 13
+    assert tables["int"]["idle_a"] == pytest.approx([1e-9 * trim.Registers.icode] * 13)
+    assert tables["prop"]["idle_a"] == pytest.approx([-2e-9 * trim.Registers.pcode] * 13)
+
+
+@pytest.mark.parametrize("values", [lambda count: [1e-9] * (count - 1), lambda count: [math.nan] * count])
+def test_idle_tables_refuse_a_short_or_broken_run(monkeypatch, values):
+    monkeypatch.setattr(pump, "idle_current", lambda corner, code, voltages, name:
+                        {"int": values(len(voltages)), "prop": values(len(voltages))}, raising=False)
+    with pytest.raises(MeasurementError):
+        model_bench.idle_tables(StandInCorner())
+
+
+def test_pfd_gains_run_at_each_trimmed_code_and_locked_vint(monkeypatch):
+    blocks = committed_blocks()
+    results = {mode: trim.calibrate(Plant(blocks, mode)) for mode in (0, 1, 2)}
+    asked = {}
+
+    def charge_slopes(corner, icode, pcode, vint, vprop, name):
+        asked[name] = (icode, pcode, vint, vprop)
+        return {"int": 1 + icode / 100, "prop": 1 + pcode / 1000, "offsets_s": [], "int_net_s": [], "prop_net_s": []}
+
+    monkeypatch.setattr(pfd, "charge_slopes", charge_slopes, raising=False)
+    section = model_bench.pfd_gains(StandInCorner(), blocks, results)
+    assert [entry["n"] for entry in section["gains"]] == [14, 16, 18]
+    for mode, result in results.items():
+        n = RATIOS[mode]
+        entry = section["gains"][mode]
+        assert (entry["icode"], entry["pcode"]) == (result.icode, result.pcode)
+        assert entry["int"] == pytest.approx(1 + result.icode / 100)
+        assert entry["prop"] == pytest.approx(1 + result.pcode / 1000)
+        icode, pcode, vint, vprop = asked[f"model_pfd_n{n}"]
+        assert vint == pytest.approx(loop.locked_vint(blocks, mode, result.band), abs=1e-9)
+        assert vprop == blocks.filter.vcm_v
+    scaled = blocks.replaced(pfd=section)
+    assert scaled.pfd_gain(16) == (1 + results[1].icode / 100, 1 + results[1].pcode / 1000)
+
+
+@pytest.mark.parametrize("slopes", [{"int": 1.1}, {"int": -1.1, "prop": 1.1}, {"int": 1.1, "prop": math.nan},
+                                    {"int": "steep", "prop": 1.1}])
+def test_pfd_entry_refuses_a_missing_or_broken_slope(slopes):
+    with pytest.raises(MeasurementError):
+        model_bench.pfd_entry(16, 7, 16, slopes)
