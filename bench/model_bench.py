@@ -181,11 +181,10 @@ def idle_tables(corner):
     """Idle current of each pump at its register default code over the vint window."""
     voltages = window_voltages(corner, IDLE_STEP)
     codes = {"int": trim.Registers.icode, "prop": trim.Registers.pcode}
-    runs = {code: pump.idle_current(corner, code, voltages, f"model_pump_idle_{code}")
-            for code in sorted(set(codes.values()))}
+    run = pump.idle_current(corner, codes, voltages, "model_pump_idle")
     tables = {}
-    for name, code in codes.items():
-        current = np.asarray(runs[code][name], dtype=float)
+    for name in codes:
+        current = np.asarray(run[name], dtype=float)
         if current.shape != (len(voltages),) or not np.all(np.isfinite(current)):
             raise measure.MeasurementError(f"the idle current of the {name} pump is not one finite value "
                                            "a voltage")

@@ -243,12 +243,12 @@ def test_idle_tables_take_each_pump_at_its_register_code(monkeypatch):
     calls = []
 
     def idle_current(corner, code, voltages, name):
-        calls.append((code, list(voltages)))
-        return {"int": [1e-9 * code] * len(voltages), "prop": [-2e-9 * code] * len(voltages)}
+        calls.append(code)
+        return {"int": [1e-9 * code["int"]] * len(voltages), "prop": [-2e-9 * code["prop"]] * len(voltages)}
 
-    monkeypatch.setattr(pump, "idle_current", idle_current, raising=False)
+    monkeypatch.setattr(pump, "idle_current", idle_current)
     tables = model_bench.idle_tables(StandInCorner())
-    assert sorted(code for code, _ in calls) == sorted({trim.Registers.icode, trim.Registers.pcode})
+    assert calls == [{"int": trim.Registers.icode, "prop": trim.Registers.pcode}]
     voltages = tables["int"]["idle_voltage_v"]
     assert voltages[0] == pytest.approx(0.23) and voltages[-1] == pytest.approx(0.47) and len(voltages) == 13
     assert tables["int"]["idle_a"] == pytest.approx([1e-9 * trim.Registers.icode] * 13)
@@ -258,7 +258,7 @@ def test_idle_tables_take_each_pump_at_its_register_code(monkeypatch):
 @pytest.mark.parametrize("values", [lambda count: [1e-9] * (count - 1), lambda count: [math.nan] * count])
 def test_idle_tables_refuse_a_short_or_broken_run(monkeypatch, values):
     monkeypatch.setattr(pump, "idle_current", lambda corner, code, voltages, name:
-                        {"int": values(len(voltages)), "prop": values(len(voltages))}, raising=False)
+                        {"int": values(len(voltages)), "prop": values(len(voltages))})
     with pytest.raises(MeasurementError):
         model_bench.idle_tables(StandInCorner())
 
