@@ -532,7 +532,7 @@ def measure_model(corner):
 
     gains = pfd_gains(corner, blocks, results)
     blocks = Blocks(assemble(corner, sweep, details, pumps, filt, dividers, gains))
-    results = trimmed(blocks)
+    results.update(trimmed(blocks, [mode for mode, result in results.items() if not result.cal_fail]))
     measured = {entry["n"]: (entry["icode"], entry["pcode"]) for entry in gains["gains"]}
     for mode, result in results.items():
         n = RATIOS[mode]
