@@ -368,7 +368,13 @@ def pfd_gains(corner, blocks, results):
             vint = loop.locked_vint(blocks, mode, result.band)
             runs[n] = (result, pool.submit(pfd.charge_slopes, corner, result.icode, result.pcode, vint, vprop,
                                            f"model_pfd_n{n}"))
-        entries = [pfd_entry(n, result.icode, result.pcode, future.result()) for n, (result, future) in runs.items()]
+        slopes = {n: future.result() for n, (_, future) in runs.items()}
+    entries = [pfd_entry(n, runs[n][0].icode, runs[n][0].pcode, slopes[n]) for n in runs]
+    for n, values in slopes.items():
+        offsets, integral, proportional = (" ".join(f"{value * 1e12:.2f}" for value in values.get(key, []))
+                                           for key in ("offsets_s", "int_net_s", "prop_net_s"))
+        note(f"N {n}: PFD net width in ps at {offsets} ps of phase error, integral {integral}, "
+             f"proportional {proportional}")
     if not entries:
         raise ModelBenchError("no N was trimmed, so the PFD has no codes to be measured at")
     return {"gains": entries}
@@ -575,6 +581,8 @@ def model_main(corner, started):
             if name in values:
                 figure(name, values[name])
 
+    figure("divider_fmax_ghz", blocks.divider.fmax / 1e9)
+    figure("hold_tau_ns", blocks.data["filter"]["hold_tau_s"] * 1e9)
     figure("cpu_s", cpu_seconds(started))
     for text in failed:
         print(f"model bench: {text}", file=sys.stderr)
