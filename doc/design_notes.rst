@@ -375,3 +375,65 @@ Static phase offset from the integral pump's switching charge
    tt_25c, ss_125c and ff_m40c (pfd bench). The new device loads up with 9.0 fF against 3.8 fF on upb,
    so up's slowest edge is 16.1 ps at ss_125c and up and upb differ in width by 6.48 ps there. The
    up output inverter is not resized yet, and the 3 ps offset row stays in signoff/pending.
+
+Model tables and the loop bench's trim
+--------------------------------------
+
+PFD gain taken as 1 in the model
+   The model took the PFD's gain from phase error to charge as 1, while each pump's net width grows
+   faster than the phase error about zero error. The model bench now runs the PFD under both pumps at
+   each N's trimmed codes, with the integral output held at the locked vint and the proportional output
+   at vcm, and the tables carry each pump's least-squares slope of net width over phase error from
+   -10 to +10 ps. Kprop is scaled by the proportional pump's slope and omega_n squared by the integral
+   pump's. The time-stepped plant adds (g - 1) clip(e, -10 ps, +10 ps) to each pump's net width, since
+   beyond about 10 ps the slope falls back near 1. At tt_25c the proportional pump's slope is 1.10 to
+   1.11 at every N. The integral pump's slope is 1.30, 1.49 and 1.58 at N = 14, 16 and 18, where the
+   trim sets icode 11, 7 and 6, and its net width at zero error is -5.0, -12.1 and -14.4 ps, so the
+   integral pump's gain and offset grow as its code falls. The table gives the model's figures at
+   tt_25c on the same tables and codes without and with the PFD's gain (model bench, schematic).
+
+   ====  ==================  ===============  ==============  =================  ==================
+   N     Bandwidth (MHz)     Peaking (dB)     Settling (ns)   Kprop error (%)    omega_n^2 error (%)
+   ====  ==================  ===============  ==============  =================  ==================
+   14    7.73, 8.67          0.86, 0.92       660, 585        +2.7, +13.1        -3.7, +25.0
+   16    7.79, 8.95          0.86, 1.00       650, 530        +3.4, +14.7        -3.4, +43.5
+   18    7.70, 8.91          0.85, 1.05       655, 513        +2.5, +13.2        -5.8, +49.3
+   ====  ==================  ===============  ==============  =================  ==================
+
+   The errors compare the loop's Kprop and omega_n squared, with the PFD's gain, against the loop's
+   targets of 3.8e7 1/s and 2.4e14 1/s^2. The trim's targets in this run take the PFD's gain as 1, so
+   trim_kprop and trim_omega_n2 are missed. Since the integral pump's slope changes with its code, a
+   single nominal gain in the targets leaves omega_n squared off by the spread between the codes in use.
+
+Bands that the loop bench measures
+   The loop bench is the model bench's loop role and measures its own tables. It measures the reset
+   band first with vint at vlo, vcm and vhi and in full, because the trim counts that band first and its
+   vprop table and varactor load serve the other table bands until the chosen band has its own. The
+   trim then runs on the tables, and each band that it asks for and the tables lack is measured at the
+   three points before the trim starts again. The band it ends in is measured in full and the trim runs
+   once more. At tt_25c and N = 16 it measured bands 8, 12, 14, 15 and 16, in full 14 and 16, and chose
+   band 14 with icode 7 and pcode 16, as the model bench did. Those tables and the trim took 504 CPU s,
+   about 270 of them in the PFD run, against 1356 CPU s for the model bench's 32 bands, three N and
+   three PFD runs (loop role's tables run alone up to the transistor loop, and model bench, tt_25c).
+
+Divider limit at the end of the sweep
+   The dividers' limit in the tables was the end of the divider sweep, 13 GHz, which no run had shown
+   to be the dividers' limit. The model bench now counts the dividers driven by the transistor ring in
+   band 0 with vint at vhi in every mode, and takes the slowest of the three ring frequencies as the
+   limit when every mode counts right there, since the ring runs no faster. Where a mode miscounts it
+   falls back down the sweep and says so in a note. At tt_25c every mode counted right with the ring at
+   11.50 GHz (model bench). The loop role keeps the sweep's limit, since its trim at N = 16 stays far
+   below it.
+
+Ring points near vcm
+   The detail runs hold vint at 15 points, with 10 and 30 mV on either side of vcm added, so that a
+   change of slope near vcm shows in the tables and in the monotone cubic through them. At tt_25c the
+   secant Kvi of band 14 falls smoothly from 4.33 to 4.12, 3.92 and 3.69 GHz/V over the four 10 mV
+   steps about vcm (model bench). The varactor load taken from neighbouring points 10 mV apart stayed
+   positive and smooth in every detail band.
+
+Hold time constant
+   The lpf bench's hold run gives the time vint takes to come within 1 mV of its tap, and no time
+   constant. The model bench takes the time constant of an exponential that settles in that time from
+   the smaller of the run's two steps (vlo to vhi, then vhi to the vcm tap), which gives the longer
+   time constant: 291 ns at tt_25c (model bench).
