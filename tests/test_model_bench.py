@@ -1,5 +1,7 @@
 import math
 import pathlib
+import sys
+import types
 
 import numpy as np
 import pytest
@@ -118,9 +120,15 @@ def committed_blocks():
     return Blocks.load(CASES / "blocks_tt_25c.json")
 
 
-def test_loop_preset_is_the_trims_choice():
+@pytest.fixture(scope="module")
+def committed_results():
     blocks = committed_blocks()
-    result = trim.calibrate(Plant(blocks, 1))
+    return {mode: trim.calibrate(Plant(blocks, mode)) for mode in RATIOS}
+
+
+def test_loop_preset_is_the_trims_choice(committed_results):
+    blocks = committed_blocks()
+    result = committed_results[1]
     preset = model_bench.loop_preset(blocks, 1, result)
     assert not result.cal_fail
     assert (preset["mode"], preset["n"]) == (1, 16)
@@ -263,9 +271,9 @@ def test_idle_tables_refuse_a_short_or_broken_run(monkeypatch, values):
         model_bench.idle_tables(StandInCorner())
 
 
-def test_pfd_gains_run_at_each_trimmed_code_and_locked_vint(monkeypatch):
+def test_pfd_gains_run_at_each_trimmed_code_and_locked_vint(monkeypatch, committed_results):
     blocks = committed_blocks()
-    results = {mode: trim.calibrate(Plant(blocks, mode)) for mode in (0, 1, 2)}
+    results = committed_results
     asked = {}
 
     def charge_slopes(corner, icode, pcode, vint, vprop, name):
@@ -293,3 +301,41 @@ def test_pfd_gains_run_at_each_trimmed_code_and_locked_vint(monkeypatch):
 def test_pfd_entry_refuses_a_missing_or_broken_slope(slopes):
     with pytest.raises(MeasurementError):
         model_bench.pfd_entry(16, 7, 16, slopes)
+
+
+class FolderCorner(StandInCorner):
+    name = "tt_25c"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def label(self):
+        return self.name
+
+
+def test_loop_role_hands_the_trims_preset_to_the_transistor_loop(monkeypatch, tmp_path, committed_results):
+    blocks = committed_blocks()
+    blocks = blocks.replaced(pfd={"gains": [{"n": 16, "icode": 7, "pcode": 16, "int": 1.4, "prop": 1.1}]})
+    result = committed_results[1]
+    handed = {}
+
+    def run(corner, tables, calibration, preset):
+        handed.update(tables=tables, calibration=calibration, preset=preset)
+        return []
+
+    monkeypatch.setattr(model_bench, "measure_loop", lambda corner: (blocks, 1, result))
+    monkeypatch.setitem(sys.modules, "bench.transistor_loop", types.SimpleNamespace(run=run))
+    assert model_bench.loop_main(FolderCorner(tmp_path), 0.0) == 0
+    assert handed["tables"] is blocks and handed["calibration"] is result
+    assert handed["preset"] == model_bench.loop_preset(blocks, 1, result)
+    assert Blocks.load(tmp_path / "blocks.json").pfd_gain(16) == (1.4, 1.1)
+
+
+def test_loop_role_fails_when_the_transistor_loop_does(monkeypatch, tmp_path, committed_results):
+    blocks = committed_blocks().replaced(pfd={"gains": [{"n": 16, "icode": 7, "pcode": 16, "int": 1.4,
+                                                         "prop": 1.1}]})
+    result = committed_results[1]
+    monkeypatch.setattr(model_bench, "measure_loop", lambda corner: (blocks, 1, result))
+    monkeypatch.setitem(sys.modules, "bench.transistor_loop",
+                        types.SimpleNamespace(run=lambda *arguments: ["settling run: no lock"]))
+    assert model_bench.loop_main(FolderCorner(tmp_path), 0.0) == 1
