@@ -38,7 +38,7 @@ PASSES = 2
 COUNTED_PERIODS = 6
 TOP_BAND = 0
 
-# today's loop targets until the trim holds LOOP_KPROP and LOOP_OMEGA_N2
+# the loop's targets with the PFD's gain, 3.8e7 1/s and 2.4e14 1/s^2 where the trim does not hold them
 LOOP_KPROP = getattr(trim, "LOOP_KPROP", 3.8e7)
 LOOP_OMEGA_N2 = getattr(trim, "LOOP_OMEGA_N2", 2.4e14)
 
