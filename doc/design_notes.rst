@@ -404,6 +404,13 @@ PFD gain taken as 1 in the model
    targets of 3.8e7 1/s and 2.4e14 1/s^2. The trim's targets in this run take the PFD's gain as 1, so
    trim_kprop and trim_omega_n2 are missed. Since the integral pump's slope changes with its code, a
    single nominal gain in the targets leaves omega_n squared off by the spread between the codes in use.
+   At ss_125c the integral pump's slope is 1.32, 1.32 and 1.46 at icode 10, 10 and 7, the proportional
+   pump's 1.10 to 1.11, and omega_n squared reads 30 to 42% above its target (model bench).
+
+PFD gain run at ff_m40c
+   At ff_m40c the PFD gain run at the codes that the trim sets for N = 14 (icode 6, pcode 19, vint
+   0.349 V, vprop 0.367 V) stops with a timestep too small at an fb edge 18.5 ns into the run, so the
+   model bench ends there without figures. It is not repaired yet.
 
 Bands that the loop bench measures
    The loop bench is the model bench's loop role and measures its own tables. It measures the reset
