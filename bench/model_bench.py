@@ -38,10 +38,6 @@ PASSES = 2
 COUNTED_PERIODS = 6
 TOP_BAND = 0
 
-# the loop's targets with the PFD's gain, 3.8e7 1/s and 2.4e14 1/s^2 where the trim does not hold them
-LOOP_KPROP = getattr(trim, "LOOP_KPROP", 3.8e7)
-LOOP_OMEGA_N2 = getattr(trim, "LOOP_OMEGA_N2", 2.4e14)
-
 
 class ModelBenchError(RuntimeError):
     pass
@@ -474,8 +470,8 @@ def loop_figures(blocks, mode, result):
     figures = {"band": result.band, "pcode": result.pcode, "icode": result.icode}
     problems = []
     gains = loop.gains(blocks, mode, result.band, result.icode, result.pcode)
-    figures["kprop_error_pct"] = 100 * (gains.kprop / LOOP_KPROP - 1)
-    figures["wn2_error_pct"] = 100 * (gains.omega_n2 / LOOP_OMEGA_N2 - 1)
+    figures["kprop_error_pct"] = 100 * (gains.kprop / trim.LOOP_KPROP - 1)
+    figures["wn2_error_pct"] = 100 * (gains.omega_n2 / trim.LOOP_OMEGA_N2 - 1)
     figures["pfd_gain_int"] = gains.pfd_int
     figures["pfd_gain_prop"] = gains.pfd_prop
     figures["zeta"] = gains.zeta

@@ -284,7 +284,8 @@ class Harness:
             gains = loop.gains(self.blocks, mode, out["band"], out["icode"], out["pcode"])
         except loop.LoopError as error:
             raise CaseError(str(error)) from None
-        problems = bench.gain_errors(gains.kprop, gains.omega_n2)
+        # the trim's calibration currents bypass the PFD, so its gain is taken out here
+        problems = bench.gain_errors(gains.kprop / gains.pfd_prop, gains.omega_n2 / gains.pfd_int)
         return gains, problems
 
 
@@ -522,7 +523,7 @@ async def kinked(dut, name, below):
     gains, _ = harness.check_gains()
     out = harness.outputs
     offset = gains.vint - blocks.filter.vcm_v
-    error = gains.omega_n2 / trim.omega_n2_target() - 1
+    error = gains.omega_n2 / gains.pfd_int / trim.omega_n2_target() - 1
     log(dut, f"{name}: band {out['band']} icode {out['icode']}, lock at vcm {offset * 1e3:+.2f} mV, "
              f"local Kvi {gains.kvi:.4g} Hz/V, omega_n^2 {gains.omega_n2:.4g}, trim error {error * 100:+.1f}%")
     if (offset < 0) != below:
