@@ -20,19 +20,22 @@ Nn_cal_dn cal_dn_b cal_dn vss vss nmos_lvt l=20n nfin=2 $ static control, minimu
 Nref0 ref_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref1 ref_s2 iref ref_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref2 ref_s3 iref ref_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
-Nref3 ref_drain iref ref_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
+Nref3 ref_top iref ref_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
+Nref_steer ref_drain vss ref_top vdd pmos_lvt l=20n nfin=128 $ replica of the bits' series switch
 Nref_cas iref vcasp ref_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
 
 * sink bias copy
 Ncopy0 copy_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy1 copy_s2 iref copy_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy2 copy_s3 iref copy_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
-Ncopy3 copy_drain iref copy_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
+Ncopy3 copy_top iref copy_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
+Ncopy_steer copy_drain vss copy_top vdd pmos_lvt l=20n nfin=128 $ replica of the bits' series switch
 Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
 Ndiode0 diode_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode1 diode_s2 nbias diode_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode2 diode_s3 nbias diode_s2 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
-Ndiode3 diode_drain nbias diode_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
+Ndiode3 diode_top nbias diode_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
+Ndiode_steer diode_drain vdd diode_top vss nmos_lvt l=20n nfin=96 $ replica of the bits' series switch
 Ndiode_cas nbias vcasn diode_drain vss nmos_lvt l=20n nfin=48 $ replica of the dac cascode
 
 * cascode bias
@@ -59,7 +62,9 @@ Nup0_off up0_gate up0_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup0_m0 up0_m_s1 up0_gate vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Nup0_m1 up0_m_s2 up0_gate up0_m_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Nup0_m2 up0_m_s3 up0_gate up0_m_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
-Nup0_m3 source_dac up0_gate up0_m_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
+Nup0_m3 up0_drain up0_gate up0_m_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
+Nup0_steer source_dac up0_en_b up0_drain vdd pmos_lvt l=20n nfin=32 $ 32 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Nup0_dump up0_drain up0_en_b vss vss nmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Nup1_nor1 up1_nor code1_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup1_nor2 up1_en cal_dn up1_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup1_nor3 up1_en code1_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -72,7 +77,9 @@ Nup1_off up1_gate up1_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup1_m0 up1_m_s1 up1_gate vdd vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Nup1_m1 up1_m_s2 up1_gate up1_m_s1 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Nup1_m2 up1_m_s3 up1_gate up1_m_s2 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
-Nup1_m3 source_dac up1_gate up1_m_s3 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
+Nup1_m3 up1_drain up1_gate up1_m_s3 vdd pmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
+Nup1_steer source_dac up1_en_b up1_drain vdd pmos_lvt l=20n nfin=64 $ 32 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Nup1_dump up1_drain up1_en_b vss vss nmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Nup2_nor1 up2_nor code2_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup2_nor2 up2_en cal_dn up2_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup2_nor3 up2_en code2_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -85,7 +92,9 @@ Nup2_off up2_gate up2_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup2_m0 up2_m_s1 up2_gate vdd vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Nup2_m1 up2_m_s2 up2_gate up2_m_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Nup2_m2 up2_m_s3 up2_gate up2_m_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
-Nup2_m3 source_dac up2_gate up2_m_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
+Nup2_m3 up2_drain up2_gate up2_m_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
+Nup2_steer source_dac up2_en_b up2_drain vdd pmos_lvt l=20n nfin=128 $ 32 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Nup2_dump up2_drain up2_en_b vss vss nmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Nup3_nor1 up3_nor code3_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup3_nor2 up3_en cal_dn up3_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup3_nor3 up3_en code3_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -98,7 +107,9 @@ Nup3_off up3_gate up3_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup3_m0 up3_m_s1 up3_gate vdd vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Nup3_m1 up3_m_s2 up3_gate up3_m_s1 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Nup3_m2 up3_m_s3 up3_gate up3_m_s2 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
-Nup3_m3 source_dac up3_gate up3_m_s3 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
+Nup3_m3 up3_drain up3_gate up3_m_s3 vdd pmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
+Nup3_steer source_dac up3_en_b up3_drain vdd pmos_lvt l=20n nfin=256 $ 32 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Nup3_dump up3_drain up3_en_b vss vss nmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Nup4_nor1 up4_nor code4_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup4_nor2 up4_en cal_dn up4_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Nup4_nor3 up4_en code4_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -111,7 +122,9 @@ Nup4_off up4_gate up4_en vdd vdd pmos_lvt l=20n nfin=2 $ holds the bit off
 Nup4_m0 up4_m_s1 up4_gate vdd vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Nup4_m1 up4_m_s2 up4_gate up4_m_s1 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Nup4_m2 up4_m_s3 up4_gate up4_m_s2 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
-Nup4_m3 source_dac up4_gate up4_m_s3 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+Nup4_m3 up4_drain up4_gate up4_m_s3 vdd pmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+Nup4_steer source_dac up4_en_b up4_drain vdd pmos_lvt l=20n nfin=512 $ 32 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Nup4_dump up4_drain up4_en_b vss vss nmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 
 * sink dac
 Ndn0_nor1 dn0_nor code0_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -126,7 +139,9 @@ Ndn0_off dn0_gate dn0_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn0_m0 dn0_m_s1 dn0_gate vss vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Ndn0_m1 dn0_m_s2 dn0_gate dn0_m_s1 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
 Ndn0_m2 dn0_m_s3 dn0_gate dn0_m_s2 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
-Ndn0_m3 sink_dac dn0_gate dn0_m_s3 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
+Ndn0_m3 dn0_drain dn0_gate dn0_m_s3 vss nmos_lvt l=40n nfin=64 $ 1 unit of 64 fins, weak inversion for headroom
+Ndn0_steer sink_dac dn0_en dn0_drain vss nmos_lvt l=20n nfin=24 $ 24 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Ndn0_dump dn0_drain dn0_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Ndn1_nor1 dn1_nor code1_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn1_nor2 dn1_en cal_up dn1_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn1_nor3 dn1_en code1_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -139,7 +154,9 @@ Ndn1_off dn1_gate dn1_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn1_m0 dn1_m_s1 dn1_gate vss vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Ndn1_m1 dn1_m_s2 dn1_gate dn1_m_s1 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
 Ndn1_m2 dn1_m_s3 dn1_gate dn1_m_s2 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
-Ndn1_m3 sink_dac dn1_gate dn1_m_s3 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
+Ndn1_m3 dn1_drain dn1_gate dn1_m_s3 vss nmos_lvt l=40n nfin=128 $ 2 units of 64 fins, weak inversion for headroom
+Ndn1_steer sink_dac dn1_en dn1_drain vss nmos_lvt l=20n nfin=48 $ 24 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Ndn1_dump dn1_drain dn1_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Ndn2_nor1 dn2_nor code2_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn2_nor2 dn2_en cal_up dn2_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn2_nor3 dn2_en code2_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -152,7 +169,9 @@ Ndn2_off dn2_gate dn2_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn2_m0 dn2_m_s1 dn2_gate vss vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Ndn2_m1 dn2_m_s2 dn2_gate dn2_m_s1 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
 Ndn2_m2 dn2_m_s3 dn2_gate dn2_m_s2 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
-Ndn2_m3 sink_dac dn2_gate dn2_m_s3 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
+Ndn2_m3 dn2_drain dn2_gate dn2_m_s3 vss nmos_lvt l=40n nfin=256 $ 4 units of 64 fins, weak inversion for headroom
+Ndn2_steer sink_dac dn2_en dn2_drain vss nmos_lvt l=20n nfin=96 $ 24 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Ndn2_dump dn2_drain dn2_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Ndn3_nor1 dn3_nor code3_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn3_nor2 dn3_en cal_up dn3_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn3_nor3 dn3_en code3_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -165,7 +184,9 @@ Ndn3_off dn3_gate dn3_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn3_m0 dn3_m_s1 dn3_gate vss vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Ndn3_m1 dn3_m_s2 dn3_gate dn3_m_s1 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
 Ndn3_m2 dn3_m_s3 dn3_gate dn3_m_s2 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
-Ndn3_m3 sink_dac dn3_gate dn3_m_s3 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
+Ndn3_m3 dn3_drain dn3_gate dn3_m_s3 vss nmos_lvt l=40n nfin=512 $ 8 units of 64 fins, weak inversion for headroom
+Ndn3_steer sink_dac dn3_en dn3_drain vss nmos_lvt l=20n nfin=192 $ 24 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Ndn3_dump dn3_drain dn3_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 Ndn4_nor1 dn4_nor code4_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn4_nor2 dn4_en cal_up dn4_nor vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
 Ndn4_nor3 dn4_en code4_b vss vss nmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -178,7 +199,9 @@ Ndn4_off dn4_gate dn4_en_b vss vss nmos_lvt l=20n nfin=2 $ holds the bit off
 Ndn4_m0 dn4_m_s1 dn4_gate vss vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Ndn4_m1 dn4_m_s2 dn4_gate dn4_m_s1 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
 Ndn4_m2 dn4_m_s3 dn4_gate dn4_m_s2 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
-Ndn4_m3 sink_dac dn4_gate dn4_m_s3 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+Ndn4_m3 dn4_drain dn4_gate dn4_m_s3 vss nmos_lvt l=40n nfin=1024 $ 16 units of 64 fins, weak inversion for headroom
+Ndn4_steer sink_dac dn4_en dn4_drain vss nmos_lvt l=20n nfin=384 $ 24 fins a unit, about 5 mV at the largest unit current; opens the off bit's drain
+Ndn4_dump dn4_drain dn4_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 
 * cascodes
 Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=256 $ keeps the dac's drain capacitance off the switched node
@@ -233,6 +256,9 @@ Cw_ref_s1 ref_s1 vss {0.15f*wire_scale*cfactor}
 Cw_ref_s2 ref_s2 vss {0.15f*wire_scale*cfactor}
 Cw_ref_s3 ref_s3 vss {0.15f*wire_scale*cfactor}
 Cw_ref_drain ref_drain vss {0.15f*wire_scale*cfactor}
+Cw_ref_top ref_top vss {0.15f*wire_scale*cfactor}
+Cw_copy_top copy_top vss {0.15f*wire_scale*cfactor}
+Cw_diode_top diode_top vss {0.15f*wire_scale*cfactor}
 Cw_copy_s1 copy_s1 vss {0.15f*wire_scale*cfactor}
 Cw_copy_s2 copy_s2 vss {0.15f*wire_scale*cfactor}
 Cw_copy_s3 copy_s3 vss {0.15f*wire_scale*cfactor}
@@ -256,6 +282,7 @@ Cw_up0_en up0_en vss {0.15f*wire_scale*cfactor}
 Cw_up0_en_b up0_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up0_nor up0_nor vss {0.15f*wire_scale*cfactor}
 Cw_up0_gate up0_gate vss {0.15f*wire_scale*cfactor}
+Cw_up0_drain up0_drain vss {0.15f*wire_scale*cfactor}
 Cw_up1_m_s1 up1_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_up1_m_s2 up1_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_up1_m_s3 up1_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -263,6 +290,7 @@ Cw_up1_en up1_en vss {0.15f*wire_scale*cfactor}
 Cw_up1_en_b up1_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up1_nor up1_nor vss {0.15f*wire_scale*cfactor}
 Cw_up1_gate up1_gate vss {0.15f*wire_scale*cfactor}
+Cw_up1_drain up1_drain vss {0.15f*wire_scale*cfactor}
 Cw_up2_m_s1 up2_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_up2_m_s2 up2_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_up2_m_s3 up2_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -270,6 +298,7 @@ Cw_up2_en up2_en vss {0.15f*wire_scale*cfactor}
 Cw_up2_en_b up2_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up2_nor up2_nor vss {0.15f*wire_scale*cfactor}
 Cw_up2_gate up2_gate vss {0.15f*wire_scale*cfactor}
+Cw_up2_drain up2_drain vss {0.15f*wire_scale*cfactor}
 Cw_up3_m_s1 up3_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_up3_m_s2 up3_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_up3_m_s3 up3_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -277,6 +306,7 @@ Cw_up3_en up3_en vss {0.15f*wire_scale*cfactor}
 Cw_up3_en_b up3_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up3_nor up3_nor vss {0.15f*wire_scale*cfactor}
 Cw_up3_gate up3_gate vss {0.15f*wire_scale*cfactor}
+Cw_up3_drain up3_drain vss {0.15f*wire_scale*cfactor}
 Cw_up4_m_s1 up4_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_up4_m_s2 up4_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_up4_m_s3 up4_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -284,6 +314,7 @@ Cw_up4_en up4_en vss {0.15f*wire_scale*cfactor}
 Cw_up4_en_b up4_en_b vss {0.15f*wire_scale*cfactor}
 Cw_up4_nor up4_nor vss {0.15f*wire_scale*cfactor}
 Cw_up4_gate up4_gate vss {0.15f*wire_scale*cfactor}
+Cw_up4_drain up4_drain vss {0.15f*wire_scale*cfactor}
 Cw_source_dac source_dac vss {0.15f*wire_scale*cfactor}
 Cw_dn0_m_s1 dn0_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_dn0_m_s2 dn0_m_s2 vss {0.15f*wire_scale*cfactor}
@@ -292,6 +323,7 @@ Cw_dn0_en dn0_en vss {0.15f*wire_scale*cfactor}
 Cw_dn0_en_b dn0_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn0_nor dn0_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn0_gate dn0_gate vss {0.15f*wire_scale*cfactor}
+Cw_dn0_drain dn0_drain vss {0.15f*wire_scale*cfactor}
 Cw_dn1_m_s1 dn1_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_dn1_m_s2 dn1_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_dn1_m_s3 dn1_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -299,6 +331,7 @@ Cw_dn1_en dn1_en vss {0.15f*wire_scale*cfactor}
 Cw_dn1_en_b dn1_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn1_nor dn1_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn1_gate dn1_gate vss {0.15f*wire_scale*cfactor}
+Cw_dn1_drain dn1_drain vss {0.15f*wire_scale*cfactor}
 Cw_dn2_m_s1 dn2_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_dn2_m_s2 dn2_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_dn2_m_s3 dn2_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -306,6 +339,7 @@ Cw_dn2_en dn2_en vss {0.15f*wire_scale*cfactor}
 Cw_dn2_en_b dn2_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn2_nor dn2_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn2_gate dn2_gate vss {0.15f*wire_scale*cfactor}
+Cw_dn2_drain dn2_drain vss {0.15f*wire_scale*cfactor}
 Cw_dn3_m_s1 dn3_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_dn3_m_s2 dn3_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_dn3_m_s3 dn3_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -313,6 +347,7 @@ Cw_dn3_en dn3_en vss {0.15f*wire_scale*cfactor}
 Cw_dn3_en_b dn3_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn3_nor dn3_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn3_gate dn3_gate vss {0.15f*wire_scale*cfactor}
+Cw_dn3_drain dn3_drain vss {0.15f*wire_scale*cfactor}
 Cw_dn4_m_s1 dn4_m_s1 vss {0.15f*wire_scale*cfactor}
 Cw_dn4_m_s2 dn4_m_s2 vss {0.15f*wire_scale*cfactor}
 Cw_dn4_m_s3 dn4_m_s3 vss {0.15f*wire_scale*cfactor}
@@ -320,6 +355,7 @@ Cw_dn4_en dn4_en vss {0.15f*wire_scale*cfactor}
 Cw_dn4_en_b dn4_en_b vss {0.15f*wire_scale*cfactor}
 Cw_dn4_nor dn4_nor vss {0.15f*wire_scale*cfactor}
 Cw_dn4_gate dn4_gate vss {0.15f*wire_scale*cfactor}
+Cw_dn4_drain dn4_drain vss {0.15f*wire_scale*cfactor}
 Cw_sink_dac sink_dac vss {0.15f*wire_scale*cfactor}
 Cw_source source vss {0.15f*wire_scale*cfactor}
 Cw_sink sink vss {0.15f*wire_scale*cfactor}
