@@ -1,15 +1,19 @@
 """Charge pump and bias bench."""
 
+import pathlib
+import re
 import sys
 
 import numpy as np
 
 from bench.measure import MeasurementError
-from bench.spicerun import Corner, SimulationError, figure, note, run
+from bench.spicerun import Corner, SimulationError, figure, note, read_wrdata, run
 
 INT_CODE = 16
 PROP_CODE = 17
 DAC_CODES = (1, 2, 4, 8, 16, 31)
+INT_CODES = (3, 7, 12)
+PROP_CODES = (10, 16, 21)
 PUMPS = ("int", "prop")
 HALVES = ("source", "sink")
 TOLERANCE = 0.05
@@ -21,8 +25,19 @@ PERIOD = 2.5e-9
 EDGE = 20e-12
 RESET = 40e-12
 STEP_PULSE = 625e-12
-QUIET_CYCLES = 3
+QUIET_CYCLES = 2
 DRIVE_OHMS = 250
+PULSE_STEP = 2e-12
+
+SEEDS = tuple(range(8))
+SIGMA_VT = 0.010
+
+AC_START = 1e5
+AC_STOP = 1e11
+AC_PER_DECADE = 40
+BREAK_HENRY = 1e3
+BREAK_FARAD = 1.0
+STATES = {"idle": (False, False), "up on": (True, False), "dn on": (False, True), "both on": (True, True)}
 
 RAMP = 2e-9
 RAMP_STOP = 100e-9
@@ -52,8 +67,12 @@ def logic(high, supply):
     return supply if high else "0"
 
 
-def pump_block(tag, steering, codes, outputs, wire, supply):
-    """Bias and both pumps as in the analog top, with static lines from sources."""
+def pump_block(tag, steering, codes, outputs, wire, supply, cells=None):
+    """Bias and both pumps as in the analog top, with static lines from sources.
+
+    cells maps a pump to the name of a copy of cpump and the nodes of its extra ports.
+    """
+    cells = cells or {}
     lines = static_line(f"en_{tag}", supply, wire)
     lines += static_line(f"cal_{tag}", "0", wire)
     lines.append(f"Xbias_{tag} en_{tag} iref_i_{tag} iref_p_{tag} vdd 0 bias")
@@ -64,8 +83,9 @@ def pump_block(tag, steering, codes, outputs, wire, supply):
             lines += static_line(bit, logic((codes[pump] >> k) & 1, supply), wire)
             bits.append(bit)
         reference = f"iref_{pump[0]}_{tag}" if pump == "int" else f"iref_pump_{tag}"
+        cell, extra = cells.get(pump, ("cpump", ""))
         lines.append(f"X{pump}_{tag} {steering} cal_{tag} cal_{tag} {' '.join(bits)} "
-                     f"{reference} out_{pump}_{tag} vdd 0 cpump")
+                     f"{reference} out_{pump}_{tag} vdd 0 {extra} {cell}".replace("  ", " "))
         lines.append(f"vm_{pump}_{tag} {outputs} out_{pump}_{tag} 0")
     lines.append(f"vm_bias_{tag} iref_pump_{tag} iref_p_{tag} 0")
     for net in (f"iref_i_{tag}", f"iref_p_{tag}", f"iref_pump_{tag}"):
@@ -73,13 +93,13 @@ def pump_block(tag, steering, codes, outputs, wire, supply):
     return lines
 
 
-def static_slice(tag, up, dn, codes, wire):
+def static_slice(tag, up, dn, codes, wire, cells=None):
     steering = []
     lines = []
     for name, high in (("up", up), ("upb", not up), ("dn", dn), ("dnb", not dn)):
         lines += static_line(f"{name}_{tag}", logic(high, "{vdd}"), wire)
         steering.append(f"{name}_{tag}")
-    return lines + pump_block(tag, " ".join(steering), codes, "sweep", wire, "{vdd}")
+    return lines + pump_block(tag, " ".join(steering), codes, "sweep", wire, "{vdd}", cells)
 
 
 def sweep_grid(voltages):
@@ -93,11 +113,11 @@ def sweep_grid(voltages):
     return low, low + count * SWEEP_STEP, count + 1
 
 
-def static_run(corner, name, tag, up, dn, codes, low, high, count, vectors):
+def static_run(corner, name, tag, up, dn, codes, low, high, count, vectors, cells=None, copies=()):
     """One DC sweep of the output of a bias and both pumps with static up and dn."""
     wire = wire_load(corner)
-    lines = [f"vpump vdd 0 {corner.vdd}", f"vsweep sweep 0 {corner.vcm}"]
-    lines += static_slice(tag, up, dn, codes, wire)
+    lines = list(copies) + [f"vpump vdd 0 {corner.vdd}", f"vsweep sweep 0 {corner.vcm}"]
+    lines += static_slice(tag, up, dn, codes, wire, cells)
     lines += [OPTIONS, f".dc vsweep {low:.6g} {high:.6g} {SWEEP_STEP:.6g}"]
     data = run(corner, name, "\n".join(lines), vectors=vectors)
     sweep = data["v-sweep"]
@@ -256,6 +276,237 @@ def dummy_offset(voltages, dummy, center, half_window):
     return float(np.max(np.abs(dummy[inside] - voltages[inside])))
 
 
+def source_sink_pct(voltages, source, sink, center, half_window):
+    """Largest |source - sink| over their mean, in percent, over outputs within half_window of center."""
+    voltages, source = _curve(voltages, source, "source current")
+    _, sink = _curve(voltages, sink, "sink current")
+    low, high = center - half_window, center + half_window
+    if voltages[0] > low + 1e-9 or voltages[-1] < high - 1e-9:
+        raise MeasurementError(f"the curves do not cover {low:.4g} V to {high:.4g} V")
+    inside = (voltages >= low - 1e-9) & (voltages <= high + 1e-9)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError("fewer than three points lie in the window")
+    source, sink = np.abs(source[inside]), np.abs(sink[inside])
+    mean = (source + sink) / 2
+    if np.any(mean <= 0):
+        raise MeasurementError("source and sink are both zero at a point of the window")
+    return float(np.max(np.abs(source - sink) / mean) * 100)
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain sampled at rising frequencies.
+
+    The gain is the loop's return ratio, positive and above 1 at the lowest frequency.
+    """
+    try:
+        frequency = np.asarray(frequency, dtype=float)
+        gain = np.asarray(gain, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasurementError("frequency or loop gain is not numeric") from None
+    if frequency.ndim != 1 or gain.shape != frequency.shape or len(frequency) < 3:
+        raise MeasurementError("frequency and loop gain must be one-dimensional, equal and of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasurementError("frequency or loop gain holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies are not positive and rising")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")
+    phase = np.unwrap(np.angle(gain))
+    # a sound loop starts between its DC phase of 0 and an integrator's -90 degrees; a reversed one near +-180 or +90
+    if not -0.75 * np.pi < phase[0] < 0.1:
+        raise MeasurementError(f"the loop gain's phase is {np.degrees(phase[0]):.0f} degrees at the lowest "
+                               "frequency, so the feedback is not negative")
+    below = np.flatnonzero(magnitude < 1)
+    if len(below) == 0:
+        raise MeasurementError("the loop gain stays above 1 up to the highest frequency")
+    k = int(below[0])
+    # log magnitude against log frequency is near a line between two samples
+    share = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    log_crossing = np.log(frequency[k - 1]) + share * (np.log(frequency[k]) - np.log(frequency[k - 1]))
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return float(180 + np.degrees(crossing_phase)), float(np.exp(log_crossing))
+
+
+def worst_case(values, highest=True):
+    """The key and value of the largest (or smallest) of a mapping of figures."""
+    if not values:
+        raise MeasurementError("no cases to judge")
+    for key, value in values.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"the case {key} is not finite")
+    key = (max if highest else min)(values, key=lambda name: values[name])
+    return key, float(values[key])
+
+
+def cell_lines(corner, name):
+    """Lines of a subcircuit in the corner's netlist, followed through its includes."""
+    found = []
+
+    def read(path, depth):
+        if depth > 8:
+            raise SimulationError(f"{path} nests includes too deep")
+        try:
+            text = pathlib.Path(path).read_text()
+        except OSError as error:
+            raise SimulationError(f"{path} cannot be read: {error}") from None
+        inside = None
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".include" and len(words) > 1:
+                child = pathlib.Path(words[1].strip("'\""))
+                read(child if child.is_absolute() else pathlib.Path(path).parent / child, depth + 1)
+            elif keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                inside = [line]
+            elif inside is not None:
+                inside.append(line)
+                if keyword == ".ends":
+                    found.append(inside)
+                    inside = None
+        if inside is not None:
+            raise SimulationError(f"subcircuit {name} in {path} has no .ends")
+
+    read(corner.netlist, 0)
+    if len(found) != 1:
+        raise SimulationError(f"the netlist defines subcircuit {name} {len(found)} times, not once")
+    return found[0]
+
+
+def renamed(lines, name, ports=()):
+    """The subcircuit under another name, with extra ports appended."""
+    words = lines[0].split()
+    if words[0].lower() != ".subckt" or lines[-1].lower().split()[:1] != [".ends"]:
+        raise SimulationError("the lines are not one subcircuit")
+    return [" ".join([words[0], name] + words[2:] + list(ports))] + list(lines[1:-1]) + [f".ends {name}"]
+
+
+def mismatched(lines, name, rng):
+    """The subcircuit with every device's threshold shifted by a normal draw of SIGMA_VT over root fins."""
+    copy = renamed(lines, name)
+    shifted = [copy[0]]
+    for line in copy[1:]:
+        if line[:1].lower() in ("n", "m"):
+            body, _, reason = line.partition("$")
+            fins = re.search(r"\bnfin=(\d+)", body)
+            fingers = re.search(r"\bnf=(\d+)", body)
+            if not fins:
+                raise SimulationError(f"device line without nfin: {line}")
+            count = int(fins.group(1)) * (int(fingers.group(1)) if fingers else 1)
+            shift = rng.normal(0.0, SIGMA_VT / np.sqrt(count))
+            line = f"{body.rstrip()} delvtrand={shift:.6g}" + (f" ${reason}" if reason else "")
+        shifted.append(line)
+    return shifted
+
+
+def open_loop(lines, name):
+    """The subcircuit with the dummy amplifier's feedback gate on a port of its own.
+
+    The copy takes two extra ports, the feedback gate and the dummy node. A replica of the input
+    device with its channel ends tied to the tail keeps the gate's load on the dummy node.
+    """
+    copy = renamed(lines, name, ("amp_sense", "dummy"))
+    gates = [index for index, line in enumerate(copy) if line.lower().split()[:1] == ["namp_in_dummy"]]
+    if len(gates) != 1:
+        raise SimulationError("the amplifier's feedback device Namp_in_dummy is not found once")
+    words = copy[gates[0]].split()
+    if words[2] != "dummy":
+        raise SimulationError("Namp_in_dummy's gate is not on the dummy node")
+    body = " ".join(words[5:]).partition("$")[0]
+    copy[gates[0]] = " ".join(words[:2] + ["amp_sense"] + words[3:])
+    copy.insert(gates[0] + 1, f"Namp_in_load {words[3]} dummy {words[3]} {words[4]} {body}")
+    return copy
+
+
+def loop_gain_run(corner, name, codes, up, dn, level):
+    """Return ratio of each pump's dummy amplifier, broken at its feedback gate, at one steering state.
+
+    A 1 kH choke closes the loop for the operating point, and 1 F carries the test signal onto the
+    gate above a few hertz, so one .ac gives the loop gain as minus the dummy's response.
+    """
+    source = cell_lines(corner, "cpump")
+    copies = open_loop(source, "cpump_open")
+    wire = wire_load(corner)
+    cells = {pump: ("cpump_open", f"sense_{pump} dummy_{pump}") for pump in PUMPS}
+    lines = copies + [f"vpump vdd 0 {corner.vdd}", f"vsweep sweep 0 {level:.6g}"]
+    lines += static_slice("a", up, dn, codes, wire, cells)
+    for pump in PUMPS:
+        lines += [f"Lbreak_{pump} dummy_{pump} sense_{pump} {BREAK_HENRY:g}",
+                  f"Cbreak_{pump} sense_{pump} inject_{pump} {BREAK_FARAD:g}",
+                  f"Vinject_{pump} inject_{pump} 0 dc 0 ac 1"]
+    lines += [OPTIONS, f".ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}"]
+    commands = []
+    for pump in PUMPS:
+        commands += [f"let gain_re_{pump} = real(-v(dummy_{pump}) / v(sense_{pump}))",
+                     f"let gain_im_{pump} = imag(-v(dummy_{pump}) / v(sense_{pump}))"]
+    data = folder_run(corner, name, lines, commands, [f"gain_re_{pump} gain_im_{pump}" for pump in PUMPS])
+    frequency = data["frequency"]
+    if frequency[0] > AC_START * 1.001 or frequency[-1] < AC_STOP * 0.999:
+        raise SimulationError(f"{name}: the ac run covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
+    result = {"cpu_s": data["cpu_s"], "frequency": frequency}
+    for pump in PUMPS:
+        result[pump] = data[f"gain_re_{pump}"] + 1j * data[f"gain_im_{pump}"]
+    return result
+
+
+def folder_run(corner, name, lines, commands, vectors):
+    """A run whose vectors are made by control commands and written after them."""
+    folder = corner.folder
+    target = folder / f"{name}_gain.data"
+    if target.exists():
+        target.unlink()
+    data = run(corner, name, "\n".join(lines), commands=commands + [f"wrdata {target} {' '.join(vectors)}"])
+    values = read_wrdata(target)
+    values["cpu_s"] = data["cpu_s"]
+    return values
+
+
+def margins(corner, pairs, name="pump_margin"):
+    """Phase margin of each pump's dummy amplifier at each code pair, steering state and window end."""
+    result = {"cpu_s": 0.0, "int": {}, "prop": {}}
+    for code_int, code_prop in pairs:
+        codes = {"int": code_int, "prop": code_prop}
+        for state, (up, dn) in STATES.items():
+            for end, level in (("vlo", corner.vcm - WINDOW), ("vhi", corner.vcm + WINDOW)):
+                tag = f"{name}_{code_int}_{code_prop}_{state.replace(' ', '_')}_{end}"
+                gains = loop_gain_run(corner, tag, codes, up, dn, level)
+                result["cpu_s"] += gains["cpu_s"]
+                for pump in PUMPS:
+                    margin, crossing = phase_margin(gains["frequency"], gains[pump])
+                    result[pump][(codes[pump], state, end)] = (margin, crossing)
+    return result
+
+
+def seed_offsets(corner, pairs, voltages, name="pump_seed"):
+    """Largest |dummy - output| of each pump over the voltages, at each seed and code pair.
+
+    Every device of both pumps carries its own threshold shift; each seed draws the integral pump's
+    devices first, then the proportional pump's.
+    """
+    source = cell_lines(corner, "cpump")
+    low, high, count = sweep_grid(voltages)
+    center = (low + high) / 2
+    half_window = (high - low) / 2
+    result = {"cpu_s": 0.0, "int": {}, "prop": {}}
+    for seed in SEEDS:
+        rng = np.random.default_rng(seed)
+        copies = []
+        for pump in PUMPS:
+            copies += mismatched(source, f"cpump_{pump}_{seed}", rng)
+        cells = {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}
+        for code_int, code_prop in pairs:
+            codes = {"int": code_int, "prop": code_prop}
+            data = static_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", "i", False, False, codes,
+                              low, high, count, [f"v(x{pump}_i.dummy)" for pump in PUMPS], cells, copies)
+            result["cpu_s"] += data["cpu_s"]
+            for pump in PUMPS:
+                result[pump][(seed, codes[pump])] = dummy_offset(data["v-sweep"], data[f"v(x{pump}_i.dummy)"],
+                                                                 center, half_window)
+    return result
+
+
 def cycle_charges(time, current, edges, period):
     """Charge of current over each window from half a period before an edge to half a period after."""
     time, current = _curve(time, current, "current")
@@ -295,7 +546,7 @@ def steering_waves(corner):
     return edges, long_cycle, up, dn
 
 
-def pulse_run(corner, name="pump_pulse"):
+def pulse_run(corner, name="pump_pulse", codes=None):
     """Charge on each output in every reference cycle around one long up pulse, and supply power."""
     wire = wire_load(corner)
     edges, long_cycle, up, dn = steering_waves(corner)
@@ -306,9 +557,9 @@ def pulse_run(corner, name="pump_pulse"):
             points = [(t, corner.vdd - v) for t, v in points]
         lines += [f"V{signal}_src {signal}_src 0 {pwl(points)}", f"R{signal}_src {signal}_src {signal} {DRIVE_OHMS}",
                   f"Cw_{signal} {signal} 0 {wire}"]
-    codes = {"int": INT_CODE, "prop": PROP_CODE}
+    codes = codes or {"int": INT_CODE, "prop": PROP_CODE}
     lines += pump_block("o", "up upb dn dnb", codes, "hold", wire, f"{corner.vdd}")
-    lines += [OPTIONS, f".tran 1p {tstop:.6g}"]
+    lines += [OPTIONS, f".tran {PULSE_STEP:.6g} {tstop:.6g} 0 {PULSE_STEP:.6g}"]
     vectors = [f"i(vm_{pump}_o)" for pump in PUMPS] + ["i(vpump)"]
     data = run(corner, name, "\n".join(lines), vectors=vectors, tstop=tstop)
 
@@ -345,9 +596,14 @@ def main():
     corner = Corner()
     note(f"pump bench at {corner.label()}")
     voltages = list(np.round(np.arange(SWEEP_MARGIN, corner.vdd - SWEEP_MARGIN + SWEEP_STEP / 2, SWEEP_STEP), 4))
+    window = list(np.round(corner.vcm + np.arange(-WINDOW, WINDOW + SWEEP_STEP / 2, SWEEP_STEP), 4))
+    pairs = list(zip(INT_CODES, PROP_CODES))
     code_table = current_table(corner, DAC_CODES, [corner.vcm], "pump_code")
     sweep = static_currents(corner, "pump_output", INT_CODE, PROP_CODE, voltages)
-    pulses = pulse_run(corner)
+    trimmed = {pair: static_currents(corner, f"pump_codes_{pair[0]}_{pair[1]}", *pair, window) for pair in pairs}
+    seeds = seed_offsets(corner, pairs, window)
+    loop = margins(corner, pairs)
+    pulses = {pair: pulse_run(corner, f"pump_pulse_{pair[0]}_{pair[1]}", dict(zip(PUMPS, pair))) for pair in pairs}
     ramp = ramp_run(corner)
 
     grid = np.array(voltages)
@@ -383,24 +639,59 @@ def main():
     mismatch = [abs(vcm[pump]["source"] / vcm[pump]["sink"] - 1) * 100 for pump in PUMPS]
     figure("mismatch_pct", max(mismatch))
 
-    offsets = {pump: dummy_offset(grid, sweep[pump]["dummy"], corner.vcm, WINDOW) for pump in PUMPS}
-    for pump in PUMPS:
-        note(f"{pump} dummy offset over vcm +/- {WINDOW} V is {offsets[pump] * 1e3:.3f} mV at most")
-    figure("dummy_offset_mv", max(offsets.values()) * 1e3)
+    balance, offsets = {}, {}
+    for pair, raw in trimmed.items():
+        for pump, code in zip(PUMPS, pair):
+            balance[f"{pump} code {code}"] = source_sink_pct(window, raw[pump]["source"], raw[pump]["sink"],
+                                                             corner.vcm, WINDOW)
+            offsets[f"{pump} code {code}"] = dummy_offset(window, raw[pump]["dummy"], corner.vcm, WINDOW) * 1e3
+    note("source against sink over vcm +/- 0.12 V in percent: "
+         + ", ".join(f"{case} {value:.2f}" for case, value in balance.items()))
+    case, value = worst_case(balance)
+    note(f"largest source and sink difference at the {case}")
+    figure("source_sink_pct", value)
 
-    long = pulses["long"]
+    note("phase margin of the dummy amplifier in degrees, then unity-gain frequency in MHz:")
+    margin_cases = {}
     for pump in PUMPS:
-        charges = pulses[pump]
-        note(f"{pump} charge by cycle in fC: " + ", ".join(f"{q * 1e15:.4f}" for q in charges))
-        figure("after_pulse_fc", after_pulse(charges, long - 1, long + 1) * 1e15)
-    figure("net_charge_fc", pulses["prop"][long - 1] * 1e15)
-    figure("power_mw", pulses["power_w"] * 1e3)
+        for (code, state, end), (margin, crossing) in loop[pump].items():
+            margin_cases[f"{pump} code {code} {state} at {end}"] = margin
+            note(f"{pump} code {code} {state} at {end}: {margin:.1f}, {crossing / 1e6:.0f}")
+    case, value = worst_case(margin_cases, highest=False)
+    note(f"smallest phase margin at the {case}")
+    figure("dummy_phase_margin_deg", value)
+
+    note(f"dummy offset without mismatch over vcm +/- {WINDOW} V in mV: "
+         + ", ".join(f"{case} {value:.3f}" for case, value in offsets.items()))
+    note(f"mismatch: every device of both pumps has its threshold shifted by a normal draw of sigma "
+         f"{SIGMA_VT * 1e3:.0f} mV over the root of nfin times nf, seeds {SEEDS[0]} to {SEEDS[-1]}")
+    for pump in PUMPS:
+        for (seed, code), offset in seeds[pump].items():
+            offsets[f"{pump} code {code} seed {seed}"] = offset * 1e3
+        worst_seed = max(seeds[pump].values())
+        note(f"{pump} dummy offset over the seeds is {worst_seed * 1e3:.3f} mV at most")
+    case, value = worst_case(offsets)
+    note(f"largest dummy offset at the {case}")
+    figure("dummy_offset_mv", value)
+
+    for pair, result in pulses.items():
+        long = result["long"]
+        for pump, code in zip(PUMPS, pair):
+            charges = result[pump]
+            note(f"{pump} code {code} charge by cycle in fC: " + ", ".join(f"{q * 1e15:.4f}" for q in charges))
+            figure("after_pulse_fc", after_pulse(charges, long - 1, long + 1) * 1e15)
+    middle = pairs[len(pairs) // 2]
+    note(f"net charge and power at codes {middle[0]} and {middle[1]}")
+    figure("net_charge_fc", pulses[middle]["prop"][pulses[middle]["long"] - 1] * 1e15)
+    figure("power_mw", pulses[middle]["power_w"] * 1e3)
 
     note(f"bias start node peaks at {ramp['start_peak_v']:.3f} V during the supply ramp")
     figure("bias_start_mv", max(ramp["start_v"], sweep["start_v"]) * 1e3)
     figure("bias_ua", sweep["bias_a"] * 1e6)
     figure("bias_ramp_ratio", ramp["current_a"] / sweep["bias_a"])
-    figure("cpu_s", code_table["cpu_s"] + sweep["cpu_s"] + pulses["cpu_s"] + ramp["cpu_s"])
+    spent = code_table["cpu_s"] + sweep["cpu_s"] + seeds["cpu_s"] + loop["cpu_s"] + ramp["cpu_s"]
+    spent += sum(raw["cpu_s"] for raw in trimmed.values()) + sum(result["cpu_s"] for result in pulses.values())
+    figure("cpu_s", spent)
 
 
 if __name__ == "__main__":

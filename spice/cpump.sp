@@ -242,7 +242,8 @@ Namp_sink1 dummy dn1_gate vss vss nmos_lvt l=40n nfin=64 $ twice the bit's curre
 Namp_sink2 dummy dn2_gate vss vss nmos_lvt l=40n nfin=128 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink3 dummy dn3_gate vss vss nmos_lvt l=40n nfin=256 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink4 dummy dn4_gate vss vss nmos_lvt l=40n nfin=512 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
-Camp_comp amp_drive dummy {15f*cfactor} $ keeps the loop below the pole on dummy at the integral pump's code
+Camp_comp amp_drive amp_null {30f*cfactor} $ holds the integral pump's crossing near 160 MHz at code 3, below the pole on dummy
+Ramp_null amp_null dummy {1.5k*rfactor} $ above 1/gm of the output stage at the proportional codes, a zero that adds phase
 
 * wire loads
 Cw_code0_b code0_b vss {0.15f*wire_scale*cfactor}
@@ -364,5 +365,6 @@ Cw_sink_mid sink_mid vss {0.15f*wire_scale*cfactor}
 Cw_amp_tail amp_tail vss {0.15f*wire_scale*cfactor}
 Cw_amp_mirror amp_mirror vss {0.15f*wire_scale*cfactor}
 Cw_amp_drive amp_drive vss {0.15f*wire_scale*cfactor}
+Cw_amp_null amp_null vss {0.15f*wire_scale*cfactor}
 Cw_dummy dummy vss {0.15f*wire_scale*cfactor}
 .ends cpump

@@ -233,3 +233,164 @@ def test_output_current_rejects_a_garbled_sweep():
 def test_idle_current_rejects_a_code_outside_the_dac(code):
     with pytest.raises(ValueError):
         pump.idle_current(None, code, [VCM])
+
+
+# source against sink
+
+def test_source_sink_known_answer_and_window():
+    source = np.full(len(GRID), 101e-6)
+    sink = np.where(GRID > 0.475, 90e-6, 99e-6)
+    # 2% inside vcm +- 0.12 V; the 11% step beyond it is outside
+    assert pump.source_sink_pct(GRID, source, sink, VCM, 0.12) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_source_sink_takes_the_larger_difference_in_both_orders():
+    small = np.full(len(GRID), 100e-6)
+    large = np.where(GRID < 0.30, 103e-6, 100.5e-6)
+    expected = 3e-6 / 101.5e-6 * 100
+    assert pump.source_sink_pct(GRID, small, large, VCM, 0.12) == pytest.approx(expected, rel=1e-9)
+    assert pump.source_sink_pct(GRID, large, small, VCM, 0.12) == pytest.approx(expected, rel=1e-9)
+    assert pump.source_sink_pct(GRID, -large, small, VCM, 0.12) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("voltages, source, sink", [
+    (GRID[GRID < 0.4], np.full(np.count_nonzero(GRID < 0.4), 1e-6), np.full(np.count_nonzero(GRID < 0.4), 1e-6)),
+    (GRID, np.full(len(GRID), 1e-6), np.full(len(GRID) - 1, 1e-6)),
+    (GRID, np.full(len(GRID), 1e-6), np.where(GRID > 0.3, np.nan, 1e-6)),
+    (GRID, np.zeros(len(GRID)), np.zeros(len(GRID))),
+])
+def test_source_sink_rejects_bad_curves(voltages, source, sink):
+    with pytest.raises(MeasurementError):
+        pump.source_sink_pct(voltages, source, sink, VCM, 0.12)
+
+
+# phase margin
+
+FREQUENCY = np.logspace(5, 11, 241)
+
+
+def delayed_integrator(crossing, margin):
+    """crossing / jf with a delay: unity gain at crossing, phase -90 degrees less the delay's."""
+    delay = np.radians(90 - margin) / (2 * np.pi * crossing)
+    return crossing / (1j * FREQUENCY) * np.exp(-2j * np.pi * FREQUENCY * delay)
+
+
+def test_phase_margin_known_answer():
+    margin, crossing = pump.phase_margin(FREQUENCY, delayed_integrator(300e6, 50.0))
+    assert margin == pytest.approx(50.0, abs=0.2)
+    assert crossing == pytest.approx(300e6, rel=1e-3)
+
+
+def test_phase_margin_of_two_poles():
+    # poles at 1 MHz and at the 1 GHz crossing, with the gain that puts the crossing there
+    gain = np.sqrt(2) * np.sqrt(1 + 1e6) / (1 + 1j * FREQUENCY / 1e6) / (1 + 1j * FREQUENCY / 1e9)
+    margin, crossing = pump.phase_margin(FREQUENCY, gain)
+    assert crossing == pytest.approx(1e9, rel=2e-3)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(1e3)) - 45, abs=0.2)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    with pytest.raises(MeasurementError):
+        pump.phase_margin(FREQUENCY, -delayed_integrator(300e6, 50.0))
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY, np.full(len(FREQUENCY), 10.0 + 0j)),
+    (FREQUENCY, np.full(len(FREQUENCY), 0.5 + 0j)),
+    (FREQUENCY[:2], np.array([10.0, 0.1])),
+    (FREQUENCY[::-1], delayed_integrator(300e6, 50.0)),
+    (FREQUENCY, np.where(FREQUENCY > 1e9, np.nan, delayed_integrator(300e6, 50.0))),
+    (FREQUENCY, delayed_integrator(300e6, 50.0)[:-1]),
+])
+def test_phase_margin_rejects_bad_input(frequency, gain):
+    with pytest.raises(MeasurementError):
+        pump.phase_margin(frequency, gain)
+
+
+def test_worst_case_in_both_orders():
+    for cases in ({"a": 52.0, "b": 48.5}, {"b": 48.5, "a": 52.0}):
+        assert pump.worst_case(cases, highest=False) == ("b", 48.5)
+        assert pump.worst_case(cases) == ("a", 52.0)
+    with pytest.raises(MeasurementError):
+        pump.worst_case({})
+    with pytest.raises(MeasurementError):
+        pump.worst_case({"a": np.nan, "b": 1.0})
+
+
+# netlist copies
+
+CELL = """.subckt cpump a dummy out vdd vss
+Nin_dummy_like mirror dummy tail vss nmos_lvt l=40n nfin=16 $ pair
+Namp_in_dummy amp_mirror dummy amp_tail vss nmos_lvt l=40n nfin=192 $ input
+Nfingers x y z vss nmos_lvt l=20n nfin=4 nf=4 $ fingers
+
+Cw_x x vss {0.15f*cfactor}
+.ends cpump
+"""
+
+
+class FakeNetlist:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def write_cells(tmp_path, text=CELL):
+    (tmp_path / "cell.sp").write_text(text)
+    (tmp_path / "cells.spice").write_text('.include "cell.sp"\n')
+    return FakeNetlist(tmp_path / "cells.spice")
+
+
+def test_cell_lines_follows_includes(tmp_path):
+    lines = pump.cell_lines(write_cells(tmp_path), "cpump")
+    assert lines[0].startswith(".subckt cpump") and lines[-1] == ".ends cpump"
+    assert len(lines) == 6
+
+
+@pytest.mark.parametrize("text", ["", CELL + CELL, CELL.replace(".ends cpump\n", "")])
+def test_cell_lines_needs_one_whole_subcircuit(tmp_path, text):
+    with pytest.raises(pump.SimulationError):
+        pump.cell_lines(write_cells(tmp_path, text), "cpump")
+
+
+class FixedDraw:
+    """Stands in for a generator: every draw is 2 sigma."""
+
+    def normal(self, mean, sigma):
+        return mean + 2 * sigma
+
+
+def test_mismatched_scales_sigma_by_root_fins():
+    lines = pump.mismatched(CELL.splitlines(), "cpump_int_0", FixedDraw())
+    assert lines[0] == ".subckt cpump_int_0 a dummy out vdd vss"
+    assert "delvtrand=0.005 $ pair" in lines[1]
+    assert f"delvtrand={2 * 0.01 / np.sqrt(192):.6g} $ input" in lines[2]
+    assert "delvtrand=0.005 $ fingers" in lines[3]
+    assert "delvtrand" not in lines[5]
+
+
+def test_mismatched_is_fixed_by_its_seed():
+    first = pump.mismatched(CELL.splitlines(), "copy", np.random.default_rng(3))
+    again = pump.mismatched(CELL.splitlines(), "copy", np.random.default_rng(3))
+    other = pump.mismatched(CELL.splitlines(), "copy", np.random.default_rng(4))
+    assert first == again and first != other
+
+
+def test_mismatched_needs_fins():
+    with pytest.raises(pump.SimulationError):
+        pump.mismatched(CELL.replace("nfin=16", "w=16n").splitlines(), "copy", FixedDraw())
+
+
+def test_open_loop_moves_the_feedback_gate():
+    lines = pump.open_loop(CELL.splitlines(), "cpump_open")
+    assert lines[0] == ".subckt cpump_open a dummy out vdd vss amp_sense dummy"
+    assert lines[2].startswith("Namp_in_dummy amp_mirror amp_sense amp_tail vss")
+    assert lines[3].split()[:5] == ["Namp_in_load", "amp_tail", "dummy", "amp_tail", "vss"]
+    assert "nfin=192" in lines[3]
+    assert lines[1] == CELL.splitlines()[1]
+
+
+@pytest.mark.parametrize("text", [CELL.replace("Namp_in_dummy amp_mirror dummy", "Namp_in_dummy amp_mirror out"),
+                                  CELL.replace("Namp_in_dummy", "Namp_input")])
+def test_open_loop_needs_the_feedback_device(text):
+    with pytest.raises(pump.SimulationError):
+        pump.open_loop(text.splitlines(), "cpump_open")
