@@ -230,13 +230,13 @@ Namp_tail1 amp_tail dn1_gate vss vss nmos_lvt l=40n nfin=8 $ a quarter of the bi
 Namp_tail2 amp_tail dn2_gate vss vss nmos_lvt l=40n nfin=16 $ a quarter of the bit's current, so the speed follows the code
 Namp_tail3 amp_tail dn3_gate vss vss nmos_lvt l=40n nfin=32 $ a quarter of the bit's current, so the speed follows the code
 Namp_tail4 amp_tail dn4_gate vss vss nmos_lvt l=40n nfin=64 $ a quarter of the bit's current, so the speed follows the code
-Namp_in_out amp_drive out amp_tail vss nmos_lvt l=40n nfin=192 $ low density for input range, the tail keeps 28 mV at vcm - 0.12 V (ff_m40c, code 17)
-Namp_in_dummy amp_mirror dummy amp_tail vss nmos_lvt l=40n nfin=192 $ low density for input range, the tail keeps 28 mV at vcm - 0.12 V (ff_m40c, code 17)
-Namp_load_mirror amp_mirror amp_mirror vdd vdd pmos_lvt l=40n nfin=16 $ the source's density, so amp_drive rests at the mirror's voltage
-Namp_load_drive amp_drive amp_mirror vdd vdd pmos_lvt l=40n nfin=16 $ the source's density, so amp_drive rests at the mirror's voltage
+Namp_in_out amp_drive out amp_tail vss nmos_lvt l=40n nfin=384 $ low density for input range, 0.5 mV threshold sigma
+Namp_in_dummy amp_mirror dummy amp_tail vss nmos_lvt l=40n nfin=384 $ low density for input range, 0.5 mV threshold sigma
+Namp_load_mirror amp_mirror amp_mirror vdd vdd pmos_lvt l=40n nfin=64 $ the source's density, so amp_drive rests at the mirror's voltage; 1.25 mV threshold sigma
+Namp_load_drive amp_drive amp_mirror vdd vdd pmos_lvt l=40n nfin=64 $ the source's density, so amp_drive rests at the mirror's voltage; 1.25 mV threshold sigma
 
 * dummy amplifier, output stage
-Namp_source dummy amp_drive vdd vdd pmos_lvt l=40n nfin=256 $ 16 times a load, for twice the code current at rest
+Namp_source dummy amp_drive vdd vdd pmos_lvt l=40n nfin=1024 $ 16 times a load, for twice the code current at rest
 Namp_sink0 dummy dn0_gate vss vss nmos_lvt l=40n nfin=32 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink1 dummy dn1_gate vss vss nmos_lvt l=40n nfin=64 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink2 dummy dn2_gate vss vss nmos_lvt l=40n nfin=128 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
