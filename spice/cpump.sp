@@ -30,7 +30,7 @@ Ncopy1 copy_s2 iref copy_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink 
 Ncopy2 copy_s3 iref copy_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy3 copy_top iref copy_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy_steer copy_drain vss copy_top vdd pmos_lvt l=20n nfin=128 $ replica of the bits' series switch
-Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
+Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=16 $ a quarter of the dac cascode's density, lifts the copy's drain to the source dac's at vcm so sink matches source
 Ndiode0 diode_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode1 diode_s2 nbias diode_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode2 diode_s3 nbias diode_s2 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
@@ -232,17 +232,19 @@ Namp_tail3 amp_tail dn3_gate vss vss nmos_lvt l=40n nfin=32 $ a quarter of the b
 Namp_tail4 amp_tail dn4_gate vss vss nmos_lvt l=40n nfin=64 $ a quarter of the bit's current, so the speed follows the code
 Namp_in_out amp_drive out amp_tail vss nmos_lvt l=40n nfin=384 $ low density for input range, 0.5 mV threshold sigma
 Namp_in_dummy amp_mirror dummy amp_tail vss nmos_lvt l=40n nfin=384 $ low density for input range, 0.5 mV threshold sigma
-Namp_load_mirror amp_mirror amp_mirror vdd vdd pmos_lvt l=40n nfin=64 $ the source's density, so amp_drive rests at the mirror's voltage; 1.25 mV threshold sigma
-Namp_load_drive amp_drive amp_mirror vdd vdd pmos_lvt l=40n nfin=64 $ the source's density, so amp_drive rests at the mirror's voltage; 1.25 mV threshold sigma
+Namp_load_mirror0 amp_mirror_mid amp_mirror vdd vdd pmos_lvt l=40n nfin=32 $ two in series keep the source's density with four times the area, 1.25 mV threshold sigma
+Namp_load_mirror1 amp_mirror amp_mirror amp_mirror_mid vdd pmos_lvt l=40n nfin=32 $ two in series keep the source's density with four times the area, 1.25 mV threshold sigma
+Namp_load_drive0 amp_drive_mid amp_mirror vdd vdd pmos_lvt l=40n nfin=32 $ two in series keep the source's density with four times the area, 1.25 mV threshold sigma
+Namp_load_drive1 amp_drive amp_mirror amp_drive_mid vdd pmos_lvt l=40n nfin=32 $ two in series keep the source's density with four times the area, 1.25 mV threshold sigma
 
 * dummy amplifier, output stage
-Namp_source dummy amp_drive vdd vdd pmos_lvt l=40n nfin=1024 $ 16 times a load, for twice the code current at rest
+Namp_source dummy amp_drive vdd vdd pmos_lvt l=40n nfin=256 $ the loads' width over length times 16, for twice the code current at rest
 Namp_sink0 dummy dn0_gate vss vss nmos_lvt l=40n nfin=32 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink1 dummy dn1_gate vss vss nmos_lvt l=40n nfin=64 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink2 dummy dn2_gate vss vss nmos_lvt l=40n nfin=128 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink3 dummy dn3_gate vss vss nmos_lvt l=40n nfin=256 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
 Namp_sink4 dummy dn4_gate vss vss nmos_lvt l=40n nfin=512 $ twice the bit's current, so the source keeps the code current while dn steers the sink away
-Camp_comp amp_drive amp_null {30f*cfactor} $ holds the integral pump's crossing near 160 MHz at code 3, below the pole on dummy
+Camp_comp amp_drive amp_null {36f*cfactor} $ holds the integral pump's crossing near 140 MHz at code 3 (ff_m40c), below the pole on dummy
 Ramp_null amp_null dummy {1.5k*rfactor} $ above 1/gm of the output stage at the proportional codes, a zero that adds phase
 
 * wire loads
@@ -364,6 +366,8 @@ Cw_source_mid source_mid vss {0.15f*wire_scale*cfactor}
 Cw_sink_mid sink_mid vss {0.15f*wire_scale*cfactor}
 Cw_amp_tail amp_tail vss {0.15f*wire_scale*cfactor}
 Cw_amp_mirror amp_mirror vss {0.15f*wire_scale*cfactor}
+Cw_amp_mirror_mid amp_mirror_mid vss {0.15f*wire_scale*cfactor}
+Cw_amp_drive_mid amp_drive_mid vss {0.15f*wire_scale*cfactor}
 Cw_amp_drive amp_drive vss {0.15f*wire_scale*cfactor}
 Cw_amp_null amp_null vss {0.15f*wire_scale*cfactor}
 Cw_dummy dummy vss {0.15f*wire_scale*cfactor}
