@@ -46,6 +46,10 @@ RAMP_SETTLED = 10e-9
 # with ngspice's default voltage tolerance of 1 uV the operating point of the bias and both pumps
 # ends in NaN at ff_m40c. 10 uV converges at every corner and lies far below the offsets read here.
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
+# a broken-loop deck at ff_m40c (codes 7 and 16, idle, vcm + 0.12 V) ends in NaN with these, and at
+# 1 or 100 uV too; it converges with gmin stepping or at 30 uV, to the same margins, so a deck that
+# fails is repeated with those in turn
+RETRY_OPTIONS = (".option vntol=1e-5", ".option gminsteps=0 vntol=3e-5")
 
 integrate = getattr(np, "trapezoid", None) or np.trapz
 
@@ -436,12 +440,22 @@ def loop_gain_run(corner, name, codes, up, dn, level):
         lines += [f"Lbreak_{pump} dummy_{pump} sense_{pump} {BREAK_HENRY:g}",
                   f"Cbreak_{pump} sense_{pump} inject_{pump} {BREAK_FARAD:g}",
                   f"Vinject_{pump} inject_{pump} 0 dc 0 ac 1"]
-    lines += [OPTIONS, f".ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}"]
     commands = []
     for pump in PUMPS:
         commands += [f"let gain_re_{pump} = real(-v(dummy_{pump}) / v(sense_{pump}))",
                      f"let gain_im_{pump} = imag(-v(dummy_{pump}) / v(sense_{pump}))"]
-    data = folder_run(corner, name, lines, commands, [f"gain_re_{pump} gain_im_{pump}" for pump in PUMPS])
+    vectors = [f"gain_re_{pump} gain_im_{pump}" for pump in PUMPS]
+    analysis = f".ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}"
+    attempts = (OPTIONS,) + RETRY_OPTIONS
+    for attempt, options in enumerate(attempts):
+        try:
+            data = folder_run(corner, f"{name}_{attempt}" if attempt else name, lines + [options, analysis],
+                              commands, vectors)
+            break
+        except SimulationError as error:
+            if attempt == len(attempts) - 1:
+                raise
+            note(f"{name} failed with '{options}', repeated with '{attempts[attempt + 1]}': {error}".replace("=", " "))
     frequency = data["frequency"]
     if frequency[0] > AC_START * 1.001 or frequency[-1] < AC_STOP * 0.999:
         raise SimulationError(f"{name}: the ac run covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
