@@ -375,3 +375,84 @@ Static phase offset from the integral pump's switching charge
    tt_25c, ss_125c and ff_m40c (pfd bench). The new device loads up with 9.0 fF against 3.8 fF on upb,
    so up's slowest edge is 16.1 ps at ss_125c and up and upb differ in width by 6.48 ps there. The
    up output inverter is not resized yet, and the 3 ps offset row stays in signoff/pending.
+
+Pump steering, dummy amplifier margin and mismatch
+--------------------------------------------------
+
+The figures below are from pump bench runs on the schematic, one corner at a time. Figures named
+"before" for source against sink come from the same static sweeps run on the netlist before the
+change.
+
+Off-bit leakage onto the output
+   With the bits' mirror gates held at the rail, the disabled bits still leaked about 33 nA a unit at
+   ss_125c, and the pump drove 1.04 uA into out at code 0. A series switch on each bit's drain alone
+   left 0.84 uA, because the off mirror held the drain within 58 mV of vdd and the switch then sat with
+   its gate at its source. Each off bit's drain is now also pulled to the far rail by a two-fin 40 nm
+   device, so the series switch's gate lies 0.2 to 0.3 V beyond its source, and the pump drives less
+   than 1 nA at code 0. The reference diode, the sink copy and the sink diode carry a replica of the
+   series switch. The DAC error at ss_125c, 97.6% at integral code 1 before, is now 2.01% at most.
+
+Source against sink at the codes in use
+   pump.source_sink_pct is the largest difference over vcm +- 0.12 V at integral codes 3, 7 and 12 and
+   proportional codes 10, 16 and 21.
+
+   ========  ======  ===============  =======================
+   Corner    Before  Series switches  Copy cascode at 16 fins
+   ========  ======  ===============  =======================
+   tt_25c    1.38%   1.39%            1.26%
+   ss_125c   15.28%  4.05%            3.13%
+   ff_m40c   0.60%   0.60%            0.96%
+   ========  ======  ===============  =======================
+
+   Before the change integral code 3 set the figure at ss_125c. Afterwards the proportional codes do,
+   at vcm + 0.12 V. There the source falls 2.8% across the window and the sink rises 2.1%, because
+   vcasp sits near 0.17 V at the proportional current and both cascodes run in triode, so each DAC sees
+   the output's swing. The copy cascode at a quarter of its fins lifts the copy's drain to the source
+   DAC's at vcm and removes most of the sink's 1.5% excess there. DAC units of 128 fins and a two-fin
+   vcasp diode both made the figure worse. The row is not met at ss_125c.
+
+Phase margin of the dummy amplifier
+   The bench copies cpump with the feedback gate of Namp_in_dummy on a port of its own and a replica of
+   that device, channel ends on the tail, as the gate's load on dummy. A 1 kH choke closes the loop for
+   the operating point and 1 F carries the ac test signal onto the gate. With 15 fF and no resistor
+   the smallest margin at ff_m40c over codes 3 and 10 was 40.5 degrees (proportional code 10, dn on,
+   vcm + 0.12 V) and 43.7 degrees at integral code 3 with dn on. The output stage's 1/gm spans about 5 kOhm at integral
+   code 3 to 200 Ohm at proportional code 21, so no one resistor nulls the zero at every code. 2 kOhm
+   alone gave 44.8 degrees, and 4 kOhm took proportional code 21 to 30.7 degrees as its crossing rose
+   to 15 GHz. 30 fF with 1.5 kOhm gave 63.9, 67.3 and 59.7 degrees at tt_25c, ss_125c and ff_m40c. With
+   the larger first stage below it needs 36 fF, which gives 58.9, 63.6 and 52.9 degrees at tt_25c,
+   ss_125c and ff_m40c, the last at integral code 3 with dn on. The integral pump's crossing at code 3
+   is then about 135 MHz at ff_m40c, and it rises with the code.
+
+Dummy offset under threshold mismatch
+   Every device of both pumps takes a threshold shift drawn with a sigma of 10 mV over the root of nfin
+   times nf, from seeds 0 to 7. With the 192-fin pair and 16-fin loads the worst offset over the seeds,
+   codes and window was 6.84, 6.82 and 6.68 mV at tt_25c, ss_125c and ff_m40c, against 0.73 mV at most
+   without mismatch. The loads set most of it. Single 64-fin loads with a 1024-fin output source gave
+   4.36 mV at tt_25c, but at ss_125c they ran near 6 nA a fin, where their 55 mV drain voltage cut
+   their current by a fifth, and the integral dummy sat 5.0 mV above out at code 3 with no mismatch.
+   Two 32-fin loads in series keep the old density with four times the area, and the pair has 384
+   fins. The worst offset is 4.84, 5.67 and 4.70 mV at tt_25c, ss_125c and ff_m40c, and 0.67 mV at
+   most without mismatch. A worst case of 1 mV over sixteen draws needs a sigma near 0.4 mV, about 40
+   times the first stage's area, whose gate load would put the mirror's pole below the crossing at
+   low codes. A pair of 768 fins with 128-fin loads gave 3.12 mV at tt_25c and 48.5 degrees at
+   ff_m40c. The row is not met.
+
+After-pulse charge at the codes in use
+   Read at the codes in use rather than at 16 and 17, the after-pulse charge is largest at the low
+   integral codes, where the amplifier is slowest: 0.049 fC at integral code 3 at tt_25c, 0.046 fC at
+   code 7 at ss_125c and 0.035 fC at ff_m40c, against 0.003 fC at code 16 at tt_25c before the
+   changes. The row holds with little margin.
+
+Pulse run step
+   The pulse runs now keep two quiet cycles and a 2 ps maximum step. Against three cycles at 1 ps at
+   tt_25c the after-pulse charge moved from 0.003063 to 0.003056 fC (integral) and from 0.00007 to
+   0.00010 fC (proportional), a reset-only cycle's charge by 0.0005 fC and 1%, and the run's CPU time
+   fell from 164 to 61 s. With three code pairs and the new runs the bench costs 430, 366 and 569
+   CPU s at tt_25c, ss_125c and ff_m40c, against 195 s at tt_25c before.
+
+Broken-loop operating point at ff_m40c
+   The broken-loop deck at codes 7 and 16, idle, with out at vcm + 0.12 V ended in NaN at ff_m40c with
+   vntol at 10 uV, and also at 1 and 100 uV. With gmin stepping or at 30 uV it converges to the same
+   margins (60.3 and 68.9 degrees), so a deck that fails is repeated with those in turn. In the last
+   ff_m40c run that deck and the one at codes 12 and 21 with both on at vcm + 0.12 V took the repeat.
