@@ -414,15 +414,15 @@ Source against sink at the codes in use
 Phase margin of the dummy amplifier
    The bench copies cpump with the feedback gate of Namp_in_dummy on a port of its own and a replica of
    that device, channel ends on the tail, as the gate's load on dummy. A 1 kH choke closes the loop for
-   the operating point and 1 F carries the ac test signal onto the gate. With 15 fF and no resistor
-   the smallest margin at ff_m40c over codes 3 and 10 was 40.5 degrees (proportional code 10, dn on,
-   vcm + 0.12 V) and 43.7 degrees at integral code 3 with dn on. The output stage's 1/gm spans about 5 kOhm at integral
-   code 3 to 200 Ohm at proportional code 21, so no one resistor nulls the zero at every code. 2 kOhm
-   alone gave 44.8 degrees, and 4 kOhm took proportional code 21 to 30.7 degrees as its crossing rose
-   to 15 GHz. 30 fF with 1.5 kOhm gave 63.9, 67.3 and 59.7 degrees at tt_25c, ss_125c and ff_m40c. With
-   the larger first stage below it needs 36 fF, which gives 58.9, 63.6 and 52.9 degrees at tt_25c,
-   ss_125c and ff_m40c, the last at integral code 3 with dn on. The integral pump's crossing at code 3
-   is then about 135 MHz at ff_m40c, and it rises with the code.
+   the operating point and 1 F carries the ac test signal onto the gate. With 15 fF and no resistor the
+   smallest margin at ff_m40c over codes 3 and 10 was 40.5 degrees (proportional code 10, dn on, vcm +
+   0.12 V) and 43.7 degrees at integral code 3 with dn on. The output stage's 1/gm spans about 5 kOhm
+   at integral code 3 to 200 Ohm at proportional code 21, so no one resistor nulls the zero at every
+   code. 2 kOhm alone gave 44.8 degrees, and 4 kOhm took proportional code 21 to 30.7 degrees as its
+   crossing rose to 15 GHz. 30 fF with 1.5 kOhm gave 63.9, 67.3 and 59.7 degrees at tt_25c, ss_125c and
+   ff_m40c. With the larger first stage below it needs 36 fF, which gives 58.9, 63.6 and 52.9 degrees
+   at tt_25c, ss_125c and ff_m40c, the last at integral code 3 with dn on. The integral pump's crossing
+   at code 3 is then about 135 MHz at ff_m40c, and it rises with the code.
 
 Dummy offset under threshold mismatch
    Every device of both pumps takes a threshold shift drawn with a sigma of 10 mV over the root of nfin
