@@ -227,9 +227,14 @@ class Plant:
     def _advance(self, target):
         """Integrate towards target; stop early at an fb arrival that the run itself creates."""
         while self.time < target:
+            # an arrival queued by an earlier piece of this call ends the integration there, so that
+            # the PFD changes state at the arrival and not at the next event
+            queued = self.arrivals[0] if self.arrivals else math.inf
+            if queued <= self.time:
+                return False
             nodes, tau, still = self._piece()
             rate0 = self.rate(self.vint, self.vprop)
-            span = target - self.time
+            span = min(target, queued) - self.time
             if not still:
                 span = min(span, self.period / 4, tau / 2)
             if still:
@@ -257,7 +262,7 @@ class Plant:
             self.vint, self.vprop = nodes(stop)
             self.phi = phi1
             self.time += stop
-            if stop < span:
+            if stop < span or self.time >= queued:
                 return False
         return True
 

@@ -549,3 +549,18 @@ def test_curve_through_the_detail_points_keeps_a_change_of_slope_at_vcm():
     # three points straddle the change, so the slopes either side come out nearly equal
     three = Curve([0.23, 0.35, 0.47], [6.4e9 - 5.6e9 * 0.12, 6.4e9, 6.4e9 + 2.0e9 * 0.12], "three points")
     assert three.slope(0.37) / three.slope(0.33) > 0.6
+
+
+def test_first_pulse_of_a_step_keeps_its_width_with_vprop_just_off_its_target():
+    # vprop a few microvolts off its target shortens the integration pieces, and an fb arrival
+    # queued just past a piece's end must still end the pulse where it falls
+    blocks = Blocks(synthetic())
+    vcm = blocks.filter.vcm_v
+    vint = loop.locked_vint(blocks, 1, 21)
+    changes = []
+    for vprop in (vcm, vcm + 28e-6, vcm - 28e-6):
+        _, vints = loop.step_errors(blocks, 1, 21, 16, 17, step=625e-12, cycles=1, vint=vint, vprop=vprop)
+        changes.append(vints[0] - vint)
+    expected = 16 * 1.2e-6 * 625e-12 / 10e-12
+    for change in changes:
+        assert abs(change) == pytest.approx(expected, rel=0.05)
