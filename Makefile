@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check clean
 
 setup: $(VENV)/.installed
 
@@ -36,6 +36,12 @@ blocks: build
 .PHONY: cases
 cases: build
 	$(RUN) python3 tools/cases.py
+
+# the first 80 ns of the loop's settling and ten-cycle decks at tt_25c, at a 5 ps step and at 2 ps, both
+# with chgtol at 1e-17 C; the log is build/signoff/step_check/spec/step_check/tt_25c/command.log
+step-check: build
+	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
+	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log
 
 plots: setup
 	$(RUN) python3 tools/plots.py

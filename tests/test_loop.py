@@ -1,12 +1,19 @@
+import pathlib
 
 import numpy as np
 import pytest
 
-
-from bench import loop
+from bench import measure
+from bench import transistor_loop as loop
 from bench.measure import MeasurementError
+from model import trim
+from model.blocks import Blocks
+from model.plant import Plant
 
 PS = 1e-12
+T = loop.T_REF
+VDD = 0.7
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def decay(cycles, start, offset, tau):
@@ -36,6 +43,17 @@ def test_settle_figures_fails_on_drift_after_settling():
     errors[-60:] += 0.07 * PS * np.arange(60)
     with pytest.raises(MeasurementError, match="drifts"):
         loop.settle_figures(errors)
+
+
+def test_settle_figures_fails_on_an_error_that_grows():
+    errors = -625 * PS * 1.02 ** np.arange(200)
+    with pytest.raises(MeasurementError):
+        loop.settle_figures(errors)
+
+
+def test_settle_figures_fails_on_a_reversed_record():
+    with pytest.raises(MeasurementError):
+        loop.settle_figures(decay(300, -625 * PS, 0.0, 20.0)[::-1])
 
 
 def test_settle_figures_fails_before_held_cycles():
@@ -122,76 +140,232 @@ def test_correction_zero_model_raises():
 
 # model agreement
 
+def model_response(cycles=100):
+    errors = decay(cycles, -625 * PS, 0.0, 15.0)
+    vints = 0.33 - 1e-3 * (1 - np.exp(-np.arange(cycles) / 30.0))
+    return errors, vints
+
+
 def test_agreement_known_answer_both_orders():
-    model_errors = decay(100, -625 * PS, 0.0, 15.0)
-    model_vints = 0.33 - 1e-3 * (1 - np.exp(-np.arange(100) / 30.0))
-    phase, vint = loop.agreement(1.1 * model_errors, model_vints, 0.33, model_errors, model_vints, 0.33)
+    model_errors, model_vints = model_response()
+    phase, vint = loop.agreement(1.1 * model_errors, model_vints, 0.33, model_errors, model_vints)
     assert phase == pytest.approx(10.0)
     assert vint == pytest.approx(0.0, abs=1e-9)
     changed = 0.33 + 0.75 * (model_vints - 0.33)
-    phase, vint = loop.agreement(model_errors, changed, 0.33, model_errors, model_vints, 0.33)
+    phase, vint = loop.agreement(model_errors, changed, 0.33, model_errors, model_vints)
     assert phase == pytest.approx(0.0, abs=1e-9)
     assert vint == pytest.approx(25.0, rel=1e-3)
 
 
 def test_agreement_sign_flip_reads_double():
-    model_errors = decay(100, -625 * PS, 0.0, 15.0)
-    vints = np.full(100, 0.33) + np.linspace(0, 1e-3, 100)
-    phase, _ = loop.agreement(-model_errors, vints, 0.33, model_errors, vints, 0.33)
+    model_errors, model_vints = model_response()
+    phase, vint = loop.agreement(-model_errors, model_vints, 0.33, model_errors, model_vints)
     assert phase == pytest.approx(200.0)
+    _, vint = loop.agreement(model_errors, 0.66 - model_vints, 0.33, model_errors, model_vints)
+    assert vint == pytest.approx(200.0)
 
 
-def test_agreement_too_short_raises():
+def test_agreement_of_a_reversed_trace_fails_the_row():
+    model_errors, model_vints = model_response()
+    phase, vint = loop.agreement(model_errors[::-1], model_vints[::-1], 0.33, model_errors, model_vints)
+    assert phase > 90
+    assert vint > 90
+
+
+@pytest.mark.parametrize("cut", [1, 0])
+def test_agreement_too_short_raises(cut):
+    model_errors, model_vints = model_response()
     with pytest.raises(MeasurementError):
-        loop.agreement([1e-12], [0.33], 0.33, [1e-12], [0.33], 0.33)
+        loop.agreement(model_errors[:cut], model_vints[:cut], 0.33, model_errors, model_vints)
 
 
-# pairing and varactor charge
-
-def test_nearest_pairs_each_target():
-    edges = np.array([0.0, 2.5, 5.0, 7.5]) * 1e-9
-    targets = np.array([2.4, 5.2, 7.6]) * 1e-9
-    assert np.allclose(loop.nearest(edges, targets), [2.5e-9, 5.0e-9, 7.5e-9])
-
-
-def staircase_ring(capacitance, levels, plateau=2e-9, frequency=6e9, sign=1):
-    time = np.arange(0, plateau * len(levels), 1e-12)
-    index = np.minimum((time // plateau).astype(int), len(levels) - 1)
-    voltage = np.asarray(levels)[index]
-    ring_out = 0.35 + 0.35 * np.sin(2 * np.pi * frequency * time)
-    charge = capacitance * (voltage - levels[0]) + 5e-15 * np.sin(2 * np.pi * frequency * time)
-    current = -sign * np.gradient(charge, time)
-    windows = [(k * plateau + 0.3e-9, (k + 1) * plateau) for k in range(len(levels))]
-    return time, ring_out, current, windows
-
-
-def test_varactor_charge_known_capacitance():
-    levels = list(0.35 + np.linspace(-0.12, 0.12, 7))
-    time, ring_out, current, windows = staircase_ring(200e-15, levels)
-    rows = loop.plateau_averages(time, ring_out, {"int": current}, windows, 0.35)
-    assert [row["frequency"] for row in rows] == pytest.approx([6e9] * 7, rel=1e-3)
-    _, values = loop.fit_charge(levels, [row["int"] for row in rows], 0.35)
-    assert values == pytest.approx([200e-15] * 7, rel=0.02)
-
-
-def test_varactor_charge_wrong_sign_raises():
-    levels = list(0.35 + np.linspace(-0.12, 0.12, 7))
-    time, ring_out, current, windows = staircase_ring(200e-15, levels, sign=-1)
-    rows = loop.plateau_averages(time, ring_out, {"int": current}, windows, 0.35)
+def test_agreement_garbled_raises():
+    model_errors, model_vints = model_response()
+    garbled = model_errors.copy()
+    garbled[5] = np.nan
     with pytest.raises(MeasurementError):
-        loop.fit_charge(levels, [row["int"] for row in rows], 0.35)
-
-
-def test_varactor_short_plateau_raises():
-    levels = [0.3, 0.35, 0.4]
-    time, ring_out, current, windows = staircase_ring(200e-15, levels, plateau=0.8e-9)
+        loop.agreement(garbled, model_vints, 0.33, model_errors, model_vints)
     with pytest.raises(MeasurementError):
-        loop.plateau_averages(time, ring_out, {"int": current}, windows, 0.35)
+        loop.agreement(model_errors, model_vints[:10], 0.33, model_errors, model_vints)
 
 
-def test_vint_for_lands_on_target():
-    fit = {"f0": 6.45e9, "kvi": 3.7e9, "kvi2": -1.05e10}
-    vint = loop.vint_for(fit, 6.4e9, 0.35)
-    offset = vint - 0.35
-    assert fit["f0"] + fit["kvi"] * offset + fit["kvi2"] * offset ** 2 == pytest.approx(6.4e9, rel=1e-9)
-    assert offset < 0
+# cycle table of a settling record
+
+def clock(time_s, edges, period=T):
+    """Square clock through 10 ps ramps with rising edges at the given times."""
+    voltage = np.zeros_like(time_s)
+    for edge in edges:
+        rise = np.clip((time_s - edge) / (10 * PS) + 0.5, 0, 1)
+        fall = np.clip((time_s - edge - period / 2) / (10 * PS) + 0.5, 0, 1)
+        voltage += VDD * (rise - fall)
+    return voltage
+
+
+def settling_record(errors, enable=20e-9, end_cycles=None, drop=None):
+    first = enable + T / 2
+    refs = first + T * np.arange(len(errors))
+    fbs = refs + np.asarray(errors)
+    earlier = fbs[0] - T * np.arange(1, 6)[::-1]
+    if drop is not None:
+        refs = np.delete(refs, drop)
+    cycles = len(errors) if end_cycles is None else end_cycles
+    time_s = np.arange(0, first + cycles * T, 1 * PS)
+    vint = 0.33 + 1e-6 * time_s / T
+    vprop = np.full_like(time_s, 0.35)
+    return {"time": time_s, "v(ref)": clock(time_s, [8e-9] + list(refs)), "v(fb)": clock(time_s, list(earlier) + list(fbs)),
+            "v(vint)": vint, "v(vprop)": vprop}
+
+
+def test_cycle_table_known_answer():
+    errors = np.array([-625, -500, -380, -250, -120, -40, 0, 20]) * PS
+    table = loop.cycle_table(settling_record(errors), VDD, 20e-9)
+    assert table["errors"] == pytest.approx(errors, abs=0.05 * PS)
+    assert table["time"][0] == pytest.approx(20e-9 + T / 2, abs=0.05 * PS)
+    # vint is read half a period after each reference edge, and at enable for the start
+    assert table["vint"][0] == pytest.approx(0.33 + 1e-6 * (20e-9 + T) / T, abs=1e-9)
+    assert table["vint_start"] == pytest.approx(0.33 + 1e-6 * 20e-9 / T, abs=1e-9)
+
+
+def test_cycle_table_keeps_the_sign_of_the_error():
+    errors = np.array([300, 200, 100, 50]) * PS
+    table = loop.cycle_table(settling_record(errors), VDD, 20e-9)
+    assert np.all(table["errors"] > 0)
+    assert table["errors"][0] == pytest.approx(300 * PS, abs=0.05 * PS)
+
+
+def test_cycle_table_leaves_out_the_probe_before_enable():
+    errors = np.full(6, -100 * PS)
+    table = loop.cycle_table(settling_record(errors), VDD, 20e-9)
+    assert len(table["errors"]) == 6
+    assert table["time"][0] > 20e-9
+
+
+def test_cycle_table_miscounted_period_raises():
+    errors = np.full(8, -100 * PS)
+    with pytest.raises(MeasurementError, match="period"):
+        loop.cycle_table(settling_record(errors, drop=4), VDD, 20e-9)
+
+
+def test_cycle_table_truncated_record_raises():
+    errors = np.full(8, -100 * PS)
+    record = settling_record(errors)
+    short = {name: values[record["time"] < 19e-9] for name, values in record.items()}
+    with pytest.raises(MeasurementError):
+        loop.cycle_table(short, VDD, 20e-9)
+
+
+def test_cycle_table_reversed_time_raises():
+    errors = np.full(8, -100 * PS)
+    record = settling_record(errors)
+    record["time"] = record["time"][::-1].copy()
+    with pytest.raises(MeasurementError):
+        loop.cycle_table(record, VDD, 20e-9)
+
+
+# alignment at enable
+
+def test_align_known_answer():
+    fb = 1e-9 + 2.51e-9 * np.arange(6)
+    placed = loop.align(fb, 2.51e-9, 20e-9, [loop.STEP] * 4, T, 7 * PS)
+    # the first fb edge whose stepped reference leaves half a period after 20 ns
+    assert placed["fb"] == pytest.approx(1e-9 + 2.51e-9 * 8)
+    assert placed["nodes"] == pytest.approx(placed["fb"] + loop.STEP + T * np.arange(4))
+    assert placed["sources"] == pytest.approx(placed["nodes"] - 7 * PS)
+    assert placed["enable"] == pytest.approx(placed["nodes"][0] - T / 2)
+    assert placed["enable"] >= 20e-9
+
+
+def test_align_follows_the_fb_period_and_the_lead():
+    fb = 3e-9 + 2.49e-9 * np.arange(4)
+    offsets = [0.0, 0.0, -loop.LEAD, -loop.LEAD]
+    placed = loop.align(fb, 2.49e-9, 20e-9, offsets, 2.49e-9, 0.0)
+    assert np.diff(placed["nodes"]) == pytest.approx([2.49e-9, 2.49e-9 - loop.LEAD, 2.49e-9])
+    assert (placed["fb"] - fb[-1]) / 2.49e-9 == pytest.approx(round((placed["fb"] - fb[-1]) / 2.49e-9))
+
+
+@pytest.mark.parametrize("fb, period", [([1e-9], 2.5e-9), ([1e-9, 3.5e-9], 0.0), ([3.5e-9, 1e-9], 2.5e-9),
+                                        ([1e-9, np.nan], 2.5e-9)])
+def test_align_bad_input_raises(fb, period):
+    with pytest.raises(MeasurementError):
+        loop.align(fb, period, 20e-9, [0.0], T, 0.0)
+
+
+def test_probe_lag_known_and_two_edges_raise():
+    time_s = np.arange(0, 17e-9, 1 * PS)
+    assert loop.probe_lag(time_s, clock(time_s, [loop.PROBE + 6 * PS]), VDD) == pytest.approx(6 * PS, abs=0.05 * PS)
+    with pytest.raises(MeasurementError):
+        loop.probe_lag(time_s, clock(time_s, [loop.PROBE, loop.PROBE + 4e-9]), VDD)
+    with pytest.raises(MeasurementError):
+        loop.probe_lag(time_s, np.zeros_like(time_s), VDD)
+
+
+def test_pulse_points_out_of_order_or_late_raise():
+    assert loop.pulse_points([8e-9], VDD, 20e-9)[1] == (8e-9 - loop.EDGE / 2, 0.0)
+    with pytest.raises(MeasurementError):
+        loop.pulse_points([8e-9, 7e-9], VDD, 20e-9)
+    with pytest.raises(MeasurementError):
+        loop.pulse_points([19e-9], VDD, 20e-9)
+
+
+# ring tables of the behavioural ring
+
+@pytest.fixture(scope="module")
+def blocks():
+    return Blocks.load(CASES / "blocks_tt_25c.json")
+
+
+def piecewise(x, xs, ys):
+    return np.interp(x, xs, ys)
+
+
+def test_band_tables_follow_the_plant(blocks):
+    curve = blocks.ring.band(14)
+    tables = loop.band_tables(blocks, 14)
+    vcm = blocks.ring.vcm
+    for vint, vprop in [(0.3345, 0.35), (0.30, 0.55), (0.40, 0.15), (0.3345, 0.42)]:
+        value = piecewise(vint, tables["vint"], tables["f_int"]) + piecewise(vprop, tables["vprop"], tables["f_prop"])
+        assert value == pytest.approx(curve.frequency(vint, vprop), rel=2e-5)
+    slope = np.interp(vcm, tables["vprop"][1:], np.diff(tables["f_prop"]) / np.diff(tables["vprop"]))
+    assert slope == pytest.approx(curve.kvp(vcm), rel=0.02)
+
+
+def test_varactor_charges_give_the_plant_capacitance(blocks):
+    varactor = blocks.ring.varactor_of(14)
+    charges = loop.varactor_charges(blocks, 14, {"vint": 0.3345, "vprop": 0.35}, VDD)
+    for node, load, start in (("vint", varactor.cint, 0.3345), ("vprop", varactor.cprop, 0.35)):
+        voltages, charge = charges[node]
+        assert np.interp(start, voltages, charge) == pytest.approx(0.0, abs=1e-22)
+        for v in (start - 0.05, start, start + 0.05, 0.0, 0.69):
+            slope = (np.interp(v + 1e-3, voltages, charge) - np.interp(v - 1e-3, voltages, charge)) / 2e-3
+            assert slope == pytest.approx(load(v), rel=0.01)
+
+
+# preset against the trim
+
+def test_run_refuses_a_preset_that_is_not_the_trim(blocks):
+    result = trim.calibrate(Plant(blocks, 1))
+    preset = {"mode": 1, "n": 16, "band": result.band, "icode": result.icode + 1, "pcode": result.pcode,
+              "vint": 0.3345, "vprop": 0.35}
+    failures = loop.run(None, blocks, result, preset)
+    assert failures and "icode" in failures[0]
+
+
+# ring edges counted in each fb period
+
+def test_a_dropped_ring_edge_reads_as_a_count_error():
+    ring = np.arange(0, 200) * (T / 16)
+    fb = ring[::16][:10]
+    assert measure.count_error(measure.edges_per_period(ring, fb), 16) == 0
+    dropped = np.delete(ring, 40)
+    assert measure.count_error(measure.edges_per_period(dropped, fb), 16) == 1
+
+
+def test_window_mean_removes_the_ring_ripple():
+    time_s = np.arange(0, 10e-9, 1 * PS)
+    vint = 0.33 + 1e-3 * time_s / 10e-9 + 0.3e-3 * np.sin(2 * np.pi * 6.4e9 * time_s + 0.4)
+    centres = np.array([2e-9, 5e-9, 7.5e-9])
+    means = loop.window_mean(time_s, vint, centres, T / 4)
+    assert means == pytest.approx(0.33 + 1e-3 * centres / 10e-9, abs=2e-6)
+    assert np.max(np.abs(np.interp(centres, time_s, vint) - means)) > 50e-6
+    with pytest.raises(MeasurementError):
+        loop.window_mean(time_s, vint, [9.9e-9], T / 4)

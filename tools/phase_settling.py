@@ -2,7 +2,8 @@
 
 import sys
 
-from bench import loop, measure, spicerun
+from bench import measure, spicerun
+from bench import transistor_loop as loop
 
 
 def main(path, level=0.35):

@@ -1,0 +1,1006 @@
+"""Transistor runs of the loop bench at the trim's preset, and their comparison with the model."""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import time
+
+import numpy as np
+
+from bench import divider, measure, ring, spicerun
+from bench.spicerun import figure, note
+from model import loop as model_loop
+
+T_REF = 1 / 400e6
+LOAD = 10e-15
+BANDS = 32
+MODES = {14: 0, 16: 1, 18: 2}
+
+# phase steps
+STEP = 625e-12
+LEAD = 300e-12
+WARM = 6
+TEN = 10
+HELD_CYCLES = 32
+TOLERANCE = 2e-12
+
+# start: the supply ramps, then pfd_en stays low while the pumps' internal nodes settle after the
+# uic start; one reference pulse in that interval times the reference path through its 1 kOhm
+RAMP = 1e-9
+PFD_OFF = 20e-9
+PROBE = 8e-9
+EDGE = 10e-12
+FB_LOW = 0.3
+
+# maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones
+STEPS = (5e-12, 3e-12, 2e-12)
+CHARGE_TOLERANCE = 1e-17
+FIRST_CHUNK = 96
+CHUNK = 16
+MAX_CYCLES = 640
+CPU_SPAN = 20e-9
+
+UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]
+DUMMY = "dummy"
+
+# tables of the behavioural ring, sampled finely enough that linear pieces follow the model's cubics
+TABLE_STEP = 2e-3
+FAR = 1.0
+
+WORKERS = 3
+RING_PERIODS = 6
+
+# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV, and the
+# held operating point of the whole core there converges only at 100 uV
+OPTIONS = ".option gminsteps=0 vntol=1e-5"
+HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=1e-4")
+
+
+def bits(prefix, value, width=5):
+    return {f"{prefix}{index}": (value >> index) & 1 for index in range(width)}
+
+
+def wire(net):
+    return f"Cw_{net} {net} 0 {{0.15f*wire_scale*cfactor}}"
+
+
+def static_controls(settings, ramp=None):
+    """Every static line from a source through 1 kOhm, ramped with the supply when asked."""
+    lines = []
+    for name, level in settings.items():
+        value = "{vdd}" if level else "0"
+        if ramp and level:
+            value = f"pwl(0 0 {ramp:.3e} {{vdd}})"
+        lines += [f"V{name} {name}_source 0 {value}", f"R{name} {name}_source {name} 1k"]
+    return "\n".join(lines)
+
+
+# sources that the runs move once they are stopped at the end of the PFD-off interval
+
+def pulse_points(edges, vdd, until, period=T_REF):
+    """PWL points of a clock whose rising edges fall at the given times, each high for half a period."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + period / 2
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    if points[-1][0] >= until:
+        raise measure.MeasurementError("a reference edge falls after the end of the run")
+    points.append((until, 0.0))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise measure.MeasurementError("the reference edges are not in order or lie closer than their ramps")
+    return points
+
+
+def enable_points(at, vdd, until):
+    if at is None:
+        return [(0.0, 0.0), (until, 0.0)]
+    return [(0.0, 0.0), (at, 0.0), (at + 2 * EDGE, vdd), (until, vdd)]
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
+
+
+def stepped_sources(vdd, until):
+    """Reference with its one probe pulse, and pfd_en low, as the runs start."""
+    reference = pwl_text(pulse_points([PROBE], vdd, until))
+    enable = pwl_text(enable_points(None, vdd, until))
+    return (f"Vref_source ref_source 0 pwl({reference})\nRref ref_source ref 1k\n"
+            f"Ven_source pfd_en_source 0 pwl({enable})\nRen pfd_en_source pfd_en 1k")
+
+
+def probe_lag(time_s, reference, vdd):
+    """Delay of the reference node's first rising edge after the probe edge of its source."""
+    edges = measure.clean_rises(time_s, reference, vdd / 2, FB_LOW * vdd)
+    if len(edges) != 1:
+        raise measure.MeasurementError(f"the reference shows {len(edges)} edges before enable, not its one probe")
+    lag = float(edges[0] - PROBE)
+    if not 0 <= lag < T_REF / 4:
+        raise measure.MeasurementError(f"the reference path delays its probe edge by {lag * 1e12:.1f} ps")
+    return lag
+
+
+def align(fb_edges, fb_period, earliest, offsets, spacing, lag, period=T_REF):
+    """Enable time, reference node edges and the source edges that give them.
+
+    fb runs on from its last measured edge at fb_period. The first reference edge sits at
+    offsets[0] from the first fb edge that leaves at least half a period between earliest and
+    enable, and enable half a period before that reference edge. Edge k follows at k spacings
+    from that fb edge plus offsets[k]. The source leads each node edge by the path's lag.
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if fb_edges.ndim != 1 or len(fb_edges) < 2 or not np.all(np.isfinite(fb_edges)):
+        raise measure.MeasurementError(f"{np.size(fb_edges)} fb edges are too few to align the reference")
+    if np.any(np.diff(fb_edges) <= 0):
+        raise measure.MeasurementError("the fb edges do not rise in time")
+    for value, name in ((fb_period, "fb period"), (spacing, "reference spacing"), (period, "period")):
+        if not (math.isfinite(value) and value > 0):
+            raise measure.MeasurementError(f"the {name} {value!r} is not a positive time")
+    if not math.isfinite(lag) or not math.isfinite(earliest):
+        raise measure.MeasurementError("the lag or the earliest enable is not finite")
+    if len(offsets) < 1 or not all(math.isfinite(value) for value in offsets):
+        raise measure.MeasurementError("the reference needs finite offsets")
+    last = fb_edges[-1]
+    count = max(math.ceil((earliest + period / 2 - offsets[0] - last) / fb_period), 1)
+    first = last + count * fb_period
+    nodes = np.array([first + k * spacing + offset for k, offset in enumerate(offsets)])
+    enable = float(nodes[0] - period / 2)
+    return {"enable": enable, "fb": float(first), "nodes": nodes, "sources": nodes - lag}
+
+
+# ring and loop values from the block tables
+
+def band_tables(blocks, band):
+    """Frequency against vint (vprop at the ring's vcm) and the frequency change against vprop,
+    sampled over the pumps' compliance, as the plant reads them."""
+    curve = blocks.ring.band(band)
+    vcm = blocks.ring.vcm
+    pumps = blocks.pumps
+    vint = np.arange(pumps["int"].low, pumps["int"].high + TABLE_STEP / 2, TABLE_STEP)
+    vprop = np.arange(pumps["prop"].low, pumps["prop"].high + TABLE_STEP / 2, TABLE_STEP)
+    centre = curve.frequency(vcm, vcm)
+    return {"vint": vint, "f_int": np.array([curve.frequency(v, vcm) for v in vint]),
+            "vprop": vprop, "f_prop": np.array([curve.frequency(vcm, v) - centre for v in vprop])}
+
+
+def varactor_charges(blocks, band, starts, vdd):
+    """Charge that the varactors take on vint and vprop, against each node's voltage, zero at its start.
+
+    The capacitance is the plant's, flat beyond the measured points. A voltage-dependent
+    capacitor in ngspice starts a uic run with no charge, which pulled vint 6 mV and vprop
+    55 mV down in the first step at tt_25c, so the charge is given relative to the start.
+    """
+    varactor = blocks.ring.varactor_of(band)
+    tables = {}
+    for node, load in (("vint", varactor.cint), ("vprop", varactor.cprop)):
+        inner = list(getattr(load, "x", [])) or [vdd / 2]
+        grid = np.arange(inner[0], inner[-1] + TABLE_STEP / 2, TABLE_STEP) if len(inner) > 1 else np.array(inner)
+        voltages = np.concatenate(([-FAR], grid, [vdd + FAR]))
+        capacitance = np.array([load(v) for v in voltages])
+        charge = np.concatenate(([0.0], np.cumsum(np.diff(voltages) * (capacitance[1:] + capacitance[:-1]) / 2)))
+        tables[node] = (voltages, charge - np.interp(starts[node], voltages, charge))
+    return tables
+
+
+def pwl_function(node, voltages, values):
+    pairs = ", ".join(f"{v:.5f}, {y:.7e}" for v, y in zip(voltages, values))
+    return f"pwl(v({node}), {pairs})"
+
+
+def model_step(blocks, preset, step, cycles, vint, vprop):
+    """Phase errors and vint of the model after a phase step, from the given node voltages."""
+    try:
+        return model_loop.step_errors(blocks, preset["mode"], preset["band"], preset["icode"], preset["pcode"],
+                                      step=step, cycles=cycles, vint=vint, vprop=vprop)
+    except model_loop.LoopError as error:
+        raise measure.MeasurementError(f"model: {error}") from None
+
+
+# operating point
+
+def filter_controls(preset):
+    controls = {}
+    controls.update(bits("icode", preset["icode"]))
+    controls.update(bits("pcode", preset["pcode"]))
+    controls.update({"hold0": 0, "hold1": 0, "cal_up_i": 0, "cal_dn_i": 0, "cal_up_p": 0, "cal_dn_p": 0})
+    return controls
+
+
+def core_blocks(clock):
+    """Pumps, bias, filter and monitor as the top connects them, with the monitor on clock."""
+    codes_i = " ".join(f"icode{i}" for i in range(5))
+    codes_p = " ".join(f"pcode{i}" for i in range(5))
+    return "\n".join([
+        f"Xpump_int up upb dn dnb cal_up_i cal_dn_i {codes_i} iref_i vint vdd_ip 0 cpump",
+        f"Xpump_prop up upb dn dnb cal_up_p cal_dn_p {codes_p} iref_p vprop vdd_ip 0 cpump",
+        "Xbias vdd_ip iref_i iref_p vdd_ip 0 bias",
+        "Xlpf vint vprop hold0 hold1 vlo vhi vdd_ip 0 lpf",
+        f"Xvmon {clock} vint vlo vhi low high vdd_ip 0 vmon",
+    ])
+
+
+def operating_point(corner, preset):
+    """Node voltages of the PFD, pumps, bias, filter and monitor at rest, as .ic lines for the whole top.
+
+    Sources hold vint and vprop at their presets here only, because .op ignores .ic. The
+    transients then start from these voltages with uic and without the sources.
+    """
+    controls = filter_controls(preset)
+    controls.update({"ref": 0, "fb": 0, "pfd_en": 0})
+    body = f"""
+Vsupply vdd_ip 0 {{vdd}}
+{static_controls(controls)}
+Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
+{core_blocks("ref")}
+Vhold_int vint 0 {preset['vint']:.6f}
+Vhold_prop vprop 0 {preset['vprop']:.6f}
+"""
+    for number, options in enumerate(HELD_OPTIONS):
+        try:
+            result = spicerun.run(corner, "loop_operating_point", f"{body}{options}\n.op\n", commands=["print all"])
+            break
+        except spicerun.SimulationError:
+            if number == len(HELD_OPTIONS) - 1:
+                raise
+            note("held operating point: none with vntol at 10 uV, tried again at 100 uV")
+    blocks = ("xpfd.", "xpump_int.", "xpump_prop.", "xbias.", "xlpf.", "xvmon.")
+    nets = ("up", "upb", "dn", "dnb", "iref_i", "iref_p", "vlo", "vhi")
+    settings, voltages = [], {}
+    for line in result["log"].splitlines():
+        match = re.fullmatch(r"\s*([\w.#]+) = ([-+0-9.eE]+)\s*", line)
+        if not match:
+            continue
+        node, value = match.group(1), float(match.group(2))
+        voltages[node] = value
+        if node.startswith(blocks) or node in nets:
+            settings.append(f"v(xdut.{node})={value:.6f}")
+    if len(settings) < 50:
+        raise spicerun.SimulationError(f"the operating point gave {len(settings)} node voltages, too few")
+    offsets = {}
+    for pump, out in (("int", "vint"), ("prop", "vprop")):
+        node = f"xpump_{pump}.{DUMMY}"
+        if node not in voltages or out not in voltages:
+            raise spicerun.SimulationError(f"the operating point has no {node} or {out}")
+        offsets[pump] = voltages[node] - voltages[out]
+    return settings, offsets
+
+
+# ngspice in pipe mode
+
+class PipeRun:
+    """One ngspice deck in pipe mode, run in chunks with stop and resume."""
+
+    ERRORS = (r"^Error", r"\berror:", r"Timestep too small", r"aborted")
+
+    def __init__(self, corner, name, body, includes=()):
+        self.folder = corner.folder
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.data = self.folder / f"{name}.data"
+        self.log_path = self.folder / f"{name}.log"
+        path = self.folder / f"{name}.sp"
+        path.write_text(spicerun.deck(corner, name, body, includes))
+        if self.data.exists():
+            self.data.unlink()
+        self.log = []
+        self.started = False
+        self.markers = 0
+        self.cpu = math.nan
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        for setting in ("set wr_singlescale", "set wr_vecnames", "set numdgt=12"):
+            self.command(setting)
+
+    def command(self, text):
+        self.markers += 1
+        marker = f"athryn_done_{self.markers}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise spicerun.SimulationError(f"{self.name}: ngspice ended during '{text}'; see {self.log_path}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.append(f"> {text}\n{output}")
+        for pattern in self.ERRORS:
+            match = re.search(pattern, output, re.MULTILINE | re.IGNORECASE)
+            if match:
+                self.close()
+                found = output[match.start():output.find("\n", match.start())]
+                raise spicerun.SimulationError(f"{self.name}: ngspice reported '{found.strip()}'; see {self.log_path}")
+        return output
+
+    def advance(self, until, vectors):
+        """Run to until and return every vector from the start."""
+        self.command(f"stop when time > {until:.9e}")
+        self.command("resume" if self.started else "run")
+        self.started = True
+        self.command("delete all")
+        self.command(f"wrdata {self.data} " + " ".join(vectors))
+        return spicerun.read_wrdata(self.data, until)
+
+    def alter(self, source, function, values):
+        """A new waveform for a source, from the stopped time on.
+
+        ngspice refuses a vector of more than about a thousand values with a message and
+        no error, so any message fails the run.
+        """
+        text = " ".join(f"{value:.9e}" for value in values)
+        output = self.command(f"alter @{source.lower()}[{function}] = [ {text} ]")
+        if re.search(r"alter:|warning|too many", output, re.IGNORECASE):
+            self.close()
+            raise spicerun.SimulationError(f"{self.name}: ngspice did not alter {source}: {output.strip()[-200:]}")
+
+    def close(self):
+        """End ngspice and return the CPU seconds that it used."""
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, OSError):
+                pass
+            self.cpu = reap(self.process, 60)
+        self.log_path.write_text("".join(self.log))
+        return self.cpu
+
+
+def reap(process, timeout):
+    """Wait for the process and return its CPU seconds, killing it after timeout."""
+    limit = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        if time.monotonic() > limit:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        time.sleep(0.05)
+
+
+def with_steps(label, attempt):
+    """attempt(step) at each maximum step in turn, moving on only where ngspice stalls."""
+    failures = []
+    for step in STEPS:
+        try:
+            result = attempt(step)
+        except spicerun.SimulationError as error:
+            failures.append(f"{step * 1e12:.0f} ps: {error}")
+            if "Timestep too small" in str(error) and step != STEPS[-1]:
+                note(f"{label}: timestep too small with a {step * 1e12:.0f} ps maximum step, started again with "
+                     "the next smaller one")
+                continue
+            raise spicerun.SimulationError(f"{label}: " + "; ".join(failures)) from None
+        result["step"] = step
+        return result
+    raise spicerun.SimulationError(f"{label} failed at every maximum step: " + "; ".join(failures))
+
+
+def run_options(step):
+    return f"{OPTIONS}\n.option chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
+
+
+# ten cycles on transistors
+
+def transistor_deck(corner, preset, tstop, step):
+    """The whole analog top on transistors, with its bench sources and loads.
+
+    No operating point converges with the TSPC dividers' dynamic nodes, so the run starts
+    with uic and the supply ramped over RAMP, vint and vprop at their presets and the PFD,
+    pumps, bias, filter and monitor at their own held operating point. ngspice cannot set the
+    devices' internal nodes, so pfd_en stays low until the pumps have settled.
+    """
+    controls = {}
+    controls.update(bits("band", preset["band"]))
+    controls.update(bits("icode", preset["icode"]))
+    controls.update(bits("pcode", preset["pcode"]))
+    controls.update({"mode0": preset["mode"] & 1, "mode1": preset["mode"] >> 1, "hold0": 0, "hold1": 0,
+                     "cal_up_i": 0, "cal_dn_i": 0, "cal_up_p": 0, "cal_dn_p": 0})
+    ports = " ".join(["ref", "out", "fb"] + [f"band{i}" for i in range(5)]
+                     + [f"icode{i}" for i in range(5)] + [f"pcode{i}" for i in range(5)]
+                     + ["mode0", "mode1", "hold0", "hold1", "pfd_en", "cal_up_i", "cal_dn_i",
+                        "cal_up_p", "cal_dn_p", "vint_low", "vint_high", "vdd_ip", "0"])
+    return f"""
+Vsupply vdd_ip 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+Vbench vdd_bench 0 {{vdd}}
+{stepped_sources(corner.vdd, tstop)}
+{static_controls(controls, RAMP)}
+Xdut {ports} athryn
+Cload out 0 {LOAD:.3e}
+Xfb_load 0 vdd_bench fb fb_n INVx2_ASAP7_75t_L
+Xlow_load 0 vdd_bench vint_low low_n INVx2_ASAP7_75t_L
+Xhigh_load 0 vdd_bench vint_high high_n INVx2_ASAP7_75t_L
+{wire("pfd_en")}
+.ic v(xdut.vint)={preset['vint']:.6f} v(xdut.vprop)={preset['vprop']:.6f}
+{chr(10).join(".ic " + setting for setting in preset["rest"])}
+{run_options(step)} {tstop:.6e} uic
+"""
+
+
+DUMMY_VECTORS = [f"v(xdut.xpump_int.{DUMMY})", f"v(xdut.xpump_prop.{DUMMY})"]
+TEN_VECTORS = ["v(ref)", "v(fb)", "v(xdut.ring_out)", "v(xdut.vint)", "v(xdut.vprop)", "i(vsupply)"] + DUMMY_VECTORS
+
+
+def dummy_offsets(data, at, prefix="xdut."):
+    """Dummy less output of both pumps at one time, in volts."""
+    def value(name):
+        return float(np.interp(at, data["time"], data[name]))
+    return (value(f"v({prefix}xpump_int.{DUMMY})") - value(f"v({prefix}vint)"),
+            value(f"v({prefix}xpump_prop.{DUMMY})") - value(f"v({prefix}vprop)"))
+
+
+def nearest(edges, targets):
+    """For each target time, the nearest edge."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 2:
+        raise measure.MeasurementError(f"{len(edges)} edges are too few to pair")
+    after = np.clip(np.searchsorted(edges, targets), 1, len(edges) - 1)
+    late, early = edges[after], edges[after - 1]
+    return np.where(np.abs(early - targets) <= np.abs(late - targets), early, late)
+
+
+def correction(errors, vint_start, vint_end, current, capacitance, model_after):
+    """Both paths' corrections over the ten cycles after a step, against what they should be.
+
+    errors holds the phase error (fb less ref) at the stepped edge and at the ten after it.
+    The integral path must move vint within a factor of 2 of the charge that the first ten
+    errors predict, and the proportional path must leave the last error within a factor of
+    2 of the model's.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) != TEN + 1 or not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError(f"the correction needs {TEN + 1} finite phase errors")
+    for value, name in ((vint_start, "vint_start"), (vint_end, "vint_end"), (current, "current"),
+                        (capacitance, "capacitance"), (model_after, "model_after")):
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{name} is not finite")
+    if current <= 0 or capacitance <= 0:
+        raise measure.MeasurementError("the pump current and the capacitance must be positive")
+    predicted = current * float(np.sum(errors[:TEN])) / capacitance
+    if predicted == 0 or model_after == 0:
+        raise measure.MeasurementError("the predicted vint change or the model's error is zero")
+    change = vint_end - vint_start
+    integral = change / predicted
+    proportional = errors[TEN] / model_after
+    right = 0.5 <= integral <= 2 and 0.5 <= proportional <= 2
+    return {"change": change, "predicted": predicted, "integral_ratio": integral, "after": float(errors[TEN]),
+            "model_after": model_after, "proportional_ratio": proportional, "sign": 1 if right else -1}
+
+
+def window_mean(time_s, values, centres, span):
+    """Mean of values over span about each centre.
+
+    The ring couples a ripple of about 0.6 mV peak to peak onto vint at tt_25c, which a
+    single sample aliases into the integral check; a span of whole ring periods removes it.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    means = []
+    for centre in np.atleast_1d(centres):
+        start, stop = centre - span / 2, centre + span / 2
+        if not (time_s[0] <= start and stop <= time_s[-1]) or span <= 0:
+            raise measure.MeasurementError("an averaging window lies outside the record")
+        grid = np.linspace(start, stop, 201)
+        means.append(float(np.trapezoid(np.interp(grid, time_s, values), grid) / span))
+    return np.array(means)
+
+
+def ring_period(time_s, ring_out, level, start, stop, division):
+    """fb period that the ring gives over whole cycles between start and stop."""
+    inside = (time_s >= start) & (time_s <= stop)
+    frequency = measure.frequency(time_s[inside], ring_out[inside], level, minimum_cycles=20)
+    return division / frequency, frequency
+
+
+def ten_cycle_run(corner, blocks, preset, step, tstop=None):
+    """Reference cycles on transistors, started in lock, then a step of the reference LEAD early.
+
+    The run stops before the end of the PFD-off interval, reads the fb edges and the ring's
+    frequency, and places the reference edges on the coming fb edges at the ring's own fb
+    period, so that the loop starts in lock whatever the deck's frequency error. WARM cycles
+    in lock come first, so that the PFD's enable has passed. Ring edges are counted in each
+    of the ten fb periods after the step, and vint's change over those ten cycles is taken
+    as it is.
+    """
+    n, level, vdd = preset["n"], corner.vcm, corner.vdd
+    stop = PFD_OFF - T_REF
+    end = tstop or PFD_OFF + (WARM + TEN + 2) * T_REF
+    body = transistor_deck(corner, preset, end + T_REF, step)
+    run = PipeRun(corner, f"loop_ten_cycles_{step * 1e12:.0f}ps", body, UPPER_LEVELS)
+    try:
+        early = run.advance(stop, TEN_VECTORS)
+        time_s = early["time"]
+        lag = probe_lag(time_s, early["v(ref)"], vdd)
+        fb_period, frequency = ring_period(time_s, early["v(xdut.ring_out)"], level, stop - 8e-9, stop, n)
+        fb_edges = measure.clean_rises(time_s, early["v(fb)"], level, FB_LOW * vdd)
+        count = int((end - PFD_OFF) / T_REF) - 1
+        offsets = [0.0 if k < WARM else -LEAD for k in range(count)]
+        placed = align(fb_edges[fb_edges > RAMP], fb_period, PFD_OFF, offsets, fb_period, lag)
+        points = pulse_points([PROBE] + list(placed["sources"]), vdd, end + T_REF, fb_period)
+        run.alter("vref_source", "pwl", [value for point in points for value in point])
+        run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, end + T_REF)
+                                        for value in point])
+        tstop = placed["nodes"][WARM + TEN] + 0.6 * fb_period if tstop is None else tstop
+        data = run.advance(tstop, TEN_VECTORS)
+    finally:
+        cpu = run.close()
+    return {"data": data, "placed": placed, "lag": lag, "frequency": frequency, "fb_period": fb_period,
+            "tstop": tstop, "cpu_s": cpu, "dummy_start": dummy_offsets(early, RAMP),
+            "dummy_enable": dummy_offsets(data, placed["enable"])}
+
+
+def lock_figures(corner, blocks, preset, ran):
+    """Counts, both paths' corrections and power of the ten-cycle run."""
+    data, placed, n = ran["data"], ran["placed"], preset["n"]
+    level, low = corner.vcm, FB_LOW * corner.vdd
+    time_s = data["time"]
+    enable = placed["enable"]
+    ref_edges = measure.clean_rises(time_s, data["v(ref)"], level, low)
+    ref_edges = ref_edges[ref_edges > enable]
+    if len(ref_edges) < WARM + TEN + 1:
+        raise measure.MeasurementError(f"the ten-cycle run gave {len(ref_edges)} reference edges, not {WARM + TEN + 1}")
+    fb_edges = measure.clean_rises(time_s, data["v(fb)"], level, low)
+    fb_paired = nearest(fb_edges, ref_edges)
+    errors = fb_paired - ref_edges
+
+    # ring edges in each fb period after the step
+    ring_edges = measure.crossings(time_s, data["v(xdut.ring_out)"], level, "rise")
+    window = fb_paired[WARM:WARM + TEN + 1]
+    counts = measure.edges_per_period(ring_edges, window)
+
+    # a quarter period holds N / 4 ring periods at lock
+    sample = window_mean(time_s, data["v(xdut.vint)"], ref_edges - T_REF / 4, T_REF / 4)
+    warm_steps = np.diff(sample[:WARM + 1])
+    gains = model_loop.gains(blocks, preset["mode"], preset["band"], preset["icode"], preset["pcode"],
+                             vint=preset["vint"])
+    stepped = errors[WARM:WARM + TEN + 1]
+    start_vint = float(window_mean(time_s, data["v(xdut.vint)"], ref_edges[WARM] - T_REF / 2, T_REF / 4)[0])
+    start_vprop = float(window_mean(time_s, data["v(xdut.vprop)"], ref_edges[WARM] - T_REF / 2, T_REF / 4)[0])
+    model_errors, _ = model_step(blocks, preset, float(stepped[0]), TEN + 1, start_vint, start_vprop)
+    checked = correction(stepped, sample[WARM], sample[WARM + TEN], gains.current_int, gains.ci_total,
+                         float(model_errors[TEN]))
+    power = measure.supply_power(time_s, data["i(vsupply)"], corner.vdd, window[0], window[-1])
+    return {"counts": counts, "count_error": measure.count_error(counts, n), "errors": errors,
+            "stepped": stepped, "model_errors": model_errors, "warm_steps": warm_steps, "check": checked,
+            "power": power}
+
+
+# settling run
+
+def settling_deck(corner, blocks, preset, tstop, step):
+    """PFD, pumps, bias, filter and monitor on transistors; ring and dividers behavioural.
+
+    The ring and dividers are one phase integrator in fb cycles that follows the band's
+    tables against vint and vprop, with the varactors' tabled charge on both nodes.
+    fb follows the ring's phase by the divider delay. The reference and fb reach the PFD
+    through 1 kOhm, since inverter chains stalled ngspice at steps of 3 ps or more.
+    """
+    tables = band_tables(blocks, preset["band"])
+    loads = varactor_charges(blocks, preset["band"], {"vint": preset["vint"], "vprop": preset["vprop"]}, corner.vdd)
+    frequency = (f"({pwl_function('vint', tables['vint'], tables['f_int'])} + "
+                 f"{pwl_function('vprop', tables['vprop'], tables['f_prop'])})")
+    varactors = "\n".join(f"Cvaractor_{node} {node} 0 Q='{pwl_function(node, *loads[node])}'" for node in loads)
+    nets = ["up", "upb", "dn", "dnb", "iref_i", "iref_p", "vint", "vprop", "vlo", "vhi", "fb", "ref"]
+    rest = "\n".join(".ic " + setting.replace("v(xdut.", "v(", 1) for setting in preset["rest"])
+    shift = blocks.divider.delay / T_REF
+    return f"""
+Vsupply vdd_ip 0 {{vdd}}
+Vbench vdd_bench 0 {{vdd}}
+{stepped_sources(corner.vdd, tstop)}
+{static_controls(filter_controls(preset))}
+Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
+{core_blocks("ref")}
+{chr(10).join(wire(net) for net in nets)}
+Xlow_load 0 vdd_bench low low_n INVx2_ASAP7_75t_L
+Xhigh_load 0 vdd_bench high high_n INVx2_ASAP7_75t_L
+
+* behavioural ring and dividers
+Bphase 0 phase i = max({frequency}, 1e9)/{preset['n']}
+Cphase phase 0 1
+Bfb fb_source 0 v = {{vdd}}/2*(1 + tanh(40*sin(6.283185307*(v(phase)-{shift:.6f}))))
+Rfb fb_source fb 1k
+{varactors}
+.ic v(phase)=-0.25 v(vint)={preset['vint']:.6f} v(vprop)={preset['vprop']:.6f}
+{rest}
+{run_options(step)} {tstop:.6e} uic
+"""
+
+
+SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)", f"v(xpump_int.{DUMMY})", f"v(xpump_prop.{DUMMY})"]
+
+
+def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE):
+    """Lock error, static offset and settling time of a phase error record.
+
+    Fails when the record ends before the error has settled within tolerance of its final
+    value and held there for `held` cycles, or when it still slopes over those cycles.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 * held:
+        raise measure.MeasurementError(f"{np.size(errors)} phase errors, fewer than {2 * held}")
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasurementError("a phase error is not finite")
+    last = errors[-held:]
+    final = float(np.median(last))
+    outside = np.flatnonzero(np.abs(errors - final) > tolerance)
+    settled = int(outside[-1]) + 1 if len(outside) else 0
+    if len(errors) - settled < held:
+        raise measure.MeasurementError(f"the error has held within {tolerance * 1e12:.0f} ps for "
+                                       f"{len(errors) - settled} cycles, fewer than {held}")
+    slope = float(np.polyfit(np.arange(held), last, 1)[0])
+    if abs(slope) * held > tolerance / 2:
+        raise measure.MeasurementError(f"the error still drifts by {slope * 1e12:.3f} ps a cycle after settling")
+    return {"errors": errors, "lock_error": float(np.max(np.abs(last))), "offset": final,
+            "settle": settled * period, "slope": slope}
+
+
+def cycle_table(data, vdd, enable, period=T_REF, vint_name="v(vint)", vprop_name="v(vprop)", spread=0.01):
+    """Phase error at each reference edge after enable, vint and vprop half a period after it, and
+    both nodes at enable.
+
+    Fails on a record that does not rise in time, ends before enable or holds a reference
+    period more than spread (a share of the period) from the reference's.
+    """
+    time_s = np.asarray(data["time"], dtype=float)
+    if time_s.ndim != 1 or len(time_s) < 2 or np.any(np.diff(time_s) <= 0):
+        raise measure.MeasurementError("the record's time does not rise")
+    if not time_s[0] <= enable < time_s[-1]:
+        raise measure.MeasurementError("the record does not hold the enable edge")
+    ref_edges = measure.clean_rises(time_s, data["v(ref)"], vdd / 2, FB_LOW * vdd)
+    fb_edges = measure.clean_rises(time_s, data["v(fb)"], vdd / 2, FB_LOW * vdd)
+    if len(fb_edges) < 2:
+        raise measure.MeasurementError(f"the settling run gave {len(fb_edges)} fb edges")
+    inside = ref_edges[(ref_edges > enable) & (ref_edges + period / 2 <= time_s[-1])]
+    if len(inside) < 2:
+        raise measure.MeasurementError("the settling run holds too few reference edges after enable")
+    spacing = np.diff(inside)
+    if np.any(np.abs(spacing - period) > spread * period):
+        raise measure.MeasurementError(f"a reference period differs from the reference's by more than "
+                                       f"{spread * 100:.0f}%")
+    errors = nearest(fb_edges, inside) - inside
+    if np.any(np.abs(errors) >= period / 2):
+        raise measure.MeasurementError("an fb edge lies half a period or more from its reference edge")
+    vint = np.interp(inside + period / 2, time_s, data[vint_name])
+    vprop = np.interp(inside + period / 2, time_s, data[vprop_name])
+    return {"time": inside, "errors": errors, "vint": vint, "vprop": vprop,
+            "vint_start": float(np.interp(enable, time_s, data[vint_name])),
+            "vprop_start": float(np.interp(enable, time_s, data[vprop_name]))}
+
+
+def settling_alignment(data, vdd):
+    """Enable and reference edges that step the reference STEP late against the coming fb edges."""
+    time_s = data["time"]
+    lag = probe_lag(time_s, data["v(ref)"], vdd)
+    fb_edges = measure.clean_rises(time_s, data["v(fb)"], vdd / 2, FB_LOW * vdd)
+    fb_edges = fb_edges[fb_edges > RAMP + PROBE / 2]
+    if len(fb_edges) < 3:
+        raise measure.MeasurementError(f"{len(fb_edges)} fb edges before enable, too few to align the reference")
+    fb_period = float(np.mean(np.diff(fb_edges[-4:])))
+    placed = align(fb_edges, fb_period, PFD_OFF, [STEP, STEP], T_REF, lag)
+    return placed, lag, fb_period
+
+
+def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=True):
+    """The behavioural settling run, stopped once the error has settled and held."""
+    stop = PFD_OFF - T_REF
+    tstop = PFD_OFF + (MAX_CYCLES + 4) * T_REF
+    run = PipeRun(corner, f"loop_settling_{step * 1e12:.0f}ps", settling_deck(corner, blocks, preset, tstop, step))
+    vdd = corner.vdd
+    failure = None
+    try:
+        early = run.advance(stop, SETTLING_VECTORS)
+        placed, lag, fb_period = settling_alignment(early, vdd)
+        first = placed["sources"][0]
+        run.alter("vref_source", "pulse", [0.0, vdd, first - EDGE / 2, EDGE, EDGE, T_REF / 2 - EDGE, T_REF])
+        run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, tstop)
+                                        for value in point])
+        enable = placed["enable"]
+        dummy = dummy_offsets(early, stop, prefix="")
+        cycles = min(FIRST_CHUNK, cycles_limit)
+        while True:
+            data = run.advance(enable + (cycles + 0.75) * T_REF, SETTLING_VECTORS)
+            table = cycle_table(data, vdd, enable)
+            if not settle:
+                settled = {}
+                break
+            try:
+                settled = settle_figures(table["errors"])
+                break
+            except measure.MeasurementError as error:
+                failure = error
+            if cycles >= cycles_limit:
+                raise measure.MeasurementError(f"after {cycles} cycles: {failure}")
+            cycles = min(cycles + CHUNK, cycles_limit)
+    finally:
+        cpu = run.close()
+    settled.update(table)
+    settled.update({"dummy": dummy, "dummy_enable": dummy_offsets(data, enable, prefix=""), "cycles": cycles,
+                    "cpu_s": cpu, "enable": enable, "lag": lag, "fb_period": fb_period, "data": data})
+    return settled
+
+
+def write_cycles(corner, table):
+    lines = ["cycle,time_s,phase_error_s,vint_v,vprop_v"]
+    for index, row in enumerate(zip(table["time"], table["errors"], table["vint"], table["vprop"])):
+        lines.append(f"{index}," + ",".join(f"{value:.9g}" for value in row))
+    (corner.folder / "lock_transient.csv").write_text("\n".join(lines) + "\n")
+
+
+def agreement(errors, vints, vint_start, model_errors, model_vints):
+    """Largest difference of the phase and of the vint response from the model's, each in percent of the
+    model's peak, over the cycles that both records hold; both responses start from vint_start."""
+    count = min(len(errors), len(model_errors))
+    if count < 2:
+        raise measure.MeasurementError("too few cycles to compare with the model")
+    if len(vints) < count or len(model_vints) < count:
+        raise measure.MeasurementError("a vint record is shorter than its phase record")
+    model_errors = np.asarray(model_errors[:count], dtype=float)
+    model_change = np.asarray(model_vints[:count], dtype=float) - vint_start
+    change = np.asarray(vints[:count], dtype=float) - vint_start
+    errors = np.asarray(errors[:count], dtype=float)
+    if not all(np.all(np.isfinite(values)) for values in (model_errors, model_change, change, errors)):
+        raise measure.MeasurementError("a response holds a value that is not finite")
+    phase_peak, vint_peak = np.max(np.abs(model_errors)), np.max(np.abs(model_change))
+    if phase_peak == 0 or vint_peak == 0:
+        raise measure.MeasurementError("the model's response is flat")
+    phase = 100 * np.max(np.abs(errors - model_errors)) / phase_peak
+    vint = 100 * np.max(np.abs(change - model_change)) / vint_peak
+    return float(phase), float(vint)
+
+
+# divider counts on the transistor ring
+
+def divider_counts(corner, jobs, max_step):
+    """Dividers driven by the transistor ring in each band at its vint, in every mode."""
+    results = []
+    for band, vint, f_floor, where in jobs:
+        for division, mode in MODES.items():
+            result = divider.ring_count(corner, band, vint, mode, f_floor, RING_PERIODS,
+                                        name=f"loop_divider_b{band:02d}_n{division}", max_step=max_step)
+            results.append((band, division, where, result))
+    return results
+
+
+# report
+
+def report_preset(blocks, preset):
+    curve = blocks.ring.band(preset["band"])
+    varactor = blocks.ring.varactor_of(preset["band"])
+    vint, vprop = preset["vint"], preset["vprop"]
+    note(f"trim's preset: N {preset['n']}, band {preset['band']}, icode {preset['icode']}, pcode {preset['pcode']}, "
+         f"locked vint {vint:.4f} V, vprop {vprop:.4f} V; the band runs at {curve.frequency(vint, vprop) / 1e9:.4f} GHz "
+         f"there with Kvi {curve.kvi(vint) / 1e9:.3f} and Kvp {curve.kvp(vprop) / 1e9:.3f} GHz/V, varactor load "
+         f"{varactor.cint(vint) * 1e15:.0f} fF on vint and {varactor.cprop(vprop) * 1e15:.0f} fF on vprop")
+    figure("band", preset["band"])
+    figure("icode", preset["icode"])
+    figure("pcode", preset["pcode"])
+
+
+def report_dividers(results):
+    for band, division, where, result in results:
+        note(f"dividers on the ring, band {band} with vint at {where}, N {division}: ring at "
+             f"{result['frequency'] / 1e9:.3f} GHz, count error {result['error']}")
+        figure("count_error", result["error"])
+    tops = [result["frequency"] for _, _, where, result in results if where == "vhi"]
+    bottoms = [result["frequency"] for _, _, where, result in results if where == "vlo"]
+    figure("divider_top_ghz", min(tops) / 1e9)
+    figure("divider_bottom_ghz", max(bottoms) / 1e9)
+
+
+def report_lock(ran, locked):
+    check = locked["check"]
+    cpu_span = ran["cpu_s"] * CPU_SPAN / ran["tstop"]
+    projected = ran["cpu_s"] / ran["tstop"] * (PFD_OFF + (MAX_CYCLES + 1) * T_REF) / 60
+    note(f"ten-cycle run: {ran['cpu_s']:.0f} s of CPU for {ran['tstop'] * 1e9:.1f} ns at a {ran['step'] * 1e12:.0f} ps "
+         f"maximum step, so 20 ns cost {cpu_span:.0f} s and a transistor settling run of {MAX_CYCLES} cycles "
+         f"would take about {projected:.0f} min")
+    figure("cpu_20ns_s", cpu_span)
+    figure("projected_settling_min", projected)
+    figure("ten_cycle_step_ps", ran["step"] * 1e12)
+    placed = ran["placed"]
+    note(f"ten-cycle run: ring at {ran['frequency'] / 1e9:.4f} GHz before enable, reference placed at its fb "
+         f"period {ran['fb_period'] * 1e12:.1f} ps with the reference path's lag {ran['lag'] * 1e12:.1f} ps, "
+         f"PFD enabled at {placed['enable'] * 1e9:.3f} ns")
+    note(f"ten-cycle run: dummy less out {ran['dummy_start'][0] * 1e3:.2f} and {ran['dummy_start'][1] * 1e3:.2f} mV "
+         f"after the ramp, {ran['dummy_enable'][0] * 1e3:.2f} and {ran['dummy_enable'][1] * 1e3:.2f} mV at PFD "
+         "enable (integral, proportional)")
+    note("ten-cycle run, vint change each warm cycle in uV: "
+         + " ".join(f"{step * 1e6:.1f}" for step in locked["warm_steps"])
+         + ", errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in locked["errors"][:WARM]))
+    note("ten-cycle run after the step, errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in locked["stepped"])
+         + ", model: " + " ".join(f"{e * 1e12:.1f}" for e in locked["model_errors"]))
+    note("ring edges in each fb period: " + " ".join(str(count) for count in locked["counts"]))
+    note(f"integral path: vint moved {check['change'] * 1e3:.4f} mV against {check['predicted'] * 1e3:.4f} mV "
+         f"from 10 Ii mean(error) / Ci, ratio {check['integral_ratio']:.3f}")
+    note(f"proportional path: error after ten cycles {check['after'] * 1e12:.2f} ps against the model's "
+         f"{check['model_after'] * 1e12:.2f} ps, ratio {check['proportional_ratio']:.3f}")
+    figure("count_error", locked["count_error"])
+    figure("correction_sign", check["sign"])
+    figure("integral_ratio", check["integral_ratio"])
+    figure("proportional_ratio", check["proportional_ratio"])
+    figure("power_mw", locked["power"] * 1e3)
+
+
+def report_settling(corner, blocks, preset, settled):
+    write_cycles(corner, settled)
+    note(f"settling run: transistor PFD, pumps, bias, filter and monitor, behavioural ring and dividers on the "
+         f"band's tables, from the held operating point with uic; dummy less out {settled['dummy'][0] * 1e3:.2f} and "
+         f"{settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at {settled['enable'] * 1e9:.3f} ns; "
+         f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step in {settled['cpu_s']:.0f} s "
+         f"of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope {settled['slope'] * 1e12:.4f} ps a cycle "
+         f"over the last {HELD_CYCLES}")
+    figure("settling_step_ps", settled["step"] * 1e12)
+    figure("settling_cpu_s", settled["cpu_s"])
+    figure("lock_error_ps", settled["lock_error"] * 1e12)
+    figure("offset_ps", settled["offset"] * 1e12)
+    figure("settle_ns", settled["settle"] * 1e9)
+    errors = settled["errors"]
+    start_vint, start_vprop = settled["vint_start"], settled["vprop_start"]
+    model_errors, model_vints = model_step(blocks, preset, float(errors[0]), len(errors), start_vint, start_vprop)
+    phase, vint_share = agreement(errors, settled["vint"], start_vint, model_errors, model_vints)
+    note(f"model agreement: both start from the run's state at enable, vint {start_vint:.6f} V and vprop "
+         f"{start_vprop:.6f} V ({(start_vint - preset['vint']) * 1e3:.3f} and {(start_vprop - preset['vprop']) * 1e3:.3f} mV "
+         f"from the preset), and from the first error "
+         f"{errors[0] * 1e12:.1f} ps; phase {phase:.1f} percent and vint {vint_share:.1f} percent of the model's peak, "
+         f"final vint {(settled['vint'][-1] - start_vint) * 1e3:.3f} mV from the start against the model's "
+         f"{(model_vints[len(errors) - 1] - start_vint) * 1e3:.3f} mV")
+    figure("agreement_phase_pct", phase)
+    figure("agreement_vint_pct", vint_share)
+    figure("agreement_pct", max(phase, vint_share))
+
+
+def outcome(future, label, failures):
+    """The future's result, or None with the failure noted."""
+    try:
+        return future.result()
+    except (spicerun.SimulationError, measure.MeasurementError) as error:
+        failures.append(f"{label}: {error}")
+        return None
+
+
+def run(corner, blocks, result, preset):
+    """Settling run, ten-cycle run and divider counts at the trim's preset; returns the failures."""
+    failures = []
+    if result.cal_fail:
+        return [f"the trim failed ({result.failure}), so the transistor loop has no preset"]
+    for key in ("band", "icode", "pcode"):
+        if preset[key] != getattr(result, key):
+            return [f"the preset's {key} {preset[key]} is not the trim's {getattr(result, key)}"]
+    report_preset(blocks, preset)
+    filt = blocks.filter
+    jobs = [(0, filt.vhi_v, ring.floor_frequency(0), "vhi"),
+            (BANDS - 1, filt.vlo_v, ring.floor_frequency(BANDS - 1), "vlo")]
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        counts = pool.submit(divider_counts, corner, jobs, ring.COARSE_STEP)
+        try:
+            preset = dict(preset)
+            preset["rest"], offsets = operating_point(corner, preset)
+            note(f"operating point with vint and vprop held: dummy less out {offsets['int'] * 1e3:.2f} mV "
+                 f"integral, {offsets['prop'] * 1e3:.2f} mV proportional")
+        except (spicerun.SimulationError, measure.MeasurementError) as error:
+            failures.append(f"operating point: {error}")
+            counted = outcome(counts, "divider counts", failures)
+            if counted:
+                report_dividers(counted)
+            return failures
+        settling = pool.submit(with_steps, "settling run", lambda step: settling_run(corner, blocks, preset, step))
+        ten = pool.submit(with_steps, "ten-cycle run", lambda step: ten_cycle_run(corner, blocks, preset, step))
+
+        ran = outcome(ten, "ten-cycle run", failures)
+        if ran:
+            try:
+                report_lock(ran, lock_figures(corner, blocks, preset, ran))
+            except (measure.MeasurementError, model_loop.LoopError) as error:
+                failures.append(f"ten-cycle run: {error}")
+        counted = outcome(counts, "divider counts", failures)
+        if counted:
+            report_dividers(counted)
+        settled = outcome(settling, "settling run", failures)
+        if settled:
+            try:
+                report_settling(corner, blocks, preset, settled)
+            except measure.MeasurementError as error:
+                failures.append(f"model agreement: {error}")
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    return failures
+
+
+# step check: the first 80 ns of both decks at the run's step against 2 ps
+
+CHECK_SPAN = 80e-9
+CHECK_STEPS = (5e-12, 2e-12)
+CHECK_WORKERS = 2
+
+
+def ten_cycle_table(ran, vdd):
+    """Phase error at each reference edge after enable in the ten-cycle run, and vint half a period on."""
+    table = cycle_table(ran["data"], vdd, ran["placed"]["enable"], ran["fb_period"], "v(xdut.vint)",
+                        "v(xdut.vprop)", spread=2 * LEAD / T_REF)
+    return table
+
+
+def largest_differences(first, second, least=10):
+    """Largest difference of the phase error and of vint between two runs over the cycles that both hold."""
+    count = min(len(first["errors"]), len(second["errors"]))
+    if count < least:
+        raise measure.MeasurementError(f"the runs share {count} cycles, fewer than {least}")
+    values = []
+    for key in ("errors", "vint"):
+        a, b = np.asarray(first[key][:count], dtype=float), np.asarray(second[key][:count], dtype=float)
+        if len(a) < count or len(b) < count or not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+            raise measure.MeasurementError(f"the {key} records are short or not finite")
+        values.append(float(np.max(np.abs(a - b))))
+    return values[0], values[1], count
+
+
+def step_check(corner, blocks, preset):
+    """Both decks to CHECK_SPAN at each step of CHECK_STEPS, and the largest differences from the last."""
+    preset = dict(preset)
+    preset["rest"], _ = operating_point(corner, preset)
+    cycles = int((CHECK_SPAN - PFD_OFF) / T_REF) - 1
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS) as pool:
+        for step in CHECK_STEPS:
+            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False)
+            runs["ten-cycle", step] = pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
+        results = {key: future.result() for key, future in runs.items()}
+    failures = []
+    for deck in ("settling", "ten-cycle"):
+        tables = {}
+        for step in CHECK_STEPS:
+            ran = results[deck, step]
+            tables[step] = ran if deck == "settling" else ten_cycle_table(ran, corner.vdd)
+        reference = CHECK_STEPS[-1]
+        for step in CHECK_STEPS[:-1]:
+            phase, vint, count = largest_differences(tables[step], tables[reference])
+            cpu, cpu_reference = results[deck, step]["cpu_s"], results[deck, reference]["cpu_s"]
+            name = deck.replace("-", "_")
+            note(f"{deck} deck to {CHECK_SPAN * 1e9:.0f} ns, {step * 1e12:.0f} ps against {reference * 1e12:.0f} ps, "
+                 f"both with chgtol {CHARGE_TOLERANCE:g} C: largest differences {phase * 1e12:.3f} ps of phase error "
+                 f"and {vint * 1e3:.4f} mV of vint over {count} cycles, {cpu:.0f} s against {cpu_reference:.0f} s "
+                 "of CPU")
+            figure(f"{name}_phase_difference_ps", phase * 1e12)
+            figure(f"{name}_vint_difference_mv", vint * 1e3)
+            figure(f"{name}_cpu_s", cpu)
+            figure(f"{name}_reference_cpu_s", cpu_reference)
+            if phase > TOLERANCE / 10:
+                failures.append(f"{deck}: the {step * 1e12:.0f} ps run is {phase * 1e12:.3f} ps from the "
+                                f"{reference * 1e12:.0f} ps run, over a tenth of the settling tolerance")
+    return failures
+
+
+def main():
+    """The step check at signoff's corner, on the committed block tables of that corner."""
+    import sys
+
+    from model import trim
+    from model.blocks import Blocks, BlocksError
+    from model.plant import Plant
+
+    corner = spicerun.Corner()
+    try:
+        blocks = Blocks.load(spicerun.ROOT / "tests" / "cases" / f"blocks_{corner.name}.json")
+        result = trim.calibrate(Plant(blocks, 1))
+        preset = {"mode": 1, "n": 16, "band": result.band, "icode": result.icode, "pcode": result.pcode,
+                  "vint": model_loop.locked_vint(blocks, 1, result.band), "vprop": blocks.filter.vcm_v}
+        failures = step_check(corner, blocks, preset)
+    except (spicerun.SimulationError, measure.MeasurementError, BlocksError, model_loop.LoopError) as error:
+        failures = [str(error)]
+    for failure in failures:
+        print(f"step check: {failure}".replace("=", " "), file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
