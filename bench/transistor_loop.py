@@ -950,10 +950,11 @@ def step_check(corner, blocks, preset):
     preset["rest"], _ = operating_point(corner, preset)
     cycles = int((CHECK_SPAN - PFD_OFF) / T_REF) - 1
     runs = {}
+    # the longest run first, so that the others share the second worker
     with concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS) as pool:
-        for step in CHECK_STEPS:
-            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False)
+        for step in sorted(CHECK_STEPS):
             runs["ten-cycle", step] = pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
+            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False)
         results = {key: future.result() for key, future in runs.items()}
     failures = []
     for deck in ("settling", "ten-cycle"):

@@ -369,3 +369,26 @@ def test_window_mean_removes_the_ring_ripple():
     assert np.max(np.abs(np.interp(centres, time_s, vint) - means)) > 50e-6
     with pytest.raises(MeasurementError):
         loop.window_mean(time_s, vint, [9.9e-9], T / 4)
+
+
+# step check
+
+def test_largest_differences_known_answer_both_orders():
+    first = {"errors": np.linspace(-625, 0, 30) * PS, "vint": np.linspace(0.33, 0.329, 30)}
+    second = {"errors": first["errors"] + np.where(np.arange(30) == 7, 0.4 * PS, 0.0), "vint": first["vint"] - 2e-6}
+    for a, b in ((first, second), (second, first)):
+        phase, vint, count = loop.largest_differences(a, b)
+        assert phase == pytest.approx(0.4 * PS, abs=1e-17)
+        assert vint == pytest.approx(2e-6, rel=1e-6)
+        assert count == 30
+
+
+def test_largest_differences_short_or_garbled_raises():
+    first = {"errors": np.zeros(30), "vint": np.zeros(30)}
+    with pytest.raises(MeasurementError):
+        loop.largest_differences(first, {"errors": np.zeros(5), "vint": np.zeros(5)})
+    with pytest.raises(MeasurementError):
+        loop.largest_differences(first, {"errors": np.zeros(30), "vint": np.zeros(8)})
+    garbled = {"errors": np.zeros(30), "vint": np.full(30, np.nan)}
+    with pytest.raises(MeasurementError):
+        loop.largest_differences(first, garbled)
