@@ -33,6 +33,7 @@ PFD_OFF = 20e-9
 PROBE = 8e-9
 EDGE = 10e-12
 FB_LOW = 0.3
+NEVER = 1e6
 
 # maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones
 STEPS = (5e-12, 3e-12, 2e-12)
@@ -104,11 +105,33 @@ def pwl_text(points):
 
 
 def stepped_sources(vdd, until):
-    """Reference with its one probe pulse, and pfd_en low, as the runs start."""
-    reference = pwl_text(pulse_points([PROBE], vdd, until))
+    """Reference and pfd_en as the runs start: the reference low but for its probe pulse, pfd_en low.
+
+    ngspice sets no breakpoints for a PWL or PULSE source altered in a stopped run, and the
+    5 ps runs then stalled at a reference edge with 10 ps ramps. So the reference is a smooth
+    wave like fb's, whose start, period and step the run sets by altering DC sources, and
+    which stays low until its gate opens at the lowest point of a cycle. Times are in ns.
+    """
+    probe = pwl_text(pulse_points([PROBE], vdd, until))
     enable = pwl_text(enable_points(None, vdd, until))
-    return (f"Vref_source ref_source 0 pwl({reference})\nRref ref_source ref 1k\n"
-            f"Ven_source pfd_en_source 0 pwl({enable})\nRen pfd_en_source pfd_en 1k")
+    phase = "(time*1e9 - v(ref_start))/v(ref_period) + v(ref_lead)*u(time*1e9 - v(ref_step))"
+    return f"""Vref_start ref_start 0 0
+Vref_period ref_period 0 {T_REF * 1e9:.6f}
+Vref_lead ref_lead 0 0
+Vref_step ref_step 0 {NEVER:g}
+Vref_gate ref_gate 0 {NEVER:g}
+Bref ref_wave 0 v = {{vdd}}/2*(1 + tanh(40*sin(6.283185307*({phase}))))*u(time*1e9 - v(ref_gate))
+Vref_probe ref_source ref_wave pwl({probe})
+Rref ref_source ref 1k
+Ven_source pfd_en_source 0 pwl({enable})
+Ren pfd_en_source pfd_en 1k"""
+
+
+def reference_settings(first, period, lead=0.0, step_at=None):
+    """DC values of the reference's sources, in ns: rising source edges at first + k period, lead
+    seconds earlier from step_at on, the gate open a quarter period before the first edge."""
+    return {"vref_start": first * 1e9, "vref_period": period * 1e9, "vref_lead": lead / period,
+            "vref_step": NEVER if step_at is None else step_at * 1e9, "vref_gate": (first - period / 4) * 1e9}
 
 
 def probe_lag(time_s, reference, vdd):
@@ -317,12 +340,14 @@ class PipeRun:
                 raise spicerun.SimulationError(f"{self.name}: ngspice reported '{found.strip()}'; see {self.log_path}")
         return output
 
-    def advance(self, until, vectors):
-        """Run to until and return every vector from the start."""
+    def advance(self, until, vectors, read=True):
+        """Run to until and return every vector from the start, when asked to read them."""
         self.command(f"stop when time > {until:.9e}")
         self.command("resume" if self.started else "run")
         self.started = True
         self.command("delete all")
+        if not read:
+            return None
         self.command(f"wrdata {self.data} " + " ".join(vectors))
         return spicerun.read_wrdata(self.data, until)
 
@@ -337,6 +362,14 @@ class PipeRun:
         if re.search(r"alter:|warning|too many", output, re.IGNORECASE):
             self.close()
             raise spicerun.SimulationError(f"{self.name}: ngspice did not alter {source}: {output.strip()[-200:]}")
+
+    def set_values(self, values):
+        """New DC values of sources, from the stopped time on."""
+        for source, value in values.items():
+            output = self.command(f"alter @{source}[dc] = {value:.12g}")
+            if re.search(r"alter:|warning|error", output, re.IGNORECASE):
+                self.close()
+                raise spicerun.SimulationError(f"{self.name}: ngspice did not alter {source}: {output.strip()[-200:]}")
 
     def close(self):
         """End ngspice and return the CPU seconds that it used."""
@@ -525,8 +558,8 @@ def ten_cycle_run(corner, blocks, preset, step, tstop=None):
         count = int((end - PFD_OFF) / T_REF) - 1
         offsets = [0.0 if k < WARM else -LEAD for k in range(count)]
         placed = align(fb_edges[fb_edges > RAMP], fb_period, PFD_OFF, offsets, fb_period, lag)
-        points = pulse_points([PROBE] + list(placed["sources"]), vdd, end + T_REF, fb_period)
-        run.alter("vref_source", "pwl", [value for point in points for value in point])
+        first = placed["sources"][0]
+        run.set_values(reference_settings(first, fb_period, LEAD, first + (WARM - 0.25) * fb_period))
         run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, end + T_REF)
                                         for value in point])
         tstop = placed["nodes"][WARM + TEN] + 0.6 * fb_period if tstop is None else tstop
@@ -699,12 +732,11 @@ def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=T
     try:
         early = run.advance(stop, SETTLING_VECTORS)
         placed, lag, fb_period = settling_alignment(early, vdd)
-        first = placed["sources"][0]
-        run.alter("vref_source", "pulse", [0.0, vdd, first - EDGE / 2, EDGE, EDGE, T_REF / 2 - EDGE, T_REF])
         run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, tstop)
                                         for value in point])
         enable = placed["enable"]
         dummy = dummy_offsets(early, stop, prefix="")
+        run.set_values(reference_settings(placed["sources"][0], T_REF))
         cycles = min(FIRST_CHUNK, cycles_limit)
         while True:
             data = run.advance(enable + (cycles + 0.75) * T_REF, SETTLING_VECTORS)
@@ -920,7 +952,6 @@ def run(corner, blocks, result, preset):
 
 CHECK_SPAN = 80e-9
 CHECK_STEPS = (5e-12, 2e-12)
-CHECK_WORKERS = 2
 
 
 def ten_cycle_table(ran, vdd):
@@ -945,17 +976,15 @@ def largest_differences(first, second, least=10):
 
 
 def step_check(corner, blocks, preset):
-    """Both decks to CHECK_SPAN at each step of CHECK_STEPS, and the largest differences from the last."""
+    """Both decks to CHECK_SPAN at each step of CHECK_STEPS, one after another, and the largest
+    differences from the last."""
     preset = dict(preset)
     preset["rest"], _ = operating_point(corner, preset)
     cycles = int((CHECK_SPAN - PFD_OFF) / T_REF) - 1
-    runs = {}
-    # the longest run first, so that the others share the second worker
-    with concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS) as pool:
-        for step in sorted(CHECK_STEPS):
-            runs["ten-cycle", step] = pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
-            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False)
-        results = {key: future.result() for key, future in runs.items()}
+    results = {}
+    for step in CHECK_STEPS:
+        results["settling", step] = settling_run(corner, blocks, preset, step, cycles, False)
+        results["ten-cycle", step] = ten_cycle_run(corner, blocks, preset, step, CHECK_SPAN)
     failures = []
     for deck in ("settling", "ten-cycle"):
         tables = {}

@@ -392,3 +392,34 @@ def test_largest_differences_short_or_garbled_raises():
     garbled = {"errors": np.zeros(30), "vint": np.full(30, np.nan)}
     with pytest.raises(MeasurementError):
         loop.largest_differences(first, garbled)
+
+
+# behavioural reference, as the deck's B source computes it from the DC settings (ns)
+
+def reference_wave(time_s, settings):
+    ns = time_s * 1e9
+    phase = (ns - settings["vref_start"]) / settings["vref_period"] + settings["vref_lead"] * (ns > settings["vref_step"])
+    return VDD / 2 * (1 + np.tanh(40 * np.sin(2 * np.pi * phase))) * (ns > settings["vref_gate"])
+
+
+def test_reference_settings_place_the_edges_and_the_lead():
+    first, period = 21.3e-9, 2.502e-9
+    settings = loop.reference_settings(first, period, loop.LEAD, first + (loop.WARM - 0.25) * period)
+    time_s = np.arange(15e-9, first + 12 * period, 0.5 * PS)
+    wave = reference_wave(time_s, settings)
+    edges = measure.clean_rises(time_s, wave, VDD / 2, 0.3 * VDD)
+    # the lead brings a thirteenth edge inside the record
+    expected = first + period * np.arange(13) - loop.LEAD * (np.arange(13) >= loop.WARM)
+    assert edges == pytest.approx(expected, abs=0.2 * PS)
+    # the gate opens and the lead steps in while the wave is low
+    for at in (settings["vref_gate"], settings["vref_step"]):
+        near = np.abs(time_s * 1e9 - at) < 0.01
+        assert np.max(wave[near]) < 1e-9
+
+
+def test_reference_settings_without_a_step():
+    settings = loop.reference_settings(21.3e-9, loop.T_REF)
+    time_s = np.arange(15e-9, 60e-9, 0.5 * PS)
+    edges = measure.clean_rises(time_s, reference_wave(time_s, settings), VDD / 2, 0.3 * VDD)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, loop.T_REF), abs=0.2 * PS)
+    assert edges[0] == pytest.approx(21.3e-9, abs=0.2 * PS)
