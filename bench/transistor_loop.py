@@ -952,6 +952,7 @@ def run(corner, blocks, result, preset):
 
 CHECK_SPAN = 80e-9
 CHECK_STEPS = (5e-12, 2e-12)
+CHECK_WORKERS = 2
 
 
 def ten_cycle_table(ran, vdd):
@@ -976,15 +977,18 @@ def largest_differences(first, second, least=10):
 
 
 def step_check(corner, blocks, preset):
-    """Both decks to CHECK_SPAN at each step of CHECK_STEPS, one after another, and the largest
-    differences from the last."""
+    """Both decks to CHECK_SPAN at each step of CHECK_STEPS, and the largest differences from the last."""
     preset = dict(preset)
     preset["rest"], _ = operating_point(corner, preset)
     cycles = int((CHECK_SPAN - PFD_OFF) / T_REF) - 1
-    results = {}
-    for step in CHECK_STEPS:
-        results["settling", step] = settling_run(corner, blocks, preset, step, cycles, False)
-        results["ten-cycle", step] = ten_cycle_run(corner, blocks, preset, step, CHECK_SPAN)
+    # the longest run first, so that the other three share the second worker
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS) as pool:
+        runs = {("ten-cycle", 2e-12): pool.submit(ten_cycle_run, corner, blocks, preset, 2e-12, CHECK_SPAN)}
+        for step in CHECK_STEPS:
+            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False)
+            if ("ten-cycle", step) not in runs:
+                runs["ten-cycle", step] = pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
+        results = {key: future.result() for key, future in runs.items()}
     failures = []
     for deck in ("settling", "ten-cycle"):
         tables = {}

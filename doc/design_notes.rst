@@ -375,3 +375,75 @@ Static phase offset from the integral pump's switching charge
    tt_25c, ss_125c and ff_m40c (pfd bench). The new device loads up with 9.0 fF against 3.8 fF on upb,
    so up's slowest edge is 16.1 ps at ss_125c and up and upb differ in width by 6.48 ps there. The
    up output inverter is not resized yet, and the 3 ps offset row stays in signoff/pending.
+
+Transistor loop at the trim's preset
+------------------------------------
+
+These entries come from moving the loop bench's transistor runs into bench/transistor_loop.py, which
+takes the band, codes and locked vint from the trim and every ring, pump, filter and divider value
+from the block tables. The runs named here are `signoff sim` of the loop bench on the schematic,
+driven with the committed tables tests/cases/blocks_tt_25c.json and blocks_ff_m40c.json and the
+trim's result on them (band 14, icode 7, pcode 16 at tt_25c; band 22, icode 6, pcode 17 at
+ff_m40c). The tt_25c run is the whole of the transistor runs on a machine loaded with other runs.
+
+Varactor charge lost at the uic start
+   The settling run's behavioural varactors were capacitors whose value follows their voltage.
+   ngspice starts such a capacitor with no charge in a uic run, so the first step shared the filter's
+   charge with it: vint fell from 0.3345 to 0.3283 V and vprop from 0.350 to 0.290 V at tt_25c before
+   any pump had acted. The same start explains why the earlier ff_m40c settling run found vint 9.5 mV
+   and vprop 43 mV below their presets at its first counted edge. The varactors are now charge tables
+   through pwl(), zero at each node's start voltage, and vint starts at 0.33457 V for 0.33448 V set.
+
+PFD held off after the start
+   Both runs now start from the held operating point with uic at every corner and keep pfd_en low
+   for 20 ns. At tt_25c the dummies then sit -0.01 and -0.08 mV from their outputs in the settling
+   run, and 0.05 and -0.35 mV in the ten-cycle run against 76.7 and 16.4 mV after the ramp. The
+   625 ps step is set against the coming fb edge at enable, and the model starts from the run's vint
+   and vprop at the enable edge (0.334487 and 0.350035 V, 3 and 28 uV from the preset). The settling
+   run settled after 493 ns with a lock error of 6.64 ps and an offset of +6.09 ps, in 2326 s of CPU
+   at a 5 ps step.
+
+Lost fb arrival in the plant
+   With the start above, the model agreed with the settling run within 64.3 percent of its phase
+   peak and 71.7 percent of its vint peak at tt_25c. The plant queues an fb arrival that falls within
+   one divider delay of the end of an integration piece but integrates on past it, so the PFD changes
+   state at the next event instead. A vprop 28 uV off its target shortens the pieces at once, and the
+   first dn pulse shrank from 625 to 45 ps. With the plant stopping at a queued arrival (a copy of
+   the plant changed for this check only) the same record agrees within 1.4 and 7.2 percent, whether
+   the model starts from the run's vprop or from vcm. The plant is not changed here. At ff_m40c
+   the same change moves the model's own step response from lock by 7.0 percent of the step in phase
+   and 8.8 percent of its peak in vint.
+
+vprop curve in the behavioural ring
+   The settling run's ring now reads the band's tables through pwl() at 2 mV points over the pumps'
+   compliance, as the plant reads them, in place of one slope fitted over +-0.2 V. For band 14 at
+   tt_25c the gain is 3.19 GHz/V at vcm and the 0.1 V secants from 0.15 to 0.55 V are 4.54, 3.91,
+   2.10 and 0.30 GHz/V, where the straight fit gave 2.71 GHz/V.
+
+Reference edges set in a stopped run
+   The reference is aligned within each run. The run stops at 17.5 ns, reads the fb edges and the
+   ring's frequency, and sets the reference before it resumes. ngspice takes a new PWL or PULSE
+   source with alter in a stopped run but sets no breakpoints for it, and a test deck stepped straight
+   over the new corners. The 5 ps settling run then stalled with a timestep too small at node ref 6 to
+   13 cycles after enable at tt_25c. alter also refuses a vector of more than about a thousand values
+   with a message and no error, so the bench now fails on any message from alter. The reference is
+   now a smooth wave like fb's through its 1 kOhm, whose start, period, step and gate are DC sources
+   that the run alters. The gate opens and the step falls at the lowest point of a cycle, and one
+   probe pulse from a PWL source at 8 ns times the reference path (1.3 ps at tt_25c). The ten-cycle
+   run places the reference at the ring's own fb period before enable (2501.5 ps, ring at
+   6.3963 GHz), so it starts in lock without moving vint.
+
+Timing run removed
+   The separate 20 ns run of the whole transistor deck is gone, since the ten-cycle run now aligns
+   itself in its one stop. Its cost (294 s of CPU at the ten-cycle run's rate of 932 s for 63.4 ns on
+   the loaded machine, 190 to 230 s in the earlier CI runs) is saved at every corner, and the bench
+   takes loop.cpu_20ns_s and loop.projected_settling_min from the ten-cycle run (398 min for a
+   640-cycle settling run on transistors, so the two runs stay).
+
+Integral check on a rippled vint
+   The ring couples about 0.6 mV peak to peak onto vint, which single samples alias. On the same
+   ten-cycle record the integral ratio read 0.667 from samples and reads 0.933 from means over a
+   quarter period, which holds four ring periods at lock, and the warm cycles' vint steps fall from
+   -33 to -78 uV (and one of +413 uV) to -13 to -0.5 uV. The whole run at tt_25c gives an integral
+   ratio of 0.909 and a proportional ratio of 1.232, with every fb period holding 16 ring edges and
+   2.44 mW from the supply.
