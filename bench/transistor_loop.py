@@ -80,11 +80,11 @@ def static_controls(settings, ramp=None):
 
 # sources that the runs move once they are stopped at the end of the PFD-off interval
 
-def pulse_points(edges, vdd, until, period=T_REF):
+def pulse_points(edges, vdd, until):
     """PWL points of a clock whose rising edges fall at the given times, each high for half a period."""
     points = [(0.0, 0.0)]
     for edge in edges:
-        fall = edge + period / 2
+        fall = edge + T_REF / 2
         points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     if points[-1][0] >= until:
         raise measure.MeasurementError("a reference edge falls after the end of the run")
