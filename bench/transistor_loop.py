@@ -35,8 +35,10 @@ EDGE = 10e-12
 FB_LOW = 0.3
 NEVER = 1e6
 
-# maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones
+# maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones;
+# the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by 0.075% (make step-check)
 STEPS = (5e-12, 3e-12, 2e-12)
+TEN_STEPS = (2e-12,)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
@@ -400,15 +402,15 @@ def reap(process, timeout):
         time.sleep(0.05)
 
 
-def with_steps(label, attempt):
+def with_steps(label, attempt, steps=STEPS):
     """attempt(step) at each maximum step in turn, moving on only where ngspice stalls."""
     failures = []
-    for step in STEPS:
+    for step in steps:
         try:
             result = attempt(step)
         except spicerun.SimulationError as error:
             failures.append(f"{step * 1e12:.0f} ps: {error}")
-            if "Timestep too small" in str(error) and step != STEPS[-1]:
+            if "Timestep too small" in str(error) and step != steps[-1]:
                 note(f"{label}: timestep too small with a {step * 1e12:.0f} ps maximum step, started again with "
                      "the next smaller one")
                 continue
@@ -926,7 +928,8 @@ def run(corner, blocks, result, preset):
                 report_dividers(counted)
             return failures
         settling = pool.submit(with_steps, "settling run", lambda step: settling_run(corner, blocks, preset, step))
-        ten = pool.submit(with_steps, "ten-cycle run", lambda step: ten_cycle_run(corner, blocks, preset, step))
+        ten = pool.submit(with_steps, "ten-cycle run", lambda step: ten_cycle_run(corner, blocks, preset, step),
+                          TEN_STEPS)
 
         ran = outcome(ten, "ten-cycle run", failures)
         if ran:
@@ -1008,7 +1011,8 @@ def step_check(corner, blocks, preset):
             figure(f"{name}_vint_difference_mv", vint * 1e3)
             figure(f"{name}_cpu_s", cpu)
             figure(f"{name}_reference_cpu_s", cpu_reference)
-            if phase > TOLERANCE / 10:
+            used = STEPS[0] if deck == "settling" else TEN_STEPS[0]
+            if used == step and phase > TOLERANCE / 10:
                 failures.append(f"{deck}: the {step * 1e12:.0f} ps run is {phase * 1e12:.3f} ps from the "
                                 f"{reference * 1e12:.0f} ps run, over a tenth of the settling tolerance")
     return failures
