@@ -412,7 +412,9 @@ Lost fb arrival in the plant
    the plant changed for this check only) the same record agrees within 1.4 and 7.2 percent, whether
    the model starts from the run's vprop or from vcm. The plant is not changed here. At ff_m40c
    the same change moves the model's own step response from lock by 7.0 percent of the step in phase
-   and 8.8 percent of its peak in vint.
+   and 8.8 percent of its peak in vint, and the settling run there agrees within 4.8 and 10.6 percent
+   with the plant as it is and within 2.2 and 5.4 percent with the arrival stop, against 10.4 and
+   30.7 percent in the earlier CI run.
 
 vprop curve in the behavioural ring
    The settling run's ring now reads the band's tables through pwl() at 2 mV points over the pumps'
@@ -435,10 +437,13 @@ Reference edges set in a stopped run
 
 Timing run removed
    The separate 20 ns run of the whole transistor deck is gone, since the ten-cycle run now aligns
-   itself in its one stop. Its cost (294 s of CPU at the ten-cycle run's rate of 932 s for 63.4 ns on
-   the loaded machine, 190 to 230 s in the earlier CI runs) is saved at every corner, and the bench
-   takes loop.cpu_20ns_s and loop.projected_settling_min from the ten-cycle run (398 min for a
-   640-cycle settling run on transistors, so the two runs stay).
+   itself in its one stop. Its cost (294 s of CPU at the ten-cycle run's rate of 932 s for 63.4 ns at
+   5 ps on the loaded machine, 190 to 230 s in the earlier CI runs) is saved at every corner. The
+   bench takes loop.cpu_20ns_s and loop.projected_settling_min from the ten-cycle run (398 min for a
+   640-cycle settling run on transistors, so the two runs stay). The whole tt_25c run took 3857 s of
+   CPU with the ten-cycle run at 5 ps, against 1949 s in the earlier CI run, most of the rise in the
+   settling run's chgtol and a loaded machine; it has not been repeated with the ten-cycle run at
+   2 ps.
 
 Integral check on a rippled vint
    The ring couples about 0.6 mV peak to peak onto vint, which single samples alias. On the same
@@ -447,3 +452,21 @@ Integral check on a rippled vint
    -33 to -78 uV (and one of +413 uV) to -13 to -0.5 uV. The whole run at tt_25c gives an integral
    ratio of 0.909 and a proportional ratio of 1.232, with every fb period holding 16 ring edges and
    2.44 mW from the supply.
+
+Charge tolerance and the step check
+   Both runs carry chgtol at 1e-17 C. `make step-check` runs the first 80 ns of each deck at tt_25c at
+   a 5 ps and a 2 ps step, both with that tolerance. The settling deck at 5 ps lands within 0.084 ps of
+   phase error and 0.0007 mV of vint of the 2 ps run over 23 cycles, in 269 s against 552 s of CPU.
+   The ten-cycle deck at 5 ps does not: the transistor ring runs at 6.3963 GHz against 6.4011 GHz at
+   2 ps, so fb drifts about 2 ps a cycle against the reference in lock and the error stands 10.06 ps
+   from the 2 ps run after the step (0.58 mV of sampled vint), in 1220 s against 1405 s of CPU. The
+   ten-cycle run therefore stays at 2 ps, with the charge tolerance, at about 15 percent more CPU.
+   Its integral and proportional ratios hardly move with the step (the error falls to 0.369 and
+   0.358 of its stepped value over ten cycles at 5 and 2 ps).
+
+Settling run at ff_m40c
+   At ff_m40c the 5 ps settling run still stalls with a timestep too small at node ref, 95.1 ns
+   into the run, with the smooth reference and chgtol, so the bench falls back to 3 ps. That run
+   settled after 440 ns with a lock error of 4.26 ps and an offset of +3.60 ps, and cost 3176 s of
+   CPU on the loaded machine. The offset is over its 3 ps row there, against +1.73 ps in the earlier
+   CI run, and +6.09 ps at tt_25c against +5.01 ps.
