@@ -441,17 +441,16 @@ Timing run removed
    5 ps on the loaded machine, 190 to 230 s in the earlier CI runs) is saved at every corner. The
    bench takes loop.cpu_20ns_s and loop.projected_settling_min from the ten-cycle run (398 min for a
    640-cycle settling run on transistors, so the two runs stay). The whole tt_25c run took 3857 s of
-   CPU with the ten-cycle run at 5 ps, against 1949 s in the earlier CI run, most of the rise in the
-   settling run's chgtol and a loaded machine; it has not been repeated with the ten-cycle run at
-   2 ps.
+   CPU with the ten-cycle run at 5 ps, of which the settling run took 2326 s, against 1949 s for the
+   whole bench in the earlier CI run. It has not been repeated with the ten-cycle run at 2 ps.
 
 Integral check on a rippled vint
    The ring couples about 0.6 mV peak to peak onto vint, which single samples alias. On the same
    ten-cycle record the integral ratio read 0.667 from samples and reads 0.933 from means over a
    quarter period, which holds four ring periods at lock, and the warm cycles' vint steps fall from
-   -33 to -78 uV (and one of +413 uV) to -13 to -0.5 uV. The whole run at tt_25c gives an integral
-   ratio of 0.909 and a proportional ratio of 1.232, with every fb period holding 16 ring edges and
-   2.44 mW from the supply.
+   -33 to -78 uV (and one of +413 uV) to -13 to -0.5 uV. The whole run at tt_25c, with the ten-cycle
+   run at 5 ps, gives an integral ratio of 0.909 and a proportional ratio of 1.232, with every fb
+   period holding 16 ring edges and 2.44 mW from the supply.
 
 Charge tolerance and the step check
    Both runs carry chgtol at 1e-17 C. `make step-check` runs the first 80 ns of each deck at tt_25c at
