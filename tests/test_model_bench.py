@@ -1,12 +1,10 @@
 import math
 import pathlib
-import sys
-import types
 
 import numpy as np
 import pytest
 
-from bench import model_bench, pfd, pump
+from bench import model_bench, pfd, pump, transistor_loop
 from bench.measure import MeasurementError
 from model import loop, trim
 from model.blocks import Blocks
@@ -324,7 +322,7 @@ def test_loop_role_hands_the_trims_preset_to_the_transistor_loop(monkeypatch, tm
         return []
 
     monkeypatch.setattr(model_bench, "measure_loop", lambda corner: (blocks, 1, result))
-    monkeypatch.setitem(sys.modules, "bench.transistor_loop", types.SimpleNamespace(run=run))
+    monkeypatch.setattr(transistor_loop, "run", run)
     assert model_bench.loop_main(FolderCorner(tmp_path), 0.0) == 0
     assert handed["tables"] is blocks and handed["calibration"] is result
     assert handed["preset"] == model_bench.loop_preset(blocks, 1, result)
@@ -336,6 +334,5 @@ def test_loop_role_fails_when_the_transistor_loop_does(monkeypatch, tmp_path, co
                                                          "prop": 1.1}]})
     result = committed_results[1]
     monkeypatch.setattr(model_bench, "measure_loop", lambda corner: (blocks, 1, result))
-    monkeypatch.setitem(sys.modules, "bench.transistor_loop",
-                        types.SimpleNamespace(run=lambda *arguments: ["settling run: no lock"]))
+    monkeypatch.setattr(transistor_loop, "run", lambda *arguments: ["settling run: no lock"])
     assert model_bench.loop_main(FolderCorner(tmp_path), 0.0) == 1
