@@ -31,6 +31,13 @@ OPTIONS = ".option gminsteps=0 vntol=1e-5"
 # trapezoidal ringing of several uA in its current that never decays
 HOLD = 100.0
 
+# the gain run offsets ref against fb over +-10 ps with signs alternating, so that a slow drift of the
+# pumps reads as scatter rather than as slope, and averages two cycles an offset
+SLOPE_OFFSETS = (0.0, 5e-12, -5e-12, 10e-12, -10e-12)
+SLOPE_REPEATS = 2
+SLOPE_WARM = 2
+SLOPE_STEP = 2e-12
+
 
 def schedule():
     """One (offset, enabled) pair for each reference cycle; a positive offset puts ref first.
@@ -75,32 +82,33 @@ def static_line(name, level):
                       f"Cw_{name} {name} 0 {WIRE}"])
 
 
-def control_lines(vdd):
+def control_lines(vdd, icode=INT_CODE, pcode=PROP_CODE):
     lines = [static_line("bias_en", vdd)]
-    lines += [static_line(f"icode{k}", vdd * ((INT_CODE >> k) & 1)) for k in range(5)]
-    lines += [static_line(f"pcode{k}", vdd * ((PROP_CODE >> k) & 1)) for k in range(5)]
+    lines += [static_line(f"icode{k}", vdd * ((icode >> k) & 1)) for k in range(5)]
+    lines += [static_line(f"pcode{k}", vdd * ((pcode >> k) & 1)) for k in range(5)]
     lines += [static_line(name, 0.0) for name in ("cal_up_i", "cal_dn_i", "cal_up_p", "cal_dn_p")]
     return lines
 
 
-def pump_copy(tag, up, upb, dn, dnb):
-    """Bias and both pumps as in the analog top, on one set of steering lines."""
+def pump_copy(tag, up, upb, dn, dnb, vint="{vdd/2}", vprop="{vdd/2}"):
+    """Bias and both pumps as in the analog top, on one set of steering lines, outputs held at vint and vprop."""
     lines = [f"Xbias_{tag} bias_en iref_i_{tag} iref_p_{tag} vdd_pump 0 bias"]
-    for pump, cal in (("int", "i"), ("prop", "p")):
+    for pump, cal, level in (("int", "i", vint), ("prop", "p", vprop)):
         codes = " ".join(f"{pump[0]}code{k}" for k in range(5))
         lines += [f"Xpump_{pump}_{tag} {up} {upb} {dn} {dnb} cal_up_{cal} cal_dn_{cal} {codes} "
                   f"iref_{cal}_{tag} out_{pump}_{tag} vdd_pump 0 cpump",
-                  f"Vout_{pump}_{tag} hold_{pump}_{tag} 0 {{vdd/2}}",
+                  f"Vout_{pump}_{tag} hold_{pump}_{tag} 0 {level}",
                   f"Rout_{pump}_{tag} hold_{pump}_{tag} out_{pump}_{tag} {HOLD:g}",
                   f"Cw_out_{pump}_{tag} out_{pump}_{tag} 0 {WIRE}",
                   f"Cw_iref_{cal}_{tag} iref_{cal}_{tag} 0 {WIRE}"]
     return lines
 
 
-def circuit(corner, cycles):
+def detector(corner, cycles):
+    """Supplies, the ref, fb and en sources through kit inverters, and the PFD with its wires."""
     ref_rises = [START + k * PERIOD for k in range(len(cycles))]
     fb_rises = [rise + offset for rise, (offset, _) in zip(ref_rises, cycles)]
-    lines = [
+    return [
         f"Vpfd vdd_pfd 0 {corner.vdd}",
         f"Vpump vdd_pump 0 {corner.vdd}",
         f"Vbench vdd_bench 0 {corner.vdd}",
@@ -115,6 +123,12 @@ def circuit(corner, cycles):
         "",
         "Xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd",
         *[f"Cw_{net} {net} 0 {WIRE}" for net in ("ref", "fb", "en", "up", "upb", "dn", "dnb")],
+    ]
+
+
+def circuit(corner, cycles):
+    lines = [
+        *detector(corner, cycles),
         "",
         "* static lines",
         *control_lines(corner.vdd),
@@ -317,6 +331,87 @@ def net_gain(offsets, nets):
         raise MeasurementError("the offsets repeat or do not span both signs")
     slopes = np.diff(nets) / np.diff(offsets)
     return float(np.min(slopes)), float(np.max(slopes))
+
+
+def gain_slope(offsets, nets):
+    """Least-squares slope of net width against phase error."""
+    offsets = np.asarray(offsets, dtype=float)
+    nets = np.asarray(nets, dtype=float)
+    if offsets.ndim != 1 or nets.shape != offsets.shape:
+        raise MeasurementError("offsets and net widths must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(nets))):
+        raise MeasurementError("an offset or a net width is not finite")
+    if len(np.unique(offsets)) < 3:
+        raise MeasurementError(f"{len(np.unique(offsets))} distinct offsets are too few for a slope")
+    centred = offsets - np.mean(offsets)
+    return float(np.sum(centred * (nets - np.mean(nets))) / np.sum(centred ** 2))
+
+
+def slope_schedule():
+    """Cycles of the gain run: warm cycles, each offset repeated, then dn and up held on for LONG."""
+    cycles = [(0.0, True)] * SLOPE_WARM
+    for offset in SLOPE_OFFSETS:
+        cycles += [(offset, True)] * SLOPE_REPEATS
+    return cycles + [(-LONG, True), (LONG, True)]
+
+
+def slope_circuit(corner, cycles, icode, pcode, vint, vprop):
+    """The PFD driving one bias and both pumps, as in the analog top, outputs held at vint and vprop."""
+    lines = [
+        *detector(corner, cycles),
+        "",
+        "* static lines",
+        *control_lines(corner.vdd, icode, pcode),
+        "",
+        "* pumps",
+        *pump_copy("s", *LINES, vint=f"{vint:.6g}", vprop=f"{vprop:.6g}"),
+        "",
+        OPTIONS,
+        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 {SLOPE_STEP:.3g}",
+    ]
+    return "\n".join(lines)
+
+
+def slope_nets(waves, cycles):
+    """Mean net width of each pump at each offset, over the mean of its source and sink currents.
+
+    waves holds time and int and prop, each pump's output current, positive into the output.
+    """
+    time = waves["time"]
+    currents = {}
+    for pump in PUMPS:
+        currents[f"up_{pump}"] = np.asarray(waves[pump], dtype=float)
+        currents[f"dn_{pump}"] = -currents[f"up_{pump}"]
+    full = full_currents(time, currents, cycles)
+    offsets = sorted({offset for k, (offset, _) in enumerate(cycles) if k >= SLOPE_WARM and abs(offset) < LONG})
+    if not offsets:
+        raise MeasurementError("the cycles hold no offset to measure")
+    result = {"offsets_s": [float(offset) for offset in offsets]}
+    for pump in PUMPS:
+        mean = (full[f"up_{pump}"] + full[f"dn_{pump}"]) / 2
+        nets = []
+        for offset in offsets:
+            marked = [k for k, cycle in enumerate(cycles) if k >= SLOPE_WARM and cycle[0] == offset]
+            nets.append(np.mean([pulse_width(time, waves[pump], *windows(k, offset), mean) for k in marked]))
+        result[f"{pump}_net_s"] = [float(net) for net in nets]
+        result[pump] = gain_slope(offsets, nets)
+    return result
+
+
+def charge_slopes(corner, icode, pcode, vint, vprop, name):
+    """Each pump's least-squares gain from phase error to net width over +-10 ps, from one transient.
+
+    The PFD drives both pumps and the bias at icode and pcode, with the integral output held at vint
+    and the proportional at vprop. The result also holds cpu_s, the run's CPU seconds.
+    """
+    cycles = slope_schedule()
+    tstop = START + len(cycles) * PERIOD
+    vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
+    waves = run(corner, name, slope_circuit(corner, cycles, icode, pcode, vint, vprop), vectors=vectors,
+                tstop=tstop)
+    result = slope_nets({"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}, cycles)
+    result["cpu_s"] = waves["cpu_s"]
+    return result
 
 
 def figures(rows, vdd):

@@ -249,3 +249,94 @@ def test_schedule_with_a_garbled_sample_raises():
     waves["up_int"][5000] = np.nan
     with pytest.raises(MeasurementError):
         pfd.cycle_rows(waves, cycles, VDD)
+
+
+# least-squares gain
+
+def test_gain_slope_known_answer():
+    offsets = np.array([-10e-12, -5e-12, 0.0, 5e-12, 10e-12])
+    assert pfd.gain_slope(offsets, 1.15 * offsets + 2e-12) == pytest.approx(1.15, rel=1e-9)
+
+
+def test_gain_slope_ignores_the_order_and_averages_scatter():
+    offsets = np.array([0.0, 2.5e-12, -2.5e-12, 5e-12, -5e-12])
+    nets = 0.9 * offsets + np.array([0.1e-12, -0.1e-12, -0.1e-12, 0.1e-12, 0.0])
+    assert pfd.gain_slope(offsets, nets) == pytest.approx(0.9, abs=0.01)
+    assert pfd.gain_slope(offsets[::-1], nets[::-1]) == pytest.approx(pfd.gain_slope(offsets, nets))
+
+
+def test_gain_slope_of_reversed_outputs_is_negative():
+    offsets = np.array([-10e-12, 0.0, 10e-12])
+    assert pfd.gain_slope(offsets, -1.15 * offsets) == pytest.approx(-1.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets, nets", [
+    ([-1e-12, 1e-12], [-1e-12, 1e-12]),
+    ([-1e-12, 1e-12, 1e-12], [-1e-12, 1e-12, 1e-12]),
+    ([-1e-12, 0.0, np.nan], [-1e-12, 0.0, 1e-12]),
+    ([-1e-12, 0.0, 1e-12], [-1e-12, 0.0]),
+])
+def test_gain_slope_rejects_too_few_or_bad_points(offsets, nets):
+    with pytest.raises(MeasurementError):
+        pfd.gain_slope(offsets, nets)
+
+
+def slope_waves(gain=1.15, swap=False, scale=1.0, stop=None):
+    """Output currents of ideal pumps for the gain run's schedule, up and dn of equal current.
+
+    The half whose input comes first stays on for the reset plus gain times the phase error.
+    """
+    cycles = pfd.slope_schedule()
+    stop = stop or pfd.START + len(cycles) * pfd.PERIOD
+    time = grid(stop)
+    waves = {"time": time}
+    for number, pump in enumerate(pfd.PUMPS):
+        full = FULL * (1 + 6 * number) * scale
+        current = 0.5e-6 * np.ones_like(time)
+        for k, (offset, _) in enumerate(cycles):
+            ref = pfd.START + k * pfd.PERIOD
+            fb = ref + offset
+            if abs(offset) >= pfd.LONG:
+                widths = (fb - ref, 0.0) if offset > 0 else (0.0, ref - fb)
+                widths = (widths[0] + RESET, widths[1] + RESET)
+            else:
+                widths = (RESET + gain * max(offset, 0.0), RESET + gain * max(-offset, 0.0))
+            sign = -1 if swap else 1
+            current += sign * trapezoid(time, ref, widths[0], full)
+            current -= sign * trapezoid(time, fb, widths[1], full)
+        waves[pump] = current
+    return waves, cycles
+
+
+def test_slope_nets_known_answer():
+    result = pfd.slope_nets(*slope_waves())
+    assert result["offsets_s"] == sorted(pfd.SLOPE_OFFSETS)
+    for pump in pfd.PUMPS:
+        assert result[pump] == pytest.approx(1.15, abs=0.005)
+        assert result[f"{pump}_net_s"][-1] == pytest.approx(11.5e-12, abs=0.05e-12)
+        assert result[f"{pump}_net_s"][0] == pytest.approx(-11.5e-12, abs=0.05e-12)
+
+
+def test_slope_nets_does_not_depend_on_the_current():
+    result = pfd.slope_nets(*slope_waves(gain=0.95, scale=3.0))
+    for pump in pfd.PUMPS:
+        assert result[pump] == pytest.approx(0.95, abs=0.005)
+
+
+def test_slope_nets_with_swapped_outputs_fails():
+    with pytest.raises(MeasurementError):
+        pfd.slope_nets(*slope_waves(swap=True))
+
+
+def test_slope_nets_truncated_raises():
+    cycles = pfd.slope_schedule()
+    waves, _ = slope_waves(stop=pfd.START + (len(cycles) - 1.5) * pfd.PERIOD)
+    with pytest.raises(MeasurementError):
+        pfd.slope_nets(waves, cycles)
+
+
+def test_slope_nets_with_a_garbled_sample_raises():
+    waves, cycles = slope_waves()
+    waves["prop"][3000] = np.nan
+    with pytest.raises(MeasurementError):
+        pfd.slope_nets(waves, cycles)
