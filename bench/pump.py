@@ -136,6 +136,39 @@ def static_currents(corner, name, code_int, code_prop, voltages, idle=True):
     return result
 
 
+def output_current(data, vector, voltages):
+    """Current of a DC sweep's meter vector at each voltage, positive out of the pump into its output."""
+    if "v-sweep" not in data or vector not in data:
+        raise MeasurementError(f"the sweep holds no {vector}")
+    sweep, current = _curve(data["v-sweep"], data[vector], vector)
+    voltages = np.asarray(voltages, dtype=float)
+    if voltages.ndim != 1 or len(voltages) == 0 or not np.all(np.isfinite(voltages)):
+        raise MeasurementError("the output voltages are empty or not finite")
+    if np.min(voltages) < sweep[0] - 1e-9 or np.max(voltages) > sweep[-1] + 1e-9:
+        raise MeasurementError(f"the sweep from {sweep[0]:.4g} V to {sweep[-1]:.4g} V does not cover the voltages")
+    # the meter runs from the swept source into the output, so a sourcing pump reads negative
+    return -np.interp(voltages, sweep, current)
+
+
+def idle_current(corner, code, voltages, name="pump_idle_current"):
+    """Current in amperes that each pump drives into its output with up, dn, cal_up and cal_dn low.
+
+    code is one code for both pumps or {'int': code, 'prop': code}. Returns {'int': [...],
+    'prop': [...]} with one current for each voltage, positive into the output node, and 'cpu_s'.
+    """
+    codes = dict(code) if isinstance(code, dict) else {pump: code for pump in PUMPS}
+    for pump in PUMPS:
+        if not isinstance(codes.get(pump), (int, np.integer)) or not 0 <= codes[pump] <= 31:
+            raise ValueError(f"the {pump} code {codes.get(pump)!r} is not a code from 0 to 31")
+    low, high, count = sweep_grid(voltages)
+    vectors = [f"i(vm_{pump}_i)" for pump in PUMPS]
+    data = static_run(corner, name, "i", False, False, codes, low, high, count, vectors)
+    result = {pump: [float(value) for value in output_current(data, f"i(vm_{pump}_i)", voltages)]
+              for pump in PUMPS}
+    result["cpu_s"] = data["cpu_s"]
+    return result
+
+
 def current_table(corner, codes, voltages, name="pump_table"):
     """Current in amperes of each pump and half, shape (codes, voltages), at the corner's models.
 

@@ -197,7 +197,7 @@ Nsw_hold_dn dummy cal_dn_b sink_mid vss nmos_lvt l=20n nfin=384 $ static gate, a
 * charge cancellation
 * each device is driven opposite to its switch and takes back the charge that the switch's edges put
 * on out; at the integral pump's 10 uA that charge set a static phase offset near 19 ps at tt
-Nsw_cancel_up out up out vdd pmos_lvt l=20n nfin=96 $ 1.5 times the up switch, from the loop's offset
+Nsw_cancel_up out up out vdd pmos_lvt l=20n nfin=32 $ half the up switch, the usual size for cancellation
 Nsw_cancel_dn out dnb out vss nmos_lvt l=20n nfin=24 $ half the dn switch
 
 * dummy amplifier, input stage

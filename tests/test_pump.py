@@ -187,3 +187,49 @@ def test_steering_waves_hold_one_long_up_pulse():
     both = np.count_nonzero((up_wave > VDD / 2) & (dn_wave > VDD / 2)) * 1e-12
     assert both == pytest.approx(len(edges) * pump.RESET, abs=len(edges) * 2e-12)
     assert np.count_nonzero((dn_wave > VDD / 2) & (up_wave < VDD / 2)) == 0
+
+
+# idle current
+
+def idle_sweep(slope=2e-6, offset=-0.5e-6):
+    sweep = np.round(np.arange(0.20, 0.50 + 0.005, 0.01), 4)
+    return {"v-sweep": sweep, "i(vm_int_i)": offset + slope * (sweep - VCM)}
+
+
+def test_output_current_known_answer_and_sign():
+    # the meter reads -0.5 uA at vcm, so the pump drives +0.5 uA into its output there
+    currents = pump.output_current(idle_sweep(), "i(vm_int_i)", [VCM, 0.455, 0.245])
+    assert currents == pytest.approx([0.5e-6, 0.29e-6, 0.71e-6], rel=1e-9)
+
+
+def test_output_current_reverses_with_the_meter():
+    currents = pump.output_current(idle_sweep(slope=-2e-6, offset=0.5e-6), "i(vm_int_i)", [0.455, 0.245])
+    assert currents == pytest.approx([-0.29e-6, -0.71e-6], rel=1e-9)
+
+
+@pytest.mark.parametrize("vector, voltages", [
+    ("i(vm_prop_i)", [VCM]),
+    ("i(vm_int_i)", [0.19, VCM]),
+    ("i(vm_int_i)", [VCM, 0.51]),
+    ("i(vm_int_i)", []),
+    ("i(vm_int_i)", [np.nan]),
+])
+def test_output_current_rejects_what_the_sweep_cannot_answer(vector, voltages):
+    with pytest.raises(MeasurementError):
+        pump.output_current(idle_sweep(), vector, voltages)
+
+
+def test_output_current_rejects_a_garbled_sweep():
+    data = idle_sweep()
+    data["i(vm_int_i)"] = np.where(data["v-sweep"] > 0.4, np.nan, data["i(vm_int_i)"])
+    with pytest.raises(MeasurementError):
+        pump.output_current(data, "i(vm_int_i)", [VCM])
+    with pytest.raises(MeasurementError):
+        pump.output_current({"v-sweep": idle_sweep()["v-sweep"][:2], "i(vm_int_i)": [0.0, 0.0]},
+                            "i(vm_int_i)", [0.205])
+
+
+@pytest.mark.parametrize("code", [32, -1, 7.0, "7", {"int": 7}])
+def test_idle_current_rejects_a_code_outside_the_dac(code):
+    with pytest.raises(ValueError):
+        pump.idle_current(None, code, [VCM])
