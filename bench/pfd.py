@@ -13,6 +13,10 @@ LONG = 1e-9
 RESOLUTION = 0.02e-12
 INT_CODE = 16
 PROP_CODE = 17
+STEP = 2e-12
+
+# ends and middle of the codes that the trim chooses, integral and proportional
+CODES = ((3, 10), (7, 16), (12, 21))
 PUMPS = ("int", "prop")
 HALVES = ("up", "dn")
 LINES = ("up", "upb", "dn", "dnb")
@@ -44,11 +48,17 @@ def schedule():
 
     The last two cycles hold dn and then up on for LONG, so that each half shows its DC current.
     """
-    cycles = [(0.0, True)] * 3
-    for offset in OFFSETS:
-        cycles += [(offset, True), (-offset, True)]
-    cycles += [(0.0, True), (30e-12, False), (-30e-12, False), (0.0, True), (-LONG, True), (LONG, True)]
-    return cycles
+    return [(0.0, True)] * 4 + [(30e-12, False), (-30e-12, False), (0.0, True), (-LONG, True), (LONG, True)]
+
+
+def sweep_schedule():
+    """Cycles of the gain sweep: warm cycles, one cycle at each offset with signs alternating, DC cycles.
+
+    The offsets hold those of the least-squares slope, whose cycles repeat within 0.003 ps.
+    """
+    offsets = sorted(set(SLOPE_OFFSETS) | {sign * offset for offset in OFFSETS for sign in (1, -1)} | {0.0},
+                     key=lambda offset: (abs(offset), -offset))
+    return [(0.0, True)] * SLOPE_WARM + [(offset, True) for offset in offsets] + [(-LONG, True), (LONG, True)]
 
 
 def source(name, node, rises, level):
@@ -126,12 +136,23 @@ def detector(corner, cycles):
     ]
 
 
-def circuit(corner, cycles):
+def branch_vectors():
+    """Channel currents of each steering pair: the switch to out, then the idle switch beside it."""
+    names = {}
+    for pump in PUMPS:
+        names[f"{pump}_up_on"] = f"@n.xpump_{pump}_u.nsw_up[ids]"
+        names[f"{pump}_up_off"] = f"@n.xpump_{pump}_u.nsw_idle_up[ids]"
+        names[f"{pump}_dn_on"] = f"@n.xpump_{pump}_d.nsw_dn[ids]"
+        names[f"{pump}_dn_off"] = f"@n.xpump_{pump}_d.nsw_idle_dn[ids]"
+    return names
+
+
+def circuit(corner, cycles, icode=INT_CODE, pcode=PROP_CODE):
     lines = [
         *detector(corner, cycles),
         "",
         "* static lines",
-        *control_lines(corner.vdd),
+        *control_lines(corner.vdd, icode, pcode),
         static_line("up_off", 0.0),
         static_line("upb_off", corner.vdd),
         static_line("dn_off", 0.0),
@@ -145,8 +166,9 @@ def circuit(corner, cycles):
         "* pumps on dn and dnb",
         *pump_copy("d", "up_off", "upb_off", "dn", "dnb"),
         "",
+        ".save all " + " ".join(branch_vectors().values()),
         OPTIONS,
-        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 1p",
+        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 {STEP:.3g}",
     ]
     return "\n".join(lines)
 
@@ -168,7 +190,7 @@ def load_circuit(corner, toggles):
         lines += [f"V{line}_src {line}_src 0 pwl({text})", f"R{line}_src {line}_src {line} 1k",
                   f"Cw_{line} {line} 0 {WIRE}"]
     lines += [*control_lines(corner.vdd), *pump_copy("l", *LINES), OPTIONS,
-              f".tran 1p {toggles[-1][0] + 2 * TAIL:.6e} 0 1p"]
+              f".tran 1p {toggles[-1][0] + 2 * TAIL:.6e} 0 {STEP:.3g}"]
     return "\n".join(lines)
 
 
@@ -263,6 +285,26 @@ def transition_time(time, value, low, high, start, stop):
     return slowest
 
 
+def branch_overlap(time, on, off, window, quiet):
+    """Width error of a steering pair within window, positive where both branches conduct together.
+
+    It is the time that the switch to out carries over half the pair's current less the time that
+    the idle switch carries under half; the idle switch carries all of it over quiet.
+    """
+    time, on = _record(time, on)
+    _, off = _record(time, off)
+    _inside(time, *window)
+    full = mean_current(time, np.abs(off), *quiet)
+    if not full > 0:
+        raise MeasurementError(f"the idle branch carries {full:.4g} A before the pulse, not a current")
+    grid = np.arange(window[0], window[1], RESOLUTION)
+    on_time = np.count_nonzero(np.abs(np.interp(grid, time, on)) > full / 2) * RESOLUTION
+    off_time = np.count_nonzero(np.abs(np.interp(grid, time, off)) < full / 2) * RESOLUTION
+    if on_time == 0 or off_time == 0:
+        raise MeasurementError("the steering pair never hands its current over")
+    return on_time - off_time
+
+
 def windows(k, offset):
     """The pulse window and the quiet window of cycle k."""
     ref = START + k * PERIOD
@@ -292,8 +334,9 @@ def full_currents(time, currents, cycles):
 def cycle_rows(waves, cycles, vdd):
     """Voltage and current widths of up and dn in every cycle, and the DC currents.
 
-    waves holds time, v(up), v(upb), v(dn), v(dnb) and the currents up_int, up_prop,
-    dn_int, dn_prop, each positive when its half drives the output.
+    waves holds time, v(up), v(upb), v(dn), v(dnb), the currents up_int, up_prop, dn_int and dn_prop,
+    each positive when its half drives the output, and the branch currents of each steering pair,
+    int_up_on and int_up_off and so on.
     """
     time = waves["time"]
     currents = {f"{half}_{pump}": waves[f"{half}_{pump}"] for half in HALVES for pump in PUMPS}
@@ -313,6 +356,11 @@ def cycle_rows(waves, cycles, vdd):
         row["overlap"] = overlap_time(time, waves["v(up)"], waves["v(dn)"], threshold, *window)
         for name, trace in currents.items():
             row[name] = pulse_width(time, trace, window, quiet, full[name])
+        if enabled:
+            for pump in PUMPS:
+                for half in HALVES:
+                    row[f"{pump}_{half}_overlap"] = branch_overlap(time, waves[f"{pump}_{half}_on"],
+                                                                   waves[f"{pump}_{half}_off"], window, quiet)
         rows.append(row)
     return rows, full
 
@@ -355,7 +403,7 @@ def slope_schedule():
     return cycles + [(-LONG, True), (LONG, True)]
 
 
-def slope_circuit(corner, cycles, icode, pcode, vint, vprop):
+def slope_circuit(corner, cycles, icode, pcode, vint, vprop, step=SLOPE_STEP):
     """The PFD driving one bias and both pumps, as in the analog top, outputs held at vint and vprop."""
     lines = [
         *detector(corner, cycles),
@@ -367,7 +415,7 @@ def slope_circuit(corner, cycles, icode, pcode, vint, vprop):
         *pump_copy("s", *LINES, vint=f"{vint:.6g}", vprop=f"{vprop:.6g}"),
         "",
         OPTIONS,
-        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 {SLOPE_STEP:.3g}",
+        f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 {step:.3g}",
     ]
     return "\n".join(lines)
 
@@ -375,7 +423,8 @@ def slope_circuit(corner, cycles, icode, pcode, vint, vprop):
 def slope_nets(waves, cycles):
     """Mean net width of each pump at each offset, over the mean of its source and sink currents.
 
-    waves holds time and int and prop, each pump's output current, positive into the output.
+    waves holds time and int and prop, each pump's output current, positive into the output. Each
+    pump's least-squares slope is taken over the offsets of SLOPE_OFFSETS alone.
     """
     time = waves["time"]
     currents = {}
@@ -387,6 +436,7 @@ def slope_nets(waves, cycles):
     if not offsets:
         raise MeasurementError("the cycles hold no offset to measure")
     result = {"offsets_s": [float(offset) for offset in offsets]}
+    chosen = [number for number, offset in enumerate(offsets) if offset in SLOPE_OFFSETS]
     for pump in PUMPS:
         mean = (full[f"up_{pump}"] + full[f"dn_{pump}"]) / 2
         nets = []
@@ -394,7 +444,7 @@ def slope_nets(waves, cycles):
             marked = [k for k, cycle in enumerate(cycles) if k >= SLOPE_WARM and cycle[0] == offset]
             nets.append(np.mean([pulse_width(time, waves[pump], *windows(k, offset), mean) for k in marked]))
         result[f"{pump}_net_s"] = [float(net) for net in nets]
-        result[pump] = gain_slope(offsets, nets)
+        result[pump] = gain_slope([offsets[number] for number in chosen], [nets[number] for number in chosen])
     return result
 
 
@@ -414,16 +464,29 @@ def charge_slopes(corner, icode, pcode, vint, vprop, name):
     return result
 
 
+def gain_sweep(corner, icode, pcode):
+    """Net widths from 0 to +-40 ps, the least-squares slopes and the neighbouring slopes of each pump."""
+    cycles = sweep_schedule()
+    vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
+    waves = run(corner, f"pfd_sweep_{icode}_{pcode}",
+                slope_circuit(corner, cycles, icode, pcode, corner.vcm, corner.vcm, STEP),
+                vectors=vectors, tstop=START + len(cycles) * PERIOD)
+    result = slope_nets({"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}, cycles)
+    for pump in PUMPS:
+        result[f"{pump}_neighbours"] = net_gain(result["offsets_s"], result[f"{pump}_net_s"])
+    result["cpu_s"] = waves["cpu_s"]
+    return result
+
+
 def figures(rows, vdd):
     """Figures of the PFD from its cycles; the pulse figures hold one value for each pump."""
     enabled = [row for row in rows[1:] if row["enabled"]]
     aligned = [row for row in enabled if row["offset"] == 0.0]
-    offset = [row for row in enabled if row["offset"] != 0.0]
     disabled = [row for row in rows if not row["enabled"]]
-    if len(aligned) < 2 or not disabled or len(offset) < 2:
-        raise MeasurementError("the cycles hold too few aligned, offset or disabled cycles to measure")
+    if len(aligned) < 2 or not disabled:
+        raise MeasurementError("the cycles hold too few aligned or disabled cycles to measure")
     result = {"reset_ps": np.mean([row["overlap"] for row in aligned]) * 1e12}
-    for name in ("up_pulse_ps", "dn_pulse_ps", "pulse_difference_ps", "gain_min", "gain_max"):
+    for name in ("up_pulse_ps", "dn_pulse_ps", "pulse_difference_ps"):
         result[name] = {}
     for pump in PUMPS:
         up = np.mean([row[f"up_{pump}"] for row in aligned])
@@ -431,16 +494,12 @@ def figures(rows, vdd):
         result["up_pulse_ps"][pump] = up * 1e12
         result["dn_pulse_ps"][pump] = dn * 1e12
         result["pulse_difference_ps"][pump] = abs(up - dn) * 1e12
-        low, high = net_gain([0.0] + [row["offset"] for row in offset],
-                             [up - dn] + [row[f"up_{pump}"] - row[f"dn_{pump}"] for row in offset])
-        result["gain_min"][pump] = low
-        result["gain_max"][pump] = high
     quiet = all(max(row["up_peak"], row["dn_peak"]) < 0.1 * vdd
                 and max(abs(row[f"{half}_{pump}"]) for half in HALVES for pump in PUMPS) < 1e-12
                 for row in disabled)
     result["en_off_ok"] = 1.0 if quiet else 0.0
-    result["complement_width_error_ps"] = max(max(abs(row["up"] - row["upb"]), abs(row["dn"] - row["dnb"]))
-                                              for row in enabled) * 1e12
+    result["complement_width_error_ps"] = max(abs(row[f"{pump}_{half}_overlap"]) for row in enabled
+                                              for pump in PUMPS for half in HALVES) * 1e12
     return result
 
 
@@ -467,16 +526,20 @@ def loads(corner):
     return result, waves["cpu_s"]
 
 
-def measure(corner):
-    """Cycle rows, DC currents, edges, PFD power (W) and CPU (s) of the PFD under its pumps."""
+def measure(corner, icode, pcode):
+    """Cycle rows, DC currents, edges, PFD power (W) and CPU (s) of the PFD under its pumps at the codes."""
     cycles = schedule()
     tstop = START + len(cycles) * PERIOD
+    branches = branch_vectors()
     vectors = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
     vectors += [f"i(vout_{pump}_{tag})" for tag in "ud" for pump in PUMPS]
-    waves = run(corner, "pfd", circuit(corner, cycles), vectors=vectors, tstop=tstop)
+    vectors += list(branches.values())
+    waves = run(corner, f"pfd_{icode}_{pcode}", circuit(corner, cycles, icode, pcode), vectors=vectors, tstop=tstop)
     for pump in PUMPS:
         waves[f"up_{pump}"] = waves[f"i(vout_{pump}_u)"]
         waves[f"dn_{pump}"] = -waves[f"i(vout_{pump}_d)"]
+    for name, vector in branches.items():
+        waves[name] = waves[vector]
     rows, full = cycle_rows(waves, cycles, corner.vdd)
     time = waves["time"]
 
@@ -497,38 +560,67 @@ def measure(corner):
     return rows, full, edges, half_widths, power, waves["cpu_s"]
 
 
-def main():
-    corner = Corner()
-    note(f"pfd at {corner.label()}, ref and fb at 400 MHz through kit inverters, "
-         f"both pumps at codes {INT_CODE} and {PROP_CODE} on every output")
-    try:
-        load, load_cpu = loads(corner)
-        rows, full, edges, half_widths, power, cpu = measure(corner)
-        values = figures(rows, corner.vdd)
-    except (SimulationError, MeasurementError) as error:
-        print(str(error).replace("=", " "), file=sys.stderr)
-        return 1
+def report_codes(icode, pcode, rows, full, half_widths, values, sweep):
+    """Notes and figures of one pair of codes; every printed value is judged."""
+    note(f"integral code {icode}, proportional code {pcode}")
     for name, value in full.items():
         note(f"{name} DC current {value * 1e6:.2f} uA, half-current width at zero error "
              f"{half_widths[name] * 1e12:.1f} ps")
     for row in rows:
-        note(f"offset {row['offset'] * 1e12:+.1f} ps en {int(row['enabled'])}: "
-             f"up {row['up'] * 1e12:.1f} ps, dn {row['dn'] * 1e12:.1f} ps, overlap {row['overlap'] * 1e12:.1f} ps, "
-             + ", ".join(f"{name} {row[name] * 1e12:.2f} ps" for name in full))
-    note("pulse widths are charge over the DC current of the half, with both pumps on every output")
+        text = (f"offset {row['offset'] * 1e12:+.1f} ps en {int(row['enabled'])}: "
+                f"up {row['up'] * 1e12:.1f} ps, dn {row['dn'] * 1e12:.1f} ps, overlap {row['overlap'] * 1e12:.1f} ps, "
+                + ", ".join(f"{name} {row[name] * 1e12:.2f} ps" for name in full))
+        if row["enabled"]:
+            text += ", branch overlap " + ", ".join(f"{pump} {half} {row[f'{pump}_{half}_overlap'] * 1e12:+.2f} ps"
+                                                    for pump in PUMPS for half in HALVES)
+        note(text)
+    for pump in PUMPS:
+        note(f"{pump} net width " + ", ".join(f"{offset * 1e12:+.0f} ps {net * 1e12:+.3f} ps" for offset, net
+                                              in zip(sweep["offsets_s"], sweep[f"{pump}_net_s"])))
+    for name, value in values.items():
+        if isinstance(value, dict):
+            for pump in PUMPS:
+                note(f"{name} of the {pump} pump at code {icode if pump == 'int' else pcode} follows")
+                figure(name, value[pump])
+        else:
+            figure(name, value)
+    for pump in PUMPS:
+        code = icode if pump == "int" else pcode
+        note(f"least-squares slope of the {pump} pump at code {code} over +-10 ps, then its smallest and "
+             "largest slope between neighbouring offsets follow")
+        figure("gain_slope", sweep[pump])
+        figure("gain_min", sweep[f"{pump}_neighbours"][0])
+        figure("gain_max", sweep[f"{pump}_neighbours"][1])
+
+
+def main():
+    corner = Corner()
+    note(f"pfd at {corner.label()}, ref and fb at 400 MHz through kit inverters, both pumps on every output "
+         f"at codes {', '.join(f'{icode} and {pcode}' for icode, pcode in CODES)}")
+    try:
+        load, cpu = loads(corner)
+        edges, power, results = {}, [], []
+        for icode, pcode in CODES:
+            rows, full, edge, half_widths, watts, pulse_cpu = measure(corner, icode, pcode)
+            values = figures(rows, corner.vdd)
+            sweep = gain_sweep(corner, icode, pcode)
+            results.append((icode, pcode, rows, full, half_widths, values, sweep))
+            cpu += pulse_cpu + sweep["cpu_s"]
+            power.append(watts)
+            for line in LINES:
+                edges[line] = max(edges.get(line, 0.0), edge[line])
+    except (SimulationError, MeasurementError) as error:
+        print(str(error).replace("=", " "), file=sys.stderr)
+        return 1
+    note("pulse widths are charge over the DC current of the half, net widths charge over the mean of both")
+    for result in results:
+        report_codes(*result)
     for line in LINES:
         figure(f"load_{line}_ff", load[line] * 1e15)
     for line in LINES:
         figure(f"edge_{line}_ps", edges[line] * 1e12)
-    for name, value in values.items():
-        if isinstance(value, dict):
-            for pump in PUMPS:
-                note(f"{name} of the {pump} pump follows")
-                figure(name, value[pump])
-        else:
-            figure(name, value)
-    figure("power_uw", power * 1e6)
-    figure("cpu_s", cpu + load_cpu)
+    figure("power_uw", max(power) * 1e6)
+    figure("cpu_s", cpu)
     return 0
 
 

@@ -167,11 +167,12 @@ def test_net_gain_rejects_a_bad_sweep(offsets):
 RESET = 40e-12
 
 
-def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None):
+def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None, idle_shift=0.0):
     """Waves that an ideal PFD and pumps would give for the bench's schedule.
 
     Each current pulse lasts the reset plus the time by which its own input comes first, and phase errors
-    of dead or less give no such time at all.
+    of dead or less give no such time at all. Each steering pair's idle branch loses what its switch to
+    out carries, with its dip narrowed by idle_shift at both ends.
     """
     cycles = pfd.schedule()
     stop = stop or pfd.START + len(cycles) * pfd.PERIOD
@@ -181,6 +182,8 @@ def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None):
         waves[f"v({net})"] = np.zeros_like(time)
         for pump in pfd.PUMPS:
             waves[f"{net}_{pump}"] = np.zeros_like(time)
+            waves[f"{pump}_{net}_on"] = np.zeros_like(time)
+            waves[f"{pump}_{net}_off"] = FULL * np.ones_like(time)
     for k, (offset, enabled) in enumerate(cycles):
         if not enabled:
             continue
@@ -194,6 +197,9 @@ def schedule_waves(up_extra=0.0, dn_extra=0.0, swap=False, dead=0.0, stop=None):
             waves[f"v({source})"] += VDD * trapezoid(time, starts[net], widths[net])
             for number, pump in enumerate(pfd.PUMPS):
                 waves[f"{source}_{pump}"] += trapezoid(time, starts[net], widths[net], FULL * (1 + 6 * number))
+                waves[f"{pump}_{source}_on"] += trapezoid(time, starts[net], widths[net], FULL)
+                waves[f"{pump}_{source}_off"] -= trapezoid(time, starts[net] + idle_shift,
+                                                           widths[net] - 2 * idle_shift, FULL)
     waves["v(upb)"] = VDD - waves["v(up)"]
     waves["v(dnb)"] = VDD - waves["v(dn)"]
     return waves, cycles
@@ -209,10 +215,16 @@ def test_schedule_known_answer():
         assert result["up_pulse_ps"][pump] == pytest.approx(43.0, abs=0.1)
         assert result["dn_pulse_ps"][pump] == pytest.approx(40.0, abs=0.1)
         assert result["pulse_difference_ps"][pump] == pytest.approx(3.0, abs=0.1)
-        assert result["gain_min"][pump] == pytest.approx(1.0, abs=0.02)
-        assert result["gain_max"][pump] == pytest.approx(1.0, abs=0.02)
     assert result["reset_ps"] == pytest.approx(40.0, abs=0.2)
     assert result["en_off_ok"] == 1.0
+    assert result["complement_width_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shift", [1.5e-12, -1.5e-12])
+def test_schedule_complement_reads_the_branch_overlap_in_both_signs(shift):
+    waves, cycles = schedule_waves(idle_shift=shift)
+    result = pfd.figures(pfd.cycle_rows(waves, cycles, VDD)[0], VDD)
+    assert result["complement_width_error_ps"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_schedule_difference_is_a_magnitude_in_both_orders():
@@ -228,13 +240,6 @@ def test_schedule_with_swapped_outputs_fails():
     waves, cycles = schedule_waves(swap=True)
     with pytest.raises(MeasurementError):
         pfd.cycle_rows(waves, cycles, VDD)
-
-
-def test_schedule_with_a_dead_zone_shows_low_gain():
-    waves, cycles = schedule_waves(dead=3e-12)
-    result = pfd.figures(pfd.cycle_rows(waves, cycles, VDD)[0], VDD)
-    for pump in pfd.PUMPS:
-        assert result["gain_min"][pump] < 0.5
 
 
 def test_schedule_truncated_raises():
@@ -281,12 +286,12 @@ def test_gain_slope_rejects_too_few_or_bad_points(offsets, nets):
         pfd.gain_slope(offsets, nets)
 
 
-def slope_waves(gain=1.15, swap=False, scale=1.0, stop=None):
+def slope_waves(gain=1.15, swap=False, scale=1.0, stop=None, cycles=None, dead=0.0):
     """Output currents of ideal pumps for the gain run's schedule, up and dn of equal current.
 
-    The half whose input comes first stays on for the reset plus gain times the phase error.
+    The half whose input comes first stays on for the reset plus gain times the phase error beyond dead.
     """
-    cycles = pfd.slope_schedule()
+    cycles = cycles or pfd.slope_schedule()
     stop = stop or pfd.START + len(cycles) * pfd.PERIOD
     time = grid(stop)
     waves = {"time": time}
@@ -300,7 +305,8 @@ def slope_waves(gain=1.15, swap=False, scale=1.0, stop=None):
                 widths = (fb - ref, 0.0) if offset > 0 else (0.0, ref - fb)
                 widths = (widths[0] + RESET, widths[1] + RESET)
             else:
-                widths = (RESET + gain * max(offset, 0.0), RESET + gain * max(-offset, 0.0))
+                lead = gain * max(abs(offset) - dead, 0.0)
+                widths = (RESET + lead, RESET) if offset > 0 else (RESET, RESET + lead)
             sign = -1 if swap else 1
             current += sign * trapezoid(time, ref, widths[0], full)
             current -= sign * trapezoid(time, fb, widths[1], full)
@@ -340,3 +346,54 @@ def test_slope_nets_with_a_garbled_sample_raises():
     waves["prop"][3000] = np.nan
     with pytest.raises(MeasurementError):
         pfd.slope_nets(waves, cycles)
+
+
+def test_sweep_known_answer():
+    waves, cycles = slope_waves(gain=1.0, cycles=pfd.sweep_schedule())
+    result = pfd.slope_nets(waves, cycles)
+    assert len(result["offsets_s"]) == 11
+    for pump in pfd.PUMPS:
+        assert result[pump] == pytest.approx(1.0, abs=0.005)
+        assert pfd.net_gain(result["offsets_s"], result[f"{pump}_net_s"]) == pytest.approx((1.0, 1.0), abs=0.01)
+
+
+def test_sweep_least_squares_uses_the_slope_offsets_alone():
+    cycles = pfd.sweep_schedule()
+    waves, _ = slope_waves(gain=1.0, cycles=cycles, dead=12e-12)
+    result = pfd.slope_nets(waves, cycles)
+    for pump in pfd.PUMPS:
+        assert result[pump] == pytest.approx(0.0, abs=0.005)
+        low, high = pfd.net_gain(result["offsets_s"], result[f"{pump}_net_s"])
+        assert low == pytest.approx(0.0, abs=0.01)
+        assert high == pytest.approx(1.0, abs=0.01)
+
+
+def test_sweep_with_a_dead_zone_shows_low_gain():
+    cycles = pfd.sweep_schedule()
+    result = pfd.slope_nets(*slope_waves(gain=1.0, cycles=cycles, dead=3e-12))
+    for pump in pfd.PUMPS:
+        assert pfd.net_gain(result["offsets_s"], result[f"{pump}_net_s"])[0] < 0.5
+        assert result[pump] < 0.8
+
+
+# steering pair overlap
+
+def test_branch_overlap_known_answer_in_both_signs():
+    time = grid(1e-9)
+    on = trapezoid(time, 400e-12, 40e-12, FULL)
+    late = FULL - trapezoid(time, 401e-12, 38e-12, FULL)
+    early = FULL - trapezoid(time, 399e-12, 42e-12, FULL)
+    assert pfd.branch_overlap(time, on, late, (350e-12, 700e-12), (50e-12, 300e-12)) == pytest.approx(
+        2e-12, abs=0.05e-12)
+    assert pfd.branch_overlap(time, -on, -early, (350e-12, 700e-12), (50e-12, 300e-12)) == pytest.approx(
+        -2e-12, abs=0.05e-12)
+
+
+def test_branch_overlap_rejects_a_pair_that_never_hands_over():
+    time = grid(1e-9)
+    with pytest.raises(MeasurementError):
+        pfd.branch_overlap(time, np.zeros_like(time), FULL * np.ones_like(time), (350e-12, 700e-12),
+                           (50e-12, 300e-12))
+    with pytest.raises(MeasurementError):
+        pfd.branch_overlap(time, trapezoid(time, 400e-12, 40e-12, FULL), np.zeros_like(time), (350e-12, 700e-12),
+                           (50e-12, 300e-12))
