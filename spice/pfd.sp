@@ -63,10 +63,13 @@ Nnqb_dn_a qb_dn rb qb_dn_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series, r
 Nnqb_dn_b qb_dn_m1 q_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: two in series, rb at the top
 
 * reset path
+* two half stacks in swapped order, so that the reset's delay does not depend on which flop sets last
 Npreset_a reset_n q_up vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
 Npreset_b reset_n q_dn vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
-Nnreset_a reset_n q_up reset_n_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
-Nnreset_b reset_n_m1 q_dn vss vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
+Nnreset_a reset_n q_up reset_n_m1 vss nmos_lvt l=20n nfin=2 $ 2 fins: half stack, q_up at the top
+Nnreset_b reset_n_m1 q_dn vss vss nmos_lvt l=20n nfin=2 $ 2 fins: half stack, q_up at the top
+Nnreset_c reset_n q_dn reset_n_m2 vss nmos_lvt l=20n nfin=2 $ 2 fins: half stack, q_dn at the top
+Nnreset_d reset_n_m2 q_up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: half stack, q_dn at the top
 Npenable_a reset_en reset_n vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
 Npenable_b reset_en en vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: sized for the reset width
 Nnenable_a reset_en reset_n reset_en_m1 vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series, sized for the reset width
@@ -75,16 +78,18 @@ Nprb rb reset_en vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
 Nnrb rb reset_en vss vss nmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
 
 * up drivers
+* the pmos steering pairs hand over near the low rail, so up and upb fall faster than they rise and
+* cross below vdd/2; the dn pair hands over near the high rail and its lines rise faster
 Npup_pre up_n q_up vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
 Nnup_pre up_n q_up vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
-Nnup_pass up_pass vdd up_n vss nmos_lvt l=20n nfin=4 $ 4 fins: pass gate matches the middle inverter
-Npup_pass up_pass vss up_n vdd pmos_lvt l=20n nfin=4 $ 4 fins: pass gate matches the middle inverter
-Npup_mid up_mid up_n vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: brings upb level with dn
-Nnup_mid up_mid up_n vss vss nmos_lvt l=20n nfin=5 $ 5 fins: brings upb level with dn
-Npup_out up up_pass vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: 9.0 fF of idle and cancellation gates, edges under 15 ps at ss_125c
-Nnup_out up up_pass vss vss nmos_lvt l=20n nfin=18 $ 18 fins: 9.0 fF of idle and cancellation gates, the fall is the slower edge
-Npupb_out upb up_mid vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: 3.8 fF of switch gates, 7 ps edges at tt hold the pumps' switching charge down
-Nnupb_out upb up_mid vss vss nmos_lvt l=20n nfin=6 $ 6 fins: a later fall keeps upb's low time within 5 ps of up's high time
+Nnup_pass up_pass vdd up_n vss nmos_lvt l=20n nfin=6 $ 6 fins: pass gate matches the middle inverter
+Npup_pass up_pass vss up_n vdd pmos_lvt l=20n nfin=6 $ 6 fins: pass gate matches the middle inverter
+Npup_mid up_mid up_n vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins: fanout of six into the output inverter
+Nnup_mid up_mid up_n vss vss nmos_lvt l=20n nfin=6 $ 6 fins: fanout of six into the output inverter
+Npup_out up up_pass vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: 5.4 fF of pump gates, the slower rise under 15 ps at ss_125c
+Nnup_out up up_pass vss vss nmos_lvt l=20n nfin=24 $ 24 fins: the faster fall puts the crossing below vdd/2
+Npupb_out upb up_mid vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins: same as up, whose load upb's dummy gate matches
+Nnupb_out upb up_mid vss vss nmos_lvt l=20n nfin=24 $ 24 fins: same as up, whose load upb's dummy gate matches
 Npup_keep upb up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nnup_keep upb up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Npupb_keep up upb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
@@ -93,18 +98,25 @@ Nnupb_keep up upb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair
 * dn drivers
 Npdn_pre dn_n q_dn vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
 Nndn_pre dn_n q_dn vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
-Nndn_pass dn_pass vdd dn_n vss nmos_lvt l=20n nfin=2 $ 2 fins: holds dn level with upb, which steers the up current
-Npdn_pass dn_pass vss dn_n vdd pmos_lvt l=20n nfin=2 $ 2 fins: holds dn level with upb, which steers the up current
-Npdn_mid dn_mid dn_n vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: a third of the output inverter
-Nndn_mid dn_mid dn_n vss vss nmos_lvt l=20n nfin=3 $ 3 fins: a third of the output inverter
-Npdn_out dn dn_pass vdd vdd pmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
-Nndn_out dn dn_pass vss vss nmos_lvt l=20n nfin=9 $ 9 fins: 2.7 fF of pump switch gates, three quarters of up
-Npdnb_out dnb dn_mid vdd vdd pmos_lvt l=20n nfin=7 $ 7 fins: 4.0 fF of idle and cancellation gates, 9 ps edges at tt for the same reason
-Nndnb_out dnb dn_mid vss vss nmos_lvt l=20n nfin=7 $ 7 fins: 4.0 fF of idle and cancellation gates, 9 ps edges at tt for the same reason
+Nndn_pass dn_pass vdd dn_n vss nmos_lvt l=20n nfin=5 $ 5 fins: pass gate matches the middle inverter
+Npdn_pass dn_pass vss dn_n vdd pmos_lvt l=20n nfin=5 $ 5 fins: pass gate matches the middle inverter
+Npdn_mid dn_mid dn_n vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: fanout of six into the output inverter
+Nndn_mid dn_mid dn_n vss vss nmos_lvt l=20n nfin=5 $ 5 fins: fanout of six into the output inverter
+Npdn_out dn dn_pass vdd vdd pmos_lvt l=20n nfin=20 $ 20 fins: the faster rise puts the crossing above vdd/2
+Nndn_out dn dn_pass vss vss nmos_lvt l=20n nfin=11 $ 11 fins: 4.0 fF of pump gates, the slower fall under 15 ps at ss_125c
+Npdnb_out dnb dn_mid vdd vdd pmos_lvt l=20n nfin=20 $ 20 fins: same as dn, whose load dn's dummy gate matches
+Nndnb_out dnb dn_mid vss vss nmos_lvt l=20n nfin=11 $ 11 fins: same as dn, whose load dn's dummy gate matches
 Npdn_keep dnb dn vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nndn_keep dnb dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Npdnb_keep dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nndnb_keep dn dnb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
+
+* dummy gates
+* each pump loads up with its idle and cancellation gates but upb with its switch alone, and dnb with
+* its idle and cancellation gates but dn with its switch alone; these gates carry the cancellation
+* gates' charge over a full swing, which a device tied to its own rail takes with fewer fins
+Ndummy_upb vdd upb vdd vdd pmos_lvt l=20n nfin=36 $ 36 fins: 1.2 fC, two pumps' 32-fin up cancellation gates near vcm
+Ndummy_dn vss dn vss vss nmos_lvt l=20n nfin=28 $ 28 fins: 0.9 fC, two pumps' 24-fin dn cancellation gates near vcm
 
 * wire loads
 Cs1_up_m1 s1_up_m1 vss {0.15f*wire_scale*cfactor}
@@ -136,6 +148,7 @@ Cs4_dn s4_dn vss {0.15f*wire_scale*cfactor}
 Cq_dn q_dn vss {0.15f*wire_scale*cfactor}
 Cqb_dn qb_dn vss {0.15f*wire_scale*cfactor}
 Creset_n_m1 reset_n_m1 vss {0.15f*wire_scale*cfactor}
+Creset_n_m2 reset_n_m2 vss {0.15f*wire_scale*cfactor}
 Creset_en_m1 reset_en_m1 vss {0.15f*wire_scale*cfactor}
 Creset_n reset_n vss {0.15f*wire_scale*cfactor}
 Creset_en reset_en vss {0.15f*wire_scale*cfactor}
