@@ -111,12 +111,13 @@ Nndn_keep dnb dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair 
 Npdnb_keep dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nndnb_keep dn dnb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 
-* dummy gates
+* dummy loads
 * each pump loads up with its idle and cancellation gates but upb with its switch alone, and dnb with
-* its idle and cancellation gates but dn with its switch alone; these gates carry the cancellation
-* gates' charge over a full swing, which a device tied to its own rail takes with fewer fins
-Ndummy_upb vdd upb vdd vdd pmos_lvt l=20n nfin=36 $ 36 fins: 1.2 fC, two pumps' 32-fin up cancellation gates near vcm
-Ndummy_dn vss dn vss vss nmos_lvt l=20n nfin=28 $ 28 fins: 0.9 fC, two pumps' 24-fin dn cancellation gates near vcm
+* its idle and cancellation gates but dn with its switch alone; these capacitors carry the charge of
+* both pumps' cancellation gates over a full swing. Dummy gates in their place left the transient's
+* operating point singular at ff_m40c, so metal capacitors are used.
+Cload_upb upb vss {1.7f*cfactor}
+Cload_dn dn vss {1.3f*cfactor}
 
 * wire loads
 Cs1_up_m1 s1_up_m1 vss {0.15f*wire_scale*cfactor}
