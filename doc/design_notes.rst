@@ -375,3 +375,55 @@ Static phase offset from the integral pump's switching charge
    tt_25c, ss_125c and ff_m40c (pfd bench). The new device loads up with 9.0 fF against 3.8 fF on upb,
    so up's slowest edge is 16.1 ps at ss_125c and up and upb differ in width by 6.48 ps there. The
    up output inverter is not resized yet, and the 3 ps offset row stays in signoff/pending.
+
+PFD balance, reset gate and gain over the trimmed codes
+-------------------------------------------------------
+
+Reset gate that favoured the later input
+   The reset NAND stacked q_up above q_dn, so its delay depended on which flop set last and the
+   shorter pulse lost time as the phase error changed sign. The gate is now two 2-fin half stacks in
+   swapped order.
+
+Unequal loads on the complementary lines
+   With the cancellation devices at half their switch, each pump loads up with 96 pmos fins (idle and
+   cancellation gates) against 64 on upb, and dnb with 72 nmos fins against 48 on dn. In a scratch deck
+   a 32-fin pmos gate with source and drain at 0.35 V took 0.62 fC over a 0.7 V swing and 1.07 fC with
+   them at vdd, and a 24-fin nmos gate 0.45 and 0.77 fC. Dummy gates of 36 pmos fins on upb and 28 nmos
+   fins on dn, tied to their rails, left the transient's operating point singular at their thermal
+   nodes at ff_m40c with codes 7 and 16, while the same deck without them converged. Capacitors of
+   1.7 fF on upb and 1.3 fF on dn now carry that charge, and each pair of output inverters is equal.
+
+Complement read where the pairs do not hand over
+   The complement row compared up's high time with upb's low time at vdd/2, which gave 3.3 and 2.3 ps
+   at tt_25c with equal 12-fin and 9-fin output inverters (codes 7 and 16). The pmos steering pair
+   hands over near the low rail and the nmos pair near the high rail, so in the same run the pairs'
+   channel currents showed gaps of 14.8 ps (integral) and 11.4 ps (proportional). The bench now takes
+   the width error of each steering pair as the time that its switch to out carries over half the
+   pair's current less the time that its idle switch carries under half, from the devices' channel
+   currents. Output inverters on up and upb that fall faster than they rise, and on dn and dnb that
+   rise faster than they fall, move the crossings toward the handover. With 12 pmos and 18 nmos fins on
+   up and upb and 15 and 11 on dn and dnb the gaps fell to 11.6 and 7.1 ps at tt_25c (codes 7 and 16).
+   The final 12 and 24, and 20 and 11 fins are given with the corner runs below.
+
+Least-squares gain
+   A single copy of both pumps on the PFD's four outputs, as in the analog top, repeats its net width
+   within 0.003 ps from cycle to cycle, so a slope between neighbouring offsets 2 ps apart is resolved
+   to about 0.002. The bench sweeps 0, +-2, +-5, +-10, +-20 and +-40 ps with one cycle an offset and
+   takes the neighbouring slopes from it, and the least-squares slope over 0, +-5 and +-10 ps, the
+   offsets of charge_slopes, which averages two cycles an offset. Before the changes above,
+   charge_slopes gave 1.240 (integral) and 1.124 (proportional) at tt_25c with codes 16 and 17.
+
+Integral pump at low codes
+   At integral code 3 the pump carries 3.7 uA, and its switching charge outweighs its timing. At
+   tt_25c with equal output inverters the up and dn pulses of the integral pump read -4.2 and 69.6 ps,
+   its net width at zero phase error -63 ps and its least-squares slope 2.22. At code 7 the pulses read
+   18.8 and 46.8 ps. The proportional pump at codes 10 and 16 stays within 3 ps of balance. Skewing
+   the output inverters moved the integral difference at code 7 from 28.0 to 40.8 ps, so the PFD's
+   edges do not set it. The pump's switching charge at those codes leaves the pulse, difference and
+   gain rows of the integral pump unmet.
+
+Maximum step of the PFD bench
+   charge_slopes at tt_25c with codes 16 and 17, on the netlists before these changes, gave 1.240 and
+   1.124 at a 1 ps maximum step (382 CPU s for 14 cycles) and 1.232 and 1.119 at 2 ps (about 13 CPU s a
+   cycle), so the gain moved by less than 0.01. The bench and charge_slopes run at 2 ps. The pulse,
+   edge and complement rows were not repeated at 1 ps after the changes.
