@@ -31,6 +31,10 @@ QUIET = (400e-12, 100e-12)
 # operating point of the bias and both pumps at ff_m40c also needs vntol raised to 10 uV
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
 
+# at ff_m40c the transient's operating point fails at some codes, singular at the pumps' cancellation
+# devices, and converges with other options, so such a run is repeated with each of these in turn
+RETRY_OPTIONS = (".option gminsteps=0", ".option gminsteps=0 vntol=1e-4")
+
 # the pump outputs are held through 100 Ohm, because an ideal source right on a capacitive node leaves
 # trapezoidal ringing of several uA in its current that never decays
 HOLD = 100.0
@@ -192,6 +196,19 @@ def load_circuit(corner, toggles):
     lines += [*control_lines(corner.vdd), *pump_copy("l", *LINES), OPTIONS,
               f".tran 1p {toggles[-1][0] + 2 * TAIL:.6e} 0 {STEP:.3g}"]
     return "\n".join(lines)
+
+
+def run_held(corner, name, body, **settings):
+    """run(), repeated with the next options of RETRY_OPTIONS while the operating point fails."""
+    choices = (OPTIONS,) + RETRY_OPTIONS
+    for number, options in enumerate(choices):
+        try:
+            return run(corner, name, body.replace(OPTIONS, options), **settings)
+        except SimulationError:
+            log = corner.folder / f"{name}.log"
+            if number == len(choices) - 1 or not log.exists() or "Transient op failed" not in log.read_text():
+                raise
+            note(f"{name} found no operating point with option set {number + 1} of {len(choices)}, repeated")
 
 
 def _record(time, value):
@@ -457,7 +474,7 @@ def charge_slopes(corner, icode, pcode, vint, vprop, name):
     cycles = slope_schedule()
     tstop = START + len(cycles) * PERIOD
     vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
-    waves = run(corner, name, slope_circuit(corner, cycles, icode, pcode, vint, vprop), vectors=vectors,
+    waves = run_held(corner, name, slope_circuit(corner, cycles, icode, pcode, vint, vprop), vectors=vectors,
                 tstop=tstop)
     result = slope_nets({"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}, cycles)
     result["cpu_s"] = waves["cpu_s"]
@@ -468,7 +485,7 @@ def gain_sweep(corner, icode, pcode):
     """Net widths from 0 to +-40 ps, the least-squares slopes and the neighbouring slopes of each pump."""
     cycles = sweep_schedule()
     vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
-    waves = run(corner, f"pfd_sweep_{icode}_{pcode}",
+    waves = run_held(corner, f"pfd_sweep_{icode}_{pcode}",
                 slope_circuit(corner, cycles, icode, pcode, corner.vcm, corner.vcm, STEP),
                 vectors=vectors, tstop=START + len(cycles) * PERIOD)
     result = slope_nets({"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}, cycles)
@@ -518,7 +535,8 @@ def loads(corner):
     """Charge drawn by each steering line over a full swing, against vdd, in farads."""
     toggles = [(0.3e-9, "up"), (0.3e-9 + 2 * TAIL, "up"), (0.3e-9 + 4 * TAIL, "dn"), (0.3e-9 + 6 * TAIL, "dn")]
     vectors = [f"i(v{line}_src)" for line in LINES]
-    waves = run(corner, "pfd_load", load_circuit(corner, toggles), vectors=vectors, tstop=toggles[-1][0] + 2 * TAIL)
+    waves = run_held(corner, "pfd_load", load_circuit(corner, toggles), vectors=vectors,
+                     tstop=toggles[-1][0] + 2 * TAIL)
     result = {}
     for line in LINES:
         times = [when for when, half in toggles if line.startswith(half)]
@@ -534,7 +552,8 @@ def measure(corner, icode, pcode):
     vectors = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
     vectors += [f"i(vout_{pump}_{tag})" for tag in "ud" for pump in PUMPS]
     vectors += list(branches.values())
-    waves = run(corner, f"pfd_{icode}_{pcode}", circuit(corner, cycles, icode, pcode), vectors=vectors, tstop=tstop)
+    waves = run_held(corner, f"pfd_{icode}_{pcode}", circuit(corner, cycles, icode, pcode), vectors=vectors,
+                     tstop=tstop)
     for pump in PUMPS:
         waves[f"up_{pump}"] = waves[f"i(vout_{pump}_u)"]
         waves[f"dn_{pump}"] = -waves[f"i(vout_{pump}_d)"]
