@@ -403,7 +403,7 @@ Complement read where the pairs do not hand over
    currents. Output inverters on up and upb that fall faster than they rise, and on dn and dnb that
    rise faster than they fall, move the crossings toward the handover. With 12 pmos and 18 nmos fins on
    up and upb and 15 and 11 on dn and dnb the gaps fell to 11.6 and 7.1 ps at tt_25c (codes 7 and 16).
-   The final 12 and 24, and 20 and 11 fins are given with the corner runs below.
+   The final 12 and 24, and 20 and 11 fins give the results below.
 
 Least-squares gain
    A single copy of both pumps on the PFD's four outputs, as in the analog top, repeats its net width
@@ -427,3 +427,27 @@ Maximum step of the PFD bench
    1.124 at a 1 ps maximum step (382 CPU s for 14 cycles) and 1.232 and 1.119 at 2 ps (about 13 CPU s a
    cycle), so the gain moved by less than 0.01. The bench and charge_slopes run at 2 ps. The pulse,
    edge and complement rows were not repeated at 1 ps after the changes.
+
+Corner runs of the PFD bench
+   The table lists the bench's figures from the schematic at a 2 ps step, for each pair of codes
+   (pfd bench, runs pfd_final_tt_25c and pfd_final_ss_125c). Slopes are the least-squares slope over
+   +-10 ps and the smallest and largest neighbouring slopes, and the complement is the worst steering
+   pair of both pumps.
+
+   =======  =====  ============================  ============================  ===========  ==========
+   Corner   Codes  Integral slope, min, max      Proportional slope, min, max  Int up, dn   Complement
+   =======  =====  ============================  ============================  ===========  ==========
+   tt_25c   3 10   2.283, 0.693, 3.577           1.136, 0.939, 1.274           -31.9, 94.6  5.74
+   tt_25c   7 16   1.507, 0.816, 2.015           1.134, 0.963, 1.261           7.4, 57.8    8.24
+   tt_25c   12 21  1.300, 0.869, 1.580           1.129, 0.973, 1.245           19.3, 47.0   13.06
+   ss_125c  3 10   2.097, 0.676, 2.735           1.152, 0.921, 1.233           -4.8, 100.5  11.30
+   ss_125c  7 16   1.524, 0.816, 1.817           1.145, 0.949, 1.223           22.2, 69.5   17.30
+   ss_125c  12 21  1.319, 0.868, 1.492           1.141, 0.963, 1.215           32.6, 58.9   21.38
+   =======  =====  ============================  ============================  ===========  ==========
+
+   The proportional pump's pulses read 33.3 to 34.4 ps at tt_25c and 47.0 to 48.6 ps at ss_125c, within
+   1.7 ps of each other, and its steering pairs' worst width error is 5.8 and 8.0 ps. The reset reads
+   29.1 ps at tt_25c and 40.3 ps at ss_125c (34.4 ps at tt_25c with the equal output inverters). The slowest
+   edges are 8.1 and 12.1 ps, and the measured pump loads are 5.53 fF on up, 3.82 fF on upb, 2.77 fF on
+   dn and 4.05 fF on dnb at tt_25c, so the 1.7 and 1.3 fF capacitors even out each pair. A run takes
+   1531 CPU s at tt_25c and 1427 at ss_125c.
