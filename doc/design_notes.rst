@@ -432,9 +432,9 @@ Corner runs of the PFD bench
    The table lists the bench's figures from the schematic at a 2 ps step, for each pair of codes
    (pfd bench, runs pfd_final_tt_25c and pfd_final_ss_125c). Slopes are the least-squares slope over
    +-10 ps and the smallest and largest neighbouring slopes, and the complement is the worst steering
-   pair of both pumps. The ff_m40c row comes from the data files of the first pair of codes of run
-   pfd_final2_ff_m40c, read with the bench's functions, since that run was stopped before its other
-   codes.
+   pair of both pumps. The ff_m40c rows come from the data files of the first two pairs of codes of
+   run pfd_final2_ff_m40c, read with the bench's functions, since that run was stopped before codes 12
+   and 21.
 
    =======  =====  ============================  ============================  ===========  ==========
    Corner   Codes  Integral slope, min, max      Proportional slope, min, max  Int up, dn   Complement
@@ -446,6 +446,7 @@ Corner runs of the PFD bench
    ss_125c  7 16   1.524, 0.816, 1.817           1.145, 0.949, 1.223           22.2, 69.5   17.30
    ss_125c  12 21  1.319, 0.868, 1.492           1.141, 0.963, 1.215           32.6, 58.9   21.38
    ff_m40c  3 10   2.104, 0.474, 3.845           1.109, 0.952, 1.347           -31.3, 83.5  3.52
+   ff_m40c  7 16   1.424, 0.736, 2.209           1.109, 0.979, 1.313           2.3, 49.3    5.56
    =======  =====  ============================  ============================  ===========  ==========
 
    The proportional pump's pulses read 33.3 to 34.4 ps at tt_25c and 47.0 to 48.6 ps at ss_125c, within
@@ -459,4 +460,5 @@ Operating point at ff_m40c
    At ff_m40c the transient's operating point of the PFD with both pumps failed at codes 3 and 10 with
    the cancellation devices' thermal nodes singular, with vntol at 10 uV and without it, and converged
    with vntol at 100 uV. The bench and charge_slopes now repeat such a run with those options in turn.
-   There the proportional pump's largest neighbouring slope is 1.347, between -2 ps and zero.
+   There the proportional pump's largest neighbouring slope is 1.347 at code 10 and 1.313 at code 16,
+   between -2 ps and zero, against 1.3.
