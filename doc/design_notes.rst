@@ -732,3 +732,90 @@ Settling run at ff_m40c
    settled after 440 ns with a lock error of 4.26 ps and an offset of +3.60 ps, and cost 3176 s of
    CPU on the loaded machine. The offset is over its 3 ps row there, against +1.73 ps in the earlier
    CI run, and +6.09 ps at tt_25c against +5.01 ps.
+
+PFD balance, reset gate and gain over the trimmed codes
+-------------------------------------------------------
+
+Reset gate that favoured the later input
+   The reset NAND stacked q_up above q_dn, so its delay depended on which flop set last and the
+   shorter pulse lost time as the phase error changed sign. The gate is now two 2-fin half stacks in
+   swapped order.
+
+Unequal loads on the complementary lines
+   With the cancellation devices at half their switch, each pump loads up with 96 pmos fins (idle and
+   cancellation gates) against 64 on upb, and dnb with 72 nmos fins against 48 on dn. In a scratch deck
+   a 32-fin pmos gate with source and drain at 0.35 V took 0.62 fC over a 0.7 V swing and 1.07 fC with
+   them at vdd, and a 24-fin nmos gate 0.45 and 0.77 fC. Dummy gates of 36 pmos fins on upb and 28 nmos
+   fins on dn, tied to their rails, left the transient's operating point singular at their thermal
+   nodes at ff_m40c with codes 7 and 16, while the same deck without them converged. Capacitors of
+   1.7 fF on upb and 1.3 fF on dn now carry that charge, and each pair of output inverters is equal.
+
+Complement read where the pairs do not hand over
+   The complement row compared up's high time with upb's low time at vdd/2, which gave 3.3 and 2.3 ps
+   at tt_25c with equal 12-fin and 9-fin output inverters (codes 7 and 16). The pmos steering pair
+   hands over near the low rail and the nmos pair near the high rail, so in the same run the pairs'
+   channel currents showed gaps of 14.8 ps (integral) and 11.4 ps (proportional). The bench now takes
+   the width error of each steering pair as the time that its switch to out carries over half the
+   pair's current less the time that its idle switch carries under half, from the devices' channel
+   currents. Output inverters on up and upb that fall faster than they rise, and on dn and dnb that
+   rise faster than they fall, move the crossings toward the handover. With 12 pmos and 18 nmos fins on
+   up and upb and 15 and 11 on dn and dnb the gaps fell to 11.6 and 7.1 ps at tt_25c (codes 7 and 16).
+   The final 12 and 24, and 20 and 11 fins give the results below.
+
+Least-squares gain
+   A single copy of both pumps on the PFD's four outputs, as in the analog top, repeats its net width
+   within 0.003 ps from cycle to cycle, so a slope between neighbouring offsets 2 ps apart is resolved
+   to about 0.002. The bench sweeps 0, +-2, +-5, +-10, +-20 and +-40 ps with one cycle an offset and
+   takes the neighbouring slopes from it, and the least-squares slope over 0, +-5 and +-10 ps, the
+   offsets of charge_slopes, which averages two cycles an offset. Before the changes above,
+   charge_slopes gave 1.240 (integral) and 1.124 (proportional) at tt_25c with codes 16 and 17.
+
+Integral pump at low codes
+   At integral code 3 the pump carries 3.7 uA, and its switching charge outweighs its timing. At
+   tt_25c with equal output inverters the up and dn pulses of the integral pump read -4.2 and 69.6 ps,
+   its net width at zero phase error -63 ps and its least-squares slope 2.22. At code 7 the pulses read
+   18.8 and 46.8 ps. The proportional pump at codes 10 and 16 stays within 3 ps of balance. Skewing
+   the output inverters moved the integral difference at code 7 from 28.0 to 40.8 ps, so the PFD's
+   edges do not set it. The pump's switching charge at those codes leaves the pulse, difference and
+   gain rows of the integral pump unmet.
+
+Maximum step of the PFD bench
+   charge_slopes at tt_25c with codes 16 and 17, on the netlists before these changes, gave 1.240 and
+   1.124 at a 1 ps maximum step (382 CPU s for 14 cycles) and 1.232 and 1.119 at 2 ps (about 13 CPU s a
+   cycle), so the gain moved by less than 0.01. The bench and charge_slopes run at 2 ps. The pulse,
+   edge and complement rows were not repeated at 1 ps after the changes.
+
+Corner runs of the PFD bench
+   The table lists the bench's figures from the schematic at a 2 ps step, for each pair of codes
+   (pfd bench, runs pfd_final_tt_25c and pfd_final_ss_125c). Slopes are the least-squares slope over
+   +-10 ps and the smallest and largest neighbouring slopes, and the complement is the worst steering
+   pair of both pumps. The ff_m40c rows come from the data files of the first two pairs of codes of
+   run pfd_final2_ff_m40c, read with the bench's functions, since that run was stopped before codes 12
+   and 21.
+
+   =======  =====  ============================  ============================  ===========  ==========
+   Corner   Codes  Integral slope, min, max      Proportional slope, min, max  Int up, dn   Complement
+   =======  =====  ============================  ============================  ===========  ==========
+   tt_25c   3 10   2.283, 0.693, 3.577           1.136, 0.939, 1.274           -31.9, 94.6  5.74
+   tt_25c   7 16   1.507, 0.816, 2.015           1.134, 0.963, 1.261           7.4, 57.8    8.24
+   tt_25c   12 21  1.300, 0.869, 1.580           1.129, 0.973, 1.245           19.3, 47.0   13.06
+   ss_125c  3 10   2.097, 0.676, 2.735           1.152, 0.921, 1.233           -4.8, 100.5  11.30
+   ss_125c  7 16   1.524, 0.816, 1.817           1.145, 0.949, 1.223           22.2, 69.5   17.30
+   ss_125c  12 21  1.319, 0.868, 1.492           1.141, 0.963, 1.215           32.6, 58.9   21.38
+   ff_m40c  3 10   2.104, 0.474, 3.845           1.109, 0.952, 1.347           -31.3, 83.5  3.52
+   ff_m40c  7 16   1.424, 0.736, 2.209           1.109, 0.979, 1.313           2.3, 49.3    5.56
+   =======  =====  ============================  ============================  ===========  ==========
+
+   The proportional pump's pulses read 33.3 to 34.4 ps at tt_25c and 47.0 to 48.6 ps at ss_125c, within
+   1.7 ps of each other, and its steering pairs' worst width error is 5.8 and 8.0 ps. The reset reads
+   29.1 ps at tt_25c and 40.3 ps at ss_125c (34.4 ps at tt_25c with the equal output inverters). The slowest
+   edges are 8.1 and 12.1 ps, and the measured pump loads are 5.53 fF on up, 3.82 fF on upb, 2.77 fF on
+   dn and 4.05 fF on dnb at tt_25c, so the 1.7 and 1.3 fF capacitors even out each pair. A run takes
+   1531 CPU s at tt_25c and 1427 at ss_125c.
+
+Operating point at ff_m40c
+   At ff_m40c the transient's operating point of the PFD with both pumps failed at codes 3 and 10 with
+   the cancellation devices' thermal nodes singular, with vntol at 10 uV and without it, and converged
+   with vntol at 100 uV. The bench and charge_slopes now repeat such a run with those options in turn.
+   There the proportional pump's largest neighbouring slope is 1.347 at code 10 and 1.313 at code 16,
+   between -2 ps and zero, against 1.3.
