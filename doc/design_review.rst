@@ -6,7 +6,10 @@ worked through by hand. The table keeps each fault that held, its failing case, 
 design and what covers it. Rows 9 to 24 come from a review of the first transistor loop, in which
 its netlists, benches, logs and a CI run were read and short simulations were made. Rows 25 and 26
 come from a second reading of the plan and the specification, in which nothing was simulated. Rows
-and benches named here are those of signoff/athryn.toml.
+27 to 45 come from a review of the calibration logic, the loop model and the loop at every corner,
+in which the netlists, benches, RTL, model and a CI run were read, short decks were simulated, and the
+RTL was run in cocotb around maps that the project had not used. Rows and benches named here are
+those of signoff/athryn.toml.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +238,146 @@ and benches named here are those of signoff/athryn.toml.
        as a share of the model's peak change.
      - loop bench prints loop.agreement_phase_pct, loop.agreement_vint_pct and their larger,
        loop.agreement_pct (model_agreement)
+   * - 27
+     - The transistor loop ran at codes of its own. The loop bench computed icode 8 and pcode 18 at
+       tt_25c from constants and one straight vprop slope, while the model's trim picks band 14,
+       pcode 16 and icode 7 on the same corner, so the lock and agreement rows described an untrimmed
+       loop with a behavioural ring 30 to 40% weak on the side of vprop that the step drives.
+     - serious
+     - The loop bench is the second role of the model bench's script. It measures the bands that its
+       trim visits, runs the trim, and presets the transistor deck with the trim's band, codes and
+       locked vint. The settling run's ring follows the measured vprop curve.
+     - loop bench log (loop.band, loop.icode, loop.pcode at every corner); tests/test_model_bench.py
+       test_loop_preset_is_the_trims_choice and tests/test_loop.py
+       test_run_refuses_a_preset_that_is_not_the_trim
+   * - 28
+     - model_agreement compared the transistors with a stand-in: linear pumps from two codes, a flat
+       voltage shape, compliance fixed at 0.18 V from the rails and no vcm buffer resistance.
+     - serious
+     - The comparison runs the model's own code on the tables that the loop bench measures at the
+       corner.
+     - row model_agreement (loop bench, every corner)
+   * - 29
+     - The 30.7% agreement miss at ff_m40c came from the start. After the uic start the pumps' internal
+       nodes sat far from their operating point, vint stayed flat for three or four cycles, and the
+       model delivered full charge from the first cycle and relaxed vprop for a quarter period.
+     - serious
+     - The PFD stays disabled for about 20 ns after the uic start, the phase step is applied against
+       fb at enable, and the model starts from the run's state at enable.
+     - row model_agreement at ff_m40c (loop bench); tests/test_model.py
+       test_first_pulse_of_a_step_keeps_its_width_with_vprop_just_off_its_target
+   * - 30
+     - The model took the PFD's gain from phase error to charge as 1, while the PFD's least-squares
+       slope over +-10 ps is about 1.15 at every corner. With both paths scaled by it the tt_25c,
+       N = 16 loop moves from 7.80 MHz and 0.85 dB to 8.86 MHz and 0.77 dB.
+     - serious
+     - The PFD bench prints each pump's least-squares slope, the model's tables carry it at the
+       trimmed codes and it scales Kprop and omega_n squared, and the trim's targets carry the PFD's
+       nominal gain.
+     - rows bandwidth, peaking and settling (model bench, every corner and N, with model.pfd_gain_int
+       and model.pfd_gain_prop printed); row pfd_gain_slope (pfd bench); tests/test_pfd.py of gain_slope
+   * - 31
+     - The pump and PFD rows were read at codes 16 and 17, while the trim uses integral codes 4 to 11,
+       where the switch charge over the current is two to four times larger.
+     - serious
+     - Those rows are read over the code ranges that the trim uses, keeping the worst.
+     - pump and pfd bench rows, every corner, over integral codes 3 to 12 and proportional codes
+       10 to 21; model.icode and model.pcode printed for every N
+   * - 32
+     - Off-bit leakage reached the operating codes: at ss_125c source and sink differed by 2.7 to
+       5.2% at codes 7 and 10, because disabled bits were turned off with their drains still on the
+       output path.
+     - serious
+     - Each off bit's drain is steered away from the output.
+     - row pump_source_sink (pump bench, every corner); row loop_offset
+   * - 33
+     - The integral trim's test swing straddled the change of Kvi at vcm: on a map with 5.6 GHz/V
+       below vcm and 2.0 above, a lock 8.3 mV below vcm read 4.64 GHz/V and set omega_n squared
+       27.6% high.
+     - moderate
+     - The two integral counts are taken at the locked vint and after moving vint further from vcm
+       on the lock's own side. The ring tables hold points close around vcm.
+     - logic bench cases map_kink_below and map_kink_above; rows trim_omega_n2 (model bench)
+   * - 34
+     - The dummy amplifier's stability was never checked: 40 to 42 degrees of phase margin at
+       ff_m40c with dn on and the output at vhi, and a 15 fF Miller capacitor with no nulling
+       resistor.
+     - moderate
+     - A nulling resistor, and a row of phase margin over the codes in use, every steering state and
+       both ends of the window.
+     - row pump_dummy_phase_margin (pump bench, every corner)
+   * - 35
+     - The dummy offset row could not see mismatch: 3.5 mV on one mirror load moved the dummy by about
+       3 mV against a 1 mV row that read 0.25 to 0.46 mV with no mismatch.
+     - moderate
+     - Larger loads and pair, and the row read over fixed mismatch seeds.
+     - row pump_dummy_offset over eight fixed seeds (pump bench, every corner)
+   * - 36
+     - The PFD's balance was set at the wrong place: the complement read at vdd/2, a cancel device
+       1.5 times its switch used as an offset trim, a gain read over 2 ps, and a reset NAND whose delay
+       depended on which input arrived last.
+     - moderate
+     - Cancel devices at half their switch, equal gate loads, the complement read as the overlap of
+       the branch currents, the gain as a least-squares slope and a symmetric reset gate.
+     - pfd bench rows (every corner); row loop_offset
+   * - 37
+     - The lock detector declared lock on a steady error below about 470 ppm and lost it later.
+     - minor
+     - Lock also requires no net drift between the first and last of its 16 windows.
+     - logic bench cases lock_fast_2mhz and lock_slow_2mhz
+   * - 38
+     - The logic bench's corner cases took their expected outcome from the RTL's own counts, and the
+       plant set vint at once on a hold change with no leakage while the PFD was off.
+     - minor
+     - Expected outcomes from the model's trim on the same map; a plant with the hold's time constant
+       and the measured leakage.
+     - logic bench cases search_* at each corner and N, trim_* and steep_*; hand-written maps with
+       the hold's time constant and the idle current at ss_125c
+   * - 39
+     - Documents disagreed with the code: the integral trim's code, the pump bench at ff_m40c, the
+       static offset called a mean, the trim's targets copied as constants, and a divider limit that
+       was the end of a sweep.
+     - minor
+     - Each now agrees with the code; the dividers are counted on the ring at the top band.
+     - reading of README, signoff/pending and doc/design_notes.rst against the code; model.divider
+       figures
+   * - 40
+     - The ring stage's pull-up is at the minimum length and the header's bias gives no supply
+       rejection; neither is weighed by a noise figure.
+     - minor
+     - Weigh both in the jitter budget, which is not built yet.
+     - jitter (signoff/pending)
+   * - 41
+     - The integral trim with a 7.5 mV swing over 4096 cycles gives about 17 counts of difference at
+       N = 18, so resolution alone takes about 20% of the 25% budget.
+     - serious
+     - Integral counts over 16384 cycles with a swing of about 15 mV.
+     - rows trim_omega_n2 (model bench); logic bench cases trim_tt_25c, trim_ss_125c and
+       trim_ff_m40c
+   * - 42
+     - A swing centred on the locked vint still straddles vcm for about 30% of targets.
+     - serious
+     - Count at the locked vint and after moving vint further from vcm on the lock's own side.
+     - logic bench cases map_kink_below and map_kink_above (locks 5 mV below and above vcm)
+   * - 43
+     - Measuring the blocks again in the loop bench and holding the PFD off for 20 ns would take CI
+       over its CPU budget.
+     - moderate
+     - The loop bench measures only the bands its trim visits, runs its block runs side by side, the
+       timing run is dropped, and the PFD bench runs at a 2 ps step.
+     - .ci/run's printed wall and CPU time
+   * - 44
+     - The vcm buffer passed its reference ladder's noise to vprop, about 37 times R's 4kTR at
+       1 MHz, most of the loop's estimated jitter.
+     - moderate
+     - The buffer's reference is filtered well below the loop bandwidth and its input pair sized for
+       noise. The sequencer's first count waits for that filter after power-up.
+     - rows lpf_vcm_noise and lpf_ref_settle (lpf bench, every corner)
+   * - 45
+     - The settling run at its 5 ps step was not converged: the default charge tolerance exceeds the
+       charge of a femtofarad node, and the run drifted 1.5 ps from a 2 ps run in 20 cycles.
+     - moderate
+     - The settling and ten-cycle runs carry a charge tolerance of 1e-17 C. The settling run at 5 ps
+       lands within 0.084 ps of the same deck at 2 ps. The ten-cycle run stays at 2 ps, because at
+       5 ps its transistor ring runs at 6.3963 GHz against 6.4011 GHz and its error moves 10 ps.
+     - make step-check at tt_25c, recorded in doc/design_notes.rst
