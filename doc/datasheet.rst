@@ -112,9 +112,10 @@ Control logic
 
 The logic runs on the reference. The fb counter runs on fb_clk and is read as a Gray-coded
 free-running count, so no multi-bit value crosses while it moves. After reset the logic holds vint on
-the vcm tap in band 16 with the PFD disabled, then searches the band, checks its reach, trims the
-proportional and the integral pump and closes the loop. Every count runs over 2048 reference cycles
-and starts 3 us after a change of the hold switch.
+the vcm tap in band 16 with the PFD disabled, waits 16384 reference cycles for the vcm buffer's
+filtered reference, then searches the band, checks its reach, trims the proportional and the integral
+pump and closes the loop. The search, reach and proportional counts run over 2048 reference cycles,
+the two integral counts over 16384, and every count starts 3 us after a change of the hold switch.
 
 .. list-table::
    :header-rows: 1
@@ -197,12 +198,12 @@ and starts 3 us after a change of the hold switch.
    * - 0x4, 0x5
      - KP
      - R/W
-     - 1556
+     - 1353
      - proportional trim constant, low and high byte
    * - 0x6
      - KI
      - R/W
-     - 43
+     - 128
      - integral trim constant
    * - 0x7, 0x8
      - pcode and icode defaults
@@ -218,17 +219,22 @@ and starts 3 us after a change of the hold switch.
      - last count
      - R
      - 0
-     - low and high byte of the last 2048-cycle count
+     - low and high byte of the last count (2048 or 16384 cycles)
    * - 0xE, 0xF
      - D_p, D_i
      - R
      - 0
      - the trim's count differences, saturated at 255
 
-The proportional trim sets pcode = round(KP / D_p) from the counts with cal_up_p and cal_dn_p at
-code 4. The integral trim settles the loop with the default icode, removes half of a 14-cycle test
-charge, counts, adds the whole charge, counts and removes the half again, and sets
-icode = round(KI icode / D_i). Both are limited to 1 to 31, and a difference of zero or less sets
-cal_fail. Lock is declared when the difference of the free-running ref and fb counters stays within
-one count of its first sample for 16 windows of 256 cycles. A change of 2 or more, or vmon flagging
-vint, is loss of lock.
+The proportional trim sets pcode = round(KP / D_p) from the counts with cal_up_p and cal_dn_p at code
+4. The integral trim settles the loop with the default icode for 1024 cycles and opens it, counts at
+the locked vint, adds a 6-cycle test charge at the default icode that moves vint about 15 mV further
+from vcm on the lock's own side (the band's count at the vcm tap gives the side), counts again, removes
+the charge and closes. It sets icode = round(KI icode / D_i), with D_i the second count less the first
+above vcm and the first less the second below it. Both codes are limited to 1 to 31, and a difference
+of zero or less sets cal_fail. KP and KI set the trim's targets of Kprop and omega_n squared at the
+loop's 3.8e7 1/s and 2.4e14 1/s^2 divided by a nominal PFD gain of 1.15, because the calibration
+currents bypass the PFD. Lock is declared when the difference of the free-running ref and fb counters
+stays within one count of its first sample for 16 windows of 256 cycles and a window from the 16th on
+equals the first again, so a steady drift never locks. A change of 2 or more, or vmon flagging vint, is
+loss of lock.
