@@ -357,8 +357,9 @@ Shorter divider and ring runs
    detail runs alone that moved the bandwidth at tt_25c by at most 0.01 MHz, the peaking by 0.003 dB,
    the settling time by 2.5 ns and the omega_n squared error by 0.5 points (model bench). The model
    bench counts six fb periods, as the loop bench does, at the top of its divider sweep. The PFD bench
-   keeps 1 ps, because at 2 ps its largest gain slope moved from 1.21 to 1.27 against a limit of 1.3
-   (pfd bench, tt_25c). The ring bench keeps 1 ps for the specification's range rows.
+   kept 1 ps then, because at 2 ps its largest gain slope, a 2 ps secant, moved from 1.21 to 1.27
+   against a limit of 1.3 (pfd bench, tt_25c). It now runs at 2 ps, with the gain read as a
+   least-squares slope over cycles averaged at each offset. The ring bench keeps 1 ps for the specification's range rows.
 
 Ring operating point at ff_m40c
    With vntol raised to 10 uV in every ring deck, band 17 at ff_m40c found no operating point (trouble
@@ -673,7 +674,9 @@ Lost fb arrival in the plant
    state at the next event instead. A vprop 28 uV off its target shortens the pieces at once, and the
    first dn pulse shrank from 625 to 45 ps. With the plant stopping at a queued arrival (a copy of
    the plant changed for this check only) the same record agrees within 1.4 and 7.2 percent, whether
-   the model starts from the run's vprop or from vcm. The plant is not changed here. At ff_m40c
+   the model starts from the run's vprop or from vcm. The plant now ends each integration piece at a
+   queued arrival (model/plant.py, with a test of the first pulse after a step from a vprop 28 uV off
+   its target, which the old plant fails). At ff_m40c
    the same change moves the model's own step response from lock by 7.0 percent of the step in phase
    and 8.8 percent of its peak in vint, and the settling run there agrees within 4.8 and 10.6 percent
    with the plant as it is and within 2.2 and 5.4 percent with the arrival stop, against 10.4 and
@@ -819,3 +822,19 @@ Operating point at ff_m40c
    with vntol at 100 uV. The bench and charge_slopes now repeat such a run with those options in turn.
    There the proportional pump's largest neighbouring slope is 1.347 at code 10 and 1.313 at code 16,
    between -2 ps and zero, against 1.3.
+
+Integration of the repairs
+--------------------------
+
+Integral pump at its trimmed codes
+   With the cancellation devices at half their switch, the series switches on the DAC bits and the
+   PFD's balanced drivers together, the integral pump's net width at zero phase error is -44.6 ps at
+   icode 7 and -24.1 ps at icode 12, with least-squares slopes of 1.53 and 1.31 over +-10 ps, while
+   the proportional pump reads +0.4 and +1.0 ps and 1.12 (gain_sweep of bench/pfd.py at tt_25c on the
+   merged netlists, run from a short script outside signoff). The up cancellation device at 96 fins,
+   its earlier size, still leaves -29.0 ps and 1.57 at icode 7, so the earlier size no longer cancels
+   the charge either and the devices stay at half their switch. The integral pump carries only 4 to
+   15 uA at these codes through switches and cascodes sized for the proportional pump's 250 uA, so the
+   charge that the switched nodes exchange in each pulse outweighs the timing. In lock this sets a
+   static phase offset of the order of the net width over the slope. The integral pump needs switches
+   and cascodes of its own, sized to its current, which is not done yet.
