@@ -34,6 +34,7 @@ OPTIONS = ".option gminsteps=0 vntol=1e-5"
 # at ff_m40c the transient's operating point fails at some codes, singular at the pumps' cancellation
 # devices, and converges with other options, so such a run is repeated with each of these in turn
 RETRY_OPTIONS = (".option gminsteps=0", ".option gminsteps=0 vntol=1e-4")
+SHUNT = 1e12
 
 # the pump outputs are held through 100 Ohm, because an ideal source right on a capacitive node leaves
 # trapezoidal ringing of several uA in its current that never decays
@@ -199,16 +200,26 @@ def load_circuit(corner, toggles):
 
 
 def run_held(corner, name, body, **settings):
-    """run(), repeated with the next options of RETRY_OPTIONS while the operating point fails."""
+    """run(), repeated with the next options of RETRY_OPTIONS while the operating point fails, and with
+    a shunt on every node once the transient stalls."""
     choices = (OPTIONS,) + RETRY_OPTIONS
-    for number, options in enumerate(choices):
+    number, shunt = 0, ""
+    while True:
         try:
-            return run(corner, name, body.replace(OPTIONS, options), **settings)
+            return run(corner, name, body.replace(OPTIONS, choices[number] + shunt), **settings)
         except SimulationError:
             log = corner.folder / f"{name}.log"
-            if number == len(choices) - 1 or not log.exists() or "Transient op failed" not in log.read_text():
+            text = log.read_text() if log.exists() else ""
+            # the cancellation devices' internal nodes float while their gate is off, and at some codes
+            # the step then collapses; 1 TOhm from every node holds them and moves no current of note
+            if "Timestep too small" in text and not shunt:
+                shunt = f" rshunt={SHUNT:.0e}"
+                note(f"{name} stalled with a timestep too small, repeated with rshunt at {SHUNT:.0e} Ohm")
+                continue
+            if number == len(choices) - 1 or "Transient op failed" not in text:
                 raise
-            note(f"{name} found no operating point with option set {number + 1} of {len(choices)}, repeated")
+            number += 1
+            note(f"{name} found no operating point with option set {number} of {len(choices)}, repeated")
 
 
 def _record(time, value):

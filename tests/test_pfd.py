@@ -397,3 +397,42 @@ def test_branch_overlap_rejects_a_pair_that_never_hands_over():
     with pytest.raises(MeasurementError):
         pfd.branch_overlap(time, trapezoid(time, 400e-12, 40e-12, FULL), np.zeros_like(time), (350e-12, 700e-12),
                            (50e-12, 300e-12))
+
+
+class FolderCorner:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def stalled_run(folder, log_text, bodies, failures=1):
+    def run(corner, name, body, **settings):
+        bodies.append(body)
+        if len(bodies) <= failures:
+            (folder / f"{name}.log").write_text(log_text)
+            raise pfd.SimulationError(f"{name}: ngspice stopped early")
+        return {"body": body}
+    return run
+
+
+def test_run_held_adds_a_shunt_once_the_transient_stalls(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "doAnalyses: TRAN:  Timestep too small", bodies))
+    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"V1 a 0 1\n{pfd.OPTIONS}\n.tran 1p 1n")
+    assert "rshunt=1e+12" not in bodies[0]
+    assert f"{pfd.OPTIONS} rshunt=1e+12" in result["body"]
+
+
+def test_run_held_gives_up_on_a_second_stall(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=5))
+    with pytest.raises(pfd.SimulationError):
+        pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n")
+    assert len(bodies) == 2
+
+
+def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Error: unknown model", bodies))
+    with pytest.raises(pfd.SimulationError):
+        pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n")
+    assert len(bodies) == 1
