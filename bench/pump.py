@@ -268,15 +268,21 @@ def worst_compliance(voltages, curves, center, vdd):
     return ends[low_name][0], vdd - ends[high_name][1], low_name, high_name
 
 
-def dummy_offset(voltages, dummy, center, half_window):
-    """Largest |dummy - output| over the outputs within half_window of center, in volts."""
-    voltages, dummy = _curve(voltages, dummy, "dummy")
+def _window(voltages, center, half_window):
+    """Mask of the points within half_window of center; the curve must cover the whole window."""
     low, high = center - half_window, center + half_window
     if voltages[0] > low + 1e-9 or voltages[-1] < high - 1e-9:
         raise MeasurementError(f"the curve does not cover {low:.4g} V to {high:.4g} V")
     inside = (voltages >= low - 1e-9) & (voltages <= high + 1e-9)
     if np.count_nonzero(inside) < 3:
         raise MeasurementError("fewer than three points lie in the window")
+    return inside
+
+
+def dummy_offset(voltages, dummy, center, half_window):
+    """Largest |dummy - output| over the outputs within half_window of center, in volts."""
+    voltages, dummy = _curve(voltages, dummy, "dummy")
+    inside = _window(voltages, center, half_window)
     return float(np.max(np.abs(dummy[inside] - voltages[inside])))
 
 
@@ -284,12 +290,7 @@ def source_sink_pct(voltages, source, sink, center, half_window):
     """Largest |source - sink| over their mean, in percent, over outputs within half_window of center."""
     voltages, source = _curve(voltages, source, "source current")
     _, sink = _curve(voltages, sink, "sink current")
-    low, high = center - half_window, center + half_window
-    if voltages[0] > low + 1e-9 or voltages[-1] < high - 1e-9:
-        raise MeasurementError(f"the curves do not cover {low:.4g} V to {high:.4g} V")
-    inside = (voltages >= low - 1e-9) & (voltages <= high + 1e-9)
-    if np.count_nonzero(inside) < 3:
-        raise MeasurementError("fewer than three points lie in the window")
+    inside = _window(voltages, center, half_window)
     source, sink = np.abs(source[inside]), np.abs(sink[inside])
     mean = (source + sink) / 2
     if np.any(mean <= 0):
