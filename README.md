@@ -108,31 +108,44 @@ reference cycle: the PFD, pumps, bias, filter and monitor as transistors, the ri
 phase integrator fitted to a transistor ring run at the corner. `make plots` draws them from the
 lock_transient.csv of each run folder, with tools/plots.py.
 
-## The two-run form
+## The loop bench
 
-20 ns of the whole transistor deck costs about 280 to 320 s of CPU in the CI run, so a transistor run
-from the 625 ps step through its settling would take six to seven hours a corner. The loop bench therefore runs
-two runs side by side, each with one ngspice thread, after its block runs:
+The loop bench is the second role of the model bench's script (`python3 -m bench.model_bench
+--loop`). For N = 16 it measures the ring in the bands that the trim visits (the chosen band at 15
+vint points and 9 vprop points), the pumps, the vcm buffer, the hold switch and the dividers, runs the
+model's trim on those tables, measures the PFD's gain at the trimmed codes, and presets the transistor
+runs with the trim's band, icode, pcode and locked vint. No code or target of the bench is a constant
+of its own. 20 ns of the whole transistor deck costs about 300 s of CPU, so a transistor run from the
+625 ps step through its settling would take six to seven hours a corner, and two runs serve, side by
+side with the divider counts, one ngspice thread each:
 
-- Ten reference cycles on transistors alone, started in lock from an operating point with vint and
-  vprop held by sources, and then with the reference stepped by 300 ps. Ring edges are counted in
-  every fb period (loop.count_error is the worst difference from 16). loop.correction_sign is 1 only
-  when the vint change over the ten cycles lies within a factor of 2 of 10 Ii e / Ci from the measured
-  errors, and the error after ten cycles within a factor of 2 of the model's at that corner
-  (loop.integral_ratio, loop.proportional_ratio). No drift is extrapolated. loop.power_mw is the IP's
-  supply with the buffer and its 10 fF load.
+- Ten reference cycles on transistors alone, started from an operating point with vint and vprop
+  held by sources, with the PFD held off for 20 ns after the supply ramp. The run stops there, reads
+  the fb edges and the ring's frequency, sets the reference to the ring's own fb period, and resumes,
+  so it starts in lock. After six warm cycles the reference is stepped by 300 ps. Ring edges are
+  counted in every fb period (loop.count_error is the worst difference from 16). loop.correction_sign
+  is 1 only when the vint change over the ten cycles lies within a factor of 2 of 10 Ii e / Ci from
+  the measured errors, and the error after ten cycles within a factor of 2 of the model's at that
+  corner (loop.integral_ratio, loop.proportional_ratio). vint is averaged over whole ring periods,
+  and no drift is extrapolated. loop.power_mw is the IP's supply with the buffer and its 10 fF load.
+  The run keeps a 2 ps maximum step, because its transistor ring is not converged at 5 ps.
 - The settling run holds the PFD, both pumps, the bias, the filter and the monitor on transistors,
-  with the ring and dividers as a phase integrator fitted to a transistor ring run at the corner (Kvi
-  quadratic over the vint window, Kvp over +-0.2 V) and the varactors' fitted capacitance on vint and
-  vprop. It starts 625 ps from lock and stops once the error has settled within 2 ps and held for
-  32 cycles. loop.lock_error_ps is the largest error over those 32 cycles and loop.offset_ps their median.
-  It runs with a 5 ps maximum step, and with 3 ps where ngspice stalls at 5 ps (ff_m40c). Where no
-  operating point converges (ff_m40c) it starts with uic from the operating point found with vint and
-  vprop held. The model starts from the run's own vint and vprop a quarter period before the first
-  counted edge, and its phase and vint responses to the same step are compared with the run's
-  (loop.agreement_pct).
+  with the ring and dividers as a phase integrator that reads the chosen band's tables of frequency
+  against vint and vprop, and the varactors' charge on vint and vprop. It starts from the same held
+  operating point with uic, keeps the PFD off for 20 ns, applies the 625 ps step against fb at enable,
+  and stops once the error has settled within 2 ps and held for 32 cycles. loop.lock_error_ps is the
+  largest error over those 32 cycles and loop.offset_ps their median. It runs with chgtol at 1e-17 C
+  and a 5 ps maximum step, and with 3 ps where ngspice stalls at 5 ps. The model's own time-stepped
+  loop, on the same tables and codes, starts from the run's vint and vprop at enable, and its phase
+  and vint responses are compared with the run's (loop.agreement_pct, the larger of the two, each as
+  a share of the model's peak change).
 - The transistor dividers are driven by the transistor ring at band 0 with vint at vhi and at band 31
   with vint at vlo, in every mode, each printing loop.count_error.
+
+`make step-check` runs the first 80 ns of the settling deck and of the ten-cycle deck at tt_25c at
+5 ps and at 2 ps. The settling deck at 5 ps lands within 0.084 ps and 0.0007 mV of the 2 ps run; the
+ten-cycle deck at 5 ps runs its ring at 6.3963 GHz against 6.4011 GHz and moves its error by 10 ps, so
+it stays at 2 ps (step-check at tt_25c, schematic).
 
 ## Setting up and running
 
@@ -148,10 +161,12 @@ make signoff    # builds, then runs `signoff run signoff/athryn.toml` and prints
 ```
 
 Both commands create a virtual environment under build/ with numpy, scipy, matplotlib, pytest,
-control and cocotb from requirements.txt. `make rtl` synthesises the logic for the ASAP7 cells at the
+control and cocotb from requirements.txt, and install the project's bench and model packages into it
+in editable form (pyproject.toml). signoff starts each bench as `python3 -m bench.NAME` from the
+project's root. `make rtl` synthesises the logic for the ASAP7 cells at the
 slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
 rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
-bench at tt_25c, which no row reads. `make plots` redraws the PNG files under doc/plots from the runs
+bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children. On this 8-core machine the last CI run on a clean clone ended SIGNOFF
@@ -164,7 +179,7 @@ step), and the pfd bench about 630 a corner.
 | spice/ | one subcircuit a file: pfd, cpump, lpf, vmon, bias, ring_stage, cap_array, ring, div2, tspc_dff, div789, buffer and the analog top athryn |
 | rtl/ | the control logic, one SystemVerilog module a file, top athryn_ctrl |
 | model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
-| bench/ | Python command benches (ring, pump, lpf, divider, pfd, model, loop, logic) and the measurement code |
+| bench/ | Python command benches (ring, pump, lpf, divider, pfd, model_bench with its loop role, logic), the transistor loop runs and the measurement code |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | known-answer tests, the cocotb bench and reset test under tests/logic, block tables and maps in tests/cases, planted faults in tests/faults |
 | tools/ | the netlist rule check, the case generator, the plot script and the phase-error reader |
