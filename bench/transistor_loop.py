@@ -42,7 +42,9 @@ TEN_STEPS = (2e-12,)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-MAX_CYCLES = 640
+# 640 ns holds the trimmed loop's settling in the earlier runs (493 ns at tt_25c, 440 ns at ff_m40c) and
+# 32 held cycles; a run that has not settled and held by then fails, and keeps CI inside its time
+MAX_CYCLES = 256
 CPU_SPAN = 20e-9
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]
