@@ -422,12 +422,12 @@ def test_run_held_adds_a_shunt_once_the_transient_stalls(monkeypatch, tmp_path):
     assert f"{pfd.OPTIONS} rshunt=1e+12" in result["body"]
 
 
-def test_run_held_gives_up_on_a_second_stall(monkeypatch, tmp_path):
+def test_run_held_gives_up_on_a_third_stall(monkeypatch, tmp_path):
     bodies = []
     monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=5))
     with pytest.raises(pfd.SimulationError):
-        pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n")
-    assert len(bodies) == 2
+        pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n 0 2e-12")
+    assert len(bodies) == 3
 
 
 def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
@@ -436,3 +436,11 @@ def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
     with pytest.raises(pfd.SimulationError):
         pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n")
     assert len(bodies) == 1
+
+
+def test_run_held_halves_the_step_on_a_second_stall(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=2))
+    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 3.6e-08 0 2e-12\n.end")
+    assert ".tran 1p 3.6e-08 0 2e-12" in bodies[1]
+    assert ".tran 1p 3.6e-08 0 1e-12" in result["body"] and "rshunt=1e+12" in result["body"]
