@@ -35,8 +35,11 @@ the corner. It holds the trim arithmetic that the logic is checked against.
 
 Each figure below names its source and its run. Schematic figures come from the transistor benches
 with estimated wire loads, and no figure comes from an extracted layout, because nothing analog is
-drawn. Model figures come from the loop model fed by block runs at the same corner. The runs are
-`signoff sim signoff/athryn.toml BENCH --corner C` of the committed benches, one corner at a time.
+drawn. Model figures come from the loop model fed by block runs at the same corner. The figures are
+those of a `make signoff` run on a clean clone of the repaired design, which was stopped before its
+loop benches ended, so the settling figures and the ff_m40c model and loop figures of the repaired
+design are missing here (the ring and lpf figures come from an earlier, equally stopped run of the
+same netlists). Everything that is not met stands in signoff/pending with its reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
@@ -44,53 +47,53 @@ drawn. Model figures come from the loop model fed by block runs at the same corn
 | range_high, ring.fmax_ghz | at least 7.2 GHz | 11.436 | 8.442 | 15.191 | schematic, ring bench |
 | band_overlap, ring.overlap_ratio | at least 0.333 | 2.866 | 3.094 | 2.774 | schematic, ring bench |
 | range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.359 | 8.369 | 15.116 | schematic, ring bench, wire_scale = 2 |
-| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.73, 7.80, 7.70 | 7.73, 7.58, 7.48 | 7.68, 7.53, 7.62 | model, model bench |
-| peaking, model.peaking_db | at most 1.5 dB | 0.87, 0.85, 0.85 | 0.94, 1.01, 0.98 | 0.96, 0.93, 0.82 | model, model bench |
-| settling, model.settle_ns | at most 1000 ns | 658, 653, 655 | 625, 595, 625 | 603, 628, 683 | model, model bench |
+| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.72, 8.08, 7.95 | 7.89, 8.14, 8.18 | not run to its end | model, model bench |
+| peaking, model.peaking_db | at most 1.5 dB | 1.20, 1.13, 1.20 | 1.13, 1.11, 1.24 | not run to its end | model, model bench |
+| settling, model.settle_ns | at most 1000 ns | 513, 530, 515 | 535, 530, 483 | not run to its end | model, model bench |
 | jitter, model.rj_ps | at most 5 ps | not built | not built | not built | |
 | reference_spur | at most -35 dBc | not built | not built | not built | |
 | duty_cycle | 47 to 53% | not built | not built | not built | |
-| lock_typical, loop.lock_error_ps | at most 10 ps | 5.55 | | | schematic, loop bench, settling run |
-| lock_every_corner, loop.lock_error_ps | at most 10 ps | 5.55 | 1.38 | 2.52 | schematic, loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | 0 (8 counts) | 0 (8 counts) | 0 (8 counts) | schematic, loop bench, ten-cycle and divider runs |
-| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench, ten-cycle run |
-| model_agreement, loop.agreement_pct | at most 20% | 10.8 | 19.0 | 30.7 (unmet) | schematic and model, loop bench |
-| power, loop.power_mw | at most 12 mW | 2.48 | | | schematic, loop bench, ten-cycle run |
-| logic_bench, logic.failures | at most 0 | 0 of 27 cases | | | logic bench (cocotb around the model) |
+| lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | not settled (69 ps at cycle 156) | not settled (46 ps at cycle 156) | not run | schematic, loop bench, settling run |
+| lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | not run | schematic, loop bench, ten-cycle and divider runs |
+| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | not run | schematic, loop bench, ten-cycle run |
+| model_agreement, loop.agreement_pct | at most 20% | not computed | not computed | not run | schematic and model, loop bench |
+| power, loop.power_mw | at most 12 mW | 2.51 | | | schematic, loop bench, ten-cycle run |
+| logic_bench, logic.failures | at most 0 | 0 of 31 cases | | | logic bench (cocotb around the model) |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
 
-The loop figures are from the loop bench in the CI run of `make signoff`. The static offset
-(loop.offset_ps) is +5.01 ps at tt_25c, -1.13 ps at ss_125c and +1.73 ps at ff_m40c, and the ten-cycle
-integral and proportional ratios are 0.88 and 1.04, 0.86 and 0.89, and 0.98 and 0.84. At ff_m40c the
-settling run finds no operating point of its own, so it starts with uic from the operating point found
-with vint and vprop held, and it runs at a 3 ps maximum step because ngspice stalls at 5 ps there.
-The model figures are those of the model bench in the CI run of `make signoff`, after the trim
-that the logic chooses. The logic bench figures are from
-`signoff sim signoff/athryn.toml logic` after the plant fix described in doc/design_notes.rst.
-The flow rows of the logic, the noise estimate, the spur bench and the duty bench are not built and
-stand in signoff/pending with every other figure that is not met.
+The model bench trims band 20, 14 and 10 at tt_25c (icode 11, 6, 5 and pcode 16, 14, 12 for N = 14,
+16 and 18) and measures the PFD's gain there at 1.34, 1.62 and 1.75 for the integral pump and 1.12 to
+1.13 for the proportional pump. The loop bench's own trim picks band 14, icode 6 and pcode 14 at
+tt_25c and band 6, icode 9 and pcode 12 at ss_125c, and its transistor runs start from those. The
+integral pump's net width at zero phase error at its trimmed codes (about -45 ps at icode 7) holds the
+settling run far from lock, as signoff/pending and doc/design_notes.rst describe.
 
 Rows of the project's own configuration, also judged at every corner:
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
-| pump_dummy_offset, pump.dummy_offset_mv | at most 1 mV | 0.315 | 0.457 | 0.246 | schematic, pump bench |
-| pump_after_pulse, pump.after_pulse_fc | at most 0.05 fC | 0.003 | 0.015 | 0.001 | schematic, pump bench |
-| pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.122 | 0.150 | 0.105 | schematic, pump bench |
-| pump_compliance_headroom, pump.compliance_headroom_v | at most 0.18 V | 0.130 | 0.165 | 0.108 | schematic, pump bench |
-| pfd_pulse_difference, pfd.pulse_difference_ps (integral, proportional) | at most 5 ps | 2.96, 1.53 | 1.04, 0.69 | 3.14, 1.49 | schematic, pfd bench |
-| pfd_up_pulse, pfd_dn_pulse (integral) | 20 to 55 ps | 34.4, 37.3 | 49.4, 50.5 | 25.6, 28.8 | schematic, pfd bench |
-| pfd_gain_max, pfd.gain_max (integral, proportional) | at most 1.3 | 1.277, 1.223 | 1.233, 1.203 | 1.310 (unmet), 1.261 | schematic, pfd bench |
-| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 9.35 | 14.13 | 6.84 | schematic, pfd bench |
-| pfd_complement, pfd.complement_width_error_ps | at most 5 ps | 2.76 | 5.60 (unmet) | 1.62 | schematic, pfd bench |
-| lpf_vcm_shift, lpf.vcm_shift_pct | at most 1% | 0.273 | 0.792 | 0.159 | schematic, lpf bench |
-| lpf_vcm_rout, lpf.vcm_rout_ohm | at most 30 Ohm | 3.82 | 12.58 | 1.83 | schematic, lpf bench |
-| lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0021 | 0.0010 | 0.0049 | schematic, lpf bench |
+| pump_dummy_offset, pump.dummy_offset_mv (8 seeds) | at most 1 mV | 4.84 | 5.67 | 4.70 | schematic, pump bench |
+| pump_dummy_phase_margin, pump.dummy_phase_margin_deg | at least 50 deg | 58.9 | 63.6 | 53.0 | schematic, pump bench |
+| pump_source_sink, pump.source_sink_pct | at most 2% | 1.26 | 3.13 | 0.96 | schematic, pump bench |
+| pump_after_pulse, pump.after_pulse_fc (worst code) | at most 0.05 fC | 0.049 | 0.046 | 0.035 | schematic, pump bench |
+| pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.124 | 0.152 | 0.107 | schematic, pump bench |
+| pump_compliance_headroom, pump.compliance_headroom_v | at most 0.18 V | 0.132 | 0.168 | 0.110 | schematic, pump bench |
+| pfd_gain_slope, pfd.gain_slope (integral codes 3, 7, 12) | 0.8 to 1.3 | 2.27, 1.53, 1.31 | 2.33, 1.57, 1.34 | 2.09, 1.45, 1.27 | schematic, pfd bench |
+| pfd_gain_slope (proportional codes 10, 16, 21) | 0.8 to 1.3 | 1.14, 1.12, 1.12 | 1.15, 1.14, 1.13 | 1.11, 1.09, 1.09 | schematic, pfd bench |
+| pfd_pulse_difference, pfd.pulse_difference_ps (integral, worst code) | at most 5 ps | 126.7 | 130.0 | 115.2 | schematic, pfd bench |
+| pfd_complement, pfd.complement_width_error_ps (worst code pair) | at most 5 ps | 13.3 | 20.3 | 9.14 | schematic, pfd bench |
+| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 8.09 | 12.13 | 6.06 | schematic, pfd bench |
+| lpf_vcm_noise, lpf.vcm_noise_ratio | at most 1 | 0.578 | 0.758 | 0.590 | schematic, lpf bench |
+| lpf_ref_settle, lpf.ref_settle_us | at most 30 us | 6.87 | 10.07 | 4.25 | schematic, lpf bench |
+| lpf_vcm_shift, lpf.vcm_shift_pct | at most 1% | 0.262 | 0.801 | 0.149 | schematic, lpf bench |
+| lpf_vcm_rout, lpf.vcm_rout_ohm | at most 30 Ohm | 3.65 | 12.49 | 1.71 | schematic, lpf bench |
+| lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0042 | 0.0081 | 0.0038 | schematic, lpf bench |
 | lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
-| ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.94 | schematic, ring bench |
+| ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.93 | schematic, ring bench |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
-| trim_kprop, model.kprop_error_pct | -10 to 10% | 2.6, 3.7, 2.5 | -0.5, -3.4, -4.0 | 1.7, 0.2, 3.2 | model, model bench |
-| trim_omega_n2, model.wn2_error_pct | -25 to 25% | -3.3, -3.6, -5.5 | -0.4, 2.7, -2.9 | 7.8, 1.1, -7.6 | model, model bench |
+| trim_kprop, model.kprop_error_pct | -10 to 10% | -3.3, 2.1, -0.7 | -2.0, 1.4, -0.5 | not run to its end | model, model bench |
+| trim_omega_n2, model.wn2_error_pct | -25 to 25% | 28.6, 33.4, 36.5 | 21.9, 26.7, 40.8 | not run to its end | model, model bench |
+| loop_integral_ratio, loop_proportional_ratio | 0.5 to 2 | 0.61, 1.32 | 0.77, 1.22 | not run | schematic, loop bench, ten-cycle run |
 
 ![Ring bands at tt_25c](doc/plots/tuning_tt.png)
 
@@ -103,9 +106,11 @@ with vprop at vcm. The dashed lines mark 5.6, 6.4 and 7.2 GHz.
 
 ![Lock transient at ff_m40c](doc/plots/lock_ff_m40c.png)
 
-The lock transients are the loop bench's settling runs at each corner in the CI run, sampled once a
-reference cycle: the PFD, pumps, bias, filter and monitor as transistors, the ring and dividers as a
-phase integrator fitted to a transistor ring run at the corner. `make plots` draws them from the
+The lock transients are the loop bench's settling runs at each corner in the last complete CI run,
+before the repairs of the pump, the PFD and the loop bench, sampled once a reference cycle: the PFD,
+pumps, bias, filter and monitor as transistors, the ring and dividers as a phase integrator fitted to
+a transistor ring run at the corner. They are not redrawn for the repaired design, whose settling runs
+have not been run to their end. `make plots` draws them from the
 lock_transient.csv of each run folder, with tools/plots.py.
 
 ## The loop bench
@@ -169,10 +174,11 @@ rewrites the block tables in tests/cases/ that the logic bench reads. `make bloc
 bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
-and the CPU time of its children. On this 8-core machine the last CI run on a clean clone ended SIGNOFF
-OPEN and took 2313 s of wall time and 204 CPU minutes, against a budget of 40 minutes and 200. The loop
-bench takes about 1900 to 2600 CPU s a corner, most of it in the settling runs (ff_m40c needs a 3 ps
-step), and the pfd bench about 630 a corner.
+and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
+minutes. No complete CI run of the repaired design was made; in the stopped run the model bench took
+1524 to 1653 CPU s a corner, the pfd bench 1379 to 1416, the pump bench 395 to 473, the logic bench
+960, and the loop bench 560 for its tables and about 1400 for its ten-cycle run before its settling
+run, so the budget is not met (signoff/pending, ci_time).
 
 | Folder | Contents |
 |---|---|
