@@ -60,15 +60,15 @@ Operating point at tt_25c, N = 16
    * - Quantity
      - Value
      - Run
-   * - Band for 6.4 GHz, its vcm frequency
-     - 14, 6.471 GHz
-     - loop bench, ring runs
-   * - Kvi over vcm +- 0.12 V, Kvp over vcm +- 0.2 V
-     - 3.72 GHz/V, 2.81 GHz/V
-     - loop bench, ring run
-   * - Varactor capacitance on vint, on vprop (vlo to vhi)
-     - 243 to 106 fF, 229 to 66 fF
-     - loop bench, ring run
+   * - Band for 6.4 GHz, locked vint
+     - 14, 0.3345 V
+     - loop bench, the trim on its tables
+   * - Kvi at the locked vint, Kvp at vcm
+     - 4.34 GHz/V, 3.19 GHz/V
+     - loop bench, ring tables
+   * - Varactor capacitance on vint, on vprop at the operating point
+     - 190 fF, 143 fF
+     - loop bench, ring tables
    * - Supply sensitivity of the ring, Kvdd
      - 3.96 GHz/V (ss_125c 5.02, ff_m40c 1.52)
      - ring bench
@@ -76,25 +76,31 @@ Operating point at tt_25c, N = 16
      - 1.230 uA (integral), 8.171 uA (proportional)
      - pump bench
    * - Trim codes chosen by the trim on the model (N = 16)
-     - band 14, icode 7, pcode 16
+     - band 14, icode 6, pcode 14
+     - model bench and loop bench
+   * - PFD gain at those codes, integral and proportional pump
+     - 1.62, 1.13
      - model bench
    * - Ring power at 6.4 GHz
      - 1.81 mW
      - ring bench
    * - Pumps and bias power
-     - 0.310 mW
+     - 0.427 mW
      - pump bench
    * - Filter (vcm buffer, ladder) and vmon power
-     - 0.116 mW
+     - 0.234 mW
      - lpf bench
    * - Divider power at 6.4 GHz
      - 0.013 mW
      - divider bench
    * - PFD reset pulse into both pumps' gates
-     - 30.3 ps overlap of up and dn (ss_125c 41.2 ps, ff_m40c 23.3 ps)
+     - 29.1 ps overlap of up and dn (ss_125c 40.3 ps, ff_m40c 21.9 ps)
      - pfd bench
-   * - Loaded current pulses at zero phase error, integral up and dn
-     - 35.7 and 38.0 ps (ss_125c 52.5 and 52.1, ff_m40c 25.7 and 29.1)
+   * - Loaded current pulses at zero phase error, proportional up and dn at pcode 16
+     - 33.7 and 34.2 ps (ss_125c 47.8 and 47.4, ff_m40c 25.3 and 26.3)
+     - pfd bench
+   * - Loaded current pulses at zero phase error, integral up and dn at icode 7
+     - 7.4 and 58.1 ps (ss_125c 18.9 and 71.2, ff_m40c 2.5 and 49.2)
      - pfd bench
    * - Divider delay, ring edge to fb edge
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)
