@@ -202,28 +202,24 @@ def load_circuit(corner, toggles):
 
 def run_held(corner, name, body, **settings):
     """run(), repeated with the next options of RETRY_OPTIONS while the operating point fails, and
-    with a shunt on every node and then half the maximum step while the transient stalls."""
+    with a shunt on every node and half the maximum step once the transient stalls."""
     choices = (OPTIONS,) + RETRY_OPTIONS
-    number, shunt, halved = 0, "", False
+    number, shunt = 0, ""
     while True:
         try:
             return run(corner, name, body.replace(OPTIONS, choices[number] + shunt), **settings)
         except SimulationError:
             log = corner.folder / f"{name}.log"
             text = log.read_text() if log.exists() else ""
-            stalled = "Timestep too small" in text
             # at some codes the step collapses at a reference edge, with the cancellation devices'
-            # internal nodes reported singular; 1 TOhm from every node (0.7 pA at vdd) cures it at
-            # tt_25c, and at ff_m40c a 1 ps step is needed besides
-            if stalled and not shunt:
+            # internal nodes reported singular; 1 TOhm from every node (0.7 pA at vdd) and a 1 ps
+            # step carry the run through at tt_25c and ff_m40c
+            if "Timestep too small" in text and not shunt:
                 shunt = f" rshunt={SHUNT:.0e}"
-                note(f"{name} stalled with a timestep too small, repeated with rshunt at {SHUNT:.0e} Ohm")
-                continue
-            if stalled and not halved:
-                halved = True
                 body = re.sub(r"^(\.tran \S+ \S+ 0 )(\S+)$", lambda match: f"{match[1]}{float(match[2]) / 2:.3g}",
                               body, flags=re.MULTILINE)
-                note(f"{name} stalled again, repeated with half the maximum step")
+                note(f"{name} stalled with a timestep too small, repeated with rshunt at {SHUNT:.0e} Ohm and "
+                     "half the maximum step")
                 continue
             if number == len(choices) - 1 or "Transient op failed" not in text:
                 raise

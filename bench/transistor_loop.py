@@ -42,9 +42,9 @@ TEN_STEPS = (2e-12,)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-# 640 ns holds the trimmed loop's settling in the earlier runs (493 ns at tt_25c, 440 ns at ff_m40c) and
-# 32 held cycles; a run that has not settled and held by then fails, and keeps CI inside its time
-MAX_CYCLES = 256
+# a run that has not settled and held by 400 ns fails; the bound keeps CI inside its 120 minutes while the
+# loop holds a large static offset, and is shorter than the earlier runs' settling (493 ns at tt_25c)
+MAX_CYCLES = 160
 CPU_SPAN = 20e-9
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]

@@ -838,3 +838,14 @@ Integral pump at its trimmed codes
    charge that the switched nodes exchange in each pulse outweighs the timing. In lock this sets a
    static phase offset of the order of the net width over the slope. The integral pump needs switches
    and cascodes of its own, sized to its current, which is not done yet.
+
+Settling run that does not settle
+   In a CI run on a clean clone of the repaired design the settling runs at tt_25c and ss_125c
+   overshot to +91 and +85 ps after the 625 ps step and were still 69 and 46 ps and falling slowly at
+   cycle 156, when the run was stopped. At that pace a run to the earlier bound of 640 cycles costs
+   about 100 CPU minutes a corner and, with the ff_m40c run at 3 ps and the faults after it, would take
+   CI past its 120 minutes. The settling run now ends at 160 cycles (400 ns), which is shorter than the
+   earlier runs' settling (493 ns at tt_25c), so the bound must rise again once the integral pump's
+   net width is mended. The PFD's gain runs that stalled with a timestep too small at 18.5 ns (N = 18
+   at tt_25c, N = 16 and 18 at ff_m40c) complete with rshunt at 1 TOhm and a 1 ps step, tried on the
+   stalled decks outside signoff.

@@ -414,20 +414,21 @@ def stalled_run(folder, log_text, bodies, failures=1):
     return run
 
 
-def test_run_held_adds_a_shunt_once_the_transient_stalls(monkeypatch, tmp_path):
+def test_run_held_adds_a_shunt_and_halves_the_step_once_the_transient_stalls(monkeypatch, tmp_path):
     bodies = []
     monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "doAnalyses: TRAN:  Timestep too small", bodies))
-    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"V1 a 0 1\n{pfd.OPTIONS}\n.tran 1p 1n")
-    assert "rshunt=1e+12" not in bodies[0]
+    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"V1 a 0 1\n{pfd.OPTIONS}\n.tran 1p 3.6e-08 0 2e-12\n.end")
+    assert "rshunt=1e+12" not in bodies[0] and ".tran 1p 3.6e-08 0 2e-12" in bodies[0]
     assert f"{pfd.OPTIONS} rshunt=1e+12" in result["body"]
+    assert ".tran 1p 3.6e-08 0 1e-12" in result["body"]
 
 
-def test_run_held_gives_up_on_a_third_stall(monkeypatch, tmp_path):
+def test_run_held_gives_up_on_a_second_stall(monkeypatch, tmp_path):
     bodies = []
     monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=5))
     with pytest.raises(pfd.SimulationError):
         pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n 0 2e-12")
-    assert len(bodies) == 3
+    assert len(bodies) == 2
 
 
 def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
@@ -437,10 +438,3 @@ def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
         pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 1n")
     assert len(bodies) == 1
 
-
-def test_run_held_halves_the_step_on_a_second_stall(monkeypatch, tmp_path):
-    bodies = []
-    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=2))
-    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 3.6e-08 0 2e-12\n.end")
-    assert ".tran 1p 3.6e-08 0 2e-12" in bodies[1]
-    assert ".tran 1p 3.6e-08 0 1e-12" in result["body"] and "rshunt=1e+12" in result["body"]

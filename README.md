@@ -138,7 +138,8 @@ side with the divider counts, one ngspice thread each:
   with the ring and dividers as a phase integrator that reads the chosen band's tables of frequency
   against vint and vprop, and the varactors' charge on vint and vprop. It starts from the same held
   operating point with uic, keeps the PFD off for 20 ns, applies the 625 ps step against fb at enable,
-  and stops once the error has settled within 2 ps and held for 32 cycles. loop.lock_error_ps is the
+  and stops once the error has settled within 2 ps and held for 32 cycles, or fails at its 160th
+  cycle. loop.lock_error_ps is the
   largest error over those 32 cycles and loop.offset_ps their median. It runs with chgtol at 1e-17 C
   and a 5 ps maximum step, and with 3 ps where ngspice stalls at 5 ps. The model's own time-stepped
   loop, on the same tables and codes, starts from the run's vint and vprop at enable, and its phase
