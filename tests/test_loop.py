@@ -402,16 +402,16 @@ def reference_wave(time_s, settings):
     return VDD / 2 * (1 + np.tanh(40 * np.sin(2 * np.pi * phase))) * (ns > settings["vref_gate"])
 
 
-def test_reference_settings_place_the_edges_and_the_lead():
+def test_reference_settings_place_the_edges_and_the_step():
     first, period = 21.3e-9, 2.502e-9
     settings = loop.reference_settings(first, period, loop.LEAD, first + (loop.WARM - 0.25) * period)
     time_s = np.arange(15e-9, first + 12 * period, 0.5 * PS)
     wave = reference_wave(time_s, settings)
     edges = measure.clean_rises(time_s, wave, VDD / 2, 0.3 * VDD)
-    # the lead brings a thirteenth edge inside the record
+    # the early step brings a thirteenth edge inside the record
     expected = first + period * np.arange(13) - loop.LEAD * (np.arange(13) >= loop.WARM)
     assert edges == pytest.approx(expected, abs=0.2 * PS)
-    # the gate opens and the lead steps in while the wave is low
+    # the gate opens and the step comes in while the wave is low
     for at in (settings["vref_gate"], settings["vref_step"]):
         near = np.abs(time_s * 1e9 - at) < 0.01
         assert np.max(wave[near]) < 1e-9
