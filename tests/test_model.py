@@ -564,3 +564,21 @@ def test_first_pulse_of_a_step_keeps_its_width_with_vprop_just_off_its_target():
     expected = 16 * 1.2e-6 * 625e-12 / 10e-12
     for change in changes:
         assert abs(change) == pytest.approx(expected, rel=0.05)
+
+
+PEAKING_LIMIT_DB = 1.5
+
+
+def test_committed_ss_tables_with_the_netlist_filter_keep_the_peaking():
+    blocks = Blocks.load(CASES / "blocks_ss_125c.json")
+    corner = blocks.data["corner"]
+    filt = copy.deepcopy(blocks.data["filter"])
+    filt.update(filter_from_netlist((ROOT / "spice" / "lpf.sp").read_text(), corner["rfactor"], corner["cfactor"],
+                                    corner.get("wire_scale", 1.0)))
+    blocks = blocks.replaced(filter=filt)
+    for mode in (0, 1, 2):
+        result = trim.calibrate(Plant(blocks, mode))
+        assert not result.cal_fail
+        gains = loop.gains(blocks, mode, result.band, result.icode, result.pcode)
+        _, peaking = loop.response_figures(gains)
+        assert peaking <= PEAKING_LIMIT_DB, f"peaking {peaking:.2f} dB in mode {mode} over {PEAKING_LIMIT_DB} dB"
