@@ -1,3 +1,4 @@
+import concurrent.futures
 import re
 import sys
 
@@ -18,6 +19,8 @@ STEP = 2e-12
 
 # ends and middle of the codes that the trim chooses, integral and proportional
 CODES = ((3, 10), (7, 16), (12, 21))
+# the runs of the code pairs go side by side, so that the bench keeps well inside its time-out
+WORKERS = 3
 PUMPS = ("int", "prop")
 HALVES = ("up", "dn")
 LINES = ("up", "upb", "dn", "dnb")
@@ -633,17 +636,21 @@ def main():
     note(f"pfd at {corner.label()}, ref and fb at 400 MHz through kit inverters, both pumps on every output "
          f"at codes {', '.join(f'{icode} and {pcode}' for icode, pcode in CODES)}")
     try:
-        load, cpu = loads(corner)
-        edges, power, results = {}, [], []
-        for icode, pcode in CODES:
-            rows, full, edge, half_widths, watts, pulse_cpu = measure(corner, icode, pcode)
-            values = figures(rows, corner.vdd)
-            sweep = gain_sweep(corner, icode, pcode)
-            results.append((icode, pcode, rows, full, half_widths, values, sweep))
-            cpu += pulse_cpu + sweep["cpu_s"]
-            power.append(watts)
-            for line in LINES:
-                edges[line] = max(edges.get(line, 0.0), edge[line])
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            loading = pool.submit(loads, corner)
+            runs = [(icode, pcode, pool.submit(measure, corner, icode, pcode),
+                     pool.submit(gain_sweep, corner, icode, pcode)) for icode, pcode in CODES]
+            load, cpu = loading.result()
+            edges, power, results = {}, [], []
+            for icode, pcode, measured, swept in runs:
+                rows, full, edge, half_widths, watts, pulse_cpu = measured.result()
+                values = figures(rows, corner.vdd)
+                sweep = swept.result()
+                results.append((icode, pcode, rows, full, half_widths, values, sweep))
+                cpu += pulse_cpu + sweep["cpu_s"]
+                power.append(watts)
+                for line in LINES:
+                    edges[line] = max(edges.get(line, 0.0), edge[line])
     except (SimulationError, MeasurementError) as error:
         print(str(error).replace("=", " "), file=sys.stderr)
         return 1

@@ -37,14 +37,16 @@ NEVER = 1e6
 
 # maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones;
 # the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by 0.075% (make step-check)
-STEPS = (5e-12, 3e-12, 2e-12)
-TEN_STEPS = (2e-12,)
+# the settling run's maximum step and integration method, each tried where the one before stalls with a
+# timestep too small; at ff_m40c trap stalls at 5 ps on a reference edge, and gear at 5 ps runs on
+STEPS = ((5e-12, "trap"), (5e-12, "gear"), (3e-12, "trap"))
+TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-# a run that has not settled and held by 400 ns fails; the bound keeps CI inside its 120 minutes while the
-# loop holds a large static offset, and is shorter than the earlier runs' settling (493 ns at tt_25c)
-MAX_CYCLES = 160
+# a run that has not settled and held by 640 ns fails; the model settles in 480 to 540 ns, and the bound
+# keeps CI inside its 120 minutes where the loop does not settle
+MAX_CYCLES = 256
 CPU_SPAN = 20e-9
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]
@@ -405,25 +407,27 @@ def reap(process, timeout):
 
 
 def with_steps(label, attempt, steps=STEPS):
-    """attempt(step) at each maximum step in turn, moving on only where ngspice stalls."""
+    """attempt(step, method) at each maximum step and method in turn, moving on only where ngspice stalls."""
     failures = []
-    for step in steps:
+    for index, (step, method) in enumerate(steps):
         try:
-            result = attempt(step)
+            result = attempt(step, method)
         except spicerun.SimulationError as error:
-            failures.append(f"{step * 1e12:.0f} ps: {error}")
-            if "Timestep too small" in str(error) and step != steps[-1]:
-                note(f"{label}: timestep too small with a {step * 1e12:.0f} ps maximum step, started again with "
-                     "the next smaller one")
+            failures.append(f"{step * 1e12:.0f} ps {method}: {error}")
+            if "Timestep too small" in str(error) and index < len(steps) - 1:
+                following, then = steps[index + 1]
+                note(f"{label}: timestep too small with a {step * 1e12:.0f} ps maximum step and {method}, started "
+                     f"again at {following * 1e12:.0f} ps with {then}")
                 continue
             raise spicerun.SimulationError(f"{label}: " + "; ".join(failures)) from None
         result["step"] = step
+        result["method"] = method
         return result
     raise spicerun.SimulationError(f"{label} failed at every maximum step: " + "; ".join(failures))
 
 
-def run_options(step):
-    return f"{OPTIONS}\n.option chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
+def run_options(step, method="trap"):
+    return f"{OPTIONS}\n.option method={method} chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
 
 
 # ten cycles on transistors
@@ -613,7 +617,7 @@ def lock_figures(corner, blocks, preset, ran):
 
 # settling run
 
-def settling_deck(corner, blocks, preset, tstop, step):
+def settling_deck(corner, blocks, preset, tstop, step, method="trap"):
     """PFD, pumps, bias, filter and monitor on transistors; ring and dividers behavioural.
 
     The ring and dividers are one phase integrator in fb cycles that follows the band's
@@ -648,7 +652,7 @@ Rfb fb_source fb 1k
 {varactors}
 .ic v(phase)=-0.25 v(vint)={preset['vint']:.6f} v(vprop)={preset['vprop']:.6f}
 {rest}
-{run_options(step)} {tstop:.6e} uic
+{run_options(step, method)} {tstop:.6e} uic
 """
 
 
@@ -726,11 +730,12 @@ def settling_alignment(data, vdd):
     return placed, lag, fb_period
 
 
-def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=True):
+def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=True, method="trap"):
     """The behavioural settling run, stopped once the error has settled and held."""
     stop = PFD_OFF - T_REF
     tstop = PFD_OFF + (MAX_CYCLES + 4) * T_REF
-    run = PipeRun(corner, f"loop_settling_{step * 1e12:.0f}ps", settling_deck(corner, blocks, preset, tstop, step))
+    label = f"loop_settling_{step * 1e12:.0f}ps" + ("" if method == "trap" else f"_{method}")
+    run = PipeRun(corner, label, settling_deck(corner, blocks, preset, tstop, step, method))
     vdd = corner.vdd
     failure = None
     try:
@@ -871,7 +876,7 @@ def report_settling(corner, blocks, preset, settled):
     note(f"settling run: transistor PFD, pumps, bias, filter and monitor, behavioural ring and dividers on the "
          f"band's tables, from the held operating point with uic; dummy less out {settled['dummy'][0] * 1e3:.2f} and "
          f"{settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at {settled['enable'] * 1e9:.3f} ns; "
-         f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step in {settled['cpu_s']:.0f} s "
+         f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step with {settled['method']} in {settled['cpu_s']:.0f} s "
          f"of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope {settled['slope'] * 1e12:.4f} ps a cycle "
          f"over the last {HELD_CYCLES}")
     figure("settling_step_ps", settled["step"] * 1e12)
@@ -929,8 +934,8 @@ def run(corner, blocks, result, preset):
             if counted:
                 report_dividers(counted)
             return failures
-        settling = pool.submit(with_steps, "settling run", lambda step: settling_run(corner, blocks, preset, step))
-        ten = pool.submit(with_steps, "ten-cycle run", lambda step: ten_cycle_run(corner, blocks, preset, step),
+        settling = pool.submit(with_steps, "settling run", lambda step, method: settling_run(corner, blocks, preset, step, method=method))
+        ten = pool.submit(with_steps, "ten-cycle run", lambda step, _: ten_cycle_run(corner, blocks, preset, step),
                           TEN_STEPS)
 
         ran = outcome(ten, "ten-cycle run", failures)
@@ -1013,7 +1018,7 @@ def step_check(corner, blocks, preset):
             figure(f"{name}_vint_difference_mv", vint * 1e3)
             figure(f"{name}_cpu_s", cpu)
             figure(f"{name}_reference_cpu_s", cpu_reference)
-            used = STEPS[0] if deck == "settling" else TEN_STEPS[0]
+            used = (STEPS if deck == "settling" else TEN_STEPS)[0][0]
             if used == step and phase > TOLERANCE / 10:
                 failures.append(f"{deck}: the {step * 1e12:.0f} ps run is {phase * 1e12:.3f} ps from the "
                                 f"{reference * 1e12:.0f} ps run, over a tenth of the settling tolerance")

@@ -849,3 +849,16 @@ Settling run that does not settle
    net width is mended. The PFD's gain runs that stalled with a timestep too small at 18.5 ns (N = 18
    at tt_25c, N = 16 and 18 at ff_m40c) complete with rshunt at 1 TOhm and a 1 ps step, tried on the
    stalled decks outside signoff.
+
+Settling run stalled at ff_m40c
+   The settling run at ff_m40c stalls with a timestep too small on the reference node between 84 and
+   130 ns at a 5 ps maximum step with the trapezoidal method, and its fallback at 3 ps cost about
+   3200 s of CPU, which set CI's wall time. The stalled deck run outside signoff on the committed
+   ff_m40c tables stalled as well with rshunt at 1 TOhm and with 2 fF on the reference node, and ran
+   its 80 cycles with gear at 5 ps in 991 s of CPU. The run now tries gear at 5 ps before 3 ps where
+   trap stalls. The bound is 256 cycles again, since the model settles in 480 to 540 ns.
+
+PFD bench time
+   The PFD bench's three pairs of codes ran one after another, 26 minutes of wall time at tt_25c
+   against its 30-minute limit in a CI run. They now run side by side.
+

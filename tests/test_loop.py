@@ -423,3 +423,29 @@ def test_reference_settings_without_a_step():
     edges = measure.clean_rises(time_s, reference_wave(time_s, settings), VDD / 2, 0.3 * VDD)
     assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, loop.T_REF), abs=0.2 * PS)
     assert edges[0] == pytest.approx(21.3e-9, abs=0.2 * PS)
+
+
+def test_a_stalled_settling_run_moves_on_to_the_next_step_and_method():
+    tried = []
+
+    def attempt(step, method):
+        tried.append((step, method))
+        if method == "trap" and step == 5e-12:
+            raise loop.spicerun.SimulationError("ngspice reported 'Timestep too small; time = 9.5e-08'")
+        return {}
+
+    result = loop.with_steps("settling run", attempt)
+    assert tried == [(5e-12, "trap"), (5e-12, "gear")]
+    assert (result["step"], result["method"]) == (5e-12, "gear")
+
+
+def test_a_settling_run_that_fails_otherwise_is_not_tried_again():
+    tried = []
+
+    def attempt(step, method):
+        tried.append((step, method))
+        raise loop.spicerun.SimulationError("ngspice stopped early (exit 1)")
+
+    with pytest.raises(loop.spicerun.SimulationError, match="exit 1"):
+        loop.with_steps("settling run", attempt)
+    assert tried == [(5e-12, "trap")]
