@@ -38,8 +38,9 @@ NEVER = 1e6
 # maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones;
 # the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by 0.075% (make step-check)
 # the settling run's maximum step and integration method, each tried where the one before stalls with a
-# timestep too small; at ff_m40c trap stalls at 5 ps on a reference edge, and gear at 5 ps runs on
-STEPS = ((5e-12, "trap"), (5e-12, "gear"), (3e-12, "trap"))
+# timestep too small; trap at 5 ps stalls on a reference edge at ff_m40c, and gear at 5 ps runs on there
+# and lies closer to trap at 2 ps at tt_25c
+STEPS = ((5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap"))
 TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
@@ -995,7 +996,8 @@ def step_check(corner, blocks, preset):
     with concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS) as pool:
         runs = {("ten-cycle", 2e-12): pool.submit(ten_cycle_run, corner, blocks, preset, 2e-12, CHECK_SPAN)}
         for step in CHECK_STEPS:
-            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False)
+            method = STEPS[0][1] if step == STEPS[0][0] else "trap"
+            runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False, method)
             if ("ten-cycle", step) not in runs:
                 runs["ten-cycle", step] = pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
         results = {key: future.result() for key, future in runs.items()}

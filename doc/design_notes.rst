@@ -855,8 +855,11 @@ Settling run stalled at ff_m40c
    130 ns at a 5 ps maximum step with the trapezoidal method, and its fallback at 3 ps cost about
    3200 s of CPU, which set CI's wall time. The stalled deck run outside signoff on the committed
    ff_m40c tables stalled as well with rshunt at 1 TOhm and with 2 fF on the reference node, and ran
-   its 80 cycles with gear at 5 ps in 991 s of CPU. The run now tries gear at 5 ps before 3 ps where
-   trap stalls. The bound is 256 cycles again, since the model settles in 480 to 540 ns.
+   its 80 cycles with gear at 5 ps in 991 s of CPU. Over the first 80 ns at tt_25c on the committed
+   tables, gear at 5 ps lies 0.040 ps of phase error and 4.4 uV of vint from trap at 2 ps, and trap at
+   5 ps 0.116 ps and 1.5 uV, for 317 s of CPU against 259 s (runs outside signoff). The settling run
+   now uses gear at 5 ps, and trap at 5 ps and then 3 ps where it stalls. The bound is 256 cycles
+   again, since the model settles in 480 to 540 ns.
 
 PFD bench time
    The PFD bench's three pairs of codes ran one after another, 26 minutes of wall time at tt_25c

@@ -141,8 +141,8 @@ side with the divider counts, one ngspice thread each:
   and stops once the error has settled within 2 ps and held for 32 cycles, or fails at its 256th
   cycle. loop.lock_error_ps is the
   largest error over those 32 cycles and loop.offset_ps their median. It runs with chgtol at 1e-17 C
-  and a 5 ps maximum step with the trapezoidal method. Where ngspice stalls with a timestep too
-  small it runs again with gear at 5 ps, and then with trap at 3 ps. The model's own time-stepped
+  and a 5 ps maximum step with gear integration. Where ngspice stalls with a timestep too small
+  it runs again with trap at 5 ps, and then with trap at 3 ps. The model's own time-stepped
   loop, on the same tables and codes, starts from the run's vint and vprop at enable, and its phase
   and vint responses are compared with the run's (loop.agreement_pct, the larger of the two, each as
   a share of the model's peak change).
