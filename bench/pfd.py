@@ -109,10 +109,10 @@ def control_lines(vdd, icode=INT_CODE, pcode=PROP_CODE):
 def pump_copy(tag, up, upb, dn, dnb, vint="{vdd/2}", vprop="{vdd/2}"):
     """Bias and both pumps as in the analog top, on one set of steering lines, outputs held at vint and vprop."""
     lines = [f"Xbias_{tag} bias_en iref_i_{tag} iref_p_{tag} vdd_pump 0 bias"]
-    for pump, cal, level in (("int", "i", vint), ("prop", "p", vprop)):
+    for pump, cal, level, cell in (("int", "i", vint, "cpump_int"), ("prop", "p", vprop, "cpump")):
         codes = " ".join(f"{pump[0]}code{k}" for k in range(5))
         lines += [f"Xpump_{pump}_{tag} {up} {upb} {dn} {dnb} cal_up_{cal} cal_dn_{cal} {codes} "
-                  f"iref_{cal}_{tag} out_{pump}_{tag} vdd_pump 0 cpump",
+                  f"iref_{cal}_{tag} out_{pump}_{tag} vdd_pump 0 {cell}",
                   f"Vout_{pump}_{tag} hold_{pump}_{tag} 0 {level}",
                   f"Rout_{pump}_{tag} hold_{pump}_{tag} out_{pump}_{tag} {HOLD:g}",
                   f"Cw_out_{pump}_{tag} out_{pump}_{tag} 0 {WIRE}",

@@ -15,6 +15,7 @@ DAC_CODES = (1, 2, 4, 8, 16, 31)
 INT_CODES = (3, 7, 12)
 PROP_CODES = (10, 16, 21)
 PUMPS = ("int", "prop")
+CELLS = {"int": "cpump_int", "prop": "cpump"}
 HALVES = ("source", "sink")
 TOLERANCE = 0.05
 WINDOW = 0.12
@@ -74,7 +75,7 @@ def logic(high, supply):
 def pump_block(tag, steering, codes, outputs, wire, supply, cells=None):
     """Bias and both pumps as in the analog top, with static lines from sources.
 
-    cells maps a pump to the name of a copy of cpump and the nodes of its extra ports.
+    cells maps a pump to the name of a copy of its cell and the nodes of its extra ports.
     """
     cells = cells or {}
     lines = static_line(f"en_{tag}", supply, wire)
@@ -87,7 +88,7 @@ def pump_block(tag, steering, codes, outputs, wire, supply, cells=None):
             lines += static_line(bit, logic((codes[pump] >> k) & 1, supply), wire)
             bits.append(bit)
         reference = f"iref_{pump[0]}_{tag}" if pump == "int" else f"iref_pump_{tag}"
-        cell, extra = cells.get(pump, ("cpump", ""))
+        cell, extra = cells.get(pump, (CELLS[pump], ""))
         lines.append(f"X{pump}_{tag} {steering} cal_{tag} cal_{tag} {' '.join(bits)} "
                      f"{reference} out_{pump}_{tag} vdd 0 {extra} {cell}".replace("  ", " "))
         lines.append(f"vm_{pump}_{tag} {outputs} out_{pump}_{tag} 0")
@@ -431,10 +432,11 @@ def loop_gain_run(corner, name, codes, up, dn, level):
     A 1 kH choke closes the loop for the operating point, and 1 F carries the test signal onto the
     gate above a few hertz, so one .ac gives the loop gain as minus the dummy's response.
     """
-    source = cell_lines(corner, "cpump")
-    copies = open_loop(source, "cpump_open")
+    copies = []
+    for pump in PUMPS:
+        copies += open_loop(cell_lines(corner, CELLS[pump]), f"{CELLS[pump]}_open")
     wire = wire_load(corner)
-    cells = {pump: ("cpump_open", f"sense_{pump} dummy_{pump}") for pump in PUMPS}
+    cells = {pump: (f"{CELLS[pump]}_open", f"sense_{pump} dummy_{pump}") for pump in PUMPS}
     lines = copies + [f"vpump vdd 0 {corner.vdd}", f"vsweep sweep 0 {level:.6g}"]
     lines += static_slice("a", up, dn, codes, wire, cells)
     for pump in PUMPS:
@@ -500,7 +502,7 @@ def seed_offsets(corner, pairs, voltages, name="pump_seed"):
     Every device of both pumps carries its own threshold shift; each seed draws the integral pump's
     devices first, then the proportional pump's.
     """
-    source = cell_lines(corner, "cpump")
+    sources = {pump: cell_lines(corner, CELLS[pump]) for pump in PUMPS}
     low, high, count = sweep_grid(voltages)
     center = (low + high) / 2
     half_window = (high - low) / 2
@@ -509,7 +511,7 @@ def seed_offsets(corner, pairs, voltages, name="pump_seed"):
         rng = np.random.default_rng(seed)
         copies = []
         for pump in PUMPS:
-            copies += mismatched(source, f"cpump_{pump}_{seed}", rng)
+            copies += mismatched(sources[pump], f"cpump_{pump}_{seed}", rng)
         cells = {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}
         for code_int, code_prop in pairs:
             codes = {"int": code_int, "prop": code_prop}

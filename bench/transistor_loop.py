@@ -240,7 +240,7 @@ def core_blocks(clock):
     codes_i = " ".join(f"icode{i}" for i in range(5))
     codes_p = " ".join(f"pcode{i}" for i in range(5))
     return "\n".join([
-        f"Xpump_int up upb dn dnb cal_up_i cal_dn_i {codes_i} iref_i vint vdd_ip 0 cpump",
+        f"Xpump_int up upb dn dnb cal_up_i cal_dn_i {codes_i} iref_i vint vdd_ip 0 cpump_int",
         f"Xpump_prop up upb dn dnb cal_up_p cal_dn_p {codes_p} iref_p vprop vdd_ip 0 cpump",
         "Xbias vdd_ip iref_i iref_p vdd_ip 0 bias",
         "Xlpf vint vprop hold0 hold1 vlo vhi vdd_ip 0 lpf",

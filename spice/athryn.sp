@@ -4,7 +4,7 @@
 
 * phase detector and pumps
 Xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
-Xpump_int up upb dn dnb cal_up_i cal_dn_i icode0 icode1 icode2 icode3 icode4 iref_i vint vdd vss cpump
+Xpump_int up upb dn dnb cal_up_i cal_dn_i icode0 icode1 icode2 icode3 icode4 iref_i vint vdd vss cpump_int
 Xpump_prop up upb dn dnb cal_up_p cal_dn_p pcode0 pcode1 pcode2 pcode3 pcode4 iref_p vprop vdd vss cpump
 Xbias vdd iref_i iref_p vdd vss bias
 

@@ -352,6 +352,25 @@ def test_cell_lines_needs_one_whole_subcircuit(tmp_path, text):
         pump.cell_lines(write_cells(tmp_path, text), "cpump")
 
 
+def test_cell_lines_tells_the_two_pumps_apart(tmp_path):
+    integral = CELL.replace("cpump", "cpump_int").replace("nfin=16", "nfin=2")
+    for text in (CELL + integral, integral + CELL):
+        netlist = write_cells(tmp_path, text)
+        assert pump.cell_lines(netlist, "cpump")[1].split()[-3] == "nfin=16"
+        assert pump.cell_lines(netlist, "cpump_int")[1].split()[-3] == "nfin=2"
+
+
+def test_pump_block_puts_each_pump_on_its_own_cell():
+    lines = pump.pump_block("t", "up upb dn dnb", {"int": 7, "prop": 16}, "hold", "0.15f", "0.7")
+    cells = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("X")}
+    assert cells == {"Xbias_t": "bias", "Xint_t": "cpump_int", "Xprop_t": "cpump"}
+    copies = pump.pump_block("t", "up upb dn dnb", {"int": 7, "prop": 16}, "hold", "0.15f", "0.7",
+                             {"int": ("cpump_int_open", "sense_int dummy_int")})
+    named = {line.split()[0]: line.split()[-3:] for line in copies if line.startswith("X")}
+    assert named["Xint_t"] == ["sense_int", "dummy_int", "cpump_int_open"]
+    assert named["Xprop_t"][-1] == "cpump"
+
+
 class FixedDraw:
     """Stands in for a generator: every draw is 2 sigma."""
 
