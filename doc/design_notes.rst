@@ -849,3 +849,60 @@ Settling run that does not settle
    net width is mended. The PFD's gain runs that stalled with a timestep too small at 18.5 ns (N = 18
    at tt_25c, N = 16 and 18 at ff_m40c) complete with rshunt at 1 TOhm and a 1 ps step, tried on the
    stalled decks outside signoff.
+
+Integral pump's own steering path
+---------------------------------
+
+Cause
+   Both pumps were instances of cpump, so the integral pump at 4 to 15 uA switched its current
+   through the steering path of the proportional pump's 250 uA. The charge that the switched nodes
+   and the cascodes exchange with out on each PFD pulse was then a large part of the integral pump's
+   pulse charge. Its net width at zero phase error read -24 to -113 ps over the trimmed codes and its
+   gain 1.3 to 2.3, which in lock is a static phase offset of tens of ps.
+
+Fix
+   The integral pump is now a cell of its own, cpump_int in spice/cpump_int.sp, with the same ports,
+   mirrors, DACs and dummy amplifier as cpump. A subcircuit parameter on cpump was not used, because
+   the netlist check reads the cell name of an instance that passes a parameter as a net. Every device
+   of the steering path is an eighth of the proportional pump's, so its charge per pulse falls about
+   as the integral pump's unit current, 1.23 uA against 8.17 uA at tt_25c (pump bench). The replicas of the series
+   switch and the DAC cascode in the reference diode, the sink copy and the sink diode shrink with
+   them, so the mirrors keep their drain voltages.
+
+   ==========================================  =====  =========
+   Devices, fins                               cpump  cpump_int
+   ==========================================  =====  =========
+   up switch, cal up switch, up idle switch    64     8
+   dn switch, cal dn switch, dn idle switch    48     6
+   up hold switch                              512    64
+   dn hold switch                              384    48
+   source cascode                              256    32
+   sink cascode                                192    24
+   up cancellation device                      32     4
+   dn cancellation device                      24     3
+   source series switch, a unit                32     4
+   sink series switch, a unit                  24     3
+   ==========================================  =====  =========
+
+Net width and gain
+   The figures are from the schematic, from charge_slopes of bench/pfd.py at tt_25c with vint and
+   vprop at vdd/2, run from a short script outside signoff on the netlist before the change and on
+   cpump_int. The net width is at zero phase error and the gain is the least-squares slope over
+   +-10 ps.
+
+   =====  ======================  ======================  ======================
+   Codes  Integral before         Integral after          Proportional after
+   =====  ======================  ======================  ======================
+   3 10   -113.1 ps, 2.292        -10.0 ps, 1.145         -1.4 ps, 1.127
+   7 16   -44.6 ps, 1.537         +1.3 ps, 1.136          +0.6 ps, 1.104
+   12 21  -24.1 ps, 1.311         +4.8 ps, 1.138          +1.2 ps, 1.104
+   =====  ======================  ======================  ======================
+
+   The proportional pump's cell is unchanged. Its figures before were -1.2, +0.4 and +1.0 ps with
+   gains of 1.144, 1.123 and 1.120, and they move slightly because the PFD's outputs now carry the
+   integral pump's smaller gates. The integral gain now lies between 1.136 and 1.145 at every code.
+   The net width at zero still misses +-3 ps at codes 3 and 12. The three points fit a fixed +9.8 ps
+   less a charge of 73 aC over the integral pump's current (3.7, 8.6 and 14.7 uA at these codes),
+   which predicts +4.9 ps at code 12. The cancellation devices do not remove it. With the up
+   cancellation device at 8 fins instead of 4, code 3 read -9.7 ps instead of -10.0 ps, so the
+   devices stay at half their switch and the residual is left open.

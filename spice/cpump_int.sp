@@ -208,11 +208,11 @@ Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=32 $ an eighth of the pr
 Ncas_dn sink vcasn sink_dac vss nmos_lvt l=20n nfin=24 $ an eighth of the proportional pump's, keeps the dac's drain capacitance off the switched node
 
 * steering
-Nsw_up out upb source vdd pmos_lvt l=20n nfin=8 $ an eighth of the proportional pump's switch, for its tenth of the current
+Nsw_up out upb source vdd pmos_lvt l=20n nfin=8 $ an eighth of the proportional pump's, for a unit current of 1.2 uA against 8.2 uA
 Nsw_cal_up out cal_up_b source vdd pmos_lvt l=20n nfin=8 $ same as the up switch
 Nsw_idle_up source_mid up source vdd pmos_lvt l=20n nfin=8 $ loads up as the up switch loads upb
 Nsw_hold_up dummy cal_up source_mid vdd pmos_lvt l=20n nfin=64 $ static gate, adds an eighth to the idle drop
-Nsw_dn out dn sink vss nmos_lvt l=20n nfin=6 $ an eighth of the proportional pump's switch, for its tenth of the current
+Nsw_dn out dn sink vss nmos_lvt l=20n nfin=6 $ an eighth of the proportional pump's, for a unit current of 1.2 uA against 8.2 uA
 Nsw_cal_dn out cal_dn sink vss nmos_lvt l=20n nfin=6 $ same as the dn switch
 Nsw_idle_dn sink_mid dnb sink vss nmos_lvt l=20n nfin=6 $ loads dnb as the dn switch loads dn
 Nsw_hold_dn dummy cal_dn_b sink_mid vss nmos_lvt l=20n nfin=48 $ static gate, adds an eighth to the idle drop
