@@ -22,7 +22,7 @@ Nref1 ref_s2 iref ref_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the sou
 Nref2 ref_s3 iref ref_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref3 ref_top iref ref_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref_steer ref_drain vss ref_top vdd pmos_lvt l=20n nfin=16 $ replica of the bits' series switch
-Nref_cas iref vcasp ref_drain vdd pmos_lvt l=20n nfin=8 $ replica of the dac cascode
+Nref_cas iref vcasp ref_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
 
 * sink bias copy
 Ncopy0 copy_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
@@ -30,13 +30,13 @@ Ncopy1 copy_s2 iref copy_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink 
 Ncopy2 copy_s3 iref copy_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy3 copy_top iref copy_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy_steer copy_drain vss copy_top vdd pmos_lvt l=20n nfin=16 $ replica of the bits' series switch
-Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=2 $ a quarter of the dac cascode's density, lifts the copy's drain to the source dac's at vcm so sink matches source
+Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=16 $ a quarter of the dac cascode's density, lifts the copy's drain to the source dac's at vcm so sink matches source
 Ndiode0 diode_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode1 diode_s2 nbias diode_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode2 diode_s3 nbias diode_s2 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode3 diode_top nbias diode_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode_steer diode_drain vdd diode_top vss nmos_lvt l=20n nfin=12 $ replica of the bits' series switch
-Ndiode_cas nbias vcasn diode_drain vss nmos_lvt l=20n nfin=6 $ replica of the dac cascode
+Ndiode_cas nbias vcasn diode_drain vss nmos_lvt l=20n nfin=48 $ replica of the dac cascode
 
 * cascode bias
 Ncasp_diode vcasp vcasp vdd vdd pmos_lvt l=20n nfin=1 $ one fin, sets vcasp
@@ -204,8 +204,8 @@ Ndn4_steer sink_dac dn4_en dn4_drain vss nmos_lvt l=20n nfin=48 $ 3 fins a unit,
 Ndn4_dump dn4_drain dn4_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 
 * cascodes
-Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=32 $ an eighth of the proportional pump's, keeps the dac's drain capacitance off the switched node
-Ncas_dn sink vcasn sink_dac vss nmos_lvt l=20n nfin=24 $ an eighth of the proportional pump's, keeps the dac's drain capacitance off the switched node
+Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=256 $ the proportional pump's size; at an eighth the sink read 14% below the source at code 16
+Ncas_dn sink vcasn sink_dac vss nmos_lvt l=20n nfin=192 $ the proportional pump's size; at an eighth the sink read 14% below the source at code 16
 
 * steering
 Nsw_up out upb source vdd pmos_lvt l=20n nfin=8 $ an eighth of the proportional pump's, for a unit current of 1.2 uA against 8.2 uA
