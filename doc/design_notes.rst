@@ -863,11 +863,11 @@ Cause
 Fix
    The integral pump is now a cell of its own, cpump_int in spice/cpump_int.sp, with the same ports,
    mirrors, DACs and dummy amplifier as cpump. A subcircuit parameter on cpump was not used, because
-   the netlist check reads the cell name of an instance that passes a parameter as a net. Every device
-   of the steering path is an eighth of the proportional pump's, so its charge per pulse falls about
-   as the integral pump's unit current, 1.23 uA against 8.17 uA at tt_25c (pump bench). The replicas of the series
-   switch and the DAC cascode in the reference diode, the sink copy and the sink diode shrink with
-   them, so the mirrors keep their drain voltages.
+   the netlist check reads the cell name of an instance that passes a parameter as a net. The
+   switches, the cancellation devices and the bits' series switches are an eighth of the proportional
+   pump's, so their charge per pulse falls about as the integral pump's unit current, 1.23 uA against
+   8.17 uA at tt_25c (pump bench). The series switch's replicas in the reference diode, the sink copy
+   and the sink diode shrink with them, so the mirrors keep their drain voltages.
 
    ==========================================  =====  =========
    Devices, fins                               cpump  cpump_int
@@ -876,33 +876,40 @@ Fix
    dn switch, cal dn switch, dn idle switch    48     6
    up hold switch                              512    64
    dn hold switch                              384    48
-   source cascode                              256    32
-   sink cascode                                192    24
+   source cascode                              256    256
+   sink cascode                                192    192
    up cancellation device                      32     4
    dn cancellation device                      24     3
    source series switch, a unit                32     4
    sink series switch, a unit                  24     3
    ==========================================  =====  =========
 
+Cascodes at an eighth
+   With the cascodes and their replicas also at an eighth, the pump bench at tt_25c (run
+   pump_after_tt_25c) read the integral pump's sink 14% below its source at code 16 (16.97 against
+   19.78 uA), source against sink 15.1% and the DAC error 10.8%, against 1.26% and 2.1% before. The
+   cascode bias was left as it was, so the denser cascodes probably left the DACs too little headroom,
+   though their drain voltages were not read. The cascodes and their replicas therefore stay at the
+   proportional pump's size, and the pump bench then reads 1.26% and 2.2% again (run pump_cas_tt_25c).
+
 Net width and gain
    The figures are from the schematic, from charge_slopes of bench/pfd.py at tt_25c with vint and
-   vprop at vdd/2, run from a short script outside signoff on the netlist before the change and on
-   cpump_int. The net width is at zero phase error and the gain is the least-squares slope over
-   +-10 ps.
+   vprop at vdd/2, run from a short script outside signoff on the netlist before the change, with the
+   cascodes at an eighth, and on the final cpump_int. The net width is at zero phase error and the
+   gain is the least-squares slope over +-10 ps.
 
-   =====  ======================  ======================  ======================
-   Codes  Integral before         Integral after          Proportional after
-   =====  ======================  ======================  ======================
-   3 10   -113.1 ps, 2.292        -10.0 ps, 1.145         -1.4 ps, 1.127
-   7 16   -44.6 ps, 1.537         +1.3 ps, 1.136          +0.6 ps, 1.104
-   12 21  -24.1 ps, 1.311         +4.8 ps, 1.138          +1.2 ps, 1.104
-   =====  ======================  ======================  ======================
+   =====  ================  ==================  ================  ==================
+   Codes  Integral before   Cascodes an eighth  Integral final    Proportional final
+   =====  ================  ==================  ================  ==================
+   3 10   -113.1 ps, 2.292  -10.0 ps, 1.145     -6.5 ps, 1.155    -1.4 ps, 1.127
+   7 16   -44.6 ps, 1.537   +1.3 ps, 1.136      +0.1 ps, 1.139    +0.6 ps, 1.104
+   12 21  -24.1 ps, 1.311   +4.8 ps, 1.138      +1.9 ps, 1.146    +1.2 ps, 1.104
+   =====  ================  ==================  ================  ==================
 
    The proportional pump's cell is unchanged. Its figures before were -1.2, +0.4 and +1.0 ps with
    gains of 1.144, 1.123 and 1.120, and they move slightly because the PFD's outputs now carry the
-   integral pump's smaller gates. The integral gain now lies between 1.136 and 1.145 at every code.
-   The net width at zero still misses +-3 ps at codes 3 and 12. The three points fit a fixed +9.8 ps
-   less a charge of 73 aC over the integral pump's current (3.7, 8.6 and 14.7 uA at these codes),
-   which predicts +4.9 ps at code 12. The cancellation devices do not remove it. With the up
-   cancellation device at 8 fins instead of 4, code 3 read -9.7 ps instead of -10.0 ps, so the
-   devices stay at half their switch and the residual is left open.
+   integral pump's smaller gates. The integral gain lies between 1.139 and 1.155 at every code. The
+   net width at zero meets +-3 ps at codes 7 and 12 and misses it at code 3 with -6.5 ps, which at
+   that code's 3.7 uA is a charge of about 24 aC a cycle. The cancellation devices were not trimmed,
+   because they barely move it. With the up cancellation device at 8 fins instead of 4 and the
+   cascodes at an eighth, code 3 read -9.7 ps instead of -10.0 ps. The residual at code 3 is open.
