@@ -11,7 +11,7 @@ the two loop paths inside the oscillator, so no large capacitor sits behind the 
 ```
               up/upb dn/dnb               vint   +---------------------------+
 ref ---->+-----+------->+-------------+---+----->| ring: 3 x ring_stage       |
-400 MHz  | pfd |        | cpump (int) |   Ci     | inverter, cap_array,       |-- ring_out --> buffer --> out (10 fF)
+400 MHz  | pfd |        |  cpump_int  |   Ci     | inverter, cap_array,       |-- ring_out --> buffer --> out (10 fF)
 fb  ---->+-----+------->+-------------+ vprop    | varactors on vint, vprop   |
   ^                     | cpump (prop)|--+--R-- vcm (buffer)                   |
   |                     +-------------+  Cp      +-------------+-------------+
@@ -184,7 +184,7 @@ run, so the budget is not met (signoff/pending, ci_time).
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a file: pfd, cpump, lpf, vmon, bias, ring_stage, cap_array, ring, div2, tspc_dff, div789, buffer and the analog top athryn |
+| spice/ | one subcircuit a file: pfd, cpump (proportional), cpump_int (integral), lpf, vmon, bias, ring_stage, cap_array, ring, div2, tspc_dff, div789, buffer and the analog top athryn |
 | rtl/ | the control logic, one SystemVerilog module a file, top athryn_ctrl |
 | model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
 | bench/ | Python command benches (ring, pump, lpf, divider, pfd, model_bench with its loop role, logic), the transistor loop runs and the measurement code |
