@@ -280,9 +280,12 @@ those of signoff/athryn.toml.
      - The pump and PFD rows were read at codes 16 and 17, while the trim uses integral codes 4 to 11,
        where the switch charge over the current is two to four times larger.
      - serious
-     - Those rows are read over the code ranges that the trim uses, keeping the worst.
+     - Those rows are read over the code ranges that the trim uses, keeping the worst. The integral
+       pump is a cell of its own, cpump_int, whose switches, cancellation devices and bits' series
+       switches are an eighth of the proportional pump's, so that their charge falls with its current.
      - pump and pfd bench rows, every corner, over integral codes 3 to 12 and proportional codes
-       10 to 21; model.icode and model.pcode printed for every N
+       10 to 21; model.icode and model.pcode printed for every N; rows loop_offset and
+       lock_every_corner (loop bench)
    * - 32
      - Off-bit leakage reached the operating codes: at ss_125c source and sink differed by 2.7 to
        5.2% at codes 7 and 10, because disabled bits were turned off with their drains still on the
