@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import time
 
@@ -78,28 +77,42 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, timeout=3600, c
     text = deck(corner, name, body + "\n" + "\n".join(control), includes)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s") from None
-    log.write_text(result.stdout + result.stderr)
-    output = result.stdout + result.stderr
-    if result.returncode != 0 or "athryn_run_complete" not in output:
-        raise SimulationError(f"{name}: ngspice stopped early (exit {result.returncode}); see {log}")
+    # the run's own CPU from wait4, since runs side by side share RUSAGE_CHILDREN
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT)
+        cpu = reap(process, timeout)
+    output = log.read_text()
+    if time.time() - started > timeout:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s")
+    if process.returncode != 0 or "athryn_run_complete" not in output:
+        raise SimulationError(f"{name}: ngspice stopped early (exit {process.returncode}); see {log}")
     for pattern in (r"^Error", r"\berror:", r"doAnalyses: TRAN:  Timestep too small", r"aborted"):
         match = re.search(pattern, output, re.MULTILINE | re.IGNORECASE)
         if match:
             line = output[match.start():output.find("\n", match.start())]
             raise SimulationError(f"{name}: ngspice reported '{line.strip()}'; see {log}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     values = {"cpu_s": cpu, "wall_s": time.time() - started, "log": output}
     if vectors:
         values.update(read_wrdata(data, tstop))
     return values
+
+
+def reap(process, timeout):
+    """Wait for the process and return its CPU seconds, killing it after timeout."""
+    limit = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        if time.monotonic() > limit:
+            process.kill()
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        time.sleep(0.05)
 
 
 def read_wrdata(path, tstop=None):

@@ -386,25 +386,9 @@ class PipeRun:
                 self.process.stdin.flush()
             except (BrokenPipeError, OSError):
                 pass
-            self.cpu = reap(self.process, 60)
+            self.cpu = spicerun.reap(self.process, 60)
         self.log_path.write_text("".join(self.log))
         return self.cpu
-
-
-def reap(process, timeout):
-    """Wait for the process and return its CPU seconds, killing it after timeout."""
-    limit = time.monotonic() + timeout
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return usage.ru_utime + usage.ru_stime
-        if time.monotonic() > limit:
-            process.kill()
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return usage.ru_utime + usage.ru_stime
-        time.sleep(0.05)
 
 
 def with_steps(label, attempt, steps=STEPS):
