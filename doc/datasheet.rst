@@ -6,7 +6,8 @@ inverter ring to N times a 400 MHz reference, with N = 14, 16 or 18 for 5.6, 6.4
 the serializer's 10 fF clock load. Every figure here is from the schematic with estimated wire loads,
 at the corner and from the run named beside it, or from the loop model where that is said. Nothing
 of the analog design is drawn, so no figure comes from an extracted layout. The runs are
-`signoff sim signoff/athryn.toml BENCH --corner C` of the committed benches.
+`signoff sim signoff/athryn.toml BENCH --corner C` of the committed benches; the loop bench, PFD
+bench, model bench and pump bench figures come from the CI run named in the README's results.
 
 Analog top ports
 ----------------
@@ -79,8 +80,14 @@ Operating point at tt_25c, N = 16
      - band 14, icode 6, pcode 14
      - model bench and loop bench
    * - PFD gain at those codes, integral and proportional pump
-     - 1.62, 1.13
-     - model bench
+     - 1.144, 1.117
+     - loop bench
+   * - Phase error after the 625 ps step, last 32 cycles, and static offset
+     - at most 2.86 ps, 2.33 ps (ss_125c 0.54 and -0.02 ps, ff_m40c 3.15 and 2.53 ps)
+     - loop bench, settling run
+   * - Settling within 2 ps of the final error
+     - 498 ns (ss_125c 460 ns, ff_m40c 435 ns)
+     - loop bench, settling run
    * - Ring power at 6.4 GHz
      - 1.81 mW
      - ring bench
@@ -94,13 +101,13 @@ Operating point at tt_25c, N = 16
      - 0.013 mW
      - divider bench
    * - PFD reset pulse into both pumps' gates
-     - 29.1 ps overlap of up and dn (ss_125c 40.3 ps, ff_m40c 21.9 ps)
+     - 30.6 ps overlap of up and dn (ss_125c 42.6 ps, ff_m40c 22.7 ps)
      - pfd bench
    * - Loaded current pulses at zero phase error, proportional up and dn at pcode 16
-     - 33.7 and 34.2 ps (ss_125c 47.8 and 47.4, ff_m40c 25.3 and 26.3)
+     - 33.9 and 34.4 ps (ss_125c 48.4 and 47.7, ff_m40c 25.0 and 26.1)
      - pfd bench
    * - Loaded current pulses at zero phase error, integral up and dn at icode 7
-     - 7.4 and 58.1 ps (ss_125c 18.9 and 71.2, ff_m40c 2.5 and 49.2)
+     - 34.5 and 34.5 ps (ss_125c 49.1 and 47.6, ff_m40c 25.4 and 26.6)
      - pfd bench
    * - Divider delay, ring edge to fb edge
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)

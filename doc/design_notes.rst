@@ -928,3 +928,13 @@ Net width and gain
    that code's 3.7 uA is a charge of about 24 aC a cycle. The cancellation devices were not trimmed,
    because they barely move it. With the up cancellation device at 8 fins instead of 4 and the
    cascodes at an eighth, code 3 read -9.7 ps instead of -10.0 ps. The residual at code 3 is open.
+
+The loop with the integral pump on its own cell
+   In a CI run on a clean clone with cpump_int, the loop bench's PFD runs read the integral pump's net
+   width at zero phase error at its trimmed code as -0.82, +1.96 and -1.38 ps at tt_25c, ss_125c and
+   ff_m40c, against about -45 ps before, and its gain as 1.14 to 1.15. The settling runs settle after
+   498, 460 and 435 ns with a static offset of 2.33, -0.02 and 2.53 ps and agree with the model within
+   4.4, 2.6 and 6.1% (schematic). The tt_25c run settled at the 256th cycle, its last, because the error
+   decays along a slow tail of about 57 cycles below 10 ps. The model's omega_n squared error fell to
+   -10.6 to +14.5% with the PFD's gain at about 1.15 on both pumps.
+

@@ -35,54 +35,57 @@ the corner. It holds the trim arithmetic that the logic is checked against.
 
 Each figure below names its source and its run. Schematic figures come from the transistor benches
 with estimated wire loads, and no figure comes from an extracted layout, because nothing analog is
-drawn. Model figures come from the loop model fed by block runs at the same corner. The figures are
-those of a `make signoff` run on a clean clone of the repaired design, which was stopped before its
-loop benches ended, so the settling figures and the ff_m40c model and loop figures of the repaired
-design are missing here (the ring and lpf figures come from an earlier, equally stopped run of the
-same netlists). Everything that is not met stands in signoff/pending with its reason.
+drawn. Model figures come from the loop model fed by block runs at the same corner. All figures are
+those of one `.ci/run` on a clean clone of this design (commit "Merge the integral pump's own cell"),
+whose signoff run judged every row below. That run ended in SIGNOFF FAIL, on pending rows that its
+rows had met and on the Cp fault's expected message, both mended since without a change of circuit
+or of any figure. Everything that is not met stands in signoff/pending with
+its reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
 | range_low, ring.fmin_ghz | at most 5.6 GHz | 4.095 | 3.283 | 4.840 | schematic, ring bench |
-| range_high, ring.fmax_ghz | at least 7.2 GHz | 11.436 | 8.442 | 15.191 | schematic, ring bench |
+| range_high, ring.fmax_ghz | at least 7.2 GHz | 11.44 | 8.442 | 15.19 | schematic, ring bench |
 | band_overlap, ring.overlap_ratio | at least 0.333 | 2.866 | 3.094 | 2.774 | schematic, ring bench |
-| range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.359 | 8.369 | 15.116 | schematic, ring bench, wire_scale = 2 |
-| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.72, 8.08, 7.95 | 7.89, 8.14, 8.18 | not run to its end | model, model bench |
-| peaking, model.peaking_db | at most 1.5 dB | 1.20, 1.13, 1.20 | 1.13, 1.11, 1.24 | not run to its end | model, model bench |
-| settling, model.settle_ns | at most 1000 ns | 513, 530, 515 | 535, 530, 483 | not run to its end | model, model bench |
+| range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.36 | 8.369 | 15.12 | schematic, ring bench, wire_scale = 2 |
+| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.42, 7.60, 7.38 | 7.54, 7.80, 7.72 | 7.49, 7.50, 7.43 | model, model bench |
+| peaking, model.peaking_db | at most 1.5 dB | 1.08, 0.87, 0.87 | 0.96, 0.94, 0.99 | 0.95, 1.08, 1.00 | model, model bench |
+| settling, model.settle_ns | at most 1000 ns | 558, 650, 665 | 610, 605, 578 | 618, 545, 583 | model, model bench |
 | jitter, model.rj_ps | at most 5 ps | not built | not built | not built | |
 | reference_spur | at most -35 dBc | not built | not built | not built | |
 | duty_cycle | 47 to 53% | not built | not built | not built | |
-| lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | not settled (69 ps at cycle 156) | not settled (46 ps at cycle 156) | not run | schematic, loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | not run | schematic, loop bench, ten-cycle and divider runs |
-| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | not run | schematic, loop bench, ten-cycle run |
-| model_agreement, loop.agreement_pct | at most 20% | not computed | not computed | not run | schematic and model, loop bench |
+| lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.86 | 0.54 | 3.15 | schematic, loop bench, settling run |
+| lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | 0 (7 counts) | schematic, loop bench, ten-cycle and divider runs |
+| lock_correction, loop.correction_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench, ten-cycle run |
+| model_agreement, loop.agreement_pct | at most 20% | 4.4 | 2.6 | 6.1 | schematic and model, loop bench |
 | power, loop.power_mw | at most 12 mW | 2.51 | | | schematic, loop bench, ten-cycle run |
 | logic_bench, logic.failures | at most 0 | 0 of 31 cases | | | logic bench (cocotb around the model) |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
 
 The model bench trims band 20, 14 and 10 at tt_25c (icode 11, 6, 5 and pcode 16, 14, 12 for N = 14,
-16 and 18) and measures the PFD's gain there at 1.34, 1.62 and 1.75 for the integral pump and 1.12 to
-1.13 for the proportional pump. The loop bench's own trim picks band 14, icode 6 and pcode 14 at
-tt_25c and band 6, icode 9 and pcode 12 at ss_125c, and its transistor runs start from those. The
-integral pump's net width at zero phase error at its trimmed codes (about -45 ps at icode 7) holds the
-settling run far from lock, as signoff/pending and doc/design_notes.rst describe.
+16 and 18) and measures the PFD's gain there at 1.14 to 1.15 for the integral pump and 1.10 to 1.12
+for the proportional pump. The loop bench's own trim picks band 14, icode 6 and pcode 14 at tt_25c,
+band 6, icode 9 and pcode 12 at ss_125c and band 22, icode 6 and pcode 15 at ff_m40c, and its
+transistor runs start from those. The settling runs settle after 498, 460 and 435 ns and stop at
+cycles 256, 240 and 224, with a static phase offset of 2.33, -0.02 and 2.53 ps.
 
 Rows of the project's own configuration, also judged at every corner:
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
 | pump_dummy_offset, pump.dummy_offset_mv (8 seeds) | at most 1 mV | 4.84 | 5.67 | 4.70 | schematic, pump bench |
-| pump_dummy_phase_margin, pump.dummy_phase_margin_deg | at least 50 deg | 58.9 | 63.6 | 53.0 | schematic, pump bench |
+| pump_dummy_phase_margin, pump.dummy_phase_margin_deg | at least 50 deg | 65.2 | 69.0 | 60.5 | schematic, pump bench |
 | pump_source_sink, pump.source_sink_pct | at most 2% | 1.26 | 3.13 | 0.96 | schematic, pump bench |
-| pump_after_pulse, pump.after_pulse_fc (worst code) | at most 0.05 fC | 0.049 | 0.046 | 0.035 | schematic, pump bench |
+| pump_after_pulse, pump.after_pulse_fc (worst code) | at most 0.05 fC | 0.018 | 0.020 | 0.014 | schematic, pump bench |
 | pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.124 | 0.152 | 0.107 | schematic, pump bench |
 | pump_compliance_headroom, pump.compliance_headroom_v | at most 0.18 V | 0.132 | 0.168 | 0.110 | schematic, pump bench |
-| pfd_gain_slope, pfd.gain_slope (integral codes 3, 7, 12) | 0.8 to 1.3 | 2.27, 1.53, 1.31 | 2.33, 1.57, 1.34 | 2.09, 1.45, 1.27 | schematic, pfd bench |
-| pfd_gain_slope (proportional codes 10, 16, 21) | 0.8 to 1.3 | 1.14, 1.12, 1.12 | 1.15, 1.14, 1.13 | 1.11, 1.09, 1.09 | schematic, pfd bench |
-| pfd_pulse_difference, pfd.pulse_difference_ps (integral, worst code) | at most 5 ps | 126.7 | 130.0 | 115.2 | schematic, pfd bench |
-| pfd_complement, pfd.complement_width_error_ps (worst code pair) | at most 5 ps | 13.3 | 20.3 | 9.14 | schematic, pfd bench |
-| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 8.09 | 12.13 | 6.06 | schematic, pfd bench |
+| pfd_gain_slope, pfd.gain_slope (integral codes 3, 7, 12) | 0.8 to 1.3 | 1.15, 1.14, 1.14 | 1.16, 1.15, 1.15 | 1.16, 1.14, 1.15 | schematic, pfd bench |
+| pfd_gain_slope (proportional codes 10, 16, 21) | 0.8 to 1.3 | 1.13, 1.10, 1.10 | 1.14, 1.12, 1.12 | 1.11, 1.10, 1.10 | schematic, pfd bench |
+| pfd_gain_max, pfd.gain_max (worst pump and code) | at most 1.3 | 1.345 | 1.227 | 1.359 | schematic, pfd bench |
+| pfd_up_pulse, pfd_dn_pulse (range over pumps and codes) | 20 to 55 ps | 30.3 to 37.6 | 44.0 to 50.4 | 21.6 to 29.7 | schematic, pfd bench |
+| pfd_pulse_difference, pfd.pulse_difference_ps (integral, worst code) | at most 5 ps | 7.36 | 6.32 | 8.11 | schematic, pfd bench |
+| pfd_complement, pfd.complement_width_error_ps (worst code pair) | at most 5 ps | 12.42 | 14.18 | 9.94 | schematic, pfd bench |
+| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 6.19 | 9.24 | 4.44 | schematic, pfd bench |
 | lpf_vcm_noise, lpf.vcm_noise_ratio | at most 1 | 0.578 | 0.758 | 0.590 | schematic, lpf bench |
 | lpf_ref_settle, lpf.ref_settle_us | at most 30 us | 6.87 | 10.07 | 4.25 | schematic, lpf bench |
 | lpf_vcm_shift, lpf.vcm_shift_pct | at most 1% | 0.262 | 0.801 | 0.149 | schematic, lpf bench |
@@ -91,9 +94,10 @@ Rows of the project's own configuration, also judged at every corner:
 | lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
 | ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.93 | schematic, ring bench |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
-| trim_kprop, model.kprop_error_pct | -10 to 10% | -3.3, 2.1, -0.7 | -2.0, 1.4, -0.5 | not run to its end | model, model bench |
-| trim_omega_n2, model.wn2_error_pct | -25 to 25% | 28.6, 33.4, 36.5 | 21.9, 26.7, 40.8 | not run to its end | model, model bench |
-| loop_integral_ratio, loop_proportional_ratio | 0.5 to 2 | 0.61, 1.32 | 0.77, 1.22 | not run | schematic, loop bench, ten-cycle run |
+| trim_kprop, model.kprop_error_pct | -10 to 10% | -4.9, 0.8, -1.8 | -3.1, 0.3, -1.4 | -0.7, -2.7, -2.3 | model, model bench |
+| trim_omega_n2, model.wn2_error_pct | -25 to 25% | 9.3, -5.9, -10.6 | -2.9, 0.9, 3.7 | 2.4, 14.5, 5.9 | model, model bench |
+| loop_offset, loop.offset_ps | -3 to 3 ps | 2.33 | -0.02 | 2.53 | schematic, loop bench, settling run |
+| loop_integral_ratio, loop_proportional_ratio | 0.5 to 2 | 0.91, 1.33 | 0.97, 1.31 | 0.96, 1.18 | schematic, loop bench, ten-cycle run |
 
 ![Ring bands at tt_25c](doc/plots/tuning_tt.png)
 
@@ -106,12 +110,10 @@ with vprop at vcm. The dashed lines mark 5.6, 6.4 and 7.2 GHz.
 
 ![Lock transient at ff_m40c](doc/plots/lock_ff_m40c.png)
 
-The lock transients are the loop bench's settling runs at each corner in the last complete CI run,
-before the repairs of the pump, the PFD and the loop bench, sampled once a reference cycle: the PFD,
-pumps, bias, filter and monitor as transistors, the ring and dividers as a phase integrator fitted to
-a transistor ring run at the corner. They are not redrawn for the repaired design, whose settling runs
-have not been run to their end. `make plots` draws them from the
-lock_transient.csv of each run folder, with tools/plots.py.
+The lock transients are the loop bench's settling runs at each corner in the CI run named above,
+sampled once a reference cycle: the PFD, pumps, bias, filter and monitor as transistors, the ring and
+dividers as a phase integrator fitted to a transistor ring run at the corner. `make plots` draws them
+from the lock_transient.csv of each run folder, with tools/plots.py.
 
 ## The loop bench
 
@@ -150,7 +152,9 @@ side with the divider counts, one ngspice thread each:
   with vint at vlo, in every mode, each printing loop.count_error.
 
 `make step-check` runs the first 80 ns of the settling deck and of the ten-cycle deck at tt_25c at
-5 ps and at 2 ps. The settling deck at 5 ps lands within 0.084 ps and 0.0007 mV of the 2 ps run; the
+5 ps and at 2 ps. The settling deck at 5 ps with trap landed within 0.084 ps and 0.0007 mV of the 2 ps
+run, and with gear, in runs outside signoff on the committed tt_25c tables, within 0.040 ps and
+0.0044 mV of trap at 2 ps over the same 80 ns; the
 ten-cycle deck at 5 ps runs its ring at 6.3963 GHz against 6.4011 GHz and moves its error by 10 ps, so
 it stays at 2 ps (step-check at tt_25c, schematic).
 
@@ -177,10 +181,10 @@ bench at tt_25c, which no row reads, and `make step-check` the step comparison o
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
-minutes. No complete CI run of the repaired design was made; in the stopped run the model bench took
-1524 to 1653 CPU s a corner, the pfd bench 1379 to 1416, the pump bench 395 to 473, the logic bench
-960, and the loop bench 560 for its tables and about 1400 for its ten-cycle run before its settling
-run, so the budget is not met (signoff/pending, ci_time).
+minutes. The CI run named under Results took 5516 s of wall time and 642 CPU minutes, so the budget
+is not met (signoff/pending, ci_time). Its loop bench sets the wall time, with settling runs of 3051
+to 3303 CPU s and ten-cycle runs of 1088 to 1402 CPU s a corner, so it starts first and every other
+bench runs under `nice`.
 
 | Folder | Contents |
 |---|---|
