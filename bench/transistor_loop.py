@@ -2,10 +2,8 @@
 
 import concurrent.futures
 import math
-import os
 import re
 import subprocess
-import time
 
 import numpy as np
 
@@ -35,17 +33,16 @@ EDGE = 10e-12
 FB_LOW = 0.3
 NEVER = 1e6
 
-# maximum steps tried in turn, since ngspice can stall at an fb or reference edge with the larger ones;
-# the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by 0.075% (make step-check)
-# the settling run's maximum step and integration method, each tried where the one before stalls with a
-# timestep too small; trap at 5 ps stalls on a reference edge at ff_m40c, and gear at 5 ps runs on there
-# and lies closer to trap at 2 ps at tt_25c
+# maximum step and integration method, each tried where the one before stalls with a timestep too small;
+# trap at 5 ps stalls on a reference edge at ff_m40c, where gear at 5 ps runs on, and gear lies closer to
+# trap at 2 ps at tt_25c; the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by
+# 0.075% (make step-check)
 STEPS = ((5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap"))
 TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-# a run that has not settled and held by 640 ns fails; the model settles in 480 to 540 ns, and the bound
+# a run that has not settled and held by 640 ns fails; the runs settle in 435 to 500 ns, and the bound
 # keeps CI inside its 120 minutes where the loop does not settle
 MAX_CYCLES = 256
 CPU_SPAN = 20e-9
@@ -861,9 +858,9 @@ def report_settling(corner, blocks, preset, settled):
     note(f"settling run: transistor PFD, pumps, bias, filter and monitor, behavioural ring and dividers on the "
          f"band's tables, from the held operating point with uic; dummy less out {settled['dummy'][0] * 1e3:.2f} and "
          f"{settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at {settled['enable'] * 1e9:.3f} ns; "
-         f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step with {settled['method']} in {settled['cpu_s']:.0f} s "
-         f"of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope {settled['slope'] * 1e12:.4f} ps a cycle "
-         f"over the last {HELD_CYCLES}")
+         f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step with {settled['method']} in "
+         f"{settled['cpu_s']:.0f} s of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope "
+         f"{settled['slope'] * 1e12:.4f} ps a cycle over the last {HELD_CYCLES}")
     figure("settling_step_ps", settled["step"] * 1e12)
     figure("settling_cpu_s", settled["cpu_s"])
     figure("lock_error_ps", settled["lock_error"] * 1e12)
@@ -919,7 +916,8 @@ def run(corner, blocks, result, preset):
             if counted:
                 report_dividers(counted)
             return failures
-        settling = pool.submit(with_steps, "settling run", lambda step, method: settling_run(corner, blocks, preset, step, method=method))
+        settling = pool.submit(with_steps, "settling run",
+                               lambda step, method: settling_run(corner, blocks, preset, step, method=method))
         ten = pool.submit(with_steps, "ten-cycle run", lambda step, _: ten_cycle_run(corner, blocks, preset, step),
                           TEN_STEPS)
 

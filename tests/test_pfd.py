@@ -439,7 +439,6 @@ def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
     assert len(bodies) == 1
 
 
-
 def test_pump_copy_puts_each_pump_on_its_own_cell():
     lines = pfd.pump_copy("s", "up", "upb", "dn", "dnb", vint="0.3", vprop="0.4")
     cells = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("X")}
