@@ -938,3 +938,32 @@ The loop with the integral pump on its own cell
    decays along a slow tail of about 57 cycles below 10 ps. The model's omega_n squared error fell to
    -10.6 to +14.5% with the PFD's gain at about 1.15 on both pumps.
 
+
+CI time
+-------
+
+Cause
+   CI's budget is 45 minutes of wall time on 8 cores and 230 CPU minutes. A CI run on a clean clone
+   of the design with cpump_int took 5516 s of wall time and 642 CPU minutes. Its three settling runs
+   took 3051 to 3303 CPU s each and its three ten-cycle runs 1088 to 1402 CPU s each (loop bench), so
+   these six runs alone take about 222 CPU minutes. One ngspice run uses one thread, so each settling
+   run also takes longer than the 45 minutes of wall time by itself. Before the second review's
+   repairs a CI run took 2508 s and 220 CPU minutes. The repairs added the block tables that the loop
+   bench measures for its own trim, the PFD's gain runs of the model bench, the charge tolerance of
+   1e-17 C (about 1.3 times the CPU of a run) and a settling bound of 256 cycles.
+
+Attempts
+   The first attempt ran the loop bench's runs side by side, stopped the settling run 32 cycles after
+   it settled and moved the divider counts and ring fits to a 2 ps step. The second made the Cp fault
+   an own test on the committed ss_125c tables in place of three model bench runs, ran the PFD
+   bench's code pairs side by side and every bench but the loop bench under nice, and read each
+   ngspice run's CPU from wait4. The third ran the settling deck with the KLU solver. Over its first
+   24 cycles after the PFD's enable at tt_25c, on the committed tables (outside signoff), KLU took
+   283.7 s of CPU against 302.8 s with the default solver and moved the phase error by at most
+   0.009 ps, so the device models and not the matrix solution set the cost, and KLU was not adopted.
+
+Outcome
+   With the whole transistor deck of the PFD, both pumps, bias, filter and monitor at a 5 ps step,
+   the settling runs alone cannot meet either figure of the budget. A cheaper settling run would need
+   fewer transistors in that deck or a faster evaluation of the device models. The row stays in
+   signoff/pending (ci_time) with the last CI run's figures.
