@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check wire2 clean
 
 setup: $(VENV)/.installed
 
@@ -42,6 +42,12 @@ cases: build
 step-check: build
 	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
 	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log
+
+# every wire load doubled: the model bench at every corner and the loop bench at tt_25c, with the
+# figures recorded in doc/margins.rst; logs in build/signoff/wire2_model and build/signoff/wire2_loop
+wire2: build
+	$(RUN) signoff sim signoff/athryn.toml model --at wire_scale=2 --out build/signoff/wire2_model
+	$(RUN) signoff sim signoff/athryn.toml loop --corner tt_25c --at wire_scale=2 --out build/signoff/wire2_loop
 
 plots: setup
 	$(RUN) python3 tools/plots.py
