@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check duty-sweep clean
 
 setup: $(VENV)/.installed
 
@@ -42,6 +42,14 @@ cases: build
 step-check: build
 	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
 	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log
+
+# the duty bench near 5.6 and 7.2 GHz at tt_25c; logs in build/signoff/duty_sweep/GHZ/spec/duty/tt_25c
+duty-sweep: build
+	@status=0; for ghz in 5.6 7.2; do \
+	  ATHRYN_DUTY_TARGET_GHZ=$$ghz $(RUN) signoff sim signoff/athryn.toml duty --corner tt_25c \
+	    --out build/signoff/duty_sweep/$$ghz || status=1; \
+	  grep -h "^# band\|^# worst" build/signoff/duty_sweep/$$ghz/spec/duty/tt_25c/command.log; \
+	done; exit $$status
 
 plots: setup
 	$(RUN) python3 tools/plots.py

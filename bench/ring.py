@@ -75,8 +75,12 @@ RETRY_OPTIONS = ".option gminsteps=0 vntol=1e-5"
 COARSE_STEP = 2e-12
 
 
-def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12):
-    """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points."""
+def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12, copies=None):
+    """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points.
+
+    copies, when given, holds subcircuit definitions and the names that stand for ring and buffer.
+    """
+    definitions, cells = copies or ("", {})
     levels = " ".join(f"band{index}" for index in range(5))
     if all(len(point) == 2 for point in points):
         supply = "{vdd}"
@@ -93,9 +97,10 @@ def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12):
         lines.append(f"Rband{index} band{index}_source band{index} 1k")
     lines += [
         "",
-        f"Xring vint vprop {levels} ring_out vdd_ring 0 ring",
+        definitions,
+        f"Xring vint vprop {levels} ring_out vdd_ring 0 {cells.get('ring', 'ring')}",
         "Xdiv2 ring_out half halfb vdd 0 div2",
-        "Xbuffer ring_out clk_out vdd 0 buffer",
+        f"Xbuffer ring_out clk_out vdd 0 {cells.get('buffer', 'buffer')}",
         f"Cload clk_out 0 {LOAD:.3e}",
         "",
     ]
@@ -114,7 +119,7 @@ def segment_length(frequency, skip=SKIP_EDGES):
     return float(f"{(skip + CYCLES + 1) / frequency:.3e}")
 
 
-def simulate(corner, name, band, points, length, vectors, max_step=1e-12):
+def simulate(corner, name, band, points, length, vectors, max_step=1e-12, copies=None):
     """Run the points in turn, each held for length after a first one that also covers start-up.
 
     Returns the vectors and each point's start and end time.
@@ -129,7 +134,7 @@ def simulate(corner, name, band, points, length, vectors, max_step=1e-12):
     for number, (margin, options) in enumerate(attempts):
         tstop = steps * (round(ends[-1] * 1e12 / steps) + margin) * 1e-12
         try:
-            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop, options, max_step),
+            data = spicerun.run(corner, name, deck_body(corner, band, points, starts, tstop, options, max_step, copies),
                                 UPPER_LEVELS, vectors, tstop)
             return data, starts, ends
         except spicerun.SimulationError:

@@ -187,6 +187,16 @@ def test_worst_duty_is_farthest_from_half(duties, expected):
     assert measure.worst_duty(duties) == expected
 
 
+@pytest.mark.parametrize("duties, expected", [
+    ([52.7, 49.1, 51.9, 48.2], (52.7, 0)),
+    ([48.2, 51.9, 49.1, 52.7], (52.7, 3)),
+    ([50.4, 47.6, 52.1, 49.8], (47.6, 1)),
+])
+def test_worst_duty_of_seeds(duties, expected):
+    # the worst seed above half first, then last, and a worst seed below half
+    assert measure.worst_duty(duties) == expected
+
+
 @pytest.mark.parametrize("duties", [[], [50.0, np.nan]])
 def test_worst_duty_of_bad_list_raises(duties):
     with pytest.raises(MeasurementError):
