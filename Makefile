@@ -43,12 +43,13 @@ step-check: build
 	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
 	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log
 
-# the duty bench near 5.6 and 7.2 GHz at tt_25c; logs in build/signoff/duty_sweep/GHZ/spec/duty/tt_25c
+# the duty bench near 5.6 and 7.2 GHz at tt_25c, wire loads as drawn (the wire_scale row would run it
+# twice); logs in build/signoff/duty_sweep/GHZ/spec/duty/tt_25c_wire_scale_1.0
 duty-sweep: build
 	@status=0; for ghz in 5.6 7.2; do \
 	  ATHRYN_DUTY_TARGET_GHZ=$$ghz $(RUN) signoff sim signoff/athryn.toml duty --corner tt_25c \
-	    --out build/signoff/duty_sweep/$$ghz || status=1; \
-	  grep -h "^# band\|^# worst" build/signoff/duty_sweep/$$ghz/spec/duty/tt_25c/command.log; \
+	    --at wire_scale=1.0 --out build/signoff/duty_sweep/$$ghz || status=1; \
+	  grep -h "^# band\|^# worst" build/signoff/duty_sweep/$$ghz/spec/duty/*/command.log; \
 	done; exit $$status
 
 plots: setup

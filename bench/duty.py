@@ -35,6 +35,10 @@ class NetlistError(RuntimeError):
     pass
 
 
+class OptionError(ValueError):
+    pass
+
+
 def target_frequency():
     """Output frequency in Hz to run near, 6.4 GHz unless ATHRYN_DUTY_TARGET_GHZ names another."""
     text = os.environ.get("ATHRYN_DUTY_TARGET_GHZ", str(TARGET_GHZ))
@@ -43,7 +47,7 @@ def target_frequency():
     except ValueError:
         value = math.nan
     if not (math.isfinite(value) and 1.0 <= value <= 20.0):
-        raise NetlistError(f"ATHRYN_DUTY_TARGET_GHZ must be a frequency in GHz, not {text!r}")
+        raise OptionError(f"ATHRYN_DUTY_TARGET_GHZ must be a frequency in GHz, not {text!r}")
     return value * 1e9
 
 
@@ -207,7 +211,7 @@ def main():
         text = "\n".join([expand(corner.netlist)] + [expand(spicerun.SPICE / name) for name in ring.UPPER_LEVELS])
         blocks = subcircuits(text)
         mismatch_copies(blocks, SEEDS[0])
-    except (spicerun.SimulationError, NetlistError, OSError) as error:
+    except (spicerun.SimulationError, NetlistError, OptionError, OSError) as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -229,7 +233,7 @@ def main():
         for seed, future in futures.items():
             try:
                 results[seed] = future.result()
-            except (spicerun.SimulationError, measure.MeasurementError) as error:
+            except (spicerun.SimulationError, measure.MeasurementError, NetlistError) as error:
                 failures.append(f"seed {seed}: {error}")
 
     for seed, (late, early, cpu) in results.items():

@@ -139,7 +139,7 @@ def test_target_frequency(monkeypatch, text, expected):
 @pytest.mark.parametrize("text", ["", "fast", "nan", "6400"])
 def test_bad_target_frequency_fails(monkeypatch, text):
     monkeypatch.setenv("ATHRYN_DUTY_TARGET_GHZ", text)
-    with pytest.raises(duty.NetlistError):
+    with pytest.raises(duty.OptionError):
         duty.target_frequency()
 
 
@@ -152,3 +152,44 @@ def test_deck_uses_the_copies():
     assert body.count("delvtrand=") == 76
     nominal = ring.deck_body(corner, 14, [(0.35, 0.35)], [0.0], 20e-9)
     assert "ring_out vdd_ring 0 ring\n" in nominal and "delvtrand" not in nominal
+
+
+# bench outcome
+
+def fake_corner(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f'.include "{spicerun.SPICE / name}"\n' for name in ("cap_array.sp", "buffer.sp")))
+    return SimpleNamespace(netlist=netlist, vcm=0.35, label=lambda: "tt_25c")
+
+
+def run_main(monkeypatch, tmp_path, capsys, seed_run):
+    monkeypatch.delenv("ATHRYN_DUTY_TARGET_GHZ", raising=False)
+    monkeypatch.setattr(duty.spicerun, "Corner", lambda: fake_corner(tmp_path))
+    monkeypatch.setattr(duty, "nearest_band", lambda corner, target: (14, 6.47e9, 5))
+    monkeypatch.setattr(duty, "seed_run", seed_run)
+    status = duty.main()
+    return status, capsys.readouterr()
+
+
+def test_every_seed_prints_and_the_worst_is_named(monkeypatch, tmp_path, capsys):
+    def seed_run(corner, blocks, band, seed):
+        value = 48.4 if seed == 13 else 50.0 + seed / 100
+        return value, value, 1.0
+
+    status, output = run_main(monkeypatch, tmp_path, capsys, seed_run)
+    assert status == 0
+    figures = [line for line in output.out.splitlines() if line.startswith("duty_pct = ")]
+    assert len(figures) == 20
+    assert "# worst seed 13: 48.400%" in output.out.splitlines()
+
+
+def test_a_failed_seed_fails_the_bench(monkeypatch, tmp_path, capsys):
+    def seed_run(corner, blocks, band, seed):
+        if seed == 7:
+            raise spicerun.SimulationError("duty_b14_s07: ngspice stopped early")
+        return 50.2, 50.2, 1.0
+
+    status, output = run_main(monkeypatch, tmp_path, capsys, seed_run)
+    assert status == 1
+    assert len([line for line in output.out.splitlines() if line.startswith("duty_pct = ")]) == 19
+    assert "seed 7: duty_b14_s07" in output.err
