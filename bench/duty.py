@@ -18,12 +18,14 @@ SEEDS = range(1, 21)
 WORKERS = 2
 TARGET_GHZ = 6.4
 
-# the correction loop settles within about 15 ns at tt_25c but still moved 0.1 points between the last
-# two windows of a 20 ns run at ss_125c; a window holds 19 cycles at 5.6 GHz
+# the correction loop moved up to 0.1 points between the last two windows of a 20 ns run at ss_125c,
+# and up to 0.021 points over 30 ns
 RUN = 30e-9
+
+# 19 cycles at 5.6 GHz
 WINDOW = 3.5e-9
 
-# at tt_25c a 2 ps step read every seed within 0.012 points of a 1 ps step
+# a 2 ps step read every seed within 0.012 points of a 1 ps step at tt_25c
 STEP = ring.COARSE_STEP
 
 # the kit has no mismatch models, so every device gets its own threshold shift

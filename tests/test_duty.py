@@ -76,7 +76,7 @@ def test_sigma_falls_with_the_root_of_the_fins():
     folded = np.array([value for key, value in shifts.items() if key.endswith(".nfolded")])
     assert len(single) == len(folded) == INSTANCES
 
-    # nfin 1, then nfin 4 with nf 4; the sample sigma of 2000 draws is within 5% of its own
+    # nfin 1, and nfin 4 with nf 4, where the sample sigma of 2000 draws lies within about 5% of the true one
     assert np.std(single, ddof=1) == pytest.approx(10e-3, rel=0.1)
     assert np.std(folded, ddof=1) == pytest.approx(10e-3 / math.sqrt(16), rel=0.1)
     assert abs(np.mean(single)) < 1e-3
