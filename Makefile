@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check wire2 clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check wire2 duty-sweep clean
 
 setup: $(VENV)/.installed
 
@@ -48,6 +48,15 @@ step-check: build
 wire2: build
 	$(RUN) signoff sim signoff/athryn.toml model --at wire_scale=2 --out build/signoff/wire2_model
 	$(RUN) signoff sim signoff/athryn.toml loop --corner tt_25c --at wire_scale=2 --out build/signoff/wire2_loop
+
+# the duty bench near 5.6 and 7.2 GHz at tt_25c, wire loads as drawn (the wire_scale row would run it
+# twice); logs in build/signoff/duty_sweep/GHZ/spec/duty/tt_25c_wire_scale_1.0
+duty-sweep: build
+	@status=0; for ghz in 5.6 7.2; do \
+	  ATHRYN_DUTY_TARGET_GHZ=$$ghz $(RUN) signoff sim signoff/athryn.toml duty --corner tt_25c \
+	    --at wire_scale=1.0 --out build/signoff/duty_sweep/$$ghz || status=1; \
+	  grep -h "^# band\|^# worst" build/signoff/duty_sweep/$$ghz/spec/duty/*/command.log; \
+	done; exit $$status
 
 plots: setup
 	$(RUN) python3 tools/plots.py
