@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check clean
 
 setup: $(VENV)/.installed
 
@@ -42,6 +42,12 @@ cases: build
 step-check: build
 	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
 	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log
+
+# the ring with a seeded white current into one node at tt_25c, its jitter against the prediction from
+# the impulse sensitivity; the log is build/signoff/isf_check/spec/isf_check/tt_25c/command.log
+isf-check: build
+	$(RUN) signoff sim signoff/athryn.toml isf_check --corner tt_25c --out build/signoff/isf_check
+	@grep -h "fs\|ratio" build/signoff/isf_check/spec/isf_check/tt_25c/command.log
 
 plots: setup
 	$(RUN) python3 tools/plots.py

@@ -11,9 +11,10 @@ import time
 
 import numpy as np
 
-from bench import divider, lpf, measure, pfd, pump, ring, spicerun
+from bench import divider, lpf, measure, noise, pfd, pump, ring, spicerun
 from bench.spicerun import figure, note
 from model import loop, trim
+from model import noise as noise_model
 from model.blocks import Blocks, BlocksError, filter_from_netlist
 from model.plant import RATIOS, Plant, PlantError
 
@@ -493,7 +494,50 @@ def loop_figures(blocks, mode, result):
     return figures, problems
 
 
-BENCH_ERRORS = (spicerun.SimulationError, measure.MeasurementError, ModelBenchError, BlocksError, loop.LoopError)
+BENCH_ERRORS = (spicerun.SimulationError, measure.MeasurementError, ModelBenchError, BlocksError, loop.LoopError,
+                noise_model.NoiseError)
+
+
+# jitter
+
+def write_phase_noise(path, gains, sources):
+    """Each source's phase noise at the output and the total, in dBc/Hz, as CSV for the datasheet plot."""
+    frequency, densities = noise_model.output_densities(gains, sources, noise_model.grid(points=200))
+    carrier = gains.n / gains.period
+    names = list(densities)
+    total = sum(densities.values())
+    lines = ["frequency_hz," + ",".join(names) + ",total"]
+    for index, value in enumerate(frequency):
+        row = [noise_model.phase_noise_dbc(densities[name][index], carrier) for name in names]
+        row.append(noise_model.phase_noise_dbc(total[index], carrier))
+        lines.append(f"{value:.6g}," + ",".join(f"{float(level):.3f}" for level in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def jitter_figures(corner, blocks, mode, result):
+    """Random jitter at N = 16 from the ring's, vprop's and the pumps' noise through the loop."""
+    sources, details = noise.sources(corner, blocks, mode, result, "model_noise")
+    gains = details["gains"]
+    total, shares = noise_model.jitter(gains, sources)
+    write_phase_noise(corner.folder / "phase_noise.csv", gains, sources)
+    ring_values = details["ring"]
+    white, flicker = ring_values["white"], ring_values["flicker"]
+    carrier = gains.n / gains.period
+    at_megahertz = noise_model.phase_noise_dbc(sources[0].density(np.array([1e6])), carrier)[0]
+    note(f"N {gains.n}: random jitter from 10 kHz to 200 MHz " + ", ".join(
+        f"{name} {value * 1e12:.3f} ps ({100 * value ** 2 / total ** 2:.1f}% of the power)"
+        for name, value in shares.items()) + "; the reference, the PFD, the dividers and the buffer are taken "
+        "as noiseless")
+    note(f"ring in band {result.band} at {ring_values['frequency_hz'] / 1e9:.3f} GHz with vint and vprop at vcm: "
+         f"{len(ring_values['isf_phases'])} kicks of +/-{noise.KICK_CHARGE * 1e15:g} fC into one stage's output, "
+         f"device noise held at {len(ring_values['noise_phases'])} points of the cycle, free-running phase noise "
+         f"{at_megahertz:.1f} dBc/Hz at 1 MHz, 1/f^3 corner {flicker / white / 1e3:.1f} kHz")
+    note("flicker noise comes from the BSIM-CMG model's default parameters, which the kit's cards do not set, "
+         "so it is not calibrated")
+    note(f"pumps conduct {details['on_time_s'] * 1e12:.1f} ps a reference period, the {pump.RESET * 1e12:g} ps "
+         f"reset pulse and a static offset of {details['offset_s'] * 1e12:.2f} ps; noise runs "
+         f"{details['cpu_s']:.0f} CPU s")
+    return total
 
 
 def cpu_seconds(started):
@@ -576,6 +620,15 @@ def model_main(corner, started):
                      "icode", "pfd_gain_int", "pfd_gain_prop"):
             if name in values:
                 figure(name, values[name])
+
+    mode = next(mode for mode, n in RATIOS.items() if n == LOOP_N)
+    if results[mode].cal_fail:
+        failed.append(f"N {LOOP_N}: no jitter estimate, since the trim failed")
+    else:
+        try:
+            figure("rj_ps", jitter_figures(corner, blocks, mode, results[mode]) * 1e12)
+        except BENCH_ERRORS as error:
+            failed.append(f"N {LOOP_N}: jitter: {error}")
 
     figure("divider_fmax_ghz", blocks.divider.fmax / 1e9)
     figure("hold_tau_ns", blocks.data["filter"]["hold_tau_s"] * 1e9)

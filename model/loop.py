@@ -103,6 +103,12 @@ def open_loop(loop):
     divider delay after the ring, so the sum runs over h(kT - D) of the continuous
     loop Kprop / (s (1 + s tau)) + omega_n^2 / s^2.
     """
+    proportional, integral, denominator = open_loop_paths(loop)
+    return control.tf(np.polyadd(proportional, integral), denominator, loop.period)
+
+
+def open_loop_paths(loop):
+    """Numerators of the proportional and integral parts of the open loop, and their denominator."""
     t, d = loop.period, loop.delay
     a = math.exp(-t / loop.tau)
     c = math.exp(-(t - d) / loop.tau)
@@ -110,9 +116,8 @@ def open_loop(loop):
     lag = np.array([1.0, -a])
     prop = loop.kprop * (np.polymul(pole, lag) - c * np.polymul(pole, pole))
     integral = loop.omega_n2 * (t * np.polymul([1.0, 0.0], lag) - d * np.polymul(pole, lag))
-    numerator = t * np.polyadd(prop, integral)
     denominator = np.polymul(np.polymul(pole, pole), lag)
-    return control.tf(numerator, denominator, t)
+    return t * prop, t * integral, denominator
 
 
 def closed_loop(loop):

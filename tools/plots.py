@@ -1,4 +1,4 @@
-"""Datasheet plots: ring tuning curves at tt_25c and the lock transient at every corner.
+"""Datasheet plots: ring tuning curves and phase noise at tt_25c, and the lock transient at every corner.
 
 Reads the run folders that `make signoff` leaves under build/signoff/athryn, or another run root
 given as the argument.
@@ -65,6 +65,29 @@ def lock_transient(path, corner):
     plt.close(figure)
 
 
+def phase_noise(path):
+    with open(path) as handle:
+        reader = csv.DictReader(handle)
+        rows = list(reader)
+        names = [name for name in reader.fieldnames if name != "frequency_hz"]
+    if len(rows) < 10 or "total" not in names:
+        raise SystemExit(f"{path} holds no phase noise table")
+    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for name in names:
+        level = np.array([float(row[name]) for row in rows])
+        axes.semilogx(frequency, level, label=name, linewidth=1.4 if name == "total" else 0.9,
+                      color="black" if name == "total" else None)
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("L(f) at the output (dBc/Hz)")
+    axes.set_title("Phase noise by source, tt_25c, N = 16, estimate (model bench)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "phase_noise_tt.png")
+    plt.close(figure)
+
+
 def main(arguments):
     runs = pathlib.Path(arguments[0]) if arguments else RUNS
     ring = runs / "spec" / "ring" / "tt_25c"
@@ -72,6 +95,11 @@ def main(arguments):
         raise SystemExit(f"{ring / 'ring_table.csv'} is missing: run `make signoff` first")
     PLOTS.mkdir(parents=True, exist_ok=True)
     tuning_curves(ring)
+    noise = runs / "spec" / "model" / "tt_25c" / "phase_noise.csv"
+    if noise.is_file():
+        phase_noise(noise)
+    else:
+        print(f"no phase noise to plot: {noise} is missing", file=sys.stderr)
     missing = []
     for corner in CORNERS:
         path = runs / "spec" / "loop" / corner / "lock_transient.csv"
