@@ -521,6 +521,7 @@ def jitter_figures(corner, blocks, mode, result):
     total, shares = noise_model.jitter(gains, sources)
     write_phase_noise(corner.folder / "phase_noise.csv", gains, sources)
     ring_values = details["ring"]
+    noise.write_isf(corner.folder / "ring_isf.csv", ring_values["isf_phases"], ring_values["isf_s_per_c"])
     white, flicker = ring_values["white"], ring_values["flicker"]
     carrier = gains.n / gains.period
     at_megahertz = noise_model.phase_noise_dbc(sources[0].density(np.array([1e6])), carrier)[0]

@@ -195,7 +195,6 @@ def impulse_sensitivity(corner, band, vint, vprop, estimate, tag="noise"):
     return result, measured, plus, times[0], {"cpu_s": first_cpu + plus["cpu_s"] + minus["cpu_s"]}
 
 
-
 def cycle_voltages(record, level, period, before, points=NOISE_POINTS, reference="xring.node1"):
     """The ring's node voltages at evenly spaced phases of the last whole cycle before a time.
 
@@ -436,12 +435,18 @@ def accumulated_variance(rises, lags=CHECK_LAGS):
     return variances, float(np.sum(lags * variances) / np.sum(lags * lags))
 
 
+def write_isf(path, phases, sensitivity):
+    lines = ["phase,edge_shift_s_per_c"] + [f"{phase:.6f},{value:.6g}" for phase, value in zip(phases, sensitivity)]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def isf_check(corner, band):
     """Timing variance a period of the ring with a seeded noise current, measured and predicted from the ISF."""
     vcm = corner.vcm
     isf, period, record, first_kick, info = impulse_sensitivity(corner, band, vcm, vcm, 1 / CHECK_FREQUENCY,
                                                                 "isf_check")
     phases, sensitivity = isf["xring.node1"]
+    write_isf(corner.folder / "isf.csv", phases, sensitivity)
     # white current of one-sided density 2 sigma^2 step, sized to a period jitter near CHECK_JITTER
     mean_square = float(np.mean(sensitivity ** 2))
     sigma = math.sqrt(CHECK_JITTER ** 2 / (mean_square * CHECK_STEP * period))

@@ -938,3 +938,82 @@ The loop with the integral pump on its own cell
    decays along a slow tail of about 57 cycles below 10 ps. The model's omega_n squared error fell to
    -10.6 to +14.5% with the PFD's gain at about 1.15 on both pumps.
 
+
+Jitter estimate
+---------------
+
+These entries come from building the jitter estimate, bench/noise.py with model/noise.py, which the
+model bench runs at N = 16 after the trim. ngspice has no periodic noise analysis and its devices are
+silent in a transient, so the figure is an estimate from simulated sensitivities and device noise
+(model, schematic). The reference is taken as noiseless. The PFD, the dividers and the buffer are
+not in the estimate yet.
+
+Method
+   The ring's impulse sensitivity comes from two transients of the loaded ring (div2 and buffer on
+   ring_out, as in the ring bench) in the trim's band with vint and vprop at vcm, one with 32 kicks of
+   +0.2 fC into node1 and one with -0.2 fC. Each kick is a 2 ps trapezoid, the kicks lie 5 periods
+   and a thirty-second of a period apart, and a first short run gives the period that they are timed
+   from. Half the difference of the two runs' ring_out edges, read two periods after each kick and
+   before the next, is the odd part of the edge shift. The device noise into node1 comes from a .noise
+   run at each of 12 points of one cycle of the same record, with ring_out, node1 and node2 held at
+   their voltages through noiseless 1 Ohm resistors. It is the input noise of a current source into
+   node1. Its white part is read at the ring's frequency and its flicker coefficient from 1 and 1.58
+   kHz. White noise enters through the cycle's mean of the sensitivity squared times the density.
+   Flicker noise enters through the mean of the sensitivity times the root of its coefficient, over
+   the phases where the stage's input is low (pull-up) and where it is high (pull-down) separately,
+   the two adding as independent sources. The three stages add independently, each taken as node1.
+   The pumps' noise is a .noise run of the bias and both pumps with up and dn on, as in the reset
+   pulse, the pump under test at its trimmed code and the other at code 0, its output held at the
+   locked vint (integral) or at vcm (proportional). It is weighted by the pumps' on-time, the 40 ps
+   reset pulse and the static offset that the pump tables give, the white part by the share of the
+   period and the flicker part by its square. vprop's noise is the lpf cell's, read at vprop with the
+   pumps absent, which holds R's 4kTR and the vcm buffer's and its reference's noise. model/noise.py
+   takes the ring and vprop through the sampled loop's 1 / (1 + G), and each pump through its own
+   path's G_path / (1 + G), and integrates from 10 kHz to 200 MHz.
+
+Figures at tt_25c
+   The model bench at tt_25c (`signoff sim signoff/athryn.toml model --corner tt_25c`, schematic) trims
+   band 14, icode 6 and pcode 14 at N = 16 and prints model.rj_ps = 0.691. The free-running ring in
+   band 14 runs at 6.470 GHz with vint and vprop at vcm, with -89.2 dBc/Hz at 1 MHz and a 1/f^3 corner
+   at 735 kHz. The pumps conduct 40.2 ps a reference period, of which 0.23 ps is the static offset. The
+   noise runs took 513 CPU s of the bench's 2208 CPU s.
+
+   ===================================================  ===========  ===============  ======
+   Source                                               Through      Jitter, ps rms   Budget
+   ===================================================  ===========  ===============  ======
+   Ring, thermal and flicker                            high-pass    0.522            1.2
+   vprop (R, the vcm buffer and its reference)          high-pass    0.330            0.6
+   Pumps and bias, integral and proportional            low-pass     0.206, 0.234     0.8
+   PFD, dividers and buffer                                          not estimated    0.3
+   Sum in quadrature                                                 0.691            1.6
+   ===================================================  ===========  ===============  ======
+
+   doc/plots/phase_noise_tt.png shows each source's phase noise at the output from the same run.
+
+Check of the method
+   `make isf-check` runs the ISF check bench (bench/noise.py) at tt_25c on the schematic. It measures
+   the ISF of node1 in band 14 as the model bench does, then runs the ring for 200 periods with a
+   seeded white current into node1 (trrandom, 71.1 uA sd held for 1 ps, sized from the ISF for about
+   200 fs a period) and fits the variance of the time over 1 to 4 periods. The run read 194.7, 296.5,
+   376.8 and 436.4 fs rms over 1, 2, 3 and 4 periods, a slope of 216.1 fs a period against 200 fs
+   from the ISF, a ratio of 1.081 within the check's 30%. The check took 927 CPU s, most of it in
+   the noise run, whose source sets a breakpoint every picosecond.
+
+Flicker noise not calibrated
+   The kit's BSIM-CMG cards set no noise parameters, so the flicker noise is the model's default and
+   every flicker figure here is uncalibrated. With those defaults the ring's 1/f^3 corner lies near
+   0.7 MHz at tt_25c.
+
+trrandom with a delay
+   A trrandom source with a delay before its first draw stayed at zero through the whole transient,
+   in ngspice 45, whatever the number format. The ISF check's noise source runs from time zero, and
+   the check drives a second source of the same kind into a resistor and fails unless its spread is
+   within 10% of the asked value.
+
+Kick timing
+   The first ISF run timed its kicks from an estimate of 6.38 GHz, with a thirty-second of a period
+   between kicks. The ring ran at 6.47 GHz, and the 1.4% error over five periods moved each kick about
+   a fifteenth of a cycle, so the 32 kicks fell in 11 groups of about three phases. A step by the
+   golden ratio's fraction spread them at 6.47 GHz, but puts them in two groups when the estimate is 2%
+   off. A short run now measures the period with the kicked runs' step and tolerances, and the kicks
+   step by a thirty-second of that period.
