@@ -999,6 +999,13 @@ Check of the method
    from the ISF, a ratio of 1.081 within the check's 30%. The check took 927 CPU s, most of it in
    the noise run, whose source sets a breakpoint every picosecond.
 
+Step of the kicked runs
+   The kicked runs use a maximum step of 0.25 ps with reltol at 1e-5 and chgtol at 1e-18 C. The same
+   ISF at a 0.5 ps maximum step, run once outside signoff at tt_25c in band 14, had the same rms (226.3
+   s/C) and mean (73.0 s/C) within 0.01%, and differed by at most 0.53 s/C at any phase from the ISF
+   check's 0.25 ps run. It took 394 CPU s for its three runs, so the tolerances rather than the
+   maximum step set the cost.
+
 Flicker noise not calibrated
    The kit's BSIM-CMG cards set no noise parameters, so the flicker noise is the model's default and
    every flicker figure here is uncalibrated. With those defaults the ring's 1/f^3 corner lies near
