@@ -335,14 +335,24 @@ def pump_noise(corner, which, code, voltage, name):
         f"Vhold hold 0 {voltage:.6f}",
         f"Rhold sweep hold {HOLD_RESISTANCE:g} noisy=0",
         "Iinject 0 sweep dc 0 ac 1",
-        pump.OPTIONS,
         # klu breaks .noise, so the deck names the sparse solver
         ".options sparse",
         f".noise v(sweep) Iinject dec {NOISE_PER_DECADE} {NOISE_FROM:g} {CONTROL_TO:g}",
     ]
-    data = spicerun.run(corner, name, "\n".join(lines), vectors=["inoise_spectrum"], commands=["setplot noise1"])
-    frequency, density = spectrum(data, name, "inoise_spectrum")
-    return frequency, density, data["cpu_s"]
+    # the pumps' operating point needs other tolerances at some corners, as in the pump bench
+    attempts = (pump.OPTIONS,) + pump.RETRY_OPTIONS
+    for attempt, options in enumerate(attempts):
+        label = f"{name}_{attempt}" if attempt else name
+        try:
+            data = spicerun.run(corner, label, "\n".join(lines + [options]), vectors=["inoise_spectrum"],
+                                commands=["setplot noise1"])
+            frequency, density = spectrum(data, label, "inoise_spectrum")
+            return frequency, density, data["cpu_s"]
+        except spicerun.SimulationError as error:
+            if attempt == len(attempts) - 1:
+                raise
+            spicerun.note(f"{label} failed with '{options}', repeated with '{attempts[attempt + 1]}': "
+                          f"{error}".replace("=", " "))
 
 
 def flat_and_flicker(frequency, density, flat_at=PUMP_FLAT_AT):
