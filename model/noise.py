@@ -1,9 +1,7 @@
-"""Random jitter of the locked loop from its noise sources, each through its own transfer to the output.
+"""Random jitter of the locked loop from its noise sources, each through its own path to the output.
 
-Densities are one-sided. A source is a density of timing error in s^2/Hz, either at the output
-with the loop open (the ring, and vprop through Kvp) or at the phase detector's input of one path
-(the pumps). The loop's closed response then shapes each: the ring and vprop through its high-pass
-1 / (1 + G), a pump through its own path's share of the low-pass, G_path / (1 + G).
+Densities are one-sided, in s^2/Hz of timing error: at the open ring's output for the ring and
+vprop, and at the phase detector's input for a pump.
 """
 
 import dataclasses
