@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check wire2 duty-sweep clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep clean
 
 setup: $(VENV)/.installed
 
@@ -57,6 +57,12 @@ duty-sweep: build
 	    --at wire_scale=1.0 --out build/signoff/duty_sweep/$$ghz || status=1; \
 	  grep -h "^# band\|^# worst" build/signoff/duty_sweep/$$ghz/spec/duty/*/command.log; \
 	done; exit $$status
+
+# the ring with a seeded white current into one node at tt_25c, its jitter against the prediction from
+# the impulse sensitivity; the log is build/signoff/isf_check/spec/isf_check/tt_25c/command.log
+isf-check: build
+	$(RUN) signoff sim signoff/athryn.toml isf_check --corner tt_25c --out build/signoff/isf_check
+	@grep -h "fs\|ratio" build/signoff/isf_check/spec/isf_check/tt_25c/command.log
 
 plots: setup
 	$(RUN) python3 tools/plots.py
