@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur clean
 
 setup: $(VENV)/.installed
 
@@ -57,6 +57,16 @@ duty-sweep: build
 	    --at wire_scale=1.0 --out build/signoff/duty_sweep/$$ghz || status=1; \
 	  grep -h "^# band\|^# worst" build/signoff/duty_sweep/$$ghz/spec/duty/*/command.log; \
 	done; exit $$status
+
+# the duty bench with every wire load doubled at every corner, judged against duty_cycle_wire2 of
+# signoff/sweeps.toml, which CI's signoff run leaves out for its time
+duty-wire2: build
+	$(RUN) signoff sim signoff/sweeps.toml duty --at wire_scale=2 --out build/signoff/duty_wire2
+
+# the reference spur bench at every corner, about 30 CPU minutes a corner, which CI's signoff run
+# leaves out for its time; the log of each corner is build/signoff/spur/spec/spur/CORNER/command.log
+spur: build
+	$(RUN) signoff sim signoff/sweeps.toml spur --out build/signoff/spur
 
 # the ring with a seeded white current into one node at tt_25c, its jitter against the prediction from
 # the impulse sensitivity; the log is build/signoff/isf_check/spec/isf_check/tt_25c/command.log

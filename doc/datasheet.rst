@@ -113,8 +113,99 @@ Operating point at tt_25c, N = 16
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)
      - divider bench
 
-The reference is taken as noiseless. No random jitter or phase noise is given yet, because the noise
-estimate from the ring's impulse sensitivity and .noise is not built.
+Jitter
+------
+
+The random jitter from 10 kHz to 200 MHz at 6.4 GHz (N = 16) is an estimate from simulated
+sensitivities and device noise, not a transient of a noisy circuit. The ring's impulse sensitivity
+comes from charge kicks into a stage's output in a transistor ring run, and its noise from .noise at
+twelve points of its cycle. The pumps' noise is .noise at the lock's operating point weighted by
+their on-time in a reference period, and vprop's noise is .noise of the filter with the vcm buffer and
+its reference. The loop model takes the ring and vprop through its high-pass and the pumps through
+its low-pass. The reference is taken as noiseless, and the PFD, dividers and buffer are not in the
+estimate yet. The kit's device cards set no noise parameters, so the flicker noise is the device
+model's default and is not calibrated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, ps rms
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Ring, thermal and flicker
+     - 0.522
+     - 0.733
+     - FFRING
+   * - vprop: R, vcm buffer and its reference
+     - 0.330
+     - 0.675
+     - FFVPROP
+   * - Integral pump and bias
+     - 0.206
+     - 0.217
+     - FFINT
+   * - Proportional pump and bias
+     - 0.234
+     - 0.274
+     - FFPROP
+   * - Total, model.rj_ps
+     - 0.691
+     - 1.056
+     - FFJIT
+
+The figures are from the model bench at each corner (model on schematic noise, `signoff sim`
+outside CI). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.
+
+Reference spur
+--------------
+
+The spur bench closes the loop at the trim's band and codes with the PFD, both pumps, the bias and
+the filter on transistors, waits until the phase error has held within 0.25 ps, and records vint and
+vprop over 24 reference cycles. Their components at the reference and its harmonics, through Kvi and
+Kvp of the band, are added as phasors. At tt_25c it reads -83.3 dBc at the reference (Kvi 4.34 GHz/V,
+Kvp 3.19 GHz/V, static offset -0.60 ps), against -35 dBc (schematic, spur bench outside CI). The bench
+runs from signoff/sweeps.toml (`make spur`) and has not been run at ss_125c and ff_m40c.
+
+Duty cycle
+----------
+
+The duty bench runs the transistor ring and buffer into 10 fF over 20 fixed seeds of threshold
+mismatch, 10 mV over the root of each device's fin count, and reads each seed after the buffer's
+coupling and correction loop have settled. The worst seed of each run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency, wire loads
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Near 6.4 GHz, as drawn
+     - 50.42%
+     - 50.65%
+     - 50.30%
+   * - Near 6.4 GHz, doubled
+     - 50.42%
+     - 50.66%
+     - 50.30%
+   * - Near 5.6 GHz (band 20), as drawn
+     - 50.40%
+     -
+     -
+   * - Near 7.2 GHz (band 10), as drawn
+     - 50.43%
+     -
+     -
+
+The 6.4 GHz figures are from the duty bench at each corner and the 5.6 and 7.2 GHz figures from
+`make duty-sweep` (schematic, outside CI).
+
+Margins
+-------
+
+doc/margins.rst gives every binding row at every corner with the wire loads as drawn and doubled,
+and its margin to the limit.
 
 The supply is taken as clean. The ring follows its own supply with Kvdd of about 4 GHz/V, as large as
 Kvi, so 2 mV of supply ripple at 400 MHz gives a spur near -40 dBc. The ring needs a quiet or

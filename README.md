@@ -51,9 +51,9 @@ its reason.
 | bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.42, 7.60, 7.38 | 7.54, 7.80, 7.72 | 7.49, 7.50, 7.43 | model, model bench |
 | peaking, model.peaking_db | at most 1.5 dB | 1.08, 0.87, 0.87 | 0.96, 0.94, 0.99 | 0.95, 1.08, 1.00 | model, model bench |
 | settling, model.settle_ns | at most 1000 ns | 558, 650, 665 | 610, 605, 578 | 618, 545, 583 | model, model bench |
-| jitter, model.rj_ps | at most 5 ps | not built | not built | not built | |
-| reference_spur | at most -35 dBc | not built | not built | not built | |
-| duty_cycle | 47 to 53% | not built | not built | not built | |
+| jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | FFJIT | model on schematic noise, model bench outside CI |
+| reference_spur, spur.spur_dbc | at most -35 dBc | -83.3 | not run | not run | schematic, spur bench outside CI (make spur) |
+| duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench outside CI |
 | lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.86 | 0.54 | 3.15 | schematic, loop bench, settling run |
 | lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | 0 (7 counts) | schematic, loop bench, ten-cycle and divider runs |
 | lock_correction, loop.correction_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench, ten-cycle run |
@@ -68,6 +68,13 @@ for the proportional pump. The loop bench's own trim picks band 14, icode 6 and 
 band 6, icode 9 and pcode 12 at ss_125c and band 22, icode 6 and pcode 15 at ff_m40c, and its
 transistor runs start from those. The settling runs settle after 498, 460 and 435 ns and stop at
 cycles 256, 240 and 224, with a static phase offset of 2.33, -0.02 and 2.53 ps.
+
+The jitter, spur and duty figures were added after that CI run and come from `signoff sim` runs of
+the same design at each corner, named in doc/margins.rst. The jitter is an estimate from the ring's
+impulse sensitivity and the devices' .noise, with the reference, PFD, dividers and buffer taken as
+noiseless and flicker noise from the device model's defaults. The spur bench runs from
+signoff/sweeps.toml, which CI's signoff run leaves out for its time. doc/margins.rst gives every
+binding row with the wire loads as drawn and doubled.
 
 Rows of the project's own configuration, also judged at every corner:
 
@@ -93,6 +100,7 @@ Rows of the project's own configuration, also judged at every corner:
 | lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0042 | 0.0081 | 0.0038 | schematic, lpf bench |
 | lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
 | ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.93 | schematic, ring bench |
+| duty_cycle_wire2, duty.duty_pct, wire_scale = 2 (signoff/sweeps.toml) | 47 to 53% | 50.42 | 50.66 | 50.30 | schematic, duty bench outside CI (make duty-wire2) |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
 | trim_kprop, model.kprop_error_pct | -10 to 10% | -4.9, 0.8, -1.8 | -3.1, 0.3, -1.4 | -0.7, -2.7, -2.3 | model, model bench |
 | trim_omega_n2, model.wn2_error_pct | -25 to 25% | 9.3, -5.9, -10.6 | -2.9, 0.9, 3.7 | 2.4, 14.5, 5.9 | model, model bench |
@@ -177,22 +185,24 @@ in editable form (pyproject.toml). signoff starts each bench as `python3 -m benc
 project's root. `make rtl` synthesises the logic for the ASAP7 cells at the
 slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
 rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
-bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make plots` redraws the PNG files under doc/plots from the runs
+bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` and `make spur` the duty bench with doubled wires and the spur bench from signoff/sweeps.toml, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
 minutes. The CI run named under Results took 5516 s of wall time and 642 CPU minutes, so the budget
 is not met (signoff/pending, ci_time). Its loop bench sets the wall time, with settling runs of 3051
 to 3303 CPU s and ten-cycle runs of 1088 to 1402 CPU s a corner, so it starts first and every other
-bench runs under `nice`.
+bench runs under `nice`. The duty bench (460 to 660 CPU s a corner) and the model bench's noise runs
+(about 500 CPU s a corner) came after that run. The spur bench (about 30 CPU minutes a corner) and
+the duty bench with doubled wires are left out of CI's signoff run, because CI stops at 120 minutes.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file: pfd, cpump (proportional), cpump_int (integral), lpf, vmon, bias, ring_stage, cap_array, ring, div2, tspc_dff, div789, buffer and the analog top athryn |
 | rtl/ | the control logic, one SystemVerilog module a file, top athryn_ctrl |
 | model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
-| bench/ | Python command benches (ring, pump, lpf, divider, pfd, model_bench with its loop role, logic), the transistor loop runs and the measurement code |
-| signoff/ | the configuration, the locked limits and the pending list |
+| bench/ | Python command benches (ring, duty, pump, lpf, divider, pfd, spur, model_bench with its loop role and the noise runs, logic), the transistor loop runs and the measurement code |
+| signoff/ | the configuration, the locked limits, the benches and rows that CI leaves out (sweeps.toml) and the pending list |
 | tests/ | known-answer tests, the cocotb bench and reset test under tests/logic, block tables and maps in tests/cases, planted faults in tests/faults |
 | tools/ | the netlist rule check, the case generator, the plot script and the phase-error reader |
-| doc/ | datasheet, design review, design notes and plots |
+| doc/ | datasheet, margins with doubled wires, design review, design notes and plots |
