@@ -39,6 +39,9 @@ CHECK_PERIODS = 200
 CHECK_LAGS = (1, 2, 3, 4)
 CHECK_TOLERANCE = 0.3
 
+NODE_RETRY_OPTIONS = ("", ".option rshunt=1e12", ".option gminsteps=0 vntol=1e-5 rshunt=1e12",
+                      ".option gmin=1e-15 rshunt=1e10")
+
 WORKERS = 2
 
 
@@ -228,8 +231,21 @@ def node_noise_run(corner, band, vint, vprop, held, node, name):
         ".options sparse",
         f".noise v({node}) Iinject dec {NOISE_PER_DECADE} {NOISE_FROM:g} {NOISE_TO:g}",
     ]
-    data = spicerun.run(corner, name, "\n".join(lines), ring.UPPER_LEVELS, ["inoise_spectrum"],
-                        commands=["setplot noise1"])
+    # at some held points of the cycle at ff_m40c the operating point finds the off capacitor bits'
+    # internal nodes singular; 1 TOhm from every node converges there and moves the density by under
+    # 1e-7 where both converge
+    for attempt, options in enumerate(NODE_RETRY_OPTIONS):
+        label = f"{name}_{attempt}" if attempt else name
+        try:
+            data = spicerun.run(corner, label, "\n".join(lines + [options]), ring.UPPER_LEVELS,
+                                ["inoise_spectrum"], commands=["setplot noise1"])
+            break
+        except spicerun.SimulationError as error:
+            if attempt == len(NODE_RETRY_OPTIONS) - 1:
+                raise
+            spicerun.note(f"{label} failed, repeated with '{NODE_RETRY_OPTIONS[attempt + 1]}': "
+                          f"{error}".replace("=", " "))
+    name = label
     frequency = data.get("frequency")
     if frequency is None or len(frequency) < 2:
         raise spicerun.SimulationError(f"{name}: the noise record holds no frequency column")
