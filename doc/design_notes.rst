@@ -1052,3 +1052,13 @@ Kick timing
    golden ratio's fraction spread them at 6.47 GHz, but puts them in two groups when the estimate is 2%
    off. A short run now measures the period with the kicked runs' step and tolerances, and the kicks
    step by a thirty-second of that period.
+
+Ring node noise at ff_m40c
+   In the model bench at ff_m40c the .noise deck of the ring held at the ninth of its twelve points
+   of the cycle found no operating point, with the internal nodes of the off capacitor bits and the
+   varactors reported singular, and the bench stopped, so no model row was printed there. vntol at
+   10, 30 and 100 uV did not help. 1 TOhm from every node (rshunt) converged, and at four points where
+   both converge it moves the noise density by less than 1e-7 of its value (decks run by hand on the
+   failed run's netlists). The deck is now repeated with rshunt at 1 TOhm, and then with other
+   tolerances, where its operating point fails. rshunt alone failed at a point that converges
+   without it, so the plain deck is tried first.
