@@ -53,9 +53,7 @@ def ring_lines(corner, band, vint, vprop):
         f"Vint vint 0 {vint:.6f}",
         f"Vprop vprop 0 {vprop:.6f}",
     ]
-    for index in range(5):
-        lines.append(f"Vband{index} band{index}_source 0 {'{vdd}' if (band >> index) & 1 else 0}")
-        lines.append(f"Rband{index} band{index}_source band{index} 1k")
+    lines += ring.band_lines(band)
     lines += [
         f"Xring vint vprop {levels} ring_out vdd 0 ring",
         "Xdiv2 ring_out half halfb vdd 0 div2",

@@ -75,6 +75,15 @@ RETRY_OPTIONS = ".option gminsteps=0 vntol=1e-5"
 COARSE_STEP = 2e-12
 
 
+def band_lines(band):
+    """The band code's five static lines, each driven through 1 kOhm."""
+    lines = []
+    for index in range(5):
+        lines.append(f"Vband{index} band{index}_source 0 {'{vdd}' if (band >> index) & 1 else 0}")
+        lines.append(f"Rband{index} band{index}_source band{index} 1k")
+    return lines
+
+
 def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12, copies=None):
     """One loaded ring in one band, stepped through (vint, vprop) or (vint, vprop, ring supply) points.
 
@@ -92,9 +101,7 @@ def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12, c
         f"Vint vint 0 {staircase(starts, [point[0] for point in points])}",
         f"Vprop vprop 0 {staircase(starts, [point[1] for point in points])}",
     ]
-    for index in range(5):
-        lines.append(f"Vband{index} band{index}_source 0 {'{vdd}' if (band >> index) & 1 else 0}")
-        lines.append(f"Rband{index} band{index}_source band{index} 1k")
+    lines += band_lines(band)
     lines += [
         "",
         definitions,
