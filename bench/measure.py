@@ -204,6 +204,61 @@ def reference_spur_dbc(time, control, f_ref, kvco_hz_per_v, harmonics=3, periods
     return float(sideband[worst]), int(orders[worst])
 
 
+def reference_sidebands(time, vint, vprop, f_ref, kvi, kvp, harmonics=4, periods=20, points_per_period=2048):
+    """Reference sidebands at the output from the ripple on vint and vprop, one dict for each harmonic k.
+
+    The record's final reference periods, as many as periods asks, are resampled onto a
+    uniform grid. Each node then loses the straight line through its means over the first
+    and the last period, which removes a drift and leaves a periodic ripple as it was, even
+    where a window's end falls on a narrow pulse. The complex coefficients V_k,
+    with x = |V_k| cos(2 pi k f_ref t + arg V_k) from the window's start, give the frequency
+    modulation kvi Vint_k + kvp Vprop_k in Hz, and the narrow-band sideband relative to the
+    carrier is its magnitude over 2 k f_ref.
+    """
+    time, vint = _samples(time, vint, "vint")
+    _, vprop = _samples(time, vprop, "vprop")
+    f_ref = _finite(f_ref, "f_ref")
+    kvi = _finite(kvi, "kvi")
+    kvp = _finite(kvp, "kvp")
+    if f_ref <= 0:
+        raise MeasurementError("f_ref must be positive")
+    if kvi == 0 and kvp == 0:
+        raise MeasurementError("kvi and kvp are both zero")
+    harmonics = _count(harmonics, "harmonics", 1)
+    periods = _count(periods, "periods", 1)
+    points_per_period = _count(points_per_period, "points_per_period", 4 * harmonics)
+    whole = math.floor((time[-1] - time[0]) * f_ref + 1e-9)
+    if whole < periods:
+        raise MeasurementError(f"the record holds {whole} whole reference periods, fewer than the {periods} asked")
+
+    count = periods * points_per_period
+    start = time[-1] - periods / f_ref
+    grid = start + np.arange(count) / (points_per_period * f_ref)
+    orders = np.arange(1, harmonics + 1)
+    coefficients = {}
+    for name, values in (("vint", vint), ("vprop", vprop)):
+        wave = np.interp(grid, time, values)
+        if periods > 1:
+            first, last = np.mean(wave[:points_per_period]), np.mean(wave[-points_per_period:])
+            wave = wave - (last - first) * np.arange(count) / (count - points_per_period)
+        spectrum = np.fft.rfft(wave)
+        coefficients[name] = 2 * spectrum[orders * periods] / count
+
+    rows = []
+    for index, k in enumerate(orders):
+        scale = 2 * k * f_ref
+        integral = kvi * coefficients["vint"][index]
+        proportional = kvp * coefficients["vprop"][index]
+        total = integral + proportional
+        with np.errstate(divide="ignore"):
+            decibels = [float(20 * np.log10(abs(value) / scale)) for value in (total, integral, proportional)]
+        rows.append({"k": int(k), "vint": complex(coefficients["vint"][index]),
+                     "vprop": complex(coefficients["vprop"][index]), "fm_hz": complex(total),
+                     "relative": float(abs(total) / scale), "dbc": decibels[0], "int_dbc": decibels[1],
+                     "prop_dbc": decibels[2]})
+    return rows
+
+
 def _window(time, values, start, stop):
     start = time[0] if start is None else _finite(start, "start")
     stop = time[-1] if stop is None else _finite(stop, "stop")
