@@ -15,11 +15,18 @@ T_REF = loop_runs.T_REF
 F_REF = model_bench.F_REF
 HARMONICS = 4
 
-# cycles after enable: the first judgement, each chunk after it and the bound, then the record; the
-# error from the preset drifts back over about 60 cycles and held after 144 at tt_25c
-FIRST_CYCLES = 64
+# the spur follows the phase error, which reaches its static offset from the preset with a time
+# constant of about 53 cycles at tt_25c, since the uic start leaves vint about 0.5 mV above its lock.
+# over 24 cycles there the spur read -83.3 dBc from cycle 144, where the loop bench's 2 ps judgement
+# passed, -90.2 dBc from cycle 168 and -82.2 dBc from cycle 240, so the record waits until the error
+# has held within 0.25 ps for 32 cycles
+TOLERANCE = 0.25e-12
+HELD_CYCLES = 32
+
+# cycles after enable: the first judgement, each chunk after it and the bound, then the record
+FIRST_CYCLES = 192
 CHUNK = 16
-MAX_CYCLES = 224
+MAX_CYCLES = 320
 RECORD_CYCLES = 24
 
 CHECK_STEP = 2e-12
@@ -72,7 +79,8 @@ def lock_run(corner, blocks, preset, step, method):
         while True:
             data = run.advance(enable + (cycles + 0.75) * T_REF, vectors)
             try:
-                settled = loop_runs.settle_figures(loop_runs.cycle_table(data, vdd, enable)["errors"])
+                settled = loop_runs.settle_figures(loop_runs.cycle_table(data, vdd, enable)["errors"],
+                                                   held=HELD_CYCLES, tolerance=TOLERANCE)
                 break
             except measure.MeasurementError as error:
                 if cycles >= MAX_CYCLES:
@@ -89,7 +97,7 @@ def lock_run(corner, blocks, preset, step, method):
     if len(recorded) < RECORD_CYCLES:
         raise measure.MeasurementError(f"the record holds {len(recorded)} reference edges")
     drift = float(np.max(np.abs(recorded - settled["offset"])))
-    if drift > loop_runs.TOLERANCE:
+    if drift > TOLERANCE:
         raise measure.MeasurementError(f"the error left its settled value by {drift * 1e12:.2f} ps in the record")
     return {"settled": settled, "cycles": cycles, "record": record, "record_errors": recorded, "drift": drift,
             "enable": enable, "cpu_s": cpu}
@@ -110,8 +118,9 @@ def spur(blocks, preset, ran):
 
 def report(ran, found, prefix=""):
     settled = ran["settled"]
-    note(f"{prefix}lock run at a {ran['step'] * 1e12:.0f} ps maximum step with {ran['method']}: settled after "
-         f"{settled['settle'] * 1e9:.0f} ns at an offset of {settled['offset'] * 1e12:.2f} ps, judged after "
+    note(f"{prefix}lock run at a {ran['step'] * 1e12:.0f} ps maximum step with {ran['method']}: within "
+         f"{TOLERANCE * 1e12:.2f} ps of an offset of {settled['offset'] * 1e12:.2f} ps after "
+         f"{settled['settle'] * 1e9:.0f} ns and held for {HELD_CYCLES} cycles, judged after "
          f"{ran['cycles']} cycles, then {RECORD_CYCLES} cycles recorded within {ran['drift'] * 1e12:.2f} ps of the "
          f"offset, in {ran['cpu_s']:.0f} s of CPU")
     note(f"{prefix}mean vint {found['vint']:.5f} V and vprop {found['vprop']:.5f} V over the record, where the "
@@ -175,6 +184,7 @@ def main(arguments=None):
         print(f"spur bench failed: {error}", file=sys.stderr)
         return 1
     tables_cpu = model_bench.cpu_seconds(started)
+    blocks.save(corner.folder / "blocks.json")
     note(f"preset: band {preset['band']}, icode {preset['icode']}, pcode {preset['pcode']}, locked vint "
          f"{preset['vint']:.4f} V, vprop {preset['vprop']:.4f} V")
     figure("band", preset["band"])
