@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check clean
 
 setup: $(VENV)/.installed
 
@@ -63,10 +63,14 @@ duty-sweep: build
 duty-wire2: build
 	$(RUN) signoff sim signoff/sweeps.toml duty --at wire_scale=2 --out build/signoff/duty_wire2
 
-# the reference spur bench at every corner, about 30 CPU minutes a corner, which CI's signoff run
+# the reference spur bench at every corner, about 45 CPU minutes a corner, which CI's signoff run
 # leaves out for its time; the log of each corner is build/signoff/spur/spec/spur/CORNER/command.log
 spur: build
 	$(RUN) signoff sim signoff/sweeps.toml spur --out build/signoff/spur
+
+# the spur bench's lock run at its 5 ps step and at 2 ps at tt_25c
+spur-check: build
+	$(RUN) signoff sim signoff/sweeps.toml spur_step_check --corner tt_25c --out build/signoff/spur_check
 
 # the ring with a seeded white current into one node at tt_25c, its jitter against the prediction from
 # the impulse sensitivity; the log is build/signoff/isf_check/spec/isf_check/tt_25c/command.log

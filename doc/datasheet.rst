@@ -161,11 +161,14 @@ Reference spur
 --------------
 
 The spur bench closes the loop at the trim's band and codes with the PFD, both pumps, the bias and
-the filter on transistors, waits until the phase error has held within 0.25 ps, and records vint and
-vprop over 24 reference cycles. Their components at the reference and its harmonics, through Kvi and
-Kvp of the band, are added as phasors. At tt_25c it reads -83.3 dBc at the reference (Kvi 4.34 GHz/V,
-Kvp 3.19 GHz/V, static offset -0.60 ps), against -35 dBc (schematic, spur bench outside CI). The bench
-runs from signoff/sweeps.toml (`make spur`) and has not been run at ss_125c and ff_m40c.
+the filter on transistors, waits until the phase error has held within 0.25 ps for 32 cycles, and
+records vint and vprop over 24 reference cycles. Their components at the reference and its harmonics,
+through Kvi and Kvp of the band, are added as phasors. At tt_25c (Kvi 4.34 GHz/V, Kvp 3.19 GHz/V) it
+read -83.3 dBc at the reference with the loop bench's looser rule of 2 ps, and its own rule, replayed
+on a 320-cycle run of the same deck, reads -81.4 dBc, against -35 dBc (schematic, spur bench outside
+CI). The spur follows the residual phase error, nearly all through the proportional path, so it
+rises by about 0.7 dB every 24 cycles while that error creeps to its final value of about +0.7 ps.
+The bench runs from signoff/sweeps.toml (`make spur`) and has not been run at ss_125c and ff_m40c.
 
 Duty cycle
 ----------

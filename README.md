@@ -52,7 +52,7 @@ its reason.
 | peaking, model.peaking_db | at most 1.5 dB | 1.08, 0.87, 0.87 | 0.96, 0.94, 0.99 | 0.95, 1.08, 1.00 | model, model bench |
 | settling, model.settle_ns | at most 1000 ns | 558, 650, 665 | 610, 605, 578 | 618, 545, 583 | model, model bench |
 | jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | FFJIT | model on schematic noise, model bench outside CI |
-| reference_spur, spur.spur_dbc | at most -35 dBc | -83.3 | not run | not run | schematic, spur bench outside CI (make spur) |
+| reference_spur, spur.spur_dbc | at most -35 dBc | -81.4 | not run | not run | schematic, spur bench outside CI (make spur), its settling rule replayed on a 320-cycle run |
 | duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench outside CI |
 | lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.86 | 0.54 | 3.15 | schematic, loop bench, settling run |
 | lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | 0 (7 counts) | schematic, loop bench, ten-cycle and divider runs |
@@ -193,7 +193,7 @@ minutes. The CI run named under Results took 5516 s of wall time and 642 CPU min
 is not met (signoff/pending, ci_time). Its loop bench sets the wall time, with settling runs of 3051
 to 3303 CPU s and ten-cycle runs of 1088 to 1402 CPU s a corner, so it starts first and every other
 bench runs under `nice`. The duty bench (460 to 660 CPU s a corner) and the model bench's noise runs
-(about 500 CPU s a corner) came after that run. The spur bench (about 30 CPU minutes a corner) and
+(about 500 CPU s a corner) came after that run. The spur bench (about 45 CPU minutes a corner) and
 the duty bench with doubled wires are left out of CI's signoff run, because CI stops at 120 minutes.
 
 | Folder | Contents |
