@@ -136,23 +136,23 @@ model's default and is not calibrated.
    * - Ring, thermal and flicker
      - 0.522
      - 0.733
-     - FFRING
+     - 0.414
    * - vprop: R, vcm buffer and its reference
      - 0.330
      - 0.675
-     - FFVPROP
+     - 0.192
    * - Integral pump and bias
      - 0.206
      - 0.217
-     - FFINT
+     - 0.209
    * - Proportional pump and bias
      - 0.234
      - 0.274
-     - FFPROP
+     - 0.196
    * - Total, model.rj_ps
      - 0.691
      - 1.056
-     - FFJIT
+     - 0.539
 
 The figures are from the model bench at each corner (model on schematic noise, `signoff sim`
 outside CI). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.

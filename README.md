@@ -51,7 +51,7 @@ its reason.
 | bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.42, 7.60, 7.38 | 7.54, 7.80, 7.72 | 7.49, 7.50, 7.43 | model, model bench |
 | peaking, model.peaking_db | at most 1.5 dB | 1.08, 0.87, 0.87 | 0.96, 0.94, 0.99 | 0.95, 1.08, 1.00 | model, model bench |
 | settling, model.settle_ns | at most 1000 ns | 558, 650, 665 | 610, 605, 578 | 618, 545, 583 | model, model bench |
-| jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | FFJIT | model on schematic noise, model bench outside CI |
+| jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | 0.539 | model on schematic noise, model bench outside CI |
 | reference_spur, spur.spur_dbc | at most -35 dBc | -81.4 | not run | not run | schematic, spur bench outside CI (make spur), its settling rule replayed on a 320-cycle run |
 | duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench outside CI |
 | lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.86 | 0.54 | 3.15 | schematic, loop bench, settling run |
