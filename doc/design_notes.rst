@@ -967,6 +967,13 @@ Outcome
    fewer transistors in that deck or a faster evaluation of the device models. The row stays in
    signoff/pending (ci_time) with the last CI run's figures.
 
+   A later CI run on a clean clone, with the duty bench and the model bench's noise runs added and the
+   spur bench left out, took 3924 s of wall time and 453 CPU minutes. Its settling runs took 1735 to
+   2002 CPU s and its ten-cycle runs 611 to 879 CPU s, about two thirds of the run before, on the same
+   decks. The CPU that a run reports rises with the machine's load, so the earlier figures also carry
+   the cost of a machine loaded past its cores. The six loop runs still take about 153 of the 230 CPU
+   minutes, and the other benches that the rows need about 300.
+
 Jitter estimate
 ---------------
 

@@ -36,11 +36,10 @@ the corner. It holds the trim arithmetic that the logic is checked against.
 Each figure below names its source and its run. Schematic figures come from the transistor benches
 with estimated wire loads, and no figure comes from an extracted layout, because nothing analog is
 drawn. Model figures come from the loop model fed by block runs at the same corner. All figures are
-those of one `.ci/run` on a clean clone of this design (commit "Merge the integral pump's own cell"),
-whose signoff run judged every row below. That run ended in SIGNOFF FAIL, on pending rows that its
-rows had met and on the Cp fault's expected message, both mended since without a change of circuit
-or of any figure. Everything that is not met stands in signoff/pending with
-its reason.
+those of one `.ci/run` on a clean clone of this design (commit "Jitter at ff_m40c in the README,
+datasheet and margins"), whose signoff run judged every row below except the spur and ended in
+SIGNOFF OPEN, with every open item on signoff/pending. Everything that is not met stands in
+signoff/pending with its reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
@@ -51,9 +50,9 @@ its reason.
 | bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.42, 7.60, 7.38 | 7.54, 7.80, 7.72 | 7.49, 7.50, 7.43 | model, model bench |
 | peaking, model.peaking_db | at most 1.5 dB | 1.08, 0.87, 0.87 | 0.96, 0.94, 0.99 | 0.95, 1.08, 1.00 | model, model bench |
 | settling, model.settle_ns | at most 1000 ns | 558, 650, 665 | 610, 605, 578 | 618, 545, 583 | model, model bench |
-| jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | 0.539 | model on schematic noise, model bench outside CI |
+| jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | 0.539 | model on schematic noise, model bench |
 | reference_spur, spur.spur_dbc | at most -35 dBc | -81.4 | not run | not run | schematic, spur bench outside CI (make spur), its settling rule replayed on a 320-cycle run |
-| duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench outside CI |
+| duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench |
 | lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.86 | 0.54 | 3.15 | schematic, loop bench, settling run |
 | lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | 0 (7 counts) | schematic, loop bench, ten-cycle and divider runs |
 | lock_correction, loop.correction_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench, ten-cycle run |
@@ -69,12 +68,11 @@ band 6, icode 9 and pcode 12 at ss_125c and band 22, icode 6 and pcode 15 at ff_
 transistor runs start from those. The settling runs settle after 498, 460 and 435 ns and stop at
 cycles 256, 240 and 224, with a static phase offset of 2.33, -0.02 and 2.53 ps.
 
-The jitter, spur and duty figures were added after that CI run and come from `signoff sim` runs of
-the same design at each corner, named in doc/margins.rst. The jitter is an estimate from the ring's
-impulse sensitivity and the devices' .noise, with the reference, PFD, dividers and buffer taken as
-noiseless and flicker noise from the device model's defaults. The spur bench runs from
-signoff/sweeps.toml, which CI's signoff run leaves out for its time. doc/margins.rst gives every
-binding row with the wire loads as drawn and doubled.
+The jitter is an estimate from the ring's impulse sensitivity and the devices' .noise, with the
+reference, PFD, dividers and buffer taken as noiseless and flicker noise from the device model's
+defaults. The spur bench runs from signoff/sweeps.toml, which CI's signoff run leaves out for its
+time, so its figure comes from a `signoff sim` run named in doc/margins.rst. doc/margins.rst gives
+every binding row with the wire loads as drawn and doubled.
 
 Rows of the project's own configuration, also judged at every corner:
 
@@ -189,12 +187,12 @@ bench at tt_25c, which no row reads, and `make step-check` the step comparison o
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
-minutes. The CI run named under Results took 5516 s of wall time and 642 CPU minutes, so the budget
-is not met (signoff/pending, ci_time). Its loop bench sets the wall time, with settling runs of 3051
-to 3303 CPU s and ten-cycle runs of 1088 to 1402 CPU s a corner, so it starts first and every other
-bench runs under `nice`. The duty bench (460 to 660 CPU s a corner) and the model bench's noise runs
-(about 500 CPU s a corner) came after that run. The spur bench (about 45 CPU minutes a corner) and
-the duty bench with doubled wires are left out of CI's signoff run, because CI stops at 120 minutes.
+minutes. The CI run named under Results took 3924 s of wall time and 453 CPU minutes (signoff's spec
+check 3464 s, faults 362 s), so the budget is not met (signoff/pending, ci_time). Its loop bench sets
+the wall time, with settling runs of 1735 to 2002 CPU s and ten-cycle runs of 611 to 879 CPU s a
+corner, so it starts first and every other bench runs under `nice`. The spur bench (about 45 CPU
+minutes a corner) and the duty bench with doubled wires are left out of CI's signoff run, because CI
+stops at 120 minutes on a machine with fewer cores.
 
 | Folder | Contents |
 |---|---|
