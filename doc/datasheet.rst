@@ -163,12 +163,35 @@ Reference spur
 The spur bench closes the loop at the trim's band and codes with the PFD, both pumps, the bias and
 the filter on transistors, waits until the phase error has held within 0.25 ps for 32 cycles, and
 records vint and vprop over 24 reference cycles. Their components at the reference and its harmonics,
-through Kvi and Kvp of the band, are added as phasors. At tt_25c (Kvi 4.34 GHz/V, Kvp 3.19 GHz/V) it
-read -83.3 dBc at the reference with the loop bench's looser rule of 2 ps, and its own rule, replayed
-on a 320-cycle run of the same deck, reads -81.4 dBc, against -35 dBc (schematic, spur bench outside
-CI). The spur follows the residual phase error, nearly all through the proportional path, so it
-rises by about 0.7 dB every 24 cycles while that error creeps to its final value of about +0.7 ps.
-The bench runs from signoff/sweeps.toml (`make spur`) and has not been run at ss_125c and ff_m40c.
+through Kvi and Kvp of the band, are added as phasors. The spur follows the residual phase error,
+nearly all through the proportional path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band
+     - Kvi, Kvp (GHz/V)
+     - Static offset
+     - Spur at the reference
+   * - tt_25c
+     - 14
+     - 4.34, 3.19
+     - 0.60 ps
+     - -81.40 dBc
+   * - ss_125c
+     - 6
+     - 4.47, 3.76
+     - -1.74 ps
+     - -75.72 dBc
+   * - ff_m40c
+     - 22
+     - 3.26, 2.78
+     - 1.35 ps
+     - -74.18 dBc
+
+The figures are from `make spur` on a clean clone (schematic, spur bench outside CI), against
+-35 dBc. The bench runs from signoff/sweeps.toml, which CI's signoff run leaves out for its time.
 
 Duty cycle
 ----------

@@ -18,8 +18,7 @@ column says. The runs are:
   wire_scale = 2, run as its two `signoff sim` commands.
 - duty: `signoff sim signoff/athryn.toml duty --corner C` at each corner, which runs both wire scales.
 - model: `signoff sim signoff/athryn.toml model --corner C` with the jitter estimate.
-- spur: `signoff sim signoff/athryn.toml spur --corner tt_25c` on the bench before it moved to
-  signoff/sweeps.toml, and the same deck run for 320 cycles outside signoff.
+- spur: `make spur`, that is `signoff sim signoff/sweeps.toml spur` at every corner.
 
 Ring and band plan
 ------------------
@@ -177,10 +176,9 @@ It was not run with doubled wires.
 Reference spur
 --------------
 
-Schematic, spur bench at tt_25c with the wire loads as drawn (outside CI, `make spur`): -81.4 dBc
-with its settling rule replayed on a 320-cycle run of the same deck (-83.3 dBc with the loop bench's
-rule), against -35 dBc, a margin of about 46 dB. It was not run at ss_125c or ff_m40c, nor with
-doubled wires.
+Schematic, spur bench with the wire loads as drawn (`make spur` on a clean clone, outside CI):
+-81.40, -75.72 and -74.18 dBc at tt_25c, ss_125c and ff_m40c against -35 dBc, a smallest margin of
+39.2 dB at ff_m40c. It was not run with doubled wires.
 
 Margins below 10% of the span
 -----------------------------

@@ -51,7 +51,7 @@ signoff/pending with its reason.
 | peaking, model.peaking_db | at most 1.5 dB | 1.08, 0.87, 0.87 | 0.96, 0.94, 0.99 | 0.95, 1.08, 1.00 | model, model bench |
 | settling, model.settle_ns | at most 1000 ns | 558, 650, 665 | 610, 605, 578 | 618, 545, 583 | model, model bench |
 | jitter, model.rj_ps | at most 5 ps | 0.691 | 1.056 | 0.539 | model on schematic noise, model bench |
-| reference_spur, spur.spur_dbc | at most -35 dBc | -81.4 | not run | not run | schematic, spur bench outside CI (make spur), its settling rule replayed on a 320-cycle run |
+| reference_spur, spur.spur_dbc | at most -35 dBc | -81.40 | -75.72 | -74.18 | schematic, spur bench outside CI (make spur on a clean clone) |
 | duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench |
 | lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.86 | 0.54 | 3.15 | schematic, loop bench, settling run |
 | lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | 0 (7 counts) | schematic, loop bench, ten-cycle and divider runs |
