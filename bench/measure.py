@@ -167,6 +167,19 @@ def settled_phase_error(errors, cycles):
     return float(np.max(np.abs(errors[-cycles:])))
 
 
+def _reference_grid(time, f_ref, harmonics, periods, points_per_period):
+    """Checked counts and a uniform grid over the record's last whole reference periods."""
+    harmonics = _count(harmonics, "harmonics", 1)
+    periods = _count(periods, "periods", 1)
+    points_per_period = _count(points_per_period, "points_per_period", 4 * harmonics)
+    whole = math.floor((time[-1] - time[0]) * f_ref + 1e-9)
+    if whole < periods:
+        raise MeasurementError(f"the record holds {whole} whole reference periods, fewer than the {periods} asked")
+    count = periods * points_per_period
+    grid = time[-1] - periods / f_ref + np.arange(count) / (points_per_period * f_ref)
+    return harmonics, periods, points_per_period, grid
+
+
 def reference_spur_dbc(time, control, f_ref, kvco_hz_per_v, harmonics=3, periods=16, points_per_period=2048):
     """Worst reference sideband in dBc from control ripple, as (dBc, harmonic).
 
@@ -179,15 +192,8 @@ def reference_spur_dbc(time, control, f_ref, kvco_hz_per_v, harmonics=3, periods
     kvco = _finite(kvco_hz_per_v, "kvco_hz_per_v")
     if f_ref <= 0 or kvco <= 0:
         raise MeasurementError("f_ref and kvco_hz_per_v must be positive")
-    harmonics = _count(harmonics, "harmonics", 1)
-    periods = _count(periods, "periods", 1)
-    points_per_period = _count(points_per_period, "points_per_period", 4 * harmonics)
-    whole = math.floor((time[-1] - time[0]) * f_ref + 1e-9)
-    if whole < periods:
-        raise MeasurementError(f"the record holds {whole} whole reference periods, fewer than the {periods} asked")
-
-    count = periods * points_per_period
-    grid = time[-1] - periods / f_ref + np.arange(count) / (points_per_period * f_ref)
+    harmonics, periods, points_per_period, grid = _reference_grid(time, f_ref, harmonics, periods, points_per_period)
+    count = len(grid)
     ripple = np.interp(grid, time, control)
 
     # remove drift through the end points: for a periodic ripple on a ramp the ends differ by the ramp alone
@@ -224,16 +230,8 @@ def reference_sidebands(time, vint, vprop, f_ref, kvi, kvp, harmonics=4, periods
         raise MeasurementError("f_ref must be positive")
     if kvi == 0 and kvp == 0:
         raise MeasurementError("kvi and kvp are both zero")
-    harmonics = _count(harmonics, "harmonics", 1)
-    periods = _count(periods, "periods", 1)
-    points_per_period = _count(points_per_period, "points_per_period", 4 * harmonics)
-    whole = math.floor((time[-1] - time[0]) * f_ref + 1e-9)
-    if whole < periods:
-        raise MeasurementError(f"the record holds {whole} whole reference periods, fewer than the {periods} asked")
-
-    count = periods * points_per_period
-    start = time[-1] - periods / f_ref
-    grid = start + np.arange(count) / (points_per_period * f_ref)
+    harmonics, periods, points_per_period, grid = _reference_grid(time, f_ref, harmonics, periods, points_per_period)
+    count = len(grid)
     orders = np.arange(1, harmonics + 1)
     coefficients = {}
     for name, values in (("vint", vint), ("vprop", vprop)):
