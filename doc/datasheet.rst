@@ -191,7 +191,7 @@ nearly all through the proportional path.
      - -74.18 dBc
 
 The figures are from `make spur` on a clean clone (schematic, spur bench outside CI), against
--35 dBc. The bench runs from signoff/sweeps.toml, which CI's signoff run leaves out for its time.
+-35 dBc. The bench runs from sweeps/sweeps.toml, which CI's signoff run leaves out for its time.
 
 Duty cycle
 ----------

@@ -18,7 +18,7 @@ column says. The runs are:
   wire_scale = 2, run as its two `signoff sim` commands.
 - duty: `signoff sim signoff/athryn.toml duty --corner C` at each corner, which runs both wire scales.
 - model: `signoff sim signoff/athryn.toml model --corner C` with the jitter estimate.
-- spur: `make spur`, that is `signoff sim signoff/sweeps.toml spur` at every corner.
+- spur: `make spur`, that is `signoff sim sweeps/sweeps.toml spur` at every corner.
 
 Ring and band plan
 ------------------

@@ -70,7 +70,7 @@ cycles 256, 240 and 224, with a static phase offset of 2.33, -0.02 and 2.53 ps.
 
 The jitter is an estimate from the ring's impulse sensitivity and the devices' .noise, with the
 reference, PFD, dividers and buffer taken as noiseless and flicker noise from the device model's
-defaults. The spur bench runs from signoff/sweeps.toml, which CI's signoff run leaves out for its
+defaults. The spur bench runs from sweeps/sweeps.toml, which CI's signoff run leaves out for its
 time, so its figure comes from a `signoff sim` run named in doc/margins.rst. doc/margins.rst gives
 every binding row with the wire loads as drawn and doubled.
 
@@ -98,7 +98,7 @@ Rows of the project's own configuration, also judged at every corner:
 | lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0042 | 0.0081 | 0.0038 | schematic, lpf bench |
 | lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
 | ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.93 | schematic, ring bench |
-| duty_cycle_wire2, duty.duty_pct, wire_scale = 2 (signoff/sweeps.toml) | 47 to 53% | 50.42 | 50.66 | 50.30 | schematic, duty bench outside CI (make duty-wire2) |
+| duty_cycle_wire2, duty.duty_pct, wire_scale = 2 (sweeps/sweeps.toml) | 47 to 53% | 50.42 | 50.66 | 50.30 | schematic, duty bench outside CI (make duty-wire2) |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
 | trim_kprop, model.kprop_error_pct | -10 to 10% | -4.9, 0.8, -1.8 | -3.1, 0.3, -1.4 | -0.7, -2.7, -2.3 | model, model bench |
 | trim_omega_n2, model.wn2_error_pct | -25 to 25% | 9.3, -5.9, -10.6 | -2.9, 0.9, 3.7 | 2.4, 14.5, 5.9 | model, model bench |
@@ -183,7 +183,7 @@ in editable form (pyproject.toml). signoff starts each bench as `python3 -m benc
 project's root. `make rtl` synthesises the logic for the ASAP7 cells at the
 slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
 rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
-bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` and `make spur` the duty bench with doubled wires and the spur bench from signoff/sweeps.toml, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make plots` redraws the PNG files under doc/plots from the runs
+bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` and `make spur` the duty bench with doubled wires and the spur bench from sweeps/sweeps.toml, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make plots` redraws the PNG files under doc/plots from the runs
 of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
@@ -200,7 +200,8 @@ stops at 120 minutes on a machine with fewer cores.
 | rtl/ | the control logic, one SystemVerilog module a file, top athryn_ctrl |
 | model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
 | bench/ | Python command benches (ring, duty, pump, lpf, divider, pfd, spur, model_bench with its loop role and the noise runs, logic), the transistor loop runs and the measurement code |
-| signoff/ | the configuration, the locked limits, the benches and rows that CI leaves out (sweeps.toml) and the pending list |
+| signoff/ | the configuration that CI runs, the locked limits and the pending list |
+| sweeps/ | configurations of the benches and rows that CI leaves out for its time, run by make targets |
 | tests/ | known-answer tests, the cocotb bench and reset test under tests/logic, block tables and maps in tests/cases, planted faults in tests/faults |
 | tools/ | the netlist rule check, the case generator, the plot script and the phase-error reader |
 | doc/ | datasheet, margins with doubled wires, design review, design notes and plots |
