@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check crossings clean
 
 setup: $(VENV)/.installed
 
@@ -67,6 +67,20 @@ duty-wire2: build
 # leaves out for its time; the log of each corner is build/signoff/spur/spec/spur/CORNER/command.log
 spur: build
 	$(RUN) signoff sim sweeps/sweeps.toml spur --out build/signoff/spur
+
+# each block's shortest bench at the corners of sweeps/crossings.toml, where the specification's ranges
+# cross beyond the signed corners, about 2.5 CPU hours a corner with the model bench last; one bench runs
+# at a time, so at most three ngspice runs, and the logs are
+# build/signoff/crossings/BENCH/spec/BENCH/CORNER/command.log, which tools/crossings.py sums up
+CROSSINGS := ss_m40c,ff_125c_lv,ss_125c_p08,ff_m40c_p12
+
+crossings: build
+	@status=0; for bench in ring pump lpf divider pfd model; do \
+	  at=; if [ $$bench = ring ]; then at="--at wire_scale=1.0"; fi; \
+	  $(RUN) signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) $$at -j 1 \
+	    --out build/signoff/crossings/$$bench || status=1; \
+	done; \
+	$(RUN) python3 tools/crossings.py build/signoff/crossings; exit $$status
 
 # the spur bench's lock run at its 5 ps step and at 2 ps at tt_25c
 spur-check: build
