@@ -69,9 +69,9 @@ spur: build
 	$(RUN) signoff sim sweeps/sweeps.toml spur --out build/signoff/spur
 
 # each block's shortest bench at the corners of sweeps/crossings.toml, where the specification's ranges
-# cross beyond the signed corners, about 2.5 CPU hours a corner with the model bench last; one bench runs
-# at a time, so at most three ngspice runs, and the logs are
-# build/signoff/crossings/BENCH/spec/BENCH/CORNER/command.log, which tools/crossings.py sums up
+# cross beyond the signed corners, about an hour of CPU a corner with the PFD and model benches taking
+# most of it. One bench runs at a time, so no more than three ngspice runs share the machine. The logs
+# are build/signoff/crossings/BENCH/spec/BENCH/CORNER/command.log, which tools/crossings.py sums up
 CROSSINGS := ss_m40c,ff_125c_lv,ss_125c_p08,ff_m40c_p12
 
 crossings: build

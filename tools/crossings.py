@@ -26,7 +26,7 @@ SOURCES = {
 
 # the divider bench has no row, so it is held to its own count: every ratio right at 4 and 13 GHz
 DIVIDER_ROWS = [
-    {"name": "divider count", "figure": "divider.count_error", "max": 0,
+    {"name": "divider count error", "figure": "divider.count_error", "max": 0,
      "about": "Largest count error over N = 14, 16 and 18 at 4 and 13 GHz"},
 ]
 
@@ -121,7 +121,7 @@ def judged(row, corner):
 
 def table(bench, rows, found, corners):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row, limit"]
-    lines += [f"     - {corner}" for corner in corners]
+    lines += [f"     - {corner} (CI)" if corner in SIGNED else f"     - {corner}" for corner in corners]
     for row in rows:
         lines.append(f"   * - {row['name']}, {limit(row)}")
         for corner in corners:
