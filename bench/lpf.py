@@ -322,9 +322,11 @@ def measure_vcm_buffer(corner):
         "Itrim 0 vprop 0",
         f".dc Itrim {-TRIM_MOST} {TRIM_MOST} 1u",
     ])
-    data = spicerun.run(corner, "lpf_vcm_dc", body,
-                        vectors=["v(xlpf.vcm)", "v(xlpf.vcm_tap)", "v(xlpf.vcm_ref)", "v(vlo)", "v(vhi)",
-                                 "i(Vdd_lpf)"])
+    # at ss_m40c this sweep finds no operating point at ngspice's voltage tolerance and does at 30 uV,
+    # far below the shifts read from it
+    data = spicerun.run_options(corner, "lpf_vcm_dc", body, ("", ".option vntol=3e-5"),
+                                vectors=["v(xlpf.vcm)", "v(xlpf.vcm_tap)", "v(xlpf.vcm_ref)", "v(vlo)",
+                                         "v(vhi)", "i(Vdd_lpf)"])
     if "i-sweep" not in data:
         raise spicerun.SimulationError("lpf_vcm_dc.data holds no i-sweep column")
     trim = trim_figures(data["i-sweep"], data["v(xlpf.vcm)"], TRIM, TRIM_MOST, trim_resistance(corner))
@@ -455,7 +457,9 @@ def measure_hold(corner):
         ".options trtol=1",
         f".tran 1n {tstop:.6e} 0 2n",
     ])
-    data = spicerun.run(corner, "lpf_hold", body,
+    # with passives 20% high at ff_m40c the first hold edge still stops it, and gear integration
+    # carries it through
+    data = spicerun.run_options(corner, "lpf_hold", body, ("", ".options method=gear"),
                         vectors=["v(vint)", "v(vlo)", "v(vhi)", "v(xlpf.vcm_tap)", "v(xlpf.vcm)"], tstop=tstop)
     taps = {
         "start": (data["v(vlo)"], 0.0, start_hi),

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from bench.measure import MeasurementError
-from bench.spicerun import Corner, SimulationError, figure, note, read_wrdata, run
+from bench.spicerun import Corner, SimulationError, figure, note, read_wrdata, run, run_options
 
 INT_CODE = 16
 PROP_CODE = 17
@@ -49,7 +49,7 @@ RAMP_SETTLED = 10e-9
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
 # a broken-loop deck at ff_m40c (codes 7 and 16, idle, vcm + 0.12 V) ends in NaN with these, and at
 # 1 or 100 uV too; it converges with gmin stepping or at 30 uV, to the same margins, so a deck that
-# fails is repeated with those in turn
+# fails is repeated with those in turn. The static sweeps at ss_m40c converge only at 30 uV.
 RETRY_OPTIONS = (".option vntol=1e-5", ".option gminsteps=0 vntol=3e-5")
 
 integrate = getattr(np, "trapezoid", None) or np.trapz
@@ -123,8 +123,8 @@ def static_run(corner, name, tag, up, dn, codes, low, high, count, vectors, cell
     wire = wire_load(corner)
     lines = list(copies) + [f"vpump vdd 0 {corner.vdd}", f"vsweep sweep 0 {corner.vcm}"]
     lines += static_slice(tag, up, dn, codes, wire, cells)
-    lines += [OPTIONS, f".dc vsweep {low:.6g} {high:.6g} {SWEEP_STEP:.6g}"]
-    data = run(corner, name, "\n".join(lines), vectors=vectors)
+    lines += [f".dc vsweep {low:.6g} {high:.6g} {SWEEP_STEP:.6g}"]
+    data = run_options(corner, name, "\n".join(lines), (OPTIONS,) + RETRY_OPTIONS, vectors=vectors)
     sweep = data["v-sweep"]
     if len(sweep) != count or abs(sweep[-1] - high) > 1e-6:
         raise SimulationError(f"{name}: the sweep stopped at {sweep[-1]:.4g} V of {high:.4g} V")

@@ -99,6 +99,17 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, timeout=3600, c
     return values
 
 
+
+def run_options(corner, name, body, options, **settings):
+    """run() with each option line of options in turn, until one runs through."""
+    for number, line in enumerate(options):
+        try:
+            return run(corner, name, f"{body}\n{line}", **settings)
+        except SimulationError as error:
+            if number == len(options) - 1:
+                raise
+            note(f"{name} failed with '{line}', repeated with '{options[number + 1]}': {error}".replace("=", " "))
+
 def reap(process, timeout):
     """Wait for the process and return its CPU seconds, killing it after timeout."""
     limit = time.monotonic() + timeout

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 
-from bench import measure
+from bench import measure, spicerun
 from bench.measure import MeasurementError
 from bench.spicerun import SimulationError, read_wrdata
 
@@ -424,3 +424,28 @@ def test_count_error_takes_worst(counts, expected):
 def test_count_error_without_periods_raises():
     with pytest.raises(MeasurementError):
         measure.count_error([], 16)
+
+
+def test_run_options_repeats_with_next_line(monkeypatch):
+    decks = []
+
+    def fake_run(corner, name, body, **settings):
+        decks.append(body)
+        if len(decks) < 2:
+            raise spicerun.SimulationError("no operating point")
+        return {"ok": True}
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    monkeypatch.setattr(spicerun, "note", lambda text: None)
+    assert spicerun.run_options(None, "deck", "body", ("", ".option vntol=3e-5")) == {"ok": True}
+    assert decks == ["body\n", "body\n.option vntol=3e-5"]
+
+
+def test_run_options_raises_the_last_failure(monkeypatch):
+    def fake_run(corner, name, body, **settings):
+        raise spicerun.SimulationError(body)
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    monkeypatch.setattr(spicerun, "note", lambda text: None)
+    with pytest.raises(spicerun.SimulationError, match="gear"):
+        spicerun.run_options(None, "deck", "body", ("", ".options method=gear"))
