@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check flow \
+        layout-plot clean
 
 setup: $(VENV)/.installed
 
@@ -108,3 +109,15 @@ rtl:
 	  opt_clean -purge; select -assert-none t:\$$*; \
 	  tee -q -o build/rtl/stat.txt stat; write_verilog -noattr build/rtl/athryn_ctrl.v"
 	@awk '$$2 == "cells" {print "athryn_ctrl cells: " $$1; exit}' build/rtl/stat.txt
+
+# logic: synthesis, floorplan, placement, clock tree and routing in OpenROAD-flow-scripts for ASAP7 with
+# repair at the slow and fast corners; results, logs and reports in build/flow, nothing under FLOW_HOME
+FLOW_RESULTS = build/flow/results/asap7/athryn_ctrl/base
+LAYOUT_PYTHON = $(or $(PYTHON_EXE),/usr/bin/python3)
+
+flow:
+	flow/run.sh build/flow finish
+
+# the routed logic's metals from its GDS, drawn with KLayout into doc/plots/logic_layout.png
+layout-plot: flow
+	$(LAYOUT_PYTHON) tools/layout_plot.py $(FLOW_RESULTS)/6_final.gds doc/plots/logic_layout.png
