@@ -111,13 +111,19 @@ rtl:
 	@awk '$$2 == "cells" {print "athryn_ctrl cells: " $$1; exit}' build/rtl/stat.txt
 
 # logic: synthesis, floorplan, placement, clock tree and routing in OpenROAD-flow-scripts for ASAP7 with
-# repair at the slow and fast corners; results, logs and reports in build/flow, nothing under FLOW_HOME
+# repair at the slow and fast corners, from a clean build/flow each time, since the flow's own make
+# does not rebuild when flow/config.mk or the SDC changes; nothing is written under FLOW_HOME
 FLOW_RESULTS = build/flow/results/asap7/athryn_ctrl/base
 LAYOUT_PYTHON = $(or $(PYTHON_EXE),/usr/bin/python3)
 
 flow:
+	rm -rf build/flow
 	flow/run.sh build/flow finish
 
-# the routed logic's metals from its GDS, drawn with KLayout into doc/plots/logic_layout.png
-layout-plot: flow
-	$(LAYOUT_PYTHON) tools/layout_plot.py $(FLOW_RESULTS)/6_final.gds doc/plots/logic_layout.png
+$(FLOW_RESULTS)/6_final.gds:
+	$(MAKE) --no-print-directory flow
+
+# the routed logic's metals from the flow's GDS, drawn with KLayout into doc/plots/logic_layout.png;
+# the flow runs first when build/flow holds no GDS
+layout-plot: $(FLOW_RESULTS)/6_final.gds
+	$(LAYOUT_PYTHON) tools/layout_plot.py $< doc/plots/logic_layout.png
