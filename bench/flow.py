@@ -119,9 +119,9 @@ def main():
         corners = {}
         for corner in CORNERS:
             log = folder / f"timing_{corner}.log"
-            run([str(RUN), str(work), "run", f"RUN_SCRIPT={TIMING}", f"RUN_LOG_NAME_STEM=timing_{corner}",
-                 f"TIMING_CORNER={corner}", f"TIMING_SDC={SDC}", "NUM_CORES=1"], log)
-            corners[corner] = timing(read(log))
+            cpu = run([str(RUN), str(work), "run", f"RUN_SCRIPT={TIMING}", f"RUN_LOG_NAME_STEM=timing_{corner}",
+                       f"TIMING_CORNER={corner}", f"TIMING_SDC={SDC}", "NUM_CORES=1"], log)
+            corners[corner] = timing(read(log)) | {"cpu_s": cpu}
     except FlowError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
@@ -134,7 +134,7 @@ def main():
     note(f"derate: early {DERATE[0]}, late {DERATE[1]}, on cell and net delays, routed parasitics from OpenRCX")
     for corner, values in corners.items():
         note(f"{corner} ({CORNERS[corner]}): setup slack {values['setup_ns']:.4f} ns, "
-             f"hold slack {values['hold_ns']:.4f} ns")
+             f"hold slack {values['hold_ns']:.4f} ns, {values['cpu_s']:.1f} CPU s")
     note(f"violations: {drc} routing DRC after detailed route, {antenna_nets} antenna nets "
          f"({antenna_pins} pins) at the router's last antenna check")
     figure("setup_slack_ns", min(values["setup_ns"] for values in corners.values()))
