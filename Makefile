@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check crossings clean
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check \
+        crossings flow layout-plot clean
 
 setup: $(VENV)/.installed
 
@@ -122,3 +123,21 @@ rtl:
 	  opt_clean -purge; select -assert-none t:\$$*; \
 	  tee -q -o build/rtl/stat.txt stat; write_verilog -noattr build/rtl/athryn_ctrl.v"
 	@awk '$$2 == "cells" {print "athryn_ctrl cells: " $$1; exit}' build/rtl/stat.txt
+
+# logic: synthesis, floorplan, placement, clock tree and routing in OpenROAD-flow-scripts for ASAP7 with
+# repair at the slow and fast corners, from a clean build/flow each time, since the flow's own make
+# does not rebuild when flow/config.mk or the SDC changes; nothing is written under FLOW_HOME
+FLOW_RESULTS = build/flow/results/asap7/athryn_ctrl/base
+LAYOUT_PYTHON = $(or $(PYTHON_EXE),/usr/bin/python3)
+
+flow:
+	rm -rf build/flow
+	flow/run.sh build/flow finish
+
+$(FLOW_RESULTS)/6_final.gds:
+	$(MAKE) --no-print-directory flow
+
+# the routed logic's metals from the flow's GDS, drawn with KLayout into doc/plots/logic_layout.png;
+# the flow runs first when build/flow holds no GDS
+layout-plot: $(FLOW_RESULTS)/6_final.gds
+	$(LAYOUT_PYTHON) tools/layout_plot.py $< doc/plots/logic_layout.png
