@@ -507,3 +507,30 @@ currents bypass the PFD. Lock is declared when the difference of the free-runnin
 stays within one count of its first sample for 16 windows of 256 cycles and a window from the 16th on
 equals the first again, so a steady drift never locks. A change of 2 or more, or vmon flagging vint, is
 loss of lock.
+
+Routed logic
+~~~~~~~~~~~~
+
+The logic goes through OpenROAD-flow-scripts for ASAP7 (RVT cells, synthesis at the slow corner,
+repair at both) and is timed one corner at a time with OpenRCX parasitics and a 5% derate, with
+ref_clk at 2.5 ns and fb_clk at 1.111 ns (flow bench, routed layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Slow (SS, 0.63 V, 100 C)
+     - Fast (FF, 0.77 V, 0 C)
+   * - Setup slack
+     - 0.172 ns
+     - 0.645 ns
+   * - Hold slack
+     - 0.053 ns
+     - 0.019 ns
+
+It holds 3918 cells without fill and taps (478.2 um2) on a die of 33.88 by 33.88 um at 50% core
+utilisation, and routes with no DRC or antenna violation. The Gray-coded fb count is bounded by one
+fb period from the counter to the first synchroniser stage, and the window comparator's flags and
+rst_n enter synchronisers only. doc/plots/logic_layout.png shows the routed metals, drawn by
+tools/layout_plot.py (`make layout-plot`).
+

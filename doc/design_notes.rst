@@ -1069,3 +1069,37 @@ Ring node noise at ff_m40c
    failed run's netlists). The deck is now repeated with rshunt at 1 TOhm, and then with other
    tolerances, where its operating point fails. rshunt alone failed at a point that converges
    without it, so the plain deck is tried first.
+
+Routed logic
+------------
+
+These entries come from the flow bench (bench/flow.py), run by `signoff sim signoff/athryn.toml flow`.
+It runs flow/run.sh through OpenROAD-flow-scripts for ASAP7 and times the routed layout with the SS and
+FF Liberty, a 5% derate and the parasitics that OpenRCX extracts from the routing.
+
+ABC without a clock target
+   ORFS takes ABC's delay target from the first literal period in the SDC, and the SDC names its
+   periods by variable, so synthesis ran with no target. flow/config.mk sets ABC_CLOCK_PERIOD_IN_PS to
+   1111, the fb period. The routed layout did not change.
+
+Gray register merged with the binary count
+   Synthesis merges the top Gray bit with the top bit of the binary count, which hold the same value,
+   so the bus is launched from 14 Gray registers and count_q[14]. The SDC bounds the paths from every
+   register of u_fb_counter to the synchroniser's first stage, and stops unless that stage holds 15
+   registers.
+
+First routed layout
+   At a core utilisation of 50% and a placement density of 0.60, the detailed router left 777
+   violations after its first pass and none after its fifth. Setup slack was 0.172 ns at the slow
+   corner and 0.645 ns at the fast one, and hold slack 0.053 and 0.019 ns. The router took 342 s of the
+   551 s run (923 CPU s, two threads).
+
+Utilisation and routing time
+   At 40% and a density of 0.50 the router still left 746 violations after its first pass and took
+   351 s, with a die of 37.40 um against 33.88 um. Utilisation stayed at 50%.
+
+Hold without repair after the clock tree
+   With repair after clock tree synthesis and after global routing skipped (fault flow_no_hold_repair),
+   hold slack falls to -0.085 ns at the slow corner and -0.039 ns at the fast one. The register port's
+   inputs, with 30 ps of minimum input delay, reach their registers at 95 ps while the clock arrives at
+   147 ps.
