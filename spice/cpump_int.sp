@@ -247,6 +247,37 @@ Namp_sink4 dummy dn4_gate vss vss nmos_lvt l=40n nfin=512 $ twice the bit's curr
 Camp_comp amp_drive amp_null {36f*cfactor} $ holds the integral pump's crossing near 140 MHz at code 3 (ff_m40c), below the pole on dummy
 Ramp_null amp_null dummy {1.5k*rfactor} $ above 1/gm of the output stage at the proportional codes, a zero that adds phase
 
+* sink trim replica
+* a quarter-scale source and sink in series at code 8's densities; the amplifier below holds their
+* middle node at out, so the sink matches the source at out's own voltage
+Nrep_up0 rep_up_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units, replica of the source dac
+Nrep_up1 rep_up_s2 iref rep_up_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units, replica of the source dac
+Nrep_up2 rep_up_s3 iref rep_up_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units, replica of the source dac
+Nrep_up3 rep_up_drain iref rep_up_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, replica of the source dac
+Nrep_up_steer rep_source_dac vss rep_up_drain vdd pmos_lvt l=20n nfin=16 $ replica of the bits' series switch
+Nrep_cas_up rep_source vcasp rep_source_dac vdd pmos_lvt l=20n nfin=128 $ the source cascode's density at code 8
+Nrep_sw_up rep_mid vss rep_source vdd pmos_lvt l=20n nfin=4 $ the up switch's density at code 8
+Nrep_sw_dn rep_mid vdd rep_sink vss nmos_lvt l=20n nfin=3 $ the dn switch's density at code 8
+Nrep_cas_dn rep_sink vcasn rep_sink_dac vss nmos_lvt l=20n nfin=96 $ the sink cascode's density at code 8
+Nrep_dn_steer rep_sink_dac vdd rep_dn_drain vss nmos_lvt l=20n nfin=12 $ replica of the bits' series switch
+Nrep_dn0 rep_dn_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, replica of the sink dac
+Nrep_dn1 rep_dn_s2 nbias rep_dn_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, replica of the sink dac
+Nrep_dn2 rep_dn_s3 nbias rep_dn_s2 vss nmos_lvt l=40n nfin=256 $ 4 units, replica of the sink dac
+Nrep_dn3 rep_dn_drain nbias rep_dn_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, replica of the sink dac
+Crep rep_mid vss {500f*cfactor} $ makes the replica's pole dominate the trim loop
+
+* sink trim amplifier
+* its output current adds to the copy current in the sink diode, which keeps nbias at a low impedance
+Ntrim_tail0 trim_tail_s1 iref vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
+Ntrim_tail1 trim_tail_s2 iref trim_tail_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
+Ntrim_tail2 trim_tail_s3 iref trim_tail_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
+Ntrim_tail3 trim_tail iref trim_tail_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
+Ntrim_in_replica trim_mirror rep_mid trim_tail vdd pmos_lvt l=40n nfin=16 $ pmos pair, works from vcm - 0.12 V to vcm + 0.12 V at ss_125c
+Ntrim_in_out nbias out trim_tail vdd pmos_lvt l=40n nfin=16 $ pmos pair, works from vcm - 0.12 V to vcm + 0.12 V at ss_125c
+Ntrim_load_mirror trim_mirror trim_mirror vss vss nmos_lvt l=40n nfin=8 $ drain near nbias, as the output side's
+Ntrim_load_out nbias trim_mirror vss vss nmos_lvt l=40n nfin=8 $ drain near nbias, as the output side's
+
+
 * wire loads
 Cw_code0_b code0_b vss {0.15f*wire_scale*cfactor}
 Cw_code1_b code1_b vss {0.15f*wire_scale*cfactor}
@@ -371,4 +402,22 @@ Cw_amp_drive_mid amp_drive_mid vss {0.15f*wire_scale*cfactor}
 Cw_amp_drive amp_drive vss {0.15f*wire_scale*cfactor}
 Cw_amp_null amp_null vss {0.15f*wire_scale*cfactor}
 Cw_dummy dummy vss {0.15f*wire_scale*cfactor}
+Cw_rep_up_s1 rep_up_s1 vss {0.15f*wire_scale*cfactor}
+Cw_rep_up_s2 rep_up_s2 vss {0.15f*wire_scale*cfactor}
+Cw_rep_up_s3 rep_up_s3 vss {0.15f*wire_scale*cfactor}
+Cw_rep_up_drain rep_up_drain vss {0.15f*wire_scale*cfactor}
+Cw_rep_source_dac rep_source_dac vss {0.15f*wire_scale*cfactor}
+Cw_rep_source rep_source vss {0.15f*wire_scale*cfactor}
+Cw_rep_mid rep_mid vss {0.15f*wire_scale*cfactor}
+Cw_rep_sink rep_sink vss {0.15f*wire_scale*cfactor}
+Cw_rep_sink_dac rep_sink_dac vss {0.15f*wire_scale*cfactor}
+Cw_rep_dn_drain rep_dn_drain vss {0.15f*wire_scale*cfactor}
+Cw_rep_dn_s1 rep_dn_s1 vss {0.15f*wire_scale*cfactor}
+Cw_rep_dn_s2 rep_dn_s2 vss {0.15f*wire_scale*cfactor}
+Cw_rep_dn_s3 rep_dn_s3 vss {0.15f*wire_scale*cfactor}
+Cw_trim_tail_s1 trim_tail_s1 vss {0.15f*wire_scale*cfactor}
+Cw_trim_tail_s2 trim_tail_s2 vss {0.15f*wire_scale*cfactor}
+Cw_trim_tail_s3 trim_tail_s3 vss {0.15f*wire_scale*cfactor}
+Cw_trim_tail trim_tail vss {0.15f*wire_scale*cfactor}
+Cw_trim_mirror trim_mirror vss {0.15f*wire_scale*cfactor}
 .ends cpump_int
