@@ -1069,3 +1069,117 @@ Ring node noise at ff_m40c
    failed run's netlists). The deck is now repeated with rshunt at 1 TOhm, and then with other
    tolerances, where its operating point fails. rshunt alone failed at a point that converges
    without it, so the plain deck is tried first.
+
+Sink trim loop and later dummy offset attempts
+----------------------------------------------
+
+These entries come from the second and third attempts at source against sink and at the dummy
+offset. Figures named by a run are `signoff sim` of the pump bench on the schematic, at ss_125c for
+the attempts and at every corner for the netlists kept (runs trim_ss, trim2_ss, final_tt_25c and
+final_ff_m40c). Sizing figures come from the pump bench's own deck functions (static_currents,
+seed_offsets, margins and pulse_run of bench/pump.py), run at one corner from a short script outside
+signoff on copies of the netlists.
+
+Source against sink, cause
+   At ss_125c the proportional source falls 2.3% from vcm to vcm + 0.12 V (137.5 to 134.3 uA at code
+   21), where its DAC keeps only 0.185 V, and the sink falls 1.8% from vcm to vcm - 0.12 V. A fixed
+   cascode bias removes neither. With vcasp held at 0.14, 0.20, 0.25 and 0.30 V by a source in a copy
+   of cpump, the source at vcm + 0.12 V stayed between 133.2 and 134.4 uA, and the largest difference
+   at code 21 read 3.37, 2.72, 3.34 and 7.36%.
+
+Source against sink, second attempt
+   The proportional pump now carries a sink trim loop. A quarter-scale replica of the source DAC, its
+   series switch, cascode and up switch feeds a replica of the dn switch, cascode, series switch and
+   sink DAC, with the cascodes and switches at their densities of code 16. A pmos-input amplifier
+   compares the replicas' middle node with out and adds its output current to the copy current in the
+   sink diode, so nbias keeps the diode's low impedance and the sink matches the source at out's own
+   voltage. 500 fF on the middle node makes its pole dominate. The replica and the amplifier's tail
+   draw five units from iref. In the pump bench at ss_125c (run trim_ss) the proportional codes 10, 16
+   and 21 read 0.11, 0.46 and 0.86% against 2.40, 2.74 and 3.13% before, and the row reads 1.73%, set
+   by the integral pump at code 3. The proportional sink's lowest compliant voltage moves from 0.152
+   to 0.117 V, because the loop also holds the sink up where its DAC runs short of headroom. The
+   change is kept.
+
+Source against sink, third attempt
+   The integral pump carries the same loop, with the replicas' cascodes and switches at the densities
+   of code 8 and the series switch replicas at the integral pump's size. The row is met at every
+   corner. The two pumps draw 0.461, 0.349 and 0.644 mW at tt_25c, ss_125c and ff_m40c, against 0.427,
+   0.324 and 0.596 mW before. The other pump rows stay met, with the dummy's smallest phase margin at
+   65.4, 69.0 and 60.1 degrees and the largest after-pulse charge at 0.0176, 0.0196 and 0.0126 fC. The
+   change is kept.
+
+   ========  ======  =============  ===========  ======================
+   Corner    Before  Second         Third        Set by (third)
+   ========  ======  =============  ===========  ======================
+   tt_25c    1.26%   not run        0.21%        integral code 3
+   ss_125c   3.13%   1.73%          0.86%        proportional code 21
+   ff_m40c   0.96%   not run        0.11%        integral code 3
+   ========  ======  =============  ===========  ======================
+
+Trim loop margin
+   The trim loop was broken at the amplifier's replica input, with 1 MH closing it for the operating
+   point and 1 F carrying the test signal onto the gate, at codes 10 and 21 (proportional) and 3 and
+   12 (integral), idle, up on and dn on, out at vcm - 0.12 V and vcm + 0.12 V. The smallest margins
+   were 88.0, 93.5 and 84.7 degrees (proportional) and 87.9, 90.9 and 86.7 degrees (integral) at
+   tt_25c, ss_125c and ff_m40c, with a DC loop gain of 6.6 or more at ss_125c. The amplifier is off
+   while the bias is disabled, and its recovery after a calibration pulse was not simulated. The loop
+   bench was not run with the trim loop, so its held operating point and uic start at ff_m40c are
+   untested with it.
+
+PFD and model benches with the trim loops
+   The PFD bench and the model bench were run at ss_125c on the netlists with both trim loops (runs
+   final_pfd_ss and final_model_ss) and are compared with the CI run on a clean clone of 58c5a3a. The
+   rows keep their status. The PFD bench ran with two workers in place of three and took 1441 CPU s,
+   and the model bench took 1379 CPU s.
+
+   ======================================  ==================  ==================
+   Figure at ss_125c                       CI run              Trim loops
+   ======================================  ==================  ==================
+   pfd.pulse_difference_ps, largest        6.32                5.39
+   pfd.complement_width_error_ps, largest  14.18               14.12
+   pfd.gain_max, largest                   1.227               1.219
+   pfd.gain_min, smallest                  0.921               0.911
+   model.bw_mhz at N 14, 16, 18            7.54, 7.80, 7.72    7.47, 7.73, 7.66
+   model.peaking_db, largest               0.986               0.995
+   model.settle_ns, largest                610                 610
+   model.kprop_error_pct at N 14, 16, 18   -3.08, 0.31, -1.43  -4.06, -0.65, -2.28
+   model.wn2_error_pct at N 14, 16, 18     -2.92, 0.85, 3.70   -3.56, 0.15, 3.13
+   model.rj_ps                             1.056               1.063
+   ======================================  ==================  ==================
+
+   The trim chose the same bands and codes as before at every N, and the PFD's gain on the two pumps
+   fell by 0.004 to 0.010.
+
+Dummy offset, second attempt
+   Each load stack of the integral pump's first stage had its source put on vdd through a resistor, so
+   that a load's threshold shift reaches the input divided by 1 + gm R. The resistor carries an eighth
+   of the code current, 0.375 uA at code 3 to 1.5 uA at code 12 at ss_125c, while at vcm + 0.12 V the
+   pair's drains sit only 0.133 V above its tail there (0.567 against 0.434 V at code 3). The output
+   source had no resistor, so its gate no longer matched the loads' and the mirror's two sides ran at
+   different drain voltages. With 50 kOhm the offset without mismatch at ss_125c rose to 3.43, 7.50
+   and 36.4 mV at codes 3, 7 and 12, and the worst over the seeds to 7.51 and 43.4 mV at codes 3 and
+   12. With 150 kOhm it read 27.7, 275 and 434 mV without mismatch. The attempt was reverted.
+
+Dummy offset, third attempt
+   Each load and the output source sat on five binary resistors, each switched on by its code bit, so
+   the resistance fell as the code rose and the drop stayed near 30 mV at ss_125c: 200 kOhm for bit 0
+   under a load and a sixteenth of that under the output source, which carries sixteen times a load's
+   current. Each tail became a stack of four at four times the fins, because with degenerated loads
+   its 4 to 64-fin devices set up to 1.6 mV at one seed, and the Miller capacitor went from 36 to 48
+   fF. With switches sized in binary, the off bits' leakage at 125 C and its threshold shifts set up
+   to 1 mV at one seed, so every switch was 2 fins of 40 nm under a load and 32 under the output
+   source. At ss_125c the worst offset over the seeds fell to 2.11, 1.83 and 2.02 mV at integral codes
+   3, 7 and 12 and to 1.99 to 2.19 mV on the unchanged proportional pump, whose draws move with the
+   integral pump's device count, against 5.69 mV before. The smallest margin at ff_m40c, over integral
+   codes 3 and 12 idle and with dn on, was 52.9 degrees. The after-pulse charge at ss_125c read
+   0.0405, 0.0520 and 0.0355 fC at integral codes 3, 7 and 12, against 0.0196, 0.0129 and 0.0010 fC,
+   so code 7 broke the 0.05 fC row. With 300 kOhm and 60 fF the seeds gave 1.88 to 2.45 mV, the margin
+   52.2 degrees and code 7 0.0624 fC. A 768-fin pair with stacked output sinks took the margin at
+   ff_m40c to 21.5 degrees, and 36.1 degrees with 72 fF. The attempt was reverted.
+
+Dummy offset, outcome
+   The row stays missed at 4.85, 5.69 and 4.70 mV at tt_25c, ss_125c and ff_m40c (runs final_tt_25c,
+   trim2_ss and final_ff_m40c), worst on the integral pump at code 3. At vcm + 0.12 V and ss_125c the
+   first stage has about 30 mV to spare for degeneration, which halves the loads' share at most, and
+   the slower output stage then leaves more charge after a pulse. Offset cancellation, or a wider
+   supply for the first stage, is left for later work.
