@@ -1074,11 +1074,10 @@ Sink trim loop and later dummy offset attempts
 ----------------------------------------------
 
 These entries come from the second and third attempts at source against sink and at the dummy
-offset. Figures named by a run are `signoff sim` of the pump bench on the schematic, at ss_125c for
-the attempts and at every corner for the netlists kept (runs trim_ss, trim2_ss, final_tt_25c and
-final_ff_m40c). Sizing figures come from the pump bench's own deck functions (static_currents,
-seed_offsets, margins and pulse_run of bench/pump.py), run at one corner from a short script outside
-signoff on copies of the netlists.
+offset. Figures named by a run are `signoff sim` of one bench at one corner on the schematic. Sizing
+figures come from the pump bench's own deck functions (static_currents, seed_offsets, margins and
+pulse_run of bench/pump.py), run at one corner from a short script outside signoff on copies of the
+netlists. The trim loop's margins come from the same script.
 
 Source against sink, cause
    At ss_125c the proportional source falls 2.3% from vcm to vcm + 0.12 V (137.5 to 134.3 uA at code
@@ -1103,10 +1102,10 @@ Source against sink, second attempt
 Source against sink, third attempt
    The integral pump carries the same loop, with the replicas' cascodes and switches at the densities
    of code 8 and the series switch replicas at the integral pump's size. The row is met at every
-   corner. The two pumps draw 0.461, 0.349 and 0.644 mW at tt_25c, ss_125c and ff_m40c, against 0.427,
-   0.324 and 0.596 mW before. The other pump rows stay met, with the dummy's smallest phase margin at
-   65.4, 69.0 and 60.1 degrees and the largest after-pulse charge at 0.0176, 0.0196 and 0.0126 fC. The
-   change is kept.
+   corner (runs final_tt_25c, trim2_ss and final_ff_m40c). The two pumps draw 0.461, 0.349 and 0.644
+   mW at tt_25c, ss_125c and ff_m40c, against 0.427, 0.324 and 0.596 mW before. The other pump rows
+   stay met, with the dummy's smallest phase margin at 65.4, 69.0 and 60.1 degrees and the largest
+   after-pulse charge at 0.0176, 0.0196 and 0.0126 fC. The change is kept.
 
    ========  ======  =============  ===========  ======================
    Corner    Before  Second         Third        Set by (third)
@@ -1161,25 +1160,42 @@ Dummy offset, second attempt
    12. With 150 kOhm it read 27.7, 275 and 434 mV without mismatch. The attempt was reverted.
 
 Dummy offset, third attempt
-   Each load and the output source sat on five binary resistors, each switched on by its code bit, so
-   the resistance fell as the code rose and the drop stayed near 30 mV at ss_125c: 200 kOhm for bit 0
-   under a load and a sixteenth of that under the output source, which carries sixteen times a load's
-   current. Each tail became a stack of four at four times the fins, because with degenerated loads
-   its 4 to 64-fin devices set up to 1.6 mV at one seed, and the Miller capacitor went from 36 to 48
-   fF. With switches sized in binary, the off bits' leakage at 125 C and its threshold shifts set up
-   to 1 mV at one seed, so every switch was 2 fins of 40 nm under a load and 32 under the output
-   source. At ss_125c the worst offset over the seeds fell to 2.11, 1.83 and 2.02 mV at integral codes
-   3, 7 and 12 and to 1.99 to 2.19 mV on the unchanged proportional pump, whose draws move with the
-   integral pump's device count, against 5.69 mV before. The smallest margin at ff_m40c, over integral
-   codes 3 and 12 idle and with dn on, was 52.9 degrees. The after-pulse charge at ss_125c read
-   0.0405, 0.0520 and 0.0355 fC at integral codes 3, 7 and 12, against 0.0196, 0.0129 and 0.0010 fC,
-   so code 7 broke the 0.05 fC row. With 300 kOhm and 60 fF the seeds gave 1.88 to 2.45 mV, the margin
-   52.2 degrees and code 7 0.0624 fC. A 768-fin pair with stacked output sinks took the margin at
-   ff_m40c to 21.5 degrees, and 36.1 degrees with 72 fF. The attempt was reverted.
+   Each load and the output source sat on five binary resistors, each switched in by its code bit, so
+   the resistance fell as the code rose and the drop stayed the same at every code, with bit 0's
+   resistor under a load and a sixteenth of it under the output source, which carries sixteen times a
+   load's current. Each tail became a stack of four at four times the fins, because with degenerated
+   loads its 4 to 64-fin devices set up to 1.6 mV at one seed. With switches sized in binary, the off
+   bits' leakage at 125 C and its threshold shifts set up to 1 mV at one seed, so every switch was 2
+   fins of 40 nm under a load and 32 under the output source. The proportional pump was left as it
+   was. Its draws move with the integral pump's device count, and it read 1.99 to 2.19 mV over the
+   seeds at ss_125c in every sizing below.
+
+   ==========================  ===============  ==============  =====================
+   Bit 0 resistor, Miller cap  Seeds, ss_125c   Margin, ff      After pulse, code 3,
+                                                                7 and 12
+   ==========================  ===============  ==============  =====================
+   200 kOhm, 48 fF             1.83 to 2.11 mV  52.9 deg        0.0405, 0.0520,
+                                                                0.0355 fC (ss)
+   300 kOhm, 60 fF             1.88 to 2.45 mV  52.2 deg        0.0437, 0.0624,
+                                                                0.0547 fC (ss)
+   150 kOhm, 42 fF             1.93 to 2.27 mV  53.0 deg        0.0384, 0.0449,
+                                                                0.0243 fC (ss)
+   100 kOhm, 36 fF             2.07 to 2.50 mV  52.8 deg        0.0469 fC, code 3
+                                                                only (tt)
+   ==========================  ===============  ==============  =====================
+
+   The seeds are the worst over the seeds at integral codes 3, 7 and 12, against 5.69 mV before, and
+   the margin is the smallest at ff_m40c over integral codes 3 and 12, idle and with dn on, all from
+   the sizing script. With 150 kOhm and 42 fF the pump bench read the row at 1.90 and 1.84 mV at
+   tt_25c and ff_m40c (runs deg_tt_25c and deg_ff_m40c), with the smallest margin at 60.9 and 53.1
+   degrees, but the charge after the pulse at integral code 3 rose to 0.0541 and 0.0583 fC against the
+   0.05 fC row (0.0176 and 0.0016 fC before), because the degenerated output stage recovers more
+   slowly. A 768-fin pair with stacked output sinks took the margin at ff_m40c to 21.5 degrees with 36
+   fF and 36.1 degrees with 72 fF. The attempt was reverted.
 
 Dummy offset, outcome
    The row stays missed at 4.85, 5.69 and 4.70 mV at tt_25c, ss_125c and ff_m40c (runs final_tt_25c,
    trim2_ss and final_ff_m40c), worst on the integral pump at code 3. At vcm + 0.12 V and ss_125c the
-   first stage has about 30 mV to spare for degeneration, which halves the loads' share at most, and
-   the slower output stage then leaves more charge after a pulse. Offset cancellation, or a wider
-   supply for the first stage, is left for later work.
+   first stage has some 25 mV to spare for degeneration, which cuts the loads' share by less than
+   half, and the output stage that must match it then recovers too slowly after a pulse at the low
+   integral codes. Offset cancellation, or a wider supply for the first stage, is left for later work.
