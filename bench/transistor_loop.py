@@ -57,10 +57,11 @@ FAR = 1.0
 WORKERS = 3
 RING_PERIODS = 6
 
-# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV, and the
-# held operating point of the whole core there converges only at 100 uV
+# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV. The held
+# operating point of the whole core there converged at 100 uV before the sink trim loops, and with
+# them at 30 uV but not at 10 or 100 uV, so it is tried at each in turn.
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
-HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=1e-4")
+HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=3e-5", ".option gminsteps=0 vntol=1e-4")
 
 
 def bits(prefix, value, width=5):
@@ -271,7 +272,8 @@ Vhold_prop vprop 0 {preset['vprop']:.6f}
         except spicerun.SimulationError:
             if number == len(HELD_OPTIONS) - 1:
                 raise
-            note("held operating point: none with vntol at 10 uV, tried again at 100 uV")
+            note(f"held operating point: none with '{options}', tried again with '{HELD_OPTIONS[number + 1]}'"
+                 .replace("=", " "))
     blocks = ("xpfd.", "xpump_int.", "xpump_prop.", "xbias.", "xlpf.", "xvmon.")
     nets = ("up", "upb", "dn", "dnb", "iref_i", "iref_p", "vlo", "vhi")
     settings, voltages = [], {}

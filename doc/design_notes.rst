@@ -1121,9 +1121,12 @@ Trim loop margin
    12 (integral), idle, up on and dn on, out at vcm - 0.12 V and vcm + 0.12 V. The smallest margins
    were 88.0, 93.5 and 84.7 degrees (proportional) and 87.9, 90.9 and 86.7 degrees (integral) at
    tt_25c, ss_125c and ff_m40c, with a DC loop gain of 6.6 or more at ss_125c. The amplifier is off
-   while the bias is disabled, and its recovery after a calibration pulse was not simulated. The loop
-   bench was not run with the trim loop, so its held operating point and uic start at ff_m40c are
-   untested with it.
+   while the bias is disabled, and its recovery after a calibration pulse was not simulated. A loop
+   bench run at ff_m40c (run final_loop_ff) chose band 22, icode 6 and pcode 15 as the CI run did, but
+   found no held operating point with vntol at 10 or 100 uV and stopped there. Its deck converges at
+   30 uV, with the replicas' middle nodes 1.1 and 1.4 mV above vint and vprop (run by hand on that
+   deck), so the loop bench now also tries 30 uV. The loop bench's transistor runs were not run with
+   the trim loops.
 
 PFD and model benches with the trim loops
    The PFD bench and the model bench were run at ss_125c on the netlists with both trim loops (runs
