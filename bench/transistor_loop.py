@@ -57,11 +57,12 @@ FAR = 1.0
 WORKERS = 3
 RING_PERIODS = 6
 
-# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV, and the
-# held operating point of the whole core there converges only at 100 uV, with the pumps' sink trim
-# loops only with gmin stepping too
+# the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV. The held
+# operating point of the whole core there converged at 100 uV before the sink trim loops, and with
+# them at 30 uV but not at 10 or 100 uV, and also with gmin stepping at 100 uV, so it is tried at each
+# in turn.
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
-HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=1e-4", ".option vntol=1e-4")
+HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=3e-5", ".option gminsteps=0 vntol=1e-4", ".option vntol=1e-4")
 
 
 def bits(prefix, value, width=5):
