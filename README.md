@@ -60,6 +60,9 @@ signoff/pending with its reason.
 | power, loop.power_mw | at most 12 mW | 2.51 | | | schematic, loop bench, ten-cycle run |
 | logic_bench, logic.failures | at most 0 | 0 of 31 cases | | | logic bench (cocotb around the model) |
 | logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
+| logic_setup_slack, flow.setup_slack_ns | at least 0 ns | 0.172 (slow 0.172, fast 0.645) | | | routed layout, flow bench (ORFS, SS and FF Liberty, 5% derate) |
+| logic_hold_slack, flow.hold_slack_ns | at least 0 ns | 0.019 (slow 0.053, fast 0.019) | | | routed layout, flow bench |
+| logic_route, flow.violations | at most 0 | 0 (routing DRC and antenna nets) | | | routed layout, flow bench |
 
 The model bench trims band 20, 14 and 10 at tt_25c (icode 11, 6, 5 and pcode 16, 14, 12 for N = 14,
 16 and 18) and measures the PFD's gain there at 1.14 to 1.15 for the integral pump and 1.10 to 1.12
@@ -183,8 +186,12 @@ in editable form (pyproject.toml). signoff starts each bench as `python3 -m benc
 project's root. `make rtl` synthesises the logic for the ASAP7 cells at the
 slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
 rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
-bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` and `make spur` the duty bench with doubled wires and the spur bench from sweeps/sweeps.toml, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make plots` redraws the PNG files under doc/plots from the runs
-of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
+bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` and `make spur` the duty bench with doubled wires and the spur bench from sweeps/sweeps.toml, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make crossings` runs each block's
+shortest bench at the crossings of sweeps/crossings.toml and writes their tables into
+doc/crossings.rst. `make flow` runs the logic through OpenROAD-flow-scripts ($FLOW_HOME) into a clean
+build/flow, and `make layout-plot` draws the routed logic's metals into doc/plots/logic_layout.png,
+running the flow first when build/flow holds no GDS. `make plots` redraws the other PNG files under
+doc/plots from the runs of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
 minutes. The CI run named under Results took 3924 s of wall time and 453 CPU minutes (signoff's spec
@@ -198,10 +205,11 @@ stops at 120 minutes on a machine with fewer cores.
 |---|---|
 | spice/ | one subcircuit a file: pfd, cpump (proportional), cpump_int (integral), lpf, vmon, bias, ring_stage, cap_array, ring, div2, tspc_dff, div789, buffer and the analog top athryn |
 | rtl/ | the control logic, one SystemVerilog module a file, top athryn_ctrl |
+| flow/ | the ORFS configuration, SDC, flow script and timing script of the routed logic |
 | model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
-| bench/ | Python command benches (ring, duty, pump, lpf, divider, pfd, spur, model_bench with its loop role and the noise runs, logic), the transistor loop runs and the measurement code |
+| bench/ | Python command benches (ring, duty, pump, lpf, divider, pfd, spur, model_bench with its loop role and the noise runs, logic, flow), the transistor loop runs and the measurement code |
 | signoff/ | the configuration that CI runs, the locked limits and the pending list |
 | sweeps/ | configurations of the benches and rows that CI leaves out for its time, run by make targets |
 | tests/ | known-answer tests, the cocotb bench and reset test under tests/logic, block tables and maps in tests/cases, planted faults in tests/faults |
-| tools/ | the netlist rule check, the case generator, the plot script and the phase-error reader |
+| tools/ | the netlist rule check, the case generator, the plot scripts, the phase-error reader and the generators of the datasheet's specification table and of the crossings tables |
 | doc/ | datasheet, margins with doubled wires, design review, design notes and plots |
