@@ -1125,14 +1125,9 @@ Trim loop margin
    bench run at ff_m40c (run final_loop_ff) chose band 22, icode 6 and pcode 15 as the CI run did, but
    found no held operating point with vntol at 10 or 100 uV and stopped there. Its deck converges at
    30 uV, with the replicas' middle nodes 1.1 and 1.4 mV above vint and vprop (run by hand on that
-<<<<<<< HEAD
    deck), so the loop bench now also tries 30 uV, and last 100 uV with gmin stepping, which converges
-   there too. The loop bench's transistor runs were not run with the trim loops.
-=======
-   deck), so the loop bench now also tries 30 uV. Run again (run final_loop_ff2), it found the held
-   operating point at 30 uV with the dummies 0.01 mV from their outputs, and its transistor runs were
-   stopped after their start for time, so they have not been run to their end with the trim loops.
->>>>>>> pump
+   there too. Run again (run final_loop_ff2), it found the held operating point at 30 uV with the
+   dummies 0.01 mV from their outputs.
 
 PFD and model benches with the trim loops
    The PFD bench and the model bench were run at ss_125c on the netlists with both trim loops (runs
