@@ -514,6 +514,16 @@ def write_phase_noise(path, gains, sources):
     path.write_text("\n".join(lines) + "\n")
 
 
+EDGE_NAMES = {"divider": "divider fb rising", "pfd": "PFD up and dn rising", "buffer": "buffer output rising"}
+
+
+def edge_text(name, entry):
+    """One block's edge timing noise and its largest stage, for the jitter note."""
+    largest = max(entry["stages"], key=lambda result: result["white_s2"])
+    return (f"{EDGE_NAMES[name]} {math.sqrt(entry['white_s2']) * 1e15:.0f} fs rms over {len(entry['stages'])} "
+            f"stages, largest {largest['stage'].name} {math.sqrt(largest['white_s2']) * 1e15:.0f} fs")
+
+
 def jitter_figures(corner, blocks, mode, result):
     """Random jitter at N = 16 from the ring's, vprop's and the pumps' noise through the loop."""
     sources, details = noise.sources(corner, blocks, mode, result, "model_noise")
@@ -527,8 +537,10 @@ def jitter_figures(corner, blocks, mode, result):
     at_megahertz = noise_model.phase_noise_dbc(sources[0].density(np.array([1e6])), carrier)[0]
     note(f"N {gains.n}: random jitter from 10 kHz to 200 MHz " + ", ".join(
         f"{name} {value * 1e12:.3f} ps ({100 * value ** 2 / total ** 2:.1f}% of the power)"
-        for name, value in shares.items()) + "; the reference, the PFD, the dividers and the buffer are taken "
-        "as noiseless")
+        for name, value in shares.items()) + "; the reference is taken as noiseless")
+    note("edges: " + ", ".join(edge_text(name, entry) for name, entry in details["edges"].items())
+         + "; each static stage's output noise at its trip point over its slew, each TSPC discharge's current "
+         "noise over its edge, the stages adding independently")
     note(f"ring in band {result.band} at {ring_values['frequency_hz'] / 1e9:.3f} GHz with vint and vprop at vcm: "
          f"{len(ring_values['isf_phases'])} kicks of +/-{noise.KICK_CHARGE * 1e15:g} fC into one stage's output, "
          f"device noise held at {len(ring_values['noise_phases'])} points of the cycle, free-running phase noise "

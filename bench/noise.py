@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from bench import lpf, measure, pump, ring, spicerun
+from bench import edges, lpf, measure, pump, ring, spicerun
 from model import loop, noise
 
 KICKS = 32
@@ -402,6 +402,7 @@ def sources(corner, blocks, mode, result, tag="noise"):
                 pool.submit(pump_noise, corner, "int", result.icode, gains.vint, f"{tag}_pump_int"),
                 pool.submit(pump_noise, corner, "prop", result.pcode, vcm, f"{tag}_pump_prop")]
         vprop, pump_int, pump_prop = (run.result() for run in runs)
+    timing, edge_cpu = edges.measure_edges(corner, result.band, corner.vcm, target, f"{tag}_edges")
     conducting, offset = on_time(blocks, result, gains.vint)
     int_white, int_flicker = flat_and_flicker(*pump_int[:2])
     prop_white, prop_flicker = flat_and_flicker(*pump_prop[:2])
@@ -413,6 +414,12 @@ def sources(corner, blocks, mode, result, tag="noise"):
         noise.pump_source("pump_prop", "proportional", prop_white, prop_flicker, gains.current_prop,
                           gains.period, conducting),
     ]
+    # the dividers' fb edge and the PFD's up and dn edges fall once a reference period, and the
+    # buffer's output edge once an output period
+    for block, path, rate in (("divider", "reference", 1 / gains.period), ("pfd", "reference", 1 / gains.period),
+                              ("buffer", "output", target)):
+        found.append(noise.edge_source(block, path, math.sqrt(timing[block]["white_s2"]),
+                                       timing[block]["flicker_s2"], rate))
     details = {
         "gains": gains,
         "ring": ring_values,
@@ -421,7 +428,8 @@ def sources(corner, blocks, mode, result, tag="noise"):
         "pump_prop": (prop_white, prop_flicker),
         "on_time_s": conducting,
         "offset_s": offset,
-        "cpu_s": ring_values["cpu_s"] + vprop[2] + pump_int[2] + pump_prop[2],
+        "edges": timing,
+        "cpu_s": ring_values["cpu_s"] + vprop[2] + pump_int[2] + pump_prop[2] + edge_cpu,
     }
     return found, details
 

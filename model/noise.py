@@ -1,7 +1,8 @@
 """Random jitter of the locked loop from its noise sources, each through its own path to the output.
 
 Densities are one-sided, in s^2/Hz of timing error: at the open ring's output for the ring and
-vprop, and at the phase detector's input for a pump.
+vprop, at the phase detector's input for a pump, the dividers and the PFD, and at the output for
+the buffer.
 """
 
 import dataclasses
@@ -14,7 +15,7 @@ from . import loop
 F_LOW = 1e4
 F_HIGH = 200e6
 POINTS = 2000
-PATHS = ("ring", "proportional", "integral")
+PATHS = ("ring", "proportional", "integral", "reference", "output")
 
 
 class NoiseError(ValueError):
@@ -126,6 +127,51 @@ def pump_source(name, path, white, flicker, current, period, on_time):
     return Source(name, path, density)
 
 
+def edge_phase_noise(sigma, rate):
+    """L in rad^2/Hz of an edge train at rate whose timing error is white with sd sigma.
+
+    Each edge's phase error 2 pi rate sigma spreads evenly over the band below rate, so that
+    L = (2 pi rate sigma)^2 / rate.
+    """
+    if not (sigma >= 0 and rate > 0):
+        raise NoiseError("an edge train needs a timing sd of zero or more and a positive rate")
+    return (2 * np.pi * rate * sigma) ** 2 / rate
+
+
+def edge_sigma(phase_noise, rate):
+    """The timing sd of an edge train at rate from its flat L in rad^2/Hz."""
+    if not (phase_noise >= 0 and rate > 0):
+        raise NoiseError("a phase noise needs a level of zero or more and a positive rate")
+    return math.sqrt(phase_noise * rate) / (2 * np.pi * rate)
+
+
+def timing_density(phase_noise, carrier):
+    """One-sided timing density in s^2/Hz from L in rad^2/Hz at a carrier."""
+    return 2 * np.asarray(phase_noise, dtype=float) / (2 * np.pi * carrier) ** 2
+
+
+def output_phase_noise(reference_phase_noise, n, transfer):
+    """L at the output of a phase noise at the reference, multiplied by N^2 and the loop's |transfer|^2."""
+    return n ** 2 * np.asarray(transfer, dtype=float) * np.asarray(reference_phase_noise, dtype=float)
+
+
+def edge_source(name, path, sigma, flicker, rate):
+    """Timing noise of edges sampled once a period at rate, white with sd sigma and a flicker part.
+
+    The flicker part (s^2, the density times the frequency) is slow beside the rate, so the
+    sampling keeps its density. A source on the reference path is the timing error of the edges
+    that the PFD compares, and one on the output path that of the output's own edges.
+    """
+    if flicker < 0:
+        raise NoiseError(f"the {name} source has a negative flicker coefficient")
+    white = timing_density(edge_phase_noise(sigma, rate), rate)
+
+    def density(frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        return white + flicker / frequency
+    return Source(name, path, density)
+
+
 def transfers(gains, frequency):
     """|transfer|^2 of each path to the output at each frequency, from the sampled loop."""
     proportional, integral, denominator = loop.open_loop_paths(gains)
@@ -138,6 +184,8 @@ def transfers(gains, frequency):
         "ring": np.abs(1 / whole) ** 2,
         "proportional": np.abs(open_prop / whole) ** 2,
         "integral": np.abs(open_int / whole) ** 2,
+        "reference": np.abs((open_prop + open_int) / whole) ** 2,
+        "output": np.ones_like(below, dtype=float),
     }
 
 

@@ -121,3 +121,46 @@ def test_negative_or_garbled_inputs_fail():
         noise.jitter(nominal(), [noise.ring_source(1e-17, 0.0)], noise.grid(1e4, 3e8))
     with pytest.raises(noise.NoiseError):
         noise.integrated([1e4, 1e5], [1e-30, float("nan")])
+
+
+def test_edge_sigma_into_phase_noise_and_back():
+    sigma, rate = 0.3e-12, 400e6
+    level = noise.edge_phase_noise(sigma, rate)
+    assert level == pytest.approx((2 * math.pi * 400e6 * 0.3e-12) ** 2 / 400e6, rel=1e-12)
+    # 0.754 mrad of phase a reference edge, spread over 400 MHz
+    assert 10 * math.log10(level) == pytest.approx(-148.47, abs=0.01)
+    assert noise.edge_sigma(level, rate) == pytest.approx(sigma, rel=1e-12)
+
+
+def test_edge_density_holds_the_variance_below_half_the_rate():
+    sigma, rate = 0.3e-12, 400e6
+    source = noise.edge_source("edges", "reference", sigma, 0.0, rate)
+    frequency = noise.grid(1.0, rate / 2, 4000)
+    assert noise.integrated(frequency, source.density(frequency)) == pytest.approx(sigma, rel=1e-4)
+
+
+def test_reference_low_pass_at_dc_gives_n_squared():
+    gains = nominal()
+    sigma, rate = 0.3e-12, 1 / gains.period
+    source = noise.edge_source("edges", "reference", sigma, 0.0, rate)
+    frequency, densities = noise.output_densities(gains, [source], np.array([1e3, 2e3]))
+    carrier = gains.n * rate
+    at_output = noise.phase_noise_dbc(densities["edges"], carrier)
+    reference = noise.edge_phase_noise(sigma, rate)
+    expected = 10 * np.log10(noise.output_phase_noise(reference, gains.n, 1.0))
+    assert at_output == pytest.approx(np.full(2, expected), abs=0.01)
+    assert expected - 10 * math.log10(reference) == pytest.approx(20 * math.log10(16), abs=1e-9)
+
+
+def test_reference_path_rolls_off_above_the_loop():
+    high = noise.transfers(nominal(), [1.9e8])
+    assert high["reference"][0] < 0.05
+    assert noise.transfers(nominal(), [1e4])["output"][0] == 1.0
+
+
+def test_output_edges_keep_their_share_of_the_band():
+    # white edges at the output rate put (200 MHz - 10 kHz) / (rate / 2) of their variance in the band
+    sigma, rate = 0.1e-12, 6.4e9
+    source = noise.edge_source("buffer", "output", sigma, 0.0, rate)
+    total, _ = noise.jitter(nominal(), [source])
+    assert total == pytest.approx(sigma * math.sqrt((2e8 - 1e4) / (rate / 2)), rel=1e-3)
