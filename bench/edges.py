@@ -1,11 +1,4 @@
-"""Timing noise of the edges that the dividers, the PFD and the buffer pass on, for the jitter estimate.
-
-A static stage is held with its input at its trip point, where its output sits at vdd/2, and its
-output noise voltage over the slew of its output in a short transient gives its timing noise. A
-clocked discharge of a TSPC flop has no trip point, since its pull-up is off; its output is held at
-vdd/2 with its gates as the transient has them there, and its current noise over the edge's own
-duration gives the charge error, and so the timing error.
-"""
+"""Timing noise of the dividers', the PFD's and the buffer's edges, for the jitter estimate."""
 
 import concurrent.futures
 import dataclasses
@@ -257,7 +250,10 @@ def split(frequency, density):
 
 
 def static_noise(corner, stage, held, trip, name):
-    """Output noise voltage of a stage held at its trip point: white variance in V^2 and flicker in V^2."""
+    """Output noise voltage of a stage held at its trip point: white variance in V^2 and flicker in V^2.
+
+    Over its slew at vdd/2 in the transient it gives the stage's timing noise.
+    """
     lines, includes, options = block_deck(corner, stage)
     context = {node: level for node, level in held.items() if node != stage.input}
     lines = lines + held_lines(context) + [
@@ -272,8 +268,7 @@ def static_noise(corner, stage, held, trip, name):
 
 
 def held_output_lines(corner, stage, held):
-    context = dict(held)
-    return held_lines(context) + [
+    return held_lines(held) + [
         f"Vhold hold 0 {corner.vcm:.6f}",
         f"Rhold {stage.output} hold {HOLD_RESISTANCE:g} noisy=0",
         f"Iinject 0 {stage.output} dc 0 ac 1",
@@ -283,6 +278,7 @@ def held_output_lines(corner, stage, held):
 def clocked_noise(corner, stage, held, name):
     """Current noise into a clocked discharge held at vdd/2 with its gates as in the transient there.
 
+    A TSPC flop's clocked discharge has its pull-up off, so it has no trip point to be held at.
     Returns the white density in A^2/Hz read at the top of its flat part, the flicker coefficient in
     A^2 and the DC current that the devices draw from the held output.
     """

@@ -525,7 +525,7 @@ def edge_text(name, entry):
 
 
 def jitter_figures(corner, blocks, mode, result):
-    """Random jitter at N = 16 from the ring's, vprop's and the pumps' noise through the loop."""
+    """Random jitter at N = 16 from the ring's, vprop's, the pumps' and the edges' noise through the loop."""
     sources, details = noise.sources(corner, blocks, mode, result, "model_noise")
     gains = details["gains"]
     total, shares = noise_model.jitter(gains, sources)

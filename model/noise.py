@@ -160,7 +160,9 @@ def edge_source(name, path, sigma, flicker, rate):
 
     The flicker part (s^2, the density times the frequency) is slow beside the rate, so the
     sampling keeps its density. A source on the reference path is the timing error of the edges
-    that the PFD compares, and one on the output path that of the output's own edges.
+    that the PFD compares, and one on the output path that of the output's own edges. The loop
+    takes a reference phase noise L to N^2 |H|^2 L at the output (output_phase_noise), which at
+    the N times higher carrier is the same timing density through |H|^2.
     """
     if flicker < 0:
         raise NoiseError(f"the {name} source has a negative flicker coefficient")
