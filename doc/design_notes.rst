@@ -980,8 +980,8 @@ Jitter estimate
 These entries come from building the jitter estimate, bench/noise.py with model/noise.py, which the
 model bench runs at N = 16 after the trim. ngspice has no periodic noise analysis and its devices are
 silent in a transient, so the figure is an estimate from simulated sensitivities and device noise
-(model, schematic). The reference is taken as noiseless. The PFD, the dividers and the buffer are
-not in the estimate yet.
+(model, schematic). The reference is taken as noiseless. The PFD, the dividers and the buffer
+entered the estimate after the figures at tt_25c below, as the last entry describes.
 
 Method
    The ring's impulse sensitivity comes from two transients of the loaded ring (div2 and buffer on
@@ -1069,3 +1069,70 @@ Ring node noise at ff_m40c
    failed run's netlists). The deck is now repeated with rshunt at 1 TOhm, and then with other
    tolerances, where its operating point fails. rshunt alone failed at a point that converges
    without it, so the plain deck is tried first.
+
+Edges of the dividers, the PFD and the buffer
+   bench/edges.py estimates the timing noise of the edges that these blocks pass on. These are the fb
+   rising edge through div2 and the fifth flop and driver of div789, the up and dn rising edges
+   through the PFD's flops and drivers into the pumps, and the buffer's rising output edge into its
+   10 fF load. Two short transients give each stage's output slew at vdd/2 and every node's voltage
+   at that moment. One runs the ring in the trim's band with vint and vprop at vcm into div2, div789
+   and the buffer, as the divider bench's ring run does. The other runs one PFD cycle at zero phase
+   error into both pumps, as the PFD bench does. Each static stage is then held with its input at
+   its trip point, found by a DC sweep, and every other node of its block at its transient voltage,
+   since the TSPC flops' dynamic nodes and the PFD's latches give no operating point when left free.
+   Its output noise voltage from .noise (sparse solver, 1 kHz to 1 THz, thermal and flicker noise of
+   every device) over its slew is its timing noise. The clocked discharges of the two TSPC flops on
+   the path (x of div2 and of the fifth flop) have their pull-up off and so no trip point. Their
+   output is held at vdd/2 with their gates as in the transient, and the charge of their white
+   current noise over the edge's duration (vdd over the slew), over the current that they draw
+   there, gives their timing noise. The stages of a block add independently. The flicker part comes
+   from the two lowest frequencies and keeps its density when sampled.
+
+   model/noise.py takes the dividers' and the PFD's timing noise as sampled once a reference period
+   at the PFD, a phase noise L = (2 pi f_ref sigma)^2 / f_ref at the reference, which the loop
+   carries to the output as N^2 |H|^2 L with H = G / (1 + G). The buffer's noise adds to the output's
+   own edges after the loop and is sampled at the output rate, so a sixteenth of its white variance
+   falls between 10 kHz and 200 MHz.
+
+Edge figures at tt_25c
+   The model bench at tt_25c (`signoff sim signoff/athryn.toml model --corner tt_25c`, schematic)
+   printed model.rj_ps = 0.710 against 0.691 without the edges. At the output the dividers add
+   0.089 ps, the PFD 0.106 ps and the buffer 0.084 ps, 0.162 ps together against their budget of
+   0.3 ps. The edge runs took 84 s of wall time on two threads within the noise runs' 582 CPU s,
+   and the same decks run by hand at tt_25c took 128 CPU s. The bench took 1939 CPU s. The white
+   timing noise of each stage at its edge, from the same run, is below.
+
+   ==================  ===================  ============  =================  ==============
+   Block               Stage                Slew, V/ns    Output noise       Jitter, fs rms
+   ==================  ===================  ============  =================  ==============
+   Dividers            div2 discharge       38.3          30.0 uA drawn      155
+   Dividers            div2 output          44.1          6.30 mV            143
+   Dividers            flop4 discharge      61.8          25.1 uA drawn      129
+   Dividers            flop4 q              87.2          12.28 mV           141
+   Dividers            flop4 qb             60.4          11.67 mV           193
+   Dividers            fb driver            33.6          3.86 mV            115
+   PFD                 ref flop s2          49.5          9.99 mV            202
+   PFD                 ref flop q           56.5          8.45 mV            150
+   PFD                 up predriver         33.8          5.05 mV            149
+   PFD                 up driver            78.4          8.98 mV            114
+   PFD                 fb flop s2           49.5          9.99 mV            202
+   PFD                 fb flop q            56.2          8.45 mV            150
+   PFD                 dn predriver         45.8          5.49 mV            120
+   PFD                 dn driver            82.2          8.01 mV            97
+   Buffer              first (with rbias)   40.0          12.50 mV           312
+   Buffer              second               78.0          6.82 mV            87
+   Buffer              output               46.4          2.45 mV            53
+   ==================  ===================  ============  =================  ==============
+
+   The sums are 363 fs for fb, 431 fs for up and dn together and 328 fs for the output edge.
+
+What the edge estimate leaves out
+   At its trip point a stage has its whole small-signal gain, and .noise integrates its noise up to
+   its own output pole, while a real edge passes the trip region in a few picoseconds. The static
+   stages' figures are therefore upper estimates. The trailing edges of up and dn, which the shared
+   reset ends through separate stages on each side, and the upb and dnb paths are left out. So are
+   the reference's own edges, the duty amplifier's noise on the buffer's control node (held by the
+   deck), the earlier flops of div789, which set fb's data but not its timing, and supply noise. The
+   PFD's stages are timed with ref and fb from kit inverters (104 V/ns at tt_25c) rather than from
+   div789's driver (34 V/ns). The up and dn noise is taken as a timing error at the PFD's input,
+   which leaves out the PFD's gain of about 1.1. The flicker part is as uncalibrated as the ring's.
