@@ -1094,7 +1094,7 @@ Edges of the dividers, the PFD and the buffer
    own edges after the loop and is sampled at the output rate, so a sixteenth of its white variance
    falls between 10 kHz and 200 MHz.
 
-Edge figures at tt_25c
+Edge figures
    The model bench at tt_25c (`signoff sim signoff/athryn.toml model --corner tt_25c`, schematic)
    printed model.rj_ps = 0.710 against 0.691 without the edges. At the output the dividers add
    0.089 ps, the PFD 0.106 ps and the buffer 0.084 ps, 0.162 ps together against their budget of
@@ -1125,6 +1125,11 @@ Edge figures at tt_25c
    ==================  ===================  ============  =================  ==============
 
    The sums are 363 fs for fb, 431 fs for up and dn together and 328 fs for the output edge.
+
+   The model bench at ss_125c printed model.rj_ps = 1.082 against 1.056 without the edges. The
+   edges' sums there are 550, 648 and 428 fs, and at the output the dividers add 0.136 ps, the PFD
+   0.159 ps and the buffer 0.109 ps, 0.236 ps together. The edge runs took 67 s of wall time on two
+   threads, and the bench took 1450 CPU s.
 
 What the edge estimate leaves out
    At its trip point a stage has its whole small-signal gain, and .noise integrates its noise up to
