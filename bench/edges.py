@@ -142,8 +142,7 @@ def chain_transient(corner, band, vint, frequency, name):
     tstop = CHAIN_STEP * math.ceil(tstop / CHAIN_STEP)
     body = divider.ring_circuit(corner, band, vint, CHAIN_MODE, tstop, CHAIN_STEP)
     nodes = transient_nodes("divider")
-    data = spicerun.run(corner, name, body, divider.RING_LEVELS, [f"v({node})" for node in nodes], tstop)
-    return data
+    return spicerun.run(corner, name, body, divider.RING_LEVELS, [f"v({node})" for node in nodes], tstop)
 
 
 def pfd_transient(corner, name):
