@@ -12,6 +12,9 @@ NOISE_FROM = 1e3
 NOISE_TO = 1e12
 NOISE_PER_DECADE = 5
 TRIP_STEP = 2e-3
+TRIP_SETTLE = 1e-9
+TRIP_RAMP = 10e-9
+TRIP_RAMP_STEP = 5e-12
 HOLD_RESISTANCE = 1.0
 
 # the divider's and the buffer's transient runs the ring from its supply ramp for three fb periods
@@ -38,6 +41,7 @@ class Stage:
     edge: str
     free: tuple = ()
     clocked: bool = False
+    gate: str = ""
 
 
 # the edges that reach the PFD (fb rising), the pumps (up and dn rising) and the load (clk_out rising)
@@ -57,7 +61,8 @@ STAGES = (
     Stage("pfd", "dn predriver", "xpfd.q_dn", "xpfd.dn_n", "fall", ("xpfd.dn_pass",)),
     Stage("pfd", "dn driver", "xpfd.dn_n", "dn", "rise", ("xpfd.dn_pass",)),
     # control feeds bias_in through rbias, so the first stage carries rbias's noise as well
-    Stage("buffer", "buffer first", "xbuffer.control", "xbuffer.first", "rise", ("xbuffer.bias_in",)),
+    Stage("buffer", "buffer first", "xbuffer.control", "xbuffer.first", "rise", ("xbuffer.bias_in",),
+          gate="xbuffer.bias_in"),
     Stage("buffer", "buffer second", "xbuffer.first", "xbuffer.second", "fall"),
     Stage("buffer", "buffer output", "xbuffer.second", "clk_out", "rise"),
 )
@@ -205,23 +210,53 @@ def held_lines(levels):
 
 
 def trip_point(corner, stage, held, name):
-    """Input level at which the stage's output crosses vdd/2, from a DC sweep of its input."""
+    """Input level at which the stage's output crosses vdd/2."""
     lines, includes, options = block_deck(corner, stage)
     context = {node: level for node, level in held.items() if node != stage.input}
-    lines = lines + held_lines(context) + [
-        f"Vstage {stage.input} 0 0",
-        f".dc Vstage 0 {corner.vdd:.4f} {TRIP_STEP:g}",
-    ]
+    lines = lines + held_lines(context)
+    if stage.block == "pfd":
+        return swept_trip(corner, stage, lines, includes, options, name)
+    return ramped_trip(corner, stage, lines, includes, name)
+
+
+def swept_trip(corner, stage, lines, includes, options, name):
+    lines = lines + [f"Vstage {stage.input} 0 0", f".dc Vstage 0 {corner.vdd:.4f} {TRIP_STEP:g}"]
     data = run_with_options(corner, name, lines, includes, [f"v({stage.output})"], options)
     sweep = data.get("v-sweep")
-    output = data[f"v({stage.output})"]
     if sweep is None or len(sweep) < 3:
         raise spicerun.SimulationError(f"{name}: the DC sweep holds no input column")
+    return single_crossing(sweep, data[f"v({stage.output})"], corner.vcm, name), data["cpu_s"]
+
+
+def ramped_trip(corner, stage, lines, includes, name):
+    """The trip point from a slow ramp of the input in a transient from rest.
+
+    At ff_m40c the DC sweeps of the divider's decks stall after their first point, and a transient
+    from rest needs no operating point. The ramp moves 0.07 V a nanosecond, so the output lags
+    its gate by well under a millivolt. The level is read at the gate, which rbias and the coupling
+    capacitor put 0.6 ns behind control in the buffer's first stage and which sits at control's
+    level in DC.
+    """
+    tstop = TRIP_SETTLE + TRIP_RAMP
+    gate = stage.gate or stage.input
+    lines = lines + [
+        f"Vstage {stage.input} 0 pwl(0 0 {TRIP_SETTLE:.4e} 0 {tstop:.4e} {corner.vdd:.4f})",
+        f".tran {TRIP_RAMP_STEP:.3e} {tstop:.4e} 0 {TRIP_RAMP_STEP:.3e} uic",
+    ]
+    data = spicerun.run(corner, name, "\n".join(lines), includes, [f"v({gate})", f"v({stage.output})"], tstop)
+    late = data["time"] > TRIP_SETTLE
+    time_s, output = data["time"][late], data[f"v({stage.output})"][late]
+    moment = single_crossing(time_s, output, corner.vcm, name)
+    return float(np.interp(moment, time_s, data[f"v({gate})"][late])), data["cpu_s"]
+
+
+def single_crossing(scale, output, vcm, name):
+    """Where on the scale the output crosses vcm, which it must do once."""
     edge = "fall" if output[0] > output[-1] else "rise"
-    levels = measure.crossings(sweep, output, corner.vcm, edge)
+    levels = measure.crossings(scale, output, vcm, edge)
     if len(levels) != 1:
         raise measure.MeasurementError(f"{name}: the output crosses vdd/2 {len(levels)} times over the sweep")
-    return float(levels[0]), data["cpu_s"]
+    return float(levels[0])
 
 
 def noise_spectrum(data, name, column):
