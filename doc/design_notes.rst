@@ -1078,8 +1078,10 @@ Edges of the dividers, the PFD and the buffer
    at that moment. One runs the ring in the trim's band with vint and vprop at vcm into div2, div789
    and the buffer, as the divider bench's ring run does. The other runs one PFD cycle at zero phase
    error into both pumps, as the PFD bench does. Each static stage is then held with its input at
-   its trip point, found by a DC sweep, and every other node of its block at its transient voltage,
-   since the TSPC flops' dynamic nodes and the PFD's latches give no operating point when left free.
+   its trip point and every other node of its block at its transient voltage, since the TSPC flops'
+   dynamic nodes and the PFD's latches give no operating point when left free. A DC sweep of the
+   input finds the PFD's trip points, and a 10 ns ramp of the input in a transient from rest those
+   of the dividers and the buffer (Divider trip points at ff_m40c, below).
    Its output noise voltage from .noise (sparse solver, 1 kHz to 1 THz, thermal and flicker noise of
    every device) over its slew is its timing noise. The clocked discharges of the two TSPC flops on
    the path (x of div2 and of the fifth flop) have their pull-up off and so no trip point. Their
@@ -1141,3 +1143,13 @@ What the edge estimate leaves out
    PFD's stages are timed with ref and fb from kit inverters (104 V/ns at tt_25c) rather than from
    div789's driver (34 V/ns). The up and dn noise is taken as a timing error at the PFD's input,
    which leaves out the PFD's gain of about 1.1. The flicker part is as uncalibrated as the ring's.
+
+Divider trip points at ff_m40c
+   In the model bench at ff_m40c the DC sweeps of the divider's decks (fifth flop's q and qb and
+   the fb driver) found their first point and then stalled with a timestep too small, with rshunt
+   at 1 TOhm and with gminsteps at 0 and vntol at 10 uV as well, and each attempt took minutes. The
+   same decks held at one input level near the trip point converge, and so does their .noise. The
+   dividers' and the buffer's trip points now come from a transient from rest (uic) in which the
+   input ramps from 0 to vdd over 10 ns after 1 ns at rest, read where the output crosses vdd/2.
+   The buffer's first stage is read at bias_in, which rbias and the coupling capacitor put about
+   0.6 ns behind control. The figures at tt_25c and ss_125c above came from the DC sweeps.
