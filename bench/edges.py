@@ -27,7 +27,7 @@ CHAIN_SETTLED = 3e-9
 PFD_CYCLES = [(0.0, True)]
 
 CHAIN_OPTIONS = ("", ".option rshunt=1e12", ".option rshunt=1e12 gminsteps=0 vntol=1e-5")
-PFD_OPTIONS = (pfd.OPTIONS,) + pfd.RETRY_OPTIONS
+PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS
 
 WORKERS = 2
 
