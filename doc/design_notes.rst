@@ -1153,3 +1153,11 @@ Divider trip points at ff_m40c
    input ramps from 0 to vdd over 10 ns after 1 ns at rest, read where the output crosses vdd/2.
    The buffer's first stage is read at bias_in, which rbias and the coupling capacitor put about
    0.6 ns behind control. The figures at tt_25c and ss_125c above came from the DC sweeps.
+
+PFD edge decks at ff_m40c
+   In the same run the PFD's decks with both pumps found no operating point for the up driver's DC
+   sweep and the fb flop's .noise, which reported the series nodes of the PFD's stacks (s1_up_m1,
+   reset_n_m1) and the pumps' cancellation switches, and each attempt fell back to a transient
+   operating point that took minutes before it failed. With rshunt at 1 TOhm the fb flop's deck
+   converged (run by hand on that run's PFD transient). The PFD's decks are now repeated with
+   rshunt at 1 TOhm after the plain deck, which converged at tt_25c and ss_125c.
