@@ -1161,3 +1161,10 @@ PFD edge decks at ff_m40c
    operating point that took minutes before it failed. With rshunt at 1 TOhm the fb flop's deck
    converged (run by hand on that run's PFD transient). The PFD's decks are now repeated with
    rshunt at 1 TOhm after the plain deck, which converged at tt_25c and ss_125c.
+
+   With this order every edge deck at ff_m40c converged when run by hand on the killed model bench
+   run's transients and block tables (not a signoff run). Three decks needed rshunt, each after a
+   plain attempt of about three minutes. The edges' sums there are 255, 281 and 249 fs, and through
+   the trim's loop at N = 16 (band 22, icode 6, pcode 15) the dividers add 0.063 ps, the PFD 0.069 ps
+   and the buffer 0.063 ps at the output, 0.113 ps together. With the other sources at their 0.539 ps
+   this gives about 0.551 ps. The model bench at ff_m40c has not been run through with the edges.
