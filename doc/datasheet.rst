@@ -225,8 +225,9 @@ comes from charge kicks into a stage's output in a transistor ring run, and its 
 twelve points of its cycle. The pumps' noise is .noise at the lock's operating point weighted by
 their on-time in a reference period, and vprop's noise is .noise of the filter with the vcm buffer and
 its reference. The loop model takes the ring and vprop through its high-pass and the pumps through
-its low-pass. The reference is taken as noiseless, and the PFD, dividers and buffer are not in the
-estimate yet. The kit's device cards set no noise parameters, so the flicker noise is the device
+its low-pass. The dividers', the PFD's and the buffer's edge noise is .noise of each stage at its
+trip point over its slew in a transient, an upper estimate; the dividers' and the PFD's pass the
+loop's low-pass and the buffer's adds at the output. The reference is taken as noiseless. The kit's device cards set no noise parameters, so the flicker noise is the device
 model's default and is not calibrated.
 
 .. list-table::
@@ -252,10 +253,22 @@ model's default and is not calibrated.
      - 0.234
      - 0.274
      - 0.196
+   * - Dividers, fb edge
+     - 0.089
+     - 0.136
+     - 0.063
+   * - PFD, up and dn edges
+     - 0.106
+     - 0.159
+     - 0.069
+   * - Buffer, output edge
+     - 0.084
+     - 0.109
+     - 0.063
    * - Total, model.rj_ps
-     - 0.691
-     - 1.056
-     - 0.539
+     - 0.710
+     - 1.082
+     - 0.551
 
 The figures are from the model bench at each corner (model on schematic noise, `signoff sim`
 outside CI). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.
