@@ -259,11 +259,12 @@ def single_crossing(scale, output, vcm, name):
     return float(levels[0])
 
 
-def noise_spectrum(data, name, column):
+def noise_spectrum(data, name, column, start=NOISE_FROM, stop=NOISE_TO):
+    """Frequency and density of one .noise record, which must cover start to stop."""
     frequency = data.get("frequency")
     if frequency is None or len(frequency) < 2 or column not in data:
         raise spicerun.SimulationError(f"{name}: the noise record holds no {column} against frequency")
-    if frequency[0] > NOISE_FROM * 1.001 or frequency[-1] < NOISE_TO * 0.999:
+    if frequency[0] > start * 1.001 or frequency[-1] < stop * 0.999:
         raise spicerun.SimulationError(f"{name}: the noise record runs from {frequency[0]:.4g} to "
                                        f"{frequency[-1]:.4g} Hz, short of the sweep")
     density = data[column] ** 2

@@ -307,19 +307,6 @@ def ring_noise(corner, band, vint, vprop, frequency, tag="noise"):
     }
 
 
-def spectrum(data, name, column):
-    frequency = data.get("frequency")
-    if frequency is None or len(frequency) < 2 or column not in data:
-        raise spicerun.SimulationError(f"{name}: the noise record holds no {column} against frequency")
-    if frequency[0] > NOISE_FROM * 1.001 or frequency[-1] < CONTROL_TO * 0.999:
-        raise spicerun.SimulationError(f"{name}: the noise record runs from {frequency[0]:.4g} to "
-                                       f"{frequency[-1]:.4g} Hz, short of the sweep")
-    density = data[column] ** 2
-    if not np.all(density > 0):
-        raise spicerun.SimulationError(f"{name}: a noise density is not positive")
-    return frequency, density
-
-
 def vprop_noise(corner, name="noise_vprop"):
     """Voltage noise on vprop from R, the vcm buffer and its reference, with the pumps' outputs open."""
     body = "\n".join([
@@ -334,7 +321,7 @@ def vprop_noise(corner, name="noise_vprop"):
         f".noise v(vprop) Vnoise_input dec {NOISE_PER_DECADE} {NOISE_FROM:g} {CONTROL_TO:g}",
     ])
     data = spicerun.run(corner, name, body, vectors=["onoise_spectrum"], commands=["setplot noise1"])
-    frequency, density = spectrum(data, name, "onoise_spectrum")
+    frequency, density = edges.noise_spectrum(data, name, "onoise_spectrum", NOISE_FROM, CONTROL_TO)
     return frequency, density, data["cpu_s"]
 
 
@@ -360,7 +347,7 @@ def pump_noise(corner, which, code, voltage, name):
         try:
             data = spicerun.run(corner, label, "\n".join(lines + [options]), vectors=["inoise_spectrum"],
                                 commands=["setplot noise1"])
-            frequency, density = spectrum(data, label, "inoise_spectrum")
+            frequency, density = edges.noise_spectrum(data, label, "inoise_spectrum", NOISE_FROM, CONTROL_TO)
             return frequency, density, data["cpu_s"]
         except spicerun.SimulationError as error:
             if attempt == len(attempts) - 1:
