@@ -1336,3 +1336,30 @@ Hold without repair after the clock tree
    hold slack falls to -0.085 ns at the slow corner and -0.039 ns at the fast one. The register port's
    inputs, with 30 ps of minimum input delay, reach their registers at 95 ps while the clock arrives at
    147 ps.
+
+Crossings of the ranges
+-----------------------
+
+The crossings of the specification's ranges (sweeps/crossings.toml, doc/crossings.rst) found these
+failures. Each is listed in signoff/pending, and none is mended.
+
+Pump and filter decks at the cold crossings
+   At ss_m40c the pump's static sweeps and the vcm buffer's trim sweep found no operating point at
+   ngspice's tolerances, and at ff_m40c_p12 the filter's hold run stalled at its first hold edge. The
+   pump's static sweeps are now repeated with the pump's other option sets, the trim sweep at 30 uV
+   and the hold run with gear integration. The filter then runs to its end at ff_m40c_p12 with every
+   row met. With the sink trim loops, the pump's sweep at code 31 still fails at ss_m40c at all three
+   option sets.
+
+Window monitor at ss_m40c
+   The low comparator's flag never falls while vint ramps across vlo (0.2185 V) at ss_m40c, and the
+   high comparator trips as elsewhere. The low comparator's nmos pair sees a common mode of 0.22 V,
+   which leaves it little overdrive with slow devices at -40 C and 0.665 V, and the flag stays high,
+   so the logic would see vint below its window at any level. A pmos-input comparator for the low
+   threshold would give it 0.45 V of gate drive there. It was not built, because the monitor sits in
+   every loop run and a change would need the loop bench at every corner again.
+
+Ring reach at ss_m40c
+   The ring's frequency flattens above vcm when cold, so the reach falls to 0.77 band step against 1.
+   Moving the varactors' bias or the vint window moves every band at every corner, and it was not
+   tried.
