@@ -1354,8 +1354,9 @@ Pump and filter decks at the cold crossings
 Window monitor at ss_m40c
    The low comparator's flag never falls while vint ramps across vlo (0.2185 V) at ss_m40c, and the
    high comparator trips as elsewhere. The low comparator's nmos pair sees a common mode of 0.22 V,
-   which leaves it little overdrive with slow devices at -40 C and 0.665 V, and the flag stays high,
-   so the logic would see vint below its window at any level. A pmos-input comparator for the low
+   and the likely cause is too little overdrive with slow devices at -40 C and 0.665 V; the run does
+   not separate offset from gain. The flag stays high, so the logic would see vint below its window at
+   any level. A pmos-input comparator for the low
    threshold would give it 0.45 V of gate drive there. It was not built, because the monitor sits in
    every loop run and a change would need the loop bench at every corner again.
 
