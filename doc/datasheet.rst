@@ -173,19 +173,19 @@ Operating point at tt_25c, N = 16
      - band 14, icode 6, pcode 14
      - model bench and loop bench
    * - PFD gain at those codes, integral and proportional pump
-     - 1.144, 1.117
+     - 1.132, 1.098
      - loop bench
    * - Phase error after the 625 ps step, last 32 cycles, and static offset
-     - at most 2.86 ps, 2.33 ps (ss_125c 0.54 and -0.02 ps, ff_m40c 3.15 and 2.53 ps)
+     - at most 2.61 ps, 2.06 ps (ss_125c 0.94 and -0.55 ps, ff_m40c 2.32 and 1.94 ps)
      - loop bench, settling run
    * - Settling within 2 ps of the final error
-     - 498 ns (ss_125c 460 ns, ff_m40c 435 ns)
+     - 498 ns (ss_125c 455 ns, ff_m40c 448 ns)
      - loop bench, settling run
    * - Ring power at 6.4 GHz
      - 1.81 mW
      - ring bench
    * - Pumps and bias power
-     - 0.427 mW
+     - 0.461 mW
      - pump bench
    * - Filter (vcm buffer, ladder) and vmon power
      - 0.234 mW
@@ -197,10 +197,10 @@ Operating point at tt_25c, N = 16
      - 30.6 ps overlap of up and dn (ss_125c 42.6 ps, ff_m40c 22.7 ps)
      - pfd bench
    * - Loaded current pulses at zero phase error, proportional up and dn at pcode 16
-     - 33.9 and 34.4 ps (ss_125c 48.4 and 47.7, ff_m40c 25.0 and 26.1)
+     - 34.0 and 33.8 ps (ss_125c 48.5 and 47.3, ff_m40c 25.4 and 25.5)
      - pfd bench
    * - Loaded current pulses at zero phase error, integral up and dn at icode 7
-     - 34.5 and 34.5 ps (ss_125c 49.1 and 47.6, ff_m40c 25.4 and 26.6)
+     - 35.0 and 34.4 ps (ss_125c 49.5 and 47.6, ff_m40c 26.3 and 26.6)
      - pfd bench
    * - Divider delay, ring edge to fb edge
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)
@@ -238,40 +238,40 @@ model's default and is not calibrated.
      - ss_125c
      - ff_m40c
    * - Ring, thermal and flicker
-     - 0.522
-     - 0.733
-     - 0.414
+     - 0.526
+     - 0.736
+     - 0.420
    * - vprop: R, vcm buffer and its reference
-     - 0.330
-     - 0.675
-     - 0.192
+     - 0.331
+     - 0.676
+     - 0.194
    * - Integral pump and bias
-     - 0.206
-     - 0.217
-     - 0.209
+     - 0.216
+     - 0.222
+     - 0.223
    * - Proportional pump and bias
-     - 0.234
-     - 0.274
-     - 0.196
+     - 0.244
+     - 0.283
+     - 0.205
    * - Dividers, fb edge
-     - 0.089
-     - 0.136
-     - 0.063
+     - 0.091
+     - 0.141
+     - 0.062
    * - PFD, up and dn edges
-     - 0.106
+     - 0.105
      - 0.159
      - 0.069
    * - Buffer, output edge
-     - 0.084
-     - 0.109
+     - 0.080
+     - 0.107
      - 0.063
    * - Total, model.rj_ps
-     - 0.710
-     - 1.082
-     - 0.551
+     - 0.720
+     - 1.089
+     - 0.564
 
-The figures are from the model bench at each corner (model on schematic noise, `signoff sim`
-outside CI). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.
+The figures are from the model bench at each corner in the CI run on a clean clone of 897fa50 (model
+on schematic noise). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.
 
 Reference spur
 --------------
@@ -364,19 +364,19 @@ Power by block
      - 1.145
      - 2.903
    * - Both pumps and the bias, pump bench
-     - 0.427
-     - 0.324
-     - 0.596
+     - 0.461
+     - 0.349
+     - 0.644
    * - Filter (vcm buffer, ladder) and vmon, lpf bench
      - 0.234
      - 0.181
      - 0.326
    * - Whole loop with the buffer and its 10 fF load, loop bench, ten-cycle run
-     - 2.509
-     - 1.667
-     - 3.884
+     - 2.541
+     - 1.689
+     - 3.930
 
-The figures are from the schematic in the CI run on a clean clone of 58c5a3a. The power row of the
+The figures are from the schematic in the CI run on a clean clone of 897fa50. The power row of the
 specification (at most 12 mW) is judged at tt_25c. The dividers draw 0.013 mW at tt_25c (divider
 bench, no row). Each block bench holds its block at its own operating point, so the blocks do not add
 up to the loop's total exactly, and the buffer is not measured on its own.

@@ -974,6 +974,11 @@ Outcome
    the cost of a machine loaded past its cores. The six loop runs still take about 153 of the 230 CPU
    minutes, and the other benches that the rows need about 300.
 
+   The CI run on a clean clone of 897fa50, with the flow bench and its fault, the pumps' sink trim
+   loops and the edge noise added, took 5359 s of wall time and 568 CPU minutes. Its settling runs
+   took 2154 to 2456 CPU s on a machine loaded to about 14 runs on 8 cores, the model bench 4245 CPU s
+   at ff_m40c, where the edge decks fail before their rshunt retry, and the flow bench 1135 CPU s.
+
 Jitter estimate
 ---------------
 
@@ -1302,6 +1307,17 @@ Dummy offset, outcome
    first stage has some 25 mV to spare for degeneration, which cuts the loads' share by less than
    half, and the output stage that must match it then recovers too slowly after a pulse at the low
    integral codes. Offset cancellation, or a wider supply for the first stage, is left for later work.
+
+Loop runs with the trim loops
+   In the CI run on a clean clone of 897fa50 the loop bench ran with both trim loops at every corner
+   and met every loop row: lock error 2.61, 0.94 and 2.32 ps, static offset 2.06, -0.55 and 1.94 ps
+   and agreement 4.4, 8.9 and 7.6% at tt_25c, ss_125c and ff_m40c, against 2.86, 0.54 and 3.15 ps,
+   2.33, -0.02 and 2.53 ps and 4.4, 2.6 and 6.1% before. The integral dummy now sits further from vint
+   when the PFD is enabled, 20.83, 42.14 and 1.08 mV just before enable in the settling runs and up to
+   -12.43 mV in the ten-cycle run at ss_125c, against 0.35 mV at most before, because the runs start
+   with uic and the trim loop's 500 fF pole has not settled 20 ns later. The agreement at ss_125c,
+   8.9%, is set by the vint response (3.5% on phase), and these runs do not show whether the dummy's
+   late settling causes it.
 
 Routed logic
 ------------

@@ -168,10 +168,11 @@ the root of the fins on every device), the worst seed of each run.
 Jitter
 ------
 
-Model on schematic noise, model run at N = 16 with the wire loads as drawn: 0.691, 1.056 and
-0.539 ps at tt_25c, ss_125c and ff_m40c against 5 ps, a smallest margin of 3.94 ps. The estimate takes the reference, the PFD, the dividers and the
-buffer as noiseless, and its flicker noise comes from the device model's defaults (datasheet).
-It was not run with doubled wires.
+Model on schematic noise, model run at N = 16 with the wire loads as drawn, in the CI run on a clean
+clone of 897fa50: 0.720, 1.089 and 0.564 ps at tt_25c, ss_125c and ff_m40c against 5 ps, a smallest
+margin of 3.91 ps. The estimate takes the reference as noiseless and the dividers', PFD's and
+buffer's edges as upper estimates, and its flicker noise comes from the device model's defaults
+(datasheet). It was not run with doubled wires.
 
 Reference spur
 --------------
