@@ -80,7 +80,7 @@ def phase_noise(path):
                       color="black" if name == "total" else None)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) at the output (dBc/Hz)")
-    axes.set_title("Phase noise by source, tt_25c, N = 16, model on schematic noise (model bench)", fontsize=10)
+    axes.set_title("Phase noise by source, tt_25c, N = 16\nmodel on schematic noise (model bench)", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
