@@ -343,6 +343,32 @@ coupling and correction loop have settled. The worst seed of each run:
 The 6.4 GHz figures are from the duty bench at each corner and the 5.6 and 7.2 GHz figures from
 `make duty-sweep` (schematic, outside CI).
 
+Plots
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Content
+     - Run and source
+   * - doc/plots/tuning_tt.png
+     - every band at vint = vlo, vcm and vhi with vprop at vcm
+     - ring bench at tt_25c, schematic
+   * - doc/plots/lock_tt_25c.png, lock_ss_125c.png, lock_ff_m40c.png
+     - phase error, vint and vprop after the 625 ps step, once a reference cycle
+     - loop bench settling runs of the CI run on a clean clone of 897fa50, schematic with the
+       behavioural ring and dividers
+   * - doc/plots/phase_noise_tt.png
+     - phase noise at the output by source at N = 16
+     - model bench at tt_25c of the same CI run, model on schematic noise
+   * - doc/plots/logic_layout.png
+     - the routed logic's metals M1 to M6
+     - flow bench, routed layout
+
+tools/plots.py draws the first three from a signoff run's folders (`make plots`), and
+tools/layout_plot.py the last (`make layout-plot`).
+
 Margins
 -------
 
