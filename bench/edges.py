@@ -186,17 +186,6 @@ def edge_points(corner, data, block, after):
     return points
 
 
-def run_with_options(corner, name, lines, includes, vectors, options, commands=()):
-    for attempt, option in enumerate(options):
-        label = f"{name}_{attempt}" if attempt else name
-        try:
-            return spicerun.run(corner, label, "\n".join(lines + [option]), includes, vectors, commands=commands)
-        except spicerun.SimulationError as error:
-            if attempt == len(options) - 1:
-                raise
-            spicerun.note(f"{label} failed, repeated with '{options[attempt + 1]}': {error}".replace("=", " "))
-
-
 def block_deck(corner, stage):
     if stage.block == "pfd":
         return pfd_lines(corner), (), PFD_OPTIONS
@@ -221,7 +210,8 @@ def trip_point(corner, stage, held, name):
 
 def swept_trip(corner, stage, lines, includes, options, name):
     lines = lines + [f"Vstage {stage.input} 0 0", f".dc Vstage 0 {corner.vdd:.4f} {TRIP_STEP:g}"]
-    data = run_with_options(corner, name, lines, includes, [f"v({stage.output})"], options)
+    data = spicerun.run_options(corner, name, "\n".join(lines), options, includes=includes,
+                                vectors=[f"v({stage.output})"])
     sweep = data.get("v-sweep")
     if sweep is None or len(sweep) < 3:
         raise spicerun.SimulationError(f"{name}: the DC sweep holds no input column")
@@ -297,7 +287,8 @@ def static_noise(corner, stage, held, trip, name):
         ".options sparse",
         f".noise v({stage.output}) Vstage dec {NOISE_PER_DECADE} {NOISE_FROM:g} {NOISE_TO:g}",
     ]
-    data = run_with_options(corner, name, lines, includes, ["onoise_spectrum"], options, ["setplot noise1"])
+    data = spicerun.run_options(corner, name, "\n".join(lines), options, includes=includes,
+                                vectors=["onoise_spectrum"], commands=["setplot noise1"])
     variance, flicker = split(*noise_spectrum(data, name, "onoise_spectrum"))
     return variance, flicker, data["cpu_s"]
 
@@ -323,12 +314,14 @@ def clocked_noise(corner, stage, held, name):
         ".options sparse",
         f".noise v({stage.output}) Iinject dec {NOISE_PER_DECADE} {NOISE_FROM:g} {NOISE_TO:g}",
     ]
-    data = run_with_options(corner, name, deck, includes, ["inoise_spectrum"], options, ["setplot noise1"])
+    data = spicerun.run_options(corner, name, "\n".join(deck), options, includes=includes,
+                                vectors=["inoise_spectrum"], commands=["setplot noise1"])
     frequency, density = noise_spectrum(data, name, "inoise_spectrum")
     flicker = max(float((density[0] - density[1]) / (1 / frequency[0] - 1 / frequency[1])), 0.0)
     white = float(np.median(np.maximum(density - flicker / frequency, 0.0)[frequency >= 1e8]))
     sweep = lines + [f".dc Vhold {corner.vcm:.6f} {corner.vcm + TRIP_STEP:.6f} {TRIP_STEP:g}"]
-    current = run_with_options(corner, f"{name}_current", sweep, includes, ["i(vhold)"], options)
+    current = spicerun.run_options(corner, f"{name}_current", "\n".join(sweep), options, includes=includes,
+                                   vectors=["i(vhold)"])
     drawn = abs(float(current["i(vhold)"][0]))
     if not drawn > 0:
         raise measure.MeasurementError(f"{name}: the held discharge draws no current")

@@ -101,14 +101,15 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, timeout=3600, c
 
 
 def run_options(corner, name, body, options, **settings):
-    """run() with each option line of options in turn, until one runs through."""
+    """run() with each option line of options in turn, until one runs through; each repeat keeps its own log."""
     for number, line in enumerate(options):
+        label = f"{name}_{number}" if number else name
         try:
-            return run(corner, name, f"{body}\n{line}", **settings)
+            return run(corner, label, f"{body}\n{line}", **settings)
         except SimulationError as error:
             if number == len(options) - 1:
                 raise
-            note(f"{name} failed with '{line}', repeated with '{options[number + 1]}': {error}".replace("=", " "))
+            note(f"{label} failed with '{line}', repeated with '{options[number + 1]}': {error}".replace("=", " "))
 
 def reap(process, timeout):
     """Wait for the process and return its CPU seconds, killing it after timeout."""
