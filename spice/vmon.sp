@@ -1,35 +1,38 @@
 .subckt vmon clk vint vlo vhi low high vdd vss
 
 * low comparator
-Nmtail_low tail_low clk vss vss nmos_lvt l=20n nfin=4 $ 4 fins: decides within 100 ps at the slow corner
-Nmin_plus_low drain_plus_low vlo tail_low vss nmos_lvt l=20n nfin=2 $ 2 fins: small for low kickback
-Nmin_minus_low drain_minus_low vint tail_low vss nmos_lvt l=20n nfin=2 $ 2 fins: matches the other input
-Nmlatch_plus_low latch_plus_low latch_minus_low drain_plus_low vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
-Nmlatch_minus_low latch_minus_low latch_plus_low drain_minus_low vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
-Nplatch_plus_low latch_plus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
-Nplatch_minus_low latch_minus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
-Npprecharge_latch_plus_low latch_plus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge in 1.25 ns
-Npprecharge_latch_minus_low latch_minus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: precharge in 1.25 ns
-Npprecharge_drain_plus_low drain_plus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
-Npprecharge_drain_minus_low drain_minus_low clk vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
+* vlo sits near 0.22 V, where an nmos pair barely conducts at ss and -40 C, so this
+* one takes a pmos pair with about 0.45 V of gate drive there and resets to vss
+Nmclock_low clock_bar_low clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: turns the tail and four resets in about 20 ps
+Npclock_low clock_bar_low clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: turns the tail and four resets in about 20 ps
+Nptail_low tail_low clock_bar_low vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: decides within 200 ps at ss_m40c
+Npin_plus_low drain_plus_low vlo tail_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: small for low kickback
+Npin_minus_low drain_minus_low vint tail_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the other input
+Nplatch_plus_low latch_plus_low latch_minus_low drain_plus_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nplatch_minus_low latch_minus_low latch_plus_low drain_minus_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nmlatch_plus_low latch_plus_low latch_minus_low vss vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nmlatch_minus_low latch_minus_low latch_plus_low vss vss nmos_lvt l=20n nfin=2 $ 2 fins: regeneration
+Nmreset_latch_plus_low latch_plus_low clock_bar_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: reset in 1.25 ns
+Nmreset_latch_minus_low latch_minus_low clock_bar_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: reset in 1.25 ns
+Nmreset_drain_plus_low drain_plus_low clock_bar_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
+Nmreset_drain_minus_low drain_minus_low clock_bar_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
 
 * low comparator output inverters
-* the inverters give both latch nodes the same load in every state; a set-reset
-* latch on them directly loads one side more and leaves an offset of several mV
-Npset_plus_low set_plus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
-Nmset_plus_low set_plus_low latch_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
-Npset_minus_low set_minus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
-Nmset_minus_low set_minus_low latch_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Npset_plus_low set_bar_plus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_plus_low set_bar_plus_low latch_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Npset_minus_low set_bar_minus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_minus_low set_bar_minus_low latch_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
 
 * low comparator set-reset latch
-Npnor_q_a_low q_stack_low set_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Npnor_q_b_low q_low qb_low q_stack_low vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnor_q_a_low q_low set_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnor_q_b_low q_low qb_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Npnor_qb_a_low qb_stack_low set_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Npnor_qb_b_low qb_low q_low qb_stack_low vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnor_qb_a_low qb_low set_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnor_qb_b_low qb_low q_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+* the latch nodes reset low, so the inverted set lines are active low and the latch is of nand gates
+Npnand_q_a_low q_low set_bar_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnand_q_b_low q_low qb_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnand_q_a_low q_low set_bar_minus_low q_stack_low vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnand_q_b_low q_stack_low qb_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnand_qb_a_low qb_low set_bar_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnand_qb_b_low qb_low q_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnand_qb_a_low qb_low set_bar_plus_low qb_stack_low vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnand_qb_b_low qb_stack_low q_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
 Npout_low low qb_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
 Nmout_low low qb_low vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
 
@@ -65,13 +68,14 @@ Npout_high high qb_high vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic
 Nmout_high high qb_high vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
 
 * wire loads
+Cw_clock_bar_low clock_bar_low vss {0.15f*wire_scale*cfactor}
 Cw_tail_low tail_low vss {0.15f*wire_scale*cfactor}
 Cw_drain_plus_low drain_plus_low vss {0.15f*wire_scale*cfactor}
 Cw_drain_minus_low drain_minus_low vss {0.15f*wire_scale*cfactor}
 Cw_latch_plus_low latch_plus_low vss {0.15f*wire_scale*cfactor}
 Cw_latch_minus_low latch_minus_low vss {0.15f*wire_scale*cfactor}
-Cw_set_plus_low set_plus_low vss {0.15f*wire_scale*cfactor}
-Cw_set_minus_low set_minus_low vss {0.15f*wire_scale*cfactor}
+Cw_set_bar_plus_low set_bar_plus_low vss {0.15f*wire_scale*cfactor}
+Cw_set_bar_minus_low set_bar_minus_low vss {0.15f*wire_scale*cfactor}
 Cw_q_low q_low vss {0.15f*wire_scale*cfactor}
 Cw_qb_low qb_low vss {0.15f*wire_scale*cfactor}
 Cw_q_stack_low q_stack_low vss {0.15f*wire_scale*cfactor}
