@@ -25,6 +25,8 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NOISE_FREQUENCY = 1e6
 NOISE_MARKER = "athryn_noise"
+FLAG_OVERDRIVE = 0.15
+FLAG_HOLD = 60e-9
 
 
 def wire(net):
@@ -311,6 +313,51 @@ def trip_level(inputs, states):
     return float(0.5 * (inputs[k] + inputs[k + 1])), bool(states[0])
 
 
+def flag_timing(time, clock, inputs, flag, tap, vdd, start, below):
+    """Reference edges and time from each crossing of the tap to the flag's answer.
+
+    The input leaves the window once after start and comes back. below says that the window's
+    outside lies below the tap. The flag must be clear at start, rise once after the input leaves
+    and fall once after it returns. The comparator samples at each rising clock edge, so a flag that
+    answers within one reference cycle counts one edge from the crossing to its change.
+    """
+    time, clock = record(time, clock, "clock")
+    _, inputs = record(time, inputs, "input")
+    _, flag = record(time, flag, "flag")
+    _, tap = record(time, tap, "tap")
+    beyond = tap - inputs if below else inputs - tap
+    after = time >= start
+    leave = measure.crossings(time[after], beyond[after], 0.0, "rise")
+    back = measure.crossings(time[after], beyond[after], 0.0, "fall")
+    if len(leave) != 1 or len(back) != 1 or not back[0] > leave[0]:
+        raise measure.MeasurementError(f"the input crosses its tap {len(leave)} times outward and {len(back)} "
+                                       "times back, not once each in that order")
+    if time[-1] < back[0] + 2 * T_REF:
+        raise measure.MeasurementError(f"the record ends at {time[-1]:.6g} s, within two reference cycles of "
+                                       "the input's return")
+    if np.interp(start, time, flag) > vdd / 2:
+        raise measure.MeasurementError("the flag is set before the input leaves its window")
+    rises = measure.crossings(time[after], flag[after], vdd / 2, "rise")
+    falls = measure.crossings(time[after], flag[after], vdd / 2, "fall")
+    if len(rises) != 1 or len(falls) != 1:
+        raise measure.MeasurementError(f"the flag rises {len(rises)} times and falls {len(falls)} times, "
+                                       "not once each")
+    if not leave[0] < rises[0] < back[0] < falls[0]:
+        raise measure.MeasurementError("the flag's edges do not follow the input's crossings in turn")
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
+    result = {}
+    for name, crossing, change in (("rise", leave[0], rises[0]), ("fall", back[0], falls[0])):
+        sampled = edges[(edges > crossing) & (edges < change)]
+        if not len(sampled):
+            raise measure.MeasurementError(f"the flag's {name} comes before any clock edge after the crossing")
+        result[name] = {
+            "cycles": len(sampled),
+            "lag": float(change - crossing),
+            "decide": float(change - sampled[-1]),
+        }
+    return result
+
+
 # runs
 
 def measure_vcm_buffer(corner):
@@ -536,6 +583,63 @@ def measure_vmon(corner, max_step=2e-12):
     }
 
 
+
+def measure_vmon_flags(corner, max_step=2e-12):
+    """Flag timing as vint steps from vcm to 150 mV beyond each threshold and back, clocked at 400 MHz.
+
+    As in the trip run, one monitor watches the filter's vint against vlo and another a node of its
+    own against vhi. Each input is driven through 1 kOhm from a source with 20 ps edges.
+    """
+    vdd = corner.vdd
+    start = 10e-9
+    leave = start + 2e-9
+    back = leave + FLAG_HOLD
+    tstop = back + FLAG_HOLD
+    targets = {"low": vdd * 0.23 / 0.70 - FLAG_OVERDRIVE, "high": vdd * 0.47 / 0.70 + FLAG_OVERDRIVE}
+    edge = 20e-12
+
+    def step(name, target, node):
+        points = [(0, corner.vcm), (leave, corner.vcm), (leave + edge, target), (back, target),
+                  (back + edge, corner.vcm)]
+        text = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+        return "\n".join([
+            f"Vstep_{name} step_{name} 0 pwl({text})",
+            f"Rstep_{name} step_{name} {node} 1k",
+        ])
+
+    width = T_REF / 2 - 20e-12
+    body = "\n".join([
+        supplies(corner),
+        f"Vdd_vmon_high vdd_vmon_high 0 {vdd}",
+        static_hold(corner, 0, 0),
+        filter_instance(corner),
+        step("low", targets["low"], "vint"),
+        step("high", targets["high"], "vint_high"),
+        "Cint_high vint_high 0 {10p*cfactor}",
+        wire("vint_high"),
+        f"Vclk_src clk_src 0 pulse({vdd} 0 0 20p 20p {width:.6e} {T_REF:.6e})",
+        driver("clk_driver", "clk_src", "clk"),
+        "Xvmon_low clk vint vlo vhi low unused_high vdd_vmon 0 vmon",
+        "Xvmon_high clk vint_high vlo vhi unused_low high vdd_vmon_high 0 vmon",
+        "\n".join(wire(net) for net in ("low", "high", "unused_low", "unused_high")),
+        "\n".join(logic_load(net) for net in ("low", "high", "unused_low", "unused_high")),
+        f".tran 2p {tstop:.6e} 0 {max_step:.3e}",
+    ])
+    data = spicerun.run(corner, "lpf_vmon_flags", body,
+                        vectors=["v(clk)", "v(vint)", "v(vint_high)", "v(vlo)", "v(vhi)", "v(low)", "v(high)"],
+                        tstop=tstop)
+    time = data["time"]
+
+    def timing(flag, input_name, reference, below):
+        return flag_timing(time, data["v(clk)"], data[input_name], data[flag], data[reference], vdd, start,
+                           below)
+
+    return {
+        "low": timing("v(low)", "v(vint)", "v(vlo)", True),
+        "high": timing("v(high)", "v(vint_high)", "v(vhi)", False),
+        "cpu_s": data["cpu_s"],
+    }
+
 def main():
     corner = spicerun.Corner()
     note(f"loop filter bench at {corner.label()}")
@@ -545,6 +649,7 @@ def main():
     transient = measure_vcm_transient(corner)
     hold = measure_hold(corner)
     monitor = measure_vmon(corner)
+    flags = measure_vmon_flags(corner)
 
     figure("vcm_v", buffer["vcm_v"])
     figure("vcm_error_mv", buffer["vcm_error_mv"])
@@ -571,10 +676,17 @@ def main():
     figure("vmon_low_error_mv", monitor["low_error_mv"])
     figure("vmon_high_error_mv", monitor["high_error_mv"])
     figure("vmon_kickback_mv", monitor["kickback_mv"])
+    for side in ("low", "high"):
+        for edge in ("rise", "fall"):
+            figure(f"vmon_{side}_flag_cycles", flags[side][edge]["cycles"])
+            figure(f"vmon_{side}_{edge}_ns", 1e9 * flags[side][edge]["lag"])
+    figure("vmon_decide_ps", 1e12 * max(flags[side][edge]["decide"] for side in ("low", "high")
+                                        for edge in ("rise", "fall")))
     figure("filter_power_uw", buffer["power_uw"])
     figure("vmon_power_uw", monitor["power_uw"])
     figure("power_uw", buffer["power_uw"] + monitor["power_uw"])
-    parts = {"dc": buffer, "noise": noise, "power_up": power_up, "step": transient, "hold": hold, "vmon": monitor}
+    parts = {"dc": buffer, "noise": noise, "power_up": power_up, "step": transient, "hold": hold, "vmon": monitor,
+             "vmon_flags": flags}
     cpu = sum(part["cpu_s"] for part in parts.values())
     figure("cpu_s", cpu)
     note("ngspice cpu " + ", ".join(f"{name} {part['cpu_s']:.1f} s" for name, part in parts.items())
