@@ -412,6 +412,101 @@ def test_monitor_trip_rejects_a_bad_record(case):
         read_monitor(time, clock, inputs, flag, tap)
 
 
+
+# monitor flag timing
+
+FLAG_START, FLAG_LEAVE, FLAG_BACK, FLAG_STOP = 10e-9, 12e-9, 72e-9, 132e-9
+
+
+def flag_record(below=True, rise_delay=100e-12, fall_delay=100e-12, stop=FLAG_STOP):
+    """A 400 MHz clock, vint stepped through 10 ns from 0.35 V to 150 mV beyond a tap and back, and a
+    flag that answers the input read at each rising edge after a delay of its own for each edge."""
+    time = np.arange(0, stop, 2e-12)
+    clock = np.where((time % T_REF) < T_REF / 2, 0.7, 0.0)
+    tap = np.full_like(time, 0.23 if below else 0.47)
+    target = tap[0] - 0.15 if below else tap[0] + 0.15
+    inputs = np.where(time < FLAG_LEAVE, 0.35, target + (0.35 - target) * np.exp(-(time - FLAG_LEAVE) / 10e-9))
+    turn = target + (0.35 - target) * np.exp(-(FLAG_BACK - FLAG_LEAVE) / 10e-9)
+    inputs = np.where(time < FLAG_BACK, inputs, 0.35 + (turn - 0.35) * np.exp(-(time - FLAG_BACK) / 10e-9))
+
+    def answer(delay):
+        read = np.floor((time - delay) / T_REF) * T_REF
+        beyond = np.interp(read, time, inputs) < tap[0] if below else np.interp(read, time, inputs) > tap[0]
+        return np.where(beyond, 0.7, 0.0)
+
+    # the rise's delay holds until the input returns, the fall's after it
+    flag = np.where(time < FLAG_BACK, answer(rise_delay), answer(fall_delay))
+    return time, clock, inputs, flag, tap
+
+
+def read_flags(time, clock, inputs, flag, tap, below=True):
+    return lpf.flag_timing(time, clock, inputs, flag, tap, 0.7, FLAG_START, below)
+
+
+def test_flag_timing_known_answer():
+    result = read_flags(*flag_record())
+
+    # vint crosses 0.23 V at 17.878 ns, read at 20 ns, and again at 80.085 ns, read at 82.5 ns
+    assert result["rise"]["cycles"] == 1
+    assert result["fall"]["cycles"] == 1
+    assert result["rise"]["lag"] == pytest.approx(2.222e-9, abs=5e-12)
+    assert result["fall"]["lag"] == pytest.approx(2.515e-9, abs=5e-12)
+    assert result["rise"]["decide"] == pytest.approx(100e-12, abs=5e-12)
+    assert result["fall"]["decide"] == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_flag_timing_reads_the_high_side():
+    result = read_flags(*flag_record(below=False), below=False)
+    assert result["rise"]["cycles"] == 1
+    assert result["fall"]["cycles"] == 1
+    assert result["rise"]["lag"] == pytest.approx(2.222e-9, abs=5e-12)
+    assert result["fall"]["lag"] == pytest.approx(2.515e-9, abs=5e-12)
+
+
+def test_flag_timing_counts_a_flag_late_by_more_than_a_cycle_on_either_edge():
+    late_rise = read_flags(*flag_record(rise_delay=T_REF + 100e-12))
+    late_fall = read_flags(*flag_record(fall_delay=T_REF + 300e-12))
+    assert (late_rise["rise"]["cycles"], late_rise["fall"]["cycles"]) == (2, 1)
+    assert (late_fall["rise"]["cycles"], late_fall["fall"]["cycles"]) == (1, 2)
+    assert late_rise["rise"]["lag"] == pytest.approx(2.222e-9 + T_REF, abs=5e-12)
+    assert late_fall["fall"]["decide"] == pytest.approx(300e-12, abs=5e-12)
+
+
+def test_flag_timing_reads_a_slow_decision_within_the_cycle():
+    result = read_flags(*flag_record(rise_delay=2.2e-9))
+    assert result["rise"]["cycles"] == 1
+    assert result["rise"]["decide"] == pytest.approx(2.2e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("case", ["never falls", "never rises", "swapped edges", "wrong side", "truncated",
+                                  "no clock", "transparent", "glitch", "garbled"])
+def test_flag_timing_rejects_a_bad_record(case):
+    time, clock, inputs, flag, tap = flag_record()
+    below = True
+    if case == "never falls":
+        flag = np.where(time < FLAG_BACK, flag, 0.7)
+    elif case == "never rises":
+        flag = np.zeros_like(flag)
+    elif case == "swapped edges":
+        flag = 0.7 - flag
+    elif case == "wrong side":
+        below = False
+    elif case == "truncated":
+        keep = time < 84e-9
+        time, clock, inputs, flag, tap = time[keep], clock[keep], inputs[keep], flag[keep], tap[keep]
+    elif case == "no clock":
+        clock = np.zeros_like(clock)
+    elif case == "transparent":
+        flag = np.where(inputs < tap, 0.7, 0.0)
+    elif case == "glitch":
+        flag = np.where((time > 40e-9) & (time < 40.2e-9), 0.0, flag)
+    elif case == "garbled":
+        inputs = inputs.copy()
+        inputs[100] = np.nan
+    with pytest.raises(MeasurementError):
+        read_flags(time, clock, inputs, flag, tap, below)
+
+
 # noise
 
 NOISE_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
