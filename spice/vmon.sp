@@ -5,7 +5,7 @@
 * one takes a pmos pair with about 0.45 V of gate drive there and resets to vss
 Nmclock_low clock_bar_low clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: turns the tail and four resets in about 20 ps
 Npclock_low clock_bar_low clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: turns the tail and four resets in about 20 ps
-Nptail_low tail_low clock_bar_low vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: decides within 200 ps at ss_m40c
+Nptail_low tail_low clock_bar_low vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: flag within 100 ps of the clock at ss
 Npin_plus_low drain_plus_low vlo tail_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: small for low kickback
 Npin_minus_low drain_minus_low vint tail_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the other input
 Nplatch_plus_low latch_plus_low latch_minus_low drain_plus_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
@@ -17,22 +17,27 @@ Nmreset_latch_minus_low latch_minus_low clock_bar_low vss vss nmos_lvt l=20n nfi
 Nmreset_drain_plus_low drain_plus_low clock_bar_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
 Nmreset_drain_minus_low drain_minus_low clock_bar_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: clears the input drains
 
-* low comparator output inverters
-Npset_plus_low set_bar_plus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
-Nmset_plus_low set_bar_plus_low latch_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
-Npset_minus_low set_bar_minus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
-Nmset_minus_low set_bar_minus_low latch_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+* low comparator output buffers
+* two inverters on each latch node: with one, the nand latch behind it showed its state on the latch
+* nodes near the threshold, and at ff_125c_lv the flag toggled on three clocks of a slow ramp
+Npset_a_plus_low set_bar_plus_low latch_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_a_plus_low set_bar_plus_low latch_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Npset_a_minus_low set_bar_minus_low latch_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Nmset_a_minus_low set_bar_minus_low latch_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: light load on the latch
+Npset_b_plus_low set_plus_low set_bar_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives one nor input
+Nmset_b_plus_low set_plus_low set_bar_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives one nor input
+Npset_b_minus_low set_minus_low set_bar_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: drives one nor input
+Nmset_b_minus_low set_minus_low set_bar_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: drives one nor input
 
 * low comparator set-reset latch
-* the latch nodes reset low, so the inverted set lines are active low and the latch is of nand gates
-Npnand_q_a_low q_low set_bar_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Npnand_q_b_low q_low qb_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnand_q_a_low q_low set_bar_minus_low q_stack_low vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnand_q_b_low q_stack_low qb_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Npnand_qb_a_low qb_low set_bar_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Npnand_qb_b_low qb_low q_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnand_qb_a_low qb_low set_bar_plus_low qb_stack_low vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
-Nmnand_qb_b_low qb_stack_low q_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_q_a_low q_stack_low set_plus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_q_b_low q_low qb_low q_stack_low vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_q_a_low q_low set_plus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_q_b_low q_low qb_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_qb_a_low qb_stack_low set_minus_low vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Npnor_qb_b_low qb_low q_low qb_stack_low vdd pmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_qb_a_low qb_low set_minus_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
+Nmnor_qb_b_low qb_low q_low vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static latch
 Npout_low low qb_low vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
 Nmout_low low qb_low vss vss nmos_lvt l=20n nfin=2 $ 2 fins: drives the logic's input
 
@@ -75,7 +80,9 @@ Cw_drain_minus_low drain_minus_low vss {0.15f*wire_scale*cfactor}
 Cw_latch_plus_low latch_plus_low vss {0.15f*wire_scale*cfactor}
 Cw_latch_minus_low latch_minus_low vss {0.15f*wire_scale*cfactor}
 Cw_set_bar_plus_low set_bar_plus_low vss {0.15f*wire_scale*cfactor}
+Cw_set_plus_low set_plus_low vss {0.15f*wire_scale*cfactor}
 Cw_set_bar_minus_low set_bar_minus_low vss {0.15f*wire_scale*cfactor}
+Cw_set_minus_low set_minus_low vss {0.15f*wire_scale*cfactor}
 Cw_q_low q_low vss {0.15f*wire_scale*cfactor}
 Cw_qb_low qb_low vss {0.15f*wire_scale*cfactor}
 Cw_q_stack_low q_stack_low vss {0.15f*wire_scale*cfactor}
