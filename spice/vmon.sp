@@ -3,9 +3,9 @@
 * low comparator
 * vlo sits near 0.22 V, where an nmos pair barely conducts at ss and -40 C, so this
 * one takes a pmos pair with about 0.45 V of gate drive there and resets to vss
-Nmclock_low clock_bar_low clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: turns the tail and four resets in about 20 ps
-Npclock_low clock_bar_low clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: turns the tail and four resets in about 20 ps
-Nptail_low tail_low clock_bar_low vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: flag within 100 ps of the clock at ss
+Nmclock_low clock_bar_low clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: tail and resets switch 7 ps after clk at ss_125c
+Npclock_low clock_bar_low clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: tail and resets switch 7 ps after clk at ss_125c
+Nptail_low tail_low clock_bar_low vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: flag within 110 ps of the clock at ss_125c
 Npin_plus_low drain_plus_low vlo tail_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: small for low kickback
 Npin_minus_low drain_minus_low vint tail_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: matches the other input
 Nplatch_plus_low latch_plus_low latch_minus_low drain_plus_low vdd pmos_lvt l=20n nfin=2 $ 2 fins: regeneration
