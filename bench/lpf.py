@@ -583,7 +583,6 @@ def measure_vmon(corner, max_step=2e-12):
     }
 
 
-
 def measure_vmon_flags(corner, max_step=2e-12):
     """Flag timing as vint steps from vcm to 150 mV beyond each threshold and back, clocked at 400 MHz.
 
