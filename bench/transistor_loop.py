@@ -19,8 +19,12 @@ MODES = {14: 0, 16: 1, 18: 2}
 # phase steps
 STEP = 625e-12
 LEAD = 300e-12
-WARM = 6
+WARM = 3
 TEN = 10
+# cycles after enable on the reference placed before enable, whose fb edges place the rest of it;
+# the last RELOCK_INTERVALS fb periods give the period that the reference follows
+MEASURED = 4
+RELOCK_INTERVALS = 2
 HELD_CYCLES = 32
 TOLERANCE = 2e-12
 
@@ -225,6 +229,17 @@ def model_step(blocks, preset, step, cycles, vint, vprop):
                                       step=step, cycles=cycles, vint=vint, vprop=vprop)
     except model_loop.LoopError as error:
         raise measure.MeasurementError(f"model: {error}") from None
+
+
+def model_in_lock(blocks, preset, first_error, vprop):
+    """Model errors over the ten cycles after a step of first_error, started in the model's own lock.
+
+    The transistor run holds lock at the ring's own fb period with whatever vint its uic start
+    left (1.4 mV above the preset at tt_25c). The model at that vint runs off its reference
+    by about 1.5 ps a cycle, so it starts at the trim's locked vint, with the run's vprop.
+    """
+    errors, _ = model_step(blocks, preset, first_error, TEN + 1, preset["vint"], vprop)
+    return errors
 
 
 # operating point
@@ -527,19 +542,49 @@ def ring_period(time_s, ring_out, level, start, stop, division):
     return division / frequency, frequency
 
 
+def relock(ref_edges, fb_edges, count, last_source, period=T_REF):
+    """Period and next source edge that keep the reference in lock with fb after count reference edges.
+
+    The reference's remaining edges follow its last edge at fb's own period, the mean of its
+    last RELOCK_INTERVALS periods, so the error holds at its last value. drift is the error's
+    mean change a cycle over the count edges.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    for edges, name in ((ref_edges, "reference"), (fb_edges, "fb")):
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise measure.MeasurementError(f"the {name} edges are not finite times in order")
+    if count < RELOCK_INTERVALS + 1 or len(ref_edges) < count:
+        raise measure.MeasurementError(f"{len(ref_edges)} reference edges after enable are too few to relock, "
+                                       f"which takes {max(count, RELOCK_INTERVALS + 1)}")
+    if not math.isfinite(last_source):
+        raise measure.MeasurementError("the last source edge is not a finite time")
+    measured = ref_edges[:count]
+    paired = nearest(fb_edges, measured)
+    errors = paired - measured
+    if np.any(np.abs(errors) > period / 4) or len(np.unique(paired)) < count:
+        raise measure.MeasurementError("fb is not near lock with the reference after enable: errors "
+                                       + " ".join(f"{e * 1e12:.1f}" for e in errors) + " ps")
+    fb_period = float(paired[-1] - paired[-1 - RELOCK_INTERVALS]) / RELOCK_INTERVALS
+    drift = float(np.polyfit(np.arange(count), errors, 1)[0])
+    return {"period": fb_period, "error": float(errors[-1]), "drift": drift, "errors": errors,
+            "first": last_source + fb_period}
+
+
 def ten_cycle_run(corner, blocks, preset, step, tstop=None):
     """Reference cycles on transistors, started in lock, then a step of the reference LEAD early.
 
     The run stops before the end of the PFD-off interval, reads the fb edges and the ring's
     frequency, and places the reference edges on the coming fb edges at the ring's own fb
-    period, so that the loop starts in lock whatever the deck's frequency error. WARM cycles
-    in lock come first, so that the PFD's enable has passed. Ring edges are counted in each
-    of the ten fb periods after the step, and vint's change over those ten cycles is taken
-    as it is.
+    period. Enabling the PFD moves fb's period by a few ps, so the run stops again at the
+    lowest point of the reference after MEASURED cycles and places the reference's remaining
+    edges at fb's period since enable, keeping the last error (relock). WARM cycles in lock
+    follow before the step. Ring edges are counted in each of the ten fb periods after the
+    step, and vint's change over those ten cycles is taken as it is.
     """
     n, level, vdd = preset["n"], corner.vcm, corner.vdd
     stop = PFD_OFF - T_REF
-    end = tstop or PFD_OFF + (WARM + TEN + 2) * T_REF
+    end = tstop or PFD_OFF + (MEASURED + WARM + TEN + 2) * T_REF
     body = transistor_deck(corner, preset, end + T_REF, step)
     run = PipeRun(corner, f"loop_ten_cycles_{step * 1e12:.0f}ps", body, UPPER_LEVELS)
     try:
@@ -549,18 +594,30 @@ def ten_cycle_run(corner, blocks, preset, step, tstop=None):
         fb_period, frequency = ring_period(time_s, early["v(xdut.ring_out)"], level, stop - 8e-9, stop, n)
         fb_edges = measure.clean_rises(time_s, early["v(fb)"], level, FB_LOW * vdd)
         count = int((end - PFD_OFF) / T_REF) - 1
-        offsets = [0.0 if k < WARM else -LEAD for k in range(count)]
-        placed = align(fb_edges[fb_edges > RAMP], fb_period, PFD_OFF, offsets, fb_period, lag)
-        first = placed["sources"][0]
-        run.set_values(reference_settings(first, fb_period, LEAD, first + (WARM - 0.25) * fb_period))
+        placed = align(fb_edges[fb_edges > RAMP], fb_period, PFD_OFF, [0.0] * count, fb_period, lag)
+        run.set_values(reference_settings(placed["sources"][0], fb_period))
         run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, end + T_REF)
                                         for value in point])
-        tstop = placed["nodes"][WARM + TEN] + 0.6 * fb_period if tstop is None else tstop
+
+        # relock at the lowest point of the reference, where the altered wave stays low
+        last_source = placed["sources"][MEASURED - 1]
+        middle = run.advance(last_source + 0.75 * fb_period, TEN_VECTORS)
+        ref_edges = measure.clean_rises(middle["time"], middle["v(ref)"], level, FB_LOW * vdd)
+        ref_edges = ref_edges[ref_edges > placed["enable"]]
+        fb_edges = measure.clean_rises(middle["time"], middle["v(fb)"], level, FB_LOW * vdd)
+        relocked = relock(ref_edges, fb_edges, MEASURED, last_source)
+        first, period = relocked["first"], relocked["period"]
+        settings = reference_settings(first, period, LEAD, first + (WARM - 0.25) * period)
+        del settings["vref_gate"]
+        run.set_values(settings)
+
+        stepped = ref_edges[MEASURED - 1] + (WARM + 1) * period - LEAD
+        tstop = stepped + (TEN + 0.6) * period if tstop is None else tstop
         data = run.advance(tstop, TEN_VECTORS)
     finally:
         cpu = run.close()
-    return {"data": data, "placed": placed, "lag": lag, "frequency": frequency, "fb_period": fb_period,
-            "tstop": tstop, "cpu_s": cpu, "dummy_start": dummy_offsets(early, RAMP),
+    return {"data": data, "placed": placed, "relocked": relocked, "lag": lag, "frequency": frequency,
+            "fb_period": fb_period, "tstop": tstop, "cpu_s": cpu, "dummy_start": dummy_offsets(early, RAMP),
             "dummy_enable": dummy_offsets(data, placed["enable"])}
 
 
@@ -572,32 +629,33 @@ def lock_figures(corner, blocks, preset, ran):
     enable = placed["enable"]
     ref_edges = measure.clean_rises(time_s, data["v(ref)"], level, low)
     ref_edges = ref_edges[ref_edges > enable]
-    if len(ref_edges) < WARM + TEN + 1:
-        raise measure.MeasurementError(f"the ten-cycle run gave {len(ref_edges)} reference edges, not {WARM + TEN + 1}")
+    at = MEASURED + WARM
+    if len(ref_edges) < at + TEN + 1:
+        raise measure.MeasurementError(f"the ten-cycle run gave {len(ref_edges)} reference edges, not {at + TEN + 1}")
     fb_edges = measure.clean_rises(time_s, data["v(fb)"], level, low)
     fb_paired = nearest(fb_edges, ref_edges)
     errors = fb_paired - ref_edges
 
     # ring edges in each fb period after the step
     ring_edges = measure.crossings(time_s, data["v(xdut.ring_out)"], level, "rise")
-    window = fb_paired[WARM:WARM + TEN + 1]
+    window = fb_paired[at:at + TEN + 1]
     counts = measure.edges_per_period(ring_edges, window)
 
     # a quarter period holds N / 4 ring periods at lock
     sample = window_mean(time_s, data["v(xdut.vint)"], ref_edges - T_REF / 4, T_REF / 4)
-    warm_steps = np.diff(sample[:WARM + 1])
+    warm_steps = np.diff(sample[:at + 1])
     gains = model_loop.gains(blocks, preset["mode"], preset["band"], preset["icode"], preset["pcode"],
                              vint=preset["vint"])
-    stepped = errors[WARM:WARM + TEN + 1]
-    start_vint = float(window_mean(time_s, data["v(xdut.vint)"], ref_edges[WARM] - T_REF / 2, T_REF / 4)[0])
-    start_vprop = float(window_mean(time_s, data["v(xdut.vprop)"], ref_edges[WARM] - T_REF / 2, T_REF / 4)[0])
-    model_errors, _ = model_step(blocks, preset, float(stepped[0]), TEN + 1, start_vint, start_vprop)
-    checked = correction(stepped, sample[WARM], sample[WARM + TEN], gains.current_int, gains.ci_total,
+    stepped = errors[at:at + TEN + 1]
+    start_vint = float(window_mean(time_s, data["v(xdut.vint)"], ref_edges[at] - T_REF / 2, T_REF / 4)[0])
+    start_vprop = float(window_mean(time_s, data["v(xdut.vprop)"], ref_edges[at] - T_REF / 2, T_REF / 4)[0])
+    model_errors = model_in_lock(blocks, preset, float(stepped[0]), start_vprop)
+    checked = correction(stepped, sample[at], sample[at + TEN], gains.current_int, gains.ci_total,
                          float(model_errors[TEN]))
     power = measure.supply_power(time_s, data["i(vsupply)"], corner.vdd, window[0], window[-1])
     return {"counts": counts, "count_error": measure.count_error(counts, n), "errors": errors,
             "stepped": stepped, "model_errors": model_errors, "warm_steps": warm_steps, "check": checked,
-            "power": power}
+            "power": power, "start_vint": start_vint, "start_vprop": start_vprop}
 
 
 # settling run
@@ -841,7 +899,15 @@ def report_lock(ran, locked):
          "enable (integral, proportional)")
     note("ten-cycle run, vint change each warm cycle in uV: "
          + " ".join(f"{step * 1e6:.1f}" for step in locked["warm_steps"])
-         + ", errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in locked["errors"][:WARM]))
+         + ", errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in locked["errors"][:MEASURED + WARM]))
+    relocked = ran["relocked"]
+    held = locked["errors"][MEASURED - 1:MEASURED + WARM]
+    after = float(np.polyfit(np.arange(len(held)), held, 1)[0])
+    note(f"ten-cycle run: relocked after {MEASURED} cycles at fb's period {relocked['period'] * 1e12:.2f} ps, "
+         f"holding {relocked['error'] * 1e12:.2f} ps of error, after which the error moved {after * 1e12:.2f} ps a "
+         f"cycle against {relocked['drift'] * 1e12:.2f} ps before")
+    note(f"ten-cycle run: vint {locked['start_vint']:.6f} V and vprop {locked['start_vprop']:.6f} V before the step, "
+         "the model from the trim's locked vint and that vprop")
     note("ten-cycle run after the step, errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in locked["stepped"])
          + ", model: " + " ".join(f"{e * 1e12:.1f}" for e in locked["model_errors"]))
     note("ring edges in each fb period: " + " ".join(str(count) for count in locked["counts"]))

@@ -6,6 +6,7 @@ import pytest
 from bench import measure
 from bench import transistor_loop as loop
 from bench.measure import MeasurementError
+from model import loop as model_loop
 from model import trim
 from model.blocks import Blocks
 from model.plant import Plant
@@ -350,6 +351,36 @@ def test_run_refuses_a_preset_that_is_not_the_trim(blocks):
     assert failures and "icode" in failures[0]
 
 
+# model side of the ten-cycle comparison
+
+@pytest.fixture(scope="module")
+def trimmed_preset(blocks):
+    result = trim.calibrate(Plant(blocks, 1))
+    return {"mode": 1, "n": 16, "band": result.band, "icode": result.icode, "pcode": result.pcode,
+            "vint": model_loop.locked_vint(blocks, 1, result.band), "vprop": blocks.filter.vcm_v}
+
+
+def test_model_in_lock_holds_without_a_step(blocks, trimmed_preset):
+    errors = loop.model_in_lock(blocks, trimmed_preset, 0.0, trimmed_preset["vprop"])
+    assert len(errors) == loop.TEN + 1
+    assert np.max(np.abs(errors)) < 0.05 * PS
+
+
+def test_model_in_lock_follows_the_step_each_way(blocks, trimmed_preset):
+    later = loop.model_in_lock(blocks, trimmed_preset, 300 * PS, trimmed_preset["vprop"])
+    earlier = loop.model_in_lock(blocks, trimmed_preset, -300 * PS, trimmed_preset["vprop"])
+    assert 0.35 < later[-1] / (300 * PS) < 0.45
+    assert 0.32 < -earlier[-1] / (300 * PS) < 0.42
+    assert np.all(np.diff(later) < 0) and np.all(np.diff(earlier) > 0)
+
+
+def test_model_from_the_runs_offset_vint_is_out_of_lock(blocks, trimmed_preset):
+    # the uic start leaves the transistor run's vint about 1.4 mV above the preset at tt_25c
+    drifting, _ = loop.model_step(blocks, trimmed_preset, 0.0, loop.TEN + 1, trimmed_preset["vint"] + 1.4e-3,
+                                  trimmed_preset["vprop"])
+    assert drifting[-1] < -10 * PS
+
+
 # ring edges counted in each fb period
 
 def test_a_dropped_ring_edge_reads_as_a_count_error():
@@ -423,6 +454,89 @@ def test_reference_settings_without_a_step():
     edges = measure.clean_rises(time_s, reference_wave(time_s, settings), VDD / 2, 0.3 * VDD)
     assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, loop.T_REF), abs=0.2 * PS)
     assert edges[0] == pytest.approx(21.3e-9, abs=0.2 * PS)
+
+
+# relock after enable
+
+def drifting(drift, count=loop.MEASURED, period=2.5015e-9, first=21.3e-9, start=0.4 * PS):
+    """Reference node edges at period, and fb edges whose error grows by drift a cycle."""
+    refs = first + period * np.arange(count)
+    fbs = refs + start + drift * np.arange(count)
+    earlier = fbs[0] - (period + drift) * np.arange(1, 4)[::-1]
+    return refs, np.concatenate((earlier, fbs))
+
+
+@pytest.mark.parametrize("drift", [1.3 * PS, -3.0 * PS, 0.6 * PS])
+def test_relock_removes_a_warm_drift_exactly(drift):
+    refs, fbs = drifting(drift)
+    last_source = refs[-1] - 1.2 * PS
+    relocked = loop.relock(refs, fbs, loop.MEASURED, last_source)
+    assert relocked["period"] == pytest.approx(2.5015e-9 + drift, abs=1e-6 * PS)
+    assert relocked["drift"] == pytest.approx(drift, abs=1e-6 * PS)
+    assert relocked["error"] == pytest.approx(0.4 * PS + drift * (loop.MEASURED - 1), abs=1e-6 * PS)
+    assert relocked["first"] == pytest.approx(last_source + 2.5015e-9 + drift, abs=1e-6 * PS)
+
+    # fb runs on at its period, and the reference from its last edge at the relocked period
+    following = refs[-1] + relocked["period"] * np.arange(1, 8)
+    fb_following = fbs[-1] + (2.5015e-9 + drift) * np.arange(1, 8)
+    assert fb_following - following == pytest.approx(np.full(7, relocked["error"]), abs=1e-6 * PS)
+
+
+def test_relock_keeps_the_sign_of_the_drift_both_ways():
+    later = loop.relock(*drifting(2 * PS), loop.MEASURED, 30e-9)
+    earlier = loop.relock(*drifting(-0.5 * PS), loop.MEASURED, 30e-9)
+    assert later["period"] - earlier["period"] == pytest.approx(2.5 * PS, abs=1e-6 * PS)
+    assert later["drift"] > 0 > earlier["drift"]
+
+
+def test_relock_follows_the_last_periods():
+    refs, fbs = drifting(0.0)
+    fbs[-1] += 3 * PS
+    relocked = loop.relock(refs, fbs, loop.MEASURED, 30e-9)
+    assert relocked["period"] == pytest.approx(2.5015e-9 + 3 * PS / loop.RELOCK_INTERVALS, abs=1e-6 * PS)
+    assert relocked["error"] == pytest.approx(3.4 * PS, abs=1e-6 * PS)
+
+
+def test_relock_with_too_few_cycles_raises():
+    refs, fbs = drifting(1.3 * PS)
+    with pytest.raises(MeasurementError):
+        loop.relock(refs, fbs, loop.RELOCK_INTERVALS, 30e-9)
+    with pytest.raises(MeasurementError):
+        loop.relock(refs[:-1], fbs, loop.MEASURED, 30e-9)
+
+
+def test_relock_garbled_or_unlocked_raises():
+    refs, fbs = drifting(1.3 * PS)
+    with pytest.raises(MeasurementError):
+        loop.relock(refs, np.where(np.arange(len(fbs)) == 4, np.nan, fbs), loop.MEASURED, 30e-9)
+    with pytest.raises(MeasurementError):
+        loop.relock(refs[::-1], fbs, loop.MEASURED, 30e-9)
+    with pytest.raises(MeasurementError):
+        loop.relock(refs, fbs + T / 2, loop.MEASURED, 30e-9)
+    with pytest.raises(MeasurementError):
+        loop.relock(refs, fbs, loop.MEASURED, np.nan)
+
+
+def test_relocked_reference_wave_stays_low_at_the_stop_and_steps_later():
+    period, drift, lag = 2.5015e-9, 1.3 * PS, 1.2 * PS
+    sources = 21.3e-9 + period * np.arange(loop.MEASURED)
+    before = loop.reference_settings(sources[0], period)
+    refs, fbs = drifting(drift, first=sources[0] + lag)
+    relocked = loop.relock(refs, fbs, loop.MEASURED, sources[-1])
+    first, new_period = relocked["first"], relocked["period"]
+    after = loop.reference_settings(first, new_period, loop.LEAD, first + (loop.WARM - 0.25) * new_period)
+    after["vref_gate"] = before["vref_gate"]
+    stop = sources[-1] + 0.75 * period
+
+    time_s = np.arange(15e-9, first + (loop.WARM + 4) * new_period, 0.5 * PS)
+    wave = np.where(time_s <= stop, reference_wave(time_s, before), reference_wave(time_s, after))
+    near = np.abs(time_s - stop) < 20 * PS
+    assert np.max(wave[near]) < 1e-9
+    edges = measure.clean_rises(time_s, wave, VDD / 2, 0.3 * VDD)
+    # the early step brings one more edge inside the record
+    k = np.arange(loop.WARM + 5)
+    expected = np.concatenate((sources, first + new_period * k - loop.LEAD * (k >= loop.WARM)))
+    assert edges == pytest.approx(expected, abs=0.2 * PS)
 
 
 def test_a_stalled_settling_run_moves_on_to_the_next_step_and_method():
