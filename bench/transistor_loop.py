@@ -21,8 +21,8 @@ STEP = 625e-12
 LEAD = 300e-12
 WARM = 3
 TEN = 10
-# cycles after enable on the reference placed before enable, whose fb edges place the rest of it;
-# the last RELOCK_INTERVALS fb periods give the period that the reference follows
+# cycles after enable before the reference is placed again, at fb's mean period over its last
+# RELOCK_INTERVALS periods
 MEASURED = 4
 RELOCK_INTERVALS = 2
 HELD_CYCLES = 32
@@ -906,6 +906,7 @@ def report_lock(ran, locked):
     note(f"ten-cycle run: relocked after {MEASURED} cycles at fb's period {relocked['period'] * 1e12:.2f} ps, "
          f"holding {relocked['error'] * 1e12:.2f} ps of error, after which the error moved {after * 1e12:.2f} ps a "
          f"cycle against {relocked['drift'] * 1e12:.2f} ps before")
+    figure("warm_drift_ps", after * 1e12)
     note(f"ten-cycle run: vint {locked['start_vint']:.6f} V and vprop {locked['start_vprop']:.6f} V before the step, "
          "the model from the trim's locked vint and that vprop")
     note("ten-cycle run after the step, errors in ps: " + " ".join(f"{e * 1e12:.1f}" for e in locked["stepped"])
