@@ -1384,3 +1384,27 @@ Ring reach at ss_m40c
    The ring's frequency flattens above vcm when cold, so the reach falls to 0.77 band step against 1.
    Moving the varactors' bias or the vint window moves every band at every corner, and it was not
    tried.
+
+Repairs after the third review
+------------------------------
+
+These entries come from the repairs of the loop's third review (doc/design_review.rst, rows 46 to
+57). Each names its runs, which were made one bench at a time on the schematic.
+
+Ten-cycle run out of lock before its step
+   loop.proportional_ratio read 1.34, 1.31 and 1.19 at tt_25c, ss_125c and ff_m40c. Two causes added
+   up. Enabling the PFD lengthens fb's period (2497.5 ps after enable against 2496.1 ps before it at
+   tt_25c, 2498.0 against 2494.3 ps at ss_125c), and the reference was placed at the period measured
+   before enable, so the error grew 1.42, 3.32 and 0.61 ps a cycle through the warm cycles and on
+   after the step. The model of the comparison also started out of lock. It took the run's vint,
+   which the uic start leaves 1.40, 0.72 and 1.64 mV above the trim's locked vint, and from there the
+   model's error falls 15.7 ps over ten cycles at tt_25c with no step at all. The run now stops again
+   four cycles after enable, at the lowest point of the reference, and the reference's remaining
+   edges follow its last edge at fb's mean period over the last two cycles, so the error holds
+   (-0.22, -0.41 and -0.11 ps a cycle afterwards, printed as loop.warm_drift_ps). Three cycles in
+   lock follow before the step. The model starts from the trim's locked vint with the run's vprop,
+   since the transistor run is in lock at its own vint. The ratio now reads 1.068, 1.043 and 1.012
+   (loop bench's ten-cycle run alone on its own trim at each corner, schematic). The integral ratio
+   (0.903, 0.975, 0.959), the counts (16 in every period) and the power are unchanged. The relock
+   adds 2.5 ns to the transistor run (918 against 891 CPU s at tt_25c, 793 against 754 at ss_125c,
+   1101 against 1112 at ff_m40c, on a loaded machine).
