@@ -64,10 +64,10 @@ duty-sweep: build
 duty-wire2: build
 	$(RUN) signoff sim sweeps/sweeps.toml duty --at wire_scale=2 --out build/signoff/duty_wire2
 
-# the reference spur bench at every corner, about 45 CPU minutes a corner, which CI's signoff run
-# leaves out for its time; the log of each corner is build/signoff/spur/spec/spur/CORNER/command.log
+# the reference spur bench at every corner, as CI runs it; the log of each corner is
+# build/signoff/spur/spec/spur/CORNER/command.log
 spur: build
-	$(RUN) signoff sim sweeps/sweeps.toml spur --out build/signoff/spur
+	$(RUN) signoff sim signoff/athryn.toml spur --out build/signoff/spur
 
 # each block's shortest bench at the corners of sweeps/crossings.toml, where the specification's ranges
 # cross beyond the signed corners, about an hour of CPU a corner with the PFD and model benches taking
@@ -85,7 +85,7 @@ crossings: build
 
 # the spur bench's lock run at its 5 ps step and at 2 ps at tt_25c
 spur-check: build
-	$(RUN) signoff sim sweeps/sweeps.toml spur_step_check --corner tt_25c --out build/signoff/spur_check
+	$(RUN) signoff sim signoff/athryn.toml spur_step_check --corner tt_25c --out build/signoff/spur_check
 
 # the ring with a seeded white current into one node at tt_25c, its jitter against the prediction from
 # the impulse sensitivity; the log is build/signoff/isf_check/spec/isf_check/tt_25c/command.log
