@@ -15,18 +15,16 @@ T_REF = loop_runs.T_REF
 F_REF = model_bench.F_REF
 HARMONICS = 4
 
-# the spur follows the phase error, which reaches its static offset from the preset with a time
-# constant of about 53 cycles at tt_25c, since the uic start leaves vint about 0.5 mV above its lock.
-# over 24 cycles there the spur read -83.3 dBc from cycle 144, where the loop bench's 2 ps judgement
-# passed, -90.2 dBc from cycle 168 and -82.2 dBc from cycle 240, so the record waits until the error
-# has held within 0.25 ps for 32 cycles
+# the spur follows the phase error, and a record taken while the error still moves reads high: from
+# a uic start, which left vint about 0.5 mV off its lock, 24 cycles at tt_25c read -83.3 to -90.2 dBc
+# by where they began. So the record waits until the error has held within 0.25 ps for 32 cycles.
 TOLERANCE = 0.25e-12
 HELD_CYCLES = 32
 
 # cycles after enable: the first judgement, each chunk after it and the bound, then the record
-FIRST_CYCLES = 192
+FIRST_CYCLES = 2 * HELD_CYCLES
 CHUNK = 16
-MAX_CYCLES = 320
+MAX_CYCLES = 160
 RECORD_CYCLES = 24
 
 CHECK_STEP = 2e-12
@@ -47,30 +45,19 @@ def table_slopes(blocks, band, vint, vprop):
     return slopes
 
 
-def aligned(data, vdd):
-    """Enable and reference edges on the coming fb edges, with no phase step."""
-    time_s = data["time"]
-    lag = loop_runs.probe_lag(time_s, data["v(ref)"], vdd)
-    fb_edges = measure.clean_rises(time_s, data["v(fb)"], vdd / 2, loop_runs.FB_LOW * vdd)
-    fb_edges = fb_edges[fb_edges > loop_runs.RAMP + loop_runs.PROBE / 2]
-    if len(fb_edges) < 3:
-        raise measure.MeasurementError(f"{len(fb_edges)} fb edges before enable, too few to align the reference")
-    fb_period = float(np.mean(np.diff(fb_edges[-4:])))
-    return loop_runs.align(fb_edges, fb_period, loop_runs.PFD_OFF, [0.0, 0.0], T_REF, lag)
-
-
 def lock_run(corner, blocks, preset, step, method):
     """The settling deck from the preset with the reference on fb, until the error has settled and held,
     then RECORD_CYCLES more."""
-    stop = loop_runs.PFD_OFF - T_REF
-    tstop = loop_runs.PFD_OFF + (MAX_CYCLES + RECORD_CYCLES + 4) * T_REF
+    stop = loop_runs.START_OFF - T_REF
+    tstop = loop_runs.START_OFF + (MAX_CYCLES + RECORD_CYCLES + 4) * T_REF
     label = f"spur_lock_{step * 1e12:.0f}ps_{method}"
-    run = loop_runs.PipeRun(corner, label, loop_runs.settling_deck(corner, blocks, preset, tstop, step, method))
     vectors = loop_runs.SETTLING_VECTORS
+    run, early, options, spent = loop_runs.computed_start(
+        corner, label, lambda options: loop_runs.settling_deck(corner, blocks, preset, tstop, step, method, options),
+        stop, vectors)
     vdd = corner.vdd
     try:
-        early = run.advance(stop, vectors)
-        placed = aligned(early, vdd)
+        placed, _, _ = loop_runs.settling_alignment(early, vdd, (0.0, 0.0))
         enable = placed["enable"]
         run.alter("ven_source", "pwl", [value for point in loop_runs.enable_points(enable, vdd, tstop)
                                         for value in point])
@@ -89,7 +76,7 @@ def lock_run(corner, blocks, preset, step, method):
         start = enable + (cycles + 0.5) * T_REF
         data = run.advance(enable + (cycles + RECORD_CYCLES + 0.75) * T_REF, vectors)
     finally:
-        cpu = run.close()
+        cpu = run.close() + spent
     table = loop_runs.cycle_table(data, vdd, enable)
     inside = data["time"] >= start
     record = {name: data[name][inside] for name in ("time", "v(vint)", "v(vprop)")}
@@ -100,7 +87,9 @@ def lock_run(corner, blocks, preset, step, method):
     if drift > TOLERANCE:
         raise measure.MeasurementError(f"the error left its settled value by {drift * 1e12:.2f} ps in the record")
     return {"settled": settled, "cycles": cycles, "record": record, "record_errors": recorded, "drift": drift,
-            "enable": enable, "cpu_s": cpu}
+            "enable": enable, "cpu_s": cpu, "options": options,
+            "dummy_start": loop_runs.dummy_offsets(early, 0.0, prefix=""),
+            "dummy_enable": loop_runs.dummy_offsets(data, enable, prefix="")}
 
 
 def spur(blocks, preset, ran):
@@ -118,6 +107,10 @@ def spur(blocks, preset, ran):
 
 def report(ran, found, prefix=""):
     settled = ran["settled"]
+    note(f"{prefix}lock run from the operating point with '{ran['options']}', dummy less out "
+         f"{ran['dummy_start'][0] * 1e3:.2f} and {ran['dummy_start'][1] * 1e3:.2f} mV at the start and "
+         f"{ran['dummy_enable'][0] * 1e3:.2f} and {ran['dummy_enable'][1] * 1e3:.2f} mV at PFD enable "
+         f"({ran['enable'] * 1e9:.3f} ns), integral and proportional".replace("=", " "))
     note(f"{prefix}lock run at a {ran['step'] * 1e12:.0f} ps maximum step with {ran['method']}: within "
          f"{TOLERANCE * 1e12:.2f} ps of an offset of {settled['offset'] * 1e12:.2f} ps after "
          f"{settled['settle'] * 1e9:.0f} ns and held for {HELD_CYCLES} cycles, judged after "

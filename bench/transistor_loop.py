@@ -33,6 +33,11 @@ EDGE = 10e-12
 FB_LOW = 0.3
 NEVER = 1e6
 
+# the settling deck starts from its computed operating point, so pfd_en waits only for the probe
+# pulse that times the reference path and for three fb edges to place the reference on
+START_PROBE = 2e-9
+START_OFF = 12e-9
+
 # maximum step and integration method, each tried where the one before stalls with a timestep too small;
 # trap at 5 ps stalls on a reference edge at ff_m40c, where gear at 5 ps runs on, and gear lies closer to
 # trap at 2 ps at tt_25c; the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by
@@ -110,7 +115,7 @@ def pwl_text(points):
     return " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
 
 
-def stepped_sources(vdd, until):
+def stepped_sources(vdd, until, probe=PROBE):
     """Reference and pfd_en as the runs start: the reference low but for its probe pulse, pfd_en low.
 
     ngspice sets no breakpoints for a PWL or PULSE source altered in a stopped run, and the
@@ -118,7 +123,7 @@ def stepped_sources(vdd, until):
     wave like fb's, whose start, period and step the run sets by altering DC sources, and
     which stays low until its gate opens at the lowest point of a cycle. Times are in ns.
     """
-    probe = pwl_text(pulse_points([PROBE], vdd, until))
+    pulse = pwl_text(pulse_points([probe], vdd, until))
     enable = pwl_text(enable_points(None, vdd, until))
     phase = "(time*1e9 - v(ref_start))/v(ref_period) + v(ref_lead)*u(time*1e9 - v(ref_step))"
     return f"""Vref_start ref_start 0 0
@@ -127,7 +132,7 @@ Vref_lead ref_lead 0 0
 Vref_step ref_step 0 {NEVER:g}
 Vref_gate ref_gate 0 {NEVER:g}
 Bref ref_wave 0 v = {{vdd}}/2*(1 + tanh(40*sin(6.283185307*({phase}))))*u(time*1e9 - v(ref_gate))
-Vref_probe ref_source ref_wave pwl({probe})
+Vref_probe ref_source ref_wave pwl({pulse})
 Rref ref_source ref 1k
 Ven_source pfd_en_source 0 pwl({enable})
 Ren pfd_en_source pfd_en 1k"""
@@ -140,12 +145,12 @@ def reference_settings(first, period, lead=0.0, step_at=None):
             "vref_step": NEVER if step_at is None else step_at * 1e9, "vref_gate": (first - period / 4) * 1e9}
 
 
-def probe_lag(time_s, reference, vdd):
+def probe_lag(time_s, reference, vdd, probe=PROBE):
     """Delay of the reference node's first rising edge after the probe edge of its source."""
     edges = measure.clean_rises(time_s, reference, vdd / 2, FB_LOW * vdd)
     if len(edges) != 1:
         raise measure.MeasurementError(f"the reference shows {len(edges)} edges before enable, not its one probe")
-    lag = float(edges[0] - PROBE)
+    lag = float(edges[0] - probe)
     if not 0 <= lag < T_REF / 4:
         raise measure.MeasurementError(f"the reference path delays its probe edge by {lag * 1e12:.1f} ps")
     return lag
@@ -411,8 +416,8 @@ def with_steps(label, attempt, steps=STEPS):
     raise spicerun.SimulationError(f"{label} failed at every maximum step: " + "; ".join(failures))
 
 
-def run_options(step, method="trap"):
-    return f"{OPTIONS}\n.option method={method} chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
+def run_options(step, method="trap", options=OPTIONS):
+    return f"{options}\n.option method={method} chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
 
 
 # ten cycles on transistors
@@ -602,13 +607,17 @@ def lock_figures(corner, blocks, preset, ran):
 
 # settling run
 
-def settling_deck(corner, blocks, preset, tstop, step, method="trap"):
+def settling_deck(corner, blocks, preset, tstop, step, method="trap", options=OPTIONS):
     """PFD, pumps, bias, filter and monitor on transistors; ring and dividers behavioural.
 
     The ring and dividers are one phase integrator in fb cycles that follows the band's
     tables against vint and vprop, with the varactors' tabled charge on both nodes.
     fb follows the ring's phase by the divider delay. The reference and fb reach the PFD
     through 1 kOhm, since inverter chains stalled ngspice at steps of 3 ps or more.
+
+    The transient starts from a computed operating point: ngspice solves it with the phase,
+    vint, vprop and the held operating point's nodes forced to their .ic values, then
+    releases them, so the pumps' internal nodes start settled.
     """
     tables = band_tables(blocks, preset["band"])
     loads = varactor_charges(blocks, preset["band"], {"vint": preset["vint"], "vprop": preset["vprop"]}, corner.vdd)
@@ -621,7 +630,7 @@ def settling_deck(corner, blocks, preset, tstop, step, method="trap"):
     return f"""
 Vsupply vdd_ip 0 {{vdd}}
 Vbench vdd_bench 0 {{vdd}}
-{stepped_sources(corner.vdd, tstop)}
+{stepped_sources(corner.vdd, tstop, START_PROBE)}
 {static_controls(filter_controls(preset))}
 Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
 {core_blocks("ref")}
@@ -637,7 +646,7 @@ Rfb fb_source fb 1k
 {varactors}
 .ic v(phase)=-0.25 v(vint)={preset['vint']:.6f} v(vprop)={preset['vprop']:.6f}
 {rest}
-{run_options(step, method)} {tstop:.6e} uic
+{run_options(step, method, options)} {tstop:.6e}
 """
 
 
@@ -702,34 +711,52 @@ def cycle_table(data, vdd, enable, period=T_REF, vint_name="v(vint)", vprop_name
             "vprop_start": float(np.interp(enable, time_s, data[vprop_name]))}
 
 
-def settling_alignment(data, vdd):
-    """Enable and reference edges that step the reference STEP late against the coming fb edges."""
+def settling_alignment(data, vdd, offsets=(STEP, STEP)):
+    """Enable and reference edges at offsets from the coming fb edges, STEP late unless asked."""
     time_s = data["time"]
-    lag = probe_lag(time_s, data["v(ref)"], vdd)
+    lag = probe_lag(time_s, data["v(ref)"], vdd, START_PROBE)
     fb_edges = measure.clean_rises(time_s, data["v(fb)"], vdd / 2, FB_LOW * vdd)
-    fb_edges = fb_edges[fb_edges > RAMP + PROBE / 2]
+    fb_edges = fb_edges[fb_edges > START_PROBE / 2]
     if len(fb_edges) < 3:
         raise measure.MeasurementError(f"{len(fb_edges)} fb edges before enable, too few to align the reference")
     fb_period = float(np.mean(np.diff(fb_edges[-4:])))
-    placed = align(fb_edges, fb_period, PFD_OFF, [STEP, STEP], T_REF, lag)
+    placed = align(fb_edges, fb_period, START_OFF, list(offsets), T_REF, lag)
     return placed, lag, fb_period
+
+
+def computed_start(corner, label, deck, stop, vectors=SETTLING_VECTORS):
+    """The deck from deck(options) run to stop, with each of HELD_OPTIONS in turn until its operating
+    point converges; returns the run, the record to stop, the options and the CPU of failed tries."""
+    spent = 0.0
+    for number, options in enumerate(HELD_OPTIONS):
+        run = PipeRun(corner, label, deck(options))
+        try:
+            return run, run.advance(stop, vectors), options, spent
+        except spicerun.SimulationError as error:
+            spent += run.close()
+            if "Timestep too small" in str(error) or number == len(HELD_OPTIONS) - 1:
+                raise
+            note(f"{label}: no start with '{options}' ({error}), tried again with '{HELD_OPTIONS[number + 1]}'"
+                 .replace("=", " "))
+    raise AssertionError("unreachable")
 
 
 def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=True, method="trap"):
     """The behavioural settling run, stopped once the error has settled and held."""
-    stop = PFD_OFF - T_REF
-    tstop = PFD_OFF + (MAX_CYCLES + 4) * T_REF
+    stop = START_OFF - T_REF
+    tstop = START_OFF + (MAX_CYCLES + 4) * T_REF
     label = f"loop_settling_{step * 1e12:.0f}ps" + ("" if method == "trap" else f"_{method}")
-    run = PipeRun(corner, label, settling_deck(corner, blocks, preset, tstop, step, method))
+    run, early, options, spent = computed_start(
+        corner, label, lambda options: settling_deck(corner, blocks, preset, tstop, step, method, options), stop)
     vdd = corner.vdd
     failure = None
     try:
-        early = run.advance(stop, SETTLING_VECTORS)
         placed, lag, fb_period = settling_alignment(early, vdd)
         run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, tstop)
                                         for value in point])
         enable = placed["enable"]
         dummy = dummy_offsets(early, stop, prefix="")
+        start_dummy = dummy_offsets(early, 0.0, prefix="")
         run.set_values(reference_settings(placed["sources"][0], T_REF))
         cycles = min(FIRST_CHUNK, cycles_limit)
         while True:
@@ -747,10 +774,11 @@ def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=T
                 raise measure.MeasurementError(f"after {cycles} cycles: {failure}")
             cycles = min(cycles + CHUNK, cycles_limit)
     finally:
-        cpu = run.close()
+        cpu = run.close() + spent
     settled.update(table)
-    settled.update({"dummy": dummy, "dummy_enable": dummy_offsets(data, enable, prefix=""), "cycles": cycles,
-                    "cpu_s": cpu, "enable": enable, "lag": lag, "fb_period": fb_period, "data": data})
+    settled.update({"dummy": dummy, "dummy_start": start_dummy, "dummy_enable": dummy_offsets(data, enable, prefix=""),
+                    "cycles": cycles, "cpu_s": cpu, "enable": enable, "lag": lag, "fb_period": fb_period,
+                    "data": data, "options": options})
     return settled
 
 
@@ -858,9 +886,12 @@ def report_lock(ran, locked):
 
 def report_settling(corner, blocks, preset, settled):
     write_cycles(corner, settled)
+    options = settled["options"].replace("=", " ")
     note(f"settling run: transistor PFD, pumps, bias, filter and monitor, behavioural ring and dividers on the "
-         f"band's tables, from the held operating point with uic; dummy less out {settled['dummy'][0] * 1e3:.2f} and "
-         f"{settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at {settled['enable'] * 1e9:.3f} ns; "
+         f"band's tables, from the operating point with the held nodes forced and '{options}'; dummy "
+         f"less out {settled['dummy_start'][0] * 1e3:.2f} and {settled['dummy_start'][1] * 1e3:.2f} mV at the start, "
+         f"{settled['dummy'][0] * 1e3:.2f} and {settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at "
+         f"{settled['enable'] * 1e9:.3f} ns; "
          f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step with {settled['method']} in "
          f"{settled['cpu_s']:.0f} s of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope "
          f"{settled['slope'] * 1e12:.4f} ps a cycle over the last {HELD_CYCLES}")

@@ -290,6 +290,26 @@ def test_align_bad_input_raises(fb, period):
         loop.align(fb, period, 20e-9, [0.0], T, 0.0)
 
 
+@pytest.mark.parametrize("offsets", [(loop.STEP, loop.STEP), (0.0, 0.0)])
+def test_settling_alignment_after_a_computed_start(offsets):
+    time_s = np.arange(0.0, loop.START_OFF - T, 0.5 * PS)
+    fb_edges = 0.7e-9 + 2.51e-9 * np.arange(4)
+    data = {"time": time_s, "v(ref)": clock(time_s, [loop.START_PROBE + 9 * PS]), "v(fb)": clock(time_s, fb_edges)}
+    placed, lag, fb_period = loop.settling_alignment(data, VDD, offsets)
+    assert lag == pytest.approx(9 * PS, abs=0.05 * PS)
+    assert fb_period == pytest.approx(2.51e-9, abs=0.05 * PS)
+    assert loop.START_OFF <= placed["enable"] < loop.START_OFF + 2.51e-9
+    assert placed["nodes"][0] - placed["fb"] == pytest.approx(offsets[0], abs=0.05 * PS)
+    assert placed["sources"][0] == pytest.approx(placed["nodes"][0] - lag)
+
+
+def test_settling_alignment_with_too_few_fb_edges_raises():
+    time_s = np.arange(0.0, loop.START_OFF - T, 0.5 * PS)
+    data = {"time": time_s, "v(ref)": clock(time_s, [loop.START_PROBE]), "v(fb)": clock(time_s, [3e-9, 5.5e-9])}
+    with pytest.raises(MeasurementError, match="too few"):
+        loop.settling_alignment(data, VDD)
+
+
 def test_probe_lag_known_and_two_edges_raise():
     time_s = np.arange(0, 17e-9, 1 * PS)
     assert loop.probe_lag(time_s, clock(time_s, [loop.PROBE + 6 * PS]), VDD) == pytest.approx(6 * PS, abs=0.05 * PS)
@@ -449,3 +469,71 @@ def test_a_settling_run_that_fails_otherwise_is_not_tried_again():
     with pytest.raises(loop.spicerun.SimulationError, match="exit 1"):
         loop.with_steps("settling run", attempt)
     assert tried == [(5e-12, "gear")]
+
+
+class StartRun:
+    """PipeRun stand-in whose first advance fails for the options listed in `failing`."""
+
+    started = []
+    failing = {}
+
+    def __init__(self, corner, name, body):
+        self.body = body
+        StartRun.started.append(body)
+
+    def advance(self, until, vectors):
+        message = StartRun.failing.get(self.body)
+        if message:
+            raise loop.spicerun.SimulationError(message)
+        return {"time": np.array([0.0, until])}
+
+    def close(self):
+        return 2.0
+
+
+@pytest.fixture
+def start_runs(monkeypatch):
+    monkeypatch.setattr(loop, "PipeRun", StartRun)
+    monkeypatch.setattr(loop, "note", lambda text: None)
+    StartRun.started = []
+    return StartRun
+
+
+def test_a_computed_start_that_fails_moves_on_to_the_next_options(start_runs):
+    start_runs.failing = {loop.HELD_OPTIONS[0]: "ngspice reported 'run simulation(s) aborted'",
+                          loop.HELD_OPTIONS[1]: "ngspice reported 'Error: iteration limit reached'"}
+    run, early, options, spent = loop.computed_start(None, "start", lambda options: options, 1e-9)
+    assert start_runs.started == list(loop.HELD_OPTIONS[:3])
+    assert options == loop.HELD_OPTIONS[2]
+    assert spent == 4.0
+    assert early["time"][-1] == 1e-9
+
+
+def test_a_computed_start_that_fails_at_every_options_raises(start_runs):
+    start_runs.failing = {options: "ngspice reported 'run simulation(s) aborted'" for options in loop.HELD_OPTIONS}
+    with pytest.raises(loop.spicerun.SimulationError, match="aborted"):
+        loop.computed_start(None, "start", lambda options: options, 1e-9)
+    assert start_runs.started == list(loop.HELD_OPTIONS)
+
+
+def test_a_computed_start_that_stalls_is_left_to_the_next_step(start_runs):
+    start_runs.failing = {loop.HELD_OPTIONS[0]: "ngspice reported 'Timestep too small; time = 3e-09'"}
+    with pytest.raises(loop.spicerun.SimulationError, match="Timestep too small"):
+        loop.computed_start(None, "start", lambda options: options, 1e-9)
+    assert start_runs.started == [loop.HELD_OPTIONS[0]]
+
+
+def test_the_settling_deck_starts_from_its_operating_point(blocks):
+    result = trim.calibrate(Plant(blocks, 1))
+    preset = {"mode": 1, "n": 16, "band": result.band, "icode": result.icode, "pcode": result.pcode,
+              "vint": 0.33, "vprop": blocks.filter.vcm_v, "rest": ["v(xdut.xpfd.net1)=0.1", "v(xdut.up)=0.7"]}
+    corner = type("Corner", (), {"vdd": VDD})()
+    deck = loop.settling_deck(corner, blocks, preset, 100e-9, 5e-12, "gear", loop.HELD_OPTIONS[2])
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert tran == [".tran 5.000e-12 1.000000e-07"]
+    assert "uic" not in deck
+    assert loop.HELD_OPTIONS[2] in deck
+    assert ".ic v(xpfd.net1)=0.1" in deck and ".ic v(up)=0.7" in deck
+    assert "v(vint)=0.330000" in deck
+    probe = next(line for line in deck.splitlines() if line.startswith("Vref_probe"))
+    assert f"{loop.START_PROBE - loop.EDGE / 2:.9e} 0 {loop.START_PROBE + loop.EDGE / 2:.9e} {VDD:g}" in probe
