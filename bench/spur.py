@@ -67,7 +67,7 @@ def lock_run(corner, blocks, preset, step, method):
             data = run.advance(enable + (cycles + 0.75) * T_REF, vectors)
             try:
                 settled = loop_runs.settle_figures(loop_runs.cycle_table(data, vdd, enable)["errors"],
-                                                   held=HELD_CYCLES, tolerance=TOLERANCE)
+                                                   held=HELD_CYCLES, tolerance=TOLERANCE, fitted=False)
                 break
             except measure.MeasurementError as error:
                 if cycles >= MAX_CYCLES:

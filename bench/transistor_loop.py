@@ -23,6 +23,14 @@ WARM = 6
 TEN = 10
 HELD_CYCLES = 32
 TOLERANCE = 2e-12
+# static offset: the integral path's tail decays over 40 to 60 cycles, so a tail that still moves
+# gives its offset as the end value of a fitted decay
+OFFSET_TOLERANCE = 0.25e-12
+FIT_RESIDUAL = 0.05e-12
+FIT_REACH = TOLERANCE
+FIT_LONGEST = 20
+FIT_SKIP = 4
+FIT_SPAN = 1.5
 
 # start: the supply ramps, then pfd_en stays low while the pumps' internal nodes settle after the
 # uic start; one reference pulse in that interval times the reference path through its 1 kOhm
@@ -47,9 +55,10 @@ TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-# a run that has not settled and held by 640 ns fails; the runs settle in 435 to 500 ns, and the bound
-# keeps CI inside its 120 minutes where the loop does not settle
-MAX_CYCLES = 256
+# a run that has not settled and held by 730 ns fails. From the computed start the model's own step
+# response settles and holds by cycles 240, 256 and 272 at ff_m40c, tt_25c and ss_125c, since its tail
+# decays over 41 to 57 cycles; the bound keeps CI inside its 120 minutes where the loop does not settle
+MAX_CYCLES = 288
 CPU_SPAN = 20e-9
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]
@@ -653,11 +662,13 @@ Rfb fb_source fb 1k
 SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)", f"v(xpump_int.{DUMMY})", f"v(xpump_prop.{DUMMY})"]
 
 
-def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE):
+def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE, fitted=True):
     """Lock error, static offset and settling time of a phase error record.
 
-    Fails when the record ends before the error has settled within tolerance of its final
-    value and held there for `held` cycles, or when it still slopes over those cycles.
+    Fails when the record ends before the error has settled within tolerance of the median
+    of its last `held` cycles and held there for `held` cycles. The offset is then the tail's
+    end value (tail_end), which fails on a tail that still moves, or, unless fitted, that
+    median, which fails while the last cycles slope by more than half the tolerance.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 * held:
@@ -672,10 +683,80 @@ def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE):
         raise measure.MeasurementError(f"the error has held within {tolerance * 1e12:.0f} ps for "
                                        f"{len(errors) - settled} cycles, fewer than {held}")
     slope = float(np.polyfit(np.arange(held), last, 1)[0])
-    if abs(slope) * held > tolerance / 2:
-        raise measure.MeasurementError(f"the error still drifts by {slope * 1e12:.3f} ps a cycle after settling")
-    return {"errors": errors, "lock_error": float(np.max(np.abs(last))), "offset": final,
-            "settle": settled * period, "slope": slope}
+    if fitted:
+        end = tail_end(errors[settled:], held)
+    else:
+        if abs(slope) * held > tolerance / 2:
+            raise measure.MeasurementError(f"the error still drifts by {slope * 1e12:.3f} ps a cycle after settling")
+        end = {"offset": final, "fitted": False, "tau": math.nan, "residual": math.nan}
+    return {"errors": errors, "lock_error": float(np.max(np.abs(last))), "offset": end["offset"],
+            "settle": settled * period, "slope": slope, "held_median": final, "tail": end}
+
+
+def tail_end(tail, held=HELD_CYCLES, tolerance=OFFSET_TOLERANCE):
+    """End value of a settled error record: the median of the last `held` cycles where they hold within
+    tolerance of it with less than half of it in slope, or else the end value of one exponential fitted
+    to the whole tail.
+
+    The fit begins at the tail's start, or FIT_SKIP cycles later at a time while the faster
+    modes have not died out, and keeps at least `held` cycles. A fit is refused when its time
+    constant exceeds FIT_SPAN times the cycles fitted, when it leaves more than FIT_RESIDUAL rms,
+    or when its end value lies further than FIT_REACH from the last error. The first refusal is
+    raised when no start gives a fit.
+    """
+    tail = np.asarray(tail, dtype=float)
+    if tail.ndim != 1 or len(tail) < held or held < 3:
+        raise measure.MeasurementError(f"a tail of {np.size(tail)} phase errors, fewer than {held}")
+    if not np.all(np.isfinite(tail)):
+        raise measure.MeasurementError("a phase error of the tail is not finite")
+    last = tail[-held:]
+    median = float(np.median(last))
+    slope = float(np.polyfit(np.arange(held), last, 1)[0])
+    if np.max(np.abs(last - median)) <= tolerance and abs(slope) * held <= tolerance / 2:
+        return {"offset": median, "fitted": False, "tau": math.nan, "residual": math.nan}
+
+    failure = None
+    for begin in range(0, len(tail) - held + 1, FIT_SKIP):
+        try:
+            end = decay_fit(tail[begin:])
+            end.update({"begin": begin, "cycles": len(tail) - begin})
+            return end
+        except measure.MeasurementError as error:
+            failure = failure or error
+    raise failure
+
+
+def decay_fit(tail):
+    """End value of one exponential decay fitted to the tail, refused where the tail does not follow one."""
+    cycles = np.arange(len(tail), dtype=float)
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(cycles), np.exp(-cycles / tau)])
+        values, *_ = np.linalg.lstsq(basis, tail, rcond=None)
+        return float(np.sqrt(np.mean((basis @ values - tail) ** 2))), values
+
+    taus = np.geomspace(0.5, FIT_LONGEST * len(tail), 400)
+    residuals = [fit(tau)[0] for tau in taus]
+    best = int(np.argmin(residuals))
+    low, high = taus[max(best - 1, 0)], taus[min(best + 1, len(taus) - 1)]
+    for _ in range(60):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if fit(first)[0] < fit(second)[0]:
+            high = second
+        else:
+            low = first
+    tau = (low + high) / 2
+    residual, (offset, amplitude) = fit(tau)
+    if tau > FIT_SPAN * len(tail):
+        raise measure.MeasurementError(f"the tail still moves: it fits a decay over {tau:.0f} cycles, against "
+                                       f"{len(tail)} cycles fitted")
+    if residual > FIT_RESIDUAL:
+        raise measure.MeasurementError(f"the tail is no single decay: {residual * 1e12:.3f} ps rms from the fit")
+    if abs(offset - tail[-1]) > FIT_REACH:
+        raise measure.MeasurementError(f"the fitted end value lies {abs(offset - tail[-1]) * 1e12:.2f} ps from the "
+                                       "last error")
+    return {"offset": float(offset), "fitted": True, "tau": float(tau), "residual": residual,
+            "amplitude": float(amplitude)}
 
 
 def cycle_table(data, vdd, enable, period=T_REF, vint_name="v(vint)", vprop_name="v(vprop)", spread=0.01):
@@ -895,6 +976,15 @@ def report_settling(corner, blocks, preset, settled):
          f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step with {settled['method']} in "
          f"{settled['cpu_s']:.0f} s of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope "
          f"{settled['slope'] * 1e12:.4f} ps a cycle over the last {HELD_CYCLES}")
+    tail = settled["tail"]
+    if tail["fitted"]:
+        note(f"static offset: the tail from {settled['settle'] * 1e9:.0f} ns still moves, and one decay over "
+             f"{tail['tau']:.1f} cycles, fitted to its last {tail['cycles']} cycles, leaves {tail['residual'] * 1e12:.4f} ps "
+             f"rms and ends at {tail['offset'] * 1e12:.3f} ps, against a median of "
+             f"{settled['held_median'] * 1e12:.3f} ps over the last {HELD_CYCLES} cycles")
+    else:
+        note(f"static offset: the last {HELD_CYCLES} cycles hold within {OFFSET_TOLERANCE * 1e12:.2f} ps of their "
+             f"median, {tail['offset'] * 1e12:.3f} ps")
     figure("settling_step_ps", settled["step"] * 1e12)
     figure("settling_cpu_s", settled["cpu_s"])
     figure("lock_error_ps", settled["lock_error"] * 1e12)

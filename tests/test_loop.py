@@ -38,11 +38,20 @@ def test_settle_figures_keeps_sign_of_offset():
     assert result["lock_error"] == pytest.approx(3 * PS, abs=1e-15)
 
 
-def test_settle_figures_fails_on_drift_after_settling():
+@pytest.mark.parametrize("fitted, message", [(True, "still moves"), (False, "drifts")])
+def test_settle_figures_fails_on_drift_after_settling(fitted, message):
     errors = decay(300, -625 * PS, 0.0, 20.0)
     errors[-60:] += 0.07 * PS * np.arange(60)
-    with pytest.raises(MeasurementError, match="drifts"):
-        loop.settle_figures(errors)
+    with pytest.raises(MeasurementError, match=message):
+        loop.settle_figures(errors, fitted=fitted)
+
+
+def test_settle_figures_unfitted_reads_the_median_of_a_held_tail():
+    errors = decay(300, 625 * PS, 0.2 * PS, 20.0)
+    errors[-32::2] += 0.1 * PS
+    result = loop.settle_figures(errors, held=32, tolerance=0.25 * PS, fitted=False)
+    assert result["offset"] == pytest.approx(0.25 * PS, abs=1e-15)
+    assert not result["tail"]["fitted"]
 
 
 def test_settle_figures_fails_on_an_error_that_grows():
@@ -66,6 +75,88 @@ def test_settle_figures_fails_before_held_cycles():
 
 @pytest.mark.parametrize("errors", [np.zeros(40), np.array([np.nan] * 100), np.zeros((10, 10))])
 def test_settle_figures_bad_record_raises(errors):
+    with pytest.raises(MeasurementError):
+        loop.settle_figures(errors)
+
+
+# static offset on the tail
+
+def tail(cycles, offset, amplitude, tau):
+    k = np.arange(cycles)
+    return offset + amplitude * np.exp(-k / tau)
+
+
+def test_tail_end_of_a_held_tail_is_its_median():
+    errors = np.full(40, 1.5 * PS)
+    errors[::2] += 0.2 * PS
+    result = loop.tail_end(errors)
+    assert not result["fitted"]
+    assert result["offset"] == pytest.approx(1.6 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset, amplitude, tau", [(0.5, 1.5, 40.0), (0.5, -1.5, 40.0), (-1.4, 0.9, 25.0),
+                                                     (1.0, -3.0, 15.0)])
+def test_tail_end_of_a_moving_tail_is_its_fitted_end(offset, amplitude, tau):
+    errors = tail(48, offset * PS, amplitude * PS, tau)
+    errors[::2] += 0.02 * PS
+    result = loop.tail_end(errors)
+    assert result["fitted"]
+    assert result["offset"] == pytest.approx((offset + 0.01) * PS, abs=0.02 * PS)
+    assert result["tau"] == pytest.approx(tau, rel=0.1)
+    # the median of the last cycles is further off than the tolerance
+    assert abs(np.median(errors[-32:]) - offset * PS) > loop.OFFSET_TOLERANCE
+
+
+def overshoot(cycles, offset, peak, tau):
+    """A 625 ps step answered within about 50 cycles, then the integral path's slow tail from its overshoot."""
+    k = np.arange(cycles)
+    return offset + np.where(k < 50, 625 * PS * np.cos(np.pi * k / 50) * np.exp(-k / 25),
+                             peak * np.exp(-(k - 50) / tau))
+
+
+@pytest.mark.parametrize("offset, peak", [(0.6, -75.0), (-1.1, 60.0)])
+def test_settle_figures_reads_the_end_of_a_tail_that_still_moves(offset, peak):
+    errors = overshoot(300, offset * PS, peak * PS, 45.0)
+    result = loop.settle_figures(errors)
+    assert result["tail"]["fitted"]
+    assert result["tail"]["tau"] == pytest.approx(45.0, rel=0.02)
+    assert result["offset"] == pytest.approx(offset * PS, abs=0.02 * PS)
+    # the median of the held cycles lies further off than the tolerance, on the side of the tail
+    assert (result["held_median"] - offset * PS) * np.sign(peak) > loop.OFFSET_TOLERANCE
+
+
+def test_settle_figures_of_a_converged_tail_reads_the_held_value():
+    result = loop.settle_figures(decay(300, 625 * PS, -1.2 * PS, 15.0))
+    assert not result["tail"]["fitted"]
+    assert result["offset"] == pytest.approx(-1.2 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("errors", [
+    0.5 * PS + 0.03 * PS * np.arange(48),
+    tail(48, 0.5 * PS, 0.1 * PS, -30.0),
+    tail(48, 0.5 * PS, 1.5 * PS, 40.0)[::-1],
+    tail(48, 0.5 * PS, 1.5 * PS, 200.0),
+])
+def test_tail_end_refuses_a_tail_that_still_moves(errors):
+    with pytest.raises(MeasurementError, match="still moves"):
+        loop.tail_end(errors)
+
+
+def test_tail_end_refuses_a_tail_that_is_no_decay():
+    errors = 0.5 * PS + 0.8 * PS * np.sin(2 * np.pi * np.arange(48) / 12)
+    with pytest.raises(MeasurementError):
+        loop.tail_end(errors)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(31), np.array([np.nan] * 48), np.zeros((8, 8)), np.array([])])
+def test_tail_end_bad_record_raises(errors):
+    with pytest.raises(MeasurementError):
+        loop.tail_end(errors)
+
+
+def test_a_settling_record_whose_tail_still_moves_is_refused():
+    k = np.arange(200)
+    errors = 0.5 * PS - 625 * PS * np.exp(-k / 5.0) + 0.06 * PS * np.maximum(k - 150, 0)
     with pytest.raises(MeasurementError):
         loop.settle_figures(errors)
 
