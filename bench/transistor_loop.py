@@ -23,11 +23,13 @@ WARM = 6
 TEN = 10
 HELD_CYCLES = 32
 TOLERANCE = 2e-12
-# static offset: the integral path's tail decays over 40 to 60 cycles, so a tail that still moves
-# gives its offset as the end value of a fitted decay
+# static offset: the integral path's tail decays over 35 to 60 cycles, so a tail that still moves
+# gives its offset as the end value of a fitted decay. The decay quickens as the loop nears lock (49
+# to 35 cycles at tt_25c), which puts a fit far from the end too low, so the fit must end within
+# FIT_REACH of the last error.
 OFFSET_TOLERANCE = 0.25e-12
 FIT_RESIDUAL = 0.05e-12
-FIT_REACH = TOLERANCE
+FIT_REACH = 1.5e-12
 FIT_LONGEST = 20
 FIT_SKIP = 4
 FIT_SPAN = 1.5

@@ -125,6 +125,38 @@ def test_settle_figures_reads_the_end_of_a_tail_that_still_moves(offset, peak):
     assert (result["held_median"] - offset * PS) * np.sign(peak) > loop.OFFSET_TOLERANCE
 
 
+def quickening(cycles, offset, start, gain):
+    """A tail whose time constant falls from 35 + gain x 70 cycles at 70 ps to 35 cycles near its end."""
+    errors = np.empty(cycles)
+    left = start
+    for k in range(cycles):
+        errors[k] = offset + left
+        left -= left / (35.0 + gain * abs(left) / PS)
+    return errors
+
+
+@pytest.mark.parametrize("gain", [0.5, 1.0, 2.0])
+def test_settling_stops_on_a_quickening_tail_near_its_end(gain):
+    errors = np.concatenate((overshoot(50, 0.9 * PS, 70 * PS, 40.0), quickening(400, 0.9 * PS, 70 * PS, gain)))
+    for cycles in range(96, len(errors), 16):
+        try:
+            result = loop.settle_figures(errors[:cycles])
+            break
+        except MeasurementError:
+            continue
+    else:
+        pytest.fail("the record never gave a static offset")
+    assert result["tail"]["fitted"]
+    assert result["offset"] == pytest.approx(0.9 * PS, abs=0.25 * PS)
+    assert abs(errors[cycles - 1] - result["offset"]) <= loop.FIT_REACH
+
+
+def test_a_fit_far_from_the_end_of_a_quickening_tail_is_refused():
+    errors = quickening(400, 0.9 * PS, 70 * PS, 2.0)[200:248]
+    with pytest.raises(MeasurementError, match="lies"):
+        loop.decay_fit(errors)
+
+
 def test_settle_figures_of_a_converged_tail_reads_the_held_value():
     result = loop.settle_figures(decay(300, 625 * PS, -1.2 * PS, 15.0))
     assert not result["tail"]["fitted"]
