@@ -16,7 +16,7 @@ F_REF = model_bench.F_REF
 HARMONICS = 4
 
 # the spur follows the phase error, and a record taken while the error still moves reads high: from
-# a uic start, which left vint about 0.5 mV off its lock, 24 cycles at tt_25c read -83.3 to -90.2 dBc
+# a uic start, which left vint about 0.5 mV off its lock, 24 cycles at tt_25c read -82.2 to -90.2 dBc
 # by where they began. So the record waits until the error has held within 0.25 ps for 32 cycles.
 TOLERANCE = 0.25e-12
 HELD_CYCLES = 32

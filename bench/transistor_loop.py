@@ -821,7 +821,6 @@ def computed_start(corner, label, deck, stop, vectors=SETTLING_VECTORS):
                 raise
             note(f"{label}: no start with '{options}' ({error}), tried again with '{HELD_OPTIONS[number + 1]}'"
                  .replace("=", " "))
-    raise AssertionError("unreachable")
 
 
 def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=True, method="trap"):
