@@ -27,6 +27,16 @@ MEASURED = 4
 RELOCK_INTERVALS = 2
 HELD_CYCLES = 32
 TOLERANCE = 2e-12
+# static offset: the integral path's tail decays over 35 to 60 cycles, so a tail that still moves
+# gives its offset as the end value of a fitted decay. The decay quickens as the loop nears lock (49
+# to 35 cycles at tt_25c), which puts a fit far from the end too low, so the fit must end within
+# FIT_REACH of the last error.
+OFFSET_TOLERANCE = 0.25e-12
+FIT_RESIDUAL = 0.05e-12
+FIT_REACH = 1.5e-12
+FIT_LONGEST = 20
+FIT_SKIP = 4
+FIT_SPAN = 1.5
 
 # start: the supply ramps, then pfd_en stays low while the pumps' internal nodes settle after the
 # uic start; one reference pulse in that interval times the reference path through its 1 kOhm
@@ -37,6 +47,11 @@ EDGE = 10e-12
 FB_LOW = 0.3
 NEVER = 1e6
 
+# the settling deck starts from its computed operating point, so pfd_en waits only for the probe
+# pulse that times the reference path and for three fb edges to place the reference on
+START_PROBE = 2e-9
+START_OFF = 12e-9
+
 # maximum step and integration method, each tried where the one before stalls with a timestep too small;
 # trap at 5 ps stalls on a reference edge at ff_m40c, where gear at 5 ps runs on, and gear lies closer to
 # trap at 2 ps at tt_25c; the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by
@@ -46,9 +61,10 @@ TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-# a run that has not settled and held by 640 ns fails; the runs settle in 435 to 500 ns, and the bound
-# keeps CI inside its 120 minutes where the loop does not settle
-MAX_CYCLES = 256
+# a run that has not settled and held by 730 ns fails. From the computed start the model's own step
+# response settles and holds by cycles 240, 256 and 272 at ff_m40c, tt_25c and ss_125c, since its tail
+# decays over 41 to 57 cycles; the bound keeps CI inside its 120 minutes where the loop does not settle
+MAX_CYCLES = 288
 CPU_SPAN = 20e-9
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]
@@ -114,7 +130,7 @@ def pwl_text(points):
     return " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
 
 
-def stepped_sources(vdd, until):
+def stepped_sources(vdd, until, probe=PROBE):
     """Reference and pfd_en as the runs start: the reference low but for its probe pulse, pfd_en low.
 
     ngspice sets no breakpoints for a PWL or PULSE source altered in a stopped run, and the
@@ -122,7 +138,7 @@ def stepped_sources(vdd, until):
     wave like fb's, whose start, period and step the run sets by altering DC sources, and
     which stays low until its gate opens at the lowest point of a cycle. Times are in ns.
     """
-    probe = pwl_text(pulse_points([PROBE], vdd, until))
+    pulse = pwl_text(pulse_points([probe], vdd, until))
     enable = pwl_text(enable_points(None, vdd, until))
     phase = "(time*1e9 - v(ref_start))/v(ref_period) + v(ref_lead)*u(time*1e9 - v(ref_step))"
     return f"""Vref_start ref_start 0 0
@@ -131,7 +147,7 @@ Vref_lead ref_lead 0 0
 Vref_step ref_step 0 {NEVER:g}
 Vref_gate ref_gate 0 {NEVER:g}
 Bref ref_wave 0 v = {{vdd}}/2*(1 + tanh(40*sin(6.283185307*({phase}))))*u(time*1e9 - v(ref_gate))
-Vref_probe ref_source ref_wave pwl({probe})
+Vref_probe ref_source ref_wave pwl({pulse})
 Rref ref_source ref 1k
 Ven_source pfd_en_source 0 pwl({enable})
 Ren pfd_en_source pfd_en 1k"""
@@ -144,12 +160,12 @@ def reference_settings(first, period, lead=0.0, step_at=None):
             "vref_step": NEVER if step_at is None else step_at * 1e9, "vref_gate": (first - period / 4) * 1e9}
 
 
-def probe_lag(time_s, reference, vdd):
+def probe_lag(time_s, reference, vdd, probe=PROBE):
     """Delay of the reference node's first rising edge after the probe edge of its source."""
     edges = measure.clean_rises(time_s, reference, vdd / 2, FB_LOW * vdd)
     if len(edges) != 1:
         raise measure.MeasurementError(f"the reference shows {len(edges)} edges before enable, not its one probe")
-    lag = float(edges[0] - PROBE)
+    lag = float(edges[0] - probe)
     if not 0 <= lag < T_REF / 4:
         raise measure.MeasurementError(f"the reference path delays its probe edge by {lag * 1e12:.1f} ps")
     return lag
@@ -426,8 +442,8 @@ def with_steps(label, attempt, steps=STEPS):
     raise spicerun.SimulationError(f"{label} failed at every maximum step: " + "; ".join(failures))
 
 
-def run_options(step, method="trap"):
-    return f"{OPTIONS}\n.option method={method} chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
+def run_options(step, method="trap", options=OPTIONS):
+    return f"{options}\n.option method={method} chgtol={CHARGE_TOLERANCE:.0e}\n.tran {step:.3e}"
 
 
 # ten cycles on transistors
@@ -660,13 +676,17 @@ def lock_figures(corner, blocks, preset, ran):
 
 # settling run
 
-def settling_deck(corner, blocks, preset, tstop, step, method="trap"):
+def settling_deck(corner, blocks, preset, tstop, step, method="trap", options=OPTIONS):
     """PFD, pumps, bias, filter and monitor on transistors; ring and dividers behavioural.
 
     The ring and dividers are one phase integrator in fb cycles that follows the band's
     tables against vint and vprop, with the varactors' tabled charge on both nodes.
     fb follows the ring's phase by the divider delay. The reference and fb reach the PFD
     through 1 kOhm, since inverter chains stalled ngspice at steps of 3 ps or more.
+
+    The transient starts from a computed operating point: ngspice solves it with the phase,
+    vint, vprop and the held operating point's nodes forced to their .ic values, then
+    releases them, so the pumps' internal nodes start settled.
     """
     tables = band_tables(blocks, preset["band"])
     loads = varactor_charges(blocks, preset["band"], {"vint": preset["vint"], "vprop": preset["vprop"]}, corner.vdd)
@@ -679,7 +699,7 @@ def settling_deck(corner, blocks, preset, tstop, step, method="trap"):
     return f"""
 Vsupply vdd_ip 0 {{vdd}}
 Vbench vdd_bench 0 {{vdd}}
-{stepped_sources(corner.vdd, tstop)}
+{stepped_sources(corner.vdd, tstop, START_PROBE)}
 {static_controls(filter_controls(preset))}
 Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
 {core_blocks("ref")}
@@ -695,18 +715,20 @@ Rfb fb_source fb 1k
 {varactors}
 .ic v(phase)=-0.25 v(vint)={preset['vint']:.6f} v(vprop)={preset['vprop']:.6f}
 {rest}
-{run_options(step, method)} {tstop:.6e} uic
+{run_options(step, method, options)} {tstop:.6e}
 """
 
 
 SETTLING_VECTORS = ["v(ref)", "v(fb)", "v(vint)", "v(vprop)", f"v(xpump_int.{DUMMY})", f"v(xpump_prop.{DUMMY})"]
 
 
-def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE):
+def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE, fitted=True):
     """Lock error, static offset and settling time of a phase error record.
 
-    Fails when the record ends before the error has settled within tolerance of its final
-    value and held there for `held` cycles, or when it still slopes over those cycles.
+    Fails when the record ends before the error has settled within tolerance of the median
+    of its last `held` cycles and held there for `held` cycles. The offset is then the tail's
+    end value (tail_end), which fails on a tail that still moves, or, unless fitted, that
+    median, which fails while the last cycles slope by more than half the tolerance.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 * held:
@@ -721,10 +743,80 @@ def settle_figures(errors, period=T_REF, held=HELD_CYCLES, tolerance=TOLERANCE):
         raise measure.MeasurementError(f"the error has held within {tolerance * 1e12:.0f} ps for "
                                        f"{len(errors) - settled} cycles, fewer than {held}")
     slope = float(np.polyfit(np.arange(held), last, 1)[0])
-    if abs(slope) * held > tolerance / 2:
-        raise measure.MeasurementError(f"the error still drifts by {slope * 1e12:.3f} ps a cycle after settling")
-    return {"errors": errors, "lock_error": float(np.max(np.abs(last))), "offset": final,
-            "settle": settled * period, "slope": slope}
+    if fitted:
+        end = tail_end(errors[settled:], held)
+    else:
+        if abs(slope) * held > tolerance / 2:
+            raise measure.MeasurementError(f"the error still drifts by {slope * 1e12:.3f} ps a cycle after settling")
+        end = {"offset": final, "fitted": False, "tau": math.nan, "residual": math.nan}
+    return {"errors": errors, "lock_error": float(np.max(np.abs(last))), "offset": end["offset"],
+            "settle": settled * period, "slope": slope, "held_median": final, "tail": end}
+
+
+def tail_end(tail, held=HELD_CYCLES, tolerance=OFFSET_TOLERANCE):
+    """End value of a settled error record: the median of the last `held` cycles where they hold within
+    tolerance of it with less than half of it in slope, or else the end value of one exponential fitted
+    to the whole tail.
+
+    The fit begins at the tail's start, or FIT_SKIP cycles later at a time while the faster
+    modes have not died out, and keeps at least `held` cycles. A fit is refused when its time
+    constant exceeds FIT_SPAN times the cycles fitted, when it leaves more than FIT_RESIDUAL rms,
+    or when its end value lies further than FIT_REACH from the last error. The first refusal is
+    raised when no start gives a fit.
+    """
+    tail = np.asarray(tail, dtype=float)
+    if tail.ndim != 1 or len(tail) < held or held < 3:
+        raise measure.MeasurementError(f"a tail of {np.size(tail)} phase errors, fewer than {held}")
+    if not np.all(np.isfinite(tail)):
+        raise measure.MeasurementError("a phase error of the tail is not finite")
+    last = tail[-held:]
+    median = float(np.median(last))
+    slope = float(np.polyfit(np.arange(held), last, 1)[0])
+    if np.max(np.abs(last - median)) <= tolerance and abs(slope) * held <= tolerance / 2:
+        return {"offset": median, "fitted": False, "tau": math.nan, "residual": math.nan}
+
+    failure = None
+    for begin in range(0, len(tail) - held + 1, FIT_SKIP):
+        try:
+            end = decay_fit(tail[begin:])
+            end.update({"begin": begin, "cycles": len(tail) - begin})
+            return end
+        except measure.MeasurementError as error:
+            failure = failure or error
+    raise failure
+
+
+def decay_fit(tail):
+    """End value of one exponential decay fitted to the tail, refused where the tail does not follow one."""
+    cycles = np.arange(len(tail), dtype=float)
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(cycles), np.exp(-cycles / tau)])
+        values, *_ = np.linalg.lstsq(basis, tail, rcond=None)
+        return float(np.sqrt(np.mean((basis @ values - tail) ** 2))), values
+
+    taus = np.geomspace(0.5, FIT_LONGEST * len(tail), 400)
+    residuals = [fit(tau)[0] for tau in taus]
+    best = int(np.argmin(residuals))
+    low, high = taus[max(best - 1, 0)], taus[min(best + 1, len(taus) - 1)]
+    for _ in range(60):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if fit(first)[0] < fit(second)[0]:
+            high = second
+        else:
+            low = first
+    tau = (low + high) / 2
+    residual, (offset, amplitude) = fit(tau)
+    if tau > FIT_SPAN * len(tail):
+        raise measure.MeasurementError(f"the tail still moves: it fits a decay over {tau:.0f} cycles, against "
+                                       f"{len(tail)} cycles fitted")
+    if residual > FIT_RESIDUAL:
+        raise measure.MeasurementError(f"the tail is no single decay: {residual * 1e12:.3f} ps rms from the fit")
+    if abs(offset - tail[-1]) > FIT_REACH:
+        raise measure.MeasurementError(f"the fitted end value lies {abs(offset - tail[-1]) * 1e12:.2f} ps from the "
+                                       "last error")
+    return {"offset": float(offset), "fitted": True, "tau": float(tau), "residual": residual,
+            "amplitude": float(amplitude)}
 
 
 def cycle_table(data, vdd, enable, period=T_REF, vint_name="v(vint)", vprop_name="v(vprop)", spread=0.01):
@@ -760,34 +852,51 @@ def cycle_table(data, vdd, enable, period=T_REF, vint_name="v(vint)", vprop_name
             "vprop_start": float(np.interp(enable, time_s, data[vprop_name]))}
 
 
-def settling_alignment(data, vdd):
-    """Enable and reference edges that step the reference STEP late against the coming fb edges."""
+def settling_alignment(data, vdd, offsets=(STEP, STEP)):
+    """Enable and reference edges at offsets from the coming fb edges, STEP late unless asked."""
     time_s = data["time"]
-    lag = probe_lag(time_s, data["v(ref)"], vdd)
+    lag = probe_lag(time_s, data["v(ref)"], vdd, START_PROBE)
     fb_edges = measure.clean_rises(time_s, data["v(fb)"], vdd / 2, FB_LOW * vdd)
-    fb_edges = fb_edges[fb_edges > RAMP + PROBE / 2]
+    fb_edges = fb_edges[fb_edges > START_PROBE / 2]
     if len(fb_edges) < 3:
         raise measure.MeasurementError(f"{len(fb_edges)} fb edges before enable, too few to align the reference")
     fb_period = float(np.mean(np.diff(fb_edges[-4:])))
-    placed = align(fb_edges, fb_period, PFD_OFF, [STEP, STEP], T_REF, lag)
+    placed = align(fb_edges, fb_period, START_OFF, list(offsets), T_REF, lag)
     return placed, lag, fb_period
+
+
+def computed_start(corner, label, deck, stop, vectors=SETTLING_VECTORS):
+    """The deck from deck(options) run to stop, with each of HELD_OPTIONS in turn until its operating
+    point converges; returns the run, the record to stop, the options and the CPU of failed tries."""
+    spent = 0.0
+    for number, options in enumerate(HELD_OPTIONS):
+        run = PipeRun(corner, label, deck(options))
+        try:
+            return run, run.advance(stop, vectors), options, spent
+        except spicerun.SimulationError as error:
+            spent += run.close()
+            if "Timestep too small" in str(error) or number == len(HELD_OPTIONS) - 1:
+                raise
+            note(f"{label}: no start with '{options}' ({error}), tried again with '{HELD_OPTIONS[number + 1]}'"
+                 .replace("=", " "))
 
 
 def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=True, method="trap"):
     """The behavioural settling run, stopped once the error has settled and held."""
-    stop = PFD_OFF - T_REF
-    tstop = PFD_OFF + (MAX_CYCLES + 4) * T_REF
+    stop = START_OFF - T_REF
+    tstop = START_OFF + (MAX_CYCLES + 4) * T_REF
     label = f"loop_settling_{step * 1e12:.0f}ps" + ("" if method == "trap" else f"_{method}")
-    run = PipeRun(corner, label, settling_deck(corner, blocks, preset, tstop, step, method))
+    run, early, options, spent = computed_start(
+        corner, label, lambda options: settling_deck(corner, blocks, preset, tstop, step, method, options), stop)
     vdd = corner.vdd
     failure = None
     try:
-        early = run.advance(stop, SETTLING_VECTORS)
         placed, lag, fb_period = settling_alignment(early, vdd)
         run.alter("ven_source", "pwl", [value for point in enable_points(placed["enable"], vdd, tstop)
                                         for value in point])
         enable = placed["enable"]
         dummy = dummy_offsets(early, stop, prefix="")
+        start_dummy = dummy_offsets(early, 0.0, prefix="")
         run.set_values(reference_settings(placed["sources"][0], T_REF))
         cycles = min(FIRST_CHUNK, cycles_limit)
         while True:
@@ -805,10 +914,11 @@ def settling_run(corner, blocks, preset, step, cycles_limit=MAX_CYCLES, settle=T
                 raise measure.MeasurementError(f"after {cycles} cycles: {failure}")
             cycles = min(cycles + CHUNK, cycles_limit)
     finally:
-        cpu = run.close()
+        cpu = run.close() + spent
     settled.update(table)
-    settled.update({"dummy": dummy, "dummy_enable": dummy_offsets(data, enable, prefix=""), "cycles": cycles,
-                    "cpu_s": cpu, "enable": enable, "lag": lag, "fb_period": fb_period, "data": data})
+    settled.update({"dummy": dummy, "dummy_start": start_dummy, "dummy_enable": dummy_offsets(data, enable, prefix=""),
+                    "cycles": cycles, "cpu_s": cpu, "enable": enable, "lag": lag, "fb_period": fb_period,
+                    "data": data, "options": options})
     return settled
 
 
@@ -925,12 +1035,24 @@ def report_lock(ran, locked):
 
 def report_settling(corner, blocks, preset, settled):
     write_cycles(corner, settled)
+    options = settled["options"].replace("=", " ")
     note(f"settling run: transistor PFD, pumps, bias, filter and monitor, behavioural ring and dividers on the "
-         f"band's tables, from the held operating point with uic; dummy less out {settled['dummy'][0] * 1e3:.2f} and "
-         f"{settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at {settled['enable'] * 1e9:.3f} ns; "
+         f"band's tables, from the operating point with the held nodes forced and '{options}'; dummy "
+         f"less out {settled['dummy_start'][0] * 1e3:.2f} and {settled['dummy_start'][1] * 1e3:.2f} mV at the start, "
+         f"{settled['dummy'][0] * 1e3:.2f} and {settled['dummy'][1] * 1e3:.2f} mV just before enable, PFD enabled at "
+         f"{settled['enable'] * 1e9:.3f} ns; "
          f"{settled['cycles']} cycles at a {settled['step'] * 1e12:.0f} ps maximum step with {settled['method']} in "
          f"{settled['cpu_s']:.0f} s of CPU, settled after {settled['settle'] * 1e9:.0f} ns, slope "
          f"{settled['slope'] * 1e12:.4f} ps a cycle over the last {HELD_CYCLES}")
+    tail = settled["tail"]
+    if tail["fitted"]:
+        note(f"static offset: the tail from {settled['settle'] * 1e9:.0f} ns still moves, and one decay over "
+             f"{tail['tau']:.1f} cycles, fitted to its last {tail['cycles']} cycles, leaves {tail['residual'] * 1e12:.4f} ps "
+             f"rms and ends at {tail['offset'] * 1e12:.3f} ps, against a median of "
+             f"{settled['held_median'] * 1e12:.3f} ps over the last {HELD_CYCLES} cycles")
+    else:
+        note(f"static offset: the last {HELD_CYCLES} cycles hold within {OFFSET_TOLERANCE * 1e12:.2f} ps of their "
+             f"median, {tail['offset'] * 1e12:.3f} ps")
     figure("settling_step_ps", settled["step"] * 1e12)
     figure("settling_cpu_s", settled["cpu_s"])
     figure("lock_error_ps", settled["lock_error"] * 1e12)

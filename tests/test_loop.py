@@ -39,11 +39,20 @@ def test_settle_figures_keeps_sign_of_offset():
     assert result["lock_error"] == pytest.approx(3 * PS, abs=1e-15)
 
 
-def test_settle_figures_fails_on_drift_after_settling():
+@pytest.mark.parametrize("fitted, message", [(True, "still moves"), (False, "drifts")])
+def test_settle_figures_fails_on_drift_after_settling(fitted, message):
     errors = decay(300, -625 * PS, 0.0, 20.0)
     errors[-60:] += 0.07 * PS * np.arange(60)
-    with pytest.raises(MeasurementError, match="drifts"):
-        loop.settle_figures(errors)
+    with pytest.raises(MeasurementError, match=message):
+        loop.settle_figures(errors, fitted=fitted)
+
+
+def test_settle_figures_unfitted_reads_the_median_of_a_held_tail():
+    errors = decay(300, 625 * PS, 0.2 * PS, 20.0)
+    errors[-32::2] += 0.1 * PS
+    result = loop.settle_figures(errors, held=32, tolerance=0.25 * PS, fitted=False)
+    assert result["offset"] == pytest.approx(0.25 * PS, abs=1e-15)
+    assert not result["tail"]["fitted"]
 
 
 def test_settle_figures_fails_on_an_error_that_grows():
@@ -67,6 +76,120 @@ def test_settle_figures_fails_before_held_cycles():
 
 @pytest.mark.parametrize("errors", [np.zeros(40), np.array([np.nan] * 100), np.zeros((10, 10))])
 def test_settle_figures_bad_record_raises(errors):
+    with pytest.raises(MeasurementError):
+        loop.settle_figures(errors)
+
+
+# static offset on the tail
+
+def tail(cycles, offset, amplitude, tau):
+    k = np.arange(cycles)
+    return offset + amplitude * np.exp(-k / tau)
+
+
+def test_tail_end_of_a_held_tail_is_its_median():
+    errors = np.full(40, 1.5 * PS)
+    errors[::2] += 0.2 * PS
+    result = loop.tail_end(errors)
+    assert not result["fitted"]
+    assert result["offset"] == pytest.approx(1.6 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("offset, amplitude, tau", [(0.5, 1.5, 40.0), (0.5, -1.5, 40.0), (-1.4, 0.9, 25.0),
+                                                     (1.0, -3.0, 15.0)])
+def test_tail_end_of_a_moving_tail_is_its_fitted_end(offset, amplitude, tau):
+    errors = tail(48, offset * PS, amplitude * PS, tau)
+    errors[::2] += 0.02 * PS
+    result = loop.tail_end(errors)
+    assert result["fitted"]
+    assert result["offset"] == pytest.approx((offset + 0.01) * PS, abs=0.02 * PS)
+    assert result["tau"] == pytest.approx(tau, rel=0.1)
+    # the median of the last cycles is further off than the tolerance
+    assert abs(np.median(errors[-32:]) - offset * PS) > loop.OFFSET_TOLERANCE
+
+
+def overshoot(cycles, offset, peak, tau):
+    """A 625 ps step answered within about 50 cycles, then the integral path's slow tail from its overshoot."""
+    k = np.arange(cycles)
+    return offset + np.where(k < 50, 625 * PS * np.cos(np.pi * k / 50) * np.exp(-k / 25),
+                             peak * np.exp(-(k - 50) / tau))
+
+
+@pytest.mark.parametrize("offset, peak", [(0.6, -75.0), (-1.1, 60.0)])
+def test_settle_figures_reads_the_end_of_a_tail_that_still_moves(offset, peak):
+    errors = overshoot(300, offset * PS, peak * PS, 45.0)
+    result = loop.settle_figures(errors)
+    assert result["tail"]["fitted"]
+    assert result["tail"]["tau"] == pytest.approx(45.0, rel=0.02)
+    assert result["offset"] == pytest.approx(offset * PS, abs=0.02 * PS)
+    # the median of the held cycles lies further off than the tolerance, on the side of the tail
+    assert (result["held_median"] - offset * PS) * np.sign(peak) > loop.OFFSET_TOLERANCE
+
+
+def quickening(cycles, offset, start, gain):
+    """A tail whose time constant falls from 35 + gain x 70 cycles at 70 ps to 35 cycles near its end."""
+    errors = np.empty(cycles)
+    left = start
+    for k in range(cycles):
+        errors[k] = offset + left
+        left -= left / (35.0 + gain * abs(left) / PS)
+    return errors
+
+
+@pytest.mark.parametrize("gain", [0.5, 1.0, 2.0])
+def test_settling_stops_on_a_quickening_tail_near_its_end(gain):
+    errors = np.concatenate((overshoot(50, 0.9 * PS, 70 * PS, 40.0), quickening(400, 0.9 * PS, 70 * PS, gain)))
+    for cycles in range(96, len(errors), 16):
+        try:
+            result = loop.settle_figures(errors[:cycles])
+            break
+        except MeasurementError:
+            continue
+    else:
+        pytest.fail("the record never gave a static offset")
+    assert result["tail"]["fitted"]
+    assert result["offset"] == pytest.approx(0.9 * PS, abs=0.25 * PS)
+    assert abs(errors[cycles - 1] - result["offset"]) <= loop.FIT_REACH
+
+
+def test_a_fit_far_from_the_end_of_a_quickening_tail_is_refused():
+    errors = quickening(400, 0.9 * PS, 70 * PS, 2.0)[200:248]
+    with pytest.raises(MeasurementError, match="lies"):
+        loop.decay_fit(errors)
+
+
+def test_settle_figures_of_a_converged_tail_reads_the_held_value():
+    result = loop.settle_figures(decay(300, 625 * PS, -1.2 * PS, 15.0))
+    assert not result["tail"]["fitted"]
+    assert result["offset"] == pytest.approx(-1.2 * PS, abs=1e-15)
+
+
+@pytest.mark.parametrize("errors", [
+    0.5 * PS + 0.03 * PS * np.arange(48),
+    tail(48, 0.5 * PS, 0.1 * PS, -30.0),
+    tail(48, 0.5 * PS, 1.5 * PS, 40.0)[::-1],
+    tail(48, 0.5 * PS, 1.5 * PS, 200.0),
+])
+def test_tail_end_refuses_a_tail_that_still_moves(errors):
+    with pytest.raises(MeasurementError, match="still moves"):
+        loop.tail_end(errors)
+
+
+def test_tail_end_refuses_a_tail_that_is_no_decay():
+    errors = 0.5 * PS + 0.8 * PS * np.sin(2 * np.pi * np.arange(48) / 12)
+    with pytest.raises(MeasurementError):
+        loop.tail_end(errors)
+
+
+@pytest.mark.parametrize("errors", [np.zeros(31), np.array([np.nan] * 48), np.zeros((8, 8)), np.array([])])
+def test_tail_end_bad_record_raises(errors):
+    with pytest.raises(MeasurementError):
+        loop.tail_end(errors)
+
+
+def test_a_settling_record_whose_tail_still_moves_is_refused():
+    k = np.arange(200)
+    errors = 0.5 * PS - 625 * PS * np.exp(-k / 5.0) + 0.06 * PS * np.maximum(k - 150, 0)
     with pytest.raises(MeasurementError):
         loop.settle_figures(errors)
 
@@ -289,6 +412,26 @@ def test_align_follows_the_fb_period_and_the_lead():
 def test_align_bad_input_raises(fb, period):
     with pytest.raises(MeasurementError):
         loop.align(fb, period, 20e-9, [0.0], T, 0.0)
+
+
+@pytest.mark.parametrize("offsets", [(loop.STEP, loop.STEP), (0.0, 0.0)])
+def test_settling_alignment_after_a_computed_start(offsets):
+    time_s = np.arange(0.0, loop.START_OFF - T, 0.5 * PS)
+    fb_edges = 0.7e-9 + 2.51e-9 * np.arange(4)
+    data = {"time": time_s, "v(ref)": clock(time_s, [loop.START_PROBE + 9 * PS]), "v(fb)": clock(time_s, fb_edges)}
+    placed, lag, fb_period = loop.settling_alignment(data, VDD, offsets)
+    assert lag == pytest.approx(9 * PS, abs=0.05 * PS)
+    assert fb_period == pytest.approx(2.51e-9, abs=0.05 * PS)
+    assert loop.START_OFF <= placed["enable"] < loop.START_OFF + 2.51e-9
+    assert placed["nodes"][0] - placed["fb"] == pytest.approx(offsets[0], abs=0.05 * PS)
+    assert placed["sources"][0] == pytest.approx(placed["nodes"][0] - lag)
+
+
+def test_settling_alignment_with_too_few_fb_edges_raises():
+    time_s = np.arange(0.0, loop.START_OFF - T, 0.5 * PS)
+    data = {"time": time_s, "v(ref)": clock(time_s, [loop.START_PROBE]), "v(fb)": clock(time_s, [3e-9, 5.5e-9])}
+    with pytest.raises(MeasurementError, match="too few"):
+        loop.settling_alignment(data, VDD)
 
 
 def test_probe_lag_known_and_two_edges_raise():
@@ -563,3 +706,71 @@ def test_a_settling_run_that_fails_otherwise_is_not_tried_again():
     with pytest.raises(loop.spicerun.SimulationError, match="exit 1"):
         loop.with_steps("settling run", attempt)
     assert tried == [(5e-12, "gear")]
+
+
+class StartRun:
+    """PipeRun stand-in whose first advance fails for the options listed in `failing`."""
+
+    started = []
+    failing = {}
+
+    def __init__(self, corner, name, body):
+        self.body = body
+        StartRun.started.append(body)
+
+    def advance(self, until, vectors):
+        message = StartRun.failing.get(self.body)
+        if message:
+            raise loop.spicerun.SimulationError(message)
+        return {"time": np.array([0.0, until])}
+
+    def close(self):
+        return 2.0
+
+
+@pytest.fixture
+def start_runs(monkeypatch):
+    monkeypatch.setattr(loop, "PipeRun", StartRun)
+    monkeypatch.setattr(loop, "note", lambda text: None)
+    StartRun.started = []
+    return StartRun
+
+
+def test_a_computed_start_that_fails_moves_on_to_the_next_options(start_runs):
+    start_runs.failing = {loop.HELD_OPTIONS[0]: "ngspice reported 'run simulation(s) aborted'",
+                          loop.HELD_OPTIONS[1]: "ngspice reported 'Error: iteration limit reached'"}
+    run, early, options, spent = loop.computed_start(None, "start", lambda options: options, 1e-9)
+    assert start_runs.started == list(loop.HELD_OPTIONS[:3])
+    assert options == loop.HELD_OPTIONS[2]
+    assert spent == 4.0
+    assert early["time"][-1] == 1e-9
+
+
+def test_a_computed_start_that_fails_at_every_options_raises(start_runs):
+    start_runs.failing = {options: "ngspice reported 'run simulation(s) aborted'" for options in loop.HELD_OPTIONS}
+    with pytest.raises(loop.spicerun.SimulationError, match="aborted"):
+        loop.computed_start(None, "start", lambda options: options, 1e-9)
+    assert start_runs.started == list(loop.HELD_OPTIONS)
+
+
+def test_a_computed_start_that_stalls_is_left_to_the_next_step(start_runs):
+    start_runs.failing = {loop.HELD_OPTIONS[0]: "ngspice reported 'Timestep too small; time = 3e-09'"}
+    with pytest.raises(loop.spicerun.SimulationError, match="Timestep too small"):
+        loop.computed_start(None, "start", lambda options: options, 1e-9)
+    assert start_runs.started == [loop.HELD_OPTIONS[0]]
+
+
+def test_the_settling_deck_starts_from_its_operating_point(blocks):
+    result = trim.calibrate(Plant(blocks, 1))
+    preset = {"mode": 1, "n": 16, "band": result.band, "icode": result.icode, "pcode": result.pcode,
+              "vint": 0.33, "vprop": blocks.filter.vcm_v, "rest": ["v(xdut.xpfd.net1)=0.1", "v(xdut.up)=0.7"]}
+    corner = type("Corner", (), {"vdd": VDD})()
+    deck = loop.settling_deck(corner, blocks, preset, 100e-9, 5e-12, "gear", loop.HELD_OPTIONS[2])
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert tran == [".tran 5.000e-12 1.000000e-07"]
+    assert "uic" not in deck
+    assert loop.HELD_OPTIONS[2] in deck
+    assert ".ic v(xpfd.net1)=0.1" in deck and ".ic v(up)=0.7" in deck
+    assert "v(vint)=0.330000" in deck
+    probe = next(line for line in deck.splitlines() if line.startswith("Vref_probe"))
+    assert f"{loop.START_PROBE - loop.EDGE / 2:.9e} 0 {loop.START_PROBE + loop.EDGE / 2:.9e} {VDD:g}" in probe
