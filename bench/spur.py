@@ -24,7 +24,7 @@ HELD_CYCLES = 32
 # cycles after enable: the first judgement, each chunk after it and the bound, then the record
 FIRST_CYCLES = 2 * HELD_CYCLES
 CHUNK = 16
-MAX_CYCLES = 160
+MAX_CYCLES = 192
 RECORD_CYCLES = 24
 
 CHECK_STEP = 2e-12

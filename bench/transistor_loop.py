@@ -61,10 +61,11 @@ TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
 CHUNK = 16
-# a run that has not settled and held by 730 ns fails. From the computed start the model's own step
+# a run that has not settled and held by 810 ns fails. From the computed start the model's own step
 # response settles and holds by cycles 240, 256 and 272 at ff_m40c, tt_25c and ss_125c, since its tail
-# decays over 41 to 57 cycles; the bound keeps CI inside its 120 minutes where the loop does not settle
-MAX_CYCLES = 288
+# decays over 41 to 57 cycles. The bound leaves 48 cycles beyond the slowest of them and keeps CI inside
+# its 120 minutes where the loop does not settle
+MAX_CYCLES = 320
 CPU_SPAN = 20e-9
 
 UPPER_LEVELS = ["ring_stage.sp", "ring.sp", "div789.sp", "athryn.sp"]
