@@ -272,8 +272,8 @@ Ntrim_tail0 trim_tail_s1 iref vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit for the ta
 Ntrim_tail1 trim_tail_s2 iref trim_tail_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
 Ntrim_tail2 trim_tail_s3 iref trim_tail_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
 Ntrim_tail3 trim_tail iref trim_tail_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
-Ntrim_in_replica trim_mirror rep_mid trim_tail vdd pmos_lvt l=40n nfin=16 $ pmos pair, works from vcm - 0.12 V to vcm + 0.12 V at ss_125c
-Ntrim_in_out nbias out trim_tail vdd pmos_lvt l=40n nfin=16 $ pmos pair, works from vcm - 0.12 V to vcm + 0.12 V at ss_125c
+Ntrim_in_replica trim_mirror rep_mid trim_tail vdd pmos_lvt l=40n nfin=64 $ wide pmos pair for a low gate-source voltage, which leaves the tail more room with out at vcm + 0.12 V at ss_m40c
+Ntrim_in_out nbias out trim_tail vdd pmos_lvt l=40n nfin=64 $ wide pmos pair for a low gate-source voltage, which leaves the tail more room with out at vcm + 0.12 V at ss_m40c
 Ntrim_load_mirror trim_mirror trim_mirror vss vss nmos_lvt l=40n nfin=8 $ drain near nbias, as the output side's
 Ntrim_load_out nbias trim_mirror vss vss nmos_lvt l=40n nfin=8 $ drain near nbias, as the output side's
 

@@ -22,7 +22,7 @@ Nref1 ref_s2 iref ref_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the sou
 Nref2 ref_s3 iref ref_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref3 ref_top iref ref_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, diode of the source mirror
 Nref_steer ref_drain vss ref_top vdd pmos_lvt l=20n nfin=16 $ replica of the bits' series switch
-Nref_cas iref vcasp ref_drain vdd pmos_lvt l=20n nfin=64 $ replica of the dac cascode
+Nref_cas iref vcasp ref_drain vdd pmos_lvt l=20n nfin=8 $ replica of the dac cascode at code 16's density
 
 * sink bias copy
 Ncopy0 copy_s1 iref vdd vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
@@ -30,13 +30,13 @@ Ncopy1 copy_s2 iref copy_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink 
 Ncopy2 copy_s3 iref copy_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy3 copy_top iref copy_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units into the sink diode
 Ncopy_steer copy_drain vss copy_top vdd pmos_lvt l=20n nfin=16 $ replica of the bits' series switch
-Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=16 $ a quarter of the dac cascode's density, lifts the copy's drain to the source dac's at vcm so sink matches source
+Ncopy_cas nbias vcasp copy_drain vdd pmos_lvt l=20n nfin=4 $ twice the dac cascode's density at code 16, lifts the copy's drain to the source dac's at vcm so sink matches source
 Ndiode0 diode_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode1 diode_s2 nbias diode_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode2 diode_s3 nbias diode_s2 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode3 diode_top nbias diode_s3 vss nmos_lvt l=40n nfin=256 $ 4 units, diode of the sink mirror
 Ndiode_steer diode_drain vdd diode_top vss nmos_lvt l=20n nfin=12 $ replica of the bits' series switch
-Ndiode_cas nbias vcasn diode_drain vss nmos_lvt l=20n nfin=48 $ replica of the dac cascode
+Ndiode_cas nbias vcasn diode_drain vss nmos_lvt l=20n nfin=6 $ replica of the dac cascode at code 16's density
 
 * cascode bias
 Ncasp_diode vcasp vcasp vdd vdd pmos_lvt l=20n nfin=1 $ one fin, sets vcasp
@@ -44,10 +44,13 @@ Ncasn_source0 casn_source_s1 iref vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit into t
 Ncasn_source1 casn_source_s2 iref casn_source_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
 Ncasn_source2 casn_source_s3 iref casn_source_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
 Ncasn_source3 vcasn iref casn_source_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit into the vcasn diode
-Ncasn_diode0 casn_diode_s1 vcasn vss vss nmos_lvt l=20n nfin=1 $ three fins in series keep the int sink dac above 0.1 V at code 31
-Ncasn_diode1 casn_diode_s2 vcasn casn_diode_s1 vss nmos_lvt l=20n nfin=1 $ three fins in series keep the int sink dac above 0.1 V at code 31
-Ncasn_diode2 vcasn vcasn casn_diode_s2 vss nmos_lvt l=20n nfin=1 $ three fins in series keep the int sink dac above 0.1 V at code 31
-Ncasp_sink vcasp vcasn vss vss nmos_lvt l=20n nfin=1 $ mirrors the vcasn diode, so vcasp never depends on nbias
+Ncasn_diode0 casn_diode_s1 vcasn vss vss nmos_lvt l=20n nfin=1 $ six fins in series keep the sink dac near 0.1 V at code 31 behind the eighth-size cascode
+Ncasn_diode1 casn_diode_s2 vcasn casn_diode_s1 vss nmos_lvt l=20n nfin=1 $ six fins in series keep the sink dac near 0.1 V at code 31 behind the eighth-size cascode
+Ncasn_diode2 casn_diode_s3 vcasn casn_diode_s2 vss nmos_lvt l=20n nfin=1 $ six fins in series keep the sink dac near 0.1 V at code 31 behind the eighth-size cascode
+Ncasn_diode3 casn_diode_s4 vcasn casn_diode_s3 vss nmos_lvt l=20n nfin=1 $ six fins in series keep the sink dac near 0.1 V at code 31 behind the eighth-size cascode
+Ncasn_diode4 casn_diode_s5 vcasn casn_diode_s4 vss nmos_lvt l=20n nfin=1 $ six fins in series keep the sink dac near 0.1 V at code 31 behind the eighth-size cascode
+Ncasn_diode5 vcasn vcasn casn_diode_s5 vss nmos_lvt l=20n nfin=1 $ six fins in series keep the sink dac near 0.1 V at code 31 behind the eighth-size cascode
+Ncasp_sink vcasp vcasn vss vss nmos_lvt l=20n nfin=1 $ mirrors the vcasn diode, so vcasp never depends on nbias; its current off the six-fin stack sets vcasp low enough for the eighth-size source cascode
 
 * source dac
 Nup0_nor1 up0_nor code0_b vdd vdd pmos_lvt l=20n nfin=2 $ static control, minimum drive
@@ -204,8 +207,8 @@ Ndn4_steer sink_dac dn4_en dn4_drain vss nmos_lvt l=20n nfin=48 $ 3 fins a unit,
 Ndn4_dump dn4_drain dn4_en vdd vdd pmos_lvt l=40n nfin=2 $ carries only leakage, long for less of its own
 
 * cascodes
-Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=256 $ the proportional pump's size; at an eighth the sink read 14% below the source at code 16
-Ncas_dn sink vcasn sink_dac vss nmos_lvt l=20n nfin=192 $ the proportional pump's size; at an eighth the sink read 14% below the source at code 16
+Ncas_up source vcasp source_dac vdd pmos_lvt l=20n nfin=32 $ an eighth of the proportional pump's, so the switched node carries an eighth of its capacitance
+Ncas_dn sink vcasn sink_dac vss nmos_lvt l=20n nfin=24 $ an eighth of the proportional pump's, so the switched node carries an eighth of its capacitance
 
 * steering
 Nsw_up out upb source vdd pmos_lvt l=20n nfin=8 $ an eighth of the proportional pump's, for a unit current of 1.2 uA against 8.2 uA
@@ -255,10 +258,10 @@ Nrep_up1 rep_up_s2 iref rep_up_s1 vdd pmos_lvt l=40n nfin=256 $ 4 units, replica
 Nrep_up2 rep_up_s3 iref rep_up_s2 vdd pmos_lvt l=40n nfin=256 $ 4 units, replica of the source dac
 Nrep_up3 rep_up_drain iref rep_up_s3 vdd pmos_lvt l=40n nfin=256 $ 4 units, replica of the source dac
 Nrep_up_steer rep_source_dac vss rep_up_drain vdd pmos_lvt l=20n nfin=16 $ replica of the bits' series switch
-Nrep_cas_up rep_source vcasp rep_source_dac vdd pmos_lvt l=20n nfin=128 $ the source cascode's density at code 8
+Nrep_cas_up rep_source vcasp rep_source_dac vdd pmos_lvt l=20n nfin=16 $ the source cascode's density at code 8
 Nrep_sw_up rep_mid vss rep_source vdd pmos_lvt l=20n nfin=4 $ the up switch's density at code 8
 Nrep_sw_dn rep_mid vdd rep_sink vss nmos_lvt l=20n nfin=3 $ the dn switch's density at code 8
-Nrep_cas_dn rep_sink vcasn rep_sink_dac vss nmos_lvt l=20n nfin=96 $ the sink cascode's density at code 8
+Nrep_cas_dn rep_sink vcasn rep_sink_dac vss nmos_lvt l=20n nfin=12 $ the sink cascode's density at code 8
 Nrep_dn_steer rep_sink_dac vdd rep_dn_drain vss nmos_lvt l=20n nfin=12 $ replica of the bits' series switch
 Nrep_dn0 rep_dn_s1 nbias vss vss nmos_lvt l=40n nfin=256 $ 4 units, replica of the sink dac
 Nrep_dn1 rep_dn_s2 nbias rep_dn_s1 vss nmos_lvt l=40n nfin=256 $ 4 units, replica of the sink dac
@@ -272,8 +275,8 @@ Ntrim_tail0 trim_tail_s1 iref vdd vdd pmos_lvt l=40n nfin=64 $ 1 unit for the ta
 Ntrim_tail1 trim_tail_s2 iref trim_tail_s1 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
 Ntrim_tail2 trim_tail_s3 iref trim_tail_s2 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
 Ntrim_tail3 trim_tail iref trim_tail_s3 vdd pmos_lvt l=40n nfin=64 $ 1 unit for the tail
-Ntrim_in_replica trim_mirror rep_mid trim_tail vdd pmos_lvt l=40n nfin=16 $ pmos pair, works from vcm - 0.12 V to vcm + 0.12 V at ss_125c
-Ntrim_in_out nbias out trim_tail vdd pmos_lvt l=40n nfin=16 $ pmos pair, works from vcm - 0.12 V to vcm + 0.12 V at ss_125c
+Ntrim_in_replica trim_mirror rep_mid trim_tail vdd pmos_lvt l=40n nfin=64 $ wide pmos pair for a low gate-source voltage, which leaves the tail more room with out at vcm + 0.12 V at ss_m40c
+Ntrim_in_out nbias out trim_tail vdd pmos_lvt l=40n nfin=64 $ wide pmos pair for a low gate-source voltage, which leaves the tail more room with out at vcm + 0.12 V at ss_m40c
 Ntrim_load_mirror trim_mirror trim_mirror vss vss nmos_lvt l=40n nfin=8 $ drain near nbias, as the output side's
 Ntrim_load_out nbias trim_mirror vss vss nmos_lvt l=40n nfin=8 $ drain near nbias, as the output side's
 
@@ -307,6 +310,9 @@ Cw_casn_source_s2 casn_source_s2 vss {0.15f*wire_scale*cfactor}
 Cw_casn_source_s3 casn_source_s3 vss {0.15f*wire_scale*cfactor}
 Cw_casn_diode_s1 casn_diode_s1 vss {0.15f*wire_scale*cfactor}
 Cw_casn_diode_s2 casn_diode_s2 vss {0.15f*wire_scale*cfactor}
+Cw_casn_diode_s3 casn_diode_s3 vss {0.15f*wire_scale*cfactor}
+Cw_casn_diode_s4 casn_diode_s4 vss {0.15f*wire_scale*cfactor}
+Cw_casn_diode_s5 casn_diode_s5 vss {0.15f*wire_scale*cfactor}
 Cw_vcasp vcasp vss {0.15f*wire_scale*cfactor}
 Cw_vcasn vcasn vss {0.15f*wire_scale*cfactor}
 Cw_up0_m_s1 up0_m_s1 vss {0.15f*wire_scale*cfactor}
