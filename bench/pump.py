@@ -29,6 +29,7 @@ STEP_PULSE = 625e-12
 QUIET_CYCLES = 2
 DRIVE_OHMS = 250
 PULSE_STEP = 2e-12
+RESET_CYCLES = 2
 
 SEEDS = tuple(range(8))
 SIGMA_VT = 0.010
@@ -563,22 +564,35 @@ def steering_waves(corner):
     return edges, long_cycle, up, dn
 
 
-def pulse_run(corner, name="pump_pulse", codes=None):
-    """Charge on each output in every reference cycle around one long up pulse, and supply power."""
+def reset_waves(corner, cycles=RESET_CYCLES):
+    """Reference edges and PWL points of up and dn, both high together for the reset pulse only."""
+    edges = [PERIOD * (k + 0.5) for k in range(cycles)]
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, corner.vdd), (edge + RESET, corner.vdd), (edge + RESET + EDGE, 0.0)]
+    return edges, points, list(points)
+
+
+def steering_run(corner, name, codes, up, dn, tstop, cells=None, copies=()):
+    """Transient of the bias and both pumps with out held at vcm and up and dn from PWL points."""
     wire = wire_load(corner)
-    edges, long_cycle, up, dn = steering_waves(corner)
-    tstop = edges[-1] + PERIOD
-    lines = [f"vpump vdd 0 {corner.vdd}", f"vhold hold 0 {corner.vcm}"]
+    lines = list(copies) + [f"vpump vdd 0 {corner.vdd}", f"vhold hold 0 {corner.vcm}"]
     for signal, points, inverse in (("up", up, False), ("upb", up, True), ("dn", dn, False), ("dnb", dn, True)):
         if inverse:
             points = [(t, corner.vdd - v) for t, v in points]
         lines += [f"V{signal}_src {signal}_src 0 {pwl(points)}", f"R{signal}_src {signal}_src {signal} {DRIVE_OHMS}",
                   f"Cw_{signal} {signal} 0 {wire}"]
-    codes = codes or {"int": INT_CODE, "prop": PROP_CODE}
-    lines += pump_block("o", "up upb dn dnb", codes, "hold", wire, f"{corner.vdd}")
+    lines += pump_block("o", "up upb dn dnb", codes, "hold", wire, f"{corner.vdd}", cells)
     lines += [OPTIONS, f".tran {PULSE_STEP:.6g} {tstop:.6g} 0 {PULSE_STEP:.6g}"]
     vectors = [f"i(vm_{pump}_o)" for pump in PUMPS] + ["i(vpump)"]
-    data = run(corner, name, "\n".join(lines), vectors=vectors, tstop=tstop)
+    return run(corner, name, "\n".join(lines), vectors=vectors, tstop=tstop)
+
+
+def pulse_run(corner, name="pump_pulse", codes=None):
+    """Charge on each output in every reference cycle around one long up pulse, and supply power."""
+    edges, long_cycle, up, dn = steering_waves(corner)
+    codes = codes or {"int": INT_CODE, "prop": PROP_CODE}
+    data = steering_run(corner, name, codes, up, dn, edges[-1] + PERIOD)
 
     time = data["time"]
     result = {"cpu_s": data["cpu_s"], "edges": edges, "long": long_cycle}
@@ -587,6 +601,59 @@ def pulse_run(corner, name="pump_pulse", codes=None):
     quiet = cycle_charges(time, -data["i(vpump)"], edges[:QUIET_CYCLES], PERIOD)
     result["power_w"] = float(np.mean(quiet[1:])) / PERIOD * corner.vdd
     return result
+
+
+def seed_resets(corner, pairs, name="pump_reset"):
+    """Net charge on each output in the last of RESET_CYCLES reset-only cycles, at each seed and code pair.
+
+    The seeds draw the same threshold shifts as seed_offsets.
+    """
+    sources = {pump: cell_lines(corner, CELLS[pump]) for pump in PUMPS}
+    edges, up, dn = reset_waves(corner)
+    result = {"cpu_s": 0.0, "int": {}, "prop": {}}
+    for seed in SEEDS:
+        rng = np.random.default_rng(seed)
+        copies = []
+        for pump in PUMPS:
+            copies += mismatched(sources[pump], f"cpump_{pump}_{seed}", rng)
+        cells = {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}
+        for code_int, code_prop in pairs:
+            codes = {"int": code_int, "prop": code_prop}
+            data = steering_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", codes, up, dn,
+                                edges[-1] + PERIOD / 2, cells, copies)
+            result["cpu_s"] += data["cpu_s"]
+            for pump in PUMPS:
+                charges = cycle_charges(data["time"], -data[f"i(vm_{pump}_o)"], edges, PERIOD)
+                result[pump][(seed, codes[pump])] = float(charges[-1])
+    return result
+
+
+def reset_offsets(charges, currents):
+    """Static phase offset in seconds that each reset-only charge implies, charge over the pump's current.
+
+    charges maps (pump, seed, code) to coulombs a cycle, positive into the output; currents maps
+    (pump, code) to the pump's current in amperes. A positive offset is a net up charge, which the
+    loop cancels by leading fb by that time.
+    """
+    if not charges:
+        raise MeasurementError("no reset-only charges to judge")
+    offsets = {}
+    for (pump, seed, code), charge in charges.items():
+        if (pump, code) not in currents:
+            raise MeasurementError(f"no current for the {pump} pump at code {code}")
+        current = currents[(pump, code)]
+        if not (np.isfinite(charge) and np.isfinite(current)):
+            raise MeasurementError(f"the {pump} pump's charge or current at code {code} is not finite")
+        if current <= 0:
+            raise MeasurementError(f"the {pump} pump's current at code {code} is {current:.3g} A, not positive")
+        offsets[(pump, seed, code)] = charge / current
+    return offsets
+
+
+def worst_offset(offsets):
+    """The key and signed value of the offset of largest magnitude."""
+    key, _ = worst_case({key: abs(value) for key, value in offsets.items()})
+    return key, float(offsets[key])
 
 
 def ramp_run(corner, name="pump_ramp"):
@@ -621,6 +688,7 @@ def main():
     seeds = seed_offsets(corner, pairs, window)
     loop = margins(corner, pairs)
     pulses = {pair: pulse_run(corner, f"pump_pulse_{pair[0]}_{pair[1]}", dict(zip(PUMPS, pair))) for pair in pairs}
+    resets = seed_resets(corner, pairs)
     ramp = ramp_run(corner)
 
     grid = np.array(voltages)
@@ -702,12 +770,34 @@ def main():
     figure("net_charge_fc", pulses[middle]["prop"][pulses[middle]["long"] - 1] * 1e15)
     figure("power_mw", pulses[middle]["power_w"] * 1e3)
 
+    # only the integral pump's net charge sets a static phase offset in lock, because the proportional
+    # pump's returns to vcm through R and moves vprop, which the integral path then cancels
+    currents = {}
+    for pair, raw in trimmed.items():
+        middle_current = [abs(np.interp(corner.vcm, window, raw["int"][half])) for half in HALVES]
+        currents[("int", pair[0])] = float(np.mean(middle_current))
+    charges = {("int", seed, code): charge for (seed, code), charge in resets["int"].items()}
+    reset = reset_offsets(charges, currents)
+    note(f"reset-only cycle, up and dn on together for {RESET * 1e12:g} ps, net charge in aC, seeds {SEEDS[0]} "
+         f"to {SEEDS[-1]}, with the integral pump's static offset in ps:")
+    for pump, code in currents:
+        note(f"{pump} code {code} at {currents[(pump, code)] * 1e6:.3f} uA: " + ", ".join(
+            f"seed {seed} {charges[(pump, seed, code)] * 1e18:.2f} aC {reset[(pump, seed, code)] * 1e12:.2f} ps"
+            for seed in SEEDS))
+    for code in PROP_CODES:
+        note(f"prop code {code}: " + ", ".join(f"seed {seed} {resets['prop'][(seed, code)] * 1e18:.2f} aC"
+                                               for seed in SEEDS))
+    (pump, seed, code), value = worst_offset(reset)
+    note(f"largest reset-only offset {value * 1e12:.3f} ps at the {pump} code {code} seed {seed}")
+    figure("reset_offset_ps", abs(value) * 1e12)
+
     note(f"bias start node peaks at {ramp['start_peak_v']:.3f} V during the supply ramp")
     figure("bias_start_mv", max(ramp["start_v"], sweep["start_v"]) * 1e3)
     figure("bias_ua", sweep["bias_a"] * 1e6)
     figure("bias_ramp_ratio", ramp["current_a"] / sweep["bias_a"])
     spent = code_table["cpu_s"] + sweep["cpu_s"] + seeds["cpu_s"] + loop["cpu_s"] + ramp["cpu_s"]
     spent += sum(raw["cpu_s"] for raw in trimmed.values()) + sum(result["cpu_s"] for result in pulses.values())
+    spent += resets["cpu_s"]
     figure("cpu_s", spent)
 
 

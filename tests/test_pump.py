@@ -189,6 +189,59 @@ def test_steering_waves_hold_one_long_up_pulse():
     assert np.count_nonzero((dn_wave > VDD / 2) & (up_wave < VDD / 2)) == 0
 
 
+def test_reset_waves_pulse_up_and_dn_together():
+    edges, up, dn = pump.reset_waves(FakeCorner(), 3)
+    assert up == dn
+    time = np.arange(0, edges[-1] + pump.PERIOD / 2, 1e-12)
+    wave = np.interp(time, *zip(*up))
+    high = np.diff(np.concatenate(([0], (wave > VDD / 2).astype(int), [0])))
+    starts, stops = np.flatnonzero(high > 0) * 1e-12, np.flatnonzero(high < 0) * 1e-12
+    assert starts == pytest.approx(np.array(edges) + pump.EDGE / 2, abs=2e-12)
+    assert stops - starts == pytest.approx(np.full(3, pump.RESET), abs=2e-12)
+    # each cycle's window lies inside the record and holds its own pulse only
+    assert edges[0] - pump.PERIOD / 2 >= 0
+    assert np.diff(edges) == pytest.approx(np.full(2, pump.PERIOD))
+
+
+# offset implied by the reset-only charge
+
+def test_reset_offsets_known_answer_and_sign():
+    # 29 aC at 3.7 uA is 7.84 ps; a net dn charge gives a negative offset
+    charges = {("int", 0, 3): 29e-18, ("int", 1, 3): -14.5e-18, ("prop", 0, 10): 41e-18}
+    currents = {("int", 3): 3.7e-6, ("prop", 10): 82e-6}
+    offsets = pump.reset_offsets(charges, currents)
+    assert offsets[("int", 0, 3)] == pytest.approx(7.838e-12, rel=1e-3)
+    assert offsets[("int", 1, 3)] == pytest.approx(-3.919e-12, rel=1e-3)
+    assert offsets[("prop", 0, 10)] == pytest.approx(0.5e-12, rel=1e-3)
+
+
+def test_worst_offset_takes_the_largest_magnitude_in_both_orders():
+    small, large = (("int", 0, 3), 2.1e-12), (("int", 5, 3), -2.6e-12)
+    for offsets in (dict([small, large]), dict([large, small])):
+        assert pump.worst_offset(offsets) == (("int", 5, 3), -2.6e-12)
+    for offsets in ({("int", 0, 3): 2.6e-12, ("int", 5, 3): -2.1e-12}, {("int", 5, 3): -2.1e-12, ("int", 0, 3): 2.6e-12}):
+        assert pump.worst_offset(offsets) == (("int", 0, 3), 2.6e-12)
+
+
+@pytest.mark.parametrize("charges, currents", [
+    ({}, {("int", 3): 3.7e-6}),
+    ({("int", 0, 3): 29e-18}, {}),
+    ({("int", 0, 3): 29e-18}, {("int", 7): 8.6e-6}),
+    ({("int", 0, 3): 29e-18}, {("prop", 3): 3.7e-6}),
+    ({("int", 0, 3): np.nan}, {("int", 3): 3.7e-6}),
+    ({("int", 0, 3): 29e-18}, {("int", 3): 0.0}),
+    ({("int", 0, 3): 29e-18}, {("int", 3): -3.7e-6}),
+])
+def test_reset_offsets_reject_missing_or_garbled_input(charges, currents):
+    with pytest.raises(MeasurementError):
+        pump.reset_offsets(charges, currents)
+
+
+def test_worst_offset_needs_an_offset():
+    with pytest.raises(MeasurementError):
+        pump.worst_offset({})
+
+
 # idle current
 
 def idle_sweep(slope=2e-6, offset=-0.5e-6):
