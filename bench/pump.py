@@ -573,8 +573,11 @@ def reset_waves(corner, cycles=RESET_CYCLES):
     return edges, points, list(points)
 
 
-def steering_run(corner, name, codes, up, dn, tstop, cells=None, copies=()):
-    """Transient of the bias and both pumps with out held at vcm and up and dn from PWL points."""
+def steering_run(corner, name, codes, up, dn, tstop, cells=None, copies=(), options=(OPTIONS,)):
+    """Transient of the bias and both pumps with out held at vcm and up and dn from PWL points.
+
+    Each line of options is tried in turn until one runs through.
+    """
     wire = wire_load(corner)
     lines = list(copies) + [f"vpump vdd 0 {corner.vdd}", f"vhold hold 0 {corner.vcm}"]
     for signal, points, inverse in (("up", up, False), ("upb", up, True), ("dn", dn, False), ("dnb", dn, True)):
@@ -583,9 +586,9 @@ def steering_run(corner, name, codes, up, dn, tstop, cells=None, copies=()):
         lines += [f"V{signal}_src {signal}_src 0 {pwl(points)}", f"R{signal}_src {signal}_src {signal} {DRIVE_OHMS}",
                   f"Cw_{signal} {signal} 0 {wire}"]
     lines += pump_block("o", "up upb dn dnb", codes, "hold", wire, f"{corner.vdd}", cells)
-    lines += [OPTIONS, f".tran {PULSE_STEP:.6g} {tstop:.6g} 0 {PULSE_STEP:.6g}"]
+    body = "\n".join(lines + [f".tran {PULSE_STEP:.6g} {tstop:.6g} 0 {PULSE_STEP:.6g}"])
     vectors = [f"i(vm_{pump}_o)" for pump in PUMPS] + ["i(vpump)"]
-    return run(corner, name, "\n".join(lines), vectors=vectors, tstop=tstop)
+    return run_options(corner, name, body, options, vectors=vectors, tstop=tstop)
 
 
 def pulse_run(corner, name="pump_pulse", codes=None):
@@ -620,7 +623,7 @@ def seed_resets(corner, pairs, name="pump_reset"):
         for code_int, code_prop in pairs:
             codes = {"int": code_int, "prop": code_prop}
             data = steering_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", codes, up, dn,
-                                edges[-1] + PERIOD / 2, cells, copies)
+                                edges[-1] + PERIOD / 2, cells, copies, (OPTIONS,) + RETRY_OPTIONS)
             result["cpu_s"] += data["cpu_s"]
             for pump in PUMPS:
                 charges = cycle_charges(data["time"], -data[f"i(vm_{pump}_o)"], edges, PERIOD)
