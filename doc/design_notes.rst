@@ -1408,3 +1408,39 @@ Ten-cycle run out of lock before its step
    (0.903, 0.975, 0.959), the counts (16 in every period) and the power are unchanged. The relock
    adds 2.5 ns to the transistor run (918 against 891 CPU s at tt_25c, 793 against 754 at ss_125c,
    1101 against 1112 at ff_m40c, on a loaded machine).
+
+Integral pump's cascodes at an eighth
+   The integral pump's switched source node carried 7.3 fF, nearly all of it a cascode sized for the
+   proportional pump, so about 5.2 aC per mV of dummy offset reached vint every cycle at code 3. A first
+   try at an eighth, before the sink trim loops, left the cascode bias as it was, and the denser
+   cascodes took about 75 mV of the DACs' drain voltage (the sink DAC fell to 75 mV at code 16). The
+   cascodes are now 32 and 24 fins, and so are their replicas in the reference diode (8 fins) and the
+   sink diode (6 fins). The vcasn diode is six one-fin devices in series instead of three, which
+   raises vcasn by 50 mV, and the vcasp sink that mirrors it lowers vcasp by 55 mV, so both DACs get
+   their room back. The sink copy's cascode is 4 fins, because at 2 fins it lifted the copy's drain
+   57 mV above the source DAC's and the trim replica sat 9 mV from out. pump_source_sink reads 0.27,
+   0.77 and 0.12% and pump_after_pulse 0.011, 0.013 and 0.011 fC at tt_25c, ss_125c and ff_m40c. The
+   integral pump's worst dummy offset fell to 1.90, 2.41 and 1.84 mV, and the proportional pump's
+   3.23, 3.27 and 3.16 mV at code 10 now set pump_dummy_offset (pump bench by signoff sim at each
+   corner, schematic). The three added devices moved every later seeded draw, so part of the change is
+   a different set of samples.
+
+Net charge of a reset-only cycle
+   The pump bench drives up and dn high together for a 40 ps pulse in each cycle, with out at vcm and
+   the seeded threshold shifts of the dummy offset runs, and reads the net charge of the second cycle.
+   The integral pump's charge over its current is the static phase offset that the loop takes to
+   cancel it, and pump_reset_offset holds the worst seed to 3 ps. Before the cascodes moved to an
+   eighth the worst read 6.23 ps at ff_m40c (code 3, 30.5 aC). It now reads 2.34, 2.25 and 2.27 ps at
+   tt_25c, ss_125c and ff_m40c, always at integral code 12 and seed 0 (-34.7, -27.8 and -44.1 aC), and
+   -2.81 ps at ss_m40c (pump bench functions run from a script at that corner). Code 12's spread is
+   about the same as before the change, and its source has not been found. The proportional pump's net
+   charge returns to vcm through R and sets no phase offset, so it is printed and not judged.
+
+Sink trim amplifier at ss_m40c
+   With out at vhi at ss_m40c only 0.2125 V lies between out and vdd, and the 16-fin pmos pair took
+   about 0.2 V of it, so the four-device tail sat at 9.5 mV in triode with a third of its current and
+   the replica sat 3.6 mV from out. A shorter tail stack (2.95 mV) or one longer tail device (3.41 mV)
+   barely changed this, because the pair's gate-source voltage and not the tail's saturation voltage
+   takes the room. The pair is now 64 fins in both pumps. The integral tail keeps 0.65 of its 0.97 uA
+   at vhi and its replica sits 1.75 mV from out. The proportional tail still falls to 1.43 of 6.2 uA
+   there, and its replica stays within 0.7 mV of out (DC sweeps of the bias and both pumps at ss_m40c).
