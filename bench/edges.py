@@ -128,15 +128,15 @@ def pfd_lines(corner):
         f"Vpfd vdd_pfd 0 {corner.vdd}",
         f"Vpump vdd_pump 0 {corner.vdd}",
         f"Ven en 0 {corner.vdd}",
-        "Xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd",
-        *[f"Cw_{net} {net} 0 {pfd.WIRE}" for net in ("ref", "fb", "en", "up", "upb", "dn", "dnb")],
+        f"Xpfd ref fb en {' '.join(pfd.LINES + pfd.INT_LINES)} vdd_pfd 0 pfd",
+        *[f"Cw_{net} {net} 0 {pfd.WIRE}" for net in ("ref", "fb", "en", *pfd.LINES, *pfd.INT_LINES)],
         *pfd.control_lines(corner.vdd),
         pfd.static_line("up_off", 0.0),
         pfd.static_line("upb_off", corner.vdd),
         pfd.static_line("dn_off", 0.0),
         pfd.static_line("dnb_off", corner.vdd),
-        *pfd.pump_copy("u", "up", "upb", "dn_off", "dnb_off"),
-        *pfd.pump_copy("d", "up_off", "upb_off", "dn", "dnb"),
+        *pfd.pump_copy("u", ("up", "upb", "dn_off", "dnb_off"), ("up_int", "upb_int", "dn_off", "dnb_off")),
+        *pfd.pump_copy("d", ("up_off", "upb_off", "dn", "dnb"), ("up_off", "upb_off", "dn_int", "dnb_int")),
     ]
     return lines
 

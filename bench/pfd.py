@@ -24,6 +24,7 @@ WORKERS = 3
 PUMPS = ("int", "prop")
 HALVES = ("up", "dn")
 LINES = ("up", "upb", "dn", "dnb")
+INT_LINES = tuple(f"{line}_int" for line in LINES)
 WIRE = "{0.15f*wire_scale*cfactor}"
 
 # charge of a pulse is taken from just before the earlier edge to after the pump's tail has settled
@@ -109,12 +110,13 @@ def control_lines(vdd, icode=INT_CODE, pcode=PROP_CODE):
     return lines
 
 
-def pump_copy(tag, up, upb, dn, dnb, vint="{vdd/2}", vprop="{vdd/2}"):
-    """Bias and both pumps as in the analog top, on one set of steering lines, outputs held at vint and vprop."""
+def pump_copy(tag, prop_lines, int_lines, vint="{vdd/2}", vprop="{vdd/2}"):
+    """Bias and both pumps as in the analog top, each on its own up, upb, dn and dnb, outputs held at vint and vprop."""
     lines = [f"Xbias_{tag} bias_en iref_i_{tag} iref_p_{tag} vdd_pump 0 bias"]
-    for pump, cal, level, cell in (("int", "i", vint, "cpump_int"), ("prop", "p", vprop, "cpump")):
+    for pump, cal, level, cell, steering in (("int", "i", vint, "cpump_int", int_lines),
+                                             ("prop", "p", vprop, "cpump", prop_lines)):
         codes = " ".join(f"{pump[0]}code{k}" for k in range(5))
-        lines += [f"Xpump_{pump}_{tag} {up} {upb} {dn} {dnb} cal_up_{cal} cal_dn_{cal} {codes} "
+        lines += [f"Xpump_{pump}_{tag} {' '.join(steering)} cal_up_{cal} cal_dn_{cal} {codes} "
                   f"iref_{cal}_{tag} out_{pump}_{tag} vdd_pump 0 {cell}",
                   f"Vout_{pump}_{tag} hold_{pump}_{tag} 0 {level}",
                   f"Rout_{pump}_{tag} hold_{pump}_{tag} out_{pump}_{tag} {HOLD:g}",
@@ -140,8 +142,8 @@ def detector(corner, cycles):
         "Xfb_driver 0 vdd_bench fb_source fb INVx2_ASAP7_75t_L",
         "Xen_driver 0 vdd_bench en_source en INVx2_ASAP7_75t_L",
         "",
-        "Xpfd ref fb en up upb dn dnb vdd_pfd 0 pfd",
-        *[f"Cw_{net} {net} 0 {WIRE}" for net in ("ref", "fb", "en", "up", "upb", "dn", "dnb")],
+        f"Xpfd ref fb en {' '.join(LINES + INT_LINES)} vdd_pfd 0 pfd",
+        *[f"Cw_{net} {net} 0 {WIRE}" for net in ("ref", "fb", "en", *LINES, *INT_LINES)],
     ]
 
 
@@ -170,10 +172,10 @@ def circuit(corner, cycles, icode=INT_CODE, pcode=PROP_CODE):
         # each half drives its own copy of the pumps, so that its current is read alone; every
         # PFD output still carries the gates of both pumps, as in the analog top
         "* pumps on up and upb",
-        *pump_copy("u", "up", "upb", "dn_off", "dnb_off"),
+        *pump_copy("u", ("up", "upb", "dn_off", "dnb_off"), ("up_int", "upb_int", "dn_off", "dnb_off")),
         "",
         "* pumps on dn and dnb",
-        *pump_copy("d", "up_off", "upb_off", "dn", "dnb"),
+        *pump_copy("d", ("up_off", "upb_off", "dn", "dnb"), ("up_off", "upb_off", "dn_int", "dnb_int")),
         "",
         ".save all " + " ".join(branch_vectors().values()),
         OPTIONS,
@@ -188,8 +190,8 @@ def load_circuit(corner, toggles):
     Lines switch in complementary pairs, as the PFD drives them, at the given times.
     """
     lines = [f"Vpump vdd_pump 0 {corner.vdd}"]
-    for line in LINES:
-        rest = 0.0 if line in ("up", "dn") else corner.vdd
+    for line in LINES + INT_LINES:
+        rest = 0.0 if line.split("_")[0] in ("up", "dn") else corner.vdd
         points = [(0.0, rest)]
         for time, half in toggles:
             if line.startswith(half):
@@ -198,7 +200,7 @@ def load_circuit(corner, toggles):
         text = " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
         lines += [f"V{line}_src {line}_src 0 pwl({text})", f"R{line}_src {line}_src {line} 1k",
                   f"Cw_{line} {line} 0 {WIRE}"]
-    lines += [*control_lines(corner.vdd), *pump_copy("l", *LINES), OPTIONS,
+    lines += [*control_lines(corner.vdd), *pump_copy("l", LINES, INT_LINES), OPTIONS,
               f".tran 1p {toggles[-1][0] + 2 * TAIL:.6e} 0 {STEP:.3g}"]
     return "\n".join(lines)
 
@@ -448,7 +450,7 @@ def slope_circuit(corner, cycles, icode, pcode, vint, vprop, step=SLOPE_STEP):
         *control_lines(corner.vdd, icode, pcode),
         "",
         "* pumps",
-        *pump_copy("s", *LINES, vint=f"{vint:.6g}", vprop=f"{vprop:.6g}"),
+        *pump_copy("s", LINES, INT_LINES, vint=f"{vint:.6g}", vprop=f"{vprop:.6g}"),
         "",
         OPTIONS,
         f".tran 1p {START + len(cycles) * PERIOD:.6e} 0 {step:.3g}",
@@ -553,11 +555,11 @@ def line_load(time, current, toggles, vdd):
 def loads(corner):
     """Charge drawn by each steering line over a full swing, against vdd, in farads."""
     toggles = [(0.3e-9, "up"), (0.3e-9 + 2 * TAIL, "up"), (0.3e-9 + 4 * TAIL, "dn"), (0.3e-9 + 6 * TAIL, "dn")]
-    vectors = [f"i(v{line}_src)" for line in LINES]
+    vectors = [f"i(v{line}_src)" for line in LINES + INT_LINES]
     waves = run_held(corner, "pfd_load", load_circuit(corner, toggles), vectors=vectors,
                      tstop=toggles[-1][0] + 2 * TAIL)
     result = {}
-    for line in LINES:
+    for line in LINES + INT_LINES:
         times = [when for when, half in toggles if line.startswith(half)]
         result[line] = line_load(waves["time"], waves[f"i(v{line}_src)"], times, corner.vdd)
     return result, waves["cpu_s"]
@@ -568,7 +570,7 @@ def measure(corner, icode, pcode):
     cycles = schedule()
     tstop = START + len(cycles) * PERIOD
     branches = branch_vectors()
-    vectors = ["v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(vpfd)"]
+    vectors = [f"v({line})" for line in LINES + INT_LINES] + ["i(vpfd)"]
     vectors += [f"i(vout_{pump}_{tag})" for tag in "ud" for pump in PUMPS]
     vectors += list(branches.values())
     waves = run_held(corner, f"pfd_{icode}_{pcode}", circuit(corner, cycles, icode, pcode), vectors=vectors,
@@ -587,7 +589,7 @@ def measure(corner, icode, pcode):
     half_widths = {name: [] for name in full}
     for k in aligned:
         window, quiet = windows(k, 0.0)
-        for line in LINES:
+        for line in LINES + INT_LINES:
             edges[line] = max(edges.get(line, 0.0),
                               transition_time(time, waves[f"v({line})"], 0.0, corner.vdd, *window))
         for name in full:
@@ -649,7 +651,7 @@ def main():
                 results.append((icode, pcode, rows, full, half_widths, values, sweep))
                 cpu += pulse_cpu + sweep["cpu_s"]
                 power.append(watts)
-                for line in LINES:
+                for line in LINES + INT_LINES:
                     edges[line] = max(edges.get(line, 0.0), edge[line])
     except (SimulationError, MeasurementError) as error:
         print(str(error).replace("=", " "), file=sys.stderr)
@@ -657,10 +659,12 @@ def main():
     note("pulse widths are charge over the DC current of the half, net widths charge over the mean of both")
     for result in results:
         report_codes(*result)
-    for line in LINES:
+    for line in LINES + INT_LINES:
         figure(f"load_{line}_ff", load[line] * 1e15)
+    note("each edge figure is the proportional pump's line, then the integral pump's")
     for line in LINES:
         figure(f"edge_{line}_ps", edges[line] * 1e12)
+        figure(f"edge_{line}_ps", edges[f"{line}_int"] * 1e12)
     figure("power_uw", max(power) * 1e6)
     figure("cpu_s", cpu)
     return 0

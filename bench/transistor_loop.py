@@ -242,7 +242,7 @@ def core_blocks(clock):
     codes_i = " ".join(f"icode{i}" for i in range(5))
     codes_p = " ".join(f"pcode{i}" for i in range(5))
     return "\n".join([
-        f"Xpump_int up upb dn dnb cal_up_i cal_dn_i {codes_i} iref_i vint vdd_ip 0 cpump_int",
+        f"Xpump_int up_int upb_int dn_int dnb_int cal_up_i cal_dn_i {codes_i} iref_i vint vdd_ip 0 cpump_int",
         f"Xpump_prop up upb dn dnb cal_up_p cal_dn_p {codes_p} iref_p vprop vdd_ip 0 cpump",
         "Xbias vdd_ip iref_i iref_p vdd_ip 0 bias",
         "Xlpf vint vprop hold0 hold1 vlo vhi vdd_ip 0 lpf",
@@ -261,7 +261,7 @@ def operating_point(corner, preset):
     body = f"""
 Vsupply vdd_ip 0 {{vdd}}
 {static_controls(controls)}
-Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
+Xpfd ref fb pfd_en up upb dn dnb up_int upb_int dn_int dnb_int vdd_ip 0 pfd
 {core_blocks("ref")}
 Vhold_int vint 0 {preset['vint']:.6f}
 Vhold_prop vprop 0 {preset['vprop']:.6f}
@@ -276,7 +276,7 @@ Vhold_prop vprop 0 {preset['vprop']:.6f}
             note(f"held operating point: none with '{options}', tried again with '{HELD_OPTIONS[number + 1]}'"
                  .replace("=", " "))
     blocks = ("xpfd.", "xpump_int.", "xpump_prop.", "xbias.", "xlpf.", "xvmon.")
-    nets = ("up", "upb", "dn", "dnb", "iref_i", "iref_p", "vlo", "vhi")
+    nets = ("up", "upb", "dn", "dnb", "up_int", "upb_int", "dn_int", "dnb_int", "iref_i", "iref_p", "vlo", "vhi")
     settings, voltages = [], {}
     for line in result["log"].splitlines():
         match = re.fullmatch(r"\s*([\w.#]+) = ([-+0-9.eE]+)\s*", line)
@@ -615,7 +615,8 @@ def settling_deck(corner, blocks, preset, tstop, step, method="trap"):
     frequency = (f"({pwl_function('vint', tables['vint'], tables['f_int'])} + "
                  f"{pwl_function('vprop', tables['vprop'], tables['f_prop'])})")
     varactors = "\n".join(f"Cvaractor_{node} {node} 0 Q='{pwl_function(node, *loads[node])}'" for node in loads)
-    nets = ["up", "upb", "dn", "dnb", "iref_i", "iref_p", "vint", "vprop", "vlo", "vhi", "fb", "ref"]
+    nets = ["up", "upb", "dn", "dnb", "up_int", "upb_int", "dn_int", "dnb_int", "iref_i", "iref_p", "vint", "vprop",
+            "vlo", "vhi", "fb", "ref"]
     rest = "\n".join(".ic " + setting.replace("v(xdut.", "v(", 1) for setting in preset["rest"])
     shift = blocks.divider.delay / T_REF
     return f"""
@@ -623,7 +624,7 @@ Vsupply vdd_ip 0 {{vdd}}
 Vbench vdd_bench 0 {{vdd}}
 {stepped_sources(corner.vdd, tstop)}
 {static_controls(filter_controls(preset))}
-Xpfd ref fb pfd_en up upb dn dnb vdd_ip 0 pfd
+Xpfd ref fb pfd_en up upb dn dnb up_int upb_int dn_int dnb_int vdd_ip 0 pfd
 {core_blocks("ref")}
 {chr(10).join(wire(net) for net in nets)}
 Xlow_load 0 vdd_bench low low_n INVx2_ASAP7_75t_L

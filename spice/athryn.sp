@@ -3,8 +3,8 @@
 + cal_up_p cal_dn_p vint_low vint_high vdd vss
 
 * phase detector and pumps
-Xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
-Xpump_int up upb dn dnb cal_up_i cal_dn_i icode0 icode1 icode2 icode3 icode4 iref_i vint vdd vss cpump_int
+Xpfd ref fb pfd_en up upb dn dnb up_int upb_int dn_int dnb_int vdd vss pfd
+Xpump_int up_int upb_int dn_int dnb_int cal_up_i cal_dn_i icode0 icode1 icode2 icode3 icode4 iref_i vint vdd vss cpump_int
 Xpump_prop up upb dn dnb cal_up_p cal_dn_p pcode0 pcode1 pcode2 pcode3 pcode4 iref_p vprop vdd vss cpump
 Xbias vdd iref_i iref_p vdd vss bias
 
@@ -23,6 +23,10 @@ Cw_up up vss {0.15f*wire_scale*cfactor}
 Cw_upb upb vss {0.15f*wire_scale*cfactor}
 Cw_dn dn vss {0.15f*wire_scale*cfactor}
 Cw_dnb dnb vss {0.15f*wire_scale*cfactor}
+Cw_up_int up_int vss {0.15f*wire_scale*cfactor}
+Cw_upb_int upb_int vss {0.15f*wire_scale*cfactor}
+Cw_dn_int dn_int vss {0.15f*wire_scale*cfactor}
+Cw_dnb_int dnb_int vss {0.15f*wire_scale*cfactor}
 Cw_iref_i iref_i vss {0.15f*wire_scale*cfactor}
 Cw_iref_p iref_p vss {0.15f*wire_scale*cfactor}
 Cw_vint vint vss {0.15f*wire_scale*cfactor}

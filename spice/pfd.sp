@@ -1,6 +1,6 @@
 * pfd
 
-.subckt pfd ref fb en up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb up_int upb_int dn_int dnb_int vdd vss
 
 * ref flop
 Nps1_up_a s1_up s4_up vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: internal node, one gate load
@@ -77,7 +77,7 @@ Nnenable_b reset_en_m1 en vss vss nmos_lvt l=20n nfin=3 $ 3 fins: two in series,
 Nprb rb reset_en vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
 Nnrb rb reset_en vss vss nmos_lvt l=20n nfin=5 $ 5 fins: rb drives six gates
 
-* up drivers
+* proportional pump up drivers
 * the pmos steering pairs hand over near the low rail, so up and upb fall faster than they rise and
 * cross below vdd/2; the dn pair hands over near the high rail and its lines rise faster
 Npup_pre up_n q_up vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
@@ -95,7 +95,7 @@ Nnup_keep upb up vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair 
 Npupb_keep up upb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nnupb_keep up upb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 
-* dn drivers
+* proportional pump dn drivers
 Npdn_pre dn_n q_dn vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
 Nndn_pre dn_n q_dn vss vss nmos_lvt l=20n nfin=4 $ 4 fins: same on both flops, so q_up and q_dn carry equal loads
 Nndn_pass dn_pass vdd dn_n vss nmos_lvt l=20n nfin=5 $ 5 fins: pass gate matches the middle inverter
@@ -111,13 +111,47 @@ Nndn_keep dnb dn vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair 
 Npdnb_keep dn dnb vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 Nndnb_keep dn dnb vss vss nmos_lvt l=20n nfin=1 $ 1 fin: weak cross-coupled pair aligns the crossings
 
-* dummy loads
+* integral pump up drivers
+* the integral pump's switches are an eighth of the proportional pump's, so its lines get their own
+* drivers. Unlike the proportional drivers these are not skewed: at 3.7 uA the integral pump's pulses
+* follow the skew, and equal edges keep its up and dn pulses within 5 ps over the trimmed codes.
+Nnup_int_pass up_int_pass vdd up_n vss nmos_lvt l=20n nfin=1 $ 1 fin: pass gate matches the middle inverter
+Npup_int_pass up_int_pass vss up_n vdd pmos_lvt l=20n nfin=1 $ 1 fin: pass gate matches the middle inverter
+Npup_int_mid up_int_mid up_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: fanout of four into the output inverter
+Nnup_int_mid up_int_mid up_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: fanout of four into the output inverter
+Npup_int_out up_int up_int_pass vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: 12 pump gate fins, an eighth of up's
+Nnup_int_out up_int up_int_pass vss vss nmos_lvt l=20n nfin=2 $ 2 fins: equal edges, see above
+Npupb_int_out upb_int up_int_mid vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: same as up_int, whose load upb_int's dummy gate matches
+Nnupb_int_out upb_int up_int_mid vss vss nmos_lvt l=20n nfin=2 $ 2 fins: same as up_int, whose load upb_int's dummy gate matches
+
+* integral pump dn drivers
+Nndn_int_pass dn_int_pass vdd dn_n vss nmos_lvt l=20n nfin=1 $ 1 fin: pass gate matches the middle inverter
+Npdn_int_pass dn_int_pass vss dn_n vdd pmos_lvt l=20n nfin=1 $ 1 fin: pass gate matches the middle inverter
+Npdn_int_mid dn_int_mid dn_n vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: fanout of four into the output inverter
+Nndn_int_mid dn_int_mid dn_n vss vss nmos_lvt l=20n nfin=1 $ 1 fin: fanout of four into the output inverter
+Npdn_int_out dn_int dn_int_pass vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: equal edges, see above
+Nndn_int_out dn_int dn_int_pass vss vss nmos_lvt l=20n nfin=2 $ 2 fins: 9 pump gate fins, an eighth of dnb's
+Npdnb_int_out dnb_int dn_int_mid vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: same as dn_int, whose load dn_int's dummy gate matches
+Nndnb_int_out dnb_int dn_int_mid vss vss nmos_lvt l=20n nfin=2 $ 2 fins: same as dn_int, whose load dn_int's dummy gate matches
+
+* dummy gates
 * each pump loads up with its idle and cancellation gates but upb with its switch alone, and dnb with
-* its idle and cancellation gates but dn with its switch alone; these capacitors carry the charge of
-* both pumps' cancellation gates over a full swing. Dummy gates in their place left the transient's
-* operating point singular at ff_m40c, so metal capacitors are used.
-Cload_upb upb vss {1.7f*cfactor}
-Cload_dn dn vss {1.3f*cfactor}
+* its idle and cancellation gates but dn with its switch alone; a copy of the cancellation device on
+* the lighter line evens each pair. Its source and drain sit on a bias near vcm, as the cancellation
+* device's sit on the pump output, because dummy gates with source and drain on a rail took the wrong
+* charge and left the operating point singular at ff_m40c.
+Nup_dummy dummy upb dummy vdd pmos_lvt l=20n nfin=32 $ the proportional pump's up cancellation device
+Ndn_dummy dummy dn dummy vss nmos_lvt l=20n nfin=24 $ the proportional pump's dn cancellation device
+Nup_int_dummy dummy upb_int dummy vdd pmos_lvt l=20n nfin=4 $ the integral pump's up cancellation device
+Ndn_int_dummy dummy dn_int dummy vss nmos_lvt l=20n nfin=3 $ the integral pump's dn cancellation device
+
+* dummy bias
+* two diode stacks in weak inversion set the node near vdd/2 at a few nA
+Nbias_p_a bias_p bias_p vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin, long: weak inversion for a few nA
+Nbias_p_b dummy dummy bias_p vdd pmos_lvt l=40n nfin=1 $ 1 fin, long: weak inversion for a few nA
+Nbias_n_a dummy dummy bias_n vss nmos_lvt l=40n nfin=1 $ 1 fin, long: weak inversion for a few nA
+Nbias_n_b bias_n bias_n vss vss nmos_lvt l=40n nfin=1 $ 1 fin, long: weak inversion for a few nA
+Cdummy_hold dummy vss {20f*cfactor} $ ten times the dummy gates, holds the bias within tens of mV over an edge
 
 * wire loads
 Cs1_up_m1 s1_up_m1 vss {0.15f*wire_scale*cfactor}
@@ -160,5 +194,12 @@ Cup_pass up_pass vss {0.15f*wire_scale*cfactor}
 Cdn_n dn_n vss {0.15f*wire_scale*cfactor}
 Cdn_mid dn_mid vss {0.15f*wire_scale*cfactor}
 Cdn_pass dn_pass vss {0.15f*wire_scale*cfactor}
+Cup_int_mid up_int_mid vss {0.15f*wire_scale*cfactor}
+Cup_int_pass up_int_pass vss {0.15f*wire_scale*cfactor}
+Cdn_int_mid dn_int_mid vss {0.15f*wire_scale*cfactor}
+Cdn_int_pass dn_int_pass vss {0.15f*wire_scale*cfactor}
+Cbias_p bias_p vss {0.15f*wire_scale*cfactor}
+Cbias_n bias_n vss {0.15f*wire_scale*cfactor}
+Cdummy dummy vss {0.15f*wire_scale*cfactor}
 
 .ends pfd

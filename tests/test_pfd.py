@@ -440,8 +440,10 @@ def test_run_held_raises_other_failures_at_once(monkeypatch, tmp_path):
 
 
 def test_pump_copy_puts_each_pump_on_its_own_cell():
-    lines = pfd.pump_copy("s", "up", "upb", "dn", "dnb", vint="0.3", vprop="0.4")
+    lines = pfd.pump_copy("s", ("up", "upb", "dn", "dnb"), ("up_i", "upb_i", "dn_i", "dnb_i"), vint="0.3", vprop="0.4")
     cells = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("X")}
     assert cells == {"Xbias_s": "bias", "Xpump_int_s": "cpump_int", "Xpump_prop_s": "cpump"}
+    steering = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("Xpump")}
+    assert steering == {"Xpump_int_s": ["up_i", "upb_i", "dn_i", "dnb_i"], "Xpump_prop_s": ["up", "upb", "dn", "dnb"]}
     holds = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("Vout")}
     assert holds == {"Vout_int_s": "0.3", "Vout_prop_s": "0.4"}
