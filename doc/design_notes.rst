@@ -1444,3 +1444,33 @@ Sink trim amplifier at ss_m40c
    takes the room. The pair is now 64 fins in both pumps. The integral tail keeps 0.65 of its 0.97 uA
    at vhi and its replica sits 1.75 mV from out. The proportional tail still falls to 1.43 of 6.2 uA
    there, and its replica stays within 0.7 mV of out (DC sweeps of the bias and both pumps at ss_m40c).
+
+PFD drivers of the integral pump
+   Cload_upb (1.7 fF) and Cload_dn (1.3 fF) were sized when both pumps were cpump cells, for 64 pmos
+   and 48 nmos cancellation fins. With cpump_int the gate load on up exceeded upb's by 36 pmos fins and
+   on dnb exceeded dn's by 27 nmos fins, so upb and dn carried 0.6 to 0.7 fF too much, and the
+   capacitors scaled with cfactor where gates do not. The PFD now has four more outputs, up_int,
+   upb_int, dn_int and dnb_int, which only the integral pump loads. They are driven from up_n and dn_n
+   through a 1-fin pass gate and a 1-fin middle inverter into 2-fin output inverters. The capacitors
+   are replaced by dummy gates, each a copy of its pump's cancellation device on the lighter line (32
+   pmos fins on upb, 24 nmos on dn, 4 pmos on upb_int, 3 nmos on dn_int). Their sources and drains sit
+   on a node that two diode stacks in weak inversion hold near vdd/2 (0.352 V at tt_25c), with 20 fF to
+   hold it over the edges. The PFD draws 57 nA at rest at tt_25c.
+
+Integral driver skew
+   At integral code 3 the pump carries 3.7 uA, and its pulses follow the skew of its own drivers. With
+   drivers skewed as the proportional ones are, the integral up and dn pulses read 29.5 and 38.2 ps at
+   code 3 at tt_25c. Equal 1-fin drivers gave 33.2 and 34.5 ps and the reverse skew 34.8 and 31.8 ps.
+   The integral pairs' complement at code 3 was best with the skewed drivers (-13.3 ps) and grew with
+   every other sizing tried, to between -14.0 and -17.8 ps (the bench's measure deck on five cycles,
+   run from a script). Equal 2-fin drivers are kept, because they halve the spread of the integral
+   difference over the codes and move the integral net width at zero error at code 3 from -7.97 to
+   -1.02 ps. Against the fourth attempt, the worst pulse difference went from 7.36, 6.32 and 8.11 ps to
+   4.35, 7.73 and 3.08 ps at tt_25c, ss_125c and ff_m40c, the complement from 12.42, 14.18 and 9.94 ps
+   to 14.7, 19.08 and 11.5 ps, and the largest slope from 1.345, 1.227 and 1.359 to 1.347, 1.292 and
+   1.394 (pfd bench by signoff sim at each corner, schematic, with the integral pump's cascodes before
+   they moved to an eighth). Every other PFD row stays met, with the slowest edge at 11.5 ps (up_int at
+   ss_125c). The integral pairs' complement falls with code (14.7, 11.7 and 11.1 ps at tt_25c), which
+   points at the charge that the pair's source node exchanges at each handover and recovers at 3.7 to
+   15 uA, and not at the PFD's edges. pfd_pulse_difference, pfd_complement and pfd_gain_max carry
+   their five attempts as out_of_reach in signoff/athryn.toml and stay in signoff/pending.
