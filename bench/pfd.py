@@ -1,4 +1,5 @@
 import concurrent.futures
+import os
 import re
 import sys
 
@@ -20,7 +21,7 @@ STEP = 2e-12
 # ends and middle of the codes that the trim chooses, integral and proportional
 CODES = ((3, 10), (7, 16), (12, 21))
 # the runs of the code pairs go side by side, so that the bench keeps well inside its time-out
-WORKERS = 3
+WORKERS = int(os.environ.get("PFD_WORKERS", "3"))
 PUMPS = ("int", "prop")
 HALVES = ("up", "dn")
 LINES = ("up", "upb", "dn", "dnb")
@@ -47,9 +48,13 @@ HOLD = 100.0
 # the gain run offsets ref against fb over +-10 ps with signs alternating, so that a slow drift of the
 # pumps reads as scatter rather than as slope, and averages two cycles an offset
 SLOPE_OFFSETS = (0.0, 5e-12, -5e-12, 10e-12, -10e-12)
-SLOPE_REPEATS = 2
 SLOPE_WARM = 2
 SLOPE_STEP = 2e-12
+
+# a cycle's net width repeats within 0.003 ps, so each offset is read once; over these five points
+# that leaves the local slope within about 0.001
+LOCAL_OFFSETS = (0.0, 1.5e-12, -1.5e-12, 3e-12, -3e-12)
+LOCAL_SPAN = 3e-12
 
 
 def schedule():
@@ -203,11 +208,22 @@ def load_circuit(corner, toggles):
     return "\n".join(lines)
 
 
-def run_held(corner, name, body, **settings):
+def starts_held(corner):
+    """True where the gain runs stall at their first maximum step, at the fast corner when cold."""
+    return corner.process.lower().startswith("ff") and corner.temp < 0
+
+
+def run_held(corner, name, body, held=False, **settings):
     """run(), repeated with the next options of RETRY_OPTIONS while the operating point fails, and
-    with a shunt on every node and half the maximum step once the transient stalls."""
+    with a shunt on every node and half the maximum step once the transient stalls.
+
+    With held, the first run already takes the shunt and the half step.
+    """
     choices = (OPTIONS,) + RETRY_OPTIONS
     number, shunt = 0, ""
+    if held:
+        shunt = f" rshunt={SHUNT:.0e}"
+        body = halved_step(body)
     while True:
         try:
             return run(corner, name, body.replace(OPTIONS, choices[number] + shunt), **settings)
@@ -219,8 +235,7 @@ def run_held(corner, name, body, **settings):
             # step carry the run through at tt_25c and ff_m40c
             if "Timestep too small" in text and not shunt:
                 shunt = f" rshunt={SHUNT:.0e}"
-                body = re.sub(r"^(\.tran \S+ \S+ 0 )(\S+)$", lambda match: f"{match[1]}{float(match[2]) / 2:.3g}",
-                              body, flags=re.MULTILINE)
+                body = halved_step(body)
                 note(f"{name} stalled with a timestep too small, repeated with rshunt at {SHUNT:.0e} Ohm and "
                      "half the maximum step")
                 continue
@@ -228,6 +243,11 @@ def run_held(corner, name, body, **settings):
                 raise
             number += 1
             note(f"{name} found no operating point with option set {number} of {len(choices)}, repeated")
+
+
+def halved_step(body):
+    return re.sub(r"^(\.tran \S+ \S+ 0 )(\S+)$", lambda match: f"{match[1]}{float(match[2]) / 2:.3g}", body,
+                  flags=re.MULTILINE)
 
 
 def _record(time, value):
@@ -431,12 +451,13 @@ def gain_slope(offsets, nets):
     return float(np.sum(centred * (nets - np.mean(nets))) / np.sum(centred ** 2))
 
 
-def slope_schedule():
-    """Cycles of the gain run: warm cycles, each offset repeated, then dn and up held on for LONG."""
-    cycles = [(0.0, True)] * SLOPE_WARM
-    for offset in SLOPE_OFFSETS:
-        cycles += [(offset, True)] * SLOPE_REPEATS
-    return cycles + [(-LONG, True), (LONG, True)]
+def slope_schedule(offsets=SLOPE_OFFSETS, dc=True):
+    """Cycles of a gain run: warm cycles, one at each offset, then dn and up held on for LONG.
+
+    Without dc the run has no DC cycles and takes its pumps' currents from another run at the same codes.
+    """
+    cycles = [(0.0, True)] * SLOPE_WARM + [(offset, True) for offset in offsets]
+    return cycles + [(-LONG, True), (LONG, True)] if dc else cycles
 
 
 def slope_circuit(corner, cycles, icode, pcode, vint, vprop, step=SLOPE_STEP):
@@ -456,61 +477,156 @@ def slope_circuit(corner, cycles, icode, pcode, vint, vprop, step=SLOPE_STEP):
     return "\n".join(lines)
 
 
-def slope_nets(waves, cycles):
-    """Mean net width of each pump at each offset, over the mean of its source and sink currents.
+def net_widths(waves, cycles, full=None):
+    """The offsets, each pump's mean net width at each, and the DC currents of the pumps' halves.
 
-    waves holds time and int and prop, each pump's output current, positive into the output. Each
-    pump's least-squares slope is taken over the offsets of SLOPE_OFFSETS alone.
+    waves holds time and int and prop, each pump's output current, positive into the output. The
+    DC currents come from the cycles that hold a half on for LONG, or from full where the run has none.
     """
     time = waves["time"]
     currents = {}
     for pump in PUMPS:
         currents[f"up_{pump}"] = np.asarray(waves[pump], dtype=float)
         currents[f"dn_{pump}"] = -currents[f"up_{pump}"]
-    full = full_currents(time, currents, cycles)
+    if full is None:
+        full = full_currents(time, currents, cycles)
+    for name in currents:
+        value = full.get(name) if isinstance(full, dict) else None
+        if not (isinstance(value, float) and value > 0 and np.isfinite(value)):
+            raise MeasurementError(f"the DC current of {name} is missing or not positive")
     offsets = sorted({offset for k, (offset, _) in enumerate(cycles) if k >= SLOPE_WARM and abs(offset) < LONG})
     if not offsets:
         raise MeasurementError("the cycles hold no offset to measure")
-    result = {"offsets_s": [float(offset) for offset in offsets]}
-    chosen = [number for number, offset in enumerate(offsets) if offset in SLOPE_OFFSETS]
+    nets = {}
     for pump in PUMPS:
         mean = (full[f"up_{pump}"] + full[f"dn_{pump}"]) / 2
-        nets = []
+        nets[pump] = []
         for offset in offsets:
             marked = [k for k, cycle in enumerate(cycles) if k >= SLOPE_WARM and cycle[0] == offset]
-            nets.append(np.mean([pulse_width(time, waves[pump], *windows(k, offset), mean) for k in marked]))
-        result[f"{pump}_net_s"] = [float(net) for net in nets]
-        result[pump] = gain_slope([offsets[number] for number in chosen], [nets[number] for number in chosen])
+            nets[pump].append(float(np.mean([pulse_width(time, waves[pump], *windows(k, offset), mean)
+                                             for k in marked])))
+    return [float(offset) for offset in offsets], nets, full
+
+
+def slope_nets(waves, cycles):
+    """Mean net width of each pump at each offset, over the mean of its source and sink currents.
+
+    Each pump's least-squares slope is taken over the offsets of SLOPE_OFFSETS alone.
+    """
+    offsets, nets, full = net_widths(waves, cycles)
+    result = {"offsets_s": offsets, "full": full}
+    chosen = [number for number, offset in enumerate(offsets) if offset in SLOPE_OFFSETS]
+    for pump in PUMPS:
+        result[f"{pump}_net_s"] = nets[pump]
+        result[pump] = gain_slope([offsets[number] for number in chosen], [nets[pump][number] for number in chosen])
     return result
 
 
-def charge_slopes(corner, icode, pcode, vint, vprop, name):
-    """Each pump's least-squares gain from phase error to net width over +-10 ps, from one transient.
+def static_offset(offsets, nets, bias=0.0):
+    """Phase error at which a pump's net width plus bias crosses zero, between neighbouring offsets.
+
+    In lock the integral pump's net charge over a period is zero, so its crossing is the loop's
+    static offset, with bias the width that its idle current adds over a period. Of several
+    crossings the one nearest zero error is taken.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    nets = np.asarray(nets, dtype=float)
+    if offsets.ndim != 1 or nets.shape != offsets.shape or len(offsets) < 2:
+        raise MeasurementError("a static offset needs at least two offsets with one net width each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(nets)) and np.isfinite(bias)):
+        raise MeasurementError("an offset, a net width or the bias is not finite")
+    order = np.argsort(offsets)
+    offsets, values = offsets[order], nets[order] + bias
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("the offsets repeat")
+    found = list(offsets[values == 0])
+    for k in np.flatnonzero(values[:-1] * values[1:] < 0):
+        found.append(offsets[k] - values[k] * (offsets[k + 1] - offsets[k]) / (values[k + 1] - values[k]))
+    if not found:
+        raise MeasurementError(f"the net width does not cross zero between {offsets[0] * 1e12:.1f} and "
+                               f"{offsets[-1] * 1e12:.1f} ps")
+    return float(min(found, key=abs))
+
+
+def local_slope(offsets, nets, centre, span=LOCAL_SPAN):
+    """Least-squares slope of net width against phase error within span of centre.
+
+    Four or more distinct offsets must lie within the span, on both sides of centre.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    nets = np.asarray(nets, dtype=float)
+    if offsets.ndim != 1 or nets.shape != offsets.shape:
+        raise MeasurementError("offsets and net widths must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(offsets)) and np.isfinite(centre)):
+        raise MeasurementError("an offset or the centre is not finite")
+    inside = np.abs(offsets - centre) <= span * (1 + 1e-6)
+    chosen = np.unique(offsets[inside])
+    if len(chosen) < 4 or chosen[0] >= centre or chosen[-1] <= centre:
+        raise MeasurementError(f"{len(chosen)} offsets within {span * 1e12:g} ps of {centre * 1e12:.2f} ps, "
+                               "too few or all on one side, for a local slope")
+    return gain_slope(offsets[inside], nets[inside])
+
+
+def gain_run(corner, name, cycles, icode, pcode, vint, vprop, held):
+    """One gain run's offsets, net widths and DC currents, and its CPU seconds."""
+    vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
+    waves = run_held(corner, name, slope_circuit(corner, cycles, icode, pcode, vint, vprop), held=held,
+                     vectors=vectors, tstop=START + len(cycles) * PERIOD)
+    currents = {"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}
+    return currents, waves["cpu_s"]
+
+
+def local_slopes(corner, icode, pcode, vint, vprop, centre, full, name, held):
+    """Each pump's slope within LOCAL_SPAN of centre, from one run at LOCAL_OFFSETS about it.
+
+    The run holds no DC cycles, so full gives the DC currents of a run at the same codes and voltages.
+    """
+    cycles = slope_schedule([centre + offset for offset in LOCAL_OFFSETS], dc=False)
+    waves, cpu = gain_run(corner, name, cycles, icode, pcode, vint, vprop, held)
+    offsets, nets, _ = net_widths(waves, cycles, full)
+    result = {"local_offsets_s": offsets, "cpu_s": cpu}
+    for pump in PUMPS:
+        result[f"{pump}_local_net_s"] = nets[pump]
+        result[f"{pump}_local"] = local_slope(offsets, nets[pump], centre)
+    return result
+
+
+def charge_slopes(corner, icode, pcode, vint, vprop, name, bias=0.0):
+    """Each pump's gain from phase error to net width, over +-10 ps and about the static offset.
 
     The PFD drives both pumps and the bias at icode and pcode, with the integral output held at vint
-    and the proportional at vprop. The result also holds cpu_s, the run's CPU seconds.
+    and the proportional at vprop. The first run gives the least-squares slopes over +-10 ps and the
+    static offset, where the integral pump's net width plus bias crosses zero; the second the local
+    slopes about it. The result also holds cpu_s, both runs' CPU seconds.
     """
+    held = starts_held(corner)
     cycles = slope_schedule()
-    tstop = START + len(cycles) * PERIOD
-    vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
-    waves = run_held(corner, name, slope_circuit(corner, cycles, icode, pcode, vint, vprop), vectors=vectors,
-                tstop=tstop)
-    result = slope_nets({"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}, cycles)
-    result["cpu_s"] = waves["cpu_s"]
+    waves, cpu = gain_run(corner, name, cycles, icode, pcode, vint, vprop, held)
+    result = slope_nets(waves, cycles)
+    result["offset_s"] = static_offset(result["offsets_s"], result["int_net_s"], bias)
+    result.update(local_slopes(corner, icode, pcode, vint, vprop, result["offset_s"], result["full"],
+                               f"{name}_local", held))
+    result["cpu_s"] += cpu
     return result
 
 
 def gain_sweep(corner, icode, pcode):
-    """Net widths from 0 to +-40 ps, the least-squares slopes and the neighbouring slopes of each pump."""
+    """Net widths from 0 to +-40 ps, the least-squares, neighbouring and local slopes of each pump.
+
+    The local slopes are read about the static offset that the sweep itself gives, where the integral
+    pump's net width crosses zero; the pumps' idle current is not in it.
+    """
+    held = starts_held(corner)
     cycles = sweep_schedule()
-    vectors = [f"i(vout_{pump}_s)" for pump in PUMPS]
-    waves = run_held(corner, f"pfd_sweep_{icode}_{pcode}",
-                slope_circuit(corner, cycles, icode, pcode, corner.vcm, corner.vcm, STEP),
-                vectors=vectors, tstop=START + len(cycles) * PERIOD)
-    result = slope_nets({"time": waves["time"], **{pump: waves[f"i(vout_{pump}_s)"] for pump in PUMPS}}, cycles)
+    waves, cpu = gain_run(corner, f"pfd_sweep_{icode}_{pcode}", cycles, icode, pcode, corner.vcm, corner.vcm,
+                          held)
+    result = slope_nets(waves, cycles)
     for pump in PUMPS:
         result[f"{pump}_neighbours"] = net_gain(result["offsets_s"], result[f"{pump}_net_s"])
-    result["cpu_s"] = waves["cpu_s"]
+    result["offset_s"] = static_offset(result["offsets_s"], result["int_net_s"])
+    result.update(local_slopes(corner, icode, pcode, corner.vcm, corner.vcm, result["offset_s"], result["full"],
+                               f"pfd_local_{icode}_{pcode}", held))
+    result["cpu_s"] += cpu
     return result
 
 
@@ -629,6 +745,16 @@ def report_codes(icode, pcode, rows, full, half_widths, values, sweep):
         figure("gain_slope", sweep[pump])
         figure("gain_min", sweep[f"{pump}_neighbours"][0])
         figure("gain_max", sweep[f"{pump}_neighbours"][1])
+    note(f"static offset {sweep['offset_s'] * 1e12:+.2f} ps, where the integral pump's net width crosses zero in "
+         "the sweep (its idle current left out); net width at " + ", ".join(
+             f"{offset * 1e12:+.2f}" for offset in sweep["local_offsets_s"]) + " ps, integral " + ", ".join(
+             f"{net * 1e12:+.3f}" for net in sweep["int_local_net_s"]) + ", proportional " + ", ".join(
+             f"{net * 1e12:+.3f}" for net in sweep["prop_local_net_s"]) + " ps")
+    for pump in PUMPS:
+        code = icode if pump == "int" else pcode
+        note(f"local slope of the {pump} pump at code {code} within {LOCAL_SPAN * 1e12:g} ps of the static offset "
+             f"follows, {sweep[f'{pump}_local'] / sweep[pump]:.3f} times its least-squares slope")
+        figure("gain_local", sweep[f"{pump}_local"])
 
 
 def main():

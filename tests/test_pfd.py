@@ -445,3 +445,102 @@ def test_pump_copy_puts_each_pump_on_its_own_cell():
     assert cells == {"Xbias_s": "bias", "Xpump_int_s": "cpump_int", "Xpump_prop_s": "cpump"}
     holds = {line.split()[0]: line.split()[-1] for line in lines if line.startswith("Vout")}
     assert holds == {"Vout_int_s": "0.3", "Vout_prop_s": "0.4"}
+
+
+# local slope about the static offset
+
+def kinked(offsets, centre, below=1.2, above=1.5, net_at_centre=0.0):
+    offsets = np.asarray(offsets, dtype=float)
+    return np.where(offsets < centre, below, above) * (offsets - centre) + net_at_centre
+
+
+def test_local_slope_of_a_known_kink():
+    centre = 2e-12
+    offsets = np.array([-10e-12, -5e-12] + [centre + step * 1e-12 for step in (-3, -1.5, 0, 1.5, 3)] + [10e-12])
+    nets = kinked(offsets, centre)
+    assert pfd.local_slope(offsets, nets, centre) == pytest.approx(1.35, abs=1e-9)
+    assert pfd.local_slope(offsets[::-1], nets[::-1], centre) == pytest.approx(1.35, abs=1e-9)
+    assert pfd.local_slope(offsets, kinked(offsets, centre, 1.5, 1.2), centre) == pytest.approx(1.35, abs=1e-9)
+
+
+def test_local_slope_leaves_out_the_points_beyond_its_span():
+    offsets = np.array([-10e-12, -3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12, 10e-12])
+    nets = np.where(np.abs(offsets) > 5e-12, 1.1 * offsets, 1.36 * offsets)
+    assert pfd.local_slope(offsets, nets, 0.0) == pytest.approx(1.36, abs=1e-9)
+    assert pfd.gain_slope(offsets, nets) < 1.2
+
+
+def test_local_slope_of_reversed_outputs_is_negative():
+    offsets = np.array([-3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12]) + 1e-12
+    assert pfd.local_slope(offsets, -kinked(offsets, 1e-12, 1.3, 1.3), 1e-12) == pytest.approx(-1.3, abs=1e-9)
+
+
+@pytest.mark.parametrize("offsets, centre", [
+    ([-3e-12, -1.5e-12, 0.0, 6e-12], 0.0),
+    ([0.0, 1e-12, 2e-12, 3e-12], 0.0),
+    ([-3e-12, -2e-12, -1e-12, 0.0], 0.0),
+    ([-3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12], 8e-12),
+    ([-3e-12, -1.5e-12, 0.0, 1.5e-12, np.nan], 0.0),
+    ([-3e-12, -1.5e-12, 0.0, 1.5e-12, 3e-12], np.nan),
+])
+def test_local_slope_rejects_too_few_or_one_sided_points(offsets, centre):
+    with pytest.raises(MeasurementError):
+        pfd.local_slope(offsets, 1.3 * np.nan_to_num(np.asarray(offsets)), centre)
+
+
+def test_static_offset_known_answer_in_both_orders():
+    offsets = np.array([-10e-12, -5e-12, 0.0, 5e-12, 10e-12])
+    nets = 1.2 * (offsets - 3e-12)
+    assert pfd.static_offset(offsets, nets) == pytest.approx(3e-12, abs=1e-16)
+    assert pfd.static_offset(offsets[::-1], nets[::-1]) == pytest.approx(3e-12, abs=1e-16)
+    assert pfd.static_offset(offsets, 1.2 * (offsets + 4e-12)) == pytest.approx(-4e-12, abs=1e-16)
+
+
+def test_static_offset_takes_the_bias():
+    offsets = np.array([-10e-12, -5e-12, 0.0, 5e-12, 10e-12])
+    assert pfd.static_offset(offsets, 1.0 * offsets, bias=2e-12) == pytest.approx(-2e-12, abs=1e-16)
+
+
+def test_static_offset_rejects_a_curve_that_never_crosses():
+    offsets = np.array([-10e-12, -5e-12, 0.0, 5e-12, 10e-12])
+    with pytest.raises(MeasurementError):
+        pfd.static_offset(offsets, offsets + 20e-12)
+    with pytest.raises(MeasurementError):
+        pfd.static_offset(offsets[:1], offsets[:1])
+    with pytest.raises(MeasurementError):
+        pfd.static_offset(offsets, np.where(offsets > 0, np.nan, offsets))
+
+
+def test_local_run_takes_its_currents_from_the_first_run():
+    first_waves, first_cycles = slope_waves(gain=1.0)
+    full = pfd.slope_nets(first_waves, first_cycles)["full"]
+    cycles = pfd.slope_schedule([1e-12 + offset for offset in pfd.LOCAL_OFFSETS], dc=False)
+    waves, _ = slope_waves(gain=1.3, cycles=cycles)
+    offsets, nets, _ = pfd.net_widths(waves, cycles, full)
+    assert len(offsets) == len(pfd.LOCAL_OFFSETS)
+    for pump in pfd.PUMPS:
+        assert pfd.local_slope(offsets, nets[pump], 1e-12) == pytest.approx(1.3, abs=0.005)
+        assert nets[pump][-1] == pytest.approx(1.3 * 4e-12, abs=0.02e-12)
+    with pytest.raises(MeasurementError):
+        pfd.net_widths(waves, cycles)
+    with pytest.raises(MeasurementError):
+        pfd.net_widths(waves, cycles, {**full, "dn_prop": float("nan")})
+
+
+class HeldCorner:
+    def __init__(self, process, temp):
+        self.process, self.temp = process, temp
+
+
+def test_gain_runs_start_held_at_the_cold_fast_corner_alone():
+    assert pfd.starts_held(HeldCorner("ff", -40.0))
+    for process, temp in (("ff", 125.0), ("tt", 25.0), ("ss", -40.0)):
+        assert not pfd.starts_held(HeldCorner(process, temp))
+
+
+def test_run_held_can_start_with_the_shunt_and_half_the_step(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=0))
+    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 3.6e-08 0 2e-12", held=True)
+    assert len(bodies) == 1
+    assert f"{pfd.OPTIONS} rshunt=1e+12" in result["body"] and ".tran 1p 3.6e-08 0 1e-12" in result["body"]
