@@ -29,7 +29,8 @@ The tables are kept as JSON. Every value is in SI units (V, A, F, Ohm, Hz, s).
       "filter": {"r_ohm": ..., "cp_f": ..., "ci_f": ..., "vcm_rout_ohm": ..., "vcm_v": ...,
                  "vlo_v": ..., "vcm_tap_v": ..., "vhi_v": ..., "hold_tau_s": ...},
       "divider": {"delay_s": ..., "fmax_hz": ...},
-      "pfd": {"gains": [{"n": 16, "icode": 7, "pcode": 16, "int": 1.15, "prop": 1.14}, ...]}
+      "pfd": {"gains": [{"n": 16, "icode": 7, "pcode": 16, "int": 1.15, "prop": 1.14,
+                         "int_local": 1.21, "prop_local": 1.30, "offset_s": 1.2e-12}, ...]}
     }
 
 A band is either a table of frequency against vint with vprop at ring.vcm_v, or a fit about
@@ -53,9 +54,12 @@ idle_voltage_v, and without it an idle pump carries nothing. filter.hold_tau_s i
 constant with which vint settles onto a tap through the hold switch, and without it vint
 takes the tap at once.
 
-The PFD's gain of each pump is the slope of its net charge against phase error about zero
-error, as a width over the pump's current, measured at the trimmed codes of each N. The
-section is optional, and tables without it take an ideal PFD (1) for both pumps.
+The PFD's gain of each pump is the slope of its net charge against phase error, as a width
+over the pump's current, measured at the trimmed codes of each N. int and prop are the
+least-squares slopes over +-10 ps, which a large step sees, and int_local and prop_local the
+slopes within 3 ps of the lock's static offset offset_s, which set the small-signal loop.
+The local entries are optional together, and without them the least-squares slopes stand in.
+The section is optional, and tables without it take an ideal PFD (1) for both pumps.
 """
 
 import ast
@@ -425,6 +429,8 @@ class Pfd:
         if not isinstance(entries, list) or not entries:
             raise BlocksError("pfd.gains holds no entry")
         self.gains = {}
+        self.locals = {}
+        self.offsets = {}
         for index, entry in enumerate(entries):
             where = f"pfd.gains[{index}]"
             n = _section(entry, "n", where)
@@ -438,10 +444,23 @@ class Pfd:
                     raise BlocksError(f"{where}.{key} must be a code from 0 to 31, not {code!r}")
             self.gains[n] = tuple(_number(_section(entry, name, where), f"{where}.{name}", positive=True,
                                           allow_zero=False) for name in PUMPS)
+            local = [f"{name}_local" for name in PUMPS]
+            present = [key in entry for key in local]
+            if any(present) and not all(present):
+                raise BlocksError(f"{where} holds one local slope without the other")
+            self.locals[n] = tuple(_number(entry[key], f"{where}.{key}", positive=True, allow_zero=False)
+                                   for key in local) if all(present) else self.gains[n]
+            self.offsets[n] = _number(entry["offset_s"], f"{where}.offset_s") if "offset_s" in entry else None
 
     def gain(self, n):
         try:
             return self.gains[n]
+        except KeyError:
+            raise BlocksError(f"pfd.gains has no entry for N {n}") from None
+
+    def local(self, n):
+        try:
+            return self.locals[n]
         except KeyError:
             raise BlocksError(f"pfd.gains has no entry for N {n}") from None
 
@@ -470,10 +489,24 @@ class Blocks:
         self.pfd = Pfd(data["pfd"]) if "pfd" in data else None
 
     def pfd_gain(self, n):
-        """The PFD's gain of the integral and the proportional pump at N, 1 and 1 without a pfd section."""
+        """The PFD's least-squares gain of the integral and the proportional pump at N, 1 and 1 without a
+        pfd section."""
         if self.pfd is None:
             return 1.0, 1.0
         return self.pfd.gain(n)
+
+    def pfd_offset(self, n):
+        """The lock's static offset in s at N that the PFD's gain runs found, None where the tables hold none."""
+        if self.pfd is None:
+            return None
+        self.pfd.gain(n)
+        return self.pfd.offsets[n]
+
+    def pfd_local(self, n):
+        """The PFD's local gain of the integral and the proportional pump at N about the static offset."""
+        if self.pfd is None:
+            return 1.0, 1.0
+        return self.pfd.local(n)
 
     @classmethod
     def load(cls, path):

@@ -62,11 +62,12 @@ def locked_vint(blocks, mode, band):
     return optimize.brentq(error, low, high, xtol=1e-9)
 
 
-def gains(blocks, mode, band, icode, pcode, vint=None):
+def gains(blocks, mode, band, icode, pcode, vint=None, local=True):
     """Loop gains about the locked vint of the band, with both varactors' load.
 
     Kprop carries the PFD's gain of the proportional pump and omega_n^2 that of the integral
-    pump, from the tables' entry for this N.
+    pump, from the tables' entry for this N: the local slopes about the static offset, or with
+    local false the least-squares slopes over +-10 ps.
     """
     n = ratio(mode)
     if vint is None:
@@ -86,7 +87,7 @@ def gains(blocks, mode, band, icode, pcode, vint=None):
     if kvi <= 0 or kvp <= 0:
         raise LoopError(f"band {band} has a gain that does not rise with its control voltage")
     try:
-        pfd_int, pfd_prop = blocks.pfd_gain(n)
+        pfd_int, pfd_prop = blocks.pfd_local(n) if local else blocks.pfd_gain(n)
     except BlocksError as error:
         raise LoopError(str(error)) from None
     return Gains(n=n, period=blocks.period, kprop=pfd_prop * current_prop * resistance * kvp / n,

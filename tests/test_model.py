@@ -484,6 +484,40 @@ def test_gains_look_the_pfd_gain_up_by_n():
         loop.gains(Blocks(with_pfd(synthetic(), [gain_entry(14)])), 1, 21, 16, 17)
 
 
+def test_gains_take_the_local_slope_and_the_settling_the_least_squares_one():
+    local = dict(gain_entry(), int_local=1.21, prop_local=1.37, offset_s=1.5e-12)
+    blocks = Blocks(with_pfd(synthetic(), [local]))
+    plain = loop.gains(Blocks(synthetic()), 1, 21, 16, 17)
+    small = loop.gains(blocks, 1, 21, 16, 17)
+    large = loop.gains(blocks, 1, 21, 16, 17, local=False)
+    assert (small.pfd_int, small.pfd_prop) == (1.21, 1.37)
+    assert small.kprop == pytest.approx(1.37 * plain.kprop, rel=1e-12)
+    assert small.omega_n2 == pytest.approx(1.21 * plain.omega_n2, rel=1e-12)
+    assert (large.pfd_int, large.pfd_prop) == (1.15, 1.30)
+    assert blocks.pfd_gain(16) == (1.15, 1.30) and blocks.pfd_local(16) == (1.21, 1.37)
+    assert blocks.pfd_offset(16) == 1.5e-12
+    # the plant, and so the settling, keeps the least-squares slope
+    assert Plant(blocks, 1).gains == {"int": 1.15, "prop": 1.30}
+
+
+def test_tables_without_local_slopes_take_the_least_squares_ones():
+    blocks = Blocks(with_pfd(synthetic(), [gain_entry()]))
+    assert blocks.pfd_local(16) == blocks.pfd_gain(16) == (1.15, 1.30)
+    assert blocks.pfd_offset(16) is None
+    assert Blocks(synthetic()).pfd_local(16) == (1.0, 1.0)
+
+
+@pytest.mark.parametrize("entries", [
+    [dict(gain_entry(), int_local=1.2)],
+    [dict(gain_entry(), int_local=1.2, prop_local=-1.3)],
+    [dict(gain_entry(), int_local=1.2, prop_local="steep")],
+    [dict(gain_entry(), int_local=1.2, prop_local=1.3, offset_s=float("nan"))],
+], ids=["one local", "negative local", "local text", "offset nan"])
+def test_garbled_local_slopes_raise(entries):
+    with pytest.raises(BlocksError):
+        Blocks(with_pfd(synthetic(), entries))
+
+
 @pytest.mark.parametrize("entries", [
     [],
     [gain_entry(), gain_entry()],
