@@ -342,7 +342,7 @@ def side_blocks(corner, ring_limit):
 
 def pfd_entry(n, icode, pcode, slopes):
     entry = {"n": n, "icode": icode, "pcode": pcode}
-    for name in ("int", "prop"):
+    for name in ("int", "prop", "int_local", "prop_local"):
         try:
             value = float(slopes[name])
         except (KeyError, TypeError, ValueError):
@@ -350,7 +350,20 @@ def pfd_entry(n, icode, pcode, slopes):
         if not (value > 0 and math.isfinite(value)):
             raise measure.MeasurementError(f"the PFD's {name} slope at N {n} is {value!r}, not a positive gain")
         entry[name] = value
+    try:
+        entry["offset_s"] = float(slopes["offset_s"])
+    except (KeyError, TypeError, ValueError):
+        raise measure.MeasurementError(f"the PFD run at N {n} gives no static offset") from None
+    if not math.isfinite(entry["offset_s"]):
+        raise measure.MeasurementError(f"the static offset at N {n} is not finite")
     return entry
+
+
+def idle_width(blocks, icode, vint):
+    """Width that the integral pump's idle current adds to its net width over a reference period."""
+    integral = blocks.pumps["int"]
+    current = (integral.current("source", icode, vint) + integral.current("sink", icode, vint)) / 2
+    return integral.idle(vint) * blocks.period / current
 
 
 def pfd_gains(corner, blocks, results):
@@ -364,14 +377,18 @@ def pfd_gains(corner, blocks, results):
             n = RATIOS[mode]
             vint = loop.locked_vint(blocks, mode, result.band)
             runs[n] = (result, pool.submit(pfd.charge_slopes, corner, result.icode, result.pcode, vint, vprop,
-                                           f"model_pfd_n{n}"))
+                                           f"model_pfd_n{n}", idle_width(blocks, result.icode, vint)))
         slopes = {n: future.result() for n, (_, future) in runs.items()}
     entries = [pfd_entry(n, runs[n][0].icode, runs[n][0].pcode, slopes[n]) for n in runs]
     for n, values in slopes.items():
-        offsets, integral, proportional = (" ".join(f"{value * 1e12:.2f}" for value in values.get(key, []))
-                                           for key in ("offsets_s", "int_net_s", "prop_net_s"))
-        note(f"N {n}: PFD net width in ps at {offsets} ps of phase error, integral {integral}, "
-             f"proportional {proportional}")
+        for label, keys in (("", ("offsets_s", "int_net_s", "prop_net_s")),
+                            (" about the static offset", ("local_offsets_s", "int_local_net_s", "prop_local_net_s"))):
+            offsets, integral, proportional = (" ".join(f"{value * 1e12:.3f}" for value in values.get(key, []))
+                                               for key in keys)
+            note(f"N {n}: PFD net width in ps{label} at {offsets} ps of phase error, integral {integral}, "
+                 f"proportional {proportional}")
+        note(f"N {n}: static offset {values['offset_s'] * 1e12:+.3f} ps, where the integral pump's net width and "
+             f"its idle current's share cross zero; PFD runs {values['cpu_s']:.0f} CPU s")
     if not entries:
         raise ModelBenchError("no N was trimmed, so the PFD has no codes to be measured at")
     return {"gains": entries}
@@ -473,8 +490,9 @@ def loop_figures(blocks, mode, result):
     gains = loop.gains(blocks, mode, result.band, result.icode, result.pcode)
     figures["kprop_error_pct"] = 100 * (gains.kprop / trim.LOOP_KPROP - 1)
     figures["wn2_error_pct"] = 100 * (gains.omega_n2 / trim.LOOP_OMEGA_N2 - 1)
-    figures["pfd_gain_int"] = gains.pfd_int
-    figures["pfd_gain_prop"] = gains.pfd_prop
+    figures["pfd_local_int"] = gains.pfd_int
+    figures["pfd_local_prop"] = gains.pfd_prop
+    figures["pfd_gain_int"], figures["pfd_gain_prop"] = blocks.pfd_gain(gains.n)
     figures["zeta"] = gains.zeta
     try:
         bandwidth, peaking = loop.response_figures(gains)
@@ -524,9 +542,18 @@ def edge_text(name, entry):
             f"stages, largest {largest['stage'].name} {math.sqrt(largest['white_s2']) * 1e15:.0f} fs")
 
 
+def pump_pulses(corner, result):
+    """Each pump's up and dn pulse widths in s at zero phase error, from the PFD bench's run at the codes."""
+    rows, _, _, _, _, cpu = pfd.measure(corner, result.icode, result.pcode)
+    values = pfd.figures(rows, corner.vdd)
+    pulses = {name: (values["up_pulse_ps"][name] * 1e-12, values["dn_pulse_ps"][name] * 1e-12) for name in pfd.PUMPS}
+    return pulses, cpu
+
+
 def jitter_figures(corner, blocks, mode, result):
-    """Random jitter at N = 16 from the ring's, vprop's, the pumps' and the edges' noise through the loop."""
-    sources, details = noise.sources(corner, blocks, mode, result, "model_noise")
+    """Random jitter at N = 16 from the ring's, vbp's, vprop's, the pumps' and the edges' noise through the loop."""
+    pulses, pulse_cpu = pump_pulses(corner, result)
+    sources, details = noise.sources(corner, blocks, mode, result, pulses, "model_noise")
     gains = details["gains"]
     total, shares = noise_model.jitter(gains, sources)
     write_phase_noise(corner.folder / "phase_noise.csv", gains, sources)
@@ -547,10 +574,25 @@ def jitter_figures(corner, blocks, mode, result):
          f"{at_megahertz:.1f} dBc/Hz at 1 MHz, 1/f^3 corner {flicker / white / 1e3:.1f} kHz")
     note("flicker noise comes from the BSIM-CMG model's default parameters, which the kit's cards do not set, "
          "so it is not calibrated")
-    note(f"pumps conduct {details['on_time_s'] * 1e12:.1f} ps a reference period, the {pump.RESET * 1e12:g} ps "
-         f"reset pulse and a static offset of {details['offset_s'] * 1e12:.2f} ps; noise runs "
-         f"{details['cpu_s']:.0f} CPU s")
+    ring_gain = details["ring_gains"]
+    note(f"ring in band {result.band} with vint at the locked {gains.vint:.4f} V: Kvp {ring_gain['kvp'] / 1e9:.3f} "
+         f"GHz/V (the tables give {gains.kvp / 1e9:.3f} with vint at vcm), gain to vbp "
+         f"{ring_gain['kvbp'] / 1e9:.3f} GHz/V about vbp {details['vbp_v']:.4f} V; vbp noise "
+         f"{vbp_level(details['vbp'], 10e6) * 1e9:.2f} nV/rtHz at 10 MHz and "
+         f"{vbp_level(details['vbp'], 1e3) * 1e9:.1f} nV/rtHz at 1 kHz")
+    note("pumps conduct " + ", ".join(
+        f"{name} {details['on_time_s'][name] * 1e12:.1f} ps (up {pulses[name][0] * 1e12:.1f}, dn "
+        f"{pulses[name][1] * 1e12:.1f} ps at zero error)" for name in pfd.PUMPS)
+        + f" a reference period at a static offset of {details['offset_s'] * 1e12:+.2f} ps, their noise taken "
+        f"through the PFD's gain {gains.pfd_int:.3f} and {gains.pfd_prop:.3f}; pulse run {pulse_cpu:.0f} CPU s, "
+        f"noise runs {details['cpu_s']:.0f} CPU s")
     return total
+
+
+def vbp_level(density, frequency):
+    """The vbp noise in V/rtHz at one frequency of its spectrum."""
+    table_f, table_v = np.asarray(density[0], dtype=float), np.asarray(density[1], dtype=float)
+    return float(np.sqrt(np.exp(np.interp(math.log(frequency), np.log(table_f), np.log(table_v)))))
 
 
 def cpu_seconds(started):
@@ -626,11 +668,13 @@ def model_main(corner, started):
             failed.append(f"N {n}: {error}")
             continue
         failed += [f"N {n}: {problem}" for problem in problems]
-        note(f"N {n}: band {result.band}, pcode {result.pcode}, icode {result.icode}, PFD gain "
-             f"{values['pfd_gain_int']:.3f} integral and {values['pfd_gain_prop']:.3f} proportional, "
-             f"zeta {values['zeta']:.2f}, lock declared {result.lock_cycles} cycles after closing")
+        note(f"N {n}: band {result.band}, pcode {result.pcode}, icode {result.icode}, PFD gain about the static "
+             f"offset {values['pfd_local_int']:.3f} integral and {values['pfd_local_prop']:.3f} proportional for "
+             f"the bandwidth, peaking, trim errors and jitter, over +-10 ps {values['pfd_gain_int']:.3f} and "
+             f"{values['pfd_gain_prop']:.3f} for the settling, zeta {values['zeta']:.2f}, lock declared "
+             f"{result.lock_cycles} cycles after closing")
         for name in ("bw_mhz", "peaking_db", "settle_ns", "kprop_error_pct", "wn2_error_pct", "band", "pcode",
-                     "icode", "pfd_gain_int", "pfd_gain_prop"):
+                     "icode", "pfd_local_int", "pfd_local_prop", "pfd_gain_int", "pfd_gain_prop"):
             if name in values:
                 figure(name, values[name])
 

@@ -19,7 +19,10 @@ START_PERIODS = 12
 PERIOD_RUN = 8
 ISF_STEP = 0.25e-12
 KICKED_NODES = ("xring.node1",)
-RING_NODES = ("ring_out", "xring.node1", "xring.node2")
+# vbp is held with the ring's nodes, so that the bias devices' noise reaches the estimate once, as vbp's
+# own source common to the three headers
+RING_NODES = ("ring_out", "xring.node1", "xring.node2", "xring.vbp")
+VBP = "xring.vbp"
 
 NOISE_POINTS = 12
 NOISE_FROM = 1e3
@@ -38,6 +41,10 @@ CHECK_JITTER = 0.2e-12
 CHECK_PERIODS = 200
 CHECK_LAGS = (1, 2, 3, 4)
 CHECK_TOLERANCE = 0.3
+
+# the ring's gains to vprop and vbp, each from two held points, vbp forced through 1 Ohm
+PROP_STEP = 0.025
+VBP_STEP = 0.01
 
 NODE_RETRY_OPTIONS = ("", ".option rshunt=1e12", ".option gminsteps=0 vntol=1e-5 rshunt=1e12",
                       ".option gmin=1e-15 rshunt=1e10")
@@ -303,8 +310,77 @@ def ring_noise(corner, band, vint, vprop, frequency, tag="noise"):
         "white_a2_per_hz": white,
         "flicker_a2": flicker,
         "pull_up": pull_up,
+        "voltages": voltages,
         "cpu_s": info["cpu_s"] + cpu,
     }
+
+
+def vbp_noise(corner, band, vint, vprop, held, name):
+    """Voltage noise on vbp from the header bias, with ring_out, node1 and node2 held at the given voltages.
+
+    Returns the frequencies and the density in V^2/Hz.
+    """
+    lines = ring_lines(corner, band, vint, vprop)
+    for index, net in enumerate(node for node in RING_NODES if node != VBP):
+        lines.append(f"Vhold{index} hold{index} 0 {held[net]:.6f}")
+        lines.append(f"Rhold{index} {net} hold{index} {HOLD_RESISTANCE:g} noisy=0")
+    lines += [
+        # .noise needs an input source, and this one drives nothing
+        "Vnoise_input noise_input 0 0 ac 1",
+        "Rnoise_input noise_input 0 1k",
+        # klu breaks .noise, so the deck names the sparse solver
+        ".options sparse",
+        f".noise v({VBP}) Vnoise_input dec {NOISE_PER_DECADE} {NOISE_FROM:g} {CONTROL_TO:g}",
+    ]
+    for attempt, options in enumerate(NODE_RETRY_OPTIONS):
+        label = f"{name}_{attempt}" if attempt else name
+        try:
+            data = spicerun.run(corner, label, "\n".join(lines + [options]), ring.UPPER_LEVELS, ["onoise_spectrum"],
+                                commands=["setplot noise1"])
+            break
+        except spicerun.SimulationError as error:
+            if attempt == len(NODE_RETRY_OPTIONS) - 1:
+                raise
+            spicerun.note(f"{label} failed, repeated with '{NODE_RETRY_OPTIONS[attempt + 1]}': "
+                          f"{error}".replace("=", " "))
+    frequency, density = edges.noise_spectrum(data, label, "onoise_spectrum", NOISE_FROM, CONTROL_TO)
+    return frequency, density, data["cpu_s"]
+
+
+def held_slopes(points, frequencies):
+    """The ring's gain to vprop and to vbp in Hz/V from the four held points of ring_gains."""
+    if len(points) != 4 or len(frequencies) != 4:
+        raise measure.MeasurementError("the ring's gain run needs four points, each with one frequency")
+    return {"kvp": ring.slope(frequencies[0], frequencies[1], points[1][1] - points[0][1]),
+            "kvbp": ring.slope(frequencies[2], frequencies[3], points[3][2] - points[2][2])}
+
+
+def gain_points(vint, vprop, vbp):
+    """(vint, vprop, vbp) points of ring_gains: vprop below and above, then vbp below and above."""
+    return [(vint, vprop - PROP_STEP, vbp), (vint, vprop + PROP_STEP, vbp),
+            (vint, vprop, vbp - VBP_STEP), (vint, vprop, vbp + VBP_STEP)]
+
+
+def ring_gains(corner, band, vint, vprop, vbp, estimate, name):
+    """The ring's gain to vprop and to vbp in Hz/V at the given vint, each over two held points in one run."""
+    points = gain_points(vint, vprop, vbp)
+    length = ring.segment_length(0.9 * estimate)
+    starts = [0.0] + [ring.START + number * length for number in range(1, len(points))]
+    ends = starts[1:] + [ring.START + len(points) * length]
+    steps = 1
+    tstop = steps * (round(ends[-1] * 1e12 / steps) + 20) * 1e-12
+    body = ring.deck_body(corner, band, [point[:2] for point in points], starts, tstop)
+    body += "\n" + "\n".join([f"Vforce force 0 {ring.staircase(starts, [point[2] for point in points])}",
+                               f"Rforce force {VBP} 1 noisy=0"])
+    data = spicerun.run(corner, name, body, ring.UPPER_LEVELS, ["v(ring_out)", f"v({VBP})"], tstop)
+    frequencies = []
+    for start, end in zip([ring.START] + starts[1:], ends):
+        inside = (data["time"] >= start) & (data["time"] <= end)
+        try:
+            frequencies.append(ring.count_frequency(data["time"][inside], data["v(ring_out)"][inside], corner.vcm))
+        except ring.CounterError as error:
+            raise measure.MeasurementError(f"{name}: {error}") from None
+    return {**held_slopes(points, frequencies), "frequencies_hz": frequencies, "cpu_s": data["cpu_s"]}
 
 
 def vprop_noise(corner, name="noise_vprop"):
@@ -364,42 +440,56 @@ def flat_and_flicker(frequency, density, flat_at=PUMP_FLAT_AT):
     return white, max(float(flicker), 0.0)
 
 
-def on_time(blocks, result, vint, reset=pump.RESET):
-    """Time each reference period that the pumps conduct in lock: the reset pulse and the static offset.
+def on_time(up, dn, offset):
+    """Time a reference period that a pump conducts in lock, from its up and dn pulses at zero error.
 
-    The integral pump's net charge in lock is zero, so a source and sink mismatch over the reset
-    pulse and the idle current over the period set a static phase offset, over which one half
-    conducts on its own.
+    At a static offset (positive with ref first) the up pulse runs that much longer, and at a
+    negative one the dn pulse. The longer pulse is taken, since the noise run holds both halves on.
     """
-    integral = blocks.pumps["int"]
-    source = integral.current("source", result.icode, vint)
-    sink = integral.current("sink", result.icode, vint)
-    offset = abs((source - sink) * reset + integral.idle(vint) * blocks.period) / min(source, sink)
-    return reset + offset, offset
+    values = [up, dn, offset]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise measure.MeasurementError(f"pulses {up!r} and {dn!r} s at an offset of {offset!r} s are not numbers")
+    if up <= 0 or dn <= 0:
+        raise measure.MeasurementError(f"pulses of {up * 1e12:.2f} and {dn * 1e12:.2f} ps are not both positive")
+    return max(up + max(offset, 0.0), dn + max(-offset, 0.0))
 
 
-def sources(corner, blocks, mode, result, tag="noise"):
-    """The loop's noise sources at the trim's band and codes and the locked vint, and a note on each."""
+def sources(corner, blocks, mode, result, pulses, tag="noise"):
+    """The loop's noise sources at the trim's band and codes and the locked vint, and a note on each.
+
+    pulses holds each pump's up and dn pulse widths in seconds at zero phase error from the PFD
+    bench's schedule at the trimmed codes, and the PFD section of the tables the static offset.
+    """
     gains = loop.gains(blocks, mode, result.band, result.icode, result.pcode)
+    offset = blocks.pfd_offset(gains.n)
+    if offset is None:
+        raise noise.NoiseError(f"the tables hold no static offset for N {gains.n}, so the pumps have no on-time")
     vcm = blocks.filter.vcm_v
     target = gains.n * blocks.reference_hz
     ring_values = ring_noise(corner, result.band, corner.vcm, corner.vcm, target, tag)
+    vbp = float(np.mean(ring_values["voltages"][VBP]))
+    held = {net: float(values[0]) for net, values in ring_values["voltages"].items()}
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         runs = [pool.submit(vprop_noise, corner, f"{tag}_vprop"),
                 pool.submit(pump_noise, corner, "int", result.icode, gains.vint, f"{tag}_pump_int"),
-                pool.submit(pump_noise, corner, "prop", result.pcode, vcm, f"{tag}_pump_prop")]
-        vprop, pump_int, pump_prop = (run.result() for run in runs)
+                pool.submit(pump_noise, corner, "prop", result.pcode, vcm, f"{tag}_pump_prop"),
+                pool.submit(vbp_noise, corner, result.band, corner.vcm, corner.vcm, held, f"{tag}_vbp"),
+                pool.submit(ring_gains, corner, result.band, gains.vint, vcm, vbp, target, f"{tag}_ring_gains")]
+        vprop, pump_int, pump_prop, vbp_density, ring_gain = (run.result() for run in runs)
     timing, edge_cpu = edges.measure_edges(corner, result.band, corner.vcm, target, f"{tag}_edges")
-    conducting, offset = on_time(blocks, result, gains.vint)
+    conducting = {name: on_time(*pulses[name], offset) for name in ("int", "prop")}
     int_white, int_flicker = flat_and_flicker(*pump_int[:2])
     prop_white, prop_flicker = flat_and_flicker(*pump_prop[:2])
+    # a pump's charge acts at the PFD's input through the PFD's gain, so its noise is referred there
+    # through the current times that gain
     found = [
         noise.ring_source(ring_values["white"], ring_values["flicker"], "ring"),
-        noise.control_source("vprop", vprop[0], vprop[1], gains.kvp, target),
-        noise.pump_source("pump_int", "integral", int_white, int_flicker, gains.current_int, gains.period,
-                          conducting),
-        noise.pump_source("pump_prop", "proportional", prop_white, prop_flicker, gains.current_prop,
-                          gains.period, conducting),
+        noise.control_source("vprop", vprop[0], vprop[1], ring_gain["kvp"], target),
+        noise.control_source("vbp", vbp_density[0], vbp_density[1], abs(ring_gain["kvbp"]), target),
+        noise.pump_source("pump_int", "integral", int_white, int_flicker, gains.current_int * gains.pfd_int,
+                          gains.period, conducting["int"]),
+        noise.pump_source("pump_prop", "proportional", prop_white, prop_flicker, gains.current_prop * gains.pfd_prop,
+                          gains.period, conducting["prop"]),
     ]
     # the dividers' fb edge and the PFD's up and dn edges fall once a reference period, and the
     # buffer's output edge once an output period
@@ -411,12 +501,16 @@ def sources(corner, blocks, mode, result, tag="noise"):
         "gains": gains,
         "ring": ring_values,
         "vprop": vprop,
+        "vbp": vbp_density,
+        "vbp_v": vbp,
+        "ring_gains": ring_gain,
         "pump_int": (int_white, int_flicker),
         "pump_prop": (prop_white, prop_flicker),
         "on_time_s": conducting,
         "offset_s": offset,
         "edges": timing,
-        "cpu_s": ring_values["cpu_s"] + vprop[2] + pump_int[2] + pump_prop[2] + edge_cpu,
+        "cpu_s": (ring_values["cpu_s"] + vprop[2] + pump_int[2] + pump_prop[2] + vbp_density[2] + ring_gain["cpu_s"]
+                  + edge_cpu),
     }
     return found, details
 

@@ -1,3 +1,4 @@
+import json
 import math
 import pathlib
 
@@ -274,9 +275,11 @@ def test_pfd_gains_run_at_each_trimmed_code_and_locked_vint(monkeypatch, committ
     results = committed_results
     asked = {}
 
-    def charge_slopes(corner, icode, pcode, vint, vprop, name):
-        asked[name] = (icode, pcode, vint, vprop)
-        return {"int": 1 + icode / 100, "prop": 1 + pcode / 1000, "offsets_s": [], "int_net_s": [], "prop_net_s": []}
+    def charge_slopes(corner, icode, pcode, vint, vprop, name, bias):
+        asked[name] = (icode, pcode, vint, vprop, bias)
+        return {"int": 1 + icode / 100, "prop": 1 + pcode / 1000, "int_local": 1.2 + icode / 100,
+                "prop_local": 1.3 + pcode / 1000, "offset_s": -bias, "offsets_s": [], "int_net_s": [],
+                "prop_net_s": [], "cpu_s": 1.0}
 
     monkeypatch.setattr(pfd, "charge_slopes", charge_slopes, raising=False)
     section = model_bench.pfd_gains(StandInCorner(), blocks, results)
@@ -287,15 +290,46 @@ def test_pfd_gains_run_at_each_trimmed_code_and_locked_vint(monkeypatch, committ
         assert (entry["icode"], entry["pcode"]) == (result.icode, result.pcode)
         assert entry["int"] == pytest.approx(1 + result.icode / 100)
         assert entry["prop"] == pytest.approx(1 + result.pcode / 1000)
-        icode, pcode, vint, vprop = asked[f"model_pfd_n{n}"]
+        icode, pcode, vint, vprop, bias = asked[f"model_pfd_n{n}"]
         assert vint == pytest.approx(loop.locked_vint(blocks, mode, result.band), abs=1e-9)
         assert vprop == blocks.filter.vcm_v
+        integral = blocks.pumps["int"]
+        current = (integral.current("source", icode, vint) + integral.current("sink", icode, vint)) / 2
+        assert bias == pytest.approx(integral.idle(vint) * 2.5e-9 / current, rel=1e-9)
+        assert entry["offset_s"] == -bias
     scaled = blocks.replaced(pfd=section)
     assert scaled.pfd_gain(16) == (1 + results[1].icode / 100, 1 + results[1].pcode / 1000)
+    assert scaled.pfd_local(16) == (1.2 + results[1].icode / 100, 1.3 + results[1].pcode / 1000)
+    assert scaled.pfd_offset(16) == section["gains"][1]["offset_s"]
+
+
+def test_idle_width_follows_the_sign_of_the_idle_current():
+    blocks = committed_blocks()
+    data = json.loads(json.dumps(blocks.data))
+    pumps = data["pumps"]["int"]
+    pumps["idle_voltage_v"] = [0.2, 0.5]
+    for sign in (1, -1):
+        pumps["idle_a"] = [sign * 1e-9] * 2
+        shifted = Blocks(data)
+        width = model_bench.idle_width(shifted, 8, shifted.filter.vcm_v)
+        integral = shifted.pumps["int"]
+        current = (integral.current("source", 8, shifted.filter.vcm_v) + integral.current("sink", 8, shifted.filter.vcm_v)) / 2
+        assert width == pytest.approx(sign * 1e-9 * 2.5e-9 / current, rel=1e-9)
+
+
+GOOD_SLOPES = {"int": 1.1, "prop": 1.1, "int_local": 1.3, "prop_local": 1.3, "offset_s": 1e-12}
+
+
+def test_pfd_entry_keeps_both_slopes_and_the_offset():
+    entry = model_bench.pfd_entry(16, 7, 16, GOOD_SLOPES)
+    assert entry == {"n": 16, "icode": 7, "pcode": 16, **GOOD_SLOPES}
 
 
 @pytest.mark.parametrize("slopes", [{"int": 1.1}, {"int": -1.1, "prop": 1.1}, {"int": 1.1, "prop": math.nan},
-                                    {"int": "steep", "prop": 1.1}])
+                                    {"int": "steep", "prop": 1.1},
+                                    {key: value for key, value in GOOD_SLOPES.items() if key != "prop_local"},
+                                    dict(GOOD_SLOPES, int_local=-1.3), dict(GOOD_SLOPES, offset_s=math.nan),
+                                    {key: value for key, value in GOOD_SLOPES.items() if key != "offset_s"}])
 def test_pfd_entry_refuses_a_missing_or_broken_slope(slopes):
     with pytest.raises(MeasurementError):
         model_bench.pfd_entry(16, 7, 16, slopes)
