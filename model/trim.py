@@ -27,8 +27,9 @@ HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
 
 REFERENCE_PERIOD = 1 / 400e6
 
-# the trim's currents bypass the PFD, so its targets carry the PFD's nominal gain
-PFD_GAIN_NOMINAL = 1.15
+# the trim's currents bypass the PFD, so its targets carry the PFD's nominal local gain about the
+# lock's static offset, which the small-signal loop sees
+PFD_GAIN_NOMINAL = 1.18
 LOOP_KPROP = 3.8e7
 LOOP_OMEGA_N2 = 2.4e14
 
