@@ -46,13 +46,13 @@ SHUNT = 1e12
 HOLD = 100.0
 
 # the gain run offsets ref against fb over +-10 ps with signs alternating, so that a slow drift of the
-# pumps reads as scatter rather than as slope, and averages two cycles an offset
+# pumps reads as scatter rather than as slope; a cycle's net width repeats within 0.003 ps, so each
+# offset is read once
 SLOPE_OFFSETS = (0.0, 5e-12, -5e-12, 10e-12, -10e-12)
 SLOPE_WARM = 2
 SLOPE_STEP = 2e-12
 
-# a cycle's net width repeats within 0.003 ps, so each offset is read once; over these five points
-# that leaves the local slope within about 0.001
+# the local run steps 1.5 ps about the static offset, which leaves its slope within about 0.001
 LOCAL_OFFSETS = (0.0, 1.5e-12, -1.5e-12, 3e-12, -3e-12)
 LOCAL_SPAN = 3e-12
 
