@@ -370,3 +370,23 @@ def test_loop_role_fails_when_the_transistor_loop_does(monkeypatch, tmp_path, co
     monkeypatch.setattr(model_bench, "measure_loop", lambda corner: (blocks, 1, result))
     monkeypatch.setattr(transistor_loop, "run", lambda *arguments: ["settling run: no lock"])
     assert model_bench.loop_main(FolderCorner(tmp_path), 0.0) == 1
+
+
+def test_pump_pulses_are_the_pfd_benchs_pulses_in_seconds(monkeypatch):
+    asked = []
+
+    def measure(corner, icode, pcode):
+        asked.append((icode, pcode))
+        return "rows", None, None, None, None, 12.5
+
+    def figures(rows, vdd):
+        assert rows == "rows"
+        return {"up_pulse_ps": {"int": 34.6, "prop": 33.3}, "dn_pulse_ps": {"int": 36.1, "prop": 32.8}}
+
+    monkeypatch.setattr(pfd, "measure", measure)
+    monkeypatch.setattr(pfd, "figures", figures)
+    result = type("Trimmed", (), {"band": 14, "pcode": 13, "icode": 6})()
+    pulses, cpu = model_bench.pump_pulses(StandInCorner(), result)
+    assert asked == [(6, 13)] and cpu == 12.5
+    assert pulses["int"] == pytest.approx((34.6e-12, 36.1e-12), rel=1e-12)
+    assert pulses["prop"] == pytest.approx((33.3e-12, 32.8e-12), rel=1e-12)
