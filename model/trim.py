@@ -27,14 +27,15 @@ HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
 
 REFERENCE_PERIOD = 1 / 400e6
 
-# the trim's currents bypass the PFD, so its targets carry the PFD's nominal local gain about the
+# the trim's currents bypass the PFD, so its targets carry each pump's nominal local gain about the
 # lock's static offset, which the small-signal loop sees
-PFD_GAIN_NOMINAL = 1.18
+PFD_GAIN_PROP = 1.17
+PFD_GAIN_INT = 1.21
 LOOP_KPROP = 3.8e7
 LOOP_OMEGA_N2 = 2.4e14
 
-KP_DEFAULT = round(LOOP_KPROP / PFD_GAIN_NOMINAL * 2 * PROP_TEST_CODE * WINDOW * REFERENCE_PERIOD)
-KI_DEFAULT = round(LOOP_OMEGA_N2 / PFD_GAIN_NOMINAL * TEST_CYCLES * INT_WINDOW * REFERENCE_PERIOD ** 2)
+KP_DEFAULT = round(LOOP_KPROP / PFD_GAIN_PROP * 2 * PROP_TEST_CODE * WINDOW * REFERENCE_PERIOD)
+KI_DEFAULT = round(LOOP_OMEGA_N2 / PFD_GAIN_INT * TEST_CYCLES * INT_WINDOW * REFERENCE_PERIOD ** 2)
 
 
 class TrimError(ValueError):

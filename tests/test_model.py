@@ -109,8 +109,8 @@ def test_gains_at_nominal_codes_meet_the_loop_targets_before_the_pfd_gain():
 
 
 def test_trim_targets_by_hand():
-    assert trim.kprop_target() == pytest.approx(1319 / (8 * 2048 * 2.5e-9))
-    assert trim.omega_n2_target() == pytest.approx(125 / (6 * 16384 * 2.5e-9 ** 2))
+    assert trim.kprop_target() == pytest.approx(1330 / (8 * 2048 * 2.5e-9))
+    assert trim.omega_n2_target() == pytest.approx(122 / (6 * 16384 * 2.5e-9 ** 2))
 
 
 # settling

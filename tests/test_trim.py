@@ -27,9 +27,9 @@ def test_targets_by_hand():
 
 
 def test_defaults_centre_the_loop_with_the_pfd_gain():
-    assert trim.kprop_target() * trim.PFD_GAIN_NOMINAL == pytest.approx(trim.LOOP_KPROP, rel=0.001)
-    assert trim.omega_n2_target() * trim.PFD_GAIN_NOMINAL == pytest.approx(trim.LOOP_OMEGA_N2, rel=0.005)
-    assert (trim.Registers().kp, trim.Registers().ki) == (trim.KP_DEFAULT, trim.KI_DEFAULT) == (1319, 125)
+    assert trim.kprop_target() * trim.PFD_GAIN_PROP == pytest.approx(trim.LOOP_KPROP, rel=0.001)
+    assert trim.omega_n2_target() * trim.PFD_GAIN_INT == pytest.approx(trim.LOOP_OMEGA_N2, rel=0.005)
+    assert (trim.Registers().kp, trim.Registers().ki) == (trim.KP_DEFAULT, trim.KI_DEFAULT) == (1330, 122)
 
 
 def rtl_localparams(path):

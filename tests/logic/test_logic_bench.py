@@ -50,7 +50,8 @@ def test_replay_known_answer():
 def test_replay_lock_above_vcm():
     records = sequence([16, 8, 4, 6, 7], [(7, 2040)], 7, integral=(16384, 16432))
     expected = bench.replay(records)
-    assert (expected.band, expected.pcode, expected.icode, expected.cal_fail) == (7, 15, 21, False)
+    # icode is 122 * 8 / 48, 20.3, with the register default
+    assert (expected.band, expected.pcode, expected.icode, expected.cal_fail) == (7, 15, 20, False)
 
 
 def test_replay_keeps_nearer_slower_neighbour():
