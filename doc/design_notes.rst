@@ -1474,3 +1474,47 @@ Integral driver skew
    points at the charge that the pair's source node exchanges at each handover and recovers at 3.7 to
    15 uA, and not at the PFD's edges. pfd_pulse_difference, pfd_complement and pfd_gain_max carry
    their five attempts as out_of_reach in signoff/athryn.toml and stay in signoff/pending.
+
+PFD gain about the lock point
+   The bandwidth, peaking, trim errors and jitter were signed with the least-squares slope of each
+   pump's net width over +-10 ps, while the small-signal loop sees the slope about the lock's static
+   offset. The proportional pump's neighbouring slope between -2 ps and zero reads 1.28 to 1.33 at
+   tt_25c, but over +-3 ps about the static offset it averages 1.11 to 1.20 in the PFD bench and 1.19
+   to 1.21 at the model bench's trimmed codes, 5 to 9% above the least-squares slopes. The steep
+   stretch is narrower than the small-signal loop's swing, so the larger bandwidth that a slope of
+   1.36 would give does not appear. The PFD bench and the model bench now take the static offset from
+   the first gain run, where the integral pump's net width (with its idle current's share in the
+   model bench) crosses zero, and run a second short run at 0, +-1.5 and +-3 ps about it. The model
+   takes the local slope for Kprop and omega_n^2 and keeps the least-squares slope in the plant, so
+   the settling from 625 ps still sees the large-signal gain (model bench at tt_25c and ff_m40c,
+   schematic tables).
+
+Integral code rounding at ff_m40c
+   With one nominal gain of 1.18 for both pumps (KP 1319, KI 125), the trim's integral ratio at ff_m40c
+   and N = 16 read 5.525, just above the half, so icode was 6 and omega_n^2 read 25.6% high once the
+   integral pump's local slope (1.248) was in it (trim_omega_n2 missed). The integral codes there are 3
+   to 6, where one code is 17 to 33% of omega_n^2. The targets now carry each pump's own nominal local
+   gain, 1.17 for the proportional pump and 1.21 for the integral pump, the means of the local slopes
+   measured at tt_25c and ff_m40c (KP 1330 and KI 122 in model/trim.py and rtl/athryn_pkg.sv). On the
+   ff_m40c run's tables the model then chooses icode 4, 5 and 3 and reads wn2 errors of -11.3, 4.8 and
+   -16.7% (model on that run's saved tables, with the PFD gains measured one code away standing in).
+   The tt_25c codes are unchanged. Even exactly on its targets the sampled loop gives 7.5 to 7.8 MHz,
+   so the bandwidth centres near 7.6 MHz, and 8 MHz would take Kprop about 5% above 3.8e7.
+
+Gain runs read once
+   Each offset of the gain runs is read in one cycle, since a cycle's net width repeats within 0.003
+   ps (0.001 ps for the integral pump, up to 0.004 ps a cycle of drift for the proportional pump). At
+   ff_m40c the gain runs stalled with a timestep too small at 2 ps and ran only with rshunt at 1 TOhm
+   and a 1 ps step, so at a fast cold corner they start with those options. The model bench's PFD runs
+   at ff_m40c took 1607 CPU s against about 2100 before, and 653 against about 570 at tt_25c, where the
+   local runs cost more than reading once saves.
+
+Header bias in the jitter estimate
+   vbp is common to the three headers, so its noise moves the ring's frequency as a control voltage and
+   not as three independent stage currents. It is read from a .noise run of the ring at vbp with the
+   other ring nodes held, and enters through the ring's gain to vbp, measured with vbp forced through
+   1 Ohm (-2.373 GHz/V at tt_25c). The node-noise runs hold vbp as well, so that its noise is counted
+   once. Kvp is measured with vint at the locked vint, the pumps' on-time comes from the PFD's pulse run
+   at the trimmed codes, and the pumps' noise is referred to the PFD's input through the current times
+   the PFD's local gain. At tt_25c model.rj_ps reads 0.710 ps against 0.720 ps before: vbp adds 0.187
+   ps and the pumps fall from 0.206 and 0.234 ps to 0.172 and 0.196 ps (model bench, schematic noise).
