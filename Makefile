@@ -21,8 +21,13 @@ build: setup
 test: build rtl
 	$(RUN) python3 -m pytest -q tests
 
+# every bench run starts at once, so -j covers all of them (29 with the spur bench) rather than the
+# cores; the loop bench runs at normal priority and every other bench under nice, so the settling
+# runs that set the wall time keep a core each
+SIGNOFF_JOBS ?= 40
+
 signoff: build
-	$(RUN) signoff run signoff/athryn.toml
+	$(RUN) signoff run -j $(SIGNOFF_JOBS) signoff/athryn.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:
