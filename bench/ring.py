@@ -342,6 +342,23 @@ def write_table(corner, table):
     (corner.folder / "ring_table.csv").write_text("\n".join(lines) + "\n")
 
 
+def band_plan_only(corner):
+    """True where no row reads the gains, supply sensitivity, power or duty: every wire load scaled."""
+    return corner.wire_scale != 1.0
+
+
+def operating_figures(corner, table, band):
+    """Kvi, Kvp, Kvdd, power and duty in one band."""
+    estimate = 0.9 * table[band][-WINDOW]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        duty = pool.submit(duty_run, corner, band)
+        kvi, kvp, power = gains(corner, band, table)
+        kvdd = supply_gain(corner, band, estimate)
+        output, output_early, ring_out = duty.result()
+    return {"kvi": kvi, "kvp": kvp, "kvdd": kvdd, "power": power, "duty": output, "duty_early": output_early,
+            "ring_out_duty": ring_out}
+
+
 def main():
     started = time.process_time()
     corner = spicerun.Corner()
@@ -350,12 +367,7 @@ def main():
         table = sweep(corner)
         result = figures(table)
         band = result["centre_band"]
-        estimate = 0.9 * table[band][-WINDOW]
-        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            duty = pool.submit(duty_run, corner, band)
-            kvi, kvp, power = gains(corner, band, table)
-            kvdd = supply_gain(corner, band, estimate)
-            output, output_early, ring_out = duty.result()
+        operating = None if band_plan_only(corner) else operating_figures(corner, table, band)
     except (spicerun.SimulationError, measure.MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1
@@ -366,16 +378,21 @@ def main():
         note(f"band {number}: {row[-WINDOW] / 1e9:.3f} {row[0.0] / 1e9:.3f} {row[WINDOW] / 1e9:.3f} GHz "
              f"at vlo vcm vhi, step {result['steps'][number] / 1e9:.3f} GHz")
     note(f"smallest overlap after band {result['overlap_band']}, smallest reach in band {result['reach_band']}")
-    note(f"gains, supply step of {SUPPLY_STEP * 1e3:g} mV, power and duty in band {band}, "
-         f"{table[band][0.0] / 1e9:.3f} GHz at vcm")
-    note(f"duty over the window before the last {output_early:.3f}%, ring_out at vcm {ring_out:.3f}%")
     for name in ("fmin_ghz", "fmax_ghz", "overlap_ratio", "margin_low_steps", "margin_high_steps", "reach_steps"):
         figure(name, result[name])
-    figure("kvi_ghz_per_v", kvi / 1e9)
-    figure("kvp_ghz_per_v", kvp / 1e9)
-    figure("kvdd_ghz_per_v", kvdd / 1e9)
-    figure("power_mw", power * 1e3)
-    figure("duty_pct", output)
+    if operating is None:
+        note(f"wire scale {corner.wire_scale:g}: band table only, since no row reads the gains, supply "
+             "sensitivity, power or duty with the wire loads scaled")
+    else:
+        note(f"gains, supply step of {SUPPLY_STEP * 1e3:g} mV, power and duty in band {band}, "
+             f"{table[band][0.0] / 1e9:.3f} GHz at vcm")
+        note(f"duty over the window before the last {operating['duty_early']:.3f}%, ring_out at vcm "
+             f"{operating['ring_out_duty']:.3f}%")
+        figure("kvi_ghz_per_v", operating["kvi"] / 1e9)
+        figure("kvp_ghz_per_v", operating["kvp"] / 1e9)
+        figure("kvdd_ghz_per_v", operating["kvdd"] / 1e9)
+        figure("power_mw", operating["power"] * 1e3)
+        figure("duty_pct", operating["duty"])
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", time.process_time() - started + children.ru_utime + children.ru_stime)
     return 0

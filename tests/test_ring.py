@@ -254,3 +254,41 @@ def test_duty_run_reads_the_buffer_output(monkeypatch):
     assert output == pytest.approx(49.3, abs=1e-6)
     assert early == pytest.approx(49.3, abs=1e-6)
     assert ring_duty == pytest.approx(56.3, abs=1e-6)
+
+
+# what the bench runs at each wire scale
+
+def bench_output(monkeypatch, capsys, wire_scale):
+    table = band_table(np.linspace(11.0, 4.0, 32), 0.3, 0.3)
+    ran = []
+    corner = SimpleNamespace(name="tt_25c", vdd=VDD, vcm=VDD / 2, wire_scale=wire_scale)
+
+    def operating(corner, table, band):
+        ran.append(band)
+        return {"kvi": 2.5e9, "kvp": 1.5e9, "kvdd": 4e9, "power": 1.2e-3, "duty": 50.1, "duty_early": 50.0,
+                "ring_out_duty": 50.2}
+
+    monkeypatch.setattr(ring.spicerun, "Corner", lambda: corner)
+    monkeypatch.setattr(ring, "sweep", lambda corner: table)
+    monkeypatch.setattr(ring, "operating_figures", operating)
+    monkeypatch.setattr(ring, "write_table", lambda corner, table: None)
+    assert ring.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return ran, printed
+
+
+def test_wire_loads_as_drawn_run_every_figure(monkeypatch, capsys):
+    ran, printed = bench_output(monkeypatch, capsys, 1.0)
+    assert len(ran) == 1
+    assert float(printed["kvdd_ghz_per_v"]) == pytest.approx(4.0)
+    assert float(printed["duty_pct"]) == pytest.approx(50.1)
+    assert float(printed["fmax_ghz"]) == pytest.approx(11.3)
+
+
+def test_doubled_wire_loads_run_the_band_table_only(monkeypatch, capsys):
+    ran, printed = bench_output(monkeypatch, capsys, 2.0)
+    assert ran == []
+    assert not {"kvi_ghz_per_v", "kvp_ghz_per_v", "kvdd_ghz_per_v", "power_mw", "duty_pct"} & set(printed)
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_ratio", "margin_low_steps", "margin_high_steps", "reach_steps"):
+        assert name in printed
+    assert float(printed["fmin_ghz"]) == pytest.approx(3.7)
