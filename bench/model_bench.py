@@ -4,6 +4,7 @@ tables, then the loop model for each N or the transistor loop at N = 16."""
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import resource
 import sys
@@ -121,6 +122,61 @@ def run_estimate(slowest, band):
     (near, f_near), (far, f_far) = sorted(slowest.items(), key=lambda item: (abs(item[0] - band), item[0]))[:2]
     period = 1 / f_near + (1 / f_far - 1 / f_near) * (band - near) / (far - near)
     return 0.9 / period if period > 0 else None
+
+
+class BandSweep:
+    """The ring sweep's band table, measured one band at a time as it is asked for.
+
+    Each band runs exactly as in the whole sweep (ring.sweep): the end bands first, and every other
+    band with the run length that they give, so its figures do not depend on which bands were
+    measured before it.
+    """
+
+    def __init__(self, corner, table):
+        self.corner = corner
+        self.table = table
+        self.first, self.last = 0, ring.BANDS - 1
+        self.measured = []
+
+    @classmethod
+    def start(cls, corner, every_band=False):
+        bands = range(ring.BANDS) if every_band else (0, ring.BANDS - 1)
+        return cls(corner, ring.sweep(corner, bands, workers=1, max_step=ring.COARSE_STEP))
+
+    def __getitem__(self, band):
+        if band not in self.table:
+            if not 0 <= band < ring.BANDS:
+                raise ModelBenchError(f"band {band} is not a band of the ring")
+            estimate = ring.sweep_estimate(self.table, self.first, self.last, band)
+            self.table[band] = dict(zip(SWEEP_OFFSETS, ring.band_frequencies(
+                self.corner, band, [self.corner.vcm + offset for offset in SWEEP_OFFSETS], self.corner.vcm,
+                estimate, ring.COARSE_STEP)))
+            self.measured.append(band)
+        return self.table[band]
+
+    def centre(self, band):
+        return self[band][0.0]
+
+
+def bracketing_bands(sweep, target):
+    """The bands that candidate_bands picks for one target, found by measuring few bands.
+
+    The centre frequency falls with the band code, so the search keeps a band above the target
+    and one at or below it and closes in by the period, which is close to linear in the code.
+    """
+    low, high = sweep.first, sweep.last
+    if sweep.centre(low) <= target:
+        return {low: sweep.centre(low)}
+    if sweep.centre(high) > target:
+        return {high: sweep.centre(high)}
+    while high - low > 1:
+        share = (1 / target - 1 / sweep.centre(low)) / (1 / sweep.centre(high) - 1 / sweep.centre(low))
+        guess = min(max(round(low + share * (high - low)), low + 1), high - 1)
+        if sweep.centre(guess) > target:
+            low = guess
+        else:
+            high = guess
+    return {low: sweep.centre(low), high: sweep.centre(high)}
 
 
 def band_points(corner, band, estimate=None):
@@ -421,6 +477,26 @@ def trimmed(blocks, modes=RATIOS):
     return results
 
 
+def trimmed_on_demand(tables, sweep, modes=RATIOS):
+    """The trim's result for each mode, with each band that it asks for measured into sweep first.
+
+    tables() gives the tables' data from the bands measured so far. Returns the blocks with every
+    band that the trims visited, and the results.
+    """
+    results = {}
+    for mode in modes:
+        while True:
+            blocks = Blocks(tables())
+            try:
+                results[mode] = trim.calibrate(VisitingPlant(blocks, mode))
+                break
+            except MissingBand as missing:
+                sweep[missing.band]
+            except PlantError as error:
+                raise ModelBenchError(f"N {RATIOS[mode]}: {error}") from None
+    return Blocks(tables()), results
+
+
 class MissingBand(Exception):
     def __init__(self, band):
         super().__init__(f"band {band} has no table yet")
@@ -558,29 +634,37 @@ def cpu_seconds(started):
     return time.process_time() - started + children.ru_utime + children.ru_stime
 
 
-def measure_model(corner):
-    """Every band and every N: the tables with the PFD's gain, and the trim's result for each mode."""
+def measure_model(corner, every_band=False):
+    """For every N, the tables of the bands that the trim visits, with the PFD's gain, and the trim's result.
+
+    The ring is measured in the bands nearest each N's target and in the bands that the trims ask
+    for; every_band measures all of them first, for tables that other benches read.
+    """
     targets = [ratio * F_REF for ratio in RATIOS.values()]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweeping = pool.submit(ring.sweep, corner, workers=1, max_step=ring.COARSE_STEP)
+        sweeping = pool.submit(BandSweep.start, corner, every_band)
         side = pool.submit(side_blocks, corner, True)
         sweep = sweeping.result()
         pumps, filt, dividers, divider_text = side.result()
     note(divider_text)
     note(f"hold time constant {filt['hold_tau_s'] * 1e9:.1f} ns from the hold run's settling time")
 
-    centre = {band: row[0.0] for band, row in sweep.items()}
-    slowest = {band: min(row.values()) for band, row in sweep.items()}
+    nearest = {}
+    for target in targets:
+        nearest.update(bracketing_bands(sweep, target))
     details = {}
-    wanted = candidate_bands(centre, targets)
+    wanted = candidate_bands(nearest, targets)
+
+    def tables(section=None):
+        return assemble(corner, sweep.table, details, pumps, filt, dividers, section)
+
     for _ in range(PASSES):
         missing = [band for band in wanted if band not in details]
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = {band: pool.submit(ring_detail, corner, band, slowest[band]) for band in missing}
+            runs = {band: pool.submit(ring_detail, corner, band, min(sweep[band].values())) for band in missing}
             for band, future in runs.items():
                 details[band] = future.result()
-        blocks = Blocks(assemble(corner, sweep, details, pumps, filt, dividers))
-        results = trimmed(blocks)
+        blocks, results = trimmed_on_demand(tables, sweep)
         wanted = sorted({result.band for result in results.values() if not result.cal_fail} - set(details))
         if not wanted:
             break
@@ -590,8 +674,10 @@ def measure_model(corner):
     note("ring detail in bands " + " ".join(str(band) for band in sorted(details)))
 
     gains = pfd_gains(corner, blocks, results)
-    blocks = Blocks(assemble(corner, sweep, details, pumps, filt, dividers, gains))
-    results.update(trimmed(blocks, [mode for mode, result in results.items() if not result.cal_fail]))
+    blocks, again = trimmed_on_demand(lambda: tables(gains), sweep,
+                                      [mode for mode, result in results.items() if not result.cal_fail])
+    results.update(again)
+    note("ring table in bands " + " ".join(str(band) for band in sorted(sweep.table)) + " of " + str(ring.BANDS))
     measured = {entry["n"]: (entry["icode"], entry["pcode"]) for entry in gains["gains"]}
     for mode, result in results.items():
         n = RATIOS[mode]
@@ -601,11 +687,20 @@ def measure_model(corner):
     return blocks, results
 
 
+def every_band():
+    """True when ATHRYN_MODEL_EVERY_BAND is 1, for block tables with all bands (tools/cases.py)."""
+    text = os.environ.get("ATHRYN_MODEL_EVERY_BAND", "0")
+    if text not in ("0", "1"):
+        raise ModelBenchError(f"ATHRYN_MODEL_EVERY_BAND must be 0 or 1, not {text!r}")
+    return text == "1"
+
+
 def model_main(corner, started):
-    note(f"model bench at {corner.label()}: ring in every band, pumps, vcm buffer, hold switch, dividers and PFD, "
-         "then the model")
     try:
-        blocks, results = measure_model(corner)
+        every = every_band()
+        note(f"model bench at {corner.label()}: ring in {'every band' if every else 'the bands that the trim visits'}, "
+             "pumps, vcm buffer, hold switch, dividers and PFD, then the model")
+        blocks, results = measure_model(corner, every)
     except BENCH_ERRORS as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

@@ -200,6 +200,16 @@ def prop_frequencies(corner, band, vprops, vint=None, estimate=None):
     return [result[0] for result in ring_runs(corner, band, [(vint, vprop) for vprop in vprops], estimate)]
 
 
+def sweep_estimate(table, first, last, band):
+    """A frequency a little below a band's slowest point, between the end bands' slowest points.
+
+    1/f is close to linear in the band code. This sets the length of the band's run in the sweep.
+    """
+    fast, slow = 1 / table[first][min(table[first])], 1 / table[last][min(table[last])]
+    share = (band - first) / max(last - first, 1)
+    return 0.9 / (fast + (slow - fast) * share)
+
+
 def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WORKERS, max_step=1e-12):
     """Frequency table {band: {offset: Hz}} with vint at vcm + offset and vprop at vcm.
 
@@ -216,13 +226,8 @@ def sweep(corner, bands=range(BANDS), offsets=(-WINDOW, 0.0, WINDOW), workers=WO
                 for band in {first, last}}
         for band, future in ends.items():
             table[band] = dict(zip(offsets, future.result()))
-        fast, slow = 1 / table[first][offsets[0]], 1 / table[last][offsets[0]]
-
-        def estimate(band):
-            share = (band - first) / max(last - first, 1)
-            return 0.9 / (fast + (slow - fast) * share)
-
-        futures = {pool.submit(band_frequencies, corner, band, vints, corner.vcm, estimate(band), max_step): band
+        futures = {pool.submit(band_frequencies, corner, band, vints, corner.vcm,
+                               sweep_estimate(table, first, last, band), max_step): band
                    for band in bands if band not in table}
         for future in concurrent.futures.as_completed(futures):
             table[futures[future]] = dict(zip(offsets, future.result()))

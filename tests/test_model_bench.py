@@ -336,3 +336,124 @@ def test_loop_role_fails_when_the_transistor_loop_does(monkeypatch, tmp_path, co
     monkeypatch.setattr(model_bench, "measure_loop", lambda corner: (blocks, 1, result))
     monkeypatch.setattr(transistor_loop, "run", lambda *arguments: ["settling run: no lock"])
     assert model_bench.loop_main(FolderCorner(tmp_path), 0.0) == 1
+
+
+# the ring measured in the bands that the trim visits
+
+def test_sweep_estimate_interpolates_the_period_between_the_end_bands():
+    from bench import ring
+    table = {0: {-0.12: 1 / 100e-12, 0.0: 11e9, 0.12: 12e9}, 31: {-0.12: 1 / 300e-12, 0.0: 4e9, 0.12: 5e9}}
+    assert ring.sweep_estimate(table, 0, 31, 0) == pytest.approx(0.9 / 100e-12)
+    assert ring.sweep_estimate(table, 0, 31, 31) == pytest.approx(0.9 / 300e-12)
+    assert ring.sweep_estimate(table, 0, 31, 10) == pytest.approx(0.9 / (100e-12 + 200e-12 * 10 / 31))
+
+
+def curved_centre(band):
+    """Centre frequency of a band, falling with the code and not linear in the period."""
+    return 1 / (90e-12 + 5e-12 * band + 0.08e-12 * band ** 2)
+
+
+class RingStandIn:
+    """ring.band_frequencies with vint at vcm +/- 0.12 V about curved_centre, and a record of its calls."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, corner, band, vints, vprop, estimate=None, max_step=1e-12):
+        self.calls.append((band, tuple(vints), vprop, estimate, max_step))
+        return [curved_centre(band) * (1 + 0.2 * (vint - vprop)) for vint in vints]
+
+
+def stand_in_corner():
+    from types import SimpleNamespace
+    return SimpleNamespace(name="tt_25c", vdd=0.7, vcm=0.35)
+
+
+def test_a_band_on_demand_runs_as_in_the_whole_sweep(monkeypatch):
+    from bench import ring
+    runs = RingStandIn()
+    monkeypatch.setattr(ring, "band_frequencies", runs)
+    corner = stand_in_corner()
+    whole = ring.sweep(corner, workers=1, max_step=ring.COARSE_STEP)
+    in_sweep = {call[0]: call for call in runs.calls}
+
+    runs.calls.clear()
+    sweep = model_bench.BandSweep.start(corner)
+    assert sorted(sweep.table) == [0, 31]
+    for band in (17, 3, 30):
+        assert sweep[band] == whole[band]
+    assert [call[0] for call in runs.calls] == [0, 31, 17, 3, 30] or \
+        [call[0] for call in runs.calls] == [31, 0, 17, 3, 30]
+    for call in runs.calls:
+        assert call == in_sweep[call[0]]
+    # a band already measured is not run again
+    sweep[17]
+    assert len(runs.calls) == 5
+    assert sweep.measured == [17, 3, 30]
+
+
+def test_every_band_measures_the_whole_sweep_first(monkeypatch):
+    from bench import ring
+    runs = RingStandIn()
+    monkeypatch.setattr(ring, "band_frequencies", runs)
+    sweep = model_bench.BandSweep.start(stand_in_corner(), every_band=True)
+    assert sorted(sweep.table) == list(range(32))
+    sweep[12]
+    assert len(runs.calls) == 32 and sweep.measured == []
+
+
+def test_a_band_outside_the_ring_is_refused(monkeypatch):
+    from bench import ring
+    monkeypatch.setattr(ring, "band_frequencies", RingStandIn())
+    sweep = model_bench.BandSweep.start(stand_in_corner())
+    with pytest.raises(model_bench.ModelBenchError):
+        sweep[32]
+    with pytest.raises(model_bench.ModelBenchError):
+        sweep[-1]
+
+
+@pytest.mark.parametrize("targets", [[5.6e9, 6.4e9, 7.2e9], [7.2e9, 5.6e9], [8.9e9], [3.3e9], [20e9], [1e9],
+                                     [curved_centre(9)], [curved_centre(9) * 1.0001, curved_centre(9) * 0.9999]])
+def test_bracketing_gives_the_candidates_of_the_whole_sweep(monkeypatch, targets):
+    from bench import ring
+    runs = RingStandIn()
+    monkeypatch.setattr(ring, "band_frequencies", runs)
+    centre = {band: curved_centre(band) for band in range(32)}
+    sweep = model_bench.BandSweep.start(stand_in_corner())
+    nearest = {}
+    for target in targets:
+        nearest.update(model_bench.bracketing_bands(sweep, target))
+    assert model_bench.candidate_bands(nearest, targets) == model_bench.candidate_bands(centre, targets)
+    assert len(runs.calls) <= 2 + 5 * len(targets)
+
+
+def test_trimmed_on_demand_matches_the_trim_on_every_band():
+    full = model_bench.trimmed(Blocks(linear_tables(range(32))))
+    measured = {trim.RESET_BAND}
+
+    class Sweep(dict):
+        def __missing__(self, band):
+            measured.add(band)
+            self[band] = {}
+            return self[band]
+
+    sweep = Sweep({trim.RESET_BAND: {}})
+    blocks, results = model_bench.trimmed_on_demand(lambda: linear_tables(sorted(measured)), sweep)
+    assert set(results) == set(full)
+    for mode, result in results.items():
+        assert (result.band, result.icode, result.pcode, result.cal_fail) == \
+            (full[mode].band, full[mode].icode, full[mode].pcode, full[mode].cal_fail)
+    assert set(blocks.ring.bands) == measured
+    assert len(measured) < 32
+
+
+@pytest.mark.parametrize("text, expected", [("0", False), ("1", True)])
+def test_every_band_follows_its_variable(monkeypatch, text, expected):
+    monkeypatch.setenv("ATHRYN_MODEL_EVERY_BAND", text)
+    assert model_bench.every_band() is expected
+
+
+def test_every_band_refuses_another_value(monkeypatch):
+    monkeypatch.setenv("ATHRYN_MODEL_EVERY_BAND", "yes")
+    with pytest.raises(model_bench.ModelBenchError):
+        model_bench.every_band()

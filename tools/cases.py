@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import pathlib
 import shutil
 import subprocess
@@ -25,7 +26,8 @@ def run_corner(corner, output):
     print(" ".join(command), flush=True)
     # signoff exits non-zero while any row of the bench is unmet or unmeasured, so the tables are judged
     # by the file itself, which the bench writes only once every block simulation has run
-    subprocess.run(command, cwd=ROOT)
+    # the logic bench's cases need every band, where the model bench measures only those the trim visits
+    subprocess.run(command, cwd=ROOT, env=os.environ | {"ATHRYN_MODEL_EVERY_BAND": "1"})
     found = sorted(folder.glob(f"**/{corner}/blocks.json"))
     if len(found) != 1:
         raise SystemExit(f"the model bench at {corner} gave no block tables ({len(found)} blocks.json found "
