@@ -29,6 +29,15 @@ PFD_CYCLES = [(0.0, True)]
 CHAIN_OPTIONS = ("", ".option rshunt=1e12", ".option rshunt=1e12 gminsteps=0 vntol=1e-5")
 PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS
 
+# Some PFD decks find no operating point with the options ahead of the one that carries them, and each
+# failed attempt spends about four CPU minutes on a transient operating point, so at a corner where
+# that was seen a deck starts with the option line that carried it there.
+CARRIED = {
+    "ff_m40c": {("ref flop q", "noise"): ".option gminsteps=0 vntol=1e-4",
+                ("dn predriver", "trip"): f"{pfd.OPTIONS} rshunt=1e12",
+                ("dn driver", "trip"): f"{pfd.OPTIONS} rshunt=1e12"},
+}
+
 WORKERS = 2
 
 
@@ -186,9 +195,17 @@ def edge_points(corner, data, block, after):
     return points
 
 
-def block_deck(corner, stage):
+def pfd_options(corner, stage, analysis):
+    """The PFD's option lines for one deck (analysis trip or noise), in the order tried at this corner."""
+    first = CARRIED.get(corner.name, {}).get((stage.name, analysis))
+    if first is None:
+        return PFD_OPTIONS
+    return (first,) + tuple(line for line in PFD_OPTIONS if line != first)
+
+
+def block_deck(corner, stage, analysis):
     if stage.block == "pfd":
-        return pfd_lines(corner), (), PFD_OPTIONS
+        return pfd_lines(corner), (), pfd_options(corner, stage, analysis)
     if stage.block == "buffer":
         return buffer_lines(corner), (), CHAIN_OPTIONS
     return divider_lines(corner), ["div789.sp"], CHAIN_OPTIONS
@@ -200,7 +217,7 @@ def held_lines(levels):
 
 def trip_point(corner, stage, held, name):
     """Input level at which the stage's output crosses vdd/2."""
-    lines, includes, options = block_deck(corner, stage)
+    lines, includes, options = block_deck(corner, stage, "trip")
     context = {node: level for node, level in held.items() if node != stage.input}
     lines = lines + held_lines(context)
     if stage.block == "pfd":
@@ -279,7 +296,7 @@ def static_noise(corner, stage, held, trip, name):
 
     Over its slew at vdd/2 in the transient it gives the stage's timing noise.
     """
-    lines, includes, options = block_deck(corner, stage)
+    lines, includes, options = block_deck(corner, stage, "noise")
     context = {node: level for node, level in held.items() if node != stage.input}
     lines = lines + held_lines(context) + [
         f"Vstage {stage.input} 0 dc {trip:.6f} ac 1",
@@ -308,7 +325,7 @@ def clocked_noise(corner, stage, held, name):
     Returns the white density in A^2/Hz read at the top of its flat part, the flicker coefficient in
     A^2 and the DC current that the devices draw from the held output.
     """
-    lines, includes, options = block_deck(corner, stage)
+    lines, includes, options = block_deck(corner, stage, "noise")
     lines = lines + held_output_lines(corner, stage, held)
     deck = lines + [
         ".options sparse",

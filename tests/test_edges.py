@@ -51,3 +51,32 @@ def test_block_sums_add_variances():
     for block in edges.BLOCKS:
         assert sums[block]["white_s2"] == pytest.approx(counts[block] * 1e-26)
         assert sums[block]["flicker_s2"] == pytest.approx(counts[block] * 2e-30)
+
+
+def test_a_deck_starts_with_the_options_that_carried_it_at_its_corner(monkeypatch):
+    from types import SimpleNamespace
+    stage = next(stage for stage in edges.STAGES if stage.name == "ref flop q")
+    options = edges.PFD_OPTIONS
+    monkeypatch.setattr(edges, "CARRIED", {"ff_m40c": {("ref flop q", "noise"): options[3],
+                                                       ("ref flop q", "trip"): options[1]}})
+    cold, typical = SimpleNamespace(name="ff_m40c"), SimpleNamespace(name="tt_25c")
+    assert edges.pfd_options(cold, stage, "noise") == (options[3], options[0], options[1], options[2])
+    assert edges.pfd_options(cold, stage, "trip") == (options[1], options[0], options[2], options[3])
+    assert edges.pfd_options(typical, stage, "noise") == options
+    other = next(stage for stage in edges.STAGES if stage.name == "up driver")
+    assert edges.pfd_options(cold, other, "noise") == options
+
+
+def test_the_carried_options_name_pfd_decks_and_their_retries():
+    names = {stage.name for stage in edges.STAGES if stage.block == "pfd"}
+    for decks in edges.CARRIED.values():
+        for (name, analysis), line in decks.items():
+            assert name in names and analysis in ("trip", "noise")
+            assert line in edges.PFD_OPTIONS[1:]
+
+
+def test_a_divider_deck_keeps_its_own_options():
+    from types import SimpleNamespace
+    stage = edges.STAGES[0]
+    _, _, options = edges.block_deck(SimpleNamespace(name="ff_m40c", vdd=0.735), stage, "noise")
+    assert options == edges.CHAIN_OPTIONS
