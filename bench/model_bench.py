@@ -491,6 +491,7 @@ def trimmed_on_demand(tables, sweep, modes=RATIOS):
                 results[mode] = trim.calibrate(VisitingPlant(blocks, mode))
                 break
             except MissingBand as missing:
+                # the lookup measures the band
                 sweep[missing.band]
             except PlantError as error:
                 raise ModelBenchError(f"N {RATIOS[mode]}: {error}") from None
