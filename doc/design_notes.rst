@@ -961,6 +961,16 @@ Attempts
    283.7 s of CPU against 302.8 s with the default solver and moved the phase error by at most
    0.009 ps, so the device models and not the matrix solution set the cost, and KLU was not adopted.
 
+   The fourth attempt started every bench run at once (signoff -j 40) with every bench but the loop
+   and spur benches at nice 19 and every time-out tripled (patience = 3), measured the ring in the
+   model bench only in the end bands, the bands bracketing each target and those that its trim asks
+   for (each band run exactly as in the whole sweep, so the tables and figures are unchanged; 13 of 32
+   bands and 228 CPU s less at tt_25c), started the three edge decks that stall at ff_m40c with the
+   option line that carried them, ran only the band table in the ring bench with doubled wire loads,
+   and ran the lpf and cap array faults at tt_25c through signoff sim in place of three corners. In
+   runs of single benches this saved about 43 CPU minutes. The same step added the spur bench, about
+   1250 to 1750 CPU s a corner.
+
 Outcome
    With the whole transistor deck of the PFD, both pumps, bias, filter and monitor at a 5 ps step,
    the settling runs alone cannot meet either figure of the budget. A cheaper settling run would need
@@ -1518,3 +1528,37 @@ Header bias in the jitter estimate
    at the trimmed codes, and the pumps' noise is referred to the PFD's input through the current times
    the PFD's local gain. At tt_25c model.rj_ps reads 0.710 ps against 0.720 ps before: vbp adds 0.187
    ps and the pumps fall from 0.206 and 0.234 ps to 0.172 and 0.196 ps (model bench, schematic noise).
+
+Spur and settling runs from a computed operating point
+   The settling deck and the spur bench's lock run started with uic from the held operating point, so
+   the pumps' trim loops and vint were still moving at the PFD's enable (vint about 0.47 mV and the
+   integral dummy 12.3 mV off at tt_25c), the phase drifted, and the spur depended on when its record
+   began (-83.3 to -90.2 dBc at tt_25c). Both decks now run .tran without uic, with the phase, vint,
+   vprop and every node of the held operating point as .ic, which ngspice forces while it solves the
+   operating point and then releases. Where that operating point fails, the held operating point's
+   option sets are tried in turn. The PFD stays off for 12 ns in place of 20 ns, long enough to time
+   the reference path and place the reference on three fb edges. At tt_25c vint lies 0.0003 mV and the
+   dummy 0.02 mV from their presets at enable, and the spur's error holds within 0.25 ps after 9
+   cycles. The spur bench judges the error from cycle 64 and reads -89.55, -75.14 and -81.52 dBc at
+   tt_25c, ss_125c and ff_m40c (spur bench, schematic, before the latest pump and PFD netlists). At
+   ff_m40c gear at 5 ps stalls 35 ps after the computed start, and trap at 5 ps carries the run.
+
+Static offset read on a moving tail
+   loop.offset_ps was the median of the last 32 cycles once the error held within 2 ps with less than
+   1 ps of slope, while the tail still decayed over 35 to 60 cycles, so the reported offsets (2.06,
+   -0.55 and 1.94 ps in one CI run) lay up to 1.5 ps from the tails' end values. The offset is now the
+   median of the last 32 cycles where they hold within 0.25 ps with little slope, and otherwise the end
+   value of one exponential decay fitted to the settled tail, which must lie within 1.5 ps of the last
+   error. A tail that is no clean decay is refused, and the run goes on to its next chunk. The limit of
+   1.5 ps keeps an early fit close to the end, because the tail's time constant falls as the loop nears
+   lock (49 to 35 cycles at tt_25c). From the computed start the model's own step response settles and
+   holds by cycle 240 to 272, so the settling run's bound rose from 256 to 320 cycles. On a settling
+   run at tt_25c (committed tables' preset, run from a script) the stop came at cycle 224 with a lock
+   error of 4.44 ps and a fitted offset of 0.87 ps, where the old median read 3.17 ps.
+
+Edge decks that stall at ff_m40c
+   At ff_m40c the ref flop's q stage .noise deck found no operating point with the plain options, with
+   rshunt at 1 TOhm or with gminsteps=0, and the dn predriver's and dn driver's trip sweeps none with
+   the plain options. Each failed attempt spent 224 to 260 CPU s on a transient operating point. Each
+   of these decks now starts at that corner with the option line that carried it. By hand at ff_m40c in
+   band 22 the edge decks took 235 CPU s against 1457 before, with every stage's figure unchanged.
