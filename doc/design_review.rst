@@ -8,8 +8,10 @@ its netlists, benches, logs and a CI run were read and short simulations were ma
 come from a second reading of the plan and the specification, in which nothing was simulated. Rows
 27 to 45 come from a review of the calibration logic, the loop model and the loop at every corner,
 in which the netlists, benches, RTL, model and a CI run were read, short decks were simulated, and the
-RTL was run in cocotb around maps that the project had not used. Rows and benches named here are
-those of signoff/athryn.toml.
+RTL was run in cocotb around maps that the project had not used. Rows 46 to 57 come from a third
+review of the loop at every corner and at the crossings, in which the netlists, benches, model, logs
+of a CI run and of the crossings were read and short decks were simulated. Rows and benches named
+here are those of signoff/athryn.toml.
 
 .. list-table::
    :header-rows: 1
@@ -384,3 +386,112 @@ those of signoff/athryn.toml.
        lands within 0.084 ps of the same deck at 2 ps. The ten-cycle run stays at 2 ps, because at
        5 ps its transistor ring runs at 6.3963 GHz against 6.4011 GHz and its error moves 10 ps.
      - make step-check at tt_25c, recorded in doc/design_notes.rst
+   * - 46
+     - At ss_m40c the window monitor cannot report vint below its window. The low comparator's nmos
+       pair sits at a Vgs near vlo (0.2185 V), where a 2-fin nmos_lvt carries about 0.1 uA, so the
+       latch nodes reach only 0.49 and 0.64 V by the end of evaluation with vint 20 and 150 mV below
+       vlo, and loss of lock through vint_low is never declared.
+     - serious
+     - The low comparator is a StrongARM with a pmos input pair, a pmos tail switched by a local clock
+       inverter, nmos resets, two inverters on each latch node and a nor latch. The high comparator
+       keeps its nmos pair.
+     - rows lpf_vmon_low_flag and lpf_vmon_high_flag (lpf bench, every corner: vint 150 mV past each
+       threshold and back); lpf bench at ss_m40c and the other crossings, doc/crossings.rst
+   * - 47
+     - The integral pump's switched source node carried 7.3 fF, nearly all of it a cascode sized for
+       the proportional pump, so 5.2 aC per mV of dummy offset reached the output every cycle at code
+       3. The worst seed's 5.69 mV gives about 29 aC, a static offset near 7 ps and a spur near
+       -50 dBc.
+     - serious
+     - The integral pump's cascodes and the replicas that bias them are sized at its own density, an
+       eighth, with a taller vcasn diode for the DACs' headroom. The pump bench reads the net charge of
+       a reset-only cycle over the fixed seeds at the codes in use.
+     - row pump_reset_offset (pump bench, every corner, 8 seeds); pump_dummy_offset stays in
+       signoff/pending. The spur bench runs without mismatch, so no spur at the worst seed is run.
+   * - 48
+     - The PFD's balancing capacitors were sized when both pumps were cpump cells, so with cpump_int
+       upb and dn carried 0.6 to 0.7 fF too much, a skew that does not follow the code (13.3 ps at
+       ff_m40c_p12).
+     - moderate
+     - The PFD drives the integral pump from its own final up, upb, dn and dnb drivers fed from up_n and
+       dn_n, and dummy gates with a real bias point replace the balancing capacitors.
+     - pfd rows (pfd bench, every corner); pfd_pulse_difference, pfd_complement and pfd_gain_max carry
+       five attempts as out_of_reach and stay in signoff/pending
+   * - 49
+     - The bandwidth was signed with the PFD's least-squares slope over +-10 ps (1.07 to 1.16), while
+       near the lock point the proportional pump's slope reaches 1.36 at code 10, which would move the
+       bandwidth towards 10 MHz at ff_m40c.
+     - serious
+     - The PFD and model benches measure each pump's slope over +-3 ps about the lock's static offset.
+       The model signs bandwidth, peaking, trim errors and jitter with it and the settling with the
+       least-squares slope, and the trim's targets carry the nominal local gains (1.17 and 1.21).
+     - rows bandwidth, peaking, jitter, trim_kprop and trim_omega_n2 (model bench, every corner and N);
+       pfd.gain_local (pfd bench); known-answer tests of the local slope in tests/test_pfd.py
+   * - 50
+     - loop.offset_ps was read on a tail that still moved. The settling judgement accepted 1 ps of
+       slope over 32 held cycles, while the integral tail's time constant is 30 to 50 cycles.
+     - moderate
+     - The offset is the median of a tail held within 0.25 ps, or else the end value of one exponential
+       decay fitted to the settled tail, within 1.5 ps of the last error.
+     - row loop_offset (loop bench, every corner); synthetic tails in tests/test_loop.py
+   * - 51
+     - The ten-cycle run did not start in lock. Its warm cycles drifted by +1.3, +3 and +0.6 ps a
+       cycle, so loop.proportional_ratio read 1.34, 1.31 and 1.19 largely from the drift.
+     - moderate
+     - The run stops four cycles after enable and places the reference's remaining edges at fb's period
+       measured after enable, and the model of the comparison starts from the trim's locked vint.
+     - rows loop_proportional_ratio and loop_integral_ratio (loop bench, every corner); relock tests in
+       tests/test_loop.py
+   * - 52
+     - reference_spur was not judged in CI, and its figures predated the pumps' sink trim loops. Its
+       lock run started with uic, so vint sat 0.46 mV off and the phase drifted.
+     - serious
+     - The spur bench is in CI's configuration. Its lock run and the settling run start from a computed
+       operating point (no uic), the error is judged from cycle 64 once it has held within 0.25 ps, and
+       24 cycles are recorded.
+     - reference_spur (spur bench, every corner, in CI)
+   * - 53
+     - The header bias vbp, common to the three ring headers, was left out of the jitter estimate
+       (about 0.185 ps alone at tt_25c).
+     - minor
+     - vbp is a noise source of its own, through the ring's gain to vbp, and the node-noise runs hold it
+       so that it is counted once.
+     - row jitter, model.rj_ps (model bench, every corner); tests/test_noise_bench.py
+   * - 54
+     - At ss_m40c the ring reaches only 0.77 band step above vcm (0.87 in the bands in use). No
+       frequency is uncovered, but the upward room after lock is 0.37 step, and a slow ring that warms
+       trips vint_high and relocks.
+     - minor
+     - None yet. More vint varactor or hold taps that track vdd less a threshold would move every band
+       at every corner, and the case stays listed with its analysis.
+     - ring bench at ss_m40c (make crossings, doc/crossings.rst); crossings_ring in signoff/pending. The
+       model case of a lock followed by a warm drift is not built.
+   * - 55
+     - The sink trim amplifier kept 12 mV across its four-device tail at ss_m40c with out at vhi.
+     - minor
+     - The trim amplifier's pmos pair is 64 fins in both pumps, because the pair's gate-source voltage
+       and not the tail took the room. A shorter stack and one longer tail device were simulated and
+       barely changed the tail's current.
+     - DC sweeps of the bias and both pumps at ss_m40c (doc/design_notes.rst); the pump bench at ss_m40c
+       is not run to its end, crossings_pump in signoff/pending
+   * - 56
+     - CI took 69 minutes of wall time and 453 CPU minutes without the spur bench. Benches started in
+       row order on 8 slots, the model bench's PFD-gain runs at ff_m40c stalled at 2 ps before their
+       1 ps retry, and the edge decks retried too.
+     - moderate
+     - Every bench run starts at once (signoff -j 40) with the loop and spur benches at normal priority
+       and the rest at nice 19, decks that stall start with the options that carry them, each PFD-gain
+       offset is read once, the model bench measures only the bands its trim needs, the ring bench
+       with doubled wires runs only its band table, and two faults run at one corner. The settling
+       deck's step study is not done.
+     - .ci/run's printed wall and CPU time; ci_time in signoff/pending
+   * - 57
+     - Smaller points of the model: Kvp taken at vcm rather than the locked vint, pump noise not
+       divided by the PFD's gain, a fixed 40 ps on-time against 22 to 51 ps measured, the bandwidth
+       centred at 7.3 to 7.7 MHz, and two pump netlists alike but for 34 device sizes.
+     - minor
+     - Kvp is taken at the locked vint, the on-time from the PFD's pulse run and the pumps' noise through
+       the PFD's local gain, and the targets carry the local gains. The two pump cells are not merged,
+       since their vcasn diodes now differ in structure.
+     - row jitter and the model rows (model bench, every corner); tests/test_noise_bench.py and
+       tests/test_model.py
