@@ -491,7 +491,8 @@ here are those of signoff/athryn.toml.
        centred at 7.3 to 7.7 MHz, and two pump netlists alike but for 34 device sizes.
      - minor
      - Kvp is taken at the locked vint, the on-time from the PFD's pulse run and the pumps' noise through
-       the PFD's local gain, and the targets carry the local gains. The two pump cells are not merged,
-       since their vcasn diodes now differ in structure.
+       the PFD's local gain, and the targets carry the local gains. The bandwidth still centres near
+       7.6 MHz, because the sampled loop exactly on its targets gives 7.5 to 7.8 MHz. The two pump
+       cells are not merged, since their vcasn diodes now differ in structure.
      - row jitter and the model rows (model bench, every corner); tests/test_noise_bench.py and
        tests/test_model.py
