@@ -140,20 +140,26 @@ side with the divider counts, one ngspice thread each:
 - Ten reference cycles on transistors alone, started from an operating point with vint and vprop
   held by sources, with the PFD held off for 20 ns after the supply ramp. The run stops there, reads
   the fb edges and the ring's frequency, sets the reference to the ring's own fb period, and resumes,
-  so it starts in lock. After six warm cycles the reference is stepped by 300 ps. Ring edges are
+  and stops again four cycles after enable, where the reference's remaining edges follow its last
+  edge at fb's period measured since enable, because enabling the PFD lengthens fb's period by 1 to
+  4 ps. After three more cycles in lock the reference is stepped by 300 ps. Ring edges are
   counted in every fb period (loop.count_error is the worst difference from 16). loop.correction_sign
   is 1 only when the vint change over the ten cycles lies within a factor of 2 of 10 Ii e / Ci from
   the measured errors, and the error after ten cycles within a factor of 2 of the model's at that
-  corner (loop.integral_ratio, loop.proportional_ratio). vint is averaged over whole ring periods,
+  corner, with the model started in lock from the trim's locked vint (loop.integral_ratio,
+  loop.proportional_ratio). vint is averaged over whole ring periods,
   and no drift is extrapolated. loop.power_mw is the IP's supply with the buffer and its 10 fF load.
   The run keeps a 2 ps maximum step, because its transistor ring is not converged at 5 ps.
 - The settling run holds the PFD, both pumps, the bias, the filter and the monitor on transistors,
   with the ring and dividers as a phase integrator that reads the chosen band's tables of frequency
-  against vint and vprop, and the varactors' charge on vint and vprop. It starts from the same held
-  operating point with uic, keeps the PFD off for 20 ns, applies the 625 ps step against fb at enable,
-  and stops once the error has settled within 2 ps and held for 32 cycles, or fails at its 256th
-  cycle. loop.lock_error_ps is the
-  largest error over those 32 cycles and loop.offset_ps their median. It runs with chgtol at 1e-17 C
+  against vint and vprop, and the varactors' charge on vint and vprop. It starts from a computed
+  operating point: ngspice solves the deck's operating point with the phase, vint, vprop and the held
+  operating point's nodes forced to their values, then releases them (no uic). The PFD stays off for
+  12 ns, the 625 ps step is applied against fb at enable, and the run stops once the error has settled
+  within 2 ps and held for 32 cycles and its tail gives an end value, or fails at its 320th cycle.
+  loop.lock_error_ps is the largest error over those 32 cycles. loop.offset_ps is the median of the
+  last 32 cycles where they hold within 0.25 ps, and otherwise the end value of one exponential decay
+  fitted to the settled tail. It runs with chgtol at 1e-17 C
   and a 5 ps maximum step with gear integration. Where ngspice stalls with a timestep too small
   it runs again with trap at 5 ps, and then with trap at 3 ps. The model's own time-stepped
   loop, on the same tables and codes, starts from the run's vint and vprop at enable, and its phase
@@ -168,6 +174,15 @@ run, and with gear, in runs outside signoff on the committed tt_25c tables, with
 0.0044 mV of trap at 2 ps over the same 80 ns; the
 ten-cycle deck at 5 ps runs its ring at 6.3963 GHz against 6.4011 GHz and moves its error by 10 ps, so
 it stays at 2 ps (step-check at tt_25c, schematic).
+
+## The spur bench
+
+The spur bench measures its own block tables and runs the model's trim for N = 16 as the loop bench
+does, then runs the settling deck at the trim's band, codes and locked vint from a computed operating
+point with no phase step. The error is judged from cycle 64 on, every 16 cycles up to cycle 192, and
+once it has held within 0.25 ps for 32 cycles, 24 more cycles are recorded. The reference sidebands
+come from the ripple of vint and vprop at the first four reference harmonics through Kvi and Kvp of
+the band's tables at the record's mean voltages, and spur.spur_dbc is the largest of them.
 
 ## Setting up and running
 
@@ -188,7 +203,7 @@ in editable form (pyproject.toml). signoff starts each bench as `python3 -m benc
 project's root. `make rtl` synthesises the logic for the ASAP7 cells at the
 slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
 rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
-bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` and `make spur` the duty bench with doubled wires and the spur bench from sweeps/sweeps.toml, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make crossings` runs each block's
+bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` the duty bench with doubled wires from sweeps/sweeps.toml, `make spur` the spur bench at every corner, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make crossings` runs each block's
 shortest bench at the crossings of sweeps/crossings.toml and writes their tables into
 doc/crossings.rst. `make flow` runs the logic through OpenROAD-flow-scripts ($FLOW_HOME) into a clean
 build/flow, and `make layout-plot` draws the routed logic's metals into doc/plots/logic_layout.png,
@@ -197,11 +212,12 @@ doc/plots from the runs of `make signoff`. The logic bench runs three Icarus wor
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
 minutes. The CI run named under Results took 5359 s of wall time and 568 CPU minutes (signoff's spec
-check 4667 s, faults 610 s), so the budget is not met (signoff/pending, ci_time). Its loop bench sets
-the wall time, with settling runs of 2154 to 2456 CPU s and whole loop benches of 3530 to 4893 CPU s
-a corner, so it is listed first and every other bench runs under `nice`. The spur bench (about 45 CPU
-minutes a corner) and the duty bench with doubled wires are left out of CI's signoff run, because CI
-stops at 120 minutes on a machine with fewer cores.
+check 4667 s, faults 610 s), so the budget is not met (signoff/pending, ci_time). The loop and spur
+benches set the wall time with their settling runs on one thread each. `make signoff` starts signoff
+with -j 40, so that every bench run starts at once, and every bench but the loop and spur benches runs
+under `nice -n 19`. The niced benches can wait for cores through most of the loop bench's run, so the
+configuration sets patience = 3, which triples every time-out. The duty bench with doubled wires is
+left out of CI's signoff run, because CI stops at 120 minutes on a machine with fewer cores.
 
 | Folder | Contents |
 |---|---|
@@ -211,7 +227,7 @@ stops at 120 minutes on a machine with fewer cores.
 | model/ | block tables, the time-stepped plant, the trim arithmetic and the loop model |
 | bench/ | Python command benches (ring, duty, pump, lpf, divider, pfd, spur, model_bench with its loop role and the noise runs, logic, flow), the transistor loop runs and the measurement code |
 | signoff/ | the configuration that CI runs, the locked limits and the pending list |
-| sweeps/ | configurations of the benches and rows that CI leaves out for its time, run by make targets |
+| sweeps/ | the configuration of the duty bench with doubled wires, which CI leaves out for its time, and the crossings, run by make targets |
 | tests/ | known-answer tests, the cocotb bench and reset test under tests/logic, block tables and maps in tests/cases, planted faults in tests/faults |
 | tools/ | the netlist rule check, the case generator, the plot scripts, the phase-error reader and the generators of the datasheet's specification table and of the crossings tables |
 | doc/ | datasheet, margins with doubled wires, design review, design notes and plots |
