@@ -506,12 +506,12 @@ the two integral counts over 16384, and every count starts 3 us after a change o
    * - 0x4, 0x5
      - KP
      - R/W
-     - 1353
+     - 1330
      - proportional trim constant, low and high byte
    * - 0x6
      - KI
      - R/W
-     - 128
+     - 122
      - integral trim constant
    * - 0x7, 0x8
      - pcode and icode defaults
@@ -541,8 +541,9 @@ from vcm on the lock's own side (the band's count at the vcm tap gives the side)
 the charge and closes. It sets icode = round(KI icode / D_i), with D_i the second count less the first
 above vcm and the first less the second below it. Both codes are limited to 1 to 31, and a difference
 of zero or less sets cal_fail. KP and KI set the trim's targets of Kprop and omega_n squared at the
-loop's 3.8e7 1/s and 2.4e14 1/s^2 divided by a nominal PFD gain of 1.15, because the calibration
-currents bypass the PFD. Lock is declared when the difference of the free-running ref and fb counters
+loop's 3.8e7 1/s and 2.4e14 1/s^2 divided by the PFD's nominal local gain about the lock point, 1.17
+for the proportional pump and 1.21 for the integral pump, because the calibration currents bypass the
+PFD. Lock is declared when the difference of the free-running ref and fb counters
 stays within one count of its first sample for 16 windows of 256 cycles and a window from the 16th on
 equals the first again, so a steady drift never locks. A change of 2 or more, or vmon flagging vint, is
 loss of lock.
