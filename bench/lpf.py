@@ -519,6 +519,33 @@ def measure_hold(corner):
     return figures
 
 
+def monitor_pair(corner, drive_low, drive_high, tstop, max_step):
+    """Two monitors clocked at 400 MHz, one on the filter's vint against vlo and one on a 10 pF node of
+    its own against vhi, each input driven by the lines given."""
+    vdd = corner.vdd
+    width = T_REF / 2 - 20e-12
+    return "\n".join([
+        supplies(corner),
+        f"Vdd_vmon_high vdd_vmon_high 0 {vdd}",
+        static_hold(corner, 0, 0),
+        filter_instance(corner),
+        drive_low,
+        drive_high,
+        "Cint_high vint_high 0 {10p*cfactor}",
+        wire("vint_high"),
+        # the clock starts at zero: a quarter-period delay put a source breakpoint a rounding
+        # error from another at ff_m40c, and the run stopped with a timestep too small
+        f"Vclk_src clk_src 0 pulse({vdd} 0 0 20p 20p {width:.6e} {T_REF:.6e})",
+        driver("clk_driver", "clk_src", "clk"),
+        "Xvmon_low clk vint vlo vhi low unused_high vdd_vmon 0 vmon",
+        "Xvmon_high clk vint_high vlo vhi unused_low high vdd_vmon_high 0 vmon",
+        "\n".join(wire(net) for net in ("low", "high", "unused_low", "unused_high")),
+        "\n".join(logic_load(net) for net in ("low", "high", "unused_low", "unused_high")),
+        # keep the 2 ps step: at ff_m40c the latches' edges do not converge at 5 ps
+        f".tran 2p {tstop:.6e} 0 {max_step:.3e}",
+    ])
+
+
 def measure_vmon(corner, max_step=2e-12):
     """Trip points of both flags on slow vint ramps across vlo and vhi, clocked at 400 MHz.
 
@@ -538,27 +565,8 @@ def measure_vmon(corner, max_step=2e-12):
             f"Rramp_{name} ramp_{name} {node} 1k",
         ])
 
-    width = T_REF / 2 - 20e-12
-    body = "\n".join([
-        supplies(corner),
-        f"Vdd_vmon_high vdd_vmon_high 0 {vdd}",
-        static_hold(corner, 0, 0),
-        filter_instance(corner),
-        ramp("low", taps["low"], "vint"),
-        ramp("high", taps["high"], "vint_high"),
-        "Cint_high vint_high 0 {10p*cfactor}",
-        wire("vint_high"),
-        # the clock starts at zero: a quarter-period delay put a source breakpoint a rounding
-        # error from another at ff_m40c, and the run stopped with a timestep too small
-        f"Vclk_src clk_src 0 pulse({vdd} 0 0 20p 20p {width:.6e} {T_REF:.6e})",
-        driver("clk_driver", "clk_src", "clk"),
-        "Xvmon_low clk vint vlo vhi low unused_high vdd_vmon 0 vmon",
-        "Xvmon_high clk vint_high vlo vhi unused_low high vdd_vmon_high 0 vmon",
-        "\n".join(wire(net) for net in ("low", "high", "unused_low", "unused_high")),
-        "\n".join(logic_load(net) for net in ("low", "high", "unused_low", "unused_high")),
-        # keep the 2 ps step: at ff_m40c the latches' edges do not converge at 5 ps
-        f".tran 2p {tstop:.6e} 0 {max_step:.3e}",
-    ])
+    body = monitor_pair(corner, ramp("low", taps["low"], "vint"), ramp("high", taps["high"], "vint_high"), tstop,
+                        max_step)
     data = spicerun.run(corner, "lpf_vmon", body,
                         vectors=["v(clk)", "v(vint)", "v(vint_high)", "v(vlo)", "v(vhi)", "v(low)", "v(high)",
                                  "i(Vdd_vmon)"],
@@ -606,24 +614,8 @@ def measure_vmon_flags(corner, max_step=2e-12):
             f"Rstep_{name} step_{name} {node} 1k",
         ])
 
-    width = T_REF / 2 - 20e-12
-    body = "\n".join([
-        supplies(corner),
-        f"Vdd_vmon_high vdd_vmon_high 0 {vdd}",
-        static_hold(corner, 0, 0),
-        filter_instance(corner),
-        step("low", targets["low"], "vint"),
-        step("high", targets["high"], "vint_high"),
-        "Cint_high vint_high 0 {10p*cfactor}",
-        wire("vint_high"),
-        f"Vclk_src clk_src 0 pulse({vdd} 0 0 20p 20p {width:.6e} {T_REF:.6e})",
-        driver("clk_driver", "clk_src", "clk"),
-        "Xvmon_low clk vint vlo vhi low unused_high vdd_vmon 0 vmon",
-        "Xvmon_high clk vint_high vlo vhi unused_low high vdd_vmon_high 0 vmon",
-        "\n".join(wire(net) for net in ("low", "high", "unused_low", "unused_high")),
-        "\n".join(logic_load(net) for net in ("low", "high", "unused_low", "unused_high")),
-        f".tran 2p {tstop:.6e} 0 {max_step:.3e}",
-    ])
+    body = monitor_pair(corner, step("low", targets["low"], "vint"), step("high", targets["high"], "vint_high"),
+                        tstop, max_step)
     data = spicerun.run(corner, "lpf_vmon_flags", body,
                         vectors=["v(clk)", "v(vint)", "v(vint_high)", "v(vlo)", "v(vhi)", "v(low)", "v(high)"],
                         tstop=tstop)
@@ -638,6 +630,7 @@ def measure_vmon_flags(corner, max_step=2e-12):
         "high": timing("v(high)", "v(vint_high)", "v(vhi)", False),
         "cpu_s": data["cpu_s"],
     }
+
 
 def main():
     corner = spicerun.Corner()
