@@ -497,6 +497,15 @@ def margins(corner, pairs, name="pump_margin"):
     return result
 
 
+def seeded_cells(sources, seed):
+    """Both pumps' cells with the seed's threshold shifts, the integral pump's devices drawn first."""
+    rng = np.random.default_rng(seed)
+    copies = []
+    for pump in PUMPS:
+        copies += mismatched(sources[pump], f"cpump_{pump}_{seed}", rng)
+    return {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}, copies
+
+
 def seed_offsets(corner, pairs, voltages, name="pump_seed"):
     """Largest |dummy - output| of each pump over the voltages, at each seed and code pair.
 
@@ -509,11 +518,7 @@ def seed_offsets(corner, pairs, voltages, name="pump_seed"):
     half_window = (high - low) / 2
     result = {"cpu_s": 0.0, "int": {}, "prop": {}}
     for seed in SEEDS:
-        rng = np.random.default_rng(seed)
-        copies = []
-        for pump in PUMPS:
-            copies += mismatched(sources[pump], f"cpump_{pump}_{seed}", rng)
-        cells = {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}
+        cells, copies = seeded_cells(sources, seed)
         for code_int, code_prop in pairs:
             codes = {"int": code_int, "prop": code_prop}
             data = static_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", "i", False, False, codes,
@@ -615,11 +620,7 @@ def seed_resets(corner, pairs, name="pump_reset"):
     edges, up, dn = reset_waves(corner)
     result = {"cpu_s": 0.0, "int": {}, "prop": {}}
     for seed in SEEDS:
-        rng = np.random.default_rng(seed)
-        copies = []
-        for pump in PUMPS:
-            copies += mismatched(sources[pump], f"cpump_{pump}_{seed}", rng)
-        cells = {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}
+        cells, copies = seeded_cells(sources, seed)
         for code_int, code_prop in pairs:
             codes = {"int": code_int, "prop": code_prop}
             data = steering_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", codes, up, dn,
