@@ -219,6 +219,23 @@ def cycle_voltages(record, level, period, before, points=NOISE_POINTS, reference
     return phases, voltages
 
 
+def held_noise_run(corner, name, lines, vector):
+    """A .noise deck of the ring with held nodes, with each of NODE_RETRY_OPTIONS in turn until one runs
+    through; returns the record and the name of the run that gave it."""
+    for attempt, options in enumerate(NODE_RETRY_OPTIONS):
+        label = f"{name}_{attempt}" if attempt else name
+        try:
+            data = spicerun.run(corner, label, "\n".join(lines + [options]), ring.UPPER_LEVELS, [vector],
+                                commands=["setplot noise1"])
+            return data, label
+        except spicerun.SimulationError as error:
+            if attempt == len(NODE_RETRY_OPTIONS) - 1:
+                raise
+            spicerun.note(f"{label} failed, repeated with '{NODE_RETRY_OPTIONS[attempt + 1]}': "
+                          f"{error}".replace("=", " "))
+    raise spicerun.SimulationError(f"{name}: no option set to try")
+
+
 def node_noise_run(corner, band, vint, vprop, held, node, name):
     """Current noise into one ring node with every ring node held at the given voltages.
 
@@ -239,18 +256,7 @@ def node_noise_run(corner, band, vint, vprop, held, node, name):
     # at some held points of the cycle at ff_m40c the operating point finds the off capacitor bits'
     # internal nodes singular; 1 TOhm from every node converges there and moves the density by under
     # 1e-7 where both converge
-    for attempt, options in enumerate(NODE_RETRY_OPTIONS):
-        label = f"{name}_{attempt}" if attempt else name
-        try:
-            data = spicerun.run(corner, label, "\n".join(lines + [options]), ring.UPPER_LEVELS,
-                                ["inoise_spectrum"], commands=["setplot noise1"])
-            break
-        except spicerun.SimulationError as error:
-            if attempt == len(NODE_RETRY_OPTIONS) - 1:
-                raise
-            spicerun.note(f"{label} failed, repeated with '{NODE_RETRY_OPTIONS[attempt + 1]}': "
-                          f"{error}".replace("=", " "))
-    name = label
+    data, name = held_noise_run(corner, name, lines, "inoise_spectrum")
     frequency = data.get("frequency")
     if frequency is None or len(frequency) < 2:
         raise spicerun.SimulationError(f"{name}: the noise record holds no frequency column")
@@ -332,17 +338,7 @@ def vbp_noise(corner, band, vint, vprop, held, name):
         ".options sparse",
         f".noise v({VBP}) Vnoise_input dec {NOISE_PER_DECADE} {NOISE_FROM:g} {CONTROL_TO:g}",
     ]
-    for attempt, options in enumerate(NODE_RETRY_OPTIONS):
-        label = f"{name}_{attempt}" if attempt else name
-        try:
-            data = spicerun.run(corner, label, "\n".join(lines + [options]), ring.UPPER_LEVELS, ["onoise_spectrum"],
-                                commands=["setplot noise1"])
-            break
-        except spicerun.SimulationError as error:
-            if attempt == len(NODE_RETRY_OPTIONS) - 1:
-                raise
-            spicerun.note(f"{label} failed, repeated with '{NODE_RETRY_OPTIONS[attempt + 1]}': "
-                          f"{error}".replace("=", " "))
+    data, label = held_noise_run(corner, name, lines, "onoise_spectrum")
     frequency, density = edges.noise_spectrum(data, label, "onoise_spectrum", NOISE_FROM, CONTROL_TO)
     return frequency, density, data["cpu_s"]
 
