@@ -415,8 +415,8 @@ here are those of signoff/athryn.toml.
      - moderate
      - The PFD drives the integral pump from its own final up, upb, dn and dnb drivers fed from up_n and
        dn_n, and dummy gates with a real bias point replace the balancing capacitors.
-     - pfd rows (pfd bench, every corner); pfd_pulse_difference, pfd_complement and pfd_gain_max carry
-       five attempts as out_of_reach and stay in signoff/pending
+     - pfd rows (pfd bench, every corner); pfd_pulse_difference, pfd_complement and pfd_gain_max stay in
+       signoff/pending with five attempts recorded
    * - 49
      - The bandwidth was signed with the PFD's least-squares slope over +-10 ps (1.07 to 1.16), while
        near the lock point the proportional pump's slope reaches 1.36 at code 10, which would move the
