@@ -163,7 +163,10 @@ def pfd_transient(corner, name):
     body = pfd.circuit(corner, PFD_CYCLES)
     tstop = pfd.START + len(PFD_CYCLES) * pfd.PERIOD
     nodes = transient_nodes("pfd")
-    return spicerun.run(corner, name, body, (), [f"v({node})" for node in nodes], tstop)
+    # the PFD bench's own retries: at ff_m40c the transient operating point of this deck fails with
+    # the plain options
+    return pfd.run_held(corner, name, body, held=pfd.starts_held(corner), vectors=[f"v({node})" for node in nodes],
+                        tstop=tstop)
 
 
 def crossing(time_s, voltage, level, edge, after):
