@@ -1,5 +1,6 @@
 """Loop filter bench: the vcm buffer, the tap ladders, the hold switch and the vint monitor."""
 
+import concurrent.futures
 import sys
 
 import numpy as np
@@ -635,13 +636,17 @@ def measure_vmon_flags(corner, max_step=2e-12):
 def main():
     corner = spicerun.Corner()
     note(f"loop filter bench at {corner.label()}")
-    buffer = measure_vcm_buffer(corner)
-    noise = measure_noise(corner)
-    power_up = measure_power_up(corner, buffer["vcm_v"])
-    transient = measure_vcm_transient(corner)
-    hold = measure_hold(corner)
-    monitor = measure_vmon(corner)
-    flags = measure_vmon_flags(corner)
+    # the monitor's two runs take most of the bench's CPU, so they run beside the filter's runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        flags_run = pool.submit(measure_vmon_flags, corner)
+        monitor_run = pool.submit(measure_vmon, corner)
+        buffer = measure_vcm_buffer(corner)
+        noise = measure_noise(corner)
+        power_up = measure_power_up(corner, buffer["vcm_v"])
+        transient = measure_vcm_transient(corner)
+        hold = measure_hold(corner)
+        monitor = monitor_run.result()
+        flags = flags_run.result()
 
     figure("vcm_v", buffer["vcm_v"])
     figure("vcm_error_mv", buffer["vcm_error_mv"])

@@ -219,11 +219,14 @@ def run_held(corner, name, body, held=False, **settings):
     """run(), repeated with the next options of RETRY_OPTIONS while the operating point fails, and
     with a shunt on every node and half the maximum step once the transient stalls.
 
-    With held, the first run already takes the shunt and the half step.
+    With held, the first run already takes the shunt, the half step and the last option set,
+    which carried every PFD deck at ff_m40c in CI after the first two found no operating point;
+    the other sets follow it in turn.
     """
     choices = (OPTIONS,) + RETRY_OPTIONS
     number, shunt = 0, ""
     if held:
+        choices = choices[-1:] + choices[:-1]
         shunt = f" rshunt={SHUNT:.0e}"
         body = halved_step(body)
     while True:
@@ -244,7 +247,8 @@ def run_held(corner, name, body, held=False, **settings):
             if number == len(choices) - 1 or "Transient op failed" not in text:
                 raise
             number += 1
-            note(f"{name} found no operating point with option set {number} of {len(choices)}, repeated")
+            note(f"{name} found no operating point with '{choices[number - 1]}', repeated with "
+                 f"'{choices[number]}'".replace("=", " "))
 
 
 def halved_step(body):
@@ -690,7 +694,7 @@ def measure(corner, icode, pcode):
     vectors += [f"i(vout_{pump}_{tag})" for tag in "ud" for pump in PUMPS]
     vectors += list(branches.values())
     waves = run_held(corner, f"pfd_{icode}_{pcode}", circuit(corner, cycles, icode, pcode), vectors=vectors,
-                     tstop=tstop)
+                     tstop=tstop, held=starts_held(corner))
     for pump in PUMPS:
         waves[f"up_{pump}"] = waves[f"i(vout_{pump}_u)"]
         waves[f"dn_{pump}"] = -waves[f"i(vout_{pump}_d)"]

@@ -192,7 +192,7 @@ def main(arguments=None):
         if options.step_check:
             step_check(corner, blocks, preset)
         else:
-            ran, found = attempt(corner, blocks, preset, loop_runs.STEPS)
+            ran, found = attempt(corner, blocks, preset, loop_runs.settling_steps(corner))
             report(ran, found)
             spur_figures(ran, found)
     except (spicerun.SimulationError, measure.MeasurementError) as error:

@@ -57,6 +57,9 @@ START_OFF = 12e-9
 # trap at 2 ps at tt_25c; the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by
 # 0.075% (make step-check)
 STEPS = ((5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap"))
+# the step and method that carried the settling deck in CI where the ones before them stalled (at
+# ff_m40c gear at 5 ps stalls 35 ps after the computed start and trap at 5 ps near 14 ns)
+STEPS_CARRIED = {"ff_m40c": (3e-12, "trap")}
 TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
@@ -84,6 +87,9 @@ RING_PERIODS = 6
 # in turn.
 OPTIONS = ".option gminsteps=0 vntol=1e-5"
 HELD_OPTIONS = (OPTIONS, ".option gminsteps=0 vntol=3e-5", ".option gminsteps=0 vntol=1e-4", ".option vntol=1e-4")
+# the held operating point's option set that carried it in CI where the ones before it failed, each
+# failure costing minutes of CPU; operating_point starts there at that corner
+HELD_CARRIED = {"ff_m40c": ".option gminsteps=0 vntol=1e-4"}
 
 
 def bits(prefix, value, width=5):
@@ -282,6 +288,14 @@ def core_blocks(clock):
     ])
 
 
+def held_order(corner):
+    """HELD_OPTIONS in the order tried at this corner: the one that carried it first, where one did."""
+    first = HELD_CARRIED.get(corner.name)
+    if first is None:
+        return HELD_OPTIONS
+    return (first,) + tuple(options for options in HELD_OPTIONS if options != first)
+
+
 def operating_point(corner, preset):
     """Node voltages of the PFD, pumps, bias, filter and monitor at rest, as .ic lines for the whole top.
 
@@ -298,14 +312,15 @@ Xpfd ref fb pfd_en up upb dn dnb up_int upb_int dn_int dnb_int vdd_ip 0 pfd
 Vhold_int vint 0 {preset['vint']:.6f}
 Vhold_prop vprop 0 {preset['vprop']:.6f}
 """
-    for number, options in enumerate(HELD_OPTIONS):
+    order = held_order(corner)
+    for number, options in enumerate(order):
         try:
             result = spicerun.run(corner, "loop_operating_point", f"{body}{options}\n.op\n", commands=["print all"])
             break
         except spicerun.SimulationError:
-            if number == len(HELD_OPTIONS) - 1:
+            if number == len(order) - 1:
                 raise
-            note(f"held operating point: none with '{options}', tried again with '{HELD_OPTIONS[number + 1]}'"
+            note(f"held operating point: none with '{options}', tried again with '{order[number + 1]}'"
                  .replace("=", " "))
     blocks = ("xpfd.", "xpump_int.", "xpump_prop.", "xbias.", "xlpf.", "xvmon.")
     nets = ("up", "upb", "dn", "dnb", "up_int", "upb_int", "dn_int", "dnb_int", "iref_i", "iref_p", "vlo", "vhi")
@@ -421,6 +436,14 @@ class PipeRun:
             self.cpu = spicerun.reap(self.process, 60)
         self.log_path.write_text("".join(self.log))
         return self.cpu
+
+
+def settling_steps(corner):
+    """STEPS in the order tried at this corner: the step and method that carried it first, where they did."""
+    first = STEPS_CARRIED.get(corner.name)
+    if first is None:
+        return STEPS
+    return (first,) + tuple(step for step in STEPS if step != first)
 
 
 def with_steps(label, attempt, steps=STEPS):
@@ -1111,7 +1134,8 @@ def run(corner, blocks, result, preset):
                 report_dividers(counted)
             return failures
         settling = pool.submit(with_steps, "settling run",
-                               lambda step, method: settling_run(corner, blocks, preset, step, method=method))
+                               lambda step, method: settling_run(corner, blocks, preset, step, method=method),
+                               settling_steps(corner))
         ten = pool.submit(with_steps, "ten-cycle run", lambda step, _: ten_cycle_run(corner, blocks, preset, step),
                           TEN_STEPS)
 

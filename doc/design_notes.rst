@@ -1563,3 +1563,23 @@ Edge decks that stall at ff_m40c
    the plain options. Each failed attempt spent 224 to 260 CPU s on a transient operating point. Each
    of these decks now starts at that corner with the option line that carried it. By hand at ff_m40c in
    band 22 the edge decks took 235 CPU s against 1457 before, with every stage's figure unchanged.
+
+Settling deck's step
+   The settling deck runs at a 5 ps maximum step (tstep 5 ps, so tmax 5 ps) and takes 1412 to 2629 CPU
+   s a run in CI. The step was studied at tt_25c on the committed tables' preset (a script outside
+   signoff on the netlist of the CI run of bc9d3cd, 40 cycles after the PFD's enable, so through the
+   625 ps step, each run compared cycle by cycle with a 2 ps trap run of the same deck, which took 944
+   CPU s; these runs had no start-up file setting ngspice to one thread, as signoff's has, so their CPU
+   figures compare with each other only). The 5 ps gear run took 631 CPU s and lay within 0.105 ps of
+   phase error and 0.0007 mV of vint of the 2 ps trap run. Every larger maximum step tried (10, 20 or
+   50 ps, as tmax with tstep at 5 ps or as tstep itself, with gear and with trap) stopped with a
+   timestep too small at node ref, 0.05 to 9.4 ns after the computed start. At ff_m40c in CI, gear at 5
+   ps stops the same way 35 ps after the start and trap at 5 ps at 13.8 ns, so that corner runs trap at
+   3 ps. Two candidates were taken out in copies of the deck, one run each, as diagnostics only: with
+   the window monitor removed the 10 ps gear run went through in 406 CPU s and lay 0.228 ps and 0.0007
+   mV from the 2 ps trap run; with the reference's feed resistor at 10 kOhm in place of 1 kOhm it went
+   through in 459 CPU s and lay 2.9 ps and 0.028 mV away, since the slower edge moves the PFD's timing.
+   One run each does not show a cause, and the reference of the comparison was a trap run while the
+   runs compared were gear, so these differences hold both the step's error and the methods'. The deck
+   keeps its 5 ps step. A larger step needs a breakpoint ahead of each reference and fb edge, which
+   ngspice does not set for a source altered in a stopped run; that was not built.

@@ -1,4 +1,5 @@
 import pathlib
+import types
 
 import numpy as np
 import pytest
@@ -774,3 +775,17 @@ def test_the_settling_deck_starts_from_its_operating_point(blocks):
     assert "v(vint)=0.330000" in deck
     probe = next(line for line in deck.splitlines() if line.startswith("Vref_probe"))
     assert f"{loop.START_PROBE - loop.EDGE / 2:.9e} 0 {loop.START_PROBE + loop.EDGE / 2:.9e} {VDD:g}" in probe
+
+
+def test_held_operating_point_starts_with_the_options_that_carried_it_at_a_corner():
+    fast = loop.held_order(types.SimpleNamespace(name="ff_m40c"))
+    assert fast[0] == loop.HELD_CARRIED["ff_m40c"]
+    assert sorted(fast) == sorted(loop.HELD_OPTIONS)
+    assert loop.held_order(types.SimpleNamespace(name="tt_25c")) == loop.HELD_OPTIONS
+
+
+def test_settling_deck_starts_with_the_step_that_carried_it_at_a_corner():
+    fast = loop.settling_steps(types.SimpleNamespace(name="ff_m40c"))
+    assert fast[0] == loop.STEPS_CARRIED["ff_m40c"]
+    assert sorted(fast) == sorted(loop.STEPS)
+    assert loop.settling_steps(types.SimpleNamespace(name="ss_125c")) == loop.STEPS

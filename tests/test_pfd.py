@@ -545,4 +545,13 @@ def test_run_held_can_start_with_the_shunt_and_half_the_step(monkeypatch, tmp_pa
     monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Timestep too small", bodies, failures=0))
     result = pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 3.6e-08 0 2e-12", held=True)
     assert len(bodies) == 1
-    assert f"{pfd.OPTIONS} rshunt=1e+12" in result["body"] and ".tran 1p 3.6e-08 0 1e-12" in result["body"]
+    assert f"{pfd.RETRY_OPTIONS[-1]} rshunt=1e+12" in result["body"] and ".tran 1p 3.6e-08 0 1e-12" in result["body"]
+
+
+def test_held_run_tries_the_other_option_sets_after_the_last(monkeypatch, tmp_path):
+    bodies = []
+    monkeypatch.setattr(pfd, "run", stalled_run(tmp_path, "Error: Transient op failed", bodies, failures=2))
+    result = pfd.run_held(FolderCorner(tmp_path), "deck", f"{pfd.OPTIONS}\n.tran 1p 3.6e-08 0 2e-12", held=True)
+    assert [body.splitlines()[0] for body in bodies] == [
+        f"{pfd.RETRY_OPTIONS[-1]} rshunt=1e+12", f"{pfd.OPTIONS} rshunt=1e+12", f"{pfd.RETRY_OPTIONS[0]} rshunt=1e+12"]
+    assert result["body"] == bodies[-1]
