@@ -32,10 +32,21 @@ PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS
 # Some PFD decks find no operating point with the options ahead of the one that carries them, and each
 # failed attempt spends about four CPU minutes on a transient operating point, so at a corner where
 # that was seen a deck starts with the option line that carried it there.
+# The first three entries come from an earlier CI run. In the CI run on a clean clone of 46e1bd4 the
+# entries after them failed at ff_m40c with each of the first three option lines, at about four CPU
+# minutes each, before '.option gminsteps=0 vntol=1e-4'.
 CARRIED = {
     "ff_m40c": {("ref flop q", "noise"): ".option gminsteps=0 vntol=1e-4",
                 ("dn predriver", "trip"): f"{pfd.OPTIONS} rshunt=1e12",
-                ("dn driver", "trip"): f"{pfd.OPTIONS} rshunt=1e12"},
+                ("dn driver", "trip"): f"{pfd.OPTIONS} rshunt=1e12",
+                ("ref flop q", "trip"): ".option gminsteps=0 vntol=1e-4",
+                ("ref flop s2", "trip"): ".option gminsteps=0 vntol=1e-4",
+                ("ref flop s2", "noise"): ".option gminsteps=0 vntol=1e-4",
+                ("up predriver", "trip"): ".option gminsteps=0 vntol=1e-4",
+                ("up driver", "trip"): ".option gminsteps=0 vntol=1e-4",
+                ("fb flop s2", "trip"): ".option gminsteps=0 vntol=1e-4",
+                ("fb flop s2", "noise"): ".option gminsteps=0 vntol=1e-4",
+                ("fb flop q", "trip"): ".option gminsteps=0 vntol=1e-4"},
 }
 
 WORKERS = 2

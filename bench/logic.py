@@ -11,6 +11,7 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 
+from bench import spicerun
 from model import trim
 from model.blocks import Blocks, BlocksError
 from model.plant import RATIOS, Plant
@@ -344,12 +345,14 @@ def run_reset_test(folder):
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset.vvp"
     sources = [str(TESTS / "reset_tb.sv")] + [str(path) for path in RTL]
+    # limited by CPU time, not by the wall clock, since the bench runs under nice in CI
     build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb"] + sources,
-                           capture_output=True, text=True, timeout=300)
+                           capture_output=True, text=True, preexec_fn=spicerun.cpu_limited(300))
     (folder / "build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the reset testbench; see {folder / 'build.log'}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600, cwd=folder)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
+                         preexec_fn=spicerun.cpu_limited(600))
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp stopped with exit {run.returncode}; see {folder / 'run.log'}")

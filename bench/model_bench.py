@@ -40,9 +40,6 @@ PASSES = 2
 COUNTED_PERIODS = 6
 TOP_BAND = 0
 
-# the model bench's priority below the loop and spur benches, except at ff_m40c (main)
-MODEL_NICE = 10
-
 
 class ModelBenchError(RuntimeError):
     pass
@@ -865,14 +862,7 @@ def main(arguments=None):
     parser.add_argument("--loop", action="store_true", help="the loop bench at N 16")
     options = parser.parse_args(arguments)
     corner = spicerun.Corner()
-    if options.loop:
-        return loop_main(corner, started)
-    # in CI every bench starts at once; the model bench at the fast cold corner has the most work
-    # after its tables and ran last at nice 10, so it keeps normal priority there, beside the
-    # settling runs, and is niced at the other corners
-    if not pfd.starts_held(corner):
-        os.nice(MODEL_NICE)
-    return model_main(corner, started)
+    return loop_main(corner, started) if options.loop else model_main(corner, started)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 import os
 import pathlib
 import re
+import resource
+import signal
 import subprocess
 import time
 
@@ -10,6 +12,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
+# a batch run's CPU limit in seconds; the longest batch runs take a few hundred CPU s
+CPU_LIMIT = 3600
 
 
 class SimulationError(RuntimeError):
@@ -56,12 +60,15 @@ def deck(corner, title, body, includes=()):
     return "\n".join(lines) + "\n"
 
 
-def run(corner, name, body, includes=(), vectors=(), tstop=None, timeout=3600, commands=()):
+def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_LIMIT, commands=()):
     """Write and run one deck; return its vectors as a dict of arrays.
 
     The body holds the circuit and its analysis line. The vectors are written
     with wrdata on one time scale, and the run fails unless that file reaches
     tstop, because ngspice can abort on ASAP7 and still exit with code 0.
+
+    The run is limited by its own CPU time (cpu_limit seconds), not by the wall clock, since a run
+    under nice can wait for a core for most of a CI run.
     """
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
@@ -81,11 +88,11 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, timeout=3600, c
     # the run's own CPU from wait4, since runs side by side share RUSAGE_CHILDREN
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT)
-        cpu = reap(process, timeout)
+                                   stderr=subprocess.STDOUT, preexec_fn=cpu_limited(cpu_limit))
+        cpu = reap(process)
     output = log.read_text()
-    if time.time() - started > timeout:
-        raise SimulationError(f"{name}: ngspice did not finish in {timeout} s")
+    if process.returncode == -signal.SIGXCPU or cpu >= cpu_limit:
+        raise SimulationError(f"{name}: ngspice used its {cpu_limit} s of CPU without finishing")
     if process.returncode != 0 or "athryn_run_complete" not in output:
         raise SimulationError(f"{name}: ngspice stopped early (exit {process.returncode}); see {log}")
     for pattern in (r"^Error", r"\berror:", r"doAnalyses: TRAN:  Timestep too small", r"aborted"):
@@ -111,15 +118,23 @@ def run_options(corner, name, body, options, **settings):
                 raise
             note(f"{label} failed with '{line}', repeated with '{options[number + 1]}': {error}".replace("=", " "))
 
-def reap(process, timeout):
-    """Wait for the process and return its CPU seconds, killing it after timeout."""
-    limit = time.monotonic() + timeout
+def cpu_limited(seconds):
+    """A preexec_fn that limits the child's CPU time; the kernel ends it with SIGXCPU past the limit."""
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (int(seconds), int(seconds) + 5))
+    return limit
+
+
+def reap(process, timeout=None):
+    """Wait for the process and return its CPU seconds, killing it after timeout seconds of wall time
+    where one is given."""
+    limit = None if timeout is None else time.monotonic() + timeout
     while True:
         pid, status, usage = os.wait4(process.pid, os.WNOHANG)
         if pid:
             process.returncode = os.waitstatus_to_exitcode(status)
             return usage.ru_utime + usage.ru_stime
-        if time.monotonic() > limit:
+        if limit is not None and time.monotonic() > limit:
             process.kill()
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)

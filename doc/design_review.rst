@@ -482,8 +482,11 @@ here are those of signoff/athryn.toml.
      - Every bench run starts at once (signoff -j 40) with the loop and spur benches at normal priority
        and the rest at nice 19, decks that stall start with the options that carry them, each PFD-gain
        offset is read once, the model bench measures only the bands its trim needs, the ring bench
-       with doubled wires runs only its band table, and two faults run at one corner. The settling
-       deck's step study is not done.
+       with doubled wires runs only its band table, and two faults run at one corner. At ff_m40c every
+       deck starts with the options and step that carried it there, each ngspice and Icarus run is
+       limited by its CPU time and not by the wall clock, the lpf bench runs its monitor decks beside
+       the filter's and the router takes four threads. The settling deck's step study keeps the 5 ps step (doc/design_notes.rst, Settling
+       deck's step). CI stays over its budget.
      - .ci/run's printed wall and CPU time; ci_time in signoff/pending
    * - 57
      - Smaller points of the model: Kvp taken at vcm rather than the locked vint, pump noise not

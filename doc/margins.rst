@@ -11,14 +11,17 @@ restore it.
 Every figure is from the schematic or from the loop model on schematic block tables, as the source
 column says. The runs are:
 
-- CI: the signoff run of a `.ci/run` on a clean clone of the design with cpump_int (the run named in
-  the README's results).
+- CI 46e1bd4: the signoff run of the `.ci/run` on a clean clone of 46e1bd4, the run named in the
+  README's results. The jitter and reference spur sections take their figures from it.
+- earlier CI: the signoff run of a `.ci/run` on a clean clone of the design with cpump_int, before
+  the repairs of the third review (doc/design_notes.rst, Repairs after the third review). The 1x
+  figures of the ring, loop model, transistor loop and duty tables are from it and were not taken
+  again from the CI run on 46e1bd4; that run's figure for every binding row at 1x is in
+  doc/spec_table.rst.
 - ring: `signoff sim signoff/athryn.toml ring` at every corner, which runs both wire scales.
 - wire2: `make wire2`, the model bench at every corner and the loop bench at tt_25c with
-  wire_scale = 2, run as its two `signoff sim` commands.
+  wire_scale = 2, run as its two `signoff sim` commands, before the repairs of the third review.
 - duty: `signoff sim signoff/athryn.toml duty --corner C` at each corner, which runs both wire scales.
-- model: `signoff sim signoff/athryn.toml model --corner C` with the jitter estimate.
-- spur: `make spur`, that is `signoff sim sweeps/sweeps.toml spur` at every corner.
 
 Ring and band plan
 ------------------
@@ -71,8 +74,8 @@ capacitance against the 0.15 fF of added wire.
 Loop model
 ----------
 
-Model on schematic tables, for N = 14, 16 and 18. The 1x figures are from the CI run's model bench,
-the 2x figures from the wire2 run.
+Model on schematic tables, for N = 14, 16 and 18. The 1x figures are from the earlier CI run's model
+bench, the 2x figures from the wire2 run.
 
 .. list-table::
    :header-rows: 1
@@ -106,9 +109,9 @@ drawn.
 Transistor loop at tt_25c
 -------------------------
 
-Schematic, loop bench at N = 16 from the trim's band and codes. The 1x figures are from the CI run,
-the 2x figures from the wire2 run. The loop was closed on transistors with doubled wires at tt_25c
-only.
+Schematic, loop bench at N = 16 from the trim's band and codes. The 1x figures are from the earlier CI
+run, the 2x figures from the wire2 run. The loop was closed on transistors with doubled wires at
+tt_25c only.
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +145,7 @@ only.
      - 498 ns
      - (no limit on this run)
 
-At ss_125c and ff_m40c the loop bench's lock error is 0.54 and 3.15 ps as drawn (CI run), with
+At ss_125c and ff_m40c the loop bench's lock error is 0.54 and 3.15 ps as drawn (earlier CI run), with
 margins of 9.46 and 6.85 ps.
 
 Duty cycle
