@@ -42,12 +42,15 @@ CARRIED = {
                 ("ref flop q", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("ref flop s2", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("ref flop s2", "noise"): ".option gminsteps=0 vntol=1e-4",
-                ("up predriver", "trip"): ".option gminsteps=0 vntol=1e-4",
-                ("up driver", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("fb flop s2", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("fb flop s2", "noise"): ".option gminsteps=0 vntol=1e-4",
                 ("fb flop q", "trip"): ".option gminsteps=0 vntol=1e-4"},
 }
+
+# PFD stages whose DC trip sweep stalled with every option line at a corner (at ff_m40c near
+# 0.35 V on the up flop's s1 node, in the CI runs on clean clones of 46e1bd4 and e1ebe44); their
+# trip point comes from a ramp there (trip_point)
+RAMPED = {"ff_m40c": ("up predriver", "up driver")}
 
 WORKERS = 2
 
@@ -230,13 +233,23 @@ def held_lines(levels):
 
 
 def trip_point(corner, stage, held, name):
-    """Input level at which the stage's output crosses vdd/2."""
+    """Input level at which the stage's output crosses vdd/2.
+
+    A PFD stage is swept in DC, except where its sweep stalled with every option line at the
+    corner (RAMPED); there, and wherever the sweep fails with every option line, the trip point
+    comes from a slow ramp in a transient from rest, as for the dividers and the buffer.
+    """
     lines, includes, options = block_deck(corner, stage, "trip")
     context = {node: level for node, level in held.items() if node != stage.input}
     lines = lines + held_lines(context)
-    if stage.block == "pfd":
+    if stage.block != "pfd" or stage.name in RAMPED.get(corner.name, ()):
+        return ramped_trip(corner, stage, lines, includes, name)
+    try:
         return swept_trip(corner, stage, lines, includes, options, name)
-    return ramped_trip(corner, stage, lines, includes, name)
+    except spicerun.SimulationError as error:
+        spicerun.note(f"{name}: no DC sweep with any option line ({error}), so the trip point comes from a "
+                      "slow ramp in a transient from rest".replace("=", " "))
+        return ramped_trip(corner, stage, lines, includes, f"{name}_ramp")
 
 
 def swept_trip(corner, stage, lines, includes, options, name):

@@ -1,9 +1,10 @@
 import math
+import types
 
 import numpy as np
 import pytest
 
-from bench import edges, measure
+from bench import edges, measure, spicerun
 
 
 def test_split_of_a_single_pole_and_flicker():
@@ -80,3 +81,23 @@ def test_a_divider_deck_keeps_its_own_options():
     stage = edges.STAGES[0]
     _, _, options = edges.block_deck(SimpleNamespace(name="ff_m40c", vdd=0.735), stage, "noise")
     assert options == edges.CHAIN_OPTIONS
+
+
+def test_trip_point_ramps_a_pfd_stage_listed_at_its_corner_or_whose_sweep_fails(monkeypatch):
+    calls = []
+    monkeypatch.setattr(edges, "block_deck", lambda corner, stage, analysis: ([], (), ("opt",)))
+    monkeypatch.setattr(edges, "ramped_trip", lambda corner, stage, lines, includes, name: calls.append(("ramp", name)) or (0.3, 1.0))
+
+    def failing_sweep(corner, stage, lines, includes, options, name):
+        calls.append(("sweep", name))
+        raise spicerun.SimulationError("no operating point")
+    monkeypatch.setattr(edges, "swept_trip", failing_sweep)
+    monkeypatch.setattr(spicerun, "note", lambda text: None)
+    fast = types.SimpleNamespace(name="ff_m40c")
+    typical = types.SimpleNamespace(name="tt_25c")
+    driver = next(stage for stage in edges.STAGES if stage.name == "up driver")
+    assert edges.trip_point(fast, driver, {}, "a") == (0.3, 1.0)
+    assert calls == [("ramp", "a")]
+    calls.clear()
+    assert edges.trip_point(typical, driver, {}, "b") == (0.3, 1.0)
+    assert calls == [("sweep", "b"), ("ramp", "b_ramp")]
