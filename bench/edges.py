@@ -32,25 +32,28 @@ PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS
 # Some PFD decks find no operating point with the options ahead of the one that carries them, and each
 # failed attempt spends about four CPU minutes on a transient operating point, so at a corner where
 # that was seen a deck starts with the option line that carried it there.
-# The first three entries come from an earlier CI run. In the CI run on a clean clone of 46e1bd4 the
-# entries after them failed at ff_m40c with each of the first three option lines, at about four CPU
-# minutes each, before '.option gminsteps=0 vntol=1e-4'.
+# The first entry comes from an earlier CI run. In the CI run on a clean clone of 46e1bd4 the entries
+# after it failed at ff_m40c with each of the first three option lines, at about four CPU minutes each,
+# before '.option gminsteps=0 vntol=1e-4'.
 CARRIED = {
     "ff_m40c": {("ref flop q", "noise"): ".option gminsteps=0 vntol=1e-4",
-                ("dn predriver", "trip"): f"{pfd.OPTIONS} rshunt=1e12",
-                ("dn driver", "trip"): f"{pfd.OPTIONS} rshunt=1e12",
                 ("ref flop q", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("ref flop s2", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("ref flop s2", "noise"): ".option gminsteps=0 vntol=1e-4",
                 ("fb flop s2", "trip"): ".option gminsteps=0 vntol=1e-4",
                 ("fb flop s2", "noise"): ".option gminsteps=0 vntol=1e-4",
-                ("fb flop q", "trip"): ".option gminsteps=0 vntol=1e-4"},
+                ("fb flop q", "trip"): ".option gminsteps=0 vntol=1e-4",
+                # run one at a time outside signoff on the netlist of e1ebe44, with the trip from the ramp
+                ("up driver", "noise"): ".option gminsteps=0 vntol=1e-4",
+                ("dn predriver", "noise"): ".option gminsteps=0 vntol=1e-4",
+                ("dn driver", "noise"): ".option gminsteps=0 vntol=1e-4"},
 }
 
-# PFD stages whose DC trip sweep stalled with every option line at a corner (at ff_m40c near
-# 0.35 V on the up flop's s1 node, in the CI runs on clean clones of 46e1bd4 and e1ebe44); their
+# PFD stages whose DC trip sweep stalled at a corner: at ff_m40c the up predriver's and up driver's
+# with every option line near 0.35 V on the up flop's s1 node (CI runs on clean clones of 46e1bd4 and
+# e1ebe44), and the dn predriver's with the option line that had carried it before (e1ebe44); their
 # trip point comes from a ramp there (trip_point)
-RAMPED = {"ff_m40c": ("up predriver", "up driver")}
+RAMPED = {"ff_m40c": ("up predriver", "up driver", "dn predriver", "dn driver")}
 
 WORKERS = 2
 
