@@ -1583,3 +1583,35 @@ Settling deck's step
    runs compared were gear, so these differences hold both the step's error and the methods'. The deck
    keeps its 5 ps step. A larger step needs a breakpoint ahead of each reference and fb edge, which
    ngspice does not set for a source altered in a stopped run; that was not built.
+
+CI time, fifth attempt
+   The CI run of 9d7ab3a on a clean clone did not end within CI's 120 minutes. Its model bench at
+   ff_m40c, no longer stopped by its PFD edge transient, went on to the edge decks. A CI run on a clean
+   clone of 46e1bd4 (every deck at ff_m40c started with the options and step that carried it there in
+   the run of bc9d3cd, the held operating point with vntol at 1e-4, the settling and lock runs with trap
+   at 3 ps, the PFD bench's and the model bench's PFD decks with the shunt, the half step and vntol at
+   1e-4; the model bench at normal priority at ff_m40c; the lpf bench's monitor runs beside its other
+   runs; the router on four threads) showed two faults and was stopped after 104 minutes of its spec
+   check. First, the model bench's PFD edge decks at ff_m40c (the trip sweeps of the ref flop's s2 and q
+   stages, the up predriver and driver and the fb flop's s2 and q stages, and the .noise decks of both
+   s2 stages) failed with each of the first three option lines, about four CPU minutes each, before
+   '.option gminsteps=0 vntol=1e-4' carried them: 24 failed attempts. Each now starts with that line
+   there. Second, with the model bench at normal priority beside the loop and spur benches, the
+   processes at normal priority outnumbered the cores, and the lpf bench's flag run, under nice 19,
+   waited past its 3600 s wall-clock limit at every corner, so the lpf rows failed. Each ngspice and
+   Icarus run is now limited by its own CPU time (setrlimit), not by the wall clock, and the model
+   bench runs at nice 10 again. In the run of 46e1bd4 the spur benches took 1236, 1895 and 2195 CPU s
+   (1060, 1767 and 2910 before) and the loop benches 3609, 3100 and 4603 CPU s (3373, 2832 and 4838);
+   the loop bench's settling run at ff_m40c started 12 minutes after the spec check did, against 18.
+   A CI run on a clean clone of e1ebe44 (with those two mends) showed a third fault: at ff_m40c the
+   up predriver's and up driver's DC trip sweeps stalled with every option line near 0.35 V on the up
+   flop's s1 node, and the dn predriver's with the line that had carried it before, so the model
+   bench's jitter estimate could not finish there. The PFD bench's netlist had changed (the integral
+   pump's own drivers and dummy gates) since those lines were chosen. Those four stages' trip points
+   at ff_m40c now come from a slow ramp in a transient from rest, as the dividers' and the buffer's do,
+   and any PFD stage whose sweep fails with every line falls back to the ramp. Run alone outside
+   signoff on that run's netlist at ff_m40c, the ramps gave 0.332, 0.358, 0.357 and 0.354 V (up
+   driver, up predriver, dn predriver, dn driver) in about 50 CPU s each, and the .noise decks of the
+   up driver and both dn stages ran with '.option gminsteps=0 vntol=1e-4'; the up predriver's .noise
+   deck found no operating point with that line, and the other lines were not all tried. No whole CI
+   run was made after these mends.
