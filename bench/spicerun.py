@@ -88,7 +88,12 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_L
     # the run's own CPU from wait4, since runs side by side share RUSAGE_CHILDREN
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stream,
-                                   stderr=subprocess.STDOUT, preexec_fn=cpu_limited(cpu_limit))
+                                   stderr=subprocess.STDOUT)
+        # set from here rather than in a preexec_fn, which is unsafe in the benches' worker threads
+        try:
+            resource.prlimit(process.pid, resource.RLIMIT_CPU, (int(cpu_limit), int(cpu_limit) + 5))
+        except ProcessLookupError:
+            pass
         cpu = reap(process)
     output = log.read_text()
     if process.returncode == -signal.SIGXCPU or cpu >= cpu_limit:
