@@ -32,9 +32,9 @@ PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS
 # Some PFD decks find no operating point with the options ahead of the one that carries them, and each
 # failed attempt spends about four CPU minutes on a transient operating point, so at a corner where
 # that was seen a deck starts with the option line that carried it there.
-# The first entry comes from an earlier CI run. In the CI run on a clean clone of 46e1bd4 the entries
-# after it failed at ff_m40c with each of the first three option lines, at about four CPU minutes each,
-# before '.option gminsteps=0 vntol=1e-4'.
+# The first entry comes from an earlier CI run. In the CI run on a clean clone of 46e1bd4 the next six
+# failed at ff_m40c with each of the first three option lines, at about four CPU minutes each, before
+# '.option gminsteps=0 vntol=1e-4'; the last three ran with that line when run alone.
 CARRIED = {
     "ff_m40c": {("ref flop q", "noise"): ".option gminsteps=0 vntol=1e-4",
                 ("ref flop q", "trip"): ".option gminsteps=0 vntol=1e-4",
@@ -51,7 +51,8 @@ CARRIED = {
 
 # PFD stages whose DC trip sweep stalled at a corner: at ff_m40c the up predriver's and up driver's
 # with every option line near 0.35 V on the up flop's s1 node (CI runs on clean clones of 46e1bd4 and
-# e1ebe44), and the dn predriver's with the option line that had carried it before (e1ebe44); their
+# e1ebe44), and the dn predriver's with the option line that had carried it before (e1ebe44); the dn
+# driver's, whose sweep that run did not finish, joins them, since its ramp ran through alone; their
 # trip point comes from a ramp there (trip_point)
 RAMPED = {"ff_m40c": ("up predriver", "up driver", "dn predriver", "dn driver")}
 
