@@ -1615,3 +1615,19 @@ CI time, fifth attempt
    up driver and both dn stages ran with '.option gminsteps=0 vntol=1e-4'; the up predriver's .noise
    deck found no operating point with that line, and the other lines were not all tried. No whole CI
    run was made after these mends.
+
+Up predriver's .noise deck at ff_m40c
+   In the CI run of 6e3ddc3 on a clean clone the model bench at ff_m40c stopped at the up predriver's
+   .noise deck, its input held at the ramp's trip point of 0.358 V, so the jitter rows there had no
+   figure and the run failed. Run alone outside signoff on that netlist, every option line with
+   gminsteps=0 (vntol at 1e-5 or 1e-4, with or without rshunt at 1 TOhm) and '.option gmin=1e-15
+   rshunt=1e10' ended with every node at NaN after source stepping. Cause: with gmin stepping off, the
+   Newton iterations from the all-zero start ran away on the chain of stages that sit near their trip
+   points together (the predriver's output and, through it, the proportional and integral drivers' free
+   nodes). Fix: '.option vntol=1e-4', which keeps ngspice's gmin stepping, found the operating point in
+   23 CPU s; a second run with gminsteps=0 and a .nodeset of up_n and up_pass at vdd/2 found the same
+   one in 3.5 CPU s, its output noise within 0.2% of the first at every frequency. The deck starts with
+   that line at ff_m40c, and the line ends every PFD deck's list of options at every corner. The model
+   bench alone at ff_m40c (signoff sim, one corner) then ran through in 2723 CPU s with a jitter of
+   0.528 ps and every binding row met; bandwidth_tight, a stretch row, read 6.70 MHz at N = 18 against
+   6.8.

@@ -61,8 +61,8 @@ def test_a_deck_starts_with_the_options_that_carried_it_at_its_corner(monkeypatc
     monkeypatch.setattr(edges, "CARRIED", {"ff_m40c": {("ref flop q", "noise"): options[3],
                                                        ("ref flop q", "trip"): options[1]}})
     cold, typical = SimpleNamespace(name="ff_m40c"), SimpleNamespace(name="tt_25c")
-    assert edges.pfd_options(cold, stage, "noise") == (options[3], options[0], options[1], options[2])
-    assert edges.pfd_options(cold, stage, "trip") == (options[1], options[0], options[2], options[3])
+    assert edges.pfd_options(cold, stage, "noise") == (options[3], options[0], options[1], options[2], *options[4:])
+    assert edges.pfd_options(cold, stage, "trip") == (options[1], options[0], *options[2:])
     assert edges.pfd_options(typical, stage, "noise") == options
     other = next(stage for stage in edges.STAGES if stage.name == "up driver")
     assert edges.pfd_options(cold, other, "noise") == options
