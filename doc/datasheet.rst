@@ -167,25 +167,25 @@ Operating point at tt_25c, N = 16
      - 3.96 GHz/V (ss_125c 5.02, ff_m40c 1.52)
      - ring bench
    * - Pump units at vcm
-     - 1.230 uA (integral), 8.171 uA (proportional)
+     - 1.226 uA (integral), 8.171 uA (proportional)
      - pump bench
    * - Trim codes chosen by the trim on the model (N = 16)
-     - band 14, icode 6, pcode 14
+     - band 14, icode 6, pcode 13
      - model bench and loop bench
-   * - PFD gain at those codes, integral and proportional pump
-     - 1.132, 1.098
-     - loop bench
+   * - PFD gain at those codes, integral and proportional pump, about the static offset and over +-10 ps
+     - 1.297 and 1.239, 1.210 and 1.134
+     - model bench (local), loop bench (over +-10 ps)
    * - Phase error after the 625 ps step, last 32 cycles, and static offset
-     - at most 2.61 ps, 2.06 ps (ss_125c 0.94 and -0.55 ps, ff_m40c 2.32 and 1.94 ps)
+     - at most 3.65 ps, 0.89 ps (ss_125c 2.68 and -1.45 ps, ff_m40c 5.31 and 2.67 ps)
      - loop bench, settling run
    * - Settling within 2 ps of the final error
-     - 498 ns (ss_125c 455 ns, ff_m40c 448 ns)
+     - 458 ns (ss_125c 395 ns, ff_m40c 488 ns)
      - loop bench, settling run
    * - Ring power at 6.4 GHz
      - 1.81 mW
      - ring bench
    * - Pumps and bias power
-     - 0.461 mW
+     - 0.464 mW
      - pump bench
    * - Filter (vcm buffer, ladder) and vmon power
      - 0.234 mW
@@ -194,17 +194,22 @@ Operating point at tt_25c, N = 16
      - 0.013 mW
      - divider bench
    * - PFD reset pulse into both pumps' gates
-     - 30.6 ps overlap of up and dn (ss_125c 42.6 ps, ff_m40c 22.7 ps)
+     - 30.3 ps overlap of up and dn (ss_125c 42.3 ps, ff_m40c 22.3 ps)
      - pfd bench
    * - Loaded current pulses at zero phase error, proportional up and dn at pcode 16
-     - 34.0 and 33.8 ps (ss_125c 48.5 and 47.3, ff_m40c 25.4 and 25.5)
+     - 33.9 and 33.7 ps (ss_125c 48.6 and 47.0, ff_m40c 24.8 and 25.2)
      - pfd bench
    * - Loaded current pulses at zero phase error, integral up and dn at icode 7
-     - 35.0 and 34.4 ps (ss_125c 49.5 and 47.6, ff_m40c 26.3 and 26.6)
+     - 34.9 and 34.0 ps (ss_125c 48.6 and 45.9, ff_m40c 25.6 and 26.4)
      - pfd bench
    * - Divider delay, ring edge to fb edge
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)
      - divider bench
+
+The figures are from the schematic in the CI run on a clean clone of fd4dfa1, except the divider
+bench's, which CI does not run: at tt_25c from `make blocks` on fd4dfa1 (45.0 ps, 0.0126 mW), and the
+divider delay at ss_125c and ff_m40c from the divider bench when the blocks were first built, not
+repeated since.
 
 Specification at every corner
 -----------------------------
@@ -238,39 +243,43 @@ model's default and is not calibrated.
      - ss_125c
      - ff_m40c
    * - Ring, thermal and flicker
-     - 0.526
-     - 0.736
-     - 0.420
+     - 0.509
+     - 0.699
+     - 0.412
    * - vprop: R, vcm buffer and its reference
-     - 0.331
-     - 0.676
-     - 0.194
+     - 0.319
+     - 0.673
+     - 0.197
+   * - vbp: the ring's header bias
+     - 0.182
+     - 0.270
+     - 0.120
    * - Integral pump and bias
-     - 0.216
-     - 0.222
-     - 0.223
+     - 0.162
+     - 0.198
+     - 0.145
    * - Proportional pump and bias
-     - 0.244
-     - 0.283
-     - 0.205
+     - 0.192
+     - 0.270
+     - 0.150
    * - Dividers, fb edge
-     - 0.091
-     - 0.141
+     - 0.093
+     - 0.146
      - 0.062
    * - PFD, up and dn edges
-     - 0.105
-     - 0.159
-     - 0.069
+     - 0.107
+     - 0.167
+     - 0.068
    * - Buffer, output edge
      - 0.080
      - 0.107
      - 0.063
    * - Total, model.rj_ps
-     - 0.720
-     - 1.089
-     - 0.564
+     - 0.696
+     - 1.090
+     - 0.528
 
-The figures are from the model bench at each corner in the CI run on a clean clone of 897fa50 (model
+The figures are from the model bench at each corner in the CI run on a clean clone of fd4dfa1 (model
 on schematic noise). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.
 
 Reference spur
@@ -293,21 +302,21 @@ nearly all through the proportional path.
    * - tt_25c
      - 14
      - 4.34, 3.19
-     - 0.60 ps
-     - -81.40 dBc
+     - 0.64 ps
+     - -90.65 dBc
    * - ss_125c
      - 6
      - 4.47, 3.76
-     - -1.74 ps
-     - -75.72 dBc
+     - -2.46 ps
+     - -72.69 dBc
    * - ff_m40c
      - 22
      - 3.26, 2.78
-     - 1.35 ps
-     - -74.18 dBc
+     - 2.34 ps
+     - -68.50 dBc
 
-The figures are from `make spur` on a clean clone (schematic, spur bench outside CI), against
--35 dBc. The bench runs from sweeps/sweeps.toml, which CI's signoff run leaves out for its time.
+The figures are from the spur bench at each corner in the CI run on a clean clone of fd4dfa1
+(schematic), against -35 dBc.
 
 Duty cycle
 ----------
@@ -325,7 +334,7 @@ coupling and correction loop have settled. The worst seed of each run:
      - ff_m40c
    * - Near 6.4 GHz, as drawn
      - 50.42%
-     - 50.65%
+     - 50.64%
      - 50.30%
    * - Near 6.4 GHz, doubled
      - 50.42%
@@ -340,8 +349,9 @@ coupling and correction loop have settled. The worst seed of each run:
      -
      -
 
-The 6.4 GHz figures are from the duty bench at each corner and the 5.6 and 7.2 GHz figures from
-`make duty-sweep` (schematic, outside CI).
+The 6.4 GHz figures as drawn are from the duty bench at each corner in the CI run on a clean clone
+of fd4dfa1, the doubled ones from `make duty-wire2` and the 5.6 and 7.2 GHz figures from `make
+duty-sweep` (schematic, outside CI, on earlier commits with the same ring and buffer).
 
 Plots
 -----
@@ -357,7 +367,7 @@ Plots
      - ring bench at tt_25c, schematic
    * - doc/plots/lock_tt_25c.png, lock_ss_125c.png, lock_ff_m40c.png
      - phase error, vint and vprop after the 625 ps step, once a reference cycle
-     - loop bench settling runs of the CI run on a clean clone of 897fa50, schematic with the
+     - loop bench settling runs of the CI run on a clean clone of fd4dfa1, schematic with the
        behavioural ring and dividers
    * - doc/plots/phase_noise_tt.png
      - phase noise at the output by source at N = 16
@@ -390,19 +400,19 @@ Power by block
      - 1.145
      - 2.903
    * - Both pumps and the bias, pump bench
-     - 0.461
-     - 0.349
-     - 0.644
+     - 0.464
+     - 0.351
+     - 0.647
    * - Filter (vcm buffer, ladder) and vmon, lpf bench
      - 0.234
      - 0.181
      - 0.326
    * - Whole loop with the buffer and its 10 fF load, loop bench, ten-cycle run
-     - 2.541
-     - 1.689
+     - 2.524
+     - 1.692
      - 3.930
 
-The figures are from the schematic in the CI run on a clean clone of 897fa50. The power row of the
+The figures are from the schematic in the CI run on a clean clone of fd4dfa1. The power row of the
 specification (at most 12 mW) is judged at tt_25c. The dividers draw 0.013 mW at tt_25c (divider
 bench, no row). Each block bench holds its block at its own operating point, so the blocks do not add
 up to the loop's total exactly, and the buffer is not measured on its own.

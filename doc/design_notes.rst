@@ -1631,3 +1631,5 @@ Up predriver's .noise deck at ff_m40c
    bench alone at ff_m40c (signoff sim, one corner) then ran through in 2723 CPU s with a jitter of
    0.528 ps and every binding row met; bandwidth_tight, a stretch row, read 6.70 MHz at N = 18 against
    6.8.
+   The CI run on a clean clone of fd4dfa1, which carries this line, ended in SIGNOFF OPEN in 5366 s of
+   wall time and 39746 CPU s, with a jitter of 0.528 ps at ff_m40c (model bench).

@@ -36,79 +36,82 @@ the corner. It holds the trim arithmetic that the logic is checked against.
 Each figure below names its source and its run. Schematic figures come from the transistor benches
 with estimated wire loads, and no figure comes from an extracted layout, because nothing analog is
 drawn. Model figures come from the loop model fed by block runs at the same corner. All figures are
-those of one `.ci/run` on a clean clone of this design (commit "Pending and datasheet: the edges of
-the dividers, the PFD and the buffer in the jitter estimate"), whose signoff run judged every row
-below except the spur and ended in SIGNOFF OPEN, with every open item on signoff/pending, and whose
-five planted faults were all caught. Rows whose figures read as in earlier runs were read again from
-that run's logs. Everything that is not met stands in
+those of one `.ci/run` on a clean clone of fd4dfa1 (commit "Edge decks: the up predriver's .noise
+deck at ff_m40c starts with '.option vntol=1e-4', which keeps gmin stepping, and that line ends every
+PFD deck's options"), whose signoff run judged every row below, the reference spur among them, and
+ended in SIGNOFF OPEN, with every open item on signoff/pending, and whose five planted faults were
+all caught. It took 5366 s of wall time and 39746 CPU s on 8 cores. Everything that is not met stands in
 signoff/pending with its reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
 | range_low, ring.fmin_ghz | at most 5.6 GHz | 4.095 | 3.283 | 4.840 | schematic, ring bench |
-| range_high, ring.fmax_ghz | at least 7.2 GHz | 11.44 | 8.442 | 15.19 | schematic, ring bench |
+| range_high, ring.fmax_ghz | at least 7.2 GHz | 11.44 | 8.44 | 15.19 | schematic, ring bench |
 | band_overlap, ring.overlap_ratio | at least 0.333 | 2.866 | 3.094 | 2.774 | schematic, ring bench |
-| range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.36 | 8.369 | 15.12 | schematic, ring bench, wire_scale = 2 |
-| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 7.36, 7.49, 7.30 | 7.47, 7.73, 7.66 | 7.40, 7.35, 7.33 | model, model bench |
-| peaking, model.peaking_db | at most 1.5 dB | 1.09, 0.89, 0.89 | 0.97, 0.95, 1.00 | 0.97, 1.12, 1.03 | model, model bench |
-| settling, model.settle_ns | at most 1000 ns | 558, 648, 660 | 610, 605, 578 | 615, 540, 578 | model, model bench |
-| jitter, model.rj_ps | at most 5 ps | 0.720 | 1.089 | 0.564 | model on schematic noise, model bench |
-| reference_spur, spur.spur_dbc | at most -35 dBc | -81.40 | -75.72 | -74.18 | schematic, spur bench outside CI (make spur on a clean clone) |
-| duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.65 | 50.30 | schematic, duty bench |
-| lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 2.61 | 0.94 | 2.32 | schematic, loop bench, settling run |
-| lock_count, loop.count_error | at most 0 | 0 (7 counts) | 0 (7 counts) | 0 (7 counts) | schematic, loop bench, ten-cycle and divider runs |
+| range_high_wire2, ring.fmax_ghz | at least 7.2 GHz | 11.36 | 8.37 | 15.12 | schematic, ring bench, wire_scale = 2 |
+| bandwidth, model.bw_mhz (N = 14, 16, 18) | 6 to 10 MHz | 8.17, 7.94, 8.24 | 8.08, 8.46, 8.39 | 7.14, 7.43, 6.70 | model, model bench |
+| peaking, model.peaking_db | at most 1.5 dB | 0.89, 0.92, 0.84 | 0.82, 0.88, 0.80 | 0.93, 1.05, 0.92 | model, model bench |
+| settling, model.settle_ns | at most 1000 ns | 595, 595, 640 | 648, 580, 632 | 690, 585, 712 | model, model bench |
+| jitter, model.rj_ps | at most 5 ps | 0.696 | 1.090 | 0.528 | model on schematic noise, model bench |
+| reference_spur, spur.spur_dbc | at most -35 dBc | -90.65 | -72.69 | -68.50 | schematic, spur bench |
+| duty_cycle, duty.duty_pct (worst of 20 seeds) | 47 to 53% | 50.42 | 50.64 | 50.30 | schematic, duty bench |
+| lock_typical, lock_every_corner, loop.lock_error_ps | at most 10 ps | 3.65 | 2.68 | 5.31 | schematic, loop bench, settling run |
+| lock_count, loop.count_error | at most 0 | 0 | 0 | 0 | schematic, loop bench, ten-cycle and divider runs |
 | lock_correction, loop.correction_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench, ten-cycle run |
-| model_agreement, loop.agreement_pct | at most 20% | 4.4 | 8.9 | 7.6 | schematic and model, loop bench |
-| power, loop.power_mw | at most 12 mW | 2.54 | | | schematic, loop bench, ten-cycle run |
-| logic_bench, logic.failures | at most 0 | 0 of 31 cases | | | logic bench (cocotb around the model) |
-| logic_reset, logic.unknown_outputs | at most 0 | 0 | | | logic bench (Icarus reset test) |
-| logic_setup_slack, flow.setup_slack_ns | at least 0 ns | 0.172 (slow 0.172, fast 0.645) | | | routed layout, flow bench (ORFS, SS and FF Liberty, 5% derate) |
-| logic_hold_slack, flow.hold_slack_ns | at least 0 ns | 0.019 (slow 0.053, fast 0.019) | | | routed layout, flow bench |
-| logic_route, flow.violations | at most 0 | 0 (routing DRC and antenna nets) | | | routed layout, flow bench |
+| model_agreement, loop.agreement_pct | at most 20% | 4.2 | 5.4 | 8.8 | schematic and model, loop bench |
+| power, loop.power_mw | at most 12 mW | 2.52 |  |  | schematic, loop bench, ten-cycle run |
+| logic_bench, logic.failures | at most 0 | 0 of 31 cases |  |  | logic bench (cocotb around the model) |
+| logic_reset, logic.unknown_outputs | at most 0 | 0 |  |  | logic bench (Icarus reset test) |
+| logic_setup_slack, flow.setup_slack_ns | at least 0 ns | 0.178 |  |  | routed layout, flow bench (ORFS, SS and FF Liberty, 5% derate) |
+| logic_hold_slack, flow.hold_slack_ns | at least 0 ns | 0.021 |  |  | routed layout, flow bench |
+| logic_route, flow.violations | at most 0 | 0 (routing DRC and antenna nets) |  |  | routed layout, flow bench |
 
-The model bench trims band 20, 14 and 10 at tt_25c (icode 11, 6, 5 and pcode 16, 14, 12 for N = 14,
-16 and 18) and measures the PFD's gain there at 1.13 to 1.14 for the integral pump and 1.09 to 1.11
-for the proportional pump. The loop bench's own trim picks band 14, icode 6 and pcode 14 at tt_25c,
-band 6, icode 9 and pcode 12 at ss_125c and band 22, icode 6 and pcode 15 at ff_m40c, and its
-transistor runs start from those. The settling runs settle after 498, 455 and 448 ns and stop at
-cycles 256, 240 and 240, with a static phase offset of 2.06, -0.55 and 1.94 ps.
+The model bench trims band 20, 14 and 10 at tt_25c (icode 10, 6, 5 and pcode 16, 13, 12 for N = 14,
+16 and 18) and measures the PFD's local gain about the static offset there at 1.25 to 1.34 for the
+integral pump and 1.24 to 1.25 for the proportional pump (1.19 to 1.21 and 1.13 to 1.14 over +-10 ps,
+which the settling takes). The loop bench's own trim picks band 14, icode 6 and pcode 13 at tt_25c,
+band 6, icode 9 and pcode 12 at ss_125c and band 22, icode 5 and pcode 15 at ff_m40c, and its
+transistor runs start from those. The settling runs settle after 458, 395 and 488 ns and stop at
+cycles 224, 192 and 240, with a static phase offset of 0.89, -1.45 and 2.67 ps.
 
 The jitter is an estimate from the ring's impulse sensitivity and the devices' .noise, with the
 dividers', PFD's and buffer's edges from each stage's .noise at its trip point over its slew, the
-reference taken as noiseless and flicker noise from the device model's defaults. The spur bench runs from sweeps/sweeps.toml, which CI's signoff run leaves out for its
-time, so its figure comes from a `signoff sim` run named in doc/margins.rst. doc/margins.rst gives
+reference taken as noiseless and flicker noise from the device model's defaults. The spur bench closes the transistor loop from a computed
+operating point at the trim's band and codes in the same run. doc/margins.rst gives
 every binding row with the wire loads as drawn and doubled.
 
 Rows of the project's own configuration, also judged at every corner:
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
 |---|---|---|---|---|---|
-| pump_dummy_offset, pump.dummy_offset_mv (8 seeds) | at most 1 mV | 4.85 | 5.69 | 4.70 | schematic, pump bench |
-| pump_dummy_phase_margin, pump.dummy_phase_margin_deg | at least 50 deg | 65.4 | 69.1 | 60.1 | schematic, pump bench |
-| pump_source_sink, pump.source_sink_pct | at most 2% | 0.21 | 0.86 | 0.11 | schematic, pump bench |
-| pump_after_pulse, pump.after_pulse_fc (worst code) | at most 0.05 fC | 0.018 | 0.020 | 0.013 | schematic, pump bench |
-| pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.100 | 0.117 | 0.100 | schematic, pump bench |
+| pump_dummy_offset, pump.dummy_offset_mv (8 seeds) | at most 1 mV | 3.23 | 3.27 | 3.16 | schematic, pump bench |
+| pump_reset_offset, pump.reset_offset_ps (worst seed) | at most 3 ps | 2.34 | 2.25 | 2.27 | schematic, pump bench |
+| pump_dummy_phase_margin, pump.dummy_phase_margin_deg | at least 50 deg | 65.7 | 69.9 | 60.1 | schematic, pump bench |
+| pump_source_sink, pump.source_sink_pct | at most 2% | 0.27 | 0.77 | 0.12 | schematic, pump bench |
+| pump_after_pulse, pump.after_pulse_fc (worst code) | at most 0.05 fC | 0.011 | 0.013 | 0.011 | schematic, pump bench |
+| pump_compliance_low, pump.compliance_low_v | at most 0.18 V | 0.100 | 0.122 | 0.100 | schematic, pump bench |
 | pump_compliance_headroom, pump.compliance_headroom_v | at most 0.18 V | 0.132 | 0.168 | 0.110 | schematic, pump bench |
-| pfd_gain_slope, pfd.gain_slope (integral codes 3, 7, 12) | 0.8 to 1.3 | 1.15, 1.13, 1.13 | 1.16, 1.15, 1.15 | 1.15, 1.13, 1.14 | schematic, pfd bench |
-| pfd_gain_slope (proportional codes 10, 16, 21) | 0.8 to 1.3 | 1.11, 1.09, 1.08 | 1.13, 1.11, 1.11 | 1.09, 1.08, 1.07 | schematic, pfd bench |
-| pfd_gain_max, pfd.gain_max (worst pump and code) | at most 1.3 | 1.328 | 1.219 | 1.336 | schematic, pfd bench |
-| pfd_up_pulse, pfd_dn_pulse (range over pumps and codes) | 20 to 55 ps | 31.2 to 37.4 | 44.7 to 50.8 | 22.4 to 29.4 | schematic, pfd bench |
-| pfd_pulse_difference, pfd.pulse_difference_ps (integral, worst code) | at most 5 ps | 6.17 | 5.39 | 6.96 | schematic, pfd bench |
-| pfd_complement, pfd.complement_width_error_ps (worst code pair) | at most 5 ps | 12.26 | 14.12 | 9.80 | schematic, pfd bench |
-| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 6.19 | 9.23 | 4.60 | schematic, pfd bench |
+| pfd_gain_slope, pfd.gain_slope (both pumps, three code pairs) | 0.8 to 1.3 | 1.12 to 1.21 | 1.14 to 1.22 | 1.11 to 1.22 | schematic, pfd bench |
+| pfd_up_pulse, pfd_dn_pulse (range over pumps and codes) | 20 to 55 ps | 29.8 to 37.6 | 42.6 to 49.8 | 21.2 to 29.8 | schematic, pfd bench |
+| pfd_gain_max, pfd.gain_max (worst pump and code) | at most 1.3 | 1.375 | 1.297 | 1.414 | schematic, pfd bench |
+| pfd_pulse_difference, pfd.pulse_difference_ps (worst pump and code) | at most 5 ps | 7.77 | 6.65 | 8.59 | schematic, pfd bench |
+| pfd_complement, pfd.complement_width_error_ps (worst code pair) | at most 5 ps | 14.08 | 18.78 | 11.62 | schematic, pfd bench |
+| pfd_edge_up, pfd.edge_up_ps | at most 15 ps | 7.56 | 11.68 | 5.14 | schematic, pfd bench |
 | lpf_vcm_noise, lpf.vcm_noise_ratio | at most 1 | 0.578 | 0.758 | 0.590 | schematic, lpf bench |
 | lpf_ref_settle, lpf.ref_settle_us | at most 30 us | 6.87 | 10.07 | 4.25 | schematic, lpf bench |
 | lpf_vcm_shift, lpf.vcm_shift_pct | at most 1% | 0.262 | 0.801 | 0.149 | schematic, lpf bench |
 | lpf_vcm_rout, lpf.vcm_rout_ohm | at most 30 Ohm | 3.65 | 12.49 | 1.71 | schematic, lpf bench |
 | lpf_vcm_hold_peak, lpf.vcm_hold_peak_mv | at most 1 mV | 0.0042 | 0.0081 | 0.0038 | schematic, lpf bench |
-| lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.875 | schematic, lpf bench |
+| lpf_hold_settle, lpf.hold_settle_us | at most 3 us | 1.39 | 2.05 | 0.88 | schematic, lpf bench |
+| lpf_vmon_low_flag, lpf.vmon_low_flag_cycles | at most 1 reference cycle | 1 | 1 | 1 | schematic, lpf bench |
+| lpf_vmon_high_flag, lpf.vmon_high_flag_cycles | at most 1 reference cycle | 1 | 1 | 1 | schematic, lpf bench |
 | ring_duty, ring.duty_pct | 49 to 51% | 50.01 | 50.15 | 49.93 | schematic, ring bench |
 | duty_cycle_wire2, duty.duty_pct, wire_scale = 2 (sweeps/sweeps.toml) | 47 to 53% | 50.42 | 50.66 | 50.30 | schematic, duty bench outside CI (make duty-wire2) |
 | ring_supply_sensitivity, ring.kvdd_ghz_per_v | at most 6 GHz/V | 3.96 | 5.02 | 1.52 | schematic, ring bench |
-| trim_kprop, model.kprop_error_pct | -10 to 10% | -5.7, -0.8, -3.1 | -4.1, -0.6, -2.3 | -2.1, -5.2, -4.0 | model, model bench |
-| trim_omega_n2, model.wn2_error_pct | -25 to 25% | 8.7, -6.6, -11.1 | -3.6, 0.2, 3.1 | 2.0, 14.0, 5.8 | model, model bench |
-| loop_offset, loop.offset_ps | -3 to 3 ps | 2.06 | -0.55 | 1.94 | schematic, loop bench, settling run |
-| loop_integral_ratio, loop_proportional_ratio | 0.5 to 2 | 0.90, 1.34 | 0.98, 1.31 | 0.96, 1.19 | schematic, loop bench, ten-cycle run |
+| trim_kprop, model.kprop_error_pct | -10 to 10% | 7.57, 4.02, 9.31 | 5.53, 9.10, 9.58 | -4.72, -2.99, -9.99 | model, model bench |
+| trim_omega_n2, model.wn2_error_pct | -25 to 25% | 9.2, 7.4, 4.9 | -4.8, 10.0, -0.8 | -8.1, 9.8, -19.7 | model, model bench |
+| loop_offset, loop.offset_ps | -3 to 3 ps | 0.89 | -1.45 | 2.67 | schematic, loop bench, settling run |
+| loop_integral_ratio, loop_proportional_ratio | 0.5 to 2 | 0.920, 1.059 | 0.997, 1.044 | 0.955, 0.999 | schematic, loop bench, ten-cycle run |
 
 ![Ring bands at tt_25c](doc/plots/tuning_tt.png)
 
@@ -211,11 +214,11 @@ running the flow first when build/flow holds no GDS. `make plots` redraws the ot
 doc/plots from the runs of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
-minutes. The CI run named under Results took 5359 s of wall time and 568 CPU minutes (signoff's spec
-check 4667 s, faults 610 s), so the budget is not met (signoff/pending, ci_time). The loop and spur
+minutes. The CI run named under Results took 5366 s of wall time and 662 CPU minutes (signoff's spec
+check 4852 s, faults 358 s), so the budget is not met (signoff/pending, ci_time). The loop and spur
 benches set the wall time with their settling runs on one thread each. `make signoff` starts signoff
-with -j 40, so that every bench run starts at once, and every bench but the loop and spur benches runs
-under `nice -n 19`. The niced benches can wait for cores through most of the loop bench's run, so the
+with -j 40, so that every bench run starts at once; the loop and spur benches run at normal
+priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. The niced benches can wait for cores through most of the loop bench's run, so the
 configuration sets patience = 3, which triples every time-out. The duty bench with doubled wires is
 left out of CI's signoff run, because CI stops at 120 minutes on a machine with fewer cores.
 
