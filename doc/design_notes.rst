@@ -1483,8 +1483,9 @@ Integral driver skew
    ss_125c). The integral pairs' complement falls with code (14.7, 11.7 and 11.1 ps at tt_25c), which
    points at the charge that the pair's source node exchanges at each handover and recovers at 3.7 to
    15 uA, and not at the PFD's edges. pfd_pulse_difference, pfd_complement and pfd_gain_max stay
-   in signoff/pending with their five attempts. They carry no out_of_reach key, because signoff takes
-   its entries as files of records and the attempts are recorded here and in signoff/pending.
+   in signoff/pending with their five attempts. Each carries out_of_reach in signoff/athryn.toml,
+   naming the records of its attempts in doc/attempts, which were written from these notes and the
+   pending lists of the commits that each names; so does pump_dummy_offset, with its three.
 
 PFD gain about the lock point
    The bandwidth, peaking, trim errors and jitter were signed with the least-squares slope of each
