@@ -206,10 +206,10 @@ Operating point at tt_25c, N = 16
      - 45 ps (ss_125c 62 ps, ff_m40c 34 ps)
      - divider bench
 
-The figures are from the schematic in the CI run on a clean clone of fd4dfa1, except the divider
-bench's, which CI does not run: at tt_25c from `make blocks` on fd4dfa1 (45.0 ps, 0.0126 mW), and the
-divider delay at ss_125c and ff_m40c from the divider bench when the blocks were first built, not
-repeated since.
+The figures are from the schematic in the CI run on a clean clone of 4330c94, except the divider
+bench's, which CI does not run: at tt_25c from `make blocks` on fd4dfa1, whose circuits are those of
+4330c94 (45.0 ps, 0.0126 mW), and the divider delay at ss_125c and ff_m40c from the divider bench
+when the blocks were first built, not repeated since.
 
 Specification at every corner
 -----------------------------
@@ -279,7 +279,7 @@ model's default and is not calibrated.
      - 1.090
      - 0.528
 
-The figures are from the model bench at each corner in the CI run on a clean clone of fd4dfa1 (model
+The figures are from the model bench at each corner in the CI run on a clean clone of 4330c94 (model
 on schematic noise). The phase noise by source at tt_25c is in doc/plots/phase_noise_tt.png.
 
 Reference spur
@@ -315,7 +315,7 @@ nearly all through the proportional path.
      - 2.34 ps
      - -68.50 dBc
 
-The figures are from the spur bench at each corner in the CI run on a clean clone of fd4dfa1
+The figures are from the spur bench at each corner in the CI run on a clean clone of 4330c94
 (schematic), against -35 dBc.
 
 Duty cycle
@@ -350,7 +350,7 @@ coupling and correction loop have settled. The worst seed of each run:
      -
 
 The 6.4 GHz figures as drawn are from the duty bench at each corner in the CI run on a clean clone
-of fd4dfa1, the doubled ones from `make duty-wire2` and the 5.6 and 7.2 GHz figures from `make
+of 4330c94, the doubled ones from `make duty-wire2` and the 5.6 and 7.2 GHz figures from `make
 duty-sweep` (schematic, outside CI, on earlier commits with the same ring and buffer).
 
 Plots
@@ -367,7 +367,7 @@ Plots
      - ring bench at tt_25c, schematic
    * - doc/plots/lock_tt_25c.png, lock_ss_125c.png, lock_ff_m40c.png
      - phase error, vint and vprop after the 625 ps step, once a reference cycle
-     - loop bench settling runs of the CI run on a clean clone of fd4dfa1, schematic with the
+     - loop bench settling runs of the CI run on a clean clone of 4330c94, schematic with the
        behavioural ring and dividers
    * - doc/plots/phase_noise_tt.png
      - phase noise at the output by source at N = 16
@@ -412,7 +412,7 @@ Power by block
      - 1.692
      - 3.930
 
-The figures are from the schematic in the CI run on a clean clone of fd4dfa1. The power row of the
+The figures are from the schematic in the CI run on a clean clone of 4330c94. The power row of the
 specification (at most 12 mW) is judged at tt_25c. The dividers draw 0.013 mW at tt_25c (divider
 bench, no row). Each block bench holds its block at its own operating point, so the blocks do not add
 up to the loop's total exactly, and the buffer is not measured on its own.

@@ -11,12 +11,12 @@ restore it.
 Every figure is from the schematic or from the loop model on schematic block tables, as the source
 column says. The runs are:
 
-- CI fd4dfa1: the signoff run of the `.ci/run` on a clean clone of fd4dfa1, the run named in the
+- CI 4330c94: the signoff run of the `.ci/run` on a clean clone of 4330c94, the run named in the
   README's results. The jitter and reference spur sections take their figures from it.
 - earlier CI: the signoff run of a `.ci/run` on a clean clone of the design with cpump_int, before
   the repairs of the third review (doc/design_notes.rst, Repairs after the third review). The 1x
   figures of the ring, loop model, transistor loop and duty tables are from it and were not taken
-  again from the CI run on fd4dfa1; that run's figure for every binding row at 1x is in
+  again from the CI run on 4330c94; that run's figure for every binding row at 1x is in
   doc/spec_table.rst.
 - ring: `signoff sim signoff/athryn.toml ring` at every corner, which runs both wire scales.
 - wire2: `make wire2`, the model bench at every corner and the loop bench at tt_25c with
@@ -172,7 +172,7 @@ Jitter
 ------
 
 Model on schematic noise, model bench at N = 16 with the wire loads as drawn, in the CI run on a clean
-clone of fd4dfa1: 0.696, 1.090 and 0.528 ps at tt_25c, ss_125c and ff_m40c against 5 ps, a smallest
+clone of 4330c94: 0.696, 1.090 and 0.528 ps at tt_25c, ss_125c and ff_m40c against 5 ps, a smallest
 margin of 3.91 ps at ss_125c. The estimate takes the reference as noiseless and the dividers', PFD's
 and buffer's edges as upper estimates, and its flicker noise comes from the device model's defaults
 (datasheet). It was not run with doubled wires.
@@ -180,7 +180,7 @@ and buffer's edges as upper estimates, and its flicker noise comes from the devi
 Reference spur
 --------------
 
-Schematic, spur bench with the wire loads as drawn, in the CI run on a clean clone of fd4dfa1:
+Schematic, spur bench with the wire loads as drawn, in the CI run on a clean clone of 4330c94:
 -90.65, -72.69 and -68.50 dBc at tt_25c, ss_125c and ff_m40c against -35 dBc, a smallest margin of
 33.5 dB at ff_m40c. It was not run with doubled wires.
 

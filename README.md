@@ -36,11 +36,12 @@ the corner. It holds the trim arithmetic that the logic is checked against.
 Each figure below names its source and its run. Schematic figures come from the transistor benches
 with estimated wire loads, and no figure comes from an extracted layout, because nothing analog is
 drawn. Model figures come from the loop model fed by block runs at the same corner. All figures are
-those of one `.ci/run` on a clean clone of fd4dfa1 (commit "Edge decks: the up predriver's .noise
-deck at ff_m40c starts with '.option vntol=1e-4', which keeps gmin stepping, and that line ends every
-PFD deck's options"), whose signoff run judged every row below, the reference spur among them, and
-ended in SIGNOFF OPEN, with every open item on signoff/pending, and whose five planted faults were
-all caught. It took 5366 s of wall time and 39746 CPU s on 8 cores. Everything that is not met stands in
+those of one `.ci/run` on a clean clone of 4330c94 (commit "Out-of-reach records: pump_dummy_offset
+and the three missed PFD rows name the records of their attempts in doc/attempts"), whose signoff run
+judged every row below, the reference spur among them, and ended in SIGNOFF OPEN, with every open
+item on signoff/pending, and whose five planted faults were all caught. It took 4826 s of wall time
+and 35539 CPU s on 8 cores; a CI run on a clean clone of fd4dfa1, whose circuits and benches are the
+same, gave the same figures. Everything that is not met stands in
 signoff/pending with its reason.
 
 | Row | Limit | tt_25c | ss_125c | ff_m40c | Source, run |
@@ -214,8 +215,8 @@ running the flow first when build/flow holds no GDS. `make plots` redraws the ot
 doc/plots from the runs of `make signoff`. The logic bench runs three Icarus workers unless LOGIC_WORKERS says otherwise.
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
-minutes. The CI run named under Results took 5366 s of wall time and 662 CPU minutes (signoff's spec
-check 4852 s, faults 358 s), so the budget is not met (signoff/pending, ci_time). The loop and spur
+minutes. The CI run named under Results took 4826 s of wall time and 592 CPU minutes (signoff's spec
+check 4313 s, faults 371 s), so the budget is not met (signoff/pending, ci_time). The loop and spur
 benches set the wall time with their settling runs on one thread each. `make signoff` starts signoff
 with -j 40, so that every bench run starts at once; the loop and spur benches run at normal
 priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. The niced benches can wait for cores through most of the loop bench's run, so the
