@@ -1635,4 +1635,5 @@ Up predriver's .noise deck at ff_m40c
    The CI run on a clean clone of fd4dfa1, which carries this line, ended in SIGNOFF OPEN in 5366 s of
    wall time and 39746 CPU s, with a jitter of 0.528 ps at ff_m40c (model bench).
    The CI run on a clean clone of 4330c94, which adds the out_of_reach records, ended in SIGNOFF OPEN
-   in 4826 s of wall time and 35539 CPU s with the same figures, every row's value in values.csv equal.
+   in 4826 s of wall time and 35539 CPU s, and the spec table, the README's tables and the
+   datasheet's jitter, spur and power tables read from it equal those of fd4dfa1.
