@@ -29,7 +29,8 @@ PFD_CYCLES = [(0.0, True)]
 CHAIN_OPTIONS = ("", ".option rshunt=1e12", ".option rshunt=1e12 gminsteps=0 vntol=1e-5")
 # the last line keeps ngspice's gmin stepping, which found the up predriver's .noise operating point
 # at ff_m40c where every line with gminsteps=0 failed
-PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS + (".option vntol=1e-4",)
+GMIN_STEPPING = ".option vntol=1e-4"
+PFD_OPTIONS = (pfd.OPTIONS, f"{pfd.OPTIONS} rshunt=1e12") + pfd.RETRY_OPTIONS + (GMIN_STEPPING,)
 
 # Some PFD decks find no operating point with the options ahead of the one that carries them, and each
 # failed attempt spends about four CPU minutes on a transient operating point, so at a corner where
@@ -49,9 +50,10 @@ CARRIED = {
                 ("up driver", "noise"): ".option gminsteps=0 vntol=1e-4",
                 ("dn predriver", "noise"): ".option gminsteps=0 vntol=1e-4",
                 ("dn driver", "noise"): ".option gminsteps=0 vntol=1e-4",
-                # run alone outside signoff on the netlist of 6e3ddc3 with the trip from the ramp (0.358 V);
-                # every line with gminsteps=0 failed, and this one took 23 CPU s
-                ("up predriver", "noise"): ".option vntol=1e-4"},
+                # run alone outside signoff on the netlist of e1ebe44, whose circuits 6e3ddc3 keeps, with
+                # the trip from the ramp (0.358 V); every line with gminsteps=0 failed, and this one took
+                # 23 CPU s
+                ("up predriver", "noise"): GMIN_STEPPING},
 }
 
 # PFD stages whose DC trip sweep stalled at a corner: at ff_m40c the up predriver's and up driver's
