@@ -121,7 +121,7 @@ def ring_circuit(corner, band, vint, mode, tstop, max_step=1e-12):
     levels = " ".join(f"band{index}" for index in range(5))
     lines += [
         "",
-        f"Xring vint vprop {levels} ring_out vdd 0 ring",
+        f"Xring vint vprop {levels} ring_out ring_node1 ring_node2 vdd 0 ring",
         "Xdiv2 ring_out half halfb vdd 0 div2",
         "Xdiv789 half mode0 mode1 fb vdd 0 div789",
         "Xbuffer ring_out clk_out vdd 0 buffer",

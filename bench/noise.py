@@ -18,10 +18,10 @@ SETTLE_PERIODS = 2
 START_PERIODS = 12
 PERIOD_RUN = 8
 ISF_STEP = 0.25e-12
-KICKED_NODES = ("xring.node1",)
+KICKED_NODES = ("ring_node1",)
 # vbp is held with the ring's nodes, so that the bias devices' noise reaches the estimate once, as vbp's
 # own source common to the three headers
-RING_NODES = ("ring_out", "xring.node1", "xring.node2", "xring.vbp")
+RING_NODES = ("ring_out", "ring_node1", "ring_node2", "xring.vbp")
 VBP = "xring.vbp"
 
 NOISE_POINTS = 12
@@ -62,7 +62,7 @@ def ring_lines(corner, band, vint, vprop):
     ]
     lines += ring.band_lines(band)
     lines += [
-        f"Xring vint vprop {levels} ring_out vdd 0 ring",
+        f"Xring vint vprop {levels} ring_out ring_node1 ring_node2 vdd 0 ring",
         "Xdiv2 ring_out half halfb vdd 0 div2",
         "Xbuffer ring_out clk_out vdd 0 buffer",
         f"Cload clk_out 0 {ring.LOAD:.3e}",
@@ -203,7 +203,7 @@ def impulse_sensitivity(corner, band, vint, vprop, estimate, tag="noise"):
     return result, measured, plus, times[0], {"cpu_s": first_cpu + plus["cpu_s"] + minus["cpu_s"]}
 
 
-def cycle_voltages(record, level, period, before, points=NOISE_POINTS, reference="xring.node1"):
+def cycle_voltages(record, level, period, before, points=NOISE_POINTS, reference="ring_node1"):
     """The ring's node voltages at evenly spaced phases of the last whole cycle before a time.
 
     Phase 0 is the rising crossing of the reference node, as for the kicks.
@@ -283,7 +283,7 @@ def split_density(frequency, density, f0, flicker_at=FLICKER_AT):
     return white, max(float(flicker), 0.0)
 
 
-def node_noise(corner, band, vint, vprop, phases, voltages, f0, node="xring.node1", tag="noise"):
+def node_noise(corner, band, vint, vprop, phases, voltages, f0, node="ring_node1", tag="noise"):
     """White density at f0 and flicker coefficient at each phase of the cycle, into one node."""
     count = len(phases)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -304,7 +304,7 @@ def ring_noise(corner, band, vint, vprop, frequency, tag="noise"):
     white, flicker, cpu = node_noise(corner, band, vint, vprop, phases, voltages, 1 / period, tag=tag)
     # the stage that drives node1 takes ring_out at its input, so a low input leaves the pull-up on
     pull_up = voltages["ring_out"] < corner.vcm
-    isf_phases, sensitivity = isf["xring.node1"]
+    isf_phases, sensitivity = isf["ring_node1"]
     white_term, flicker_term = noise.ring_coefficients(isf_phases, sensitivity, phases, white, flicker, pull_up)
     return {
         "frequency_hz": 1 / period,
@@ -521,7 +521,7 @@ def noise_current_run(corner, band, vint, vprop, period, sigma, name):
     # trrandom draws from the seed that the header sets, so the run repeats exactly; a delay before
     # its first draw left it at zero, so it runs from the start and the early edges are dropped
     random = f"trrandom(2 {CHECK_STEP * 1e12:g}p 0 {sigma * 1e6:.4f}u 0)"
-    extra = [f"Inoise 0 xring.node1 dc 0 {random}", f"Iprobe 0 probe dc 0 {random}", "Rprobe probe 0 1 noisy=0"]
+    extra = [f"Inoise 0 ring_node1 dc 0 {random}", f"Iprobe 0 probe dc 0 {random}", "Rprobe probe 0 1 noisy=0"]
     tstop = whole_steps(start + CHECK_PERIODS * period)
     data = ring_transient(corner, band, vint, vprop, tstop, extra, name, ["v(ring_out)", "v(probe)"])
     inside = data["time"] > start
@@ -554,7 +554,7 @@ def isf_check(corner, band):
     vcm = corner.vcm
     isf, period, record, first_kick, info = impulse_sensitivity(corner, band, vcm, vcm, 1 / CHECK_FREQUENCY,
                                                                 "isf_check")
-    phases, sensitivity = isf["xring.node1"]
+    phases, sensitivity = isf["ring_node1"]
     write_isf(corner.folder / "isf.csv", phases, sensitivity)
     # white current of one-sided density 2 sigma^2 step, sized to a period jitter near CHECK_JITTER
     mean_square = float(np.mean(sensitivity ** 2))

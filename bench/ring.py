@@ -105,7 +105,7 @@ def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12, c
     lines += [
         "",
         definitions,
-        f"Xring vint vprop {levels} ring_out vdd_ring 0 {cells.get('ring', 'ring')}",
+        f"Xring vint vprop {levels} ring_out ring_node1 ring_node2 vdd_ring 0 {cells.get('ring', 'ring')}",
         "Xdiv2 ring_out half halfb vdd 0 div2",
         f"Xbuffer ring_out clk_out vdd 0 {cells.get('buffer', 'buffer')}",
         f"Cload clk_out 0 {LOAD:.3e}",

@@ -13,7 +13,7 @@ Xlpf vint vprop hold0 hold1 vlo vhi vdd vss lpf
 Xvmon ref vint vlo vhi vint_low vint_high vdd vss vmon
 
 * oscillator, dividers and clock buffer
-Xring vint vprop band0 band1 band2 band3 band4 ring_out vdd vss ring
+Xring vint vprop band0 band1 band2 band3 band4 ring_out ring_node1 ring_node2 vdd vss ring
 Xdiv2 ring_out half halfb vdd vss div2
 Xdiv789 half mode0 mode1 fb vdd vss div789
 Xbuffer ring_out out vdd vss buffer

@@ -1,6 +1,6 @@
 * ring
 
-.subckt ring vint vprop band0 band1 band2 band3 band4 out vdd vss
+.subckt ring vint vprop band0 band1 band2 band3 band4 out node1 node2 vdd vss
 
 Xstage1 out node1 vint vprop band0 band1 band2 band3 band4 vbp vdd vss ring_stage
 Xstage2 node1 node2 vint vprop band0 band1 band2 band3 band4 vbp vdd vss ring_stage

@@ -147,11 +147,11 @@ def test_deck_uses_the_copies():
     definitions, names, _ = duty.mismatch_copies(design_blocks(), 2)
     corner = SimpleNamespace(vdd=0.7)
     body = ring.deck_body(corner, 14, [(0.35, 0.35)], [0.0], 20e-9, copies=(definitions, names))
-    assert "ring_out vdd_ring 0 ring_xring\n" in body
+    assert "ring_out ring_node1 ring_node2 vdd_ring 0 ring_xring\n" in body
     assert "Xbuffer ring_out clk_out vdd 0 buffer_xbuffer\n" in body
     assert body.count("delvtrand=") == 76
     nominal = ring.deck_body(corner, 14, [(0.35, 0.35)], [0.0], 20e-9)
-    assert "ring_out vdd_ring 0 ring\n" in nominal and "delvtrand" not in nominal
+    assert "ring_out ring_node1 ring_node2 vdd_ring 0 ring\n" in nominal and "delvtrand" not in nominal
 
 
 # bench outcome

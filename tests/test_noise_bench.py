@@ -146,8 +146,8 @@ def test_sources_take_vbp_the_locked_kvp_the_measured_pulses_and_the_pfd_gain(mo
 
     def ring_noise(corner, band, vint, vprop, target, tag):
         return {"white": 1e-30, "flicker": 1e-26, "cpu_s": 1.0,
-                "voltages": {"ring_out": np.array([0.1, 0.6]), "xring.node1": np.array([0.6, 0.1]),
-                             "xring.node2": np.array([0.1, 0.6]), noise.VBP: np.array([0.12, 0.14])}}
+                "voltages": {"ring_out": np.array([0.1, 0.6]), "ring_node1": np.array([0.6, 0.1]),
+                             "ring_node2": np.array([0.1, 0.6]), noise.VBP: np.array([0.12, 0.14])}}
 
     def ring_gains(corner, band, vint, vprop, vbp, estimate, name):
         held.update(vint=vint, vbp=vbp)
