@@ -14,7 +14,7 @@ import numpy as np
 
 from bench import divider, lpf, measure, noise, pfd, pump, ring, spicerun
 from bench.spicerun import figure, note
-from model import loop, trim
+from model import loop, ssc, ssc_loop, trim
 from model import noise as noise_model
 from model.blocks import Blocks, BlocksError, filter_from_netlist
 from model.plant import RATIOS, Plant, PlantError
@@ -590,7 +590,7 @@ def loop_figures(blocks, mode, result):
 
 
 BENCH_ERRORS = (spicerun.SimulationError, measure.MeasurementError, ModelBenchError, BlocksError, loop.LoopError,
-                noise_model.NoiseError)
+                noise_model.NoiseError, ssc_loop.SscLoopError)
 
 
 # jitter
@@ -670,6 +670,48 @@ def vbp_level(density, frequency):
     """The vbp noise in V/rtHz at one frequency of its spectrum."""
     table_f, table_v = np.asarray(density[0], dtype=float), np.asarray(density[1], dtype=float)
     return float(np.sqrt(np.exp(np.interp(math.log(frequency), np.log(table_f), np.log(table_v)))))
+
+
+def ssc_rows(blocks, mode, result, random_jitter):
+    """The spread-spectrum rows of one N, and what kept a row from being made."""
+    n = RATIOS[mode]
+    gains = loop.gains(blocks, mode, result.band, result.icode, result.pcode)
+    values = ssc_loop.figures(gains)
+    details = values["details"]
+    plant, difference, spread = ssc_loop.plant_jitter(blocks, mode, result.band, result.icode, result.pcode, gains)
+    deterministic = max(values["deterministic_s"], plant)
+    note(f"N {n}: peak spread {values['peak_ppm']:.1f} ppm from parabolas fitted to the cumulative step code over "
+         f"each half of the profile, the triangle's nominal {ssc.peak_spread_ppm(n, ssc_loop.SPREAD_CODE):.1f} ppm")
+    note(f"N {n}: ring spacing sigma {details['sigma_s'] * 1e12:.4f} ps from {ssc_loop.SIGMA_ONE_FIN * 1e3:g} mV over "
+         "root fins on a stage's pull-down and on the next stage's pull-up and header, "
+         f"{ssc_loop.DELAY_PER_VOLT:g} of a transition's delay per volt of threshold, each transition T0/6")
+    level, name, ppm, frequency = details["spur"]
+    ideal_level, ideal_frequency, ideal_ppm = details["ideal_spur"]
+    note(f"N {n}: largest spur over {details['fractions']} fixed fractions (the listed "
+         f"{', '.join(str(value) for value in ssc_loop.SPUR_PPM)} ppm and every a/b with b up to "
+         f"{ssc_loop.RATIONAL_DENOMINATOR} between them), {ssc_loop.SPUR_CYCLES} cycles each, ideal steps and "
+         f"{len(ssc_loop.SEEDS)} ring seeds: {level:.2f} dBc at {frequency / 1e6:.2f} MHz, {ppm:.1f} ppm, {name}; "
+         f"ideal steps alone {ideal_level:.2f} dBc at {ideal_frequency / 1e6:.2f} MHz, {ideal_ppm:.1f} ppm")
+    where = details["limit"]
+    note(f"N {n}: step-error limit {values['step_limit_ps']:.4f} ps: each line of the steps' spur is linear in the six "
+         "errors, so within +-E it is largest with three steps E long and three E short; the worst of those 20, "
+         f"{where['pattern']}, gives {where['level_at_1ps']:.2f} dBc at 1 ps ({where['ppm']:.1f} ppm, "
+         f"{where['frequency_hz'] / 1e6:.2f} MHz), so {ssc_loop.SPUR_LIMIT_DBC:g} dBc at the limit")
+    note(f"N {n}: modulator's deterministic jitter over one profile after one from rest, "
+         f"{details['ideal_deterministic_s'] * 1e12:.3f} ps with ideal steps (formula "
+         f"{details['formula_s'] * 1e12:.3f} ps), {values['deterministic_s'] * 1e12:.3f} ps with the worst ring seed, "
+         f"plant with ideal steps {plant * 1e12:.3f} ps (its PFD error, {spread * 1e12:.1f} ps rms, within "
+         f"{difference * 1e12:.3f} ps rms of the linear loop's); the lag behind the triangle, "
+         f"{details['lag_s'] * 1e12:.2f} ps peak to peak, rounds the profile and is not counted")
+    figure("ssc_peak_ppm", values["peak_ppm"])
+    figure("ssc_spur_dbc", values["spur_dbc"])
+    figure("ssc_step_limit_ps", values["step_limit_ps"])
+    if random_jitter is None:
+        return [f"N {n}: no spread-spectrum jitter, since the random jitter was not made"]
+    note(f"N {n}: jitter in the mode, the larger deterministic share {deterministic * 1e12:.3f} ps and the random "
+         f"jitter of N {LOOP_N} {random_jitter * 1e12:.3f} ps in quadrature")
+    figure("ssc_jitter_ps", math.hypot(random_jitter, deterministic) * 1e12)
+    return []
 
 
 def cpu_seconds(started):
@@ -775,13 +817,27 @@ def model_main(corner, started):
                 figure(name, values[name])
 
     mode = next(mode for mode, n in RATIOS.items() if n == LOOP_N)
+    random_jitter = None
     if results[mode].cal_fail:
         failed.append(f"N {LOOP_N}: no jitter estimate, since the trim failed")
     else:
         try:
-            figure("rj_ps", jitter_figures(corner, blocks, mode, results[mode]) * 1e12)
+            random_jitter = jitter_figures(corner, blocks, mode, results[mode])
+            figure("rj_ps", random_jitter * 1e12)
         except BENCH_ERRORS as error:
             failed.append(f"N {LOOP_N}: jitter: {error}")
+
+    note("spread-spectrum rows, spread code 15: the linear sampled loop of the bandwidth and jitter figures, "
+         "with the PFD's local gain, driven by the fb edges' timing error (the modulator's quantisation and the "
+         "selector's step errors); the plant on the same profile with ideal steps checks it")
+    for mode, result in results.items():
+        if result.cal_fail:
+            failed.append(f"N {RATIOS[mode]}: no spread-spectrum figures, since the trim failed")
+            continue
+        try:
+            failed += ssc_rows(blocks, mode, result, random_jitter)
+        except BENCH_ERRORS as error:
+            failed.append(f"N {RATIOS[mode]}: spread spectrum: {error}")
 
     figure("divider_fmax_ghz", blocks.divider.fmax / 1e9)
     figure("hold_tau_ns", blocks.data["filter"]["hold_tau_s"] * 1e9)

@@ -7,6 +7,8 @@ import math
 from .blocks import Blocks, BlocksError
 
 RATIOS = {0: 14, 1: 16, 2: 18}
+STEP_CODES = (-2, -1, 0, 1)
+STEPS_PER_PERIOD = 3
 GAIN_SPAN = 10e-12
 HOLD_FREE, HOLD_LOW, HOLD_CM, HOLD_HIGH = 0, 1, 2, 3
 
@@ -107,6 +109,9 @@ class Plant:
         self.pfd = 0
         self.arrivals = collections.deque()
         self.cycles = 0
+        self.ssc_step = 0
+        self.last_count = None
+        self.next_count = None
 
     # controls
 
@@ -242,21 +247,23 @@ class Plant:
             else:
                 phi1, _ = self._phase_over(nodes, span, rate0)
                 phi1 += self.phi
-            first = math.floor(self.phi) + 1
-            last = math.floor(phi1)
             stop = span
             found = []
-            for whole in range(first, last + 1):
+            count = self.next_count
+            while count <= phi1:
                 if still:
-                    at = min((whole - self.phi) / rate0, span)
+                    at = min((count - self.phi) / rate0, span)
                 else:
-                    at = self._crossing(nodes, span, self.phi, rate0, whole)
-                found.append(at)
+                    at = self._crossing(nodes, span, self.phi, rate0, count)
+                found.append((at, count))
                 if at + self.delay < stop:
                     stop = at + self.delay
-            for at in found:
+                count += self._counted()
+            for at, count in found:
                 if at <= stop:
                     self.arrivals.append(self.time + at + self.delay)
+                    self.last_count = count
+                    self.next_count = count + self._counted()
             if stop < span:
                 phi1 = self.phi + (rate0 * stop if still else self._phase_over(nodes, stop, rate0)[0])
             self.vint, self.vprop = nodes(stop)
@@ -265,6 +272,12 @@ class Plant:
             if stop < span or self.time >= queued:
                 return False
         return True
+
+    def _counted(self):
+        """fb phase that one fb period takes, in units of N ring cycles."""
+        if not self.ssc_step:
+            return 1
+        return (self.n + self.ssc_step / STEPS_PER_PERIOD) / self.n
 
     def _initial_phi(self):
         rate = self.rate(self.vint, self.vprop)
@@ -275,8 +288,12 @@ class Plant:
 
     # one reference period
 
-    def step(self, band, icode, pcode, hold=0, pfd_en=0, cal_up_i=0, cal_dn_i=0, cal_up_p=0, cal_dn_p=0):
+    def step(self, band, icode, pcode, hold=0, pfd_en=0, cal_up_i=0, cal_dn_i=0, cal_up_p=0, cal_dn_p=0,
+             ssc_step=0):
         self._set(band, icode, pcode, hold, pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p)
+        if isinstance(ssc_step, bool) or ssc_step not in STEP_CODES:
+            raise PlantError(f"ssc_step must be one of {STEP_CODES}, not {ssc_step!r}")
+        self.ssc_step = int(ssc_step)
         if self.hold and self.filter.hold_tau_s is None:
             self.vint = self.filter.tap(self.hold)
         if not self.pfd_en:
@@ -284,6 +301,10 @@ class Plant:
             self.extra = {"int": None, "prop": None}
         if self.phi is None:
             self.phi = self._initial_phi()
+            self.last_count = math.floor(self.phi)
+        self.next_count = self.last_count + self._counted()
+        if self.next_count <= self.phi:
+            raise PlantError("the step code shortens the fb period in progress to end before the call")
 
         start, phi_start = self.time, self.phi
         end = self.ref_time + self.period / 2
@@ -317,7 +338,8 @@ class Plant:
             if not probe_done and probe <= self.time:
                 probe_done = True
                 rate = self.rate(self.vint, self.vprop)
-                estimate = (round(self.phi) - self.phi) / rate if rate > 0 else math.nan
+                nearest = min((self.last_count, self.next_count), key=lambda count: abs(count - self.phi))
+                estimate = (nearest - self.phi) / rate if rate > 0 else math.nan
             if not ref_done and self.ref_time <= self.time:
                 ref_done = True
                 if self.pfd_en:

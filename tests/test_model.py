@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 from model import loop, trim
 from model.blocks import Blocks, BlocksError, Curve, filter_from_netlist
-from model.plant import Plant, Sample
+from model.plant import Plant, PlantError, Sample
 
 CASES = ROOT / "tests" / "cases"
 PERIOD = 2.5e-9
@@ -567,6 +567,41 @@ def test_plant_pfd_gain_below_one_shortens_the_net_width():
     sample = plant.step(band=21, icode=16, pcode=17, pfd_en=1)
     width = (sample.vint - vint) * 10e-12 / (16 * 1.2e-6)
     assert width == pytest.approx(0.8 * sample.phase_error_s, rel=1e-6)
+
+
+# spread-spectrum step code
+
+def locked_run(codes):
+    blocks = Blocks(synthetic())
+    plant = Plant(blocks, 1, vint=loop.locked_vint(blocks, 1, 21))
+    return np.array([plant.step(band=21, icode=16, pcode=17, pfd_en=1, ssc_step=code).phase_error_s
+                     for code in codes])
+
+
+def test_step_code_of_a_call_sets_the_fb_period_that_ends_in_it():
+    plain = locked_run([0] * 8)
+    for code in (-2, -1, 1):
+        moved = locked_run([0] * 5 + [code] + [0] * 2)
+        assert np.array_equal(moved[:5], plain[:5])
+        # the fb period ending in call 5 is N + k/3 ring periods long
+        assert moved[5] - plain[5] == pytest.approx(code * PERIOD / 16 / 3, rel=1e-3)
+
+
+def test_zero_step_codes_leave_the_plant_as_in_integer_mode():
+    blocks = Blocks(synthetic())
+    vint = loop.locked_vint(blocks, 1, 21)
+    first, second = Plant(blocks, 1, vint=vint, phase=30e-12), Plant(blocks, 1, vint=vint, phase=30e-12)
+    for _ in range(40):
+        a = first.step(band=21, icode=16, pcode=17, pfd_en=1)
+        b = second.step(band=21, icode=16, pcode=17, pfd_en=1, ssc_step=0)
+        assert a == b
+
+
+@pytest.mark.parametrize("code", [2, -3, 0.5, True, None])
+def test_plant_refuses_a_step_code_outside_minus_two_to_one(code):
+    plant = Plant(Blocks(synthetic()), 1)
+    with pytest.raises(PlantError):
+        plant.step(band=21, icode=16, pcode=17, pfd_en=1, ssc_step=code)
 
 
 # ring curve near vcm

@@ -511,3 +511,39 @@ def test_every_band_refuses_another_value(monkeypatch):
     monkeypatch.setenv("ATHRYN_MODEL_EVERY_BAND", "yes")
     with pytest.raises(model_bench.ModelBenchError):
         model_bench.every_band()
+
+
+# spread-spectrum rows
+
+def stand_in_figures(gains):
+    return {"peak_ppm": -4686.8, "spur_dbc": -55.0, "deterministic_s": 1.2e-12, "step_limit_ps": 0.115,
+            "details": {"sigma_s": 6.5e-14, "spur": (-55.0, "ring seed 3", -100.0, 1e6),
+                        "ideal_spur": (-58.0, 2e6, -400.0),
+                        "limit": {"pattern": "+ + - - - +", "ppm": -400.0, "level_at_1ps": -31.2,
+                                  "frequency_hz": 1.28e6},
+                        "ideal_deterministic_s": 1.1e-12, "formula_s": 1.1e-12, "lag_s": 3e-12, "fractions": 85}}
+
+
+def printed_figures(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_ssc_rows_print_the_four_figures(monkeypatch, capsys, committed_results):
+    monkeypatch.setattr(model_bench.ssc_loop, "figures", stand_in_figures)
+    monkeypatch.setattr(model_bench.ssc_loop, "plant_jitter", lambda *arguments: (1.3e-12, 5e-14, 2.2e-11))
+    assert model_bench.ssc_rows(committed_blocks(), 1, committed_results[1], 0.7e-12) == []
+    values = printed_figures(capsys.readouterr().out)
+    assert values["ssc_peak_ppm"] == pytest.approx(-4686.8)
+    assert values["ssc_spur_dbc"] == pytest.approx(-55.0)
+    assert values["ssc_step_limit_ps"] == pytest.approx(0.115)
+    # the larger of the linear loop's and the plant's deterministic share, with the random jitter
+    assert values["ssc_jitter_ps"] == pytest.approx(math.hypot(0.7, 1.3), rel=1e-5)
+
+
+def test_ssc_rows_without_the_random_jitter_fail_the_jitter_row(monkeypatch, capsys, committed_results):
+    monkeypatch.setattr(model_bench.ssc_loop, "figures", stand_in_figures)
+    monkeypatch.setattr(model_bench.ssc_loop, "plant_jitter", lambda *arguments: (1.0e-12, 5e-14, 2.2e-11))
+    problems = model_bench.ssc_rows(committed_blocks(), 1, committed_results[1], None)
+    assert len(problems) == 1 and "random jitter" in problems[0]
+    values = printed_figures(capsys.readouterr().out)
+    assert "ssc_jitter_ps" not in values and "ssc_spur_dbc" in values
