@@ -11,6 +11,8 @@ import sys
 import time
 import xml.etree.ElementTree as ElementTree
 
+import numpy as np
+
 from bench import spicerun
 from model import trim
 from model.blocks import Blocks, BlocksError
@@ -23,7 +25,7 @@ TESTS = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases"
 CASE_MODULE = "logic_cases"
 OUTPUTS = ("reg_rdata", "band", "icode", "pcode", "mode", "hold_sel", "pfd_en", "cal_up_i", "cal_dn_i",
-           "cal_up_p", "cal_dn_p", "locked", "lost", "cal_fail")
+           "cal_up_p", "cal_dn_p", "locked", "lost", "cal_fail", "ssc_en", "ssc_step")
 
 # trim budgets of the loop parameters
 KPROP_TOLERANCE = 0.10
@@ -270,6 +272,96 @@ def scaled_blocks(blocks, scale):
     return blocks.replaced(ring=ring)
 
 
+# spread-spectrum profile
+
+# blocks of fb periods whose mean finds the slopes, and the share of the swing near each turning point
+# that the fit leaves out
+PROFILE_BLOCK = 256
+TURN_SHARE = 0.12
+FIT_SHARE = (0.2, 0.8)
+SSC_FIGURES = "ssc_figures.json"
+
+
+@dataclasses.dataclass(frozen=True)
+class Turn:
+    lower: bool
+    cycle: float
+    ppm: float
+
+
+def profile_turns(codes, n):
+    """Turning points of the spread that a step-code sequence makes, each fb period N + k/3 output periods.
+
+    Block means of the spread find the slopes between turning points. On each slope a parabola is
+    fitted to the summed phase, whose quantisation error stays within a few steps, and its
+    derivative is the slope's line. Neighbouring lines meet at the turning points; a turning
+    point needs a slope on each side.
+    """
+    codes = np.asarray(codes, dtype=float)
+    blocks = len(codes) // PROFILE_BLOCK
+    if blocks < 4:
+        raise BenchError(f"{len(codes)} fb periods are too few for a profile")
+    spread = codes[:blocks * PROFILE_BLOCK].reshape(blocks, PROFILE_BLOCK).mean(axis=1) / (3 * n) * 1e6
+    low, high = spread.min(), spread.max()
+    swing = high - low
+    if not swing > 0:
+        raise BenchError("the spread does not move")
+    side = np.where(spread < low + TURN_SHARE * swing, -1, np.where(spread > high - TURN_SHARE * swing, 1, 0))
+
+    # runs of blocks near a turning point; noise that splits a run leaves no slope between its parts
+    runs = []
+    for index, value in enumerate(side):
+        if value and runs and runs[-1][0] == value:
+            runs[-1][2] = index
+        elif value:
+            runs.append([value, index, index])
+
+    phase = np.cumsum(codes) / (3 * n) * 1e6
+    lines = []
+    for before, after in zip(runs, runs[1:]):
+        inside = np.arange(before[2] + 1, after[1])
+        share = (spread[inside] - low) / swing
+        inside = inside[(share > FIT_SHARE[0]) & (share < FIT_SHARE[1])]
+        if len(inside) < 2:
+            raise BenchError(f"the slope between fb periods {before[2] * PROFILE_BLOCK} and "
+                             f"{after[1] * PROFILE_BLOCK} is too short to fit")
+        cycles = np.arange(inside[0] * PROFILE_BLOCK, (inside[-1] + 1) * PROFILE_BLOCK)
+        lines.append(np.polyder(np.polyfit(cycles + 1.0, phase[cycles], 2)))
+
+    turns = []
+    for run, left, right in zip(runs[1:-1], lines, lines[1:]):
+        if left[0] == right[0]:
+            raise BenchError("two neighbouring slopes are parallel")
+        cycle = (right[1] - left[1]) / (left[0] - right[0])
+        turns.append(Turn(run[0] < 0, float(cycle), float(np.polyval(left, cycle))))
+    return turns
+
+
+def profile_figures(codes, n, reference_hz):
+    """Peak down-spread in ppm and modulation frequency in Hz of a step-code sequence in lock.
+
+    The peak is the mean of the lower turning points, and the period twice the mean spacing of
+    neighbouring turning points; fb runs at the reference's frequency in lock.
+    """
+    turns = profile_turns(codes, n)
+    lower = [turn.ppm for turn in turns if turn.lower]
+    if not lower or len(turns) < 2:
+        raise BenchError(f"the sequence holds {len(turns)} turning points, too few for a period and a peak")
+    period = 2 * float(np.mean(np.diff([turn.cycle for turn in turns])))
+    return float(np.mean(lower)), reference_hz / period
+
+
+def read_ssc_figures(folder):
+    """Figures that the spread-spectrum cases left in their workers' folders."""
+    found = {}
+    for path in sorted(pathlib.Path(folder).glob(f"worker*/{SSC_FIGURES}")):
+        try:
+            found.update(json.loads(path.read_text()))
+        except (OSError, json.JSONDecodeError) as error:
+            raise BenchError(f"{path} cannot be read: {error}") from None
+    return found
+
+
 # results
 
 def case_names(module_path):
@@ -391,6 +483,8 @@ def run_cases(folder):
                      always=True, log_file=folder / "build.log")
     except (SystemExit, subprocess.CalledProcessError):
         raise BenchError(f"iverilog failed on the cocotb testbench; see {folder / 'build.log'}") from None
+    for path in folder.glob(f"worker*/{SSC_FIGURES}"):
+        path.unlink()
     shares = [names[index::WORKERS] for index in range(WORKERS)]
     outcome = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
@@ -411,6 +505,7 @@ def main():
     try:
         unknown = run_reset_test(folder / "reset")
         outcome, misses = run_cases(folder / "cases")
+        ssc = read_ssc_figures(folder / "cases")
     except (BenchError, BlocksError, subprocess.TimeoutExpired) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
@@ -425,6 +520,15 @@ def main():
     for name, reason in misses.items():
         state = "still fails" if not outcome[name] else "now passes"
         note(f"miss {name} ({state}): {reason}")
+    # the profile case writes these; a case that stopped leaves its rows without a figure
+    for key, name in (("mod_khz", "ssc_mod_khz"), ("peak_ppm", "ssc_peak_ppm")):
+        if key in ssc:
+            figure(name, ssc[key])
+        else:
+            note(f"{name}: not measured, since the spread-spectrum profile case did not finish")
+    for key in sorted(key for key in ssc if key.endswith("notes")):
+        for line in ssc[key]:
+            note(line)
     figure("failures", len(failed))
     figure("unknown_outputs", len(unknown))
     figure("cases", len(outcome))

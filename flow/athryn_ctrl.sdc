@@ -43,3 +43,24 @@ if {[llength $gray_capture] != 15} {
 }
 set_max_delay -ignore_clock_latency $fb_period -from $gray_launch -to $gray_capture
 set_false_path -hold -from $gray_launch -to $gray_capture
+
+# the spread-spectrum settings are quasi-static and cross to fb_clk through two flops each, and any
+# change restarts the profile, so the first stage is bounded by one fb period without clock latency
+set ssc_capture [get_cells -filter "ref_name =~ DFF*" {u_ssc.u_sync.first_q*}]
+if {[llength $ssc_capture] != 7} {
+  error "the spread-spectrum synchroniser's first stage has [llength $ssc_capture] registers, not 7"
+}
+set_max_delay -ignore_clock_latency $fb_period -from [get_clocks ref_clk] -to $ssc_capture
+set_false_path -hold -from [get_clocks ref_clk] -to $ssc_capture
+
+# the step code and ssc_en reach the selector within half an fb period
+set ssc_outputs [get_ports {ssc_step[*] ssc_en}]
+set_output_delay -max [expr 0.5 * $fb_period] -clock fb_clk $ssc_outputs
+set_output_delay -min 0 -clock fb_clk $ssc_outputs
+
+# the spread-spectrum datapath moves only in lock, where fb_clk runs at the reference's 400 MHz, and
+# is held at its restart values while the search runs fb_clk faster, so its adders have two periods
+# of the fastest fb_clk; the hold that selects the restart values stays within one
+set ssc_datapath [get_cells -filter "ref_name =~ DFF*" {u_ssc.u_triangle.* u_ssc.u_mash.* u_ssc.increment_q*}]
+set_multicycle_path -setup 2 -from $ssc_datapath -to $ssc_datapath
+set_multicycle_path -hold 1 -from $ssc_datapath -to $ssc_datapath

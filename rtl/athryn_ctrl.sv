@@ -23,7 +23,10 @@ module athryn_ctrl (
   output logic       cal_dn_p,
   output logic       locked,
   output logic       lost,
-  output logic       cal_fail
+  output logic       cal_fail,
+
+  output logic       ssc_en,
+  output logic [1:0] ssc_step
 );
 
   localparam int unsigned CountWidth = 15;
@@ -47,6 +50,8 @@ module athryn_ctrl (
   logic [CountWidth-1:0] last_count;
   logic [7:0]            prop_difference;
   logic [7:0]            int_difference;
+  logic                  ssc_active;
+  logic [3:0]            ssc_spread;
 
   // resets
   reset_sync u_ref_reset (
@@ -98,6 +103,7 @@ module athryn_ctrl (
     .we_i              (reg_we),
     .rdata_o           (reg_rdata),
     .locked_i          (locked),
+    .closed_i          (closed),
     .loss_i            (loss),
     .cal_fail_i        (cal_fail),
     .step_i            (step),
@@ -115,7 +121,9 @@ module athryn_ctrl (
     .ki_o              (ki),
     .pcode_default_o   (pcode_default),
     .icode_default_o   (icode_default),
-    .lost_o            (lost)
+    .lost_o            (lost),
+    .ssc_active_o      (ssc_active),
+    .ssc_spread_o      (ssc_spread)
   );
 
   cal_sequencer #(
@@ -160,6 +168,17 @@ module athryn_ctrl (
     .vint_high_i (vint_flags[1]),
     .locked_o    (locked),
     .loss_o      (loss)
+  );
+
+  // spread spectrum on fb_clk
+  ssc_modulator u_ssc (
+    .clk_i    (fb_clk),
+    .rst_ni   (fb_rst_n),
+    .enable_i (ssc_active),
+    .spread_i (ssc_spread),
+    .mode_i   (mode),
+    .enable_o (ssc_en),
+    .step_o   (ssc_step)
   );
 
 endmodule

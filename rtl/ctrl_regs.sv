@@ -12,6 +12,7 @@ module ctrl_regs
   output logic [7:0]            rdata_o,
 
   input  logic                  locked_i,
+  input  logic                  closed_i,
   input  logic                  loss_i,
   input  logic                  cal_fail_i,
   input  logic [2:0]            step_i,
@@ -30,7 +31,9 @@ module ctrl_regs
   output logic [7:0]            ki_o,
   output logic [4:0]            pcode_default_o,
   output logic [4:0]            icode_default_o,
-  output logic                  lost_o
+  output logic                  lost_o,
+  output logic                  ssc_active_o,
+  output logic [3:0]            ssc_spread_o
 );
 
   localparam logic [3:0] AddrControl      = 4'h0;
@@ -50,8 +53,21 @@ module ctrl_regs
   localparam logic [3:0] AddrPropDiff     = 4'hE;
   localparam logic [3:0] AddrIntDiff      = 4'hF;
 
+  // mode register fields, bit 7 reads 0
+  localparam int unsigned ModeLsb      = 0;  // [1:0] N select, 0 to 2 for N 14, 16, 18
+  localparam int unsigned SscEnableBit = 2;  // [2]   spread-spectrum enable
+  localparam int unsigned SpreadLsb    = 3;  // [6:3] spread code s, peak down-spread s 312.5 ppm
+  localparam int unsigned SpreadWidth  = 4;
+
+  localparam logic [SpreadWidth-1:0] SpreadDefault = SpreadWidth'(15);
+
   logic        restart_on_loss_q;
   logic [1:0]  mode_q;
+  logic        ssc_enable_q;
+  logic [SpreadWidth-1:0] ssc_spread_q;
+  logic        ssc_active_q, ssc_active_d;
+  logic [1:0]  mode_write;
+  logic        mode_change;
   logic [4:0]  band_min_q;
   logic [11:0] kp_q;
   logic [7:0]  ki_q;
@@ -60,6 +76,7 @@ module ctrl_regs
   logic        lost_q;
   logic        restart_q;
   logic [7:0]  rdata_q, rdata_d;
+  logic [7:0]  mode_read;
   logic [15:0] count_wide;
 
   // writes
@@ -67,6 +84,8 @@ module ctrl_regs
     if (!rst_ni) begin
       restart_on_loss_q <= 1'b1;
       mode_q            <= 2'd1;
+      ssc_enable_q      <= 1'b0;
+      ssc_spread_q      <= SpreadDefault;
       band_min_q        <= 5'd0;
       kp_q              <= KpDefault;
       ki_q              <= KiDefault;
@@ -81,10 +100,14 @@ module ctrl_regs
             restart_on_loss_q <= wdata_i[1];
             restart_q         <= wdata_i[0];
           end
-          // mode 3 has no divider setting, so such a write is dropped
+          // mode 3 has no divider setting, so such a write is dropped whole
           AddrMode: begin
-            if (wdata_i[1:0] != 2'd3 && wdata_i[1:0] != mode_q) begin
-              mode_q    <= wdata_i[1:0];
+            if (mode_write != 2'd3) begin
+              ssc_enable_q <= wdata_i[SscEnableBit];
+              ssc_spread_q <= wdata_i[SpreadLsb +: SpreadWidth];
+            end
+            if (mode_change) begin
+              mode_q    <= mode_write;
               restart_q <= 1'b1;
             end
           end
@@ -97,6 +120,20 @@ module ctrl_regs
           default: ;
         endcase
       end
+    end
+  end
+
+  assign mode_write  = wdata_i[ModeLsb +: 2];
+  assign mode_change = we_i && addr_i == AddrMode && mode_write != 2'd3 && mode_write != mode_q;
+
+  // spread spectrum runs only in lock, and stops at the write or restart that starts a calibration
+  assign ssc_active_d = ssc_enable_q && locked_i && closed_i && !restart_q && !mode_change;
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      ssc_active_q <= 1'b0;
+    end else begin
+      ssc_active_q <= ssc_active_d;
     end
   end
 
@@ -115,10 +152,18 @@ module ctrl_regs
   assign count_wide = 16'(last_count_i);
 
   always_comb begin
+    mode_read                           = 8'd0;
+    mode_read[ModeLsb +: 2]             = mode_q;
+    mode_read[SscEnableBit]             = ssc_enable_q;
+    mode_read[SpreadLsb +: SpreadWidth] = ssc_spread_q;
+  end
+
+  always_comb begin
     unique case (addr_i)
       AddrControl:      rdata_d = {6'd0, restart_on_loss_q, 1'b0};
-      AddrMode:         rdata_d = {6'd0, mode_q};
-      AddrStatus:       rdata_d = {1'b0, step_i, 1'b0, cal_fail_i, lost_q, locked_i};
+      AddrMode:         rdata_d = mode_read;
+      // bit 3 reads spread spectrum as running: enabled, locked and closed
+      AddrStatus:       rdata_d = {1'b0, step_i, ssc_active_q, cal_fail_i, lost_q, locked_i};
       AddrBandMin:      rdata_d = {3'd0, band_min_q};
       AddrKpLow:        rdata_d = kp_q[7:0];
       AddrKpHigh:       rdata_d = {4'd0, kp_q[11:8]};
@@ -154,5 +199,7 @@ module ctrl_regs
   assign pcode_default_o   = pcode_default_q;
   assign icode_default_o   = icode_default_q;
   assign lost_o            = lost_q;
+  assign ssc_active_o      = ssc_active_q;
+  assign ssc_spread_o      = ssc_spread_q;
 
 endmodule

@@ -19,12 +19,14 @@ module reset_tb;
   logic [1:0] mode, hold_sel;
   logic       pfd_en, cal_up_i, cal_dn_i, cal_up_p, cal_dn_p;
   logic       locked, lost, cal_fail;
+  logic       ssc_en;
+  logic [1:0] ssc_step;
 
   int unsigned fb_half_fs = 1190000;
   int unsigned seed = Seed;
-  logic [13:0] unknown_mask = '0;
+  logic [15:0] unknown_mask = '0;
   logic        watching = 1'b0;
-  logic [13:0] known;
+  logic [15:0] known;
 
   athryn_ctrl u_ctrl (
     .ref_clk,
@@ -48,7 +50,9 @@ module reset_tb;
     .cal_dn_p,
     .locked,
     .lost,
-    .cal_fail
+    .cal_fail,
+    .ssc_en,
+    .ssc_step
   );
 
   always #1250 ref_clk = ~ref_clk;
@@ -58,17 +62,16 @@ module reset_tb;
     fb_clk = ~fb_clk;
   end
 
-  string names [14] = '{"cal_fail", "lost", "locked", "cal_dn_p", "cal_up_p", "cal_dn_i",
+  string names [16] = '{"cal_fail", "lost", "locked", "cal_dn_p", "cal_up_p", "cal_dn_i",
                         "cal_up_i", "pfd_en", "hold_sel", "mode", "pcode", "icode", "band",
-                        "reg_rdata"};
+                        "reg_rdata", "ssc_en", "ssc_step"};
 
   // one bit for each output port
   always_comb begin
-    known = {!$isunknown(reg_rdata), !$isunknown(band), !$isunknown(icode), !$isunknown(pcode),
-             !$isunknown(mode), !$isunknown(hold_sel), !$isunknown(pfd_en),
-             !$isunknown(cal_up_i), !$isunknown(cal_dn_i), !$isunknown(cal_up_p),
-             !$isunknown(cal_dn_p), !$isunknown(locked), !$isunknown(lost),
-             !$isunknown(cal_fail)};
+    known = {!$isunknown(ssc_step), !$isunknown(ssc_en), !$isunknown(reg_rdata), !$isunknown(band),
+             !$isunknown(icode), !$isunknown(pcode), !$isunknown(mode), !$isunknown(hold_sel),
+             !$isunknown(pfd_en), !$isunknown(cal_up_i), !$isunknown(cal_dn_i), !$isunknown(cal_up_p),
+             !$isunknown(cal_dn_p), !$isunknown(locked), !$isunknown(lost), !$isunknown(cal_fail)};
   end
 
   always @(known or posedge ref_clk or negedge ref_clk or posedge fb_clk or negedge fb_clk) begin
@@ -103,6 +106,13 @@ module reset_tb;
         vint_low   = ($urandom(seed) % 8) == 0;
         vint_high  = ($urandom(seed) % 8) == 0;
       end
+      // a random fb never locks, so spread spectrum is forced on across the second reset
+      if (cycle == Cycles / 4) begin
+        force u_ctrl.ssc_active = 1'b1;
+      end
+      if (cycle == 3 * Cycles / 4) begin
+        release u_ctrl.ssc_active;
+      end
       if (cycle == Cycles / 2) begin
         rst_n = 1'b0;
         #700;
@@ -110,7 +120,7 @@ module reset_tb;
       end
     end
 
-    for (int port = 13; port >= 0; port--) begin
+    for (int port = 15; port >= 0; port--) begin
       $display("reset_tb port %0s %0d", names[port], unknown_mask[port]);
     end
     $display("reset_tb done");

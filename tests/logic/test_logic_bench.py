@@ -2,12 +2,13 @@ import json
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 
 from bench import logic as bench
-from model import trim
+from model import ssc, trim
 
 QUIET = (0, 0, 0, 0)
 HOLD_OFFSET = {trim.HOLD_LOW: -100, trim.HOLD_CM: 0, trim.HOLD_HIGH: 100}
@@ -251,7 +252,7 @@ def test_decode_known_word():
     cases = case_module()
     values = {"band": 22, "icode": 9, "pcode": 17, "mode": 2, "hold": 3, "pfd_en": 1, "cal_up_i": 0,
               "cal_dn_i": 1, "cal_up_p": 0, "cal_dn_p": 1, "locked": 1, "lost": 0, "cal_fail": 1,
-              "rdata": 0x3C, "step": 5, "done": 1, "count": 2071}
+              "rdata": 0x3C, "step": 5, "done": 1, "count": 2071, "ssc_step": 2, "ssc_en": 1}
     word, shift = 0, 0
     for name, width in cases.FIELDS:
         word |= values[name] << shift
@@ -316,3 +317,55 @@ def test_compare_accepts_a_code_within_a_count():
     assert bench.compare(expected, 6, 16, 9, 0) == []
     assert len(bench.compare(expected, 6, 18, 9, 0)) == 1
     assert len(bench.compare(expected, 6, 17, 10, 0)) == 1
+
+
+# spread-spectrum profile
+
+@pytest.mark.parametrize("n", [14, 16, 18])
+def test_profile_figures_of_the_model_sequence(n):
+    codes = ssc.step_codes(n, 15, 2 * ssc.PROFILE)
+    peak, frequency = bench.profile_figures(codes, n, 400e6)
+    assert peak == pytest.approx(ssc.peak_spread_ppm(n, 15), abs=0.5)
+    assert frequency == pytest.approx(400e6 / ssc.PROFILE, rel=1e-5)
+
+
+def test_profile_figures_follow_the_spread_code():
+    peak, _ = bench.profile_figures(ssc.step_codes(16, 8, 2 * ssc.PROFILE), 16, 400e6)
+    assert peak == pytest.approx(ssc.peak_spread_ppm(16, 8), abs=0.5)
+
+
+def test_profile_turns_alternate():
+    turns = bench.profile_turns(ssc.step_codes(16, 15, 2 * ssc.PROFILE), 16)
+    assert [turn.lower for turn in turns] == [True, False, True]
+    assert [turn.cycle for turn in turns] == pytest.approx([6400.5, 12800.5, 19200.5], abs=1)
+
+
+def test_a_stretched_profile_reads_a_lower_frequency():
+    # each code repeated: the same triangle over twice the fb periods
+    codes = np.repeat(ssc.step_codes(16, 15, ssc.PROFILE + ssc.HALF_PROFILE), 2)
+    _, frequency = bench.profile_figures(codes, 16, 400e6)
+    assert frequency == pytest.approx(400e6 / (2 * ssc.PROFILE), rel=1e-3)
+
+
+@pytest.mark.parametrize("codes", [np.zeros(2 * ssc.PROFILE, dtype=int), ssc.step_codes(16, 15, 512),
+                                   ssc.step_codes(16, 15, ssc.HALF_PROFILE)])
+def test_profile_figures_reject_a_sequence_without_a_profile(codes):
+    with pytest.raises(bench.BenchError):
+        bench.profile_figures(codes, 16, 400e6)
+
+
+def test_read_ssc_figures(tmp_path):
+    (tmp_path / "worker0").mkdir()
+    (tmp_path / "worker2").mkdir()
+    (tmp_path / "worker0" / bench.SSC_FIGURES).write_text(json.dumps({"mod_khz": 31.25, "notes": ["a"]}))
+    (tmp_path / "worker2" / bench.SSC_FIGURES).write_text(json.dumps({"lock_notes": ["b"]}))
+    assert bench.read_ssc_figures(tmp_path) == {"mod_khz": 31.25, "notes": ["a"], "lock_notes": ["b"]}
+    (tmp_path / "worker2" / bench.SSC_FIGURES).write_text("{")
+    with pytest.raises(bench.BenchError):
+        bench.read_ssc_figures(tmp_path)
+
+
+def test_case_module_holds_the_spread_spectrum_cases():
+    names, _ = bench.case_names(ROOT / "tests" / "logic" / "logic_cases.py")
+    assert {"ssc_known_answer", "ssc_fixed_fraction", "ssc_step_range", "ssc_profile", "ssc_settings_change",
+            "ssc_switch_off", "ssc_lock_held", "ssc_on_off", "ssc_mode_write", "ssc_reset"} <= set(names)
