@@ -67,7 +67,7 @@ def ring_lines(corner, band, vint, vprop):
         "Xbuffer ring_out clk_out vdd 0 buffer",
         f"Cload clk_out 0 {ring.LOAD:.3e}",
     ]
-    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale*cfactor}}" for net in ("ring_out", "half", "halfb", "clk_out")]
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale*cfactor}}" for net in ("ring_out", "ring_node1", "ring_node2", "half", "halfb", "clk_out")]
     return lines
 
 

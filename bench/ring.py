@@ -111,7 +111,7 @@ def deck_body(corner, band, points, starts, tstop, options="", max_step=1e-12, c
         f"Cload clk_out 0 {LOAD:.3e}",
         "",
     ]
-    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale*cfactor}}" for net in ("ring_out", "half", "halfb", "clk_out")]
+    lines += [f"Cw_{net} {net} 0 {{0.15f*wire_scale*cfactor}}" for net in ("ring_out", "ring_node1", "ring_node2", "half", "halfb", "clk_out")]
     lines += [
         "",
         "* start from the dc point with a kick, since an operating point held by .ic can fail to converge",

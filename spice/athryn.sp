@@ -34,6 +34,8 @@ Cw_vprop vprop vss {0.15f*wire_scale*cfactor}
 Cw_vlo vlo vss {0.15f*wire_scale*cfactor}
 Cw_vhi vhi vss {0.15f*wire_scale*cfactor}
 Cw_ring_out ring_out vss {0.15f*wire_scale*cfactor}
+Cw_ring_node1 ring_node1 vss {0.15f*wire_scale*cfactor}
+Cw_ring_node2 ring_node2 vss {0.15f*wire_scale*cfactor}
 Cw_half half vss {0.15f*wire_scale*cfactor}
 Cw_halfb halfb vss {0.15f*wire_scale*cfactor}
 Cw_ref ref vss {0.15f*wire_scale*cfactor}

@@ -10,8 +10,6 @@ Xstage3 node2 out vint vprop band0 band1 band2 band3 band4 vbp vdd vss ring_stag
 Nbiasp vbp vbp vdd vdd pmos_lvt l=40n nfin=4 $ 4 fins: mirror diode for the three headers
 Nbiasn vbp vdd vss vss nmos_lvt l=40n nfin=4 $ 4 fins: holds vbp near 0.12 v, a light starve
 
-Cnode1 node1 vss {0.15f*wire_scale*cfactor}
-Cnode2 node2 vss {0.15f*wire_scale*cfactor}
 Cvbp vbp vss {0.15f*wire_scale*cfactor}
 
 .ends ring
