@@ -34,7 +34,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the divider bench, which no row reads, at tt_25c; figures in build/signoff/athryn.sim.divider
+# the divider bench, integer and fractional runs, at tt_25c; figures in build/signoff/athryn.sim.divider
 blocks: build
 	$(RUN) signoff sim signoff/athryn.toml divider --corner tt_25c
 

@@ -482,6 +482,10 @@ the two integral counts over 16384, and every count starts 3 us after a change o
      - out
      - 1 each
      - status
+   * - ssc_en, ssc_step
+     - out
+     - 1, 2
+     - the selector's enable and step code k (two's complement, -2 to +1), from fb_clk flops
 
 .. list-table::
    :header-rows: 1
@@ -499,14 +503,15 @@ the two integral counts over 16384, and every count starts 3 us after a change o
    * - 0x1
      - mode
      - R/W
-     - 0x01
-     - 0 for N = 14, 1 for N = 16, 2 for N = 18; a write of 3 is ignored, and a new mode restarts
-       the sequence
+     - 0x79
+     - bits 1 to 0 select N (0 for 14, 1 for 16, 2 for 18); a write of 3 is ignored whole, and a new
+       N restarts the sequence. Bit 2 enables spread spectrum, and bits 6 to 3 set the spread code s
+       for a peak down-spread of s times 312.5 ppm
    * - 0x2
      - status
      - R, bit 1 write 1 to clear
      - 0
-     - bit 0 locked, bit 1 lost (sticky), bit 2 cal_fail, bits 6 to 4 the step (1 start, 2 search,
+     - bit 0 locked, bit 1 lost (sticky), bit 2 cal_fail, bit 3 spread spectrum running, bits 6 to 4 the step (1 start, 2 search,
        3 reach, 4 proportional trim, 5 integral trim, 6 closed, 7 failed)
    * - 0x3
      - band_min

@@ -1637,3 +1637,78 @@ Up predriver's .noise deck at ff_m40c
    The CI run on a clean clone of 4330c94, which adds the out_of_reach records, ended in SIGNOFF OPEN
    in 4826 s of wall time and 35539 CPU s, and the spec table, the README's tables and the
    datasheet's jitter, spur and power tables read from it equal those of fd4dfa1.
+
+Spread-spectrum mode, first part
+--------------------------------
+
+Idle tones of a one-bit dither
+   With one LSB of dither on the first stage of the 22-bit MASH 1-1, the modulator's lines at fixed
+   fractions read -44.5 to -45.4 dBc at every corner and N, at fractions that are ratios of small
+   numbers (3/25 of a step gives lines at 16 MHz that the loop passes). Cause: the first stage's
+   residue stays nearly periodic, and the second stage turns it into lines. A one-bit dither on both
+   stages gave -45.2 dBc at 3/25. Fix: four LFSR bits a cycle (0 to 15 LSB) on the first stage. The
+   model's worst line then reads -54.1 to -57.4 dBc with ideal steps (model on the committed block
+   tables, linear sampled loop, every a/b with b up to 32 between -100 and -5000 ppm). The plan's one-bit
+   dither does not keep fixed fractions free of idle tones.
+
+Alternating step errors from the retiming flops
+   With the retiming flops clocked straight from the ring's nodes, the step errors alternated by
+   +-2.3 ps (tt_25c, N 16, transistor ring), and every +1 period was 2.1 to 2.4 ps off. Cause: the
+   ring's edges take 38.7 ps from 10 to 90%, and a TSPC flop's true output (x discharged through its
+   clocked 1-fin nmos) and its complement (s2 discharged, then x charged) answer a slow clock edge
+   differently. Equal output inverters with a 2-fin pull-up on the complements first brought ideal-clock
+   runs to +-0.7 ps but left unequal slews into the selector. Fix: a two-inverter buffer on each ring node
+   inside retime, equal output inverters for all six phases and a 3-fin nmos in mid's inverter. The steps
+   then read 0.16 to 0.29 ps at N 16 and up to 0.45 ps at N 14 at tt_25c, and up to 0.68 ps at ss_125c.
+   The rest still alternates with a size that changes with the corner, so ssc_step_error stays pending.
+
+A -2 code moved in two fb periods
+   In the divider bench a -2 code moved once in its own fb period and once in the next. Cause: the
+   ngspice ADC bridge's default delay of 1 ns put the bench's code change between the selector's two move
+   slots, two and four selected cycles after fb's rise. Fix: 1 ps on the bridge, 5 ps on the state
+   machine and 10 ps edges on the DAC bridge. This concerns the bench only, since the logic registers the
+   code on fb's edge.
+
+Timestep too small in the fractional decks
+   ngspice stopped with "timestep too small" on a kit inverter's inner node and, with no cause given, in
+   the ring decks 5 to 33 ns into the run. At tt_25c four of the six ring runs needed a second or third
+   attempt. Each run is therefore repeated with the next of four option lines, and the bench reports every
+   run that still fails. The cause was not found.
+
+Fractional deck at ff_m40c
+   At ff_m40c the fractional deck stops 1.4 to 2.3 ns into the run with every option line, gear included,
+   while the ring starts after its kick. The same deck without the code's bridges stops there too, on
+   vint. Not fixed. A start from initial conditions on the ring's nodes is the next attempt.
+
+Spread-spectrum datapath timing
+   The flow gave -0.458 ns of setup slack at the slow corner with the first modulator, whose two 22-bit
+   accumulators and dither lay in one fb_clk path against the SDC's 1.111 ns fb period. Each accumulator
+   was given a cycle of its own, but one 22-bit ripple adder still takes 0.9 to 1.0 ns at SS, and
+   carry-select rewrites were flattened back into ripple chains by synthesis. Fix: the datapath is held at
+   its restart values while the search runs fb_clk fast and moves only in lock, at 400 MHz, so the SDC
+   gives it two fb_clk periods. The flow then gave +0.181 ns of setup and +0.016 ns of hold slack (flow
+   bench at tt_25c on a working copy of this tree).
+
+Plant cases that drifted by whole fb periods
+   The logic bench's plant cases first drove fb_clk from the plant's fb period, which leaves out the step
+   code, so fb drifted by 37 ns over half a profile. Fix: fb_clk follows the plant's own fb edges in those
+   cases.
+
+Jump of the selector when the mode is switched off
+   Lowering ssc_en away from position 0 returns the selector to phase 0 at once, a phase step of up to
+   5 T0/3 with a possible cut pulse. Fix: the logic tracks the position modulo 6, sends the codes that
+   step it back to 0 the shorter way and drops ssc_en after them. A reset still drops it at once, and a
+   calibration follows.
+
+The new cells in the top
+   With the retiming chain, the selector and the dummies in spice/athryn.sp, the ring bench at every
+   corner and the loop bench at tt_25c met every row (runs on a working copy, outside CI), but the loop
+   bench took 5854 CPU s against 3423, and three of the twelve node-noise decks of the jitter estimate
+   at tt_25c found no operating point. The ring decks at ff_m40c (bands 14 and 21) and one duty seed
+   needed new option lines too. The top therefore keeps div2 into div789 until the noise decks hold the
+   new nodes, and the cells are judged in the divider bench alone.
+
+Wire loads on the ring's nodes
+   Once node1 and node2 became ports of the ring, spicelint found the top's ring_node1 and ring_node2
+   without wire loads. Their wires moved from inside ring.sp to the top and to every bench deck that
+   instantiates the ring, so each node still carries one wire as before.

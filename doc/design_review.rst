@@ -12,7 +12,7 @@ RTL was run in cocotb around maps that the project had not used. Rows 46 to 57 c
 review of the loop at every corner and at the crossings, in which the netlists, benches, model, logs
 of a CI run and of the crossings were read and short decks were simulated. Rows 58 to 62 come from a
 review of the plan's spread-spectrum section, read with the requirements and the plan alone; the
-mode is later work in the specification and is not built. Rows and benches named here are those of
+mode's cells, logic and model are built, and the top does not hold the cells yet. Rows and benches named here are those of
 signoff/athryn.toml.
 
 .. list-table::
@@ -506,39 +506,38 @@ signoff/athryn.toml.
        wraps from the last phase to the first with a jump of 182 ps instead of 26 ps, every 12.5 cycles
        at full spread: N's mean off by 0.08 and a 156 ps sawtooth at 32 MHz on fb.
      - serious
-     - Not built. The plan's fix: selector positions that cover the whole divide-by-2 period, the output
-       and its complement retimed by three rising edges, six positions T0/3 apart, circular.
-     - None yet: the spread-spectrum mode is later work in the specification and is not built;
-       spread_spectrum in signoff/pending. Planned: the divider bench with the selector past a whole
-       turn both ways, every fb period checked.
+     - Six positions T0/3 apart over the whole divide-by-2 period, from the flops' true and complement
+       outputs, in a circular selector (spice/retime.sp, spice/phase_select.sp).
+     - rows ssc_phase_order and ssc_miscounted (divider bench: the selector past a whole turn both ways,
+       every fb period against N + k/3); the top does not hold the selector yet (ssc_top in
+       signoff/pending)
    * - 59
      - No base modulus lets the selector move one way only: with M = 8 the modulator's output runs
        from -2 to +1 steps, and 25 to 49% of cycles need a backward move.
      - serious
-     - Not built. The plan's fix: a selector that moves both ways, up to two steps an fb period, each move
-       where the phases on either side agree.
-     - None yet: spread_spectrum in signoff/pending. Planned: a cocotb step range over a whole profile
-       and the divider bench with -2 and +1 moves.
+     - A selector that moves both ways, -2 as two single moves at two slots after fb's rise, each enable
+       changing only while its own phase is low.
+     - logic bench case ssc_step_range (every code from -2 to +1 over a whole profile at N 14 and 18);
+       divider bench with four periods of -2 and seven of +1 (row ssc_miscounted)
    * - 60
      - Steps of T0/6 alternate rising and falling edges, whose spacing carries each node's duty error:
        +-5.8 ps at the buffer's 46.3% gives -27 dBc and 1.9 ps of jitter, and the modulator's
        quantisation is deterministic and may not be reported as random jitter.
      - serious
-     - Not built. The plan's fix: rising edges only (step T0/3), a step-error limit derived through the
-       model from the spur row with mismatch seeds, and the modulator's share reported as
-       deterministic jitter.
-     - None yet: spread_spectrum in signoff/pending. Planned: the model's spur and jitter at fixed
-       fractions from -100 to -5000 ppm with the measured steps.
+     - Rising edges only (step T0/3). The step-error limit, 0.10 ps, comes from the spur row through the
+       model over the 20 three-long, three-short step patterns, and the modulator's share is reported as
+       deterministic jitter. The model also needed a four-bit dither against idle tones.
+     - rows ssc_spur, ssc_jitter and ssc_step_limit (model bench, every corner and N, the ring's
+       mismatch seeds); row ssc_step_error (divider bench, pending); tests/test_ssc.py
    * - 61
      - Retiming every phase from one divide-by-2 puts one flop's sampling edge within T0/12 (11 to 13
        ps) of the data's transition at every corner, so which phase comes out a whole T0 late depends
        on corner and temperature.
      - serious
-     - Not built. The plan's fix: a retiming chain in which each flop samples the one before at a later
-       phase, with about half a period of setup, the order fixed at power-up.
-     - None yet: spread_spectrum in signoff/pending. Planned: the divider bench with each flop's setup
-       and hold margin and the phase order at every corner, both temperature extremes and mismatch
-       seeds.
+     - A retiming chain in which each flop samples the one before two ring phases later, with 2T0/3 less
+       the flop's delay of setup and T0/3 more of hold.
+     - rows ssc_setup_margin, ssc_hold_margin and ssc_phase_order (divider bench, every corner, three
+       mismatch seeds at N 16); no figure at ff_m40c yet (ssc_divider_ff in signoff/pending)
    * - 62
      - A settling run with the modulator's sequence on fb sees up to +-26 ps (10.6 ps rms) at the PFD,
        so the 2 ps settling criterion fails, and modulated settling decks at every corner would add 75
@@ -546,5 +545,5 @@ signoff/athryn.toml.
      - serious
      - Not built. The plan's fix: the integer settling run keeps signing the settling rows, and one
        modulated run at tt_25c from the settled state is compared with the model's time-stepped loop
-       on the same sequence.
-     - None yet: spread_spectrum in signoff/pending. Planned: the loop bench at tt_25c.
+       on the same sequence (model/ssc_loop.py gives the model's side).
+     - None yet: ssc_modulated_run in signoff/pending. Planned: the loop bench at tt_25c.

@@ -31,6 +31,18 @@ the gain trim of both pumps, the lock and loss-of-lock detector and a register b
 under model/ is a sampled loop whose ring, pump, filter and divider tables come from block runs at
 the corner. It holds the trim arithmetic that the logic is checked against.
 
+A spread-spectrum mode gives a triangular down-spread of up to 4686 ppm (spread code 15 of 15, 312.5
+ppm a code) at 31.25 kHz. The logic on fb_clk runs the triangle and a MASH 1-1 modulator with a
+four-bit dither, whose step code of -2 to +1 drives a circular selector over six phases T0/3 apart,
+retimed from the divide-by-2 by the ring's rising edges. The selector and its retiming chain are
+cells of their own, judged on the transistor ring in the divider bench (rows ssc_phase_order,
+ssc_setup_margin, ssc_hold_margin, ssc_miscounted and ssc_step_error); the top still divides through
+div2 into div789. The model judges the peak spread, the spur at fixed fractions, the jitter in the
+mode and the step-error limit at every corner and N (rows ssc_peak_spread, ssc_spur, ssc_jitter and
+ssc_step_limit), and the logic bench the modulation frequency and the peak spread of the logic's own
+sequence. The mode's rows are new since the run named below, and their open items stand in
+signoff/pending.
+
 ## Results
 
 Each figure below names its source and its run. Schematic figures come from the transistor benches
