@@ -221,7 +221,10 @@ MID_CYCLES = 4
 # eight steps back and seven forward, each past a whole turn of six
 BACK_TURN = (-2,) * 4
 FORWARD_TURN = (1,) * 7
-LEAD_CYCLES = 4
+# the dividers usually give two fb edges before ssc_en rises, but at ff_m40c with seed 2 they gave four,
+# two of them while the ring started, and the first -2 came before ssc_en; so six zeros lead the codes,
+# and the run is long enough for four of them after ssc_en
+LEAD_CYCLES = 6
 TAIL_CYCLES = 1
 FB_HZ = 400e6
 SSC_START = RING_START + 2e-9
@@ -499,7 +502,7 @@ def fractional_run(corner, mode, band, vint, vprop, codes, name, copies=None, ma
     folder.mkdir(parents=True, exist_ok=True)
     states = folder / f"{name}.states"
     states.write_text(state_table(codes))
-    tstop = SSC_START + (len(codes) - LEAD_CYCLES + 2) * 1.05 / FB_HZ
+    tstop = SSC_START + (len(codes) - LEAD_CYCLES + 6) * 1.05 / FB_HZ
     body = fractional_circuit(corner, band, vint, vprop, mode, states, tstop, max_step, copies)
     waves = spicerun.run_options(corner, name, body, RETRY_OPTIONS, includes=FRACTION_LEVELS,
                                  vectors=FRACTION_VECTORS, tstop=tstop)

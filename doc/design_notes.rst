@@ -1678,7 +1678,9 @@ Timestep too small in the fractional decks
 Fractional deck at ff_m40c
    At ff_m40c the fractional deck stops 1.4 to 2.3 ns into the run with every option line, gear included,
    while the ring starts after its kick. The same deck without the code's bridges stops there too, on
-   vint. Not fixed. A start from initial conditions on the ring's nodes is the next attempt.
+   vint. These runs were made before the selector's nets carried wire loads. In the CI run on a clean
+   clone of 38e51eb, with those loads, every fractional run at ff_m40c started, and the one that failed
+   there did so for another cause (next entries). The stops were not traced further.
 
 Spread-spectrum datapath timing
    The flow gave -0.458 ns of setup slack at the slow corner with the first modulator, whose two 22-bit
@@ -1712,3 +1714,18 @@ Wire loads on the ring's nodes
    Once node1 and node2 became ports of the ring, spicelint found the top's ring_node1 and ring_node2
    without wire loads. Their wires moved from inside ring.sp to the top and to every bench deck that
    instantiates the ring, so each node still carries one wire as before.
+
+Flow bench past its time-out
+   In the CI run on a clean clone of 38e51eb the flow bench, under nice 19, waited for cores behind the
+   divider benches' fractional runs and passed its 90-minute time-out, so the logic's slack rows had no
+   value and the planted hold fault could catch nothing. The ring, lpf and logic benches ended after 66
+   to 73 of their 90 minutes in the same run. Fix: 60 minutes each for the flow, ring, lpf and logic
+   benches, which signoff's patience triples. The run took 7025 s of wall time and 50126 CPU s.
+
+A -2 taken before ssc_en
+   In the same run the divider bench's run of mismatch seed 2 at ff_m40c saw four fb edges before ssc_en
+   rose, two of them while the ring started, against two in every other run. The bench's code sequence
+   stepped on each of them, so its first -2 came while ssc_en was still low and was never made, and the
+   bench stopped with too few codes. Fix: six zeros lead the codes, and the run is long enough for four of
+   them after ssc_en. That run alone at ff_m40c, on the same netlist outside signoff, then read every code
+   (four of -2 and two of +1) with the phases in order, in 311 CPU s.

@@ -537,7 +537,7 @@ signoff/athryn.toml.
      - A retiming chain in which each flop samples the one before two ring phases later, with 2T0/3 less
        the flop's delay of setup and T0/3 more of hold.
      - rows ssc_setup_margin, ssc_hold_margin and ssc_phase_order (divider bench, every corner, three
-       mismatch seeds at N 16); no figure at ff_m40c yet (ssc_divider_ff in signoff/pending)
+       mismatch seeds at N 16)
    * - 62
      - A settling run with the modulator's sequence on fb sees up to +-26 ps (10.6 ps rms) at the PFD,
        so the 2 ps settling criterion fails, and modulated settling decks at every corner would add 75
