@@ -109,6 +109,18 @@ def count_error(corner, f_in_hz, mode, output_cycles=OUTPUT_CYCLES):
     return counted_error(waves["clk_edges"], waves["out_edges"], mode, output_cycles)
 
 
+def code_sources(mode, band):
+    """Mode and band lines, each ramped with the supply through 1 kOhm."""
+    lines = []
+    for bit, name in ((mode & 1, "mode0"), (mode >> 1, "mode1")):
+        lines += [f"V{name} {name}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{bit}}})", f"R{name} {name}_source {name} 1k"]
+    for index in range(5):
+        level = (band >> index) & 1
+        lines += [f"Vband{index} band{index}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{level}}})",
+                  f"Rband{index} band{index}_source band{index} 1k"]
+    return lines
+
+
 def ring_circuit(corner, band, vint, mode, tstop, max_step=1e-12):
     """The transistor ring driving div2 and div789, with the clock buffer and its load on ring_out."""
     lines = [
@@ -119,12 +131,7 @@ def ring_circuit(corner, band, vint, mode, tstop, max_step=1e-12):
         "Vprop vprop_source 0 {vdd/2}",
         "Rprop vprop_source vprop 1k",
     ]
-    for bit, name in ((mode & 1, "mode0"), (mode >> 1, "mode1")):
-        lines += [f"V{name} {name}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{bit}}})", f"R{name} {name}_source {name} 1k"]
-    for index in range(5):
-        level = (band >> index) & 1
-        lines += [f"Vband{index} band{index}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{level}}})",
-                  f"Rband{index} band{index}_source band{index} 1k"]
+    lines += code_sources(mode, band)
     levels = " ".join(f"band{index}" for index in range(5))
     lines += [
         "",
@@ -312,12 +319,7 @@ def fractional_circuit(corner, band, vint, vprop, mode, states, tstop, max_step=
         f"Vssc ssc_en_source 0 pwl(0 0 {SSC_START:.4e} 0 {SSC_START + 20e-12:.4e} {{vdd}})",
         "Rssc ssc_en_source ssc_en 1k",
     ]
-    for bit, name in ((mode & 1, "mode0"), (mode >> 1, "mode1")):
-        lines += [f"V{name} {name}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{bit}}})", f"R{name} {name}_source {name} 1k"]
-    for index in range(5):
-        level = (band >> index) & 1
-        lines += [f"Vband{index} band{index}_source 0 pwl(0 0 {RING_RAMP:.3e} {{vdd*{level}}})",
-                  f"Rband{index} band{index}_source band{index} 1k"]
+    lines += code_sources(mode, band)
     levels = " ".join(f"band{index}" for index in range(5))
     phases = " ".join(PHASES)
     lines += [
