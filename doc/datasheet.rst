@@ -102,6 +102,14 @@ In the logic bench, which runs the RTL around the model's time-stepped loop with
 each corner, lock is declared 79081 to 79116 reference cycles after reset (198 us) in every corner and
 mode (RTL and model, logic bench). The model bench declares lock 4352 cycles after the loop closes.
 
+The band is chosen once, at calibration, and held in lock, so vint alone takes up a later change of
+temperature or supply. Such a change can take vint outside vlo to vhi within the operating range,
+for example on a part that calibrates cold and then warms, at every corner, or whose supply droops
+after calibration. The logic then declares loss of lock and, with restart on loss set (bit 1 of the
+control register, set at reset), runs the whole sequence again, without lock for about 79100
+reference cycles, the lock time after reset above. No row of the specification names a range of
+temperature or supply that a calibrated loop holds.
+
 Analog top ports
 ----------------
 

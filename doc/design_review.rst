@@ -12,8 +12,9 @@ RTL was run in cocotb around maps that the project had not used. Rows 46 to 57 c
 review of the loop at every corner and at the crossings, in which the netlists, benches, model, logs
 of a CI run and of the crossings were read and short decks were simulated. Rows 58 to 62 come from a
 review of the plan's spread-spectrum section, read with the requirements and the plan alone; the
-mode's cells, logic and model are built, and the top does not hold the cells yet. Rows and benches named here are those of
-signoff/athryn.toml.
+mode's cells, logic and model are built, and the top does not hold the cells yet. Row 63 comes from
+runs of the transistor ring with the top's loads at -40, 25 and 125 C and at 0.665, 0.70 and 0.735 V,
+with the band held from calibration. Rows and benches named here are those of signoff/athryn.toml.
 
 .. list-table::
    :header-rows: 1
@@ -547,3 +548,9 @@ signoff/athryn.toml.
        modulated run at tt_25c from the settled state is compared with the model's time-stepped loop
        on the same sequence (model/ssc_loop.py gives the model's side).
      - None yet: ssc_modulated_run in signoff/pending. Planned: the loop bench at tt_25c.
+   * - 63
+     - Calibrated cold then warmed, at every corner, or supply drooping after calibration: vint leaves
+       vlo to vhi and the loop relocks (about 79100 cycles).
+     - minor
+     - None: no row names a hold range; the datasheet states the effect.
+     - No test.
