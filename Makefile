@@ -18,12 +18,21 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 build: setup
 	$(RUN) python3 tools/spicelint.py
 
+# one pytest a test file, side by side, each file's output printed whole when it ends
+TEST_FILES := $(sort $(wildcard tests/test_*.py tests/*/test_*.py))
+TEST_RUNS := $(TEST_FILES:%=pytest/%)
+TEST_JOBS ?= $(shell nproc)
+
 test: build rtl
-	$(RUN) python3 -m pytest -q tests
+	@$(MAKE) --no-print-directory --output-sync=target -j $(TEST_JOBS) $(TEST_RUNS)
+
+.PHONY: $(TEST_RUNS)
+$(TEST_RUNS): pytest/%:
+	$(RUN) python3 -m pytest -q -p no:cacheprovider $*
 
 # every bench run starts at once, so -j covers all of them (29 with the spur bench) rather than the
-# cores; the loop bench runs at normal priority and every other bench under nice, so the settling
-# runs that set the wall time keep a core each
+# cores; their ngspice, Icarus and flow runs share one slot a core (bench/spicerun.py), and the loop
+# and spur benches, at normal priority, take free slots first
 SIGNOFF_JOBS ?= 40
 
 signoff: build

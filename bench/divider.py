@@ -239,7 +239,8 @@ SSC_START = RING_START + 2e-9
 FRACTION_STEP = 2e-12
 SEEDS = (1, 2, 3)
 SEED_MODE = 1
-WORKERS = 2
+# every run of the bench at once; the run slots hold them to the cores
+WORKERS = 13
 # the largest step error that keeps the spur row in the model, smallest over corners and N
 STEP_ERROR_LIMIT = 0.10e-12
 # the adc bridge's default delay of 1 ns put the code change between the two move slots
@@ -506,8 +507,10 @@ def fractional_run(corner, mode, band, vint, vprop, codes, name, copies=None, ma
     states.write_text(state_table(codes))
     tstop = SSC_START + (len(codes) - LEAD_CYCLES + 6) * 1.05 / FB_HZ
     body = fractional_circuit(corner, band, vint, vprop, mode, states, tstop, max_step, copies)
+    # the longest runs of the bench take free slots before the shorter runs of the niced benches, so
+    # that none of them starts last
     waves = spicerun.run_options(corner, name, body, RETRY_OPTIONS, includes=FRACTION_LEVELS,
-                                 vectors=FRACTION_VECTORS, tstop=tstop)
+                                 vectors=FRACTION_VECTORS, tstop=tstop, priority=spicerun.FIRST)
     return measure_fraction(waves, corner.vdd, n, codes, name)
 
 
@@ -591,8 +594,8 @@ def seed_sequence(n):
     return [0] * LEAD_CYCLES + list(BACK_TURN) + [1, 1] + [0] * TAIL_CYCLES
 
 
-def fractional(corner):
-    """Every N at the trim's band, then the mismatch seeds at N 16; prints the spread-spectrum figures."""
+def fractional(corner, pool):
+    """Every N at the trim's band, then the mismatch seeds at N 16, submitted to pool; returns the runs."""
     note(f"fractional divider on the transistor ring at {corner.label()}: the band and locked vint of the "
          f"model's trim on tests/cases/blocks_{corner.name}.json, vprop at vcm")
     note(f"the step code comes from model.ssc at spread code {SPREAD_CODE} from cycle {MID_SPREAD_CYCLE} "
@@ -605,25 +608,28 @@ def fractional(corner):
     text = "\n".join([duty.expand(corner.netlist)] + [duty.expand(spicerun.SPICE / level) for level in FRACTION_LEVELS])
     blocks = duty.subcircuits(text)
     jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for mode in RATIOS:
-            band, vint, vprop = trim_point(corner, mode)
-            note(f"N {ratio(mode)}: band {band}, vint {vint:.4f} V")
-            jobs[f"fraction_n{ratio(mode)}"] = pool.submit(fractional_run, corner, mode, band, vint, vprop,
-                                                           code_sequence(ratio(mode)), f"fraction_n{ratio(mode)}")
-            if mode == SEED_MODE:
-                for seed in SEEDS:
-                    copies = mismatch_cells(blocks, seed)
-                    label = f"fraction_n{ratio(mode)}_s{seed}"
-                    jobs[label] = pool.submit(fractional_run, corner, mode, band, vint, vprop,
-                                              seed_sequence(ratio(mode)), label, copies)
-        results, failures = {}, []
-        for label, job in jobs.items():
-            try:
-                results[label] = job.result()
-            except (SimulationError, measure.MeasurementError) as error:
-                failures.append(f"{label}: {error}")
-        return results, failures
+    for mode in RATIOS:
+        band, vint, vprop = trim_point(corner, mode)
+        note(f"N {ratio(mode)}: band {band}, vint {vint:.4f} V")
+        jobs[f"fraction_n{ratio(mode)}"] = pool.submit(fractional_run, corner, mode, band, vint, vprop,
+                                                       code_sequence(ratio(mode)), f"fraction_n{ratio(mode)}")
+        if mode == SEED_MODE:
+            for seed in SEEDS:
+                copies = mismatch_cells(blocks, seed)
+                label = f"fraction_n{ratio(mode)}_s{seed}"
+                jobs[label] = pool.submit(fractional_run, corner, mode, band, vint, vprop,
+                                          seed_sequence(ratio(mode)), label, copies)
+    return jobs
+
+
+def fractional_results(jobs):
+    results, failures = {}, []
+    for label, job in jobs.items():
+        try:
+            results[label] = job.result()
+        except (SimulationError, measure.MeasurementError) as error:
+            failures.append(f"{label}: {error}")
+    return results, failures
 
 
 def fractional_figures(results, limit=STEP_ERROR_LIMIT):
@@ -652,46 +658,51 @@ def fractional_figures(results, limit=STEP_ERROR_LIMIT):
 def main():
     corner = Corner()
     note(f"dividers at {corner.label()}, clock through INVx2 and INVx4, fb loaded by two INVx2")
-    cpu = 0.0
-    errors = {}
-    try:
-        for f_in_hz in SWEEP_HZ:
-            for mode in RATIOS:
-                waves = simulate(corner, f_in_hz, mode)
+    # the fractional runs take most of the bench's CPU, so they start with the integer runs
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        fractions, failures = {}, []
+        try:
+            fractions = fractional(corner, pool)
+        except (SimulationError, measure.MeasurementError, duty.NetlistError, OSError,
+                model_blocks.BlocksError, model_plant.PlantError, trim.TrimError) as error:
+            failures.append(str(error))
+        counts = {(f_in_hz, mode): pool.submit(simulate, corner, f_in_hz, mode)
+                  for f_in_hz in SWEEP_HZ for mode in RATIOS}
+        timed = pool.submit(simulate, corner, TIMING_HZ, TIMING_MODE, TIMING_CYCLES, name="divider_timing")
+        cpu = 0.0
+        errors = {}
+        try:
+            for (f_in_hz, mode), job in counts.items():
+                waves = job.result()
                 cpu += waves["cpu_s"]
                 errors[f_in_hz, mode] = counted_error(waves["clk_edges"], waves["out_edges"], mode)
                 note(f"{f_in_hz / 1e9:.1f} GHz N {ratio(mode)}: count error {errors[f_in_hz, mode]}")
-        waves = simulate(corner, TIMING_HZ, TIMING_MODE, TIMING_CYCLES, name="divider_timing")
-        cpu += waves["cpu_s"]
-        timing = delay_and_power(waves, corner.vdd)
-    except SimulationError as error:
-        print(error, file=sys.stderr)
-        return 1
+            waves = timed.result()
+            cpu += waves["cpu_s"]
+            timing = delay_and_power(waves, corner.vdd)
+        except SimulationError as error:
+            print(error, file=sys.stderr)
+            return 1
 
-    fmax = 0.0
-    for f_in_hz in SWEEP_HZ:
-        if any(errors[f_in_hz, mode] for mode in RATIOS):
-            break
-        fmax = f_in_hz
-    figure("count_error", max(errors.values()))
-    figure("fmax_ghz", fmax / 1e9)
-    figure("delay_ps", timing[0] * 1e12)
-    figure("power_mw", timing[1] * 1e3)
-    note(f"the sweep ends at {SWEEP_HZ[-1] / 1e9:.1f} GHz, so fmax is a lower bound when every point counts right")
+        fmax = 0.0
+        for f_in_hz in SWEEP_HZ:
+            if any(errors[f_in_hz, mode] for mode in RATIOS):
+                break
+            fmax = f_in_hz
+        figure("count_error", max(errors.values()))
+        figure("fmax_ghz", fmax / 1e9)
+        figure("delay_ps", timing[0] * 1e12)
+        figure("power_mw", timing[1] * 1e3)
+        note(f"the sweep ends at {SWEEP_HZ[-1] / 1e9:.1f} GHz, so fmax is a lower bound when every point counts right")
 
-    try:
-        fractions, failures = fractional(corner)
-    except (SimulationError, measure.MeasurementError, duty.NetlistError, OSError,
-            model_blocks.BlocksError, model_plant.PlantError, trim.TrimError) as error:
-        figure("cpu_s", cpu)
-        print(f"fractional run failed: {error}", file=sys.stderr)
-        return 1
-    if fractions:
-        cpu += fractional_figures(fractions)
+        results, missed = fractional_results(fractions)
+        failures += missed
+    if results:
+        cpu += fractional_figures(results)
     figure("cpu_s", cpu)
     for failure in failures:
         print(f"fractional run failed: {failure}", file=sys.stderr)
-    return 1 if failures or not fractions else 0
+    return 1 if failures or not results else 0
 
 
 if __name__ == "__main__":

@@ -91,7 +91,10 @@ def timing(log):
 
 def run(command, log, cwd=ROOT):
     """Run one step with its output in log; return its CPU seconds."""
-    with open(log, "w") as stream:
+    from bench.spicerun import FIRST, Slot
+
+    # the flow is the longest single job, and its fault runs it again after every bench, so it goes first
+    with Slot(priority=FIRST), open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)

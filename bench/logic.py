@@ -443,8 +443,9 @@ def run_reset_test(folder):
     (folder / "build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed on the reset testbench; see {folder / 'build.log'}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
-                         preexec_fn=spicerun.cpu_limited(600))
+    with spicerun.Slot():
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder,
+                             preexec_fn=spicerun.cpu_limited(600))
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp stopped with exit {run.returncode}; see {folder / 'run.log'}")
@@ -463,9 +464,10 @@ def _run_cases(build_dir, folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     pattern = r"\.(" + "|".join(re.escape(name) for name in names) + ")$"
     try:
-        results = runner.test(test_module=CASE_MODULE, hdl_toplevel="logic_tb", hdl_toplevel_lang="verilog",
-                              build_dir=build_dir, test_dir=folder, results_xml=str(folder / "results.xml"),
-                              test_filter=pattern, log_file=folder / "cases.log")
+        with spicerun.Slot():
+            results = runner.test(test_module=CASE_MODULE, hdl_toplevel="logic_tb", hdl_toplevel_lang="verilog",
+                                  build_dir=build_dir, test_dir=folder, results_xml=str(folder / "results.xml"),
+                                  test_filter=pattern, log_file=folder / "cases.log")
     except SystemExit as stop:
         raise BenchError(f"the simulator stopped with {stop.code}; see {folder / 'cases.log'}") from None
     return read_results(results, names)

@@ -1,5 +1,6 @@
 """Charge pump and bias bench."""
 
+import concurrent.futures
 import pathlib
 import re
 import sys
@@ -40,6 +41,9 @@ AC_PER_DECADE = 40
 BREAK_HENRY = 1e3
 BREAK_FARAD = 1.0
 STATES = {"idle": (False, False), "up on": (True, False), "dn on": (False, True), "both on": (True, True)}
+
+# every measurement of the bench at once; the run slots hold them to the cores
+WORKERS = 12
 
 RAMP = 2e-9
 RAMP_STOP = 100e-9
@@ -506,6 +510,26 @@ def seeded_cells(sources, seed):
     return {pump: (f"cpump_{pump}_{seed}", "") for pump in PUMPS}, copies
 
 
+def seeded_runs(sources, pairs, name, simulate, reading):
+    """simulate(name, codes, cells, copies) at each seed and code pair, all at once, and reading(data, pump)
+    of each run by pump, seed and code; with the runs' CPU."""
+    result = {"cpu_s": 0.0, "int": {}, "prop": {}}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {}
+        for seed in SEEDS:
+            cells, copies = seeded_cells(sources, seed)
+            for code_int, code_prop in pairs:
+                codes = {"int": code_int, "prop": code_prop}
+                jobs[seed, code_int, code_prop] = (codes, pool.submit(
+                    simulate, f"{name}_{seed}_{code_int}_{code_prop}", codes, cells, copies))
+        for (seed, _, _), (codes, job) in jobs.items():
+            data = job.result()
+            result["cpu_s"] += data["cpu_s"]
+            for pump in PUMPS:
+                result[pump][(seed, codes[pump])] = reading(data, pump)
+    return result
+
+
 def seed_offsets(corner, pairs, voltages, name="pump_seed"):
     """Largest |dummy - output| of each pump over the voltages, at each seed and code pair.
 
@@ -516,18 +540,15 @@ def seed_offsets(corner, pairs, voltages, name="pump_seed"):
     low, high, count = sweep_grid(voltages)
     center = (low + high) / 2
     half_window = (high - low) / 2
-    result = {"cpu_s": 0.0, "int": {}, "prop": {}}
-    for seed in SEEDS:
-        cells, copies = seeded_cells(sources, seed)
-        for code_int, code_prop in pairs:
-            codes = {"int": code_int, "prop": code_prop}
-            data = static_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", "i", False, False, codes,
-                              low, high, count, [f"v(x{pump}_i.dummy)" for pump in PUMPS], cells, copies)
-            result["cpu_s"] += data["cpu_s"]
-            for pump in PUMPS:
-                result[pump][(seed, codes[pump])] = dummy_offset(data["v-sweep"], data[f"v(x{pump}_i.dummy)"],
-                                                                 center, half_window)
-    return result
+
+    def sweep(name, codes, cells, copies):
+        return static_run(corner, name, "i", False, False, codes, low, high, count,
+                          [f"v(x{pump}_i.dummy)" for pump in PUMPS], cells, copies)
+
+    def offset(data, pump):
+        return dummy_offset(data["v-sweep"], data[f"v(x{pump}_i.dummy)"], center, half_window)
+
+    return seeded_runs(sources, pairs, name, sweep, offset)
 
 
 def cycle_charges(time, current, edges, period):
@@ -618,18 +639,15 @@ def seed_resets(corner, pairs, name="pump_reset"):
     """
     sources = {pump: cell_lines(corner, CELLS[pump]) for pump in PUMPS}
     edges, up, dn = reset_waves(corner)
-    result = {"cpu_s": 0.0, "int": {}, "prop": {}}
-    for seed in SEEDS:
-        cells, copies = seeded_cells(sources, seed)
-        for code_int, code_prop in pairs:
-            codes = {"int": code_int, "prop": code_prop}
-            data = steering_run(corner, f"{name}_{seed}_{code_int}_{code_prop}", codes, up, dn,
-                                edges[-1] + PERIOD / 2, cells, copies, (OPTIONS,) + RETRY_OPTIONS)
-            result["cpu_s"] += data["cpu_s"]
-            for pump in PUMPS:
-                charges = cycle_charges(data["time"], -data[f"i(vm_{pump}_o)"], edges, PERIOD)
-                result[pump][(seed, codes[pump])] = float(charges[-1])
-    return result
+
+    def steer(name, codes, cells, copies):
+        return steering_run(corner, name, codes, up, dn, edges[-1] + PERIOD / 2, cells, copies,
+                            (OPTIONS,) + RETRY_OPTIONS)
+
+    def charge(data, pump):
+        return float(cycle_charges(data["time"], -data[f"i(vm_{pump}_o)"], edges, PERIOD)[-1])
+
+    return seeded_runs(sources, pairs, name, steer, charge)
 
 
 def reset_offsets(charges, currents):
@@ -686,14 +704,21 @@ def main():
     voltages = list(np.round(np.arange(SWEEP_MARGIN, corner.vdd - SWEEP_MARGIN + SWEEP_STEP / 2, SWEEP_STEP), 4))
     window = list(np.round(corner.vcm + np.arange(-WINDOW, WINDOW + SWEEP_STEP / 2, SWEEP_STEP), 4))
     pairs = list(zip(INT_CODES, PROP_CODES))
-    code_table = current_table(corner, DAC_CODES, [corner.vcm], "pump_code")
-    sweep = static_currents(corner, "pump_output", INT_CODE, PROP_CODE, voltages)
-    trimmed = {pair: static_currents(corner, f"pump_codes_{pair[0]}_{pair[1]}", *pair, window) for pair in pairs}
-    seeds = seed_offsets(corner, pairs, window)
-    loop = margins(corner, pairs)
-    pulses = {pair: pulse_run(corner, f"pump_pulse_{pair[0]}_{pair[1]}", dict(zip(PUMPS, pair))) for pair in pairs}
-    resets = seed_resets(corner, pairs)
-    ramp = ramp_run(corner)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        code_job = pool.submit(current_table, corner, DAC_CODES, [corner.vcm], "pump_code")
+        sweep_job = pool.submit(static_currents, corner, "pump_output", INT_CODE, PROP_CODE, voltages)
+        trimmed_jobs = {pair: pool.submit(static_currents, corner, f"pump_codes_{pair[0]}_{pair[1]}", *pair, window)
+                        for pair in pairs}
+        seeds_job = pool.submit(seed_offsets, corner, pairs, window)
+        loop_job = pool.submit(margins, corner, pairs)
+        pulse_jobs = {pair: pool.submit(pulse_run, corner, f"pump_pulse_{pair[0]}_{pair[1]}", dict(zip(PUMPS, pair)))
+                      for pair in pairs}
+        resets_job = pool.submit(seed_resets, corner, pairs)
+        ramp_job = pool.submit(ramp_run, corner)
+        code_table, sweep, seeds, loop = code_job.result(), sweep_job.result(), seeds_job.result(), loop_job.result()
+        trimmed = {pair: job.result() for pair, job in trimmed_jobs.items()}
+        pulses = {pair: job.result() for pair, job in pulse_jobs.items()}
+        resets, ramp = resets_job.result(), ramp_job.result()
 
     grid = np.array(voltages)
     operating = {"int": INT_CODE, "prop": PROP_CODE}

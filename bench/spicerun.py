@@ -1,11 +1,16 @@
 """ngspice runs for the command benches, at the corner that signoff sets."""
 
+import fcntl
+import hashlib
+import json
 import os
 import pathlib
 import re
 import resource
+import shutil
 import signal
 import subprocess
+import tempfile
 import time
 
 import numpy as np
@@ -18,6 +23,86 @@ CPU_LIMIT = 3600
 
 class SimulationError(RuntimeError):
     pass
+
+
+# run slots
+
+# Every ngspice, Icarus and flow run of the machine's benches takes one slot of as many as it has
+# cores, since runs beyond the cores cost each other about a fifth more CPU. The loop and spur
+# benches, at normal priority, hold the longest chain of runs, so their block runs and the settling
+# runs never wait: each takes a free slot where there is one and otherwise runs beside the slots,
+# where its priority keeps its core. A run that such a bench waits for in the shared store is urgent
+# too, and the flow asks for a slot ten times as often as the other runs.
+SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / f"athryn_slots_{os.getuid()}"
+URGENT, FIRST, QUEUED = "urgent", "first", "queued"
+
+
+def slot_count():
+    text = os.environ.get("ATHRYN_SLOTS")
+    if text is None:
+        return len(os.sched_getaffinity(0))
+    if not text.isdigit() or int(text) < 1:
+        raise SimulationError(f"ATHRYN_SLOTS must be a whole number of at least 1, not {text!r}")
+    return int(text)
+
+
+def own_priority():
+    """ATHRYN_PRIORITY where it is set, otherwise urgent at normal priority and queued under nice."""
+    named = os.environ.get("ATHRYN_PRIORITY")
+    if named is None:
+        return URGENT if os.nice(0) <= 0 else QUEUED
+    if named not in (URGENT, FIRST, QUEUED):
+        raise SimulationError(f"ATHRYN_PRIORITY must be {URGENT}, {FIRST} or {QUEUED}, not {named!r}")
+    return named
+
+
+def unlocked(handle):
+    """Release and close a locked file where there is one; returns None for the holder to keep."""
+    if handle is not None:
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()
+    return None
+
+
+class Slot:
+    """One of the machine's run slots, held from acquire to release; an urgent run that finds none
+    free holds none. wanted, where given, makes the run urgent once it returns true."""
+
+    def __init__(self, folder=None, priority=None, wanted=None):
+        self.folder = pathlib.Path(folder or os.environ.get("ATHRYN_SLOT_FOLDER") or SLOT_FOLDER)
+        self.priority = priority or own_priority()
+        if self.priority not in (URGENT, FIRST, QUEUED):
+            raise ValueError(f"unknown slot priority {self.priority!r}")
+        self.wanted = wanted
+        self.handle = None
+        self.number = None
+
+    def acquire(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        count = slot_count()
+        interval = 0.05 if self.priority == FIRST else 0.5
+        while True:
+            for number in range(count):
+                handle = open(self.folder / f"slot_{number}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                self.handle, self.number = handle, number
+                return self
+            if self.priority == URGENT or (self.wanted is not None and self.wanted()):
+                return self
+            time.sleep(interval)
+
+    def release(self):
+        self.handle = unlocked(self.handle)
+
+    def __enter__(self):
+        return self.acquire()
+
+    def __exit__(self, *exception):
+        self.release()
 
 
 class Corner:
@@ -60,7 +145,7 @@ def deck(corner, title, body, includes=()):
     return "\n".join(lines) + "\n"
 
 
-def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_LIMIT, commands=()):
+def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_LIMIT, commands=(), priority=None):
     """Write and run one deck; return its vectors as a dict of arrays.
 
     The body holds the circuit and its analysis line. The vectors are written
@@ -84,9 +169,24 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_L
     text = deck(corner, name, body + "\n" + "\n".join(control), includes)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    with shared_run(corner, name, text, cpu_limit) as store:
+        if store.found:
+            return store.replay(data, log, vectors, tstop)
+        try:
+            values = batch_run(path, folder, name, log, cpu_limit, store.wanted, priority)
+        except SimulationError as error:
+            store.save_error(error)
+            raise
+        store.save(values, data if vectors else None, log)
+    if vectors:
+        values.update(read_wrdata(data, tstop))
+    return values
+
+
+def batch_run(path, folder, name, log, cpu_limit, wanted=None, priority=None):
     started = time.time()
     # the run's own CPU from wait4, since runs side by side share RUSAGE_CHILDREN
-    with open(log, "w") as stream:
+    with Slot(priority=priority, wanted=wanted), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT)
         # set from here rather than in a preexec_fn, which is unsafe in the benches' worker threads
@@ -96,20 +196,138 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_L
             pass
         cpu = reap(process)
     output = log.read_text()
-    if process.returncode == -signal.SIGXCPU or cpu >= cpu_limit:
+    check_output(name, log, output, process.returncode, cpu, cpu_limit)
+    return {"cpu_s": cpu, "wall_s": time.time() - started, "log": output}
+
+
+def check_output(name, log, output, returncode, cpu, cpu_limit):
+    if returncode == -signal.SIGXCPU or cpu >= cpu_limit:
         raise SimulationError(f"{name}: ngspice used its {cpu_limit} s of CPU without finishing")
-    if process.returncode != 0 or "athryn_run_complete" not in output:
-        raise SimulationError(f"{name}: ngspice stopped early (exit {process.returncode}); see {log}")
+    if returncode != 0 or "athryn_run_complete" not in output:
+        raise SimulationError(f"{name}: ngspice stopped early (exit {returncode}); see {log}")
     for pattern in (r"^Error", r"\berror:", r"doAnalyses: TRAN:  Timestep too small", r"aborted"):
         match = re.search(pattern, output, re.MULTILINE | re.IGNORECASE)
         if match:
             line = output[match.start():output.find("\n", match.start())]
             raise SimulationError(f"{name}: ngspice reported '{line.strip()}'; see {log}")
-    values = {"cpu_s": cpu, "wall_s": time.time() - started, "log": output}
-    if vectors:
-        values.update(read_wrdata(data, tstop))
-    return values
 
+
+# shared runs
+
+# The loop, spur and model benches measure many of the same blocks with the same decks at a corner.
+# A batch run is keyed by its deck, with the run folder's path taken out, and by the contents of every
+# file that the deck names, and the first bench to ask runs it while the others wait for its result.
+PATH_PATTERN = re.compile(r"(/[^\s\"'(),=]+)")
+SPICE_SUFFIXES = (".sp", ".spice", ".pm", ".lib", ".inc")
+
+
+def without_comments(text):
+    return "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("*"))
+
+
+def run_key(corner, name, text, cpu_limit):
+    """The key of a batch deck: its text less comments, the run folder and the run's name, and what
+    each file that it names holds (SPICE files less their comments, such as the bench's name atop its
+    cells)."""
+    digest = hashlib.sha256()
+    own = without_comments(text).replace(str(corner.folder / name), "<run>")
+    digest.update(own.replace(str(corner.folder), "<folder>").encode())
+    digest.update(f"cpu limit {cpu_limit}".encode())
+    seen = {corner.folder / f"{name}.data"}
+    pending = PATH_PATTERN.findall(text)
+    while pending:
+        path = pathlib.Path(pending.pop(0))
+        if path in seen or not path.is_file():
+            continue
+        seen.add(path)
+        content = path.read_bytes()
+        if path.suffix in SPICE_SUFFIXES:
+            text_read = without_comments(content.decode(errors="replace"))
+            content = text_read.replace(str(corner.folder), "<folder>").encode()
+            # netlists can include further files
+            pending += PATH_PATTERN.findall(text_read)
+        digest.update(str(path).replace(str(corner.folder), "<folder>").encode() + b"\0" + content)
+    return digest.hexdigest()
+
+
+def store_folder(corner):
+    """build/signoff/NAME/shared_runs beside spec/, or None where the run folder is not signoff's."""
+    folder = corner.folder
+    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
+        return None
+    return folder.parents[2] / "shared_runs"
+
+
+class SharedRun:
+    """One key's entry in the store, locked while it is read or run."""
+
+    def __init__(self, corner, name, text, cpu_limit):
+        self.name = name
+        self.bench = corner.folder.parent.name
+        folder = store_folder(corner)
+        self.base = None if folder is None else folder / run_key(corner, name, text, cpu_limit)
+        self.handle = None
+
+    @property
+    def found(self):
+        return self.base is not None and (self.base.with_suffix(".json").exists()
+                                          or self.base.with_suffix(".error").exists())
+
+    def __enter__(self):
+        if self.base is not None:
+            self.base.parent.mkdir(parents=True, exist_ok=True)
+            self.handle = open(self.base.with_suffix(".lock"), "a")
+            try:
+                fcntl.flock(self.handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                # another bench holds the key: an urgent bench marks it wanted, then waits
+                if own_priority() == URGENT:
+                    self.base.with_suffix(".wanted").touch()
+                fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return self
+
+    def wanted(self):
+        return self.base is not None and self.base.with_suffix(".wanted").exists()
+
+    def __exit__(self, *exception):
+        self.handle = unlocked(self.handle)
+
+    def save(self, values, data, log):
+        if self.base is None:
+            return
+        if data is not None:
+            shutil.copyfile(data, self.base.with_suffix(".data"))
+        shutil.copyfile(log, self.base.with_suffix(".log"))
+        record = {"bench": self.bench, "name": self.name, "cpu_s": values["cpu_s"], "wall_s": values["wall_s"]}
+        written = self.base.with_suffix(".part")
+        written.write_text(json.dumps(record))
+        written.rename(self.base.with_suffix(".json"))
+
+    def save_error(self, error):
+        if self.base is not None:
+            self.base.with_suffix(".error").write_text(json.dumps({"bench": self.bench, "error": str(error)}))
+
+    def replay(self, data, log, vectors, tstop):
+        """The stored run's outcome, as if this bench had run the deck: its log and data in the run folder."""
+        failed = self.base.with_suffix(".error")
+        if failed.exists():
+            record = json.loads(failed.read_text())
+            note(f"{self.name}: failed in the {record['bench']} bench's run of the same deck")
+            raise SimulationError(record["error"])
+        record = json.loads(self.base.with_suffix(".json").read_text())
+        shutil.copyfile(self.base.with_suffix(".log"), log)
+        if vectors:
+            shutil.copyfile(self.base.with_suffix(".data"), data)
+        note(f"{self.name}: taken from the {record['bench']} bench's run of the same deck, "
+             f"{record['cpu_s']:.0f} CPU s there")
+        values = {"cpu_s": 0.0, "wall_s": 0.0, "log": log.read_text(), "shared_from": record["bench"]}
+        if vectors:
+            values.update(read_wrdata(data, tstop))
+        return values
+
+
+def shared_run(corner, name, text, cpu_limit):
+    return SharedRun(corner, name, text, cpu_limit)
 
 
 def run_options(corner, name, body, options, **settings):

@@ -54,7 +54,7 @@ def lock_run(corner, blocks, preset, step, method):
     vectors = loop_runs.SETTLING_VECTORS
     run, early, options, spent = loop_runs.computed_start(
         corner, label, lambda options: loop_runs.settling_deck(corner, blocks, preset, tstop, step, method, options),
-        stop, vectors)
+        stop, vectors, niceness=loop_runs.SHORTER_RUN, priority=spicerun.FIRST)
     vdd = corner.vdd
     try:
         placed, _, _ = loop_runs.settling_alignment(early, vdd, (0.0, 0.0))

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import math
+import os
 import re
 import subprocess
 
@@ -57,9 +58,9 @@ START_OFF = 12e-9
 # trap at 2 ps at tt_25c; the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by
 # 0.075% (make step-check)
 STEPS = ((5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap"))
-# the step and method that carried the settling deck in CI where the ones before them stalled (at
-# ff_m40c gear at 5 ps stalls 35 ps after the computed start and trap at 5 ps near 14 ns)
-STEPS_CARRIED = {"ff_m40c": (3e-12, "trap")}
+# the step and method that carried the settling deck in CI where the ones before them stalled; none
+# since vmon's latches start resolved (resolved_monitor)
+STEPS_CARRIED = {}
 TEN_STEPS = ((2e-12, "trap"),)
 CHARGE_TOLERANCE = 1e-17
 FIRST_CHUNK = 96
@@ -80,6 +81,11 @@ FAR = 1.0
 
 WORKERS = 3
 RING_PERIODS = 6
+
+# the settling runs are the longest single runs of CI and never wait for a slot, while the ten-cycle
+# and spur lock runs take the next free slot before the niced benches' runs and yield their cores to
+# the settling runs where runs outnumber the cores
+SHORTER_RUN = 4
 
 # the operating point of the bias and both pumps at ff_m40c needs vntol raised to 10 uV. The held
 # operating point of the whole core there converged at 100 uV before the sink trim loops, and with
@@ -296,6 +302,19 @@ def held_order(corner):
     return (first,) + tuple(options for options in HELD_OPTIONS if options != first)
 
 
+def resolved_monitor(voltages, vdd):
+    """vmon's set-reset latches with both flags low, as in lock, in place of the operating point's.
+
+    The operating point leaves each latch at its metastable point (q and qb at 0.336 V at ff_m40c,
+    nodesets or not), and the latches then resolve within the first 35 ps of every run that starts
+    there, which stalled the settling run at ff_m40c with gear at 5 ps."""
+    resolved = dict(voltages)
+    for flag in ("low", "high"):
+        resolved.update({f"xvmon.q_{flag}": 0.0, f"xvmon.qb_{flag}": vdd, f"xvmon.q_stack_{flag}": vdd,
+                         f"xvmon.qb_stack_{flag}": vdd})
+    return resolved
+
+
 def operating_point(corner, preset):
     """Node voltages of the PFD, pumps, bias, filter and monitor at rest, as .ic lines for the whole top.
 
@@ -324,15 +343,14 @@ Vhold_prop vprop 0 {preset['vprop']:.6f}
                  .replace("=", " "))
     blocks = ("xpfd.", "xpump_int.", "xpump_prop.", "xbias.", "xlpf.", "xvmon.")
     nets = ("up", "upb", "dn", "dnb", "up_int", "upb_int", "dn_int", "dnb_int", "iref_i", "iref_p", "vlo", "vhi")
-    settings, voltages = [], {}
+    voltages = {}
     for line in result["log"].splitlines():
         match = re.fullmatch(r"\s*([\w.#]+) = ([-+0-9.eE]+)\s*", line)
-        if not match:
-            continue
-        node, value = match.group(1), float(match.group(2))
-        voltages[node] = value
-        if node.startswith(blocks) or node in nets:
-            settings.append(f"v(xdut.{node})={value:.6f}")
+        if match:
+            voltages[match.group(1)] = float(match.group(2))
+    voltages = resolved_monitor(voltages, corner.vdd)
+    settings = [f"v(xdut.{node})={value:.6f}" for node, value in voltages.items()
+                if node.startswith(blocks) or node in nets]
     if len(settings) < 50:
         raise spicerun.SimulationError(f"the operating point gave {len(settings)} node voltages, too few")
     offsets = {}
@@ -351,7 +369,7 @@ class PipeRun:
 
     ERRORS = (r"^Error", r"\berror:", r"Timestep too small", r"aborted")
 
-    def __init__(self, corner, name, body, includes=()):
+    def __init__(self, corner, name, body, includes=(), niceness=0, priority=None):
         self.folder = corner.folder
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = name
@@ -365,8 +383,18 @@ class PipeRun:
         self.started = False
         self.markers = 0
         self.cpu = math.nan
-        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.slot = spicerun.Slot(priority=priority).acquire()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=self.folder, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError:
+            self.slot.release()
+            raise
+        if niceness:
+            try:
+                os.setpriority(os.PRIO_PROCESS, self.process.pid, os.getpriority(os.PRIO_PROCESS, 0) + niceness)
+            except ProcessLookupError:
+                pass
         for setting in ("set wr_singlescale", "set wr_vecnames", "set numdgt=12"):
             self.command(setting)
 
@@ -434,6 +462,7 @@ class PipeRun:
             except (BrokenPipeError, OSError):
                 pass
             self.cpu = spicerun.reap(self.process, 60)
+        self.slot.release()
         self.log_path.write_text("".join(self.log))
         return self.cpu
 
@@ -626,7 +655,8 @@ def ten_cycle_run(corner, blocks, preset, step, tstop=None):
     stop = PFD_OFF - T_REF
     end = tstop or PFD_OFF + (MEASURED + WARM + TEN + 2) * T_REF
     body = transistor_deck(corner, preset, end + T_REF, step)
-    run = PipeRun(corner, f"loop_ten_cycles_{step * 1e12:.0f}ps", body, UPPER_LEVELS)
+    run = PipeRun(corner, f"loop_ten_cycles_{step * 1e12:.0f}ps", body, UPPER_LEVELS, niceness=SHORTER_RUN,
+                  priority=spicerun.FIRST)
     try:
         early = run.advance(stop, TEN_VECTORS)
         time_s = early["time"]
@@ -890,12 +920,12 @@ def settling_alignment(data, vdd, offsets=(STEP, STEP)):
     return placed, lag, fb_period
 
 
-def computed_start(corner, label, deck, stop, vectors=SETTLING_VECTORS):
+def computed_start(corner, label, deck, stop, vectors=SETTLING_VECTORS, niceness=0, priority=None):
     """The deck from deck(options) run to stop, with each of HELD_OPTIONS in turn until its operating
     point converges; returns the run, the record to stop, the options and the CPU of failed tries."""
     spent = 0.0
     for number, options in enumerate(HELD_OPTIONS):
-        run = PipeRun(corner, label, deck(options))
+        run = PipeRun(corner, label, deck(options), niceness=niceness, priority=priority)
         try:
             return run, run.advance(stop, vectors), options, spent
         except spicerun.SimulationError as error:

@@ -1729,3 +1729,85 @@ A -2 taken before ssc_en
    bench stopped with too few codes. Fix: six zeros lead the codes, and the run is long enough for four of
    them after ssc_en. That run alone at ff_m40c, on the same netlist outside signoff, then read every code
    (four of -2 and two of +1) with the phases in order, in 311 CPU s.
+
+CI past its 120 minutes
+   The CI run on a clean clone of b56c837 took 12655 s of wall time and 90439 CPU s (1507 minutes), so
+   CI's own run of the same commit stopped at its 7200 s. Its benches took 1.4 to 1.8 times the CPU of
+   the same benches in the run of 38e51eb, with no deck changed between them but the divider bench's
+   six leading zeros, and the machine's load stood at 55 to 66 runs on 8 cores through most of it.
+   Two causes were found. First, every bench's runs started at once beside each other: eight copies of
+   one divider deck side by side took 27.3 CPU s each and forty took 32.2 s, against 22.5 s alone, and
+   the same deck alone took 27.2 s half an hour later, so the machine's own speed also moves by about a
+   fifth. Second, the loop and spur benches each measured the same block tables at every corner, and
+   28 of the loop bench's decks and three of its divider counts were the model bench's as well (41
+   keys held by more than one bench at tt_25c). Fix: every ngspice, Icarus and flow run takes one of
+   as many slots as the machine has cores, and a batch run is keyed by its deck and the files that it
+   names, so the first bench to ask runs it and the others take its log and data.
+
+   In the CI run on a clean clone of a98043d, in which every run queued for a slot, the loop benches
+   were still measuring their tables 31 minutes in, each short run waiting behind the PFD bench's
+   ten-minute runs or behind the model bench's runs of shared decks. The loop and spur benches' block
+   runs and the settling runs now never wait for a slot, a run that such a bench waits for in the
+   store turns urgent, and the ten-cycle and spur lock runs queue like the other runs four nice steps
+   below the settling runs. In the CI run on a clean clone of 9d547f3 (runs of the loop and spur
+   benches never waiting) the settling runs started 13.5, 15.5 and 19 minutes in at tt_25c, ss_125c
+   and ff_m40c, the spur bench at tt_25c took 1523 CPU s against 2012 and its lock run 1149 s against
+   1250, and the ten-cycle run at ss_125c 1066 s against 1160. The ten loop and spur runs then held
+   the machine at about 0.8 of a core each and starved every other bench, so that run was stopped at 39
+   minutes, when the spur bench at tt_25c was the only bench that had ended.
+
+   The CI run on a clean clone of 42ef4b8 (the settling runs beside the slots, the ten-cycle and spur
+   lock runs queued at nice 4 below their bench) was stopped at 7200 s, where CI stops, 115.6 minutes
+   into its spec check. By then the loop benches had ended after 57, 77 and 97 minutes at ss_125c,
+   tt_25c and ff_m40c with 4365, 5632 and 6758 CPU s (5571, 6681 and 8373 in the run of b56c837), their
+   settling runs taking 2386, 3132 and 3947 s (2888, 3838 and 4791). The spur benches took 1457, 2540 and
+   2956 CPU s (2012, 3495 and 4180), the flow 2303 s and ended after 55 minutes (152 before), and the
+   logic, lpf, PFD, duty at tt_25c and ff_m40c and four of the six ring runs ended too. The benches that
+   had ended took 40451 CPU s against 50046 for the same benches before, 19% less. The model, divider
+   and pump benches at every corner, the duty bench at ss_125c and the ring bench at ss_125c and ff_m40c
+   were still running, the model benches at about half of their decks and the divider benches with 7
+   of their 18 fractional runs ended, because the queued runs shared the cores left by the loop and spur runs. At
+   the same share the whole spec check needs about 68000 CPU s, which 8 cores take about 142 minutes to
+   run. With the four minutes of set-up and tests before it and the faults' 15 after it, the spec check
+   has about 100 of CI's 120 minutes, so on this machine its CPU must fall by about 30%. The model bench
+   holds the longest chain of queued runs, so it is the one to give free slots first.
+
+   The eighth attempt cut the work rather than the waiting. In the CI run of 42ef4b8 the settling run
+   and the spur bench's lock run at ff_m40c ran with trap at 3 ps (3947 and 2607 CPU s), because gear at
+   5 ps stalled at their start (Monitor latches at their metastable point, below), and the lock runs at
+   ss_125c and ff_m40c were judged 160 and 128 cycles after enable against 64 at tt_25c. The divider
+   bench now submits its integer and fractional runs at once, where it ran the integer sweep first and
+   the fractional runs two at a time, and the pump bench its measurements and seeds, where it ran them
+   one after another. The model bench (ATHRYN_PRIORITY=first), the ten-cycle and spur lock runs and the
+   divider's fractional runs take free slots before the other queued runs, and make test runs one pytest
+   a test file side by side, 108 s against 261 s for the suite in one process. In the CI run on a clean
+   clone of a009bba the settling run at ff_m40c ran with gear at 5 ps in 4245 CPU s, no less than trap
+   at 3 ps before, and the loop benches took 4442, 5342 and 6890 CPU s at ss_125c, tt_25c and ff_m40c.
+   The 18 fractional runs held most of the slots for the first hour and the model benches, waiting
+   beside them with two runs each, left the benches at nice 19 few slots, so that the pump bench at
+   tt_25c was still at its DAC table and the ring benches in their band sweeps about 130 minutes into
+   the spec check, and that run, too, passed CI's 120 minutes, with 11713 s of wall time and 80196 CPU
+   s, the spec check taking 10592 s and the faults 959 s. Its lock runs also placed the reference at the
+   static offset of the blocks' PFD runs, to spare the settling from zero to the offset, but the error
+   moved from -2.9 to -1.3 ps at ss_125c and from 2.4 to 1.5 ps at ff_m40c over the first 40 cycles,
+   with vint, and came back over the next 150 or so, and the bench then stopped on a Python error once a
+   judgement had failed. The lock run places the reference on fb again, as in the run of 42ef4b8. The
+   KLU solver was tried again on the first nanoseconds of five decks, side by side with the default
+   solver, and read 0 to 22% less CPU, once 7% more, so it was not adopted. A 2 ps step with the shunt
+   in place of 1 ps for the PFD decks at ff_m40c halved their CPU (369 s alone against 684 s in the run
+   of 42ef4b8, codes 3 and 10) but moved the integral pump's up width by up to 0.9 ps, so they keep 1
+   ps.
+
+Monitor latches at their metastable point
+   At ff_m40c the settling deck stalled with a timestep too small on the reference node 35 ps after its
+   computed start with gear at 5 ps, and trap at 5 ps stalled near 14 ns, so the settling and lock runs
+   there took trap at 3 ps. Cause: the held operating point left both set-reset latches of vmon at
+   their metastable point, with q and qb at 0.336 V at ff_m40c, and they resolved at the start of every
+   run that began there, kicking the reference node that clocks vmon through its 1 kOhm. Nodesets on q
+   and qb did not move the operating point, which ngspice reaches by source stepping. Fix: the
+   operating point's latch nodes are replaced by the resolved state with both flags low, as in lock
+   (resolved_monitor in bench/transistor_loop.py). With that state the deck ran its first 30 ns with gear
+   at 5 ps in 105 s of CPU against 222 s with trap at 3 ps (the deck of the CI run of 42ef4b8, outside
+   signoff), and the settling and lock runs at ff_m40c start with gear at 5 ps, as at the other corners. In the CI
+   run on a clean clone of a009bba they ran through with it at every corner, the settling run at ff_m40c
+   in 4245 CPU s.

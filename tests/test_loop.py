@@ -715,7 +715,7 @@ class StartRun:
     started = []
     failing = {}
 
-    def __init__(self, corner, name, body):
+    def __init__(self, corner, name, body, niceness=0, priority=None):
         self.body = body
         StartRun.started.append(body)
 
@@ -784,8 +784,20 @@ def test_held_operating_point_starts_with_the_options_that_carried_it_at_a_corne
     assert loop.held_order(types.SimpleNamespace(name="tt_25c")) == loop.HELD_OPTIONS
 
 
-def test_settling_deck_starts_with_the_step_that_carried_it_at_a_corner():
+def test_settling_deck_starts_with_the_step_that_carried_it_at_a_corner(monkeypatch):
+    monkeypatch.setattr(loop, "STEPS_CARRIED", {"ff_m40c": (3e-12, "trap")})
     fast = loop.settling_steps(types.SimpleNamespace(name="ff_m40c"))
-    assert fast[0] == loop.STEPS_CARRIED["ff_m40c"]
+    assert fast[0] == (3e-12, "trap")
     assert sorted(fast) == sorted(loop.STEPS)
     assert loop.settling_steps(types.SimpleNamespace(name="ss_125c")) == loop.STEPS
+
+
+def test_held_operating_point_starts_both_monitor_flags_low():
+    held = {"xvmon.q_low": 0.336, "xvmon.qb_low": 0.336, "xvmon.q_high": 0.336, "xvmon.qb_high": 0.336,
+            "xvmon.q_stack_low": 0.706, "xvmon.tail_low": 0.26, "vint": 0.33}
+    resolved = loop.resolved_monitor(held, 0.7)
+    assert resolved["xvmon.q_low"] == 0.0 and resolved["xvmon.qb_low"] == 0.7
+    assert resolved["xvmon.q_high"] == 0.0 and resolved["xvmon.qb_high"] == 0.7
+    assert resolved["xvmon.q_stack_low"] == 0.7 and resolved["xvmon.qb_stack_high"] == 0.7
+    assert resolved["xvmon.tail_low"] == 0.26 and resolved["vint"] == 0.33
+    assert held["xvmon.q_low"] == 0.336

@@ -466,3 +466,19 @@ def test_open_loop_moves_the_feedback_gate():
 def test_open_loop_needs_the_feedback_device(text):
     with pytest.raises(pump.SimulationError):
         pump.open_loop(text.splitlines(), "cpump_open")
+
+
+def test_seeded_runs_file_each_reading_by_pump_seed_and_code(monkeypatch):
+    monkeypatch.setattr(pump, "SEEDS", (0, 1))
+    monkeypatch.setattr(pump, "seeded_cells", lambda sources, seed: ({"seed": seed}, []))
+    names = []
+
+    def simulate(name, codes, cells, copies):
+        names.append(name)
+        return {"cpu_s": 2.0, "int": 100 * cells["seed"] + codes["int"], "prop": 100 * cells["seed"] + codes["prop"]}
+
+    result = pump.seeded_runs({}, [(3, 10), (7, 16)], "deck", simulate, lambda data, which: data[which])
+    assert sorted(names) == ["deck_0_3_10", "deck_0_7_16", "deck_1_3_10", "deck_1_7_16"]
+    assert result["cpu_s"] == 8.0
+    assert result["int"] == {(0, 3): 3, (0, 7): 7, (1, 3): 103, (1, 7): 107}
+    assert result["prop"] == {(0, 10): 10, (0, 16): 16, (1, 10): 110, (1, 16): 116}

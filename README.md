@@ -209,7 +209,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 failed is on signoff/pending.
 
 ```
-make test       # the measurement code's, model's and logic bench's tests (pytest) and the logic's synthesis
+make test       # the measurement code's, model's and logic bench's tests (one pytest a file, side by side) and the logic's synthesis
 make signoff    # builds, then runs `signoff run signoff/athryn.toml` and prints signoff/pending
 ```
 
@@ -231,7 +231,15 @@ minutes. The CI run named under Results took 4826 s of wall time and 592 CPU min
 check 4313 s, faults 371 s), so the budget is not met (signoff/pending, ci_time). The loop and spur
 benches set the wall time with their settling runs on one thread each. `make signoff` starts signoff
 with -j 40, so that every bench run starts at once; the loop and spur benches run at normal
-priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. The niced benches can wait for cores through most of the loop bench's run, so the
+priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. Every ngspice,
+Icarus and flow run takes one of as many slots as the machine has cores (bench/spicerun.py). The
+loop and spur benches' block runs and the settling runs never wait for one. The flow, the model bench
+(ATHRYN_PRIORITY=first in its command), the ten-cycle and spur lock runs and the divider bench's
+fractional runs take a free slot before the other benches' runs, and the divider and pump benches
+submit all of their runs at once.
+A batch deck that two benches need, such as the block tables that the loop, spur and model benches
+share at a corner, runs once, and the other benches take its log and data from
+build/signoff/athryn/shared_runs. Benches can wait for slots through most of the loop bench's run, so the
 configuration sets patience = 3, which triples every time-out. The duty bench with doubled wires is
 left out of CI's signoff run, because CI stops at 120 minutes on a machine with fewer cores.
 
