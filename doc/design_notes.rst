@@ -1798,6 +1798,22 @@ CI past its 120 minutes
    of 42ef4b8, codes 3 and 10) but moved the integral pump's up width by up to 0.9 ps, so they keep 1
    ps.
 
+   The same code, with the spur bench's lock run placing the reference on fb as in 42ef4b8, ran again
+   on a clean clone of 419bbe6 on a machine of 8 AMD EPYC cores, and took 10274 s of wall time and
+   75050 CPU s, the spec check 9504 s and the faults 644 s, with every failed row on the pending list
+   (SIGNOFF OPEN). The model bench at ff_m40c ended last, on its noise runs. The benches reported
+   69188 CPU s: loop 16731 (settling runs 2594 to 4109, ten-cycle runs 1176 to 1660), divider 15261,
+   of which the 18 fractional runs took 14372 (541 to 1089 each), PFD 9338 (4762 at ff_m40c with its
+   1 ps step), model 9235, spur 7276 (lock runs 1286 to 2363), pump 3560, duty 2038, ring 1989, flow
+   1912, lpf 1115 and logic 733. The fractional deck at N 14 at tt_25c, run again by itself at nice -10
+   while that CI run went on (so taking one of its cores for 14 minutes), took 866 CPU s against 909
+   to 1037 s for the three N 14 decks in CI, so sharing the cores costs a tenth at most and the work
+   itself sets the time. To end within CI's 7200 s the spec check must fall to about 49000 CPU s, a
+   third less. The spur and settling runs use one deck, and measuring the spur on the settling run,
+   once its error has held within 0.25 ps, would save the lock runs but lengthen every settling run
+   by that hold and the record, about 3000 CPU s less in all (an estimate, not run). No cut of a third
+   that keeps every row in CI has been found.
+
 Monitor latches at their metastable point
    At ff_m40c the settling deck stalled with a timestep too small on the reference node 35 ps after its
    computed start with gear at 5 ps, and trap at 5 ps stalled near 14 ns, so the settling and lock runs
