@@ -7,6 +7,8 @@ import subprocess
 import sys
 import time
 
+from bench.spicerun import FIRST, Slot
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 RUN = FLOW / "run.sh"
@@ -91,8 +93,6 @@ def timing(log):
 
 def run(command, log, cwd=ROOT):
     """Run one step with its output in log; return its CPU seconds."""
-    from bench.spicerun import FIRST, Slot
-
     # the flow is the longest single job, and its fault runs it again after every bench, so it goes first
     with Slot(priority=FIRST), open(log, "w") as stream:
         process = subprocess.Popen(command, cwd=cwd, stdout=stream, stderr=subprocess.STDOUT)

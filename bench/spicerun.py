@@ -32,7 +32,7 @@ class SimulationError(RuntimeError):
 # benches, at normal priority, hold the longest chain of runs, so their block runs and the settling
 # runs never wait: each takes a free slot where there is one and otherwise runs beside the slots,
 # where its priority keeps its core. A run that such a bench waits for in the shared store is urgent
-# too, and the flow asks for a slot ten times as often as the other runs.
+# too. Runs of first priority ask for a free slot ten times as often as queued runs.
 SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / f"athryn_slots_{os.getuid()}"
 URGENT, FIRST, QUEUED = "urgent", "first", "queued"
 
@@ -169,7 +169,7 @@ def run(corner, name, body, includes=(), vectors=(), tstop=None, cpu_limit=CPU_L
     text = deck(corner, name, body + "\n" + "\n".join(control), includes)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    with shared_run(corner, name, text, cpu_limit) as store:
+    with SharedRun(corner, name, text, cpu_limit) as store:
         if store.found:
             return store.replay(data, log, vectors, tstop)
         try:
@@ -324,10 +324,6 @@ class SharedRun:
         if vectors:
             values.update(read_wrdata(data, tstop))
         return values
-
-
-def shared_run(corner, name, text, cpu_limit):
-    return SharedRun(corner, name, text, cpu_limit)
 
 
 def run_options(corner, name, body, options, **settings):

@@ -150,8 +150,8 @@ def test_an_urgent_bench_waiting_for_a_key_marks_it_wanted(tmp_path, monkeypatch
 
     monkeypatch.setattr(spicerun, "own_priority", lambda: spicerun.URGENT)
     text = "V1 a 0 1\n.tran 1p 1n\n"
-    holder = spicerun.shared_run(bench_corner(tmp_path, "model"), "deck", text, 60)
-    waiter = spicerun.shared_run(bench_corner(tmp_path, "loop"), "deck", text, 60)
+    holder = spicerun.SharedRun(bench_corner(tmp_path, "model"), "deck", text, 60)
+    waiter = spicerun.SharedRun(bench_corner(tmp_path, "loop"), "deck", text, 60)
     entered = threading.Event()
     with holder:
         assert not holder.wanted()
