@@ -52,8 +52,8 @@ blocks: build
 cases: build
 	$(RUN) python3 tools/cases.py
 
-# the first 80 ns of the loop's settling and ten-cycle decks at tt_25c, at a 5 ps step and at 2 ps, both
-# with chgtol at 1e-17 C; the log is build/signoff/step_check/spec/step_check/tt_25c/command.log
+# the first 80 ns of the loop's settling deck at its first step and the ten-cycle deck at 5 ps, each
+# against 2 ps at tt_25c, all with chgtol at 1e-17 C; the log is build/signoff/step_check/spec/step_check/tt_25c/command.log
 step-check: build
 	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
 	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log
@@ -97,7 +97,7 @@ crossings: build
 	done; \
 	$(RUN) python3 tools/crossings.py build/signoff/crossings; exit $$status
 
-# the spur bench's lock run at its 5 ps step and at 2 ps at tt_25c
+# the spur bench's lock run at its first step and at 2 ps at tt_25c
 spur-check: build
 	$(RUN) signoff sim signoff/athryn.toml spur_step_check --corner tt_25c --out build/signoff/spur_check
 

@@ -54,10 +54,10 @@ START_PROBE = 2e-9
 START_OFF = 12e-9
 
 # maximum step and integration method, each tried where the one before stalls with a timestep too small;
-# trap at 5 ps stalls on a reference edge at ff_m40c, where gear at 5 ps runs on, and gear lies closer to
-# trap at 2 ps at tt_25c; the ten-cycle run stays at 2 ps, because 5 ps slows the transistor ring by
-# 0.075% (make step-check)
-STEPS = ((5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap"))
+# the quiet part of each cycle runs at the maximum step, so gear at 10 ps takes fewer steps than at 5 ps;
+# trap at 5 ps stalls on a reference edge at ff_m40c, where gear at 5 ps runs on; the ten-cycle run stays
+# at 2 ps, because 5 ps slows the transistor ring by 0.075% (make step-check)
+STEPS = ((10e-12, "gear"), (5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap"))
 # the step and method that carried the settling deck in CI where the ones before them stalled; none
 # since vmon's latches start resolved (resolved_monitor)
 STEPS_CARRIED = {}
@@ -1192,8 +1192,8 @@ def run(corner, blocks, result, preset):
 # step check: the first 80 ns of both decks at the run's step against 2 ps
 
 CHECK_SPAN = 80e-9
-CHECK_STEPS = (5e-12, 2e-12)
-CHECK_WORKERS = 2
+CHECK_STEPS = {"settling": (STEPS[0][0], 2e-12), "ten-cycle": (5e-12, 2e-12)}
+CHECK_WORKERS = 4
 
 
 def ten_cycle_table(ran, vdd):
@@ -1222,23 +1222,21 @@ def step_check(corner, blocks, preset):
     preset = dict(preset)
     preset["rest"], _ = operating_point(corner, preset)
     cycles = int((CHECK_SPAN - PFD_OFF) / T_REF) - 1
-    # the longest run first, so that the other three share the second worker
     with concurrent.futures.ThreadPoolExecutor(max_workers=CHECK_WORKERS) as pool:
-        runs = {("ten-cycle", 2e-12): pool.submit(ten_cycle_run, corner, blocks, preset, 2e-12, CHECK_SPAN)}
-        for step in CHECK_STEPS:
+        runs = {("ten-cycle", step): pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
+                for step in CHECK_STEPS["ten-cycle"]}
+        for step in CHECK_STEPS["settling"]:
             method = STEPS[0][1] if step == STEPS[0][0] else "trap"
             runs["settling", step] = pool.submit(settling_run, corner, blocks, preset, step, cycles, False, method)
-            if ("ten-cycle", step) not in runs:
-                runs["ten-cycle", step] = pool.submit(ten_cycle_run, corner, blocks, preset, step, CHECK_SPAN)
         results = {key: future.result() for key, future in runs.items()}
     failures = []
     for deck in ("settling", "ten-cycle"):
         tables = {}
-        for step in CHECK_STEPS:
+        for step in CHECK_STEPS[deck]:
             ran = results[deck, step]
             tables[step] = ran if deck == "settling" else ten_cycle_table(ran, corner.vdd)
-        reference = CHECK_STEPS[-1]
-        for step in CHECK_STEPS[:-1]:
+        reference = CHECK_STEPS[deck][-1]
+        for step in CHECK_STEPS[deck][:-1]:
             phase, vint, count = largest_differences(tables[step], tables[reference])
             cpu, cpu_reference = results[deck, step]["cpu_s"], results[deck, reference]["cpu_s"]
             name = deck.replace("-", "_")

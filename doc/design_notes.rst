@@ -1585,6 +1585,17 @@ Settling deck's step
    keeps its 5 ps step. A larger step needs a breakpoint ahead of each reference and fb edge, which
    ngspice does not set for a source altered in a stopped run; that was not built.
 
+Settling deck at 10 ps
+   The stalls at 10 ps above came from vmon's latches, which started at their metastable point (Monitor
+   latches at their metastable point). With the latches resolved, `make step-check` at tt_25c ran the
+   settling deck's first 80 ns with gear at 10 ps through, within 0.047 ps of phase error and 0.0009 mV
+   of vint of the 2 ps trap run over 23 cycles, in 319 s of CPU against 629 s. The same 80 ns from the
+   same start, run side by side with the bench's functions from a script, took 330 s with gear at 10
+   ps and 411 s with gear at 5 ps. `make spur-check` at tt_25c read the spur as -90.66 dBc with gear at
+   10 ps against -90.56 dBc with trap at 2 ps, with offsets of 0.64 and 0.65 ps, in 964 s of CPU against
+   2192 s. The settling and spur lock runs now start with gear at 10 ps and fall back to gear at 5 ps,
+   then trap at 5 and 3 ps, where ngspice stalls. ss_125c and ff_m40c were not run at 10 ps outside CI.
+
 CI time, fifth attempt
    The CI run of 9d7ab3a on a clean clone did not end within CI's 120 minutes. Its model bench at
    ff_m40c, no longer stopped by its PFD edge transient, went on to the edge decks. A CI run on a clean

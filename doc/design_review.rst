@@ -488,11 +488,11 @@ with the band held from calibration. Rows and benches named here are those of si
        with doubled wires runs only its band table, and two faults run at one corner. At ff_m40c every
        deck starts with the options and step that carried it there, each ngspice and Icarus run is
        limited by its CPU time and not by the wall clock, the lpf bench runs its monitor decks beside
-       the filter's and the router takes four threads. The settling deck's step study keeps the 5 ps step (doc/design_notes.rst, Settling
-       deck's step). Every run takes one slot a core, with the loop and spur benches' block runs and the
-       settling runs never waiting, and a batch deck that the loop, spur and model benches share runs
-       once. vmon's latches start resolved, so the settling and lock runs at ff_m40c take gear at 5
-       ps. CI stays over its budget and over its 120 minutes.
+       the filter's and the router takes four threads. Every run takes one slot a core, with the loop
+       and spur benches' block runs and the settling runs never waiting, and a batch deck that the loop,
+       spur and model benches share runs once. vmon's latches start resolved, and the settling and
+       lock runs start with gear at 10 ps at every corner (make step-check). CI stays over its budget
+       and over its 120 minutes.
      - .ci/run's printed wall and CPU time; ci_time in signoff/pending
    * - 57
      - Smaller points of the model: Kvp taken at vcm rather than the locked vint, pump noise not

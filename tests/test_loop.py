@@ -688,12 +688,12 @@ def test_a_stalled_settling_run_moves_on_to_the_next_step_and_method():
 
     def attempt(step, method):
         tried.append((step, method))
-        if step == 5e-12:
+        if step > 3e-12:
             raise loop.spicerun.SimulationError("ngspice reported 'Timestep too small; time = 9.5e-08'")
         return {}
 
     result = loop.with_steps("settling run", attempt)
-    assert tried == [(5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap")]
+    assert tried == [(10e-12, "gear"), (5e-12, "gear"), (5e-12, "trap"), (3e-12, "trap")]
     assert (result["step"], result["method"]) == (3e-12, "trap")
 
 
@@ -706,7 +706,7 @@ def test_a_settling_run_that_fails_otherwise_is_not_tried_again():
 
     with pytest.raises(loop.spicerun.SimulationError, match="exit 1"):
         loop.with_steps("settling run", attempt)
-    assert tried == [(5e-12, "gear")]
+    assert tried == [(10e-12, "gear")]
 
 
 class StartRun:

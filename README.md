@@ -176,20 +176,19 @@ side with the divider counts, one ngspice thread each:
   loop.lock_error_ps is the largest error over those 32 cycles. loop.offset_ps is the median of the
   last 32 cycles where they hold within 0.25 ps, and otherwise the end value of one exponential decay
   fitted to the settled tail. It runs with chgtol at 1e-17 C
-  and a 5 ps maximum step with gear integration. Where ngspice stalls with a timestep too small
-  it runs again with trap at 5 ps, and then with trap at 3 ps. The model's own time-stepped
+  and a 10 ps maximum step with gear integration. Where ngspice stalls with a timestep too small
+  it runs again with gear at 5 ps, then with trap at 5 ps, and then with trap at 3 ps. The model's own time-stepped
   loop, on the same tables and codes, starts from the run's vint and vprop at enable, and its phase
   and vint responses are compared with the run's (loop.agreement_pct, the larger of the two, each as
   a share of the model's peak change).
 - The transistor dividers are driven by the transistor ring at band 0 with vint at vhi and at band 31
   with vint at vlo, in every mode, each printing loop.count_error.
 
-`make step-check` runs the first 80 ns of the settling deck and of the ten-cycle deck at tt_25c at
-5 ps and at 2 ps. The settling deck at 5 ps with trap landed within 0.084 ps and 0.0007 mV of the 2 ps
-run, and with gear, in runs outside signoff on the committed tt_25c tables, within 0.040 ps and
-0.0044 mV of trap at 2 ps over the same 80 ns; the
-ten-cycle deck at 5 ps runs its ring at 6.3963 GHz against 6.4011 GHz and moves its error by 10 ps, so
-it stays at 2 ps (step-check at tt_25c, schematic).
+`make step-check` runs the first 80 ns of the settling deck at its first step and of the ten-cycle deck
+at 5 ps, each against 2 ps, at tt_25c. The settling deck with gear at 10 ps lies within 0.047 ps of
+phase error and 0.0009 mV of vint of the 2 ps run over 23 cycles, for 319 s of CPU against 629 s. The
+ten-cycle deck at 5 ps moves its error by 10.6 ps, because its transistor ring runs slow at that step,
+so it stays at 2 ps (step-check at tt_25c, schematic).
 
 ## The spur bench
 
