@@ -1825,6 +1825,19 @@ CI past its 120 minutes
    by that hold and the record, about 3000 CPU s less in all (an estimate, not run). No cut of a third
    that keeps every row in CI has been found.
 
+   The ninth attempt starts the settling and spur lock runs with gear at 10 ps (Settling deck at 10
+   ps). The CI run on a clean clone of c1f6a62 took 9356 s of wall time and 67696 CPU s, the spec check
+   8600 s and the faults 639 s, with the same six rows failed, each on the pending list (SIGNOFF OPEN).
+   Every settling and lock run went through at 10 ps. The settling runs took 1794, 2339 and 3082 CPU s
+   at ss_125c, tt_25c and ff_m40c (10015 s in all before, 7215 s now) and the lock runs 1555, 777 and
+   1813 s (5978 s before, 4145 s now), and the benches reported 62264 CPU s against 69188: loop 14098,
+   divider 15224, model 8561, PFD 8570, spur 5235, pump 3281, flow 1920, duty 1903, ring 1814, lpf 1014
+   and logic 644. The PFD bench and the model bench at ff_m40c ended last, the model bench after its
+   noise deck of the fb flop's q node had again failed its operating point with the first option line
+   and run with the second, as in the run of 419bbe6. The machine's own speed moves more than any cut
+   so far: the mismatch seed 2 deck of the fractional divider at ff_m40c, which took 311 CPU s alone on
+   the day of the run of 38e51eb, took 610 s alone on this day, on the same netlist.
+
 Monitor latches at their metastable point
    At ff_m40c the settling deck stalled with a timestep too small on the reference node 35 ps after its
    computed start with gear at 5 ps, and trap at 5 ps stalled near 14 ns, so the settling and lock runs
