@@ -1597,9 +1597,9 @@ Settling deck at 10 ps
    then trap at 5 and 3 ps, where ngspice stalls. ss_125c and ff_m40c were not run at 10 ps outside CI.
    The PFD bench's deck at codes 7 and 16 at tt_25c, run once outside signoff with gear at 10 ps and
    chgtol at 1e-17 C, took 168 CPU s (336 s at 2 ps in the CI run of 419bbe6, beside other runs), and
-   against that run's record moved the pulse widths by up to
-   0.16 ps and the steering pairs' overlaps by up to 0.32 ps, which is several percent of the 2 ps
-   offset steps that the gain rows read, so the PFD decks keep their steps.
+   against that run's record moved the pulse widths by up to 0.16 ps and the steering pairs' overlaps
+   by up to 0.32 ps, which is several percent of the 2 ps offset steps that the gain rows read, so the
+   PFD decks keep their steps.
 
 CI time, fifth attempt
    The CI run of 9d7ab3a on a clean clone did not end within CI's 120 minutes. Its model bench at
