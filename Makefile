@@ -53,7 +53,8 @@ cases: build
 	$(RUN) python3 tools/cases.py
 
 # the first 80 ns of the loop's settling deck at its first step and the ten-cycle deck at 5 ps, each
-# against 2 ps at tt_25c, all with chgtol at 1e-17 C; the log is build/signoff/step_check/spec/step_check/tt_25c/command.log
+# against 2 ps at tt_25c, all with chgtol at 1e-17 C; the log is
+# build/signoff/step_check/spec/step_check/tt_25c/command.log
 step-check: build
 	$(RUN) signoff sim signoff/athryn.toml step_check --corner tt_25c --out build/signoff/step_check
 	@grep -h "deck to" build/signoff/step_check/spec/step_check/tt_25c/command.log

@@ -1189,7 +1189,7 @@ def run(corner, blocks, result, preset):
     return failures
 
 
-# step check: the first 80 ns of both decks at the run's step against 2 ps
+# step check: the first 80 ns of each deck at its steps, the last of them the reference
 
 CHECK_SPAN = 80e-9
 CHECK_STEPS = {"settling": (STEPS[0][0], 2e-12), "ten-cycle": (5e-12, 2e-12)}
