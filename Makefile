@@ -2,7 +2,7 @@ PYTHON ?= python3
 VENV := build/venv
 RUN := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
-.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 spur spur-check \
+.PHONY: setup build test signoff pending blocks plots loop-behavioural step-check isf-check wire2 duty-sweep duty-wire2 ssc-divider spur spur-check \
         crossings flow layout-plot clean
 
 setup: $(VENV)/.installed
@@ -43,7 +43,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the divider bench, integer and fractional runs, at tt_25c; figures in build/signoff/athryn.sim.divider
+# the divider bench's integer runs at tt_25c; figures in build/signoff/athryn.sim.divider
 blocks: build
 	$(RUN) signoff sim signoff/athryn.toml divider --corner tt_25c
 
@@ -78,6 +78,12 @@ duty-sweep: build
 # sweeps/sweeps.toml, which CI's signoff run leaves out for its time
 duty-wire2: build
 	$(RUN) signoff sim sweeps/sweeps.toml duty --at wire_scale=2 --out build/signoff/duty_wire2
+
+# the fractional divider on the transistor ring at every corner, judged against the ssc rows of
+# sweeps/sweeps.toml, which CI's signoff run leaves out for its time; logs in
+# build/signoff/ssc_divider/spec/fraction/CORNER/command.log
+ssc-divider: build
+	$(RUN) signoff sim sweeps/sweeps.toml fraction --out build/signoff/ssc_divider
 
 # the reference spur bench at every corner, as CI runs it; the log of each corner is
 # build/signoff/spur/spec/spur/CORNER/command.log

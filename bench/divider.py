@@ -507,10 +507,8 @@ def fractional_run(corner, mode, band, vint, vprop, codes, name, copies=None, ma
     states.write_text(state_table(codes))
     tstop = SSC_START + (len(codes) - LEAD_CYCLES + 6) * 1.05 / FB_HZ
     body = fractional_circuit(corner, band, vint, vprop, mode, states, tstop, max_step, copies)
-    # the longest runs of the bench take free slots before the shorter runs of the niced benches, so
-    # that none of them starts last
     waves = spicerun.run_options(corner, name, body, RETRY_OPTIONS, includes=FRACTION_LEVELS,
-                                 vectors=FRACTION_VECTORS, tstop=tstop, priority=spicerun.FIRST)
+                                 vectors=FRACTION_VECTORS, tstop=tstop)
     return measure_fraction(waves, corner.vdd, n, codes, name)
 
 
@@ -655,17 +653,10 @@ def fractional_figures(results, limit=STEP_ERROR_LIMIT):
     return sum(result["cpu_s"] for result in results.values())
 
 
-def main():
-    corner = Corner()
+def integer(corner):
+    """Count errors across the sweep, and delay and power at the timing point; returns the bench's status."""
     note(f"dividers at {corner.label()}, clock through INVx2 and INVx4, fb loaded by two INVx2")
-    # the fractional runs take most of the bench's CPU, so they start with the integer runs
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        fractions, failures = {}, []
-        try:
-            fractions = fractional(corner, pool)
-        except (SimulationError, measure.MeasurementError, duty.NetlistError, OSError,
-                model_blocks.BlocksError, model_plant.PlantError, trim.TrimError) as error:
-            failures.append(str(error))
         counts = {(f_in_hz, mode): pool.submit(simulate, corner, f_in_hz, mode)
                   for f_in_hz in SWEEP_HZ for mode in RATIOS}
         timed = pool.submit(simulate, corner, TIMING_HZ, TIMING_MODE, TIMING_CYCLES, name="divider_timing")
@@ -684,26 +675,44 @@ def main():
             print(error, file=sys.stderr)
             return 1
 
-        fmax = 0.0
-        for f_in_hz in SWEEP_HZ:
-            if any(errors[f_in_hz, mode] for mode in RATIOS):
-                break
-            fmax = f_in_hz
-        figure("count_error", max(errors.values()))
-        figure("fmax_ghz", fmax / 1e9)
-        figure("delay_ps", timing[0] * 1e12)
-        figure("power_mw", timing[1] * 1e3)
-        note(f"the sweep ends at {SWEEP_HZ[-1] / 1e9:.1f} GHz, so fmax is a lower bound when every point counts right")
-
-        results, missed = fractional_results(fractions)
-        failures += missed
-    if results:
-        cpu += fractional_figures(results)
+    fmax = 0.0
+    for f_in_hz in SWEEP_HZ:
+        if any(errors[f_in_hz, mode] for mode in RATIOS):
+            break
+        fmax = f_in_hz
+    figure("count_error", max(errors.values()))
+    figure("fmax_ghz", fmax / 1e9)
+    figure("delay_ps", timing[0] * 1e12)
+    figure("power_mw", timing[1] * 1e3)
+    note(f"the sweep ends at {SWEEP_HZ[-1] / 1e9:.1f} GHz, so fmax is a lower bound when every point counts right")
     figure("cpu_s", cpu)
+    return 0
+
+
+def fraction(corner):
+    """The fractional runs on the transistor ring and their figures; returns the bench's status."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        try:
+            jobs = fractional(corner, pool)
+        except (SimulationError, measure.MeasurementError, duty.NetlistError, OSError,
+                model_blocks.BlocksError, model_plant.PlantError, trim.TrimError) as error:
+            print(f"fractional run failed: {error}", file=sys.stderr)
+            return 1
+        results, failures = fractional_results(jobs)
+    if results:
+        figure("cpu_s", fractional_figures(results))
     for failure in failures:
         print(f"fractional run failed: {failure}", file=sys.stderr)
     return 1 if failures or not results else 0
 
 
+def main(arguments):
+    if arguments not in ([], ["--fraction"]):
+        print(f"unknown arguments {' '.join(arguments)}; the bench takes --fraction or nothing", file=sys.stderr)
+        return 2
+    corner = Corner()
+    return fraction(corner) if arguments else integer(corner)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -15,7 +15,7 @@ from bench import measure, ring, spicerun
 from bench.spicerun import figure, note
 
 SEEDS = range(1, 21)
-WORKERS = 2
+WORKERS = 6
 TARGET_GHZ = 6.4
 
 # the correction loop moved up to 0.1 points between the last two windows of a 20 ns run at ss_125c,

@@ -63,7 +63,7 @@ CARRIED = {
 # trip point comes from a ramp there (trip_point)
 RAMPED = {"ff_m40c": ("up predriver", "up driver", "dn predriver", "dn driver")}
 
-WORKERS = 2
+WORKERS = 6
 
 
 @dataclasses.dataclass(frozen=True)

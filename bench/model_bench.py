@@ -20,7 +20,8 @@ from model.blocks import Blocks, BlocksError, filter_from_netlist
 from model.plant import RATIOS, Plant, PlantError
 
 F_REF = 400e6
-WORKERS = 2
+# block runs side by side; the run slots hold them to the cores
+WORKERS = 6
 LOOP_N = 16
 
 # Kvi and Kvp fall by about three to one across vcm and change slope close to it, so the points are
@@ -861,7 +862,7 @@ def measure_loop(corner):
 
     # the trim counts the reset band first, and its detail gives the table bands their vprop gain and
     # varactor load until the chosen band has its own
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS - 1) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         side = pool.submit(side_blocks, corner, False)
         sweep = {first: band_points(corner, first)}
         details = {first: measure_detail(first, sweep)}

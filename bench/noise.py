@@ -49,7 +49,7 @@ VBP_STEP = 0.01
 NODE_RETRY_OPTIONS = ("", ".option rshunt=1e12", ".option gminsteps=0 vntol=1e-5 rshunt=1e12",
                       ".option gmin=1e-15 rshunt=1e10")
 
-WORKERS = 2
+WORKERS = 6
 
 
 def ring_lines(corner, band, vint, vprop):

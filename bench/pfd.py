@@ -20,8 +20,8 @@ STEP = 2e-12
 
 # ends and middle of the codes that the trim chooses, integral and proportional
 CODES = ((3, 10), (7, 16), (12, 21))
-# the runs of the code pairs go side by side, so that the bench keeps well inside its time-out
-WORKERS = int(os.environ.get("PFD_WORKERS", "3"))
+# every run of the code pairs at once; the run slots hold them to the cores
+WORKERS = int(os.environ.get("PFD_WORKERS", "7"))
 PUMPS = ("int", "prop")
 HALVES = ("up", "dn")
 LINES = ("up", "upb", "dn", "dnb")

@@ -488,11 +488,12 @@ with the band held from calibration. Rows and benches named here are those of si
        with doubled wires runs only its band table, and two faults run at one corner. At ff_m40c every
        deck starts with the options and step that carried it there, each ngspice and Icarus run is
        limited by its CPU time and not by the wall clock, the lpf bench runs its monitor decks beside
-       the filter's and the router takes four threads. Every run takes one slot a core, with the loop
+       the filter's and the router takes a thread a core. Every run takes one slot a core, with the loop
        and spur benches' block runs and the settling runs never waiting, and a batch deck that the loop,
        spur and model benches share runs once. vmon's latches start resolved, and the settling and
-       lock runs start with gear at 10 ps at every corner (make step-check). CI stays over its budget
-       and over its 120 minutes.
+       lock runs start with gear at 10 ps at every corner (make step-check). The fractional divider's
+       runs, for the spread-spectrum mode, run outside CI (make ssc-divider). CI stays over its
+       budget.
      - .ci/run's printed wall and CPU time; ci_time in signoff/pending
    * - 57
      - Smaller points of the model: Kvp taken at vcm rather than the locked vint, pump noise not
@@ -512,9 +513,9 @@ with the band held from calibration. Rows and benches named here are those of si
      - serious
      - Six positions T0/3 apart over the whole divide-by-2 period, from the flops' true and complement
        outputs, in a circular selector (spice/retime.sp, spice/phase_select.sp).
-     - rows ssc_phase_order and ssc_miscounted (divider bench: the selector past a whole turn both ways,
-       every fb period against N + k/3); the top does not hold the selector yet (ssc_top in
-       signoff/pending)
+     - rows ssc_phase_order and ssc_miscounted (fraction bench, make ssc-divider, outside CI: the
+       selector past a whole turn both ways, every fb period against N + k/3); the top does not hold
+       the selector yet (ssc_top in signoff/pending)
    * - 59
      - No base modulus lets the selector move one way only: with M = 8 the modulator's output runs
        from -2 to +1 steps, and 25 to 49% of cycles need a backward move.
@@ -522,7 +523,7 @@ with the band held from calibration. Rows and benches named here are those of si
      - A selector that moves both ways, -2 as two single moves at two slots after fb's rise, each enable
        changing only while its own phase is low.
      - logic bench case ssc_step_range (every code from -2 to +1 over a whole profile at N 14 and 18);
-       divider bench with four periods of -2 and seven of +1 (row ssc_miscounted)
+       fraction bench with four periods of -2 and seven of +1 (row ssc_miscounted, make ssc-divider)
    * - 60
      - Steps of T0/6 alternate rising and falling edges, whose spacing carries each node's duty error:
        +-5.8 ps at the buffer's 46.3% gives -27 dBc and 1.9 ps of jitter, and the modulator's
@@ -532,7 +533,7 @@ with the band held from calibration. Rows and benches named here are those of si
        model over the 20 three-long, three-short step patterns, and the modulator's share is reported as
        deterministic jitter. The model also needed a four-bit dither against idle tones.
      - rows ssc_spur, ssc_jitter and ssc_step_limit (model bench, every corner and N, the ring's
-       mismatch seeds); row ssc_step_error (divider bench, pending); tests/test_ssc.py
+       mismatch seeds); row ssc_step_error (fraction bench, make ssc-divider, unmet); tests/test_ssc.py
    * - 61
      - Retiming every phase from one divide-by-2 puts one flop's sampling edge within T0/12 (11 to 13
        ps) of the data's transition at every corner, so which phase comes out a whole T0 late depends
@@ -540,8 +541,8 @@ with the band held from calibration. Rows and benches named here are those of si
      - serious
      - A retiming chain in which each flop samples the one before two ring phases later, with 2T0/3 less
        the flop's delay of setup and T0/3 more of hold.
-     - rows ssc_setup_margin, ssc_hold_margin and ssc_phase_order (divider bench, every corner, three
-       mismatch seeds at N 16)
+     - rows ssc_setup_margin, ssc_hold_margin and ssc_phase_order (fraction bench, make ssc-divider,
+       every corner, three mismatch seeds at N 16)
    * - 62
      - A settling run with the modulator's sequence on fb sees up to +-26 ps (10.6 ps rms) at the PFD,
        so the 2 ps settling criterion fails, and modulated settling decks at every corner would add 75

@@ -11,4 +11,4 @@ work=$(cd "$work" && pwd)
 # make runs in the work folder, so that nothing is written under FLOW_HOME
 cd "$work"
 exec make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow/config.mk" \
-  WORK_HOME="$work" NUM_CORES=4 "$target" "$@"
+  WORK_HOME="$work" NUM_CORES=8 "$target" "$@"

@@ -199,3 +199,9 @@ def test_mismatch_cells_give_each_instance_its_own_copy():
     assert definitions.count("delvtrand=") == 4
     again, _ = divider.mismatch_cells(blocks, 1, (("top", "xfirst"), ("top", "xsecond")))
     assert again == definitions
+
+
+def test_bench_refuses_an_unknown_argument(capsys):
+    assert divider.main(["--fractions"]) == 2
+    assert divider.main(["--fraction", "--fraction"]) == 2
+    assert "unknown arguments" in capsys.readouterr().err

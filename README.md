@@ -35,8 +35,9 @@ A spread-spectrum mode gives a triangular down-spread of up to 4686 ppm (spread 
 ppm a code) at 31.25 kHz. The logic on fb_clk runs the triangle and a MASH 1-1 modulator with a
 four-bit dither, whose step code of -2 to +1 drives a circular selector over six phases T0/3 apart,
 retimed from the divide-by-2 by the ring's rising edges. The selector and its retiming chain are
-cells of their own, judged on the transistor ring in the divider bench (rows ssc_phase_order,
-ssc_setup_margin, ssc_hold_margin, ssc_miscounted and ssc_step_error); the top still divides through
+cells of their own, judged on the transistor ring by the fraction bench of sweeps/sweeps.toml (rows
+ssc_phase_order, ssc_setup_margin, ssc_hold_margin, ssc_miscounted and ssc_step_error), which `make
+ssc-divider` runs and CI's signoff run leaves out for its time; the top still divides through
 div2 into div789. The model judges the peak spread, the spur at fixed fractions, the jitter in the
 mode and the step-error limit at every corner and N (rows ssc_peak_spread, ssc_spur, ssc_jitter and
 ssc_step_limit), and the logic bench the modulation frequency and the peak spread of the logic's own
@@ -218,7 +219,7 @@ in editable form (pyproject.toml). signoff starts each bench as `python3 -m benc
 project's root. `make rtl` synthesises the logic for the ASAP7 cells at the
 slow corner with Yosys and fails on any latch. `make cases` reruns the model bench at each corner and
 rewrites the block tables in tests/cases/ that the logic bench reads. `make blocks` runs the divider
-bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` the duty bench with doubled wires from sweeps/sweeps.toml, `make spur` the spur bench at every corner, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make crossings` runs each block's
+bench at tt_25c, which no row reads, and `make step-check` the step comparison of the loop's decks. `make wire2` runs the model bench at every corner and the loop bench at tt_25c with every wire load doubled, `make duty-sweep` the duty bench near 5.6 and 7.2 GHz at tt_25c, `make duty-wire2` the duty bench with doubled wires from sweeps/sweeps.toml, `make ssc-divider` the fractional divider's runs on the transistor ring at every corner from the same file, `make spur` the spur bench at every corner, and `make isf-check` the check of the jitter estimate's impulse sensitivity against a seeded noise current. `make crossings` runs each block's
 shortest bench at the crossings of sweeps/crossings.toml and writes their tables into
 doc/crossings.rst. `make flow` runs the logic through OpenROAD-flow-scripts ($FLOW_HOME) into a clean
 build/flow, and `make layout-plot` draws the routed logic's metals into doc/plots/logic_layout.png,
@@ -233,14 +234,14 @@ with -j 40, so that every bench run starts at once; the loop and spur benches ru
 priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. Every ngspice,
 Icarus and flow run takes one of as many slots as the machine has cores (bench/spicerun.py). The
 loop and spur benches' block runs and the settling runs never wait for one. The flow, the model bench
-(ATHRYN_PRIORITY=first in its command), the ten-cycle and spur lock runs and the divider bench's
-fractional runs take a free slot before the other benches' runs, and the divider and pump benches
-submit all of their runs at once.
+(ATHRYN_PRIORITY=first in its command) and the ten-cycle and spur lock runs take a free slot before
+the other benches' runs. The PFD, divider and pump benches submit all of their runs at once, and the
+model bench up to six.
 A batch deck that two benches need, such as the block tables that the loop, spur and model benches
 share at a corner, runs once, and the other benches take its log and data from
 build/signoff/athryn/shared_runs. Benches can wait for slots through most of the loop bench's run, so the
-configuration sets patience = 3, which triples every time-out. The duty bench with doubled wires is
-left out of CI's signoff run, because CI stops at 120 minutes on a machine with fewer cores.
+configuration sets patience = 3, which triples every time-out. The duty bench with doubled wires and
+the fractional divider's runs are left out of CI's signoff run, because CI stops at 120 minutes.
 
 | Folder | Contents |
 |---|---|
