@@ -28,11 +28,11 @@ class SimulationError(RuntimeError):
 # run slots
 
 # Every ngspice, Icarus and flow run of the machine's benches takes one slot of as many as it has
-# cores, since runs beyond the cores cost each other about a fifth more CPU. The loop and spur
-# benches, at normal priority, hold the longest chain of runs, so their block runs and the settling
-# runs never wait: each takes a free slot where there is one and otherwise runs beside the slots,
-# where its priority keeps its core. A run that such a bench waits for in the shared store is urgent
-# too. Runs of first priority ask for a free slot ten times as often as queued runs.
+# cores, since runs beyond the cores cost each other about a fifth more CPU. Runs of first priority
+# ask for a free slot ten times as often as queued runs. An urgent run, the default of a bench at
+# normal priority such as a step check run by itself, never waits: it takes a free slot where there
+# is one and otherwise runs beside the slots, and a run that it waits for in the shared store turns
+# urgent too.
 SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / f"athryn_slots_{os.getuid()}"
 URGENT, FIRST, QUEUED = "urgent", "first", "queued"
 

@@ -228,14 +228,13 @@ doc/plots from the runs of `make signoff`. The logic bench runs three Icarus wor
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
 minutes. The CI run named under Results took 4826 s of wall time and 592 CPU minutes (signoff's spec
-check 4313 s, faults 371 s), so the budget is not met (signoff/pending, ci_time). The last CI run on a clean clone, of c1f6a62, took 9356 s of wall time and 1128 CPU minutes, past the 7200 s at which CI stops. The loop and spur
-benches set the wall time with their settling runs on one thread each. `make signoff` starts signoff
+check 4313 s, faults 371 s), so the budget is not met (signoff/pending, ci_time). The last CI run on a clean clone, of c1f6a62, took 9356 s of wall time and 1128 CPU minutes, past the 7200 s at which CI stops.
+`make signoff` starts signoff
 with -j 40, so that every bench run starts at once; the loop and spur benches run at normal
 priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. Every ngspice,
 Icarus and flow run takes one of as many slots as the machine has cores (bench/spicerun.py). The
-loop and spur benches' block runs and the settling runs never wait for one. The flow, the model bench
-(ATHRYN_PRIORITY=first in its command) and the ten-cycle and spur lock runs take a free slot before
-the other benches' runs. The PFD, divider and pump benches submit all of their runs at once, and the
+flow and the loop, spur and model benches (ATHRYN_PRIORITY=first in their commands) take a free
+slot before the other benches' runs. The PFD, divider and pump benches submit all of their runs at once, and the
 model bench up to six.
 A batch deck that two benches need, such as the block tables that the loop, spur and model benches
 share at a corner, runs once, and the other benches take its log and data from
