@@ -1843,6 +1843,33 @@ CI past its 120 minutes
    so far: the mismatch seed 2 deck of the fractional divider at ff_m40c, which took 311 CPU s alone on
    the day of the run of 38e51eb, took 610 s alone on this day, on the same netlist.
 
+   The tenth attempt takes the 18 fractional runs out of CI's signoff run. They judge the
+   spread-spectrum mode's retiming chain and selector, which the specification leaves to later work,
+   and the plan builds that mode once every row of the specification is judged in CI. They now form
+   the fraction bench of sweeps/sweeps.toml (make ssc-divider), which at tt_25c gave the figures of
+   the CI run of c1f6a62 again in 4528 CPU s. No row reads the divider bench's integer runs, so
+   signoff no longer starts that bench. The PFD bench submits its seven jobs at once, and the model
+   bench, its noise and edge runs and the duty bench run up to six decks side by side in place of two
+   or three. The detailed router takes eight threads in place of four, since the flow fault runs
+   alone after the spec check, and the flow at tt_25c kept its slack (0.181 and 0.016 ns) with no
+   violation. A CI run on a clean clone of d2de131, with these changes alone, held about 18 runs on 8
+   cores for its first 50 minutes, while the loop and spur benches' block and settling runs ran beside
+   the slots, and its PFD benches had taken 9443 CPU s when it was stopped 6100 s in, with the ring,
+   duty, pump, PFD and model benches still running. The loop and spur benches now take free slots
+   first, as the model bench does, and nothing runs beside the slots in CI. The CI run on a clean
+   clone of 42c4312 took 5883 s of wall time and 45069 CPU s, the spec check 5257 s and the faults 504
+   s, with four rows failed, each on the pending list (SIGNOFF OPEN). Its benches reported
+   41042 CPU s: loop 10533 (settling runs 1524, 1730 and 2069 s at tt_25c, ss_125c and ff_m40c,
+   ten-cycle runs 3567 s in all), PFD 8600, model 6631, spur 5257, pump 3271, flow 2234, duty 1489,
+   ring 1327, lpf 978 and logic 722. The settling runs took about a quarter less CPU than in the run of
+   c1f6a62 on the same decks, with no run beside them. Every bench ended 5218 to 5256 s into the spec
+   check. The niced benches' long PFD, logic and flow runs took every slot in the first seconds, before
+   the loop, spur and model benches had their first decks ready, and their many queued requests took
+   most of the slots that freed after, so the settling runs started about 37, 49 and 60 minutes in at
+   ss_125c, ff_m40c and tt_25c, against 13.5 to 19 minutes before. CI ends within its 7200 s on this
+   day's machine by 1317 s, less than the factor of two by which the machine's speed has moved between
+   days.
+
 Monitor latches at their metastable point
    At ff_m40c the settling deck stalled with a timestep too small on the reference node 35 ps after its
    computed start with gear at 5 ps, and trap at 5 ps stalled near 14 ns, so the settling and lock runs

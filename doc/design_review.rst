@@ -488,12 +488,12 @@ with the band held from calibration. Rows and benches named here are those of si
        with doubled wires runs only its band table, and two faults run at one corner. At ff_m40c every
        deck starts with the options and step that carried it there, each ngspice and Icarus run is
        limited by its CPU time and not by the wall clock, the lpf bench runs its monitor decks beside
-       the filter's and the router takes a thread a core. Every run takes one slot a core, with the loop
-       and spur benches' block runs and the settling runs never waiting, and a batch deck that the loop,
-       spur and model benches share runs once. vmon's latches start resolved, and the settling and
+       the filter's and the router takes a thread a core. Every run takes one slot a core, with the loop,
+       spur and model benches' runs taking free slots first, and a batch deck that the loop, spur and
+       model benches share runs once. vmon's latches start resolved, and the settling and
        lock runs start with gear at 10 ps at every corner (make step-check). The fractional divider's
-       runs, for the spread-spectrum mode, run outside CI (make ssc-divider). CI stays over its
-       budget.
+       runs, for the spread-spectrum mode, run outside CI (make ssc-divider). CI ends within its 120
+       minutes (5883 s on a clean clone of 42c4312) and stays over its budget.
      - .ci/run's printed wall and CPU time; ci_time in signoff/pending
    * - 57
      - Smaller points of the model: Kvp taken at vcm rather than the locked vint, pump noise not

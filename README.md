@@ -228,7 +228,7 @@ doc/plots from the runs of `make signoff`. The logic bench runs three Icarus wor
 CI (.ci/run) runs `make setup`, `make build`, `make test` and `make signoff`, and prints its wall time
 and the CPU time of its children, against a budget of 45 minutes of wall time on 8 cores and 230 CPU
 minutes. The CI run named under Results took 4826 s of wall time and 592 CPU minutes (signoff's spec
-check 4313 s, faults 371 s), so the budget is not met (signoff/pending, ci_time). The last CI run on a clean clone, of c1f6a62, took 9356 s of wall time and 1128 CPU minutes, past the 7200 s at which CI stops.
+check 4313 s, faults 371 s), so the budget is not met (signoff/pending, ci_time). The last CI run on a clean clone, of 42c4312, took 5883 s of wall time and 751 CPU minutes (spec check 5257 s, faults 504 s), within the 7200 s at which CI stops.
 `make signoff` starts signoff
 with -j 40, so that every bench run starts at once; the loop and spur benches run at normal
 priority, the model bench under `nice -n 10` and every other bench under `nice -n 19`. Every ngspice,
