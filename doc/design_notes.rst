@@ -1870,6 +1870,12 @@ CI past its 120 minutes
    day's machine by 1317 s, less than the factor of two by which the machine's speed has moved between
    days.
 
+   Two solver settings were tried on the first 8 ns of the N 16 fractional deck at tt_25c before the
+   move and not adopted. KLU took 92.8 CPU s against 89.9 s with the default solver, and xtrtol at 7,
+   which keeps trtol at its default where the deck's XSPICE code table would set it to 1, took 105.5 s.
+   A profile of the same deck put about 60% of the time in the BSIM-CMG model's evaluation and
+   Jacobian load, so the work is the device count times the time points, which the 2 ps step sets.
+
 Monitor latches at their metastable point
    At ff_m40c the settling deck stalled with a timestep too small on the reference node 35 ps after its
    computed start with gear at 5 ps, and trap at 5 ps stalled near 14 ns, so the settling and lock runs
